@@ -1,0 +1,44 @@
+# thorn-edge build
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCH      := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+SUBCKTS  := $(patsubst xschem/%.sch,build/cells/%.spice,$(SCH))
+PYTHON   ?= python3
+
+.PHONY: all netlist sim signoff test plots clean
+
+all: netlist
+
+netlist: $(NETLISTS) $(SUBCKTS)
+
+# xschem exits 10 on success in batch mode, so the netlist itself is checked
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	-@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $*.sch >/dev/null 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no netlist for $*"; exit 1; }
+
+# the same netlist with its .subckt lines restored, for standalone benches
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+clean:
+	rm -rf build
+
+# the main job: the closed loop at tt, printing its figures
+sim: netlist
+	signoff sim signoff/mdll.toml loop --corner tt
+
+signoff: netlist
+	signoff run signoff/mdll.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# tuning curves and lock transient at tt, from the benches' own data
+plots: netlist
+	signoff sim signoff/mdll.toml ring --corner tt
+	signoff sim signoff/mdll.toml loop --corner tt
+	$(PYTHON) tools/plots.py tuning build/signoff/mdll.sim.ring/spec/ring/tt/tuning.csv doc/img/tuning_tt.png "Tuning curves, ring bench, tt, schematic"
+	$(PYTHON) tools/plots.py lock build/signoff/mdll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png "Lock transient, loop bench, tt, schematic"

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: band choice by short ring runs, pump gain, then the whole core from the fast preset."""
+import argparse
+import csv
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+FREF = 50e6
+TARGET_HZ = 800e6
+VMID = 0.9
+BEHAVIOURAL = ROOT / "spice" / "behavioural"
+
+# stand-ins by block: file and the Verilog it needs compiled beside the deck
+STAND_INS = {
+    "ring": ("ring.spice", None),
+    "seldiv": ("seldiv.spice", "seldiv.v"),
+    "pfd": ("pfd.spice", None),
+    "cp": ("cp.spice", None),
+    "se2d": ("conv.spice", None),
+    "d2s": ("conv.spice", None),
+    "bias": ("conv.spice", None),
+    "dcc": ("conv.spice", None),
+    "clkmux": ("conv.spice", None),
+    "outbuf": ("conv.spice", None),
+}
+
+
+def fail(message):
+    print(f"loop bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("missing " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def subckts(text):
+    """Split SPICE text into (name, block) pairs and the lines outside any block."""
+    blocks, outside, current, name = [], [], None, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current, name = [line], words[1].lower()
+        elif current is not None:
+            current.append(line)
+            if words and words[0].lower() == ".ends":
+                blocks.append((name, "\n".join(current)))
+                current = None
+        else:
+            outside.append(line)
+    if current is not None:
+        fail(f"unterminated .subckt {name}")
+    return blocks, outside
+
+
+def cell_library(netlist_path, behavioural, workdir):
+    """The cells' netlist, with the named blocks swapped for their stand-ins."""
+    text = pathlib.Path(netlist_path).read_text()
+    blocks, outside = subckts(text)
+    kept = [line for line in outside if line.strip().lower() != ".end"]
+    kept += [block for name, block in blocks if name not in behavioural]
+    for block in sorted(behavioural):
+        if block == "ring":
+            continue
+        if block not in STAND_INS:
+            fail(f"no stand-in for {block}")
+        source, verilog = STAND_INS[block]
+        stand_in = dict(subckts((BEHAVIOURAL / source).read_text())[0])
+        if block not in stand_in:
+            fail(f"{source} has no .subckt {block}")
+        kept.append(stand_in[block])
+        if verilog:
+            target = workdir / verilog.replace(".v", ".vvp")
+            run(["iverilog", "-g2012", "-o", str(target), str(BEHAVIOURAL / verilog)], workdir)
+    ring = BEHAVIOURAL / "ring.spice" if "ring" in behavioural else ROOT / "spice" / "ring.spice"
+    path = workdir / "library.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path, ring
+
+
+def run(command, workdir, log=None):
+    with open(log or os.devnull, "w") as out:
+        result = subprocess.run(command, cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"{' '.join(command)} failed (exit {result.returncode}); see {log}")
+
+
+def ngspice(deck_text, name, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    run(["ngspice", "-b", str(deck)], workdir, log)
+    text = log.read_text(errors="replace")
+    for pattern in (r"^Error", r"error:", r"Timestep too small", r"simulation\(s\) aborted"):
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            fail(f"{name}: ngspice reported a problem; see {log}")
+    return text
+
+
+def preamble(env, library, ring):
+    return "\n".join([
+        f"* thorn-edge loop bench, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {library}",
+        f".include {ring}",
+        ".options method=trap",
+        "",
+    ])
+
+
+CONTROL = [".control", "set num_threads=1"]
+
+
+def choose_band(env, library, ring, workdir):
+    """Band nearest 800 MHz at mid-compliance, and its gain, from short ring runs."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [preamble(env, library, ring),
+             "vdd vdd 0 {vdd}",
+             "xbias 0 ibn ibp vdd 0 bias",
+             "vrefp refp 0 0",
+             "vrefn refn 0 {vdd}",
+             "vsel sel 0 0",
+             "vselb selb 0 {vdd}",
+             "vctrl vctrl 0 0.9"]
+    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    lines += ["xring refp refn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
+              "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
+              "xd2sout x1p x1n ibp cko vdd 0 d2s",
+              "xd2sref refp refn ibp refc vdd 0 d2s",
+              ".ic v(x1p)=0 v(x1n)={vdd}",
+              *CONTROL,
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save v(x3p) v(x3n)"]
+    runs = [(band, VMID) for band in range(16)]
+    for index, (band, vctrl) in enumerate(runs):
+        lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+        lines += [f"alter vctrl dc = {vctrl}",
+                  "tran 5p 24n 0 20p",
+                  f"wrdata band_{index}.dat v(x3p)-v(x3n)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    ngspice("\n".join(lines), "band", workdir)
+
+    freqs = [ring_frequency(workdir / f"band_{index}.dat") for index in range(len(runs))]
+    band = min(range(16), key=lambda code: abs(freqs[code] - TARGET_HZ))
+    for code, freq in enumerate(freqs):
+        print(f"band_f_mid_mhz_{code} = {freq / 1e6:.2f}")
+
+    # gain of the chosen band about mid-compliance
+    gain_lines = [line for line in lines if not line.startswith(("alter", "tran", "wrdata", "destroy"))
+                  and line not in (".endc", ".end", "")]
+    for index, vctrl in enumerate((VMID - 0.1, VMID + 0.1)):
+        gain_lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+        gain_lines += [f"alter vctrl dc = {vctrl}", "tran 5p 24n 0 20p",
+                       f"wrdata gain_{index}.dat v(x3p)-v(x3n)", "destroy all"]
+    gain_lines += [".endc", ".end", ""]
+    ngspice("\n".join(gain_lines), "gain", workdir)
+    f_low, f_high = (ring_frequency(workdir / f"gain_{index}.dat") for index in range(2))
+    kappa = abs(f_high - f_low) / 0.2 / freqs[band]
+    return band, freqs[band], kappa, f_high < f_low
+
+
+def ring_frequency(path):
+    table = measure.read_table(path)
+    t = table["time"]
+    v = table[[name for name in table.keys() if name != "time"][0]]
+    return measure.frequency(t, v, 0.0, 6)
+
+
+def pump_deck(env, library, ring, band, up, vcp1):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [preamble(env, library, ring),
+             "vdd vdd 0 {vdd}",
+             "xbias 0 ibn ibp vdd 0 bias"]
+    codes = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    codes.update({f"trim{bit}": 0 for bit in range(6)})
+    codes.update({"cp_en": 1, "los": 0, "vcp0": 0, "vcp1": vcp1, "dn": 0, "dnb": 1, "up": up, "upb": 1 - up})
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
+    lines += ["xcp up upb dn dnb ibp b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 cp_en los "
+              "vcp0 vcp1 vctrl vdd 0 cp"]
+    return lines
+
+
+def pump_gain(env, library, ring, band, workdir):
+    """Pump current at mid-compliance, the loop capacitance from a free ramp, the fast preset."""
+    common = pump_deck(env, library, ring, band, up=1, vcp1=0)
+    held = common + ["vhold vctrl 0 0.9", *CONTROL, "op",
+                     "print -i(vhold)", ".endc", ".end", ""]
+    text = ngspice("\n".join(held), "pump_held", workdir)
+    match = re.search(r"-i\(vhold\)\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        fail("pump_held: no pump current printed")
+    icp = abs(float(match.group(1)))
+
+    free = common + [".ic v(vctrl)=1.0", *CONTROL, "set wr_singlescale", "set wr_vecnames",
+                     "tran 10p 20n 0 50p", "wrdata ramp.dat v(vctrl)", ".endc", ".end", ""]
+    ngspice("\n".join(free), "pump_ramp", workdir)
+    table = measure.read_table(workdir / "ramp.dat")
+    t, v = table["time"], table["v(vctrl)"]
+    early, late = t.searchsorted(5e-9), t.searchsorted(15e-9)
+    slope = abs(v[late] - v[early]) / (t[late] - t[early])
+
+    preset = pump_deck(env, library, ring, band, up=0, vcp1=1)
+    text = ngspice("\n".join(preset + [*CONTROL, "op", "print v(vctrl)", ".endc", ".end", ""]),
+                   "pump_preset", workdir)
+    match = re.search(r"v\(vctrl\)\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        fail("pump_preset: no preset voltage printed")
+    return icp, icp / slope, float(match.group(1))
+
+
+def main_deck(env, library, ring, band, nsel, periods, t_inject, v_start):
+    vdd = float(env["SIGNOFF_VDD"])
+    t_stop = t_inject + periods / FREF
+    steady = {f"band{bit}": band >> bit & 1 for bit in range(4)}
+    steady.update({f"nsel{bit}": nsel >> bit & 1 for bit in range(3)})
+    steady.update({f"trim{bit}": 0 for bit in range(6)})
+    steady.update({"acq": 1, "cp_en": 1, "bypass": 0, "los": 0, "hold": 1, "enb": 0, "vcp0": 0})
+    lines = [preamble(env, library, ring),
+             f".include {ROOT / 'spice' / 'mdll_core.spice'}",
+             "vdd vdd 0 {vdd}",
+             # reference: 50 MHz, 100 ps edges, through 500 ohm
+             f"vref refsrc 0 pulse(0 {vdd} 5n 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})",
+             "rref refsrc ref_in 500"]
+    for name, level in steady.items():
+        lines += [f"v{name} {name}_src 0 {vdd if level else 0}", f"r{name} {name}_src {name} 1k"]
+    edge = 100e-12
+    lines += [f"vrstb rstb_src 0 pwl(0 0 10n 0 {10e-9 + edge} {vdd})", "rrstb rstb_src rstb 1k",
+              f"vinj inj_en_src 0 pwl(0 0 {t_inject} 0 {t_inject + edge} {vdd})", "rinj inj_en_src inj_en 1k",
+              f"vcp1 vcp1_src 0 pwl(0 {vdd} {t_inject} {vdd} {t_inject + edge} 0)", "rvcp1 vcp1_src vcp1 1k",
+              "xcore ref_in clk_out band0 band1 band2 band3 nsel0 nsel1 nsel2",
+              "+ trim0 trim1 trim2 trim3 trim4 trim5 inj_en acq cp_en vcp0 vcp1 bypass los rstb hold enb",
+              "+ div miss sign ldet vctrl vdd 0 mdll_core",
+              "cload clk_out 0 200f",
+              # ring kicked off its DC point, and the duty corrector's integrator and average at mid
+              f".ic v(vctrl)={v_start} v(xcore.x1p)=0 v(xcore.x1n)={vdd}"
+              f" v(xcore.xdcc.vc)=0.71 v(xcore.xdcc.avg)={vdd / 2}",
+              *CONTROL,
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save v(xcore.x3p) v(xcore.x3n) v(xcore.refdp) v(xcore.refdn) v(xcore.sel) v(vctrl)"
+              " v(clk_out) i(vdd) v(vdd)",
+              f"tran 25p {t_stop} 0 25p",
+              "wrdata loop.dat v(xcore.x3p)-v(xcore.x3n) v(xcore.refdp)-v(xcore.refdn) v(xcore.sel)"
+              " v(vctrl) v(clk_out) i(vdd) v(vdd)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), t_stop
+
+
+def figures(workdir, vdd, nsel, t_inject, t_stop):
+    table = measure.read_table(workdir / "loop.dat")
+    names = [name for name in table.keys() if name != "time"]
+    t = table["time"]
+    x3, refd, sel, vctrl, clk_out, i_vdd, v_vdd = (table[name] for name in names)
+    n = 12 + nsel
+
+    t_fb = measure.crossings(t, x3, 0.0, "rise")
+    t_ref = measure.crossings(t, refd, 0.0, "rise")
+    t_open = measure.crossings(t, sel, vdd / 2, "rise")
+    t_close = measure.crossings(t, sel, vdd / 2, "fall")
+    t_close = t_close[t_close > t_open[0]] if len(t_open) else t_close
+    errors = measure.window_errors(t_ref, t_fb, t_open, t_close)
+
+    with open(workdir / "lock.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["k", "t_us", "e_ps", "vctrl_v"])
+        for k, (opened, e) in enumerate(zip(t_open, errors)):
+            writer.writerow([k, f"{opened * 1e6:.5f}", f"{e * 1e12:.2f}",
+                             f"{vctrl[t.searchsorted(opened)]:.4f}"])
+
+    print(f"windows = {len(errors)}")
+    print(f"lock_error_ps = {measure.lock_error(errors, 10) * 1e12:.2f}")
+    period = 1 / (n * FREF)
+    print(f"min_pulse_pct = {measure.min_pulse_pct(t, clk_out, vdd / 2, period, t_inject):.2f}")
+    t_last = t_stop - 10 / FREF
+    return measure.mean_power(t, v_vdd, i_vdd, t_last, t_stop), vctrl[-1]
+
+
+def logic_power_w():
+    """The logic's power from the flow's report at typical conditions, where the flow has run."""
+    report = ROOT / "build" / "flow" / "power_typical.txt"
+    if not report.exists():
+        return None
+    match = re.search(r"^total_power_w\s*=\s*([-+0-9.eE]+)", report.read_text(), re.MULTILINE)
+    if not match:
+        fail(f"{report} has no total_power_w line")
+    return float(match.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help="blocks replaced by their stand-ins, comma separated")
+    parser.add_argument("--periods", type=int, default=60, help="reference periods after injection starts")
+    parser.add_argument("--nsel", type=int, default=4, help="N = 12 + NSEL")
+    args = parser.parse_args()
+    env = environment()
+    workdir = pathlib.Path(env["SIGNOFF_DIR"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+    behavioural = {name.strip() for name in args.behavioural.split(",") if name.strip()}
+    if behavioural:
+        print(f"note: behavioural stand-ins for {', '.join(sorted(behavioural))}")
+
+    library, ring = cell_library(env["SIGNOFF_NETLIST"], behavioural, workdir)
+    band, f_band, kappa, slows_with_vctrl = choose_band(env, library, ring, workdir)
+    if not slows_with_vctrl:
+        fail("the ring speeds up as VCTRL rises; the pump's polarity assumes the opposite")
+    icp, c_loop, v_fast = pump_gain(env, library, ring, band, workdir)
+    alpha = measure.loop_alpha(kappa, icp, c_loop, FREF)
+    print(f"band = {band}")
+    print(f"f_band_mhz = {f_band / 1e6:.2f}")
+    print(f"kappa_per_v = {kappa:.4f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"c_loop_pf = {c_loop * 1e12:.3f}")
+    print(f"vctrl_fast_v = {v_fast:.3f}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"loop_bw_mhz = {measure.loop_bandwidth(alpha, FREF) / 1e6:.3f}")
+
+    t_inject = 60e-9
+    deck, t_stop = main_deck(env, library, ring, band, args.nsel, args.periods, t_inject, v_fast)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ngspice(deck, "loop", workdir)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    analog_w, vctrl_end = figures(workdir, vdd, args.nsel, t_inject, t_stop)
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
+    print(f"analog_power_mw = {analog_w * 1e3:.3f}")
+    logic_w = logic_power_w()
+    if logic_w is None:
+        print("note: power_mw is not printed because the flow's logic power at typical is not there yet")
+    else:
+        print(f"power_mw = {(analog_w + logic_w) * 1e3:.3f}")
+    print(f"cpu_s_loop = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()

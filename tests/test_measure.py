@@ -1,0 +1,297 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+
+
+def write(tmp_path, text, name="table.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def square(period, high, cycles, rise=10 * PS, start=0.0):
+    """Trapezoid clock: rises at start + k*period, 50% to 50% high time `high`."""
+    t, v = [], []
+    for k in range(cycles):
+        edge = start + k * period
+        t += [edge, edge + rise, edge + high, edge + high + rise]
+        v += [0.0, 1.8, 1.8, 0.0]
+    return np.array(t), np.array(v)
+
+
+# read_table
+def test_read_table_ngspice_file():
+    table = measure.read_table(CASES / "wrdata_rc.txt")
+    assert list(table) == ["time", "v(a)", "v(b)", "i(V1)"]
+    assert table["time"].size == 80
+    assert table["time"][1] == pytest.approx(2e-12)
+    assert table["v(a)"][1] == pytest.approx(3.6e-3)
+    assert table["i(V1)"][1] == pytest.approx(-3.59281437e-06)
+
+
+def test_read_table_case_fallback():
+    table = measure.read_table(CASES / "wrdata_rc.txt")
+    assert table["i(v1)"] is table["i(V1)"]
+
+
+def test_read_table_unknown_column():
+    table = measure.read_table(CASES / "wrdata_rc.txt")
+    with pytest.raises(KeyError, match=r"v\(c\)"):
+        table["v(c)"]
+    with pytest.raises(ValueError, match=r"v\(c\)"):
+        table["v(c)"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_read_table_live_ngspice(tmp_path):
+    deck = (CASES / "wrdata_rc.cir").read_text()
+    (tmp_path / "deck.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    fresh = measure.read_table(tmp_path / "wrdata_rc.txt")
+    kept = measure.read_table(CASES / "wrdata_rc.txt")
+    assert list(fresh) == list(kept)
+    for name in kept:
+        np.testing.assert_allclose(fresh[name], kept[name], rtol=1e-6, atol=1e-15)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    ("time v(a)\n", "no data"),
+    ("time v(a)\n0 1\n1e-9\n", "2 fields|1 fields"),
+    ("time v(a)\n0 1\n1e-9 2 3\n", "3 fields"),
+    ("time v(a)\n0 1\n1e-9 abc\n", "not a number"),
+    ("time v(a)\n0 1\n1e-9 nan\n", "non-finite"),
+    ("0 1\n1e-9 2\n", "wr_vecnames"),
+    ("time v(a) time v(b)\n0 1 0 2\n", "wr_singlescale"),
+])
+def test_read_table_garbled(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_table(write(tmp_path, text))
+
+
+# crossings
+def test_crossings_triangle():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    np.testing.assert_allclose(measure.crossings(t, v, 0.5), [0.25, 2.25])
+    np.testing.assert_allclose(measure.crossings(t, v, 0.5, "fall"), [1.75, 3.75])
+
+
+def test_crossings_touching_level_is_no_edge():
+    t = np.arange(5.0)
+    v = np.array([0.0, 1.0, 0.0, 1.0, 2.0])
+    np.testing.assert_allclose(measure.crossings(t, v, 1.0), [3.0])
+    assert measure.crossings(t, v, 1.0, "fall").size == 0
+
+
+def test_crossings_bad_input():
+    with pytest.raises(ValueError, match="edge"):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(ValueError, match="samples"):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError, match="monotonic"):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+# frequency
+def test_frequency_sine():
+    t = np.linspace(0, 100 * NS, 20001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 123e6 * t)
+    assert measure.frequency(t, v, 0.9, 10) == pytest.approx(123e6, rel=1e-5)
+
+
+def test_frequency_uses_last_periods():
+    t1, v1 = square(2 * NS, 1 * NS, 10)
+    t2, v2 = square(1 * NS, 0.5 * NS, 10, start=20 * NS)
+    t, v = np.concatenate([t1, t2]), np.concatenate([v1, v2])
+    assert measure.frequency(t, v, 0.9, 5) == pytest.approx(1e9, rel=1e-9)
+
+
+def test_frequency_too_few_periods():
+    t, v = square(1 * NS, 0.5 * NS, 4)
+    assert measure.frequency(t, v, 0.9, 3) == pytest.approx(1e9)
+    with pytest.raises(ValueError, match="periods"):
+        measure.frequency(t, v, 0.9, 4)
+
+
+# band_overlap_pct
+def test_band_overlap():
+    low, high = (600e6, 700e6), (660e6, 800e6)
+    expected = 100 * 40 / 660
+    assert measure.band_overlap_pct(low, high) == pytest.approx(expected)
+    assert measure.band_overlap_pct(high, low) == pytest.approx(expected)
+
+
+def test_band_gap_is_negative():
+    low, high = (600e6, 650e6), (660e6, 800e6)
+    expected = -100 * 10 / 660
+    assert measure.band_overlap_pct(low, high) == pytest.approx(expected)
+    assert measure.band_overlap_pct(high, low) == pytest.approx(expected)
+
+
+def test_band_nested():
+    outer, inner = (600e6, 900e6), (700e6, 800e6)
+    assert measure.band_overlap_pct(outer, inner) == pytest.approx(100 * 100 / 700)
+    assert measure.band_overlap_pct(inner, outer) == pytest.approx(100 * 100 / 700)
+
+
+@pytest.mark.parametrize("band", [(700e6, 600e6), (0.0, 600e6), (-1.0, 600e6), (600e6,), None])
+def test_band_bad_input(band):
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct(band, (600e6, 700e6))
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct((600e6, 700e6), band)
+
+
+# window_errors
+def test_window_errors():
+    period = 20 * NS
+    rises = [k * period for k in range(4)] + [4 * period]
+    falls = [-5 * NS] + [k * period + 10 * NS for k in range(4)]
+    ref = [k * period + 5 * NS for k in range(4)]
+    ref[2] = 2 * period + 15 * NS
+    fb = [0 * period + 5 * NS + 30 * PS, 1 * period + 5 * NS - 20 * PS,
+          2 * period + 6 * NS, 3 * period - 2 * NS, 3 * period + 5 * NS, 3 * period + 7 * NS]
+
+    e = measure.window_errors(ref, fb, rises, falls)
+    assert e.size == 4
+    assert e[0] == pytest.approx(30 * PS, abs=1e-16)
+    assert e[1] == pytest.approx(-20 * PS, abs=1e-16)
+    assert math.isnan(e[2])
+    assert e[3] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_window_errors_no_fb_edge():
+    e = measure.window_errors([5 * NS], [], [0.0], [10 * NS])
+    assert e.size == 1 and math.isnan(e[0])
+
+
+def test_window_errors_overlapping_windows():
+    with pytest.raises(ValueError, match="opens again"):
+        measure.window_errors([5 * NS], [6 * NS], [0.0, 2 * NS], [10 * NS, 12 * NS])
+
+
+# lock_error
+def test_lock_error_worst_of_tail():
+    assert measure.lock_error([-900 * PS, 5 * PS, -8 * PS], 2) == pytest.approx(8 * PS)
+    assert measure.lock_error([-900 * PS, -8 * PS, 5 * PS], 2) == pytest.approx(8 * PS)
+    assert measure.lock_error([-900 * PS, 8 * PS, -5 * PS], 2) == pytest.approx(8 * PS)
+
+
+def test_lock_error_nan_before_tail_is_ignored():
+    assert measure.lock_error([np.nan, 3 * PS, 4 * PS], 2) == pytest.approx(4 * PS)
+
+
+def test_lock_error_rejects():
+    with pytest.raises(ValueError, match="only 2"):
+        measure.lock_error([1 * PS, 2 * PS], 3)
+    with pytest.raises(ValueError, match="no ref or fb edge"):
+        measure.lock_error([1 * PS, 2 * PS, np.nan], 2)
+
+
+# pulse_widths and min_pulse_pct
+def test_pulse_widths():
+    t, v = square(10 * NS, 3 * NS, 4)
+    highs, lows = measure.pulse_widths(t, v, 0.9, 0.0)
+    np.testing.assert_allclose(highs, [3 * NS] * 4, rtol=1e-9)
+    np.testing.assert_allclose(lows, [7 * NS] * 3, rtol=1e-9)
+
+
+def test_pulse_widths_skip_partial_pulse():
+    t, v = square(10 * NS, 3 * NS, 4)
+    highs, lows = measure.pulse_widths(t, v, 0.9, 1 * NS)
+    np.testing.assert_allclose(highs, [3 * NS] * 3, rtol=1e-9)
+    np.testing.assert_allclose(lows, [7 * NS] * 3, rtol=1e-9)
+
+
+def test_min_pulse_short_high():
+    t, v = square(10 * NS, 3 * NS, 4)
+    assert measure.min_pulse_pct(t, v, 0.9, 10 * NS, 0.0) == pytest.approx(30.0)
+
+
+def test_min_pulse_short_low():
+    t, v = square(10 * NS, 8 * NS, 4)
+    assert measure.min_pulse_pct(t, v, 0.9, 10 * NS, 0.0) == pytest.approx(20.0)
+
+
+def test_min_pulse_single_short_pulse():
+    t, v = square(10 * NS, 5 * NS, 6)
+    t[(t > 34.5 * NS) & (t < 36 * NS)] -= 1 * NS
+    assert measure.min_pulse_pct(t, v, 0.9, 10 * NS, 0.0) == pytest.approx(40.0)
+    assert measure.min_pulse_pct(t, v, 0.9, 10 * NS, 36 * NS) == pytest.approx(50.0)
+
+
+def test_min_pulse_none():
+    t, v = square(10 * NS, 3 * NS, 2)
+    with pytest.raises(ValueError, match="no full pulse"):
+        measure.min_pulse_pct(t, v, 0.9, 10 * NS, 12 * NS)
+
+
+# mean_power
+def test_mean_power_sign():
+    t = np.linspace(0, 10 * NS, 11)
+    v = np.full_like(t, 1.8)
+    i = np.full_like(t, -1e-3)
+    assert measure.mean_power(t, v, i, 2 * NS, 8 * NS) == pytest.approx(1.8e-3)
+    assert measure.mean_power(t, v, -i, 2 * NS, 8 * NS) == pytest.approx(-1.8e-3)
+
+
+def test_mean_power_interpolates_ends():
+    t = np.arange(11.0)
+    v = np.ones_like(t)
+    i = -t
+    assert measure.mean_power(t, v, i, 2.5, 7.5) == pytest.approx(5.0)
+    assert measure.mean_power(t, v, i, 0.0, 2.5) == pytest.approx(1.25)
+
+
+def test_mean_power_rejects():
+    t = np.arange(11.0)
+    v = np.ones_like(t)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.mean_power(t, v, -t, 5.0, 11.0)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.mean_power(t, v, -t, -1.0, 5.0)
+    with pytest.raises(ValueError, match="not before"):
+        measure.mean_power(t, v, -t, 5.0, 5.0)
+    with pytest.raises(ValueError, match="samples"):
+        measure.mean_power(t, v, -t[:-1], 1.0, 5.0)
+
+
+# loop_alpha and loop_bandwidth
+def test_loop_alpha():
+    assert measure.loop_alpha(0.18, 140e-6, 10e-12, 50e6) == pytest.approx(0.0504)
+
+
+def test_loop_bandwidth():
+    assert measure.loop_bandwidth(0.2, 50e6) == pytest.approx(1.7757e6, rel=1e-4)
+    assert measure.loop_bandwidth(0.05, 50e6) == pytest.approx(408.2e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("alpha", [0.0, 1.0, -0.1, 1.5, float("nan")])
+def test_loop_bandwidth_rejects(alpha):
+    with pytest.raises(ValueError, match="outside"):
+        measure.loop_bandwidth(alpha, 50e6)
+
+
+def test_loop_alpha_rejects():
+    with pytest.raises(ValueError, match="outside"):
+        measure.loop_alpha(4.0, 140e-6, 10e-12, 50e6)
+    with pytest.raises(ValueError, match="icp"):
+        measure.loop_alpha(0.18, 0.0, 10e-12, 50e6)

@@ -1,0 +1,290 @@
+"""Waveform measurements shared by the benches (ngspice wrdata tables, edges, loop figures)."""
+
+import math
+import os
+
+import numpy as np
+
+
+class MissingColumn(KeyError, ValueError):
+    """A column asked for is not in the table."""
+
+    def __str__(self):
+        return str(self.args[0]) if self.args else ""
+
+
+class Table(dict):
+    """Columns of one wrdata file, keyed by the names ngspice wrote.
+
+    ngspice writes each name as it was typed on the wrdata line, so an unknown key falls back to
+    a case-insensitive match (v(out) finds v(OUT)). A name with no match raises MissingColumn.
+    """
+
+    def __init__(self, columns, source):
+        super().__init__(columns)
+        self.source = source
+
+    def __missing__(self, key):
+        if isinstance(key, str):
+            matches = [name for name in self if name.lower() == key.lower()]
+            if len(matches) == 1:
+                return dict.__getitem__(self, matches[0])
+        raise MissingColumn(
+            f"{self.source}: no column {key!r} (columns: {', '.join(self)})"
+        )
+
+
+# table reader
+def read_table(path):
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+
+    with open(path, encoding="ascii", errors="replace") as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, start=1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header_line, names = lines[0]
+    if all(_is_number(name) for name in names):
+        raise ValueError(
+            f"{path}: first line holds numbers, not vector names (was wr_vecnames set?)"
+        )
+    if len(set(names)) != len(names):
+        raise ValueError(
+            f"{path}: repeated column names {names} (was wr_singlescale set?)"
+        )
+
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: header but no data rows")
+
+    data = np.empty((len(rows), len(names)))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise ValueError(
+                f"{path}:{number}: {len(fields)} fields, expected {len(names)}"
+            )
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: non-finite value {field!r}")
+            data[row, column] = value
+
+    return Table({name: data[:, column].copy() for column, name in enumerate(names)}, path)
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# argument checks
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and value must be one-dimensional arrays")
+    if t.shape != v.shape:
+        raise ValueError(f"time has {t.size} samples but value has {v.size}")
+    if t.size < 2:
+        raise ValueError(f"waveform has {t.size} samples, need at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinite samples")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+def _edge_times(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise ValueError(f"{name} must be a one-dimensional array")
+    if np.any(np.isnan(times)):
+        raise ValueError(f"{name} holds NaN")
+    return np.sort(times)
+
+
+def _count(value, name):
+    try:
+        whole = int(value) == value and not isinstance(value, bool) and value >= 1
+    except (TypeError, ValueError):
+        whole = False
+    if not whole:
+        raise ValueError(f"{name} must be a positive integer, got {value!r}")
+    return int(value)
+
+
+def _positive(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not (math.isfinite(number) and number > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return number
+
+
+# edges
+def crossings(t, v, level, edge="rise"):
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t, v = _waveform(t, v)
+    if not math.isfinite(level):
+        raise ValueError(f"level must be finite, got {level!r}")
+
+    # A sample exactly at the level counts as below it, so rises and falls always alternate.
+    above = v > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, periods):
+    periods = _count(periods, "periods")
+    rises = crossings(t, v, level, "rise")
+    if rises.size < periods + 1:
+        raise ValueError(
+            f"{periods} periods asked for but only {max(rises.size - 1, 0)} full periods found"
+        )
+    span = rises[-1] - rises[-1 - periods]
+    if span <= 0:
+        raise ValueError("rising crossings do not advance in time")
+    return periods / span
+
+
+def pulse_widths(t, v, level, t_start):
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= t_start]
+    falls = falls[falls >= t_start]
+
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+
+    widths = np.diff(times)
+    highs = widths[rising[:-1]]
+    lows = widths[~rising[:-1]]
+    return highs, lows
+
+
+def min_pulse_pct(t, v, level, period, t_start):
+    period = _positive(period, "period")
+    highs, lows = pulse_widths(t, v, level, t_start)
+    if highs.size + lows.size == 0:
+        raise ValueError(f"no full pulse after t = {t_start!r} s")
+    return 100.0 * np.concatenate([highs, lows]).min() / period
+
+
+# bands
+def band_overlap_pct(range_a, range_b):
+    bands = []
+    for name, band in (("range_a", range_a), ("range_b", range_b)):
+        try:
+            fmin, fmax = (float(f) for f in band)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} must be an (fmin, fmax) pair, got {band!r}") from None
+        _positive(fmin, f"{name} fmin")
+        _positive(fmax, f"{name} fmax")
+        if fmin > fmax:
+            raise ValueError(f"{name} has fmin {fmin} above fmax {fmax}")
+        bands.append((fmin, fmax))
+
+    (fmin_a, fmax_a), (fmin_b, fmax_b) = bands
+    low = max(fmin_a, fmin_b)
+    return 100.0 * (min(fmax_a, fmax_b) - low) / low
+
+
+# loop error
+def window_errors(t_ref, t_fb, t_win_rise, t_win_fall):
+    t_ref = _edge_times(t_ref, "t_ref")
+    t_fb = _edge_times(t_fb, "t_fb")
+    rises = _edge_times(t_win_rise, "t_win_rise")
+    falls = _edge_times(t_win_fall, "t_win_fall")
+
+    errors = []
+    for k, opened in enumerate(rises):
+        later = falls[falls > opened]
+        if later.size == 0:
+            break
+        closed = later[0]
+        if k + 1 < rises.size and rises[k + 1] < closed:
+            raise ValueError(
+                f"window opened at {opened:.6e} s opens again at {rises[k + 1]:.6e} s "
+                f"before it closes at {closed:.6e} s"
+            )
+        ref = t_ref[(t_ref >= opened) & (t_ref <= closed)]
+        fb = t_fb[(t_fb >= opened) & (t_fb <= closed)]
+        errors.append(fb[0] - ref[0] if ref.size and fb.size else np.nan)
+    return np.array(errors, dtype=float)
+
+
+def lock_error(e, last):
+    last = _count(last, "last")
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1:
+        raise ValueError("e must be a one-dimensional array")
+    if e.size < last:
+        raise ValueError(f"{last} windows asked for but only {e.size} measured")
+    tail = e[-last:]
+    missing = np.flatnonzero(np.isnan(tail))
+    if missing.size:
+        raise ValueError(
+            f"{missing.size} of the last {last} windows have no ref or fb edge "
+            f"(first at index {e.size - last + missing[0]})"
+        )
+    return float(np.max(np.abs(tail)))
+
+
+# power
+def mean_power(t, v, i, t0, t1):
+    t, v = _waveform(t, v)
+    _, i = _waveform(t, i)
+    if not t0 < t1:
+        raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(
+            f"[{t0!r}, {t1!r}] s is not inside the simulated [{t[0]!r}, {t[-1]!r}] s"
+        )
+
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate([[t0], t[inside], [t1]])
+    power = -np.interp(grid, t, v) * np.interp(grid, t, i)
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+    return float(energy / (t1 - t0))
+
+
+# loop design
+def loop_alpha(kappa_per_v, icp, c, fref):
+    kappa = _positive(kappa_per_v, "kappa_per_v")
+    icp = _positive(icp, "icp")
+    c = _positive(c, "c")
+    fref = _positive(fref, "fref")
+    alpha = kappa * icp / (c * fref)
+    _check_alpha(alpha)
+    return alpha
+
+
+def loop_bandwidth(alpha, fref):
+    _check_alpha(alpha)
+    fref = _positive(fref, "fref")
+    return -math.log(1.0 - alpha) * fref / (2.0 * math.pi)
+
+
+def _check_alpha(alpha):
+    if not (isinstance(alpha, (int, float, np.floating, np.integer)) and 0.0 < alpha < 1.0):
+        raise ValueError(f"alpha = {alpha!r} is outside (0, 1)")
