@@ -304,7 +304,7 @@ def logic_power_w():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="blocks replaced by their stand-ins, comma separated")
-    parser.add_argument("--periods", type=int, default=60, help="reference periods after injection starts")
+    parser.add_argument("--periods", type=int, default=40, help="reference periods after injection starts")
     parser.add_argument("--nsel", type=int, default=4, help="N = 12 + NSEL")
     args = parser.parse_args()
     env = environment()
@@ -330,7 +330,7 @@ def main():
     print(f"alpha = {alpha:.4f}")
     print(f"loop_bw_mhz = {measure.loop_bandwidth(alpha, FREF) / 1e6:.3f}")
 
-    t_inject = 60e-9
+    t_inject = 30e-9
     deck, t_stop = main_deck(env, library, ring, band, args.nsel, args.periods, t_inject, v_fast)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice(deck, "loop", workdir)

@@ -92,23 +92,28 @@ xcpt up upb dn dnb ib vss vss vss vss vss vss vss vss vss vss vdd vss p0 p1 vct 
 
 .control
 set num_threads=1
+op
+let vs = v(vddd)
+set vsv = $&vs
 
 * pump currents over compliance
 dc vc 0.35 1.45 0.05
-let i_idle = i(vc)
-alter vup dc=$&vsup
+let i_idle = dc1.i(vc)
+alter vup dc=$vsv
 alter vupb dc=0
 dc vc 0.35 1.45 0.05
 let i_up = -dc2.i(vc)
 alter vup dc=0
-alter vupb dc=$&vsup
-alter vdn dc=$&vsup
+alter vupb dc=$vsv
+alter vdn dc=$vsv
 alter vdnb dc=0
 dc vc 0.35 1.45 0.05
 let i_dn = dc3.i(vc)
+let i_up = dc2.i_up
+let i_idle = dc1.i_idle
 let mismatch_pct = 100*(i_dn - i_up)/(0.5*(i_dn + i_up))
 echo "=== pump currents (uA) and DN-UP mismatch (%) versus VCTRL"
-print dc2.v(v-sweep) i_up*1e6 i_dn*1e6 mismatch_pct i_idle
+print v(v-sweep) i_up*1e6 i_dn*1e6 mismatch_pct i_idle
 meas dc mismatch_max_pct max mismatch_pct
 meas dc mismatch_min_pct min mismatch_pct
 meas dc i_up_min min i_up
@@ -118,32 +123,32 @@ meas dc i_dn_min min i_dn
 echo "=== pump off, current into VCTRL (A)"
 alter ven dc=0
 dc vc 0.35 1.45 0.55
-let off_en_dn = i(vc)
+let off_en_dn = dc4.i(vc)
 alter vdn dc=0
-alter vdnb dc=$&vsup
-alter vup dc=$&vsup
+alter vdnb dc=$vsv
+alter vup dc=$vsv
 alter vupb dc=0
 dc vc 0.35 1.45 0.55
-let off_en_up = i(vc)
-alter ven dc=$&vsup
-alter vlos dc=$&vsup
+let off_en_up = dc5.i(vc)
+alter ven dc=$vsv
+alter vlos dc=$vsv
 dc vc 0.35 1.45 0.55
-let off_los_up = i(vc)
+let off_los_up = dc6.i(vc)
 alter vup dc=0
-alter vupb dc=$&vsup
-alter vdn dc=$&vsup
+alter vupb dc=$vsv
+alter vdn dc=$vsv
 alter vdnb dc=0
 dc vc 0.35 1.45 0.55
-let off_los_dn = i(vc)
-print v(v-sweep) off_en_up off_en_dn off_los_up off_los_dn
+let off_los_dn = dc7.i(vc)
+print v(v-sweep) dc5.off_en_up dc4.off_en_dn dc6.off_los_up off_los_dn
 alter vlos dc=0
 alter vdn dc=0
-alter vdnb dc=$&vsup
+alter vdnb dc=$vsv
 
 * trim DAC with the pump idle, codes as TRIM5..TRIM0
 echo "=== trim DAC current into VCTRL at 0.9 V (nA)"
-alter ven dc=$&vsup
-alter vt5 dc=$&vsup
+alter ven dc=$vsv
+alter vt5 dc=$vsv
 alter vt4 dc=0
 alter vt3 dc=0
 alter vt2 dc=0
@@ -152,12 +157,12 @@ alter vt0 dc=0
 op
 let dac_on_m32 = i(vc)*1e9
 print dac_on_m32
-alter vt5 dc=$&vsup
-alter vt4 dc=$&vsup
-alter vt3 dc=$&vsup
-alter vt2 dc=$&vsup
-alter vt1 dc=$&vsup
-alter vt0 dc=$&vsup
+alter vt5 dc=$vsv
+alter vt4 dc=$vsv
+alter vt3 dc=$vsv
+alter vt2 dc=$vsv
+alter vt1 dc=$vsv
+alter vt0 dc=$vsv
 op
 let dac_on_m1 = i(vc)*1e9
 print dac_on_m1
@@ -175,21 +180,21 @@ alter vt4 dc=0
 alter vt3 dc=0
 alter vt2 dc=0
 alter vt1 dc=0
-alter vt0 dc=$&vsup
+alter vt0 dc=$vsv
 op
 let dac_on_p1 = i(vc)*1e9
 print dac_on_p1
 alter vt5 dc=0
-alter vt4 dc=$&vsup
-alter vt3 dc=$&vsup
-alter vt2 dc=$&vsup
-alter vt1 dc=$&vsup
-alter vt0 dc=$&vsup
+alter vt4 dc=$vsv
+alter vt3 dc=$vsv
+alter vt2 dc=$vsv
+alter vt1 dc=$vsv
+alter vt0 dc=$vsv
 op
 let dac_on_p31 = i(vc)*1e9
 print dac_on_p31
 alter ven dc=0
-alter vt5 dc=$&vsup
+alter vt5 dc=$vsv
 alter vt4 dc=0
 alter vt3 dc=0
 alter vt2 dc=0
@@ -198,12 +203,12 @@ alter vt0 dc=0
 op
 let dac_off_m32 = i(vc)*1e9
 print dac_off_m32
-alter vt5 dc=$&vsup
-alter vt4 dc=$&vsup
-alter vt3 dc=$&vsup
-alter vt2 dc=$&vsup
-alter vt1 dc=$&vsup
-alter vt0 dc=$&vsup
+alter vt5 dc=$vsv
+alter vt4 dc=$vsv
+alter vt3 dc=$vsv
+alter vt2 dc=$vsv
+alter vt1 dc=$vsv
+alter vt0 dc=$vsv
 op
 let dac_off_m1 = i(vc)*1e9
 print dac_off_m1
@@ -221,20 +226,20 @@ alter vt4 dc=0
 alter vt3 dc=0
 alter vt2 dc=0
 alter vt1 dc=0
-alter vt0 dc=$&vsup
+alter vt0 dc=$vsv
 op
 let dac_off_p1 = i(vc)*1e9
 print dac_off_p1
 alter vt5 dc=0
-alter vt4 dc=$&vsup
-alter vt3 dc=$&vsup
-alter vt2 dc=$&vsup
-alter vt1 dc=$&vsup
-alter vt0 dc=$&vsup
+alter vt4 dc=$vsv
+alter vt3 dc=$vsv
+alter vt2 dc=$vsv
+alter vt1 dc=$vsv
+alter vt0 dc=$vsv
 op
 let dac_off_p31 = i(vc)*1e9
 print dac_off_p31
-alter ven dc=$&vsup
+alter ven dc=$vsv
 alter vt0 dc=0
 alter vt1 dc=0
 alter vt2 dc=0
@@ -380,9 +385,9 @@ echo "=== power (W), detector over the windows, pump idle between 1.40 and 1.49 
 meas tran i_pfd avg i(vddp) from=1.5u to=1.74u
 meas tran i_cp_idle avg i(vdd) from=1.40u to=1.49u
 meas tran i_cp_win avg i(vdd) from=1.5u to=1.74u
-let p_pfd = -i_pfd*$&vsup
-let p_cp_idle = -i_cp_idle*$&vsup
-let p_cp_windows = -i_cp_win*$&vsup
+let p_pfd = -i_pfd*$vsv
+let p_cp_idle = -i_cp_idle*$vsv
+let p_cp_windows = -i_cp_win*$vsv
 print p_pfd p_cp_idle p_cp_windows
 .endc
 .end

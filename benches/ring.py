@@ -11,14 +11,15 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 from tools import measure  # noqa: E402
 
-VCTRL_POINTS = (0.35, 0.55, 0.75, 0.9, 1.05, 1.25, 1.45)
+VCTRL_POINTS = (0.35, 0.75, 0.9, 1.05, 1.45)
 VCTRL_MID = 0.9
 BANDS = range(16)
 
-# Start-up is discarded, the rest of the run is averaged. 12 ps keeps 60 steps a period at 1.4 GHz.
-T_STOP_NS = 36
-T_SETTLE_NS = 14
-MAX_STEP_PS = 12
+# Start-up is discarded, the rest of the run is averaged. 13 ps keeps 50 steps a period up to
+# 1.5 GHz (top band at ff), and 18 ns leaves 4 periods at 230 MHz (band 0 at ss).
+T_STOP_NS = 26
+T_SETTLE_NS = 8
+MAX_STEP_PS = 13
 MIN_PERIODS = 4
 
 

@@ -10,15 +10,16 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include /work/main/build/cells/seldiv.spice
 .options method=trap
-.tran 10p {45*tr} 0 10p
+.tran 20p {45*tr} 0 20p
 .csparam tr={tr}
 .csparam tp={tp}
 .csparam vh={vsup/2}
 .csparam vsup={vsup}
 
-* ideal delay, unity gain
+* ideal delay, unity gain, no load on its input
 .subckt delay in out td=100p
-rin in a 50
+bi i 0 v = v(in)
+rin i a 50
 tl a 0 b 0 z0=50 td={td}
 rb b 0 50
 bo out 0 v = 2 * v(b)

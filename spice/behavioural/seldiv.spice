@@ -1,8 +1,8 @@
 * Behavioural select generator: seldiv.v through d_cosim (compiled to seldiv.vvp in the run folder)
-.subckt seldiv CK3 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS
-aadc [CK3 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB]
-+ [dck3 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] seldiv_in
-acore [dck3 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] [dsel dselb drefw dfbw ddiv dmiss]
+.subckt seldiv CK3 CK1 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS
+aadc [CK3 CK1 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB]
++ [dck3 dck1 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] seldiv_in
+acore [dck3 dck1 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] [dsel dselb drefw dfbw ddiv dmiss]
 + null seldiv_core
 adac [dsel dselb drefw dfbw ddiv dmiss] [SEL SELB REFW FBW DIV MISS] seldiv_out
 .model seldiv_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12

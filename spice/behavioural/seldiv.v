@@ -2,7 +2,7 @@
 // aligned start as the transistor cell, with its delays as parameters fitted from its bench.
 `timescale 1ps/1fs
 module seldiv_model (
-    input  wire ck3, refc, refs, nsel0, nsel1, nsel2, inj_en, acq, los, rstb,
+    input  wire ck3, ck1, refc, refs, nsel0, nsel1, nsel2, inj_en, acq, los, rstb,
     output reg  sel, output wire selb, output wire refw, output wire fbw,
     output reg  div, output reg miss
 );
@@ -29,7 +29,7 @@ module seldiv_model (
     always @(posedge refs) if (armed) refs_seen <= 1;
 
     // re-arm on enable and reset
-    always @(posedge inj_en) begin armed = 1; aligned = 1; refs_seen = 0; end
+    always @(posedge inj_en) begin armed = 1; aligned = 1; refs_seen = 1; end
     always @(negedge rstb) begin count = 0; sel = 0; armed = 1; aligned = 1; refs_seen = 0; end
 
     // count the ring's own edges; the one inside a window is the replaced Nth edge
@@ -44,8 +44,8 @@ module seldiv_model (
         div = (count < n / 2);
     end
 
-    // open a window
-    always @(negedge ck3) begin
+    // open a window on x1's falling edge, which leads x3's by two stages
+    always @(negedge ck1) begin
         if (rstb && inj_en && !los && !sel && !refs) begin
             if (armed && refs_seen) begin
                 aligned = 1; armed = 0; open_window;

@@ -12,4 +12,6 @@ ran at every band and VCTRL point.
 The composite load of the reference cell, read as a minimum nMOS with its gate at VDD from each
 output to the feed-forward net, was also tried. It is a few kilohms between nodes of different
 stages at full swing, so it pulled every node to about 0.55 V and the ring did not start (same
-prototype deck, band 0 and 15). It is left out of the first cut (see the schematic text).
+prototype deck, band 0 and 15). The load is now built as a separate pMOS per side whose gate is fed
+from the output through a long nMOS. The note "vco_stage: the composite load" gives the reasons
+and its measured effect.

@@ -1,0 +1,80 @@
+# thorn-edge
+
+thorn-edge is a multiplying DLL for SKY130 (sky130A, 1.8 V core devices). It takes a 50 MHz
+reference and gives N x 50 MHz (N = 12 to 18, 600 to 900 MHz) at 1.8 V +-5% from -40 to 125 C,
+with a duty-cycle corrector, as the sampling clock of a data converter on the same die (200 fF
+sampler load). Every N ring periods the reference's rising edge takes the place of the ring's own
+edge, which clears the ring's accumulated jitter.
+
+The ring is three feed-forward differential stages with a composite pMOS/nMOS load, after "Low-Power
+High-Tuning Range CMOS Ring Oscillator VCOs" (ICSE 2008, section II-A). A control voltage on the
+stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
+
+## Block diagram
+
+```
+                 +------------ x3 (the ring's own edge, before the mux) --------------+
+ REF_IN -> se2d -> refdrive -> REFD -> rmux -> m -> stage1 -> x1 -> stage2 -> x2 -> stage3 -+
+             |                   |        ^ SEL                 |
+             |              d2s_ref     seldiv <- CK3 <- d2s_fb <- x3
+             |                   |        ^  \                   +-> d2s_out -> dcc -> clkmux -> outbuf -> CLK_OUT
+             |                 REFC ------+   REFW, FBW -> pfd -> UP/DN -> cp -> VCTRL -> stages    ^
+             +-- REFS (CMOS copy) -> seldiv, clkmux (bypass) --------------------------------------+
+ bias (beta multiplier, start-up) -> IB of se2d, d2s, cp, dcc
+```
+
+The reference reaches the mux through a copy of the ring's stage (`refdrive`), so REFD has the
+ring's swing, common mode and slope, and the two `d2s` copies on the mux inputs see the same
+waveform. The detector therefore nulls the error where the mux sees it.
+
+| cell | kind | what it does |
+|---|---|---|
+| `vco_stage` | xschem | feed-forward delay cell, composite load, VCTRL on pMOS, 4 band legs |
+| `rmux` | xschem | differential 2:1 on the third stage's output, reference edge in with SEL |
+| `se2d` | xschem | 50 MHz CMOS reference to a skew-matched differential pair, and REFS |
+| `seldiv` | xschem | divide-by-N (N = 12 + NSEL), select window with its time-outs, aligned start, MISS, DIV |
+| `pfd` | xschem | tri-state detector with reset delay and window reset, SIGN and LDET flops |
+| `cp` | xschem | replica-biased pump with legs by band, signed 6-bit trim DAC, presets, 10 pF MIM |
+| `bias` | xschem | beta multiplier with start-up |
+| `d2s` | xschem | ring tap to a rail-to-rail clock (three copies) |
+| `dcc` | xschem | continuous duty-cycle corrector with HOLD |
+| `clkmux` | xschem | glitch-free 2:1 to the reference bypass, LOS releases a dead input |
+| `outbuf` | xschem | tapered inverters into 200 fF |
+| `ring` | SPICE | three stages and the mux (`spice/ring.spice`) |
+| `mdll_core` | SPICE | every analog block wired as above, codes as inputs (`spice/mdll_core.spice`) |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, xschem,
+Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is
+signed off. Today the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is
+not met yet with its reason, and every part of the specification not built yet.
+
+On a fresh machine, the main job (the closed loop at tt on transistors, printing its figures) is
+
+    make sim
+
+and the tests pass with
+
+    make test
+
+`make signoff` runs the whole sign-off, `make plots` remakes the PNGs in `doc/img/`, and
+`bash .ci/run` is what CI runs.
+
+LOOP_CPU
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells and their symbols; `xschem/gen/` holds the scripts that write them |
+| `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
+| `benches/` | the signoff benches `ring.py` and `loop.py`, and the block testbenches |
+| `tools/` | measurement code used by the benches, and the plot generator |
+| `tests/` | tests of the measurement code and plots; their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table, design-failure notes, plots |

@@ -1,0 +1,28 @@
+# vco_stage: a weak latch let the ring run in a second mode
+
+## Failing case
+
+With the first cut of the stage (latch M9/M10 at W=2 beside a 6 um feed-forward pair) the tuning
+curves of bands 4, 5, 14 and 15 at tt were not monotonic. In a prototype deck of the ring bench
+(first-pass schematics, tt, differential kick on X1) band 14 ran at 838.6 MHz with VCTRL at 0.9 V and
+at 878.3 MHz with VCTRL at 1.05 V, so the ring got faster as VCTRL rose.
+
+## Cause
+
+The ring has two stable modes at the same bias. In the slow mode X1P swings from -0.02 to 1.60 V.
+In the fast mode it swings from 0.07 to 1.49 V and the two halves of a stage no longer switch
+together, because the pull-up of one side comes from the feed-forward pMOS while the pull-down of
+the other comes from the primary nMOS, and only the latch ties them. Which mode the ring takes
+depends on the start and on the operating point. The same deck started with `uic` (every node at
+0 V but X1) gave band 15 at 889.9 MHz at 1.05 V, against 824.2 MHz from an operating-point start, and
+band 4 at 0.9 V came up in the fast mode from one start and in the slow mode from the other.
+
+## Fix
+
+The latch is now 2/3 of the feed-forward pair (W=10 beside W=15 in the current cell). With the latch
+at W=4 and the other first-pass sizes unchanged, both starts gave the same frequency within 0.6% at
+every point tried (bands 4 and 15, VCTRL 0.75 to 1.25 V), and every curve fell with VCTRL.
+
+The ring bench also starts the ring from a solved operating point with X1 held differentially
+(`.ic` without `uic`), so every node starts consistent with the kick, and the hold is gone after
+t = 0. After the fix the tuning bench is monotonic in VCTRL and in the band code at tt, ss and ff.
