@@ -181,14 +181,14 @@ def ring_frequency(path):
     return measure.frequency(t, v, 0.0, 6)
 
 
-def pump_deck(env, library, ring, band, up, vcp1):
+def pump_deck(env, library, ring, band, up, vcp1, cp_en=1):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble(env, library, ring),
              "vdd vdd 0 {vdd}",
              "xbias 0 ibn ibp vdd 0 bias"]
     codes = {f"b{bit}": band >> bit & 1 for bit in range(4)}
     codes.update({f"trim{bit}": 0 for bit in range(6)})
-    codes.update({"cp_en": 1, "los": 0, "vcp0": 0, "vcp1": vcp1, "dn": 0, "dnb": 1, "up": up, "upb": 1 - up})
+    codes.update({"cp_en": cp_en, "los": 0, "vcp0": 0, "vcp1": vcp1, "dn": 0, "dnb": 1, "up": up, "upb": 1 - up})
     lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
     lines += ["xcp up upb dn dnb ibp b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 cp_en los "
               "vcp0 vcp1 vctrl vdd 0 cp"]
@@ -196,7 +196,7 @@ def pump_deck(env, library, ring, band, up, vcp1):
 
 
 def pump_gain(env, library, ring, band, workdir):
-    """Pump current at mid-compliance, the loop capacitance from a free ramp, the fast preset."""
+    """Pump current at mid-compliance, the loop capacitance, the fast preset voltage."""
     common = pump_deck(env, library, ring, band, up=1, vcp1=0)
     held = common + ["vhold vctrl 0 0.9", *CONTROL, "op",
                      "print -i(vhold)", ".endc", ".end", ""]
@@ -206,13 +206,15 @@ def pump_gain(env, library, ring, band, workdir):
         fail("pump_held: no pump current printed")
     icp = abs(float(match.group(1)))
 
-    free = common + [".ic v(vctrl)=1.0", *CONTROL, "set wr_singlescale", "set wr_vecnames",
-                     "tran 10p 20n 0 50p", "wrdata ramp.dat v(vctrl)", ".endc", ".end", ""]
-    ngspice("\n".join(free), "pump_ramp", workdir)
+    # capacitance: pump off, a known 10 uA into VCTRL
+    idle = pump_deck(env, library, ring, band, up=0, vcp1=0, cp_en=0)
+    idle += ["iramp 0 vctrl 10u", ".ic v(vctrl)=0.5", *CONTROL, "set wr_singlescale", "set wr_vecnames",
+             "tran 1n 100n 0 1n", "wrdata ramp.dat v(vctrl)", ".endc", ".end", ""]
+    ngspice("\n".join(idle), "pump_ramp", workdir)
     table = measure.read_table(workdir / "ramp.dat")
     t, v = table["time"], table["v(vctrl)"]
-    early, late = t.searchsorted(5e-9), t.searchsorted(15e-9)
-    slope = abs(v[late] - v[early]) / (t[late] - t[early])
+    early, late = t.searchsorted(20e-9), t.searchsorted(80e-9)
+    c_loop = 10e-6 * (t[late] - t[early]) / (v[late] - v[early])
 
     preset = pump_deck(env, library, ring, band, up=0, vcp1=1)
     text = ngspice("\n".join(preset + [*CONTROL, "op", "print v(vctrl)", ".endc", ".end", ""]),
@@ -220,7 +222,7 @@ def pump_gain(env, library, ring, band, workdir):
     match = re.search(r"v\(vctrl\)\s*=\s*([-+0-9.eE]+)", text)
     if not match:
         fail("pump_preset: no preset voltage printed")
-    return icp, icp / slope, float(match.group(1))
+    return icp, c_loop, float(match.group(1))
 
 
 def main_deck(env, library, ring, band, nsel, periods, t_inject, v_start):
@@ -283,6 +285,13 @@ def figures(workdir, vdd, nsel, t_inject, t_stop):
                              f"{vctrl[t.searchsorted(opened)]:.4f}"])
 
     print(f"windows = {len(errors)}")
+    print(f"start_error_ps = {errors[1] * 1e12:.1f}")
+
+    # alpha seen by the loop: the share of the error removed each period, while it is large
+    ratios = [1 - later / earlier for earlier, later in zip(errors[1:], errors[2:])
+              if abs(earlier) > 100e-12 and math.isfinite(earlier) and math.isfinite(later)]
+    if ratios:
+        print(f"alpha_settling = {sorted(ratios)[len(ratios) // 2]:.4f}")
     print(f"lock_error_ps = {measure.lock_error(errors, 10) * 1e12:.2f}")
     period = 1 / (n * FREF)
     print(f"min_pulse_pct = {measure.min_pulse_pct(t, clk_out, vdd / 2, period, t_inject):.2f}")

@@ -1,14 +1,14 @@
 * ring and mux with real SEL and REF edges: hold, release on REF, return to x3
-* Run from the repo root after `make netlist`: ngspice -b benches/ring_mux.sp (writes ring_mux.txt)
+* After `make netlist`: ngspice -b benches/ring_mux.sp (writes ring_mux.txt in the working directory)
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include build/cells/vco_stage.spice
-.include build/cells/rmux.spice
-.include build/cells/d2s.spice
-.include spice/ring.spice
+.include ../build/cells/vco_stage.spice
+.include ../build/cells/rmux.spice
+.include ../build/cells/d2s.spice
+.include ../spice/ring.spice
 
-.param vdd=1.8 bit3=1 bit2=0 bit1=0 bit0=0
+.param vdd=1.8 bit3=0 bit2=1 bit1=1 bit0=1
 .param tsel=10n thold=1.2n tsel_off=0.41n
 
 vsup VDD 0 {vdd}
@@ -57,47 +57,58 @@ set num_threads=1
 alterparam tsel=40n
 reset
 tran 10p 12n 0 10p
-meas tran tper trig v(X1P) val=0.9 rise=6 targ v(X1P) val=0.9 rise=7
-meas tran d_mux_r trig v(X3P)-v(X3N) val=0 rise=6 targ v(xring.MP)-v(xring.MN) val=0 rise=6
-meas tran d_mux_f trig v(X3P)-v(X3N) val=0 fall=6 targ v(xring.MP)-v(xring.MN) val=0 fall=6
-meas tran d_st2_r trig v(X1P)-v(X1N) val=0 rise=6 targ v(xring.X2P)-v(xring.X2N) val=0 rise=6
-meas tran d_st2_f trig v(X1P)-v(X1N) val=0 fall=6 targ v(xring.X2P)-v(xring.X2N) val=0 fall=6
-meas tran d_st3_r trig v(xring.X2P)-v(xring.X2N) val=0 rise=6 targ v(X3P)-v(X3N) val=0 rise=6
-meas tran d_st3_f trig v(xring.X2P)-v(xring.X2N) val=0 fall=6 targ v(X3P)-v(X3N) val=0 fall=6
-let d_mux = (d_mux_r + d_mux_f)/2
-let d_stage = (d_st2_r + d_st2_f + d_st3_r + d_st3_f)/4
-print tper d_mux d_stage
-meas tran tx3 when v(X3P)=v(X3N) fall=1 from=8n
-let t_on = tx3 + 20p
-let t_off = tper/4 + 100p
+let x1d = v(X1P) - v(X1N)
+let x2d = v(xring.X2P) - v(xring.X2N)
+let x3d = v(X3P) - v(X3N)
+let md = v(xring.MP) - v(xring.MN)
+meas tran tper trig x1d val=0 rise=6 targ x1d val=0 rise=7
+meas tran d_mux_r trig x3d val=0 rise=6 targ md val=0 rise=6
+meas tran d_mux_f trig x3d val=0 fall=6 targ md val=0 fall=6
+meas tran d_st2_r trig x1d val=0 rise=6 targ x2d val=0 rise=6
+meas tran d_st2_f trig x1d val=0 fall=6 targ x2d val=0 fall=6
+meas tran d_st3_r trig x2d val=0 rise=6 targ x3d val=0 rise=6
+meas tran d_st3_f trig x2d val=0 fall=6 targ x3d val=0 fall=6
+let d_mux = (d_mux_r + d_mux_f) / 2
+let d_stage = (d_st2_r + d_st2_f + d_st3_r + d_st3_f) / 4
+meas tran tx3 when x3d=0 fall=1 from=8n
+let t_on = tx3 + 20e-12
+let t_off = tper / 4 + 100e-12
+set period = "$&tper"
+set mux_delay = "$&d_mux"
+set stage_delay = "$&d_stage"
+set t_on = "$&t_on"
 alterparam tsel = $&t_on
 alterparam tsel_off = $&t_off
 reset
 
 * SEL and REF
 tran 10p 22n 0 10p
-let m = v(xring.MP) - v(xring.MN)
-let t_ref = $&t_on + 1.2n
-meas tran m_hold_max max m from=$&t_on+200p to=$&t_ref
-meas tran d_release trig v(REFT) val=0.9 rise=1 targ m val=0 rise=1 from=$&t_ref
-meas tran d_refdrv trig v(REFT) val=0.9 rise=1 targ v(REFDP)-v(REFDN) val=0 rise=1
-meas tran d_refdrv_b trig v(REFT) val=0.9 rise=1 targ v(xring.MP)-v(xring.MN) val=0 rise=1 from=$&t_ref
-let d_mux_b = d_refdrv_b - d_refdrv
+let md = v(xring.MP) - v(xring.MN)
+let x1d = v(X1P) - v(X1N)
+let refd = v(REFDP) - v(REFDN)
+let tper = $period
+let t_hold = $t_on + 200e-12
+let t_ref = $t_on + 1.2e-9
+let t_from = $t_on - 2.5e-9
+meas tran m_hold_max max md from=$&t_hold to=$&t_ref
+meas tran d_release trig v(REFT) val=0.9 rise=1 targ md val=0 rise=1 td=$&t_ref
+meas tran d_refdrv trig v(REFT) val=0.9 rise=1 targ refd val=0 rise=1
+let d_mux_b = d_release - d_refdrv
 
-* high and low times of x1 and m from two periods before SEL to six after REF
-let t_from = $&t_on - 2.5n
-let w_min_x1 = 1
+* shortest high or low time of m and x1, from two periods before SEL to six after REF
 let w_min_m = 1
+let w_min_x1 = 1
 let k = 1
 while k < 18
-  meas tran ta when m=0 cross=$&k from=$&t_from
-  meas tran tb when m=0 cross=$&k+1 from=$&t_from
+  let k1 = k + 1
+  meas tran ta when md=0 cross=$&k from=$&t_from
+  meas tran tb when md=0 cross=$&k1 from=$&t_from
   let w = tb - ta
   if w < w_min_m
     let w_min_m = w
   end
-  meas tran tc when v(X1P)=v(X1N) cross=$&k from=$&t_from
-  meas tran td when v(X1P)=v(X1N) cross=$&k+1 from=$&t_from
+  meas tran tc when x1d=0 cross=$&k from=$&t_from
+  meas tran td when x1d=0 cross=$&k1 from=$&t_from
   let w = td - tc
   if w < w_min_x1
     let w_min_x1 = w
@@ -106,7 +117,8 @@ while k < 18
 end
 let min_pulse_pct_m = 100 * w_min_m / tper
 let min_pulse_pct_x1 = 100 * w_min_x1 / tper
-print tper d_mux d_mux_b d_stage m_hold_max d_release d_refdrv min_pulse_pct_m min_pulse_pct_x1
+echo "period $period mux_delay $mux_delay stage_delay $stage_delay"
+print m_hold_max d_release d_refdrv d_mux_b min_pulse_pct_m min_pulse_pct_x1
 set wr_singlescale
 set wr_vecnames
 wrdata ring_mux.txt v(SEL) v(REFT) v(REFDP) v(REFDN) v(xring.MP) v(xring.MN) v(X1P) v(X1N) v(X3P) v(X3N)

@@ -4,7 +4,7 @@
 * vsup=1.71 dd=390p at ss 125 C.
 
 .param vsup=1.8 nsel=4 tr=20n eoff=100p held=1 dd=300p
-.param nn={12+nsel} tp={(tr-eoff)/nn} tx13={0.24*tp} tmx1={tp/2-14p-0.24*tp}
+.param nn={12+nsel} tp={(tr-eoff)/nn} tx13={0.24*tp} tmx1={tp/2-28p-0.24*tp}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -38,7 +38,7 @@ bref refi 0 v = max(v(rp) * v(gate), v(hi))
 brefn refn 0 v = {vsup} - v(refi)
 
 * ring stand-in. The mux passes x3, or the reference while SEL is high; m to x1 inverts, x1 to x3
-* (two stage delays) keeps the sense, and a half period in all.
+* keeps the sense, and the two RC outputs (14 ps each) are taken off the line delays.
 bmux mi 0 v = v(x3) + (v(refi) - v(x3)) * {held} * 0.5 * (1 + tanh(30 * (v(sel) - v(selb)) / {vsup}))
 xdm1 mi mx1 delay td={tmx1}
 bx1 x1i 0 v = {vsup/2} - {vsup/2} * tanh(30 * (v(mx1) - {vsup/2} + v(kick)))

@@ -7,14 +7,16 @@ from schgen import Sheet
 LDET_STAGES = 4
 SIGN_STAGES = 6
 
-# pump units of 10 uA: Ibase is 10 units, the B0..B3 steps 1, 2, 4 and 8
+# pump units of 10 uA: Ibase is 10 units, the B0..B3 steps 0.5, 1, 2 and 4, so that alpha stays
+# near 0.17 while the ring's gain halves from band 0 to band 15
 BASE_UNITS = 10
-STEP_UNITS = [1, 2, 4, 8]
+STEP_UNITS = [0.5, 1, 2, 4]
 PMOS_UNIT = (4, 1)
 NMOS_UNIT = (2, 1)
 
-# preset divider, eight equal segments from VSS (node 0) to RT8 (node 8)
-PRESET_TAPS = {3: "TAPF", 4: "TAPM"}
+# preset divider, sixteen equal segments from VSS (node 0) to the top (node 16)
+SEGMENTS = 16
+PRESET_TAPS = {7: "TAPF", 8: "TAPM"}
 
 
 def pfd():
@@ -154,8 +156,9 @@ def cp():
               note="Ibase: 10 units, add or remove units to move it")
     sheet.mos("MSPB", "pfet_01v8", "SP", "ENB", "PLB", "VDD", 4, 0.15, note="leg switch, opens with the pump off")
     for k, units in enumerate(STEP_UNITS):
-        sheet.mos("MP%d" % k, "pfet_01v8", "PL%d" % k, "IB", "VDD", "VDD", pw, pl, mult=units,
-                  note="B%d: %d unit%s" % (k, units, "s" if units > 1 else ""))
+        width, count = (pw * units, 1) if units < 1 else (pw, int(units))
+        sheet.mos("MP%d" % k, "pfet_01v8", "PL%d" % k, "IB", "VDD", "VDD", width, pl, mult=count,
+                  note="B%d: %g unit%s" % (k, units, "s" if units > 1 else ""))
         sheet.mos("MSP%d" % k, "pfet_01v8", "SP", "BP%d" % k, "PL%d" % k, "VDD", max(0.5, 0.4 * units), 0.15)
 
     # pump legs, sink side
@@ -164,7 +167,8 @@ def cp():
               note="matched to the pMOS legs by the replica loop")
     sheet.mos("MSNB", "nfet_01v8", "SN", "EN", "NLB", "VSS", 2, 0.15)
     for k, units in enumerate(STEP_UNITS):
-        sheet.mos("MN%d" % k, "nfet_01v8", "NL%d" % k, "VBN", "VSS", "VSS", nw, nl, mult=units)
+        width, count = (nw * units, 1) if units < 1 else (nw, int(units))
+        sheet.mos("MN%d" % k, "nfet_01v8", "NL%d" % k, "VBN", "VSS", "VSS", width, nl, mult=count)
         sheet.mos("MSN%d" % k, "nfet_01v8", "SN", "BN%d" % k, "NL%d" % k, "VSS", max(0.42, 0.2 * units), 0.15)
 
     # steering switches
@@ -227,19 +231,19 @@ def cp():
 
     # preset divider
     sheet.row()
-    sheet.mos("MDEN", "pfet_01v8", "RT8", "POFF", "VDD", "VDD", 4, 0.15, note="divider enable")
+    sheet.mos("MDEN", "pfet_01v8", "RTOP", "POFF", "VDD", "VDD", 4, 0.15, note="divider enable")
 
     def node(k):
-        return "VSS" if k == 0 else "RT8" if k == 8 else PRESET_TAPS.get(k, "RT%d" % k)
+        return "VSS" if k == 0 else "RTOP" if k == SEGMENTS else PRESET_TAPS.get(k, "RT%d" % k)
 
-    for k in range(8, 0, -1):
-        sheet.res("RR%d" % k, "res_high_po_0p35", node(k), node(k - 1), "VSS", 7.0,
-                  note="8 equal segments of 7.5 kohm, move a tap to move its preset, taps at 3/8 and 4/8"
-                  if k == 8 else None)
+    for k in range(SEGMENTS, 0, -1):
+        sheet.res("RR%d" % k, "res_high_po_0p35", node(k), node(k - 1), "VSS", 3.5,
+                  note="16 equal segments of about 3.7 kohm, move a tap to move its preset, taps at 7/16 and 8/16"
+                  if k == SEGMENTS else None)
     sheet.row()
     sheet.mos("MTGMN", "nfet_01v8", "PSEL", "PMID", "TAPM", "VSS", 2, 0.15, note="mid tap 0.90 V")
     sheet.mos("MTGMP", "pfet_01v8", "PSEL", "PMIDB", "TAPM", "VDD", 4, 0.15)
-    sheet.mos("MTGFN", "nfet_01v8", "PSEL", "PFAST", "TAPF", "VSS", 2, 0.15, note="fast tap 0.675 V")
+    sheet.mos("MTGFN", "nfet_01v8", "PSEL", "PFAST", "TAPF", "VSS", 2, 0.15, note="fast tap 0.79 V, a few % fast of any lock point in the band")
     sheet.mos("MTGFP", "pfet_01v8", "PSEL", "VCP1B", "TAPF", "VDD", 4, 0.15)
     sheet.mos("MTGON", "nfet_01v8", "VCTRL", "PON", "PSEL", "VSS", 2, 0.15, note="series gate, off with PSEL held at VDUM")
     sheet.mos("MTGOP", "pfet_01v8", "VCTRL", "POFF", "PSEL", "VDD", 4, 0.15)

@@ -115,37 +115,38 @@ def vco_stage(folder):
                         ("ipin", "B3"), ("iopin", "VDD"), ("iopin", "VSS")], -400, -600)
     sch.text(-420, -760, "vco_stage: feed-forward differential delay cell with composite load, starved from VDD by VCTRL and band legs", 0.3)
     sch.text(-420, -720, GENERATED)
-    sch.text(-420, -700, "floorplan sketch: 20 x 28 um, input pairs at the bottom, FF pair, latch and composite load above, tail and band legs in a row on top, outputs leave on met2 to the right")
+    sch.text(-420, -700, "floorplan sketch: 22 x 30 um, input pairs at the bottom, FF pair, latch and composite load above, tail and band legs in a row on top, outputs leave on met2 to the right")
 
     # primary pair
-    sch.mos("nfet_01v8", "M1", 0, 300, "OUTN", "INP", "VSS", "VSS", 10, 0.3)
-    sch.mos("nfet_01v8", "M2", 200, 300, "OUTP", "INN", "VSS", "VSS", 10, 0.3)
+    sch.mos("nfet_01v8", "M1", 0, 300, "OUTN", "INP", "VSS", "VSS", 11, 0.3)
+    sch.mos("nfet_01v8", "M2", 200, 300, "OUTP", "INN", "VSS", "VSS", 11, 0.3)
     sch.text(-20, 360, "primary pair, L=0.3 for flicker, W set by the 900 MHz top at ss")
 
     # feed-forward pair
-    sch.mos("pfet_01v8", "M3", 0, 100, "OUTN", "FFP", "PS", "VDD", 15, 0.3)
-    sch.mos("pfet_01v8", "M6", 200, 100, "OUTP", "FFN", "PS", "VDD", 15, 0.3)
+    sch.mos("pfet_01v8", "M3", 0, 100, "OUTN", "FFP", "PS", "VDD", 16.5, 0.3)
+    sch.mos("pfet_01v8", "M6", 200, 100, "OUTP", "FFN", "PS", "VDD", 16.5, 0.3)
     sch.text(-20, 160, "feed-forward pair, gates from two stages back, turns the pull-up on early")
 
     # latch
-    sch.mos("pfet_01v8", "M9", 400, 100, "OUTN", "OUTP", "PS", "VDD", 10, 0.3)
-    sch.mos("pfet_01v8", "M10", 600, 100, "OUTP", "OUTN", "PS", "VDD", 10, 0.3)
-    sch.text(380, 160, "latch at 2/3 of the FF pair: at 1/3 the halves drifted apart")
+    sch.mos("pfet_01v8", "M9", 400, 100, "OUTN", "OUTP", "PS", "VDD", 14.5, 0.3)
+    sch.mos("pfet_01v8", "M10", 600, 100, "OUTP", "OUTN", "PS", "VDD", 14.5, 0.3)
+    sch.text(380, 160, "latch at 7/8 of the FF pair: at 1/3, and at 2/3 in the top bands, the halves drifted apart")
     sch.text(380, 180, "and the ring had a second, faster mode (see the design notes)")
 
     # composite load
-    sch.mos("pfet_01v8", "M11", 800, 100, "OUTN", "YN", "PS", "VDD", 2.5, 0.3)
+    sch.mos("pfet_01v8", "M11", 800, 100, "OUTN", "YN", "PS", "VDD", 2.75, 0.3)
     sch.mos("nfet_01v8", "M7", 800, 300, "OUTN", "VDD", "YN", "VSS", 0.42, 4)
-    sch.mos("pfet_01v8", "M12", 1000, 100, "OUTP", "YP", "PS", "VDD", 2.5, 0.3)
+    sch.mos("pfet_01v8", "M12", 1000, 100, "OUTP", "YP", "PS", "VDD", 2.75, 0.3)
     sch.mos("nfet_01v8", "M8", 1000, 300, "OUTP", "VDD", "YP", "VSS", 0.42, 4)
     sch.text(780, 360, "composite load, one per side: pMOS M11 whose gate is reached from the output through nMOS M7,")
     sch.text(780, 380, "so Z = 1/gm11 + s Cgs11/(gm11 gm7). M7 is long (L=4) to put the zero gm7/Cgs11 near 0.3 GHz, below the lowest band.")
     sch.text(780, 400, "It is a load of its own beside the FF pair: an nMOS from the FF gate to the output ties")
     sch.text(780, 420, "two stage outputs together and stopped the ring.")
+    sch.text(780, 440, "This is Fig. 2 of Low-Power High-Tuning Range CMOS Ring Oscillator VCOs (section II-A) with M11 in the place of M3.")
 
     # tail: fixed part and VCTRL part
-    sch.mos("pfet_01v8", "MF", 0, -150, "PS", "VSS", "VDD", "VDD", 6, 1)
-    sch.mos("pfet_01v8_lvt", "MV", 200, -150, "PS", "VCTRL", "VDD", "VDD", 5.6, 1)
+    sch.mos("pfet_01v8", "MF", 0, -150, "PS", "VSS", "VDD", "VDD", 6.6, 1)
+    sch.mos("pfet_01v8_lvt", "MV", 200, -150, "PS", "VCTRL", "VDD", "VDD", 7.4, 1)
     sch.text(-20, -90, "L=1 on every tail device: its flicker goes straight into frequency")
     sch.text(-20, -70, "MV lvt so that it still conducts near VCTRL = 1.45 V")
 
@@ -154,9 +155,9 @@ def vco_stage(folder):
         x = 400 + 500 * k
         sch.mos("nfet_01v8", "MBN%d" % k, x, -400, "BB%d" % k, "B%d" % k, "VSS", "VSS", 0.42, 0.15)
         sch.mos("pfet_01v8", "MBP%d" % k, x, -500, "BB%d" % k, "B%d" % k, "VDD", "VDD", 0.84, 0.15)
-        sch.mos("pfet_01v8", "MS%d" % k, x + 150, -300, "LK%d" % k, "BB%d" % k, "VDD", "VDD", 5.6, 0.15, mult=2 ** k)
-        sch.mos("pfet_01v8", "MF%d" % k, x + 150, -150, "PS", "VSS", "LK%d" % k, "VDD", 1.75, 1, mult=2 ** k)
-        sch.mos("pfet_01v8_lvt", "MV%d" % k, x + 300, -150, "PS", "VCTRL", "LK%d" % k, "VDD", 2.5, 1, mult=2 ** k)
+        sch.mos("pfet_01v8", "MS%d" % k, x + 150, -300, "LK%d" % k, "BB%d" % k, "VDD", "VDD", 6.2, 0.15, mult=2 ** k)
+        sch.mos("pfet_01v8", "MF%d" % k, x + 150, -150, "PS", "VSS", "LK%d" % k, "VDD", 1.93, 1, mult=2 ** k)
+        sch.mos("pfet_01v8_lvt", "MV%d" % k, x + 300, -150, "PS", "VCTRL", "LK%d" % k, "VDD", 3.3, 1, mult=2 ** k)
     sch.text(380, -560, "band legs: B high switches in 2^k units of fixed plus VCTRL current")
     sch.text(380, -540, "main tail is about 3 units (fixed part 3.4, VCTRL part 2.2), so band 0 to 1 is the largest step")
 
@@ -185,23 +186,23 @@ def rmux(folder):
 
     def half(x0, q, a, b, out, inverter_in, tag):
         # pull-down (a & SELB) | (b & SEL), pull-up its complement
-        sch.mos("nfet_01v8", "MNA1" + tag, x0, 300, q, a, "NA" + tag, "VSS", 3.5, 0.15)
-        sch.mos("nfet_01v8", "MNA2" + tag, x0, 400, "NA" + tag, "SELB", "VSS", "VSS", 3.5, 0.15)
-        sch.mos("nfet_01v8", "MNB1" + tag, x0 + 150, 300, q, b, "NB" + tag, "VSS", 3.5, 0.15)
-        sch.mos("nfet_01v8", "MNB2" + tag, x0 + 150, 400, "NB" + tag, "SEL", "VSS", "VSS", 3.5, 0.15)
-        sch.mos("pfet_01v8", "MPA1" + tag, x0, 0, "U" + tag, a, "VDD", "VDD", 7, 0.15)
-        sch.mos("pfet_01v8", "MPA2" + tag, x0 + 150, 0, "U" + tag, "SELB", "VDD", "VDD", 7, 0.15)
-        sch.mos("pfet_01v8", "MPB1" + tag, x0, 150, q, b, "U" + tag, "VDD", 7, 0.15)
-        sch.mos("pfet_01v8", "MPB2" + tag, x0 + 150, 150, q, "SEL", "U" + tag, "VDD", 7, 0.15)
-        sch.mos("nfet_01v8", "MIN" + tag, x0 + 300, 300, out, inverter_in, "VSS", "VSS", 6, 0.15)
-        sch.mos("pfet_01v8", "MIP" + tag, x0 + 300, 150, out, inverter_in, "VDD", "VDD", 12, 0.15)
+        sch.mos("nfet_01v8", "MNA1" + tag, x0, 300, q, a, "NA" + tag, "VSS", 4, 0.15)
+        sch.mos("nfet_01v8", "MNA2" + tag, x0, 400, "NA" + tag, "SELB", "VSS", "VSS", 4, 0.15)
+        sch.mos("nfet_01v8", "MNB1" + tag, x0 + 150, 300, q, b, "NB" + tag, "VSS", 4, 0.15)
+        sch.mos("nfet_01v8", "MNB2" + tag, x0 + 150, 400, "NB" + tag, "SEL", "VSS", "VSS", 4, 0.15)
+        sch.mos("pfet_01v8", "MPA1" + tag, x0, 0, "U" + tag, a, "VDD", "VDD", 8, 0.15)
+        sch.mos("pfet_01v8", "MPA2" + tag, x0 + 150, 0, "U" + tag, "SELB", "VDD", "VDD", 8, 0.15)
+        sch.mos("pfet_01v8", "MPB1" + tag, x0, 150, q, b, "U" + tag, "VDD", 8, 0.15)
+        sch.mos("pfet_01v8", "MPB2" + tag, x0 + 150, 150, q, "SEL", "U" + tag, "VDD", 8, 0.15)
+        sch.mos("nfet_01v8", "MIN" + tag, x0 + 300, 300, out, inverter_in, "VSS", "VSS", 7, 0.15)
+        sch.mos("pfet_01v8", "MIP" + tag, x0 + 300, 150, out, inverter_in, "VDD", "VDD", 14, 0.15)
 
     half(0, "QN", "AP", "BP", "OUTN", "QP", "N")
     half(600, "QP", "AN", "BN", "OUTP", "QN", "P")
     sch.text(-20, 480, "two gate levels keep the mux non-inverting in common mode; with one level")
     sch.text(-20, 500, "the ring latched with both halves low (see the design notes)")
     sch.text(-20, 520, "SEL high and B low holds OUTP low and OUTN high, so the ring stops")
-    sch.text(-20, 540, "inverter sized for stage 1's primary pair plus stage 2's FF pair (about 55 fF with wire),")
+    sch.text(-20, 540, "inverter sized for stage 1's primary pair plus stage 2's FF pair (about 60 fF with wire),")
     sch.text(-20, 560, "so that the mux delay comes near a stage's")
 
     sch.wire_cap("CWQP", 1100, 300, "QP", "VSS", 2)

@@ -171,9 +171,10 @@ def seldiv_dff():
     sch.text(230, 310, "B falls fast enough that the output latch\\nsees at most a shallow dip while it evaluates")
 
     # output latch, QB = not D
-    sch.mos("pfet_01v8", "MP4", 650, -60, "QB", "B", "VDD", "VDD", 1.5, 0.15)
-    sch.mos("nfet_01v8", "MN4", 650, 60, "QB", "CK", "n4", "VSS", 0.64, 0.15)
-    sch.mos("nfet_01v8", "MN5", 650, 160, "n4", "B", "VSS", "VSS", 0.64, 0.15)
+    sch.mos("pfet_01v8", "MP4", 650, -60, "QB", "B", "VDD", "VDD", 2.0, 0.15)
+    sch.mos("nfet_01v8", "MN4", 650, 60, "QB", "CK", "n4", "VSS", 1.0, 0.15)
+    sch.mos("nfet_01v8", "MN5", 650, 160, "n4", "B", "VSS", "VSS", 1.0, 0.15)
+    sch.text(650, 230, "output latch sized to drive the SEL gate from QB in the window flop")
     sch.text(900, -160, "QB is the latch node itself, so a ripple stage costs two inversions\\n"
              "Q inverter trips low against the evaluate dip")
     sch.mos("pfet_01v8", "MPQ", 900, -60, "Q", "QB", "VDD", "VDD", 0.84, 0.15)
@@ -204,8 +205,14 @@ def seldiv():
     sch.cell("inv_1", "XC3B", A="CK3", Y="CK3B")
     sch.cell("inv_1", "XRFB", "CK3 and REFC drive the same three gates, so both d2s copies see one load",
              A="REFC", Y="REFCB")
-    sch.cell("inv_1", "XC3D", A="CK3B", Y="CK3D")
-    sch.cell("inv_1", "XRFD", "dummy, matches XC3D on REFCB", A="REFCB", Y="RFD")
+    x, y = sch.slot()
+    sch.mos("pfet_01v8", "MC3P", x, y, "CK3D", "CK3B", "VDD", "VDD", 0.42, 0.6)
+    sch.mos("nfet_01v8", "MC3N", x + 150, y, "CK3D", "CK3B", "VSS", "VSS", 0.42, 0.6)
+    sch.text(x + 40, y + 40, "long-L inverter, the t_lock margin over d (about 60 ps at tt)")
+    x, y = sch.slot()
+    sch.mos("pfet_01v8", "MRFP", x, y, "RFD", "REFCB", "VDD", "VDD", 0.42, 0.6)
+    sch.mos("nfet_01v8", "MRFN", x + 150, y, "RFD", "REFCB", "VSS", "VSS", 0.42, 0.6)
+    sch.text(x + 40, y + 40, "dummy, matches the CK3D inverter on REFCB")
     sch.cell("inv_1", "XIRS", A="REFS", Y="REFSB")
     sch.cell("inv_1", "XLOS", A="LOS", Y="LOSB")
     sch.cell("inv_1", "XRSN", A="RSTB", Y="RSTN")
@@ -280,12 +287,14 @@ def seldiv():
     sch.group("window close", 2500)
     sch.cell("o21a_1", "XHL", "HL: CK3 has been low in this window", A1="CK3B", A2="HL", B1="SQD", X="HL")
     sch.cell("o21a_1", "XRL", "RL: REFC has been low in this window", A1="REFCB", A2="RL", B1="SQD", X="RL")
-    sch.cell("nand2_1", "XH3", "H3 low: the ring's edge is in", A="CK3", B="HL", Y="H3")
-    sch.cell("nand2_1", "XRN", "RN low: the reference edge is in", A="REFC", B="RL", Y="RN")
+    sch.cell("nand2_2", "XH3", "H3 low: the ring's edge is in", A="CK3", B="HL", Y="H3")
+    sch.cell("nand2_2", "XRN", "RN low: the reference edge is in", A="REFC", B="RL", Y="RN")
     sch.cell("nand3_1", "XEL", "t_lock: CK3 two inverters late, outside ACQ and the aligned window", A="CK3D",
              B="HL", C="LOCKM", Y="X2")
     sch.cell("o211ai_1", "XEX", "ENDX: the window has ended by both edges, t_lock or the ramp", A1="H3", A2="RN",
              B1="X2", C1="RXB", Y="ENDX")
+    sch.cell("o211ai_2", "XEN", "END: as ENDX, or disabled. It drives the SEL gates directly", A1="H3", A2="RN",
+             B1="X2", C1="NTD", Y="END")
     sch.cell("or2_1", "XRS", A="ENDX", B="DIS", X="RSTS")
     sch.cell("or2_1", "XMC", A="ENDX", B="BLK", X="MCK")
     sch.flop("XMF", "RN", "MCK", "ENIB", "MISSQ", "MISSB", "MISS takes 'no REFC edge' as the window ends")
@@ -296,10 +305,10 @@ def seldiv():
     sch.cell("or2_1", "XRU", "runs from the ring's edge in ACQ and aligned windows", A="H3", B="LOCKM", X="RUNB")
     sch.cell("or2_1", "XRG", A="RUNB", B="AW", X="RUNAB")
     x, y = sch.slot()
-    sch.mos("pfet_01v8", "MRA", x, y, "RX", "RUNB", "VDD", "VDD", 0.42, 2.0)
-    sch.text(x + 40, y, "long-L source alone: the aligned window's T_ref/2 + 2 ns")
+    sch.mos("pfet_01v8", "MRA", x, y, "RX", "RUNB", "VDD", "VDD", 0.42, 0.75)
+    sch.text(x + 40, y, "source alone: the aligned window's T_ref/2 + 2 ns")
     x, y = sch.slot()
-    sch.mos("pfet_01v8", "MRB", x, y, "RX", "RUNAB", "VDD", "VDD", 0.42, 1.0)
+    sch.mos("pfet_01v8", "MRB", x, y, "RX", "RUNAB", "VDD", "VDD", 0.42, 0.5)
     sch.text(x + 40, y, "added in ACQ for t_acq")
     x, y = sch.slot()
     sch.mos("nfet_01v8", "MRD", x, y, "RX", "RUNB", "VSS", "VSS", 0.42, 0.15)
@@ -314,12 +323,11 @@ def seldiv():
 
     # outputs
     sch.group("outputs", 3500)
-    sch.cell("o2111ai_2", "XSO", "the end of a window takes SEL down here, ahead of the flop's own reset",
-             A1="H3", A2="RN", B1="SQ", C1="X2", D1="NTD", Y="SELN")
-    sch.cell("inv_4", "XSO1", A="SELN", Y="SEL")
-    sch.cell("inv_2", "XSO2", A="SELN", Y="SELX")
+    sch.cell("nor2_4", "XSO", "SEL opens from the flop's latch node and closes from END, one gate each way",
+             A="SQB", B="END", Y="SEL")
+    sch.cell("nor2_2", "XSO2", A="SQB", B="END", Y="SELX")
     sch.cell("inv_4", "XSO3", A="SELX", Y="SELB")
-    sch.cell("nor2_1", "XWG", "pump gate, low in the aligned window", A="SELN", B="AW", Y="WG")
+    sch.cell("nor2_1", "XWG", "pump gate, low in the aligned window", A="SELB", B="AW", Y="WG")
     sch.cell("and2_1", "XRW", "REFW and FBW: one gate type, one load", A="REFC", B="WG", X="REFW")
     sch.cell("and2_1", "XFW", A="CK3", B="WG", X="FBW")
     for name, net, value, why in (("CW5", "SEL", 3, "25 um met1 to the block edge at 0.12 fF/um"),

@@ -15,7 +15,11 @@ The mux output drives stage 1's primary pair and stage 2's feed-forward pair plu
 
 ## Fix
 
-The AOI and the inverter were scaled up (3.5/7 um AOI, 6/12 um inverter in the current cell). In
+The AOI and the inverter were scaled up (4/8 um AOI, 7/14 um inverter in the current cell). In
 the same deck, scaling the mux alone raised band 15 at 0.9 V from 850 to 939 MHz, and band 0 did not
 move (409 MHz), so the span grew. The input load it adds on x3 is small, since x3 drives only the mux
 and a d2s tap.
+
+With the current cells the mux delay from x3 to m is 221 ps against 155 ps for a stage (mux bench
+`ring_mux.sp`, tt, band 7, VCTRL 0.9 V, 795 MHz), so the mux is still about 1.4 stages. The rest of
+the range came from the stage sizes.

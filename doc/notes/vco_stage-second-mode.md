@@ -19,9 +19,13 @@ band 4 at 0.9 V came up in the fast mode from one start and in the slow mode fro
 
 ## Fix
 
-The latch is now 2/3 of the feed-forward pair (W=10 beside W=15 in the current cell). With the latch
-at W=4 and the other first-pass sizes unchanged, both starts gave the same frequency within 0.6% at
-every point tried (bands 4 and 15, VCTRL 0.75 to 1.25 V), and every curve fell with VCTRL.
+With the latch at W=4 and the other first-pass sizes unchanged, both starts gave the same frequency
+within 0.6% at every point tried (bands 4 and 15, VCTRL 0.75 to 1.25 V), and every curve fell with
+VCTRL. When the cell was scaled up for range, a latch at 2/3 of the feed-forward pair (W=10 beside
+W=15) was not enough in the top band. Band 15 at 1.05 V ran at 945.2 MHz from the operating-point
+start and at 912.6 MHz from `uic` (prototype deck, tt). The latch is now 7/8 of the pair (W=14.5
+beside W=16.5). Four starts (X1 either way, `uic`, and all outputs set) then give the same frequency
+within 0.2% in bands 0, 4, 8, 12 and 15 (VCTRL 0.75 and 1.05 V). The stronger latch costs about 3% of speed at the top.
 
 The ring bench also starts the ring from a solved operating point with X1 held differentially
 (`.ic` without `uic`), so every node starts consistent with the kick, and the hold is gone after
