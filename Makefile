@@ -36,9 +36,13 @@ signoff: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# tuning curves and lock transient at tt, from the benches' own data
-plots: netlist
-	signoff sim signoff/mdll.toml ring --corner tt
-	signoff sim signoff/mdll.toml loop --corner tt
-	$(PYTHON) tools/plots.py tuning build/signoff/mdll.sim.ring/spec/ring/tt/tuning.csv doc/img/tuning_tt.png "Tuning curves, ring bench, tt, schematic"
-	$(PYTHON) tools/plots.py lock build/signoff/mdll.sim.loop/spec/loop/tt/lock.csv doc/img/lock_tt.png "Lock transient, loop bench, tt, schematic"
+# tuning curves and lock transient at tt, from the last sign-off run (make signoff) or the
+# last single-bench runs (signoff sim ... --corner tt)
+TUNING_CSV = $(firstword $(wildcard build/signoff/mdll/spec/ring/tt/tuning.csv build/signoff/mdll.sim.ring/spec/ring/tt/tuning.csv))
+LOCK_CSV   = $(firstword $(wildcard build/signoff/mdll/spec/loop/tt/lock.csv build/signoff/mdll.sim.loop/spec/loop/tt/lock.csv))
+
+plots:
+	@test -n "$(TUNING_CSV)" -a -n "$(LOCK_CSV)" || { echo "no ring or loop run at tt yet: run make signoff first"; exit 1; }
+	@mkdir -p doc/img
+	$(PYTHON) tools/plots.py tuning $(TUNING_CSV) doc/img/tuning_tt.png "Tuning curves, ring bench, tt, schematic"
+	$(PYTHON) tools/plots.py lock $(LOCK_CSV) doc/img/lock_tt.png "Lock transient, loop bench, tt, schematic"

@@ -39,8 +39,9 @@ First review
        -28 dBc, and a detector-input bench that reads near zero.
      - serious
      - Both mux inputs reach the detector through identical paths: equal ``d2s`` copies, and
-       REFW and FBW through the same gate type under the same window. The phase error is taken
-       at the mux inputs.
+       REFW and FBW through the same gate type under the same window. The reference leaves
+       ``se2d`` through a copy of the ring's stage, so both ``d2s`` copies see the same swing,
+       common mode and slope. The phase error is taken at the mux inputs.
      - The ``mdll_core`` netlist (``d2s_ref`` and ``d2s_fb`` are the same cell) and the
        ``seldiv`` schematic. ``loop.lock_error_ps`` takes e between REFD and x3 at the mux
        inputs. Rows ``static_error`` and ``ref_spur`` wait for the detector-and-pump bench.

@@ -123,7 +123,8 @@ class Sheet:
         if set(nets) != set(pins):
             raise ValueError("%s %s: pins %s, nets %s" % (self.cell, name, sorted(pins), sorted(nets)))
         x, y = self.next_place()
-        self.lines.append("C {%s} %s %s 0 0 {name=%s %s}" % (symbol, x, y, name, attributes))
+        properties = ("name=%s %s" % (name, attributes)).rstrip()
+        self.lines.append("C {%s} %s %s 0 0 {%s}" % (symbol, x, y, properties))
         for pin, (dx, dy) in pins.items():
             self.label(x + dx, y + dy, nets[pin], flip=dx > 0)
         if note:
@@ -135,6 +136,10 @@ class Sheet:
 
     def std(self, name, cell, note=None, **nets):
         self.instance("sky130_stdcells/%s.sym" % cell, name, STDCELL, nets, note)
+
+    def subcell(self, name, cell, note=None, **nets):
+        """A cell of this project, placed from its own symbol in xschem/."""
+        self.instance(cell + ".sym", name, "", nets, note)
 
     def res(self, name, model, plus, minus, body, l, mult=1, note=None):
         self.instance("sky130_fd_pr/%s.sym" % model, name,
