@@ -31,6 +31,7 @@ STAND_INS = {
     "dcc": ("conv.spice", None),
     "clkmux": ("conv.spice", None),
     "outbuf": ("conv.spice", None),
+    "vco_stage": ("conv.spice", None),
 }
 
 
@@ -85,10 +86,20 @@ def cell_library(netlist_path, behavioural, workdir):
         if verilog:
             target = workdir / verilog.replace(".v", ".vvp")
             run(["iverilog", "-g2012", "-o", str(target), str(BEHAVIOURAL / verilog)], workdir)
-    ring = BEHAVIOURAL / "ring.spice" if "ring" in behavioural else ROOT / "spice" / "ring.spice"
     path = workdir / "library.spice"
     path.write_text("\n".join(kept) + "\n")
-    return path, ring
+    has_stages = any(name == "vco_stage" for name, _ in blocks)
+    return path, ROOT / "spice" / "ring.spice" if has_stages else BEHAVIOURAL / "ring.spice"
+
+
+def fitted_ring(workdir, f_mid, kappa):
+    """The behavioural ring with the gain and frequency measured on the transistor ring."""
+    text = (BEHAVIOURAL / "ring.spice").read_text()
+    text = re.sub(r"f_mid=\S+", f"f_mid={f_mid:.6g}", text, count=1)
+    text = re.sub(r"kappa=\S+", f"kappa={kappa:.6g}", text, count=1)
+    path = workdir / "ring_fitted.spice"
+    path.write_text(text)
+    return path
 
 
 def run(command, workdir, log=None):
@@ -104,8 +115,16 @@ def ngspice(deck_text, name, workdir):
     log = workdir / f"{name}.log"
     run(["ngspice", "-b", str(deck)], workdir, log)
     text = log.read_text(errors="replace")
-    for pattern in (r"^Error", r"error:", r"Timestep too small", r"simulation\(s\) aborted"):
-        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+
+    # The Icarus shim of the behavioural select generator reports each step ngspice takes back
+    # after the Verilog has moved on; we count those and judge every other error.
+    reversal = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
+    reversals = len(re.findall(reversal, text))
+    if reversals:
+        print(f"note: {name}: the Icarus shim took back {reversals} steps")
+    judged = re.sub(reversal, "", text)
+    for pattern in (r"error", r"Timestep too small", r"simulation\(s\) aborted"):
+        if re.search(pattern, judged, re.IGNORECASE):
             fail(f"{name}: ngspice reported a problem; see {log}")
     return text
 
@@ -313,7 +332,7 @@ def logic_power_w():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="blocks replaced by their stand-ins, comma separated")
-    parser.add_argument("--periods", type=int, default=40, help="reference periods after injection starts")
+    parser.add_argument("--periods", type=int, default=35, help="reference periods after injection starts")
     parser.add_argument("--nsel", type=int, default=4, help="N = 12 + NSEL")
     args = parser.parse_args()
     env = environment()
@@ -339,7 +358,9 @@ def main():
     print(f"alpha = {alpha:.4f}")
     print(f"loop_bw_mhz = {measure.loop_bandwidth(alpha, FREF) / 1e6:.3f}")
 
-    t_inject = 30e-9
+    t_inject = 25e-9
+    if "ring" in behavioural:
+        ring = fitted_ring(workdir, f_band, kappa)
     deck, t_stop = main_deck(env, library, ring, band, args.nsel, args.periods, t_inject, v_fast)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice(deck, "loop", workdir)

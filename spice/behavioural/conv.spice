@@ -25,3 +25,9 @@ bo OUT VSS v = u(v(SEL) - v(VDD)/2) * v(B) + (1 - u(v(SEL) - v(VDD)/2)) * v(A)
 .subckt outbuf IN OUT VDD VSS
 bo OUT VSS v = v(VDD) / 2 * (1 + tanh(20 * (v(IN) - v(VDD)/2)))
 .ends outbuf
+
+* the reference driver's stage: a limiting differential buffer with the ring's levels
+.subckt vco_stage INP INN FFP FFN OUTP OUTN VCTRL B0 B1 B2 B3 VDD VSS
+bp OUTP VSS v = 0.9 + 0.4 * tanh(20 * (v(INP) - v(INN)))
+bn OUTN VSS v = 0.9 - 0.4 * tanh(20 * (v(INP) - v(INN)))
+.ends vco_stage

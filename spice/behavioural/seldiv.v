@@ -6,6 +6,7 @@ module seldiv_model (
     output reg  sel, output wire selb, output wire refw, output wire fbw,
     output reg  div, output reg miss
 );
+    parameter integer D_OPEN    = 100;    // x3 low to SEL high
     parameter integer D_END     = 300;    // both inputs high to SEL low
     parameter integer T_ACQ     = 5000;   // time-out from x3 in ACQUIRE
     parameter integer T_LOCK    = 400;    // time-out from x3 once locked
@@ -44,8 +45,10 @@ module seldiv_model (
         div = (count < n / 2);
     end
 
-    // open a window on x1's falling edge, which leads x3's by two stages
-    always @(negedge ck1) begin
+    // open a window inside x3's low half-period; the transistor cell times this from x1 to
+    // cover its converters' delay, which the stand-ins do not have, so ck1 is not used here
+    always @(negedge ck3) begin
+        #(D_OPEN);
         if (rstb && inj_en && !los && !sel && !refs) begin
             if (armed && refs_seen) begin
                 aligned = 1; armed = 0; open_window;

@@ -11,24 +11,30 @@ def dcc():
     sheet.port("in", "IN IB HOLD")
     sheet.port("out", "OUT")
     sheet.port("inout", "VDD VSS")
-    sheet.note("Floorplan: skew stage and output inverters 12 x 10 um at the west edge, "
+    sheet.note("Floorplan: ramp stages and output inverters 14 x 10 um at the west edge, "
                "OTA and resistors 40 x 20 um in the middle,")
     sheet.note("the 31 x 31 um integrator MIM and the two 10 x 10 um filter MIMs to the east.")
     sheet.note("Loop: OUT averaged by RA/CA, compared with VDD/2 (RT/RB), integrated on CI as VC, "
-               "VC sets the skew stage's pull-down.")
+               "VC sets the charge current of X, so the delay of OUT's falling edge.")
+    sheet.note("X and Y are each pulled to VSS within about 30 ps on every cycle and then ramp up "
+               "from there, so no edge depends on the length of the pulse before it.")
 
-    # skew stage
-    sheet.mos("MP1", "pfet_01v8", "X", "IN", "VDD", "VDD", 0.42, 0.25, note="weak fixed pull-up sets the slow rise of X")
-    sheet.mos("MN1", "nfet_01v8", "X", "IN", "NS", "VSS", 3, 0.15)
-    sheet.mos("MN2", "nfet_01v8", "NS", "VC", "VSS", "VSS", 3, 0.15, note="VC moves the fall of X, so the duty at OUT")
-    sheet.mos("MN3", "nfet_01v8", "NS", "VDD", "VSS", "VSS", 0.42, 4, note="floor current so an edge always passes at low VC")
-    sheet.mim("CX", "X", "VSS", 1.5, 1.5, note="slows X so the delay range covers 40 to 60% at 600 MHz")
+    # ramp stage X: delays the falling edge of OUT
+    sheet.mos("MA1", "nfet_01v8", "X", "IN", "VSS", "VSS", 1, 0.15, note="fast reset of X, overrides the sources")
+    sheet.mos("MA2", "pfet_01v8", "X", "VC", "VDD", "VDD", 2, 1,
+              note="lower VC, faster ramp, earlier fall of OUT")
+    sheet.mos("MA3", "pfet_01v8", "X", "IB", "VDD", "VDD", 4, 1, note="unit: 10 uA floor so X always rises")
+
+    # ramp stage Y: fixed delay of the rising edge of OUT
+    sheet.mos("MB1", "nfet_01v8", "Y", "X", "VSS", "VSS", 1, 0.15, note="fast reset of Y")
+    sheet.mos("MB2", "pfet_01v8", "Y", "IB", "VDD", "VDD", 4, 1, mult=2,
+              note="two units: 20 uA, centres the range of MA2")
 
     # output inverters
     sheet.row()
-    for i, (node_in, node_out, wn, wp) in enumerate([("X", "Y", 0.42, 1), ("Y", "Z", 0.42, 1), ("Z", "OUT", 0.84, 2)]):
-        sheet.mos("MP%d" % (4 + i), "pfet_01v8", node_out, node_in, "VDD", "VDD", wp, 0.15)
-        sheet.mos("MN%d" % (4 + i), "nfet_01v8", node_out, node_in, "VSS", "VSS", wn, 0.15)
+    for i, (node_in, node_out, wn, wp) in enumerate([("Y", "Z", 0.42, 1), ("Z", "OUT", 0.84, 2)]):
+        sheet.mos("MP%d" % (5 + i), "pfet_01v8", node_out, node_in, "VDD", "VDD", wp, 0.15)
+        sheet.mos("MN%d" % (5 + i), "nfet_01v8", node_out, node_in, "VSS", "VSS", wn, 0.15)
 
     # averager and reference
     sheet.row()
@@ -62,8 +68,9 @@ def dcc():
     # wire loads
     sheet.row()
     sheet.wire_cap("CWX", "X", 1, "8 um met1 at 0.12 fF/um")
+    sheet.wire_cap("CWY", "Y", 1, "8 um met1 at 0.12 fF/um")
     sheet.wire_cap("CWO", "OUT", 3, "25 um met1 to RA and the mux at 0.12 fF/um")
-    sheet.wire_cap("CWV", "VC", 4, "30 um met1 from CI to MN2 at 0.12 fF/um")
+    sheet.wire_cap("CWV", "VC", 4, "30 um met1 from CI to MA2 at 0.12 fF/um")
     sheet.wire_cap("CWA", "AVG", 3, "25 um met1 from CA to MI2 at 0.12 fF/um")
     sheet.write()
 
