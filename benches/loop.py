@@ -269,7 +269,7 @@ def main_deck(env, library, ring, band, nsel, periods, t_inject, v_start):
               "cload clk_out 0 200f",
               # ring kicked off its DC point, and the duty corrector's integrator and average at mid
               f".ic v(vctrl)={v_start} v(xcore.x1p)=0 v(xcore.x1n)={vdd}"
-              f" v(xcore.xdcc.vc)=0.71 v(xcore.xdcc.avg)={vdd / 2}",
+              f" v(xcore.xdcc.vc)=0.57 v(xcore.xdcc.avg)={vdd / 2}",
               *CONTROL,
               "set wr_singlescale",
               "set wr_vecnames",

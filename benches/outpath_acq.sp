@@ -4,7 +4,7 @@
 .include /work/main/build/cells/dcc.spice
 .include /work/main/build/cells/clkmux.spice
 .include /work/main/build/cells/outbuf.spice
-.param vsup=1.8 per=1.25n duty=0.43 tr=60p t0=100p vcinit=0.5
+.param vsup=1.8 per=1.25n duty=0.43 tr=60p t0=100p vcinit=0.57
 .param stretch=2.2n side=1
 .param high={duty*per} low={per-duty*per}
 .param hs={side > 0.5 ? stretch : high} ls={side > 0.5 ? low : stretch}

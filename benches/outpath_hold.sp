@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include /work/main/build/cells/dcc.spice
-.param vsup=1.8 per=1.25n duty=0.4 thold=1.5u tstop=11.6u vcinit=0.75
+.param vsup=1.8 per=1.25n duty=0.4 thold=1.5u tstop=11.6u vcinit=0.6
 .temp 27
 
 Vdd vdd 0 {vsup}

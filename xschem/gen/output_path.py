@@ -25,8 +25,17 @@ def dcc():
               note="lower VC, faster ramp, earlier fall of OUT")
     sheet.mos("MA3", "pfet_01v8", "X", "IB", "VDD", "VDD", 4, 1, note="unit: 10 uA floor so X always rises")
 
+    # squaring of X
+    sheet.row()
+    sheet.mos("MP3", "pfet_01v8", "XB", "X", "VDD", "VDD", 0.84, 0.15)
+    sheet.mos("MN3", "nfet_01v8", "XB", "X", "VSS", "VSS", 0.42, 0.15)
+    sheet.mos("MP4", "pfet_01v8", "XD", "XB", "VDD", "VDD", 0.84, 0.15)
+    sheet.mos("MN4", "nfet_01v8", "XD", "XB", "VSS", "VSS", 0.42, 0.15,
+              note="full-swing gate for MB1: a ramp on MB1 left the reset of Y slow after a long pulse")
+
     # ramp stage Y: fixed delay of the rising edge of OUT
-    sheet.mos("MB1", "nfet_01v8", "Y", "X", "VSS", "VSS", 1, 0.15, note="fast reset of Y")
+    sheet.row()
+    sheet.mos("MB1", "nfet_01v8", "Y", "XD", "VSS", "VSS", 1, 0.15, note="fast reset of Y")
     sheet.mos("MB2", "pfet_01v8", "Y", "IB", "VDD", "VDD", 4, 1, mult=2,
               note="two units: 20 uA, centres the range of MA2")
 

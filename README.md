@@ -43,6 +43,57 @@ waveform. The detector therefore nulls the error where the mux sees it.
 | `ring` | SPICE | three stages and the mux (`spice/ring.spice`) |
 | `mdll_core` | SPICE | every analog block wired as above, codes as inputs (`spice/mdll_core.spice`) |
 
+## How the loop runs
+
+The transistor loop is exercised as `mdll_core` with its codes as inputs. At power-up the ring
+runs free in the band that the search would pick (nearest 800 MHz with VCTRL at mid-compliance,
+0.9 V) while the pump holds VCTRL at the fast preset (7/16 of the supply, about 0.79 V), so the
+ring starts a few % fast of any lock point in the band. When INJ_EN rises, `seldiv` opens its
+first window at the first ring falling edge while the reference is low and holds the ring there
+until the reference rises. The detector is kept out of that aligned window, because the wait is
+not a frequency error. From then on every Nth ring edge is replaced by the reference edge and the
+pump removes a share alpha of the error each reference period, with no overshoot:
+e[k+1] = (1 - alpha) e[k].
+
+The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
+alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f. The ring's kappa falls from about
+0.88 /V in band 0 to 0.44 /V in band 15 (ring bench, tt, schematic), so the pump's legs follow the
+band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units), which keeps alpha near 0.15
+to 0.2 and the sampled loop's bandwidth, -ln(1 - alpha) f_ref / 2 pi, under 2 MHz.
+
+### Interface of `mdll_core`
+
+| port | dir | meaning |
+|---|---|---|
+| REF_IN | in | 50 MHz reference, CMOS |
+| CLK_OUT | out | N x 50 MHz to the sampler (200 fF) |
+| BAND0..3 | in | ring band, 0 slowest |
+| NSEL0..2 | in | N = 12 + NSEL (0 to 6) |
+| TRIM0..5 | in | signed static-offset trim, TRIM5 the sign; a positive code slows the ring |
+| INJ_EN | in | edge replacement on; its rising edge starts the aligned window |
+| ACQ | in | long window time-out for acquisition (8.5 ns in this cut, seldiv bench, tt) instead of the short locked one |
+| CP_EN | in | pump and trim DAC on (off steers the DAC into a dummy and keeps its code) |
+| VCP0, VCP1 | in | VCTRL preset: 00 off, 01 mid (0.9 V), 1x fast (about 0.79 V) |
+| BYPASS | in | CLK_OUT from the reference |
+| LOS | in | loss of reference: SEL low, pump and DAC off, clock mux releases the reference |
+| RSTB | in | resets the divider and window state |
+| HOLD | in | duty corrector keeps its correction (acquisition, bypass) |
+| ENB | in | bias off |
+| DIV | out | divided ring clock for the logic |
+| MISS | out | the last window ended with no reference edge |
+| SIGN | out | retimed detector sign, 1 when the reference led |
+| LDET | out | 1 when the last window's error was over about 60 ps |
+| VCTRL | inout | control voltage, for probing |
+
+### The logic still to come
+
+The sequencer, band search, lock and loss detection, trim loop and registers are not built yet;
+in the transistor loop their outputs are held as inputs. Besides the plan's states, one rule was
+added by the second reading of the plan: after 10 us in HOLD the logic applies the mid preset so
+that DIV keeps running near the middle of the band, and it leaves HOLD once REF has been steady
+for 64 periods, judged with a ratio window of 1:4 to 4:1, so that a reference that returns after a
+long drift always gets back to SEARCH.
+
 ## Results
 
 RESULTS_TABLE

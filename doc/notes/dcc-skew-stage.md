@@ -15,3 +15,6 @@ A second sweep showed why the weak pull-up matters: with a 0.84 um pull-up the s
 a 40% input only to 44.5% at 600 MHz, since the pull-down cannot make X fall faster than its own
 minimum delay. With the weak pull-up and VC swept from 0.55 to 1.5 V, a 40% input reaches 56% at 600 MHz and 64%
 at 900 MHz, and a 60% input comes down to 40% and 23%.
+
+This stage was later replaced by two ramp stages, because its node X carried the length of a long
+input pulse into the next edge (see "dcc: falling edge late after a long input pulse").
