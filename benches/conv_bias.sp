@@ -1,6 +1,6 @@
 * bias testbench: start-up from a 1 us supply ramp, unit mirror currents, shutdown and restart
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/bias.spice
+.include ../build/cells/bias.spice
 .temp 27
 .param vsup=1.8
 

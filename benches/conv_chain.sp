@@ -1,9 +1,9 @@
 * bias, se2d and d2s together: the real bias line instead of the ideal 10 uA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/se2d.spice
-.include ../../cells/d2s.spice
-.include ../../cells/bias.spice
+.include ../build/cells/se2d.spice
+.include ../build/cells/d2s.spice
+.include ../build/cells/bias.spice
 .temp 27
 .param vsup=1.8
 

@@ -1,6 +1,6 @@
 * d2s testbench: ring-like differential sine in, rail-to-rail clock out
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/d2s.spice
+.include ../build/cells/d2s.spice
 .temp 27
 .param vsup=1.8 cm=0.9 amp=0.3 freq=800e6
 

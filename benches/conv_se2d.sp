@@ -1,8 +1,8 @@
 * se2d testbench: 50 MHz reference through a kit inverter, d2s as the next stage
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/se2d.spice
-.include ../../cells/d2s.spice
+.include ../build/cells/se2d.spice
+.include ../build/cells/d2s.spice
 .temp 27
 .param vsup=1.8
 

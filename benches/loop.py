@@ -296,14 +296,17 @@ def figures(workdir, vdd, nsel, t_inject, t_stop):
     t_close = t_close[t_close > t_open[0]] if len(t_open) else t_close
     errors = measure.window_errors(t_ref, t_fb, t_open, t_close)
 
+    # the first, aligned window waits for the reference, which is no phase error
     with open(workdir / "lock.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["k", "t_us", "e_ps", "vctrl_v"])
         for k, (opened, e) in enumerate(zip(t_open, errors)):
-            writer.writerow([k, f"{opened * 1e6:.5f}", f"{e * 1e12:.2f}",
-                             f"{vctrl[t.searchsorted(opened)]:.4f}"])
+            if k > 0:
+                writer.writerow([k, f"{opened * 1e6:.5f}", f"{e * 1e12:.2f}",
+                                 f"{vctrl[t.searchsorted(opened)]:.4f}"])
 
     print(f"windows = {len(errors)}")
+    print(f"aligned_wait_ps = {-errors[0] * 1e12:.1f}")
     print(f"start_error_ps = {errors[1] * 1e12:.1f}")
 
     # alpha seen by the loop: the share of the error removed each period, while it is large
@@ -311,11 +314,19 @@ def figures(workdir, vdd, nsel, t_inject, t_stop):
               if abs(earlier) > 100e-12 and math.isfinite(earlier) and math.isfinite(later)]
     if ratios:
         print(f"alpha_settling = {sorted(ratios)[len(ratios) // 2]:.4f}")
-    print(f"lock_error_ps = {measure.lock_error(errors, 10) * 1e12:.2f}")
+    # a figure that can't be measured is left out, so its row fails as not measured
     period = 1 / (n * FREF)
-    print(f"min_pulse_pct = {measure.min_pulse_pct(t, clk_out, vdd / 2, period, t_inject):.2f}")
+    report("lock_error_ps", lambda: measure.lock_error(errors, 10) * 1e12)
+    report("min_pulse_pct", lambda: measure.min_pulse_pct(t, clk_out, vdd / 2, period, t_inject))
     t_last = t_stop - 10 / FREF
     return measure.mean_power(t, v_vdd, i_vdd, t_last, t_stop), vctrl[-1]
+
+
+def report(name, measurement):
+    try:
+        print(f"{name} = {measurement():.2f}")
+    except ValueError as problem:
+        print(f"note: {name} not measured: {problem}")
 
 
 def logic_power_w():

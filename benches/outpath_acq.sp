@@ -1,9 +1,9 @@
 * outpath_acq: dcc held through acquisition, one stretched pulse every 16 periods
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/dcc.spice
-.include /work/main/build/cells/clkmux.spice
-.include /work/main/build/cells/outbuf.spice
+.include ../build/cells/dcc.spice
+.include ../build/cells/clkmux.spice
+.include ../build/cells/outbuf.spice
 .param vsup=1.8 per=1.25n duty=0.43 tr=60p t0=100p vcinit=0.57
 .param stretch=2.2n side=1
 .param high={duty*per} low={per-duty*per}

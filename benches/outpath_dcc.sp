@@ -1,9 +1,9 @@
 * outpath_dcc: duty correction through dcc, clkmux and outbuf into 200 fF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/dcc.spice
-.include /work/main/build/cells/clkmux.spice
-.include /work/main/build/cells/outbuf.spice
+.include ../build/cells/dcc.spice
+.include ../build/cells/clkmux.spice
+.include ../build/cells/outbuf.spice
 .param vsup=1.8 per=1.25n duty=0.4 thold=10u tstop=1.2u vcinit=0.6
 .temp 27
 

@@ -1,7 +1,7 @@
 * outpath_hold: dcc settles, then HOLD keeps its correction for 10 us
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/dcc.spice
+.include ../build/cells/dcc.spice
 .param vsup=1.8 per=1.25n duty=0.4 thold=1.5u tstop=11.6u vcinit=0.6
 .temp 27
 

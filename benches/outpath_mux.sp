@@ -1,8 +1,8 @@
 * outpath_mux: clkmux switching and reference loss, through outbuf into 200 fF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/clkmux.spice
-.include /work/main/build/cells/outbuf.spice
+.include ../build/cells/clkmux.spice
+.include ../build/cells/outbuf.spice
 .param vsup=1.8 pera=1.111n tstopb=778n levb=0 tstop=1000n
 .temp 27
 

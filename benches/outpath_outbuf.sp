@@ -1,8 +1,8 @@
 * outpath_outbuf: outbuf edges, duty shift and power into 200 fF, driven by the clkmux
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/clkmux.spice
-.include /work/main/build/cells/outbuf.spice
+.include ../build/cells/clkmux.spice
+.include ../build/cells/outbuf.spice
 .param vsup=1.8 per=1.25n
 .temp 27
 

@@ -6,8 +6,8 @@
 .param vsup=1.8
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/pfd.spice
-.include /work/main/build/cells/cp.spice
+.include ../build/cells/pfd.spice
+.include ../build/cells/cp.spice
 .options method=trap
 
 * supplies: the transient pump on vdd, the detector on vddp, the DC pump and the bias on vddd

@@ -1,5 +1,5 @@
 * seldiv block testbench: held-ring stand-in with x1 and x3 taps, d2s delays, aligned start, time-outs, lost and stuck reference
-* Run from build/work/seldiv2/ after make netlist. Other cases change the .param line and the .lib corner:
+* Run with ngspice -b benches/seldiv.sp after make netlist. Other cases change the .param line and the .lib corner:
 * nsel=0 and 6 for N = 12 and 18; nsel=6 tr=12.1n vsup=1.89 dd=225p at ff -40 C for the ring at 1.5 GHz;
 * vsup=1.71 dd=390p at ss 125 C.
 
@@ -8,7 +8,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/seldiv.spice
+.include ../build/cells/seldiv.spice
 .options method=trap
 .tran 20p {45*tr} 0 20p
 .csparam tr={tr}

@@ -30,9 +30,10 @@ First review
        d after the later of the reference and x3, or at a time-out (about 5 ns in acquisition,
        T/4 + 100 ps once locked). Acquisition starts from the fast preset, so the mux only
        holds the ring.
-     - ``loop.min_pulse_pct`` at tt on transistors (row ``runt_start``), from the fast preset
-       with the aligned start. The model's assertion and the logic bench's worst start are not
-       built yet.
+     - ``loop.min_pulse_pct`` on transistors (row ``runt_start``), from the fast preset with the
+       aligned start: 39.84% at tt, just short, from a pulse of the fast free-running ring before
+       the first window (listed in ``signoff/pending``). The model's assertion and the logic
+       bench's worst start are not built yet.
    * - R2
      - The detector saw the ring's edge through the window gate and a heavier load and the
        reference through neither: 50 to 100 ps of offset outside the trim's reach, a spur of
@@ -141,8 +142,9 @@ Second review
      - serious
      - REFW and FBW stay low through the first (aligned) window, so the detector does not pump
        there. The same rule holds in the behavioural stand-in and will hold in the model.
-     - The ``seldiv`` schematic, and ``loop.min_pulse_pct`` and ``loop.lock_error_ps`` at tt,
-       whose run starts with the aligned window.
+     - The ``seldiv`` schematic and the loop run at tt, which starts with the aligned window:
+       VCTRL reads 0.7738 V as that window opens and 0.7732 V as the next one opens (loop bench,
+       tt, schematic).
    * - S4
      - The power row judged the analog power alone, while the logic's 0.5 mW counts towards
        the 10 mW. A chip of 10.2 mW could pass with 9.7 mW analog.

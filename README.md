@@ -113,10 +113,18 @@ and the tests pass with
 
     make test
 
-`make signoff` runs the whole sign-off, `make plots` remakes the PNGs in `doc/img/`, and
-`bash .ci/run` is what CI runs.
+`make signoff` runs the whole sign-off, `make plots` remakes the PNGs in `doc/img/` from its
+runs, and `bash .ci/run` is what CI runs. The block testbenches (`benches/*.sp`) are plain ngspice
+decks, run after `make netlist` as `ngspice -b benches/NAME.sp`; their figures are quoted in the
+notes in `doc/notes/`. The loop bench can swap any block for its stand-in in `spice/behavioural/`
+(`python3 benches/loop.py --behavioural ring,seldiv` with the `SIGNOFF_*` variables set), which
+is how the loop was first closed and how a split settling run is made.
 
-LOOP_CPU
+The loop bench at tt took 2126 s of CPU (`cpu_s_loop`, loop bench, tt, schematic, one ngspice
+thread, 35 reference periods after 25 ns of free run, three corners running side by side in CI).
+That is over the 30 minutes a corner after which the specification splits the run into a settling
+run with the fitted behavioural ring and divider and ten transistor periods from lock; the split
+is not wired as the CI run yet and stands in `signoff/pending`.
 
 ## Layout of the repository
 
