@@ -96,7 +96,64 @@ long drift always gets back to SEARCH.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's own (`spec/table.md`) from a whole `signoff run` on a clean clone, with the
+bench of each row added. Every figure is on the schematic, at the corner named in "Where". Rows
+that are not measured have no bench or model yet, or their run did not give the figure; each
+stands in `signoff/pending` with its reason.
+
+| Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| lowest frequency reached, lowest band, Vctrl within the pump's compliance | ring | at most 600 | 408.86 | MHz | ff | 291.94 | 408.86 | met on the schematic |
+| highest frequency reached, highest band, Vctrl within the pump's compliance | ring | at least 900 | 912.97 | MHz | ss | 912.97 | 1439.1 | met on the schematic |
+| overlap of each pair of adjacent bands, one value a pair | ring | at least 5 | 31.15 | % | ss | 31.15 | 71.07 | met on the schematic |
+| integrated random jitter 10 kHz to 25 MHz at 800 MHz (estimate) | noise | at most 10 |  | ps |  |  |  | not measured |
+| integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
+| ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
+| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 |  | dBc |  |  |  | not measured |
+| static phase error after trim, magnitude | pfdcp | at most 15 |  | ps |  |  |  | not measured |
+| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 |  | % |  |  |  | not measured |
+| output duty cycle after correction, stretch | dcc | at least 49, at most 51 |  | % |  |  |  | not measured (stretch) |
+| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 |  | % |  |  |  | not measured |
+| shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 |  | % |  |  |  | not measured |
+| lock from reset, band search included, worst N (model) | model | at most 30 |  | us |  |  |  | not measured |
+| reference periods from the last reference edge to the loss flag (model) | model | at most 3 |  | periods |  |  |  | not measured |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 |  | % |  |  |  | not measured |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 |  | MHz |  |  |  | not measured |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 45.7 | ps | tt | 45.7 | 45.7 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 |  | ps |  |  |  | not measured |
+| model against transistors on the settling from the start error, share of that error | loop | at most 20 |  | % |  |  |  | not measured |
+| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 |  | mW |  |  |  | not measured |
+| failed checks of the self-checking bench around the model | logic | at most 0 |  | checks |  |  |  | not measured |
+| scenarios run by the logic bench, calibration failure among them | logic | at least 8 |  | cases |  |  |  | not measured |
+| outputs unknown after reset in Icarus | logic | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate applied, early and late | flow | at least 5 |  | % |  |  |  | not measured |
+| detailed-route DRC violations | flow | at most 0 |  | violations |  |  |  | not measured |
+| antenna violations after repair | flow | at most 0 |  | violations |  |  |  | not measured |
+
+The same run gave, besides the worst figures above (loop bench, schematic):
+
+| figure | tt | ss |
+|---|---|---|
+| band chosen, frequency at 0.9 V | 7, 792 MHz | 15, 792 MHz |
+| kappa, pump current, loop capacitor | 0.683 /V, 130 uA, 10.18 pF | 0.419 /V, 205 uA, 10.18 pF |
+| alpha predicted, alpha from the settling | 0.174, 0.130 | 0.128, 0.090 |
+| start error after the aligned window | -1674 ps | -1072 ps |
+| largest error in the last 10 periods | 45.7 ps | 86.4 ps |
+| shortest output pulse | 39.84% | 41.58% |
+| analog supply power, last 10 periods | 5.26 mW | 5.24 mW |
+
+At tt the loop settles to about +45 ps at the mux inputs with the trim at zero, which is the
+static offset the trim loop is there to remove. The ff loop did not finish within the bench's
+time-out in that run.
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of that run
+(`make plots`).
 
 ## Running it
 
