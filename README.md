@@ -47,7 +47,8 @@ waveform. The detector therefore nulls the error where the mux sees it.
 
 The transistor loop is exercised as `mdll_core` with its codes as inputs. At power-up the ring
 runs free in the band that the search would pick (nearest 800 MHz with VCTRL at mid-compliance,
-0.9 V) while the pump holds VCTRL at the fast preset (7/16 of the supply, about 0.79 V), so the
+0.9 V) while the pump holds VCTRL at the fast preset (7/16 of the supply, 0.777 V in the loop bench at
+tt, schematic), so the
 ring starts a few % fast of any lock point in the band. When INJ_EN rises, `seldiv` opens its
 first window at the first ring falling edge while the reference is low and holds the ring there
 until the reference rises. The detector is kept out of that aligned window, because the wait is
@@ -58,8 +59,9 @@ e[k+1] = (1 - alpha) e[k].
 The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
 alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f. The ring's kappa falls from about
 0.88 /V in band 0 to 0.44 /V in band 15 (ring bench, tt, schematic), so the pump's legs follow the
-band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units), which keeps alpha near 0.15
-to 0.2 and the sampled loop's bandwidth, -ln(1 - alpha) f_ref / 2 pi, under 2 MHz.
+band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units). The loop bench at tt
+(schematic) puts alpha at 0.174 from the measured gains, so the sampled loop's bandwidth,
+-ln(1 - alpha) f_ref / 2 pi, is 1.52 MHz, under 2 MHz.
 
 ### Interface of `mdll_core`
 
