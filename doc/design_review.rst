@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below
-was shown by a failing case worked through the plan's own numbers, and the plan was fixed before
-the circuits were drawn. A second reading of the plan and the specification added S1 to S4; those
-were found by reading alone, and each was then checked against the circuits as built.
+Findings R1 to R9 came from a review of the plan against the specification before design work.
+Each was shown by a failing case worked through the plan's own numbers, and the plan was fixed
+before the circuits were drawn. S1 to S4 came from a second reading of the plan and the
+specification, by reading alone, and each was then set against the circuits as built.
 
 "Covered by" names the run or part that shows the fix holds. Where that part is not built yet,
 the row says so and the part stands in ``signoff/pending``.
