@@ -4,7 +4,7 @@ Design review
 Findings R1 to R9 came from a review of the plan against the specification before design work.
 Each was shown by a failing case worked through the plan's own numbers, and the plan was fixed
 before the circuits were drawn. S1 to S4 came from a second reading of the plan and the
-specification, by reading alone, and each was then set against the circuits as built.
+specification, by reading alone; the table says for each how the blocks as built handle it.
 
 "Covered by" names the run or part that shows the fix holds. Where that part is not built yet,
 the row says so and the part stands in ``signoff/pending``.
