@@ -61,15 +61,7 @@ def has_d2s(netlist, depth=0):
     return False
 
 
-def loads(use_d2s, vdd):
-    if not use_d2s:
-        return [
-            "* next-stage stand-in until d2s is in the netlist",
-            "cx1p X1P 0 10f",
-            "cx1n X1N 0 10f",
-            "cx3p X3P 0 10f",
-            "cx3n X3N 0 10f",
-        ]
+def loads(vdd):
     return [
         "* d2s taps as in the loop, unit bias from 10 uA, on their own supply",
         "* so that i(vsup) is the ring and mux alone",
@@ -87,7 +79,7 @@ def run_name(band, vctrl):
     return f"b{band:02d}_v{int(round(vctrl * 1000)):04d}.txt"
 
 
-def deck(env, vdd, use_d2s):
+def deck(env, vdd):
     lines = [
         "* ring tuning bench",
         f".include {env['SIGNOFF_HEADER']}",
@@ -112,7 +104,7 @@ def deck(env, vdd, use_d2s):
         "xring REFP REFN SEL SELB VCTRL B0 B1 B2 B3 X1P X1N X3P X3N VDD 0 ring",
         "",
     ]
-    lines += loads(use_d2s, vdd)
+    lines += loads(vdd)
 
     # Differential kick on the stage-1 output. Without uic the operating point is solved with X1
     # held, so every other node starts consistent with it, and the hold is gone after t = 0.
@@ -172,11 +164,13 @@ def analyse(path):
 def main():
     env, vdd = environment()
     work = env["SIGNOFF_DIR"]
-    use_d2s = has_d2s(env["SIGNOFF_NETLIST"])
+    # the ring is judged under its real next stage, never a stand-in load
+    if not has_d2s(env["SIGNOFF_NETLIST"]):
+        fail("the netlist has no d2s, the ring's next stage")
 
     deck_path = os.path.join(work, "ring_tuning.spice")
     with open(deck_path, "w") as handle:
-        handle.write(deck(env, vdd, use_d2s))
+        handle.write(deck(env, vdd))
     for band in BANDS:
         for vctrl in VCTRL_POINTS:
             stale = os.path.join(work, run_name(band, vctrl))
@@ -231,7 +225,7 @@ def main():
     cms = [(run["x1_cm"], run["x3_cm"]) for run in runs.values()]
     print(f"# x1/x3 single-ended swing {min(map(min, swings)):.3f} to {max(map(max, swings)):.3f} V,"
           f" common mode {min(map(min, cms)):.3f} to {max(map(max, cms)):.3f} V"
-          f" ({'d2s loads' if use_d2s else '10 fF stand-in loads'})")
+          " (d2s loads)")
 
 
 if __name__ == "__main__":

@@ -52,12 +52,12 @@ def test_read_table_unknown_column():
         table["v(c)"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_read_table_live_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
     deck = (CASES / "wrdata_rc.cir").read_text()
     (tmp_path / "deck.cir").write_text(deck)
     subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=60)
+                   capture_output=True)
     fresh = measure.read_table(tmp_path / "wrdata_rc.txt")
     kept = measure.read_table(CASES / "wrdata_rc.txt")
     assert list(fresh) == list(kept)

@@ -13,7 +13,7 @@ PLOTS = ROOT / "tools" / "plots.py"
 
 def run(*args):
     return subprocess.run([sys.executable, str(PLOTS), *map(str, args)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def png_text(path):

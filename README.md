@@ -189,7 +189,7 @@ is not wired as the CI run yet and stands in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells and their symbols; `xschem/gen/` holds the scripts that write them |
+| `xschem/` | leaf cells and their symbols, edited in xschem |
 | `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
 | `benches/` | the signoff benches `ring.py` and `loop.py`, and the block testbenches |
 | `tools/` | measurement code used by the benches, and the plot generator |
