@@ -1,0 +1,540 @@
+// Self-checking bench of thorn_logic closed around the real-number model, one case a run (+case=NAME)
+`timescale 1ps/1fs
+module logic_bench;
+  localparam int  M          = 128;
+  localparam real T_REF      = 20000.0;   // ps
+  localparam int  CASE_LIMIT = 40000;     // reference periods before a case counts as unfinished
+  localparam int  LOCK_LIMIT = 1500;      // 30 us
+
+  localparam logic [2:0] ADDR_NSEL = 3'd0, ADDR_MODE = 3'd1, ADDR_BAND = 3'd2, ADDR_TRIM = 3'd3,
+                         ADDR_STATUS = 3'd4, ADDR_BAND_Q = 3'd5, ADDR_TRIM_Q = 3'd6;
+  localparam logic [2:0] S_RESET = 3'd0, S_SEARCH = 3'd1, S_ACQUIRE = 3'd2, S_LOCKED = 3'd3,
+                         S_HOLD = 3'd4, S_CAL_FAIL = 3'd5;
+
+  // bench clock: the reference as it would run, whether or not REF_IN follows it
+  logic tick = 1'b0;
+  int   periods = 0;
+  always #(T_REF / 2) tick = ~tick;
+  always @(posedge tick) periods++;
+
+  // reference: follows tick, or stops high or low
+  logic ref_in = 1'b0;
+  logic ref_running = 1'b1;
+  logic ref_stuck_level = 1'b0;
+  real  t_ref_edge = -1;
+  always @(tick) ref_in = ref_running ? tick : ref_stuck_level;
+  always @(posedge ref_in) t_ref_edge = $realtime;
+
+  // the logic and the model
+  logic       rst_n = 1'b0;
+  logic [2:0] addr = 3'd0;
+  logic [7:0] wdata = 8'd0;
+  logic       we = 1'b0;
+  logic [7:0] rdata;
+  logic [3:0] band;
+  logic [2:0] nsel, preset;
+  logic [5:0] trim;
+  logic inj_en, acq, cp_en, preset_en, bypass, los, hold, seldiv_rst_n, locked, cal_fail;
+  logic refs, div, miss, sign, ldet, clk_out;
+
+  thorn_logic logic_dut (
+    .ref_clk(refs), .div_clk(div), .rst_n(rst_n), .miss(miss), .sign(sign), .ldet(ldet),
+    .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+    .band(band), .nsel(nsel), .trim(trim), .inj_en(inj_en), .acq(acq), .cp_en(cp_en),
+    .preset_en(preset_en), .preset(preset), .bypass(bypass), .los(los), .hold(hold),
+    .seldiv_rst_n(seldiv_rst_n), .locked(locked), .cal_fail(cal_fail)
+  );
+
+  mdll_model model (
+    .ref_in(ref_in), .band(band), .nsel(nsel), .trim(trim), .inj_en(inj_en), .acq(acq),
+    .cp_en(cp_en), .preset_en(preset_en), .preset(preset), .bypass(bypass), .los(los),
+    .hold(hold), .seldiv_rst_n(seldiv_rst_n), .refs(refs), .div(div), .miss(miss), .sign(sign),
+    .ldet(ldet), .clk_out(clk_out)
+  );
+
+  // checks
+  int    failures = 0;
+  int    checks = 0;
+  string case_name;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s at %0.3f us: %s", case_name, $realtime / 1e6, what);
+    end
+  endtask
+
+  string figure_tag = "";
+
+  task automatic figure(input string name, input real value);
+    $display("figure %s_%s%s = %0.3f", name, case_name, figure_tag, value);
+  endtask
+
+  // waits, all bounded by reference periods
+  task automatic wait_periods(input int count);
+    repeat (count) @(posedge tick);
+  endtask
+
+  // true when the condition came within the limit
+  task automatic wait_state(input logic [2:0] wanted, input int limit, output bit reached);
+    int start = periods;
+    reached = 0;
+    while (periods - start < limit) begin
+      @(posedge tick);
+      if (logic_dut.sequencer.state == wanted) begin
+        reached = 1;
+        return;
+      end
+    end
+  endtask
+
+  // register bus, driven away from REF's rising edge
+  task automatic write(input logic [2:0] where, input logic [7:0] value);
+    @(negedge tick);
+    addr = where;
+    wdata = value;
+    we = 1'b1;
+    @(negedge tick);
+    we = 1'b0;
+    wait_periods(3);
+  endtask
+
+  task automatic read(input logic [2:0] where, output logic [7:0] value);
+    @(negedge tick);
+    addr = where;
+    @(negedge tick);
+    value = rdata;
+  endtask
+
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    wait_periods(10);
+    @(negedge tick);
+    rst_n = 1'b1;
+    wait_periods(4);
+  endtask
+
+  // model figures
+  function automatic real count_at(input int b, input real v, input int n);
+    return M * model.ring.frequency(v, b) * T_REF * 1e-12 / n;
+  endfunction
+
+  function automatic real preset_volts(input int code);
+    return model.cp.preset_v[code];
+  endfunction
+
+  int n_now;
+  always_comb n_now = 12 + nsel;
+
+  // The band and code the search must find. Each count the logic takes is within one of the true
+  // ratio, so two bands may swap within two counts, and a code reads M + 2 between M + 1 and M + 3.
+  task automatic check_search(input string where);
+    real best, distance, here, below;
+    best = 1e9;
+    for (int b = 0; b < 16; b++) begin
+      distance = count_at(b, preset_volts(0), n_now) - M;
+      if (distance < 0) distance = -distance;
+      if (distance < best) best = distance;
+    end
+    distance = count_at(band, preset_volts(0), n_now) - M;
+    if (distance < 0) distance = -distance;
+    check(distance <= best + 2.0, $sformatf("%s: band %0d is %0.1f counts from M, the nearest %0.1f",
+                                            where, band, distance, best));
+    here = count_at(band, preset_volts(logic_dut.sequencer.preset), n_now);
+    check(here > M + 0.95, $sformatf("%s: preset %0d counts %0.1f, under M + 2", where,
+                                     logic_dut.sequencer.preset, here));
+    if (logic_dut.sequencer.preset != 0) begin
+      below = count_at(band, preset_volts(logic_dut.sequencer.preset - 1), n_now);
+      check(below < M + 2.05, $sformatf("%s: preset %0d - 1 already counts %0.1f", where,
+                                       logic_dut.sequencer.preset, below));
+    end
+  endtask
+
+  // reset, search and lock at N = 12 + code, checking each step
+  real lock_us, start_fast_pct, start_error_ps;
+
+  task automatic lock_from_reset(input int code, output bit reached);
+    int released;
+    real first_error;
+    reset_logic();
+    released = periods;
+    write(ADDR_NSEL, 8'(code));
+    wait_state(S_ACQUIRE, LOCK_LIMIT, reached);
+    check(reached, $sformatf("no ACQUIRE within %0d periods of reset at N = %0d", LOCK_LIMIT, 12 + code));
+    if (!reached) return;
+    check(nsel == 3'(code), $sformatf("NSEL %0d, not %0d", nsel, code));
+    check_search("search");
+    start_fast_pct = 100.0 * (model.f_ring * T_REF * 1e-12 / n_now - 1.0);
+    figure("start_fast_pct", start_fast_pct);
+    // A count within one of the true ratio reads M + 2 once the ring is more than (M + 1) / M of
+    // the target, so the start can be 0.8% fast at least.
+    check(start_fast_pct > 100.0 / M && start_fast_pct <= 5.0,
+          $sformatf("ring starts %0.2f%% fast, outside 0.8 to 5%%", start_fast_pct));
+
+    // the first window after the aligned one
+    @(model.strobe);
+    @(model.strobe);
+    start_error_ps = model.error_ps;
+    figure("start_error_ps", start_error_ps);
+    check(start_error_ps > -800.0 && start_error_ps <= 0.0,
+          $sformatf("start error %0.1f ps, not within -800 to 0 ps", start_error_ps));
+
+    wait_state(S_LOCKED, LOCK_LIMIT - (periods - released), reached);
+    check(reached, $sformatf("not LOCKED within 30 us of reset at N = %0d", 12 + code));
+    if (!reached) return;
+    lock_us = (periods - released) * T_REF * 1e-6;
+    figure("lock_us", lock_us);
+    wait_periods(4);
+    check(inj_en && !acq && cp_en && !preset_en && locked && !los && !cal_fail,
+          "LOCKED outputs: INJ_EN ACQ CP_EN PRESET_EN LOCKED LOS CAL_FAIL not 1 0 1 0 1 0 0");
+  endtask
+
+  // the trim loop nulls the static error
+  task automatic check_trimmed(input int settle);
+    real worst = 0.0;
+    wait_periods(settle);
+    repeat (32) begin
+      @(posedge tick);
+      if (model.error_ps > worst) worst = model.error_ps;
+      if (-model.error_ps > worst) worst = -model.error_ps;
+    end
+    figure("trimmed_error_ps", worst);
+    check(worst <= 15.0, $sformatf("error %0.1f ps after trim, over 15 ps", worst));
+    check(locked, "lost lock while trimming");
+  endtask
+
+  // stop REF, judge the flag and HOLD, let it return and relock
+  real los_periods, drift_pct;
+
+  task automatic stop_reference(input logic level);
+    real t_last, t_flag, f_lock, f_worst;
+    int  started;
+    if (level) @(posedge tick);
+    else       @(negedge tick);
+    ref_stuck_level = level;
+    ref_running = 1'b0;
+    #1 t_last = t_ref_edge;
+    started = periods;
+    f_lock = n_now / (T_REF * 1e-12);
+
+    // the flag, timed from the last REF edge
+    while (!los && periods - started < 100) @(los or posedge tick);
+    check(los, $sformatf("no LOS within 100 periods of REF stopping %s", level ? "high" : "low"));
+    if (!los) return;
+    t_flag = $realtime;
+    los_periods = (t_flag - t_last) / T_REF;
+    figure(level ? "los_periods_high" : "los_periods_low", los_periods);
+    check(los_periods <= 3.0, $sformatf("LOS %0.2f periods after the last REF edge, over 3", los_periods));
+
+    // free run for 10 us from the flag
+    f_worst = 0.0;
+    while ($realtime - t_flag < 10e6) begin
+      @(posedge tick);
+      if (model.f_ring / f_lock - 1.0 > f_worst) f_worst = model.f_ring / f_lock - 1.0;
+      if (1.0 - model.f_ring / f_lock > f_worst) f_worst = 1.0 - model.f_ring / f_lock;
+      if ($realtime - t_flag > 1e6)
+        check(logic_dut.sequencer.state == S_HOLD && !inj_en && !cp_en && !preset_en,
+              "not in HOLD with INJ_EN, CP_EN and PRESET_EN low 1 us after LOS");
+    end
+    drift_pct = 100.0 * f_worst;
+    figure("drift_pct", drift_pct);
+    check(drift_pct <= 5.0, $sformatf("free-running frequency %0.2f%% off in 10 us", drift_pct));
+  endtask
+
+  task automatic hold_then_return(input logic [3:0] band_before, input logic [5:0] trim_before);
+    bit reached;
+    int returned, started, limit;
+    // codes frozen, the logic on DIV, the mid preset after 500 DIV periods (10 us at 50 MHz)
+    started = periods;
+    limit = $rtoi(520.0 * n_now / model.f_ring / (T_REF * 1e-12)) + 20;
+    while (!(preset_en && preset == 3'd0) && periods - started < limit) @(posedge tick);
+    check(preset_en && preset == 3'd0, $sformatf("no mid preset within %0d periods in HOLD", limit));
+    wait_periods(20);
+    check(band == band_before && trim == trim_before, "codes moved in HOLD");
+    check(logic_dut.sequencer.state == S_HOLD, "left HOLD with REF stopped");
+    check(los, "LOS fell with REF stopped");
+
+    // REF back: HOLD, SEARCH, lock again
+    @(posedge tick);
+    ref_running = 1'b1;
+    returned = periods;
+    wait_state(S_SEARCH, 200, reached);
+    check(reached, "no SEARCH within 200 periods of REF's return");
+    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
+    check(reached, "no relock within 30 us after SEARCH");
+    check(!los, "LOS still high after relock");
+    figure("relock_us", (periods - returned) * T_REF * 1e-6);
+  endtask
+
+  // supply and temperature, linear from where they are
+  task automatic ramp(input real supply_end, input real temp_end, input int count);
+    real supply_start = model.supply_v, temp_start = model.temp_c;
+    for (int i = 1; i <= count; i++) begin
+      @(posedge tick);
+      model.supply_v = supply_start + (supply_end - supply_start) * i / count;
+      model.temp_c = temp_start + (temp_end - temp_start) * i / count;
+      check(locked && !los, $sformatf("lock lost at %0.3f V, %0.1f C", model.supply_v, model.temp_c));
+      if (!locked) return;
+    end
+  endtask
+
+  // the cases
+  task automatic case_lock(input int code);
+    bit reached;
+    lock_from_reset(code, reached);
+    if (reached) check_trimmed(800);
+  endtask
+
+  // N = 18 with the count at preset code 1 at M + 0.9, which the counter reads as M or M + 1, so
+  // the search must take code 2 and start the ring nearly as fast as its rules allow
+  task automatic case_worst_start();
+    real target, nearest, distance, low, high, middle;
+    int  chosen;
+    chosen = 0;
+    nearest = 1e9;
+    for (int b = 0; b < 16; b++) begin
+      distance = count_at(b, preset_volts(0), 18) - M;
+      if (distance < 0) distance = -distance;
+      if (distance < nearest) begin
+        nearest = distance;
+        chosen = b;
+      end
+    end
+    target = M + 0.9;
+
+    // temperature for that count, by bisection on the model's own factor
+    low = model.ring.temp_lo;
+    high = model.ring.temp_hi;
+    repeat (50) begin
+      middle = 0.5 * (low + high);
+      model.temp_c = middle;
+      if ((count_at(chosen, preset_volts(1), 18) > target) ==
+          (model.ring.scale_temp_hi > model.ring.scale_temp_lo))
+        high = middle;
+      else
+        low = middle;
+    end
+    figure("worst_start_temp_c", model.temp_c);
+    figure("worst_start_code1_count", count_at(chosen, preset_volts(1), 18));
+    check(count_at(chosen, preset_volts(1), 18) > M + 0.8 && count_at(chosen, preset_volts(1), 18) < M + 1.0,
+          $sformatf("no temperature puts band %0d at M + 0.9 with preset code 1 at N = 18", chosen));
+    case_lock(6);
+    check(band == 4'(chosen) && logic_dut.sequencer.preset == 3'd2,
+          $sformatf("band %0d preset %0d, not band %0d preset 2", band, logic_dut.sequencer.preset, chosen));
+  endtask
+
+  task automatic case_cal_fail();
+    bit reached;
+    logic [7:0] status;
+    reset_logic();
+    write(ADDR_NSEL, 8'd6);
+    write(ADDR_BAND, 8'd0);
+    write(ADDR_MODE, 8'b0000_1101);   // manual band 0 at N = 18, out of reach of every preset
+    wait_state(S_CAL_FAIL, LOCK_LIMIT, reached);
+    check(reached, "no CAL_FAIL with band 0 at N = 18");
+    wait_periods(4);
+    check(cal_fail && !inj_en && !cp_en && !locked && preset_en && preset == 3'd0,
+          "CAL_FAIL outputs: CAL_FAIL INJ_EN CP_EN LOCKED PRESET_EN PRESET not 1 0 0 0 1 0");
+    read(ADDR_STATUS, status);
+    check(status[2:0] == S_CAL_FAIL && status[5], $sformatf("status %02h in CAL_FAIL", status));
+    wait_periods(500);
+    check(logic_dut.sequencer.state == S_CAL_FAIL, "left CAL_FAIL by itself");
+
+    // a register write leaves it; back to the automatic search
+    write(ADDR_MODE, 8'b0000_0101);
+    wait_state(S_LOCKED, LOCK_LIMIT, reached);
+    check(reached, "no lock after leaving CAL_FAIL");
+    check(!cal_fail, "CAL_FAIL flag still set after relock");
+  endtask
+
+  task automatic case_ref_stop(input logic level);
+    bit reached;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(400);
+    stop_reference(level);
+    if (!los) return;
+    hold_then_return(band, trim);
+  endtask
+
+  task automatic case_ramp(input int code);
+    bit reached;
+    lock_from_reset(code, reached);
+    if (!reached) return;
+    wait_periods(200);
+    ramp(model.ring.supply_lo, model.ring.temp_lo, 1500);
+    if (locked) ramp(model.ring.supply_hi, model.ring.temp_hi, 3000);
+    if (locked) ramp(model.ring.vdd, model.ring.temp_nominal, 1500);
+    check(model.assertion_failures == 0, "model assertions during the ramp");
+  endtask
+
+  logic [5:0] trim_end [2] = '{6'b011111, 6'b100000};
+
+  // the N whose band has the largest alpha, trim at each end, then REF lost
+  task automatic case_trim_ends();
+    bit reached;
+    real alpha, best;
+    int  code_best, b;
+    logic [3:0] band_auto;
+    best = 0.0;
+    code_best = 0;
+    for (int code = 0; code <= 6; code++) begin
+      real nearest = 1e9;
+      b = 0;
+      for (int k = 0; k < 16; k++) begin
+        real distance = count_at(k, preset_volts(0), 12 + code) - M;
+        if (distance < 0) distance = -distance;
+        if (distance < nearest) begin
+          nearest = distance;
+          b = k;
+        end
+      end
+      alpha = model.ring.kappa(preset_volts(0), b) * model.cp.pump_current(preset_volts(0), b)
+              / (model.cp.c_loop / (T_REF * 1e-12));
+      if (alpha > best) begin
+        best = alpha;
+        code_best = code;
+      end
+    end
+    figure("alpha_mid", best);
+
+    lock_from_reset(code_best, reached);
+    if (!reached) return;
+    band_auto = band;
+    foreach (trim_end[i]) begin
+      figure_tag = trim_end[i][5] ? "_m32" : "_p31";
+      write(ADDR_BAND, {4'd0, band_auto});
+      write(ADDR_TRIM, {2'd0, trim_end[i]});
+      write(ADDR_MODE, 8'b0000_1101);
+      wait_state(S_LOCKED, LOCK_LIMIT, reached);
+      check(reached, $sformatf("no lock with manual TRIM %0d", $signed(trim_end[i])));
+      check(trim == trim_end[i], "TRIM output not the manual code");
+      if (!reached) return;
+      wait_periods(100);
+      stop_reference(1'b1);
+      if (!los) return;
+      hold_then_return(band_auto, trim_end[i]);
+      write(ADDR_MODE, 8'b0000_0101);
+      wait_state(S_LOCKED, LOCK_LIMIT, reached);
+    end
+  endtask
+
+  task automatic case_n_change();
+    bit reached;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    write(ADDR_NSEL, 8'd5);
+    check(nsel == 3'd5, "NSEL write of 5 not taken");
+    check(!inj_en || logic_dut.sequencer.state == S_SEARCH, "no new SEARCH after the change of N");
+    wait_state(S_LOCKED, LOCK_LIMIT, reached);
+    check(reached, "no lock at N = 17 after the change");
+    if (reached) begin
+      check_search("search after the change of N");
+      check_trimmed(400);
+    end
+  endtask
+
+  task automatic case_nsel7();
+    bit reached;
+    logic [7:0] status, value;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    write(ADDR_NSEL, 8'd7);
+    wait_periods(20);
+    check(nsel == 3'd4, $sformatf("NSEL = 7 write changed NSEL to %0d", nsel));
+    read(ADDR_NSEL, value);
+    check(value == 8'd4, $sformatf("NSEL reads %0d after a refused write", value));
+    read(ADDR_STATUS, status);
+    check(status[6], "refused NSEL write not flagged");
+    check(locked && logic_dut.sequencer.state == S_LOCKED, "refused write disturbed the lock");
+    write(ADDR_STATUS, 8'd0);
+    read(ADDR_STATUS, status);
+    check(!status[6], "flag not cleared by a status write");
+    check(model.assertion_failures == 0, "model assertion on N");
+  endtask
+
+  task automatic case_bypass();
+    bit reached;
+    real t_rise, period;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    write(ADDR_MODE, 8'b0000_0111);
+    check(bypass && hold, "BYPASS or HOLD not set by the mode write");
+    wait_periods(10);
+    @(posedge clk_out);
+    t_rise = $realtime;
+    @(posedge clk_out);
+    period = $realtime - t_rise;
+    check(period > 0.99 * T_REF && period < 1.01 * T_REF,
+          $sformatf("CLK_OUT period %0.1f ps in bypass", period));
+    check(locked, "lock lost in bypass");
+    write(ADDR_MODE, 8'b0000_0101);
+    check(!bypass, "BYPASS still set");
+    wait_periods(10);
+    @(posedge clk_out);
+    t_rise = $realtime;
+    @(posedge clk_out);
+    period = $realtime - t_rise;
+    check(period < T_REF / 10.0, $sformatf("CLK_OUT period %0.1f ps after bypass", period));
+    check(locked, "lock lost after bypass");
+  endtask
+
+  task automatic case_ref_stop_search();
+    bit reached;
+    int started;
+    reset_logic();
+    write(ADDR_NSEL, 8'd4);
+    wait_state(S_SEARCH, 200, reached);
+    check(reached, "no SEARCH after reset");
+    wait_periods(300);
+    check(logic_dut.sequencer.state == S_SEARCH, "search over before REF stops");
+    @(negedge tick);
+    ref_stuck_level = 1'b0;
+    ref_running = 1'b0;
+    started = periods;
+    while (!los && periods - started < 100) @(posedge tick);
+    check(los, "no LOS within 100 periods of REF stopping in SEARCH");
+    figure("los_periods_search", periods - started);
+    wait_state(S_HOLD, 50, reached);
+    check(reached, "no HOLD after LOS in SEARCH");
+    if (!reached) return;
+    check(!inj_en && !cp_en, "INJ_EN or CP_EN high in HOLD");
+    hold_then_return(band, trim);
+  endtask
+
+  // which case, and its end
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic bench: no +case=NAME");
+    wait_periods(2);
+    if (case_name == "lock_n12") case_lock(0);
+    else if (case_name == "lock_n16") case_lock(4);
+    else if (case_name == "lock_n18") case_lock(6);
+    else if (case_name == "worst_start_n18") case_worst_start();
+    else if (case_name == "cal_fail") case_cal_fail();
+    else if (case_name == "ref_stop_high") case_ref_stop(1'b1);
+    else if (case_name == "ref_stop_low") case_ref_stop(1'b0);
+    else if (case_name == "ramp_n12") case_ramp(0);
+    else if (case_name == "ramp_n18") case_ramp(6);
+    else if (case_name == "trim_ends_hold") case_trim_ends();
+    else if (case_name == "n_change") case_n_change();
+    else if (case_name == "nsel7") case_nsel7();
+    else if (case_name == "bypass") case_bypass();
+    else if (case_name == "ref_stop_search") case_ref_stop_search();
+    else $fatal(1, "logic bench: no case %s", case_name);
+    #2000;
+    check(model.assertion_failures == 0,
+          $sformatf("%0d model assertions failed", model.assertion_failures));
+    $display("case %s checks = %0d failures = %0d periods = %0d", case_name, checks, failures, periods);
+    $display("case_done %s", case_name);
+    $finish;
+  end
+
+  initial begin
+    wait_periods(CASE_LIMIT);
+    $fatal(1, "logic bench: case %s did not finish in %0d periods", case_name, CASE_LIMIT);
+  end
+endmodule
