@@ -13,6 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+from blocks import choose_band, pump_deck, pump_gain, ring_frequency  # noqa: E402,F401
 
 FREF = 50e6
 TARGET_HZ = 800e6
@@ -141,107 +142,6 @@ def preamble(env, library, ring):
 
 
 CONTROL = [".control", "set num_threads=1"]
-
-
-def choose_band(env, library, ring, workdir):
-    """Band nearest 800 MHz at mid-compliance, and its gain, from short ring runs."""
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = [preamble(env, library, ring),
-             "vdd vdd 0 {vdd}",
-             "xbias 0 ibn ibp vdd 0 bias",
-             "vrefp refp 0 0",
-             "vrefn refn 0 {vdd}",
-             "vsel sel 0 0",
-             "vselb selb 0 {vdd}",
-             "vctrl vctrl 0 0.9"]
-    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
-    lines += ["xring refp refn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
-              "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
-              "xd2sout x1p x1n ibp cko vdd 0 d2s",
-              "xd2sref refp refn ibp refc vdd 0 d2s",
-              ".ic v(x1p)=0 v(x1n)={vdd}",
-              *CONTROL,
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save v(x3p) v(x3n)"]
-    runs = [(band, VMID) for band in range(16)]
-    for index, (band, vctrl) in enumerate(runs):
-        lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        lines += [f"alter vctrl dc = {vctrl}",
-                  "tran 5p 24n 0 20p",
-                  f"wrdata band_{index}.dat v(x3p)-v(x3n)",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    ngspice("\n".join(lines), "band", workdir)
-
-    freqs = [ring_frequency(workdir / f"band_{index}.dat") for index in range(len(runs))]
-    band = min(range(16), key=lambda code: abs(freqs[code] - TARGET_HZ))
-    for code, freq in enumerate(freqs):
-        print(f"band_f_mid_mhz_{code} = {freq / 1e6:.2f}")
-
-    # gain of the chosen band about mid-compliance
-    gain_lines = [line for line in lines if not line.startswith(("alter", "tran", "wrdata", "destroy"))
-                  and line not in (".endc", ".end", "")]
-    for index, vctrl in enumerate((VMID - 0.1, VMID + 0.1)):
-        gain_lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        gain_lines += [f"alter vctrl dc = {vctrl}", "tran 5p 24n 0 20p",
-                       f"wrdata gain_{index}.dat v(x3p)-v(x3n)", "destroy all"]
-    gain_lines += [".endc", ".end", ""]
-    ngspice("\n".join(gain_lines), "gain", workdir)
-    f_low, f_high = (ring_frequency(workdir / f"gain_{index}.dat") for index in range(2))
-    kappa = abs(f_high - f_low) / 0.2 / freqs[band]
-    return band, freqs[band], kappa, f_high < f_low
-
-
-def ring_frequency(path):
-    table = measure.read_table(path)
-    t = table["time"]
-    v = table[[name for name in table.keys() if name != "time"][0]]
-    return measure.frequency(t, v, 0.0, 6)
-
-
-def pump_deck(env, library, ring, band, up, vcp1, cp_en=1):
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = [preamble(env, library, ring),
-             "vdd vdd 0 {vdd}",
-             "xbias 0 ibn ibp vdd 0 bias"]
-    codes = {f"b{bit}": band >> bit & 1 for bit in range(4)}
-    codes.update({f"trim{bit}": 0 for bit in range(6)})
-    codes.update({"cp_en": cp_en, "los": 0, "vcp0": 0, "vcp1": vcp1, "dn": 0, "dnb": 1, "up": up, "upb": 1 - up})
-    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
-    lines += ["xcp up upb dn dnb ibp b0 b1 b2 b3 trim0 trim1 trim2 trim3 trim4 trim5 cp_en los "
-              "vcp0 vcp1 vctrl vdd 0 cp"]
-    return lines
-
-
-def pump_gain(env, library, ring, band, workdir):
-    """Pump current at mid-compliance, the loop capacitance, the fast preset voltage."""
-    common = pump_deck(env, library, ring, band, up=1, vcp1=0)
-    held = common + ["vhold vctrl 0 0.9", *CONTROL, "op",
-                     "print -i(vhold)", ".endc", ".end", ""]
-    text = ngspice("\n".join(held), "pump_held", workdir)
-    match = re.search(r"-i\(vhold\)\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        fail("pump_held: no pump current printed")
-    icp = abs(float(match.group(1)))
-
-    # capacitance: pump off, a known 10 uA into VCTRL
-    idle = pump_deck(env, library, ring, band, up=0, vcp1=0, cp_en=0)
-    idle += ["iramp 0 vctrl 10u", ".ic v(vctrl)=0.5", *CONTROL, "set wr_singlescale", "set wr_vecnames",
-             "tran 1n 100n 0 1n", "wrdata ramp.dat v(vctrl)", ".endc", ".end", ""]
-    ngspice("\n".join(idle), "pump_ramp", workdir)
-    table = measure.read_table(workdir / "ramp.dat")
-    t, v = table["time"], table["v(vctrl)"]
-    early, late = t.searchsorted(20e-9), t.searchsorted(80e-9)
-    c_loop = 10e-6 * (t[late] - t[early]) / (v[late] - v[early])
-
-    preset = pump_deck(env, library, ring, band, up=0, vcp1=1)
-    text = ngspice("\n".join(preset + [*CONTROL, "op", "print v(vctrl)", ".endc", ".end", ""]),
-                   "pump_preset", workdir)
-    match = re.search(r"v\(vctrl\)\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        fail("pump_preset: no preset voltage printed")
-    return icp, c_loop, float(match.group(1))
 
 
 def main_deck(env, library, ring, band, nsel, periods, t_inject, v_start):

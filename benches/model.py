@@ -133,3 +133,163 @@ def loop_bandwidth_hz(alpha, f_ref):
     if not 0 < alpha < 1:
         raise ValueError(f"alpha = {alpha} is outside (0, 1)")
     return -math.log(1.0 - alpha) * f_ref / (2.0 * math.pi)
+
+
+# bench cases
+def alpha_table(params_path, params, workdir, start_errors_s=(-100e-12, 60e-12), periods=16):
+    """alpha from the step response for every N and every band that locks within compliance.
+
+    The step is the first of start_errors_s whose starting VCTRL stays inside the compliance, so a
+    lock point near either edge is stepped towards the middle.
+    """
+    rows = []
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    for nsel in NSELS:
+        n = 12 + nsel
+        for band in range(16):
+            points = [(params[f"ring_v_b{band}_{i}"], params[f"ring_f_b{band}_{i}"])
+                      for i in range(int(params[f"ring_points_b{band}"]))]
+            vlock = blocks.lock_voltage(points, n * params["f_ref"], params["vctrl_min"], params["vctrl_max"])
+            if vlock is None:
+                continue
+            margin = 0.005
+            usable = [error for error in start_errors_s
+                      if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error),
+                                             params["vctrl_min"] + margin, params["vctrl_max"] - margin)]
+            if not usable:
+                continue
+            errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
+            alpha = fit_alpha(errors)
+            rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "kappa_per_v": blocks.kappa(points, vlock),
+                         "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
+                         "searched": int(params[f"band_n{n}"]) == band})
+    missing = [12 + nsel for nsel in NSELS if not any(row["n"] == 12 + nsel for row in rows)]
+    if missing:
+        raise ModelError(f"no band locks N = {missing} within the pump's compliance")
+    return rows
+
+
+def write_alpha_csv(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "band", "searched", "vlock_v", "step_ps", "kappa_per_v", "alpha", "bw_mhz"])
+        for row in rows:
+            writer.writerow([row["n"], row["band"], int(row["searched"]), f"{row['vlock_v']:.4f}", f"{row['step_ps']:.0f}",
+                             f"{row['kappa_per_v']:.4f}", f"{row['alpha']:.4f}", f"{row['bw_mhz']:.3f}"])
+
+
+def worst_drift(params_path, params, workdir):
+    """Largest free-running change over 10 us after REF stops, over N, trim ends and the stopped level."""
+    vvp = compile_model(workdir, MODEL / "drift_bench.sv")
+    worst = None
+    for nsel in NSELS:
+        n = 12 + nsel
+        if f"vlock_n{n}" not in params:
+            raise ModelError(f"N = {n} has no lock voltage in its searched band")
+        for trim in (31, 32):
+            for stop_high in (1, 0):
+                text = run_model(vvp, params_path, {"band": int(params[f"band_n{n}"]), "nsel": nsel,
+                                                    "trim": trim, "stop_high": stop_high}, workdir)
+                drift = re.search(r"^drift_pct = (\S+)", text, re.MULTILINE)
+                failures = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+                if not drift or not failures:
+                    raise ModelError(f"drift bench printed no drift:\n{text}")
+                if int(failures.group(1)):
+                    raise ModelError(f"drift bench: {failures.group(1)} assertions failed:\n{text}")
+                case = (float(drift.group(1)), n, trim - 64 if trim >= 32 else trim, "high" if stop_high else "low")
+                worst = case if worst is None or case[0] > worst[0] else worst
+    return worst
+
+
+def logic_sources():
+    rtl = ROOT / "rtl"
+    top = rtl / "thorn_logic.sv"
+    return sorted(rtl.glob("*.sv")) if top.exists() else None
+
+
+def header_line(env, command):
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return (f"written by {command} at corner {env['SIGNOFF_CORNER']} ({env.get('SIGNOFF_PROCESS', '?')}, "
+            f"{env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), block runs in {env['SIGNOFF_DIR']}, {stamp}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", metavar="FILE", help="characterise the corner and write its params file")
+    args = parser.parse_args()
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    try:
+        env = blocks.environment()
+        workdir = pathlib.Path(env["SIGNOFF_DIR"])
+        workdir.mkdir(parents=True, exist_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        params = blocks.characterise(env, workdir)
+        cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    except blocks.CharacterisationError as problem:
+        fail(f"characterisation: {problem}")
+
+    command = "python3 benches/model.py" + (f" --write-params {args.write_params}" if args.write_params else "")
+    params_path = workdir / "model_params.txt"
+    write_params(params, params_path, header_line(env, command))
+    if args.write_params:
+        write_params(params, args.write_params, header_line(env, command))
+        print(f"note: {blocks.PLAN_NOTE}")
+        return
+
+    # characterisation figures
+    reference = 16
+    print(f"band_n{reference} = {params[f'band_n{reference}']:.0f}")
+    print(f"kappa_lock_per_v = {params[f'kappa_n{reference}']:.4f}")
+    print(f"vlock_v = {params[f'vlock_n{reference}']:.4f}")
+    print(f"c_loop_pf = {params['c_loop'] * 1e12:.3f}")
+    print(f"detector_ua_ref_leads = {-params['pfd_slope_ref_leads'] * 1e6:.2f}")
+    print(f"detector_ua_ref_lags = {-params['pfd_slope_ref_lags'] * 1e6:.2f}")
+    print(f"detector_static_fc = {params['pfd_static_charge'] * 1e15:.3f}")
+    print(f"detector_dead_zone_ps = {params['pfd_dead_zone_s'] * 1e12:.2f}")
+    print(f"compliance_low_v = {params['vctrl_min']:.2f}")
+    print(f"compliance_high_v = {params['vctrl_max']:.2f}")
+    holds = [abs(params[f"leak_hold_{label}_b{band}_{i}"]) for label in ("m32", "0", "p31")
+             for band in range(16) for i in range(int(params["leak_points"]))]
+    print(f"hold_leak_na = {max(holds) * 1e9:.4f}")
+    print(f"note: {blocks.PLAN_NOTE}")
+
+    try:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        rows = alpha_table(params_path, params, workdir)
+        write_alpha_csv(rows, workdir / "alpha.csv")
+        alphas = [row["alpha"] for row in rows]
+        worst_row = max(rows, key=lambda row: row["alpha"])
+        print(f"alpha_min = {min(alphas):.4f}")
+        print(f"alpha_max = {max(alphas):.4f}")
+        print(f"loop_bw_mhz = {worst_row['bw_mhz']:.3f}")
+        print(f"# widest loop: N = {worst_row['n']}, band {worst_row['band']}, lock at {worst_row['vlock_v']:.3f} V")
+        searched = [row["alpha"] for row in rows if row["searched"]]
+        print(f"alpha_searched_min = {min(searched):.4f}")
+        print(f"alpha_searched_max = {max(searched):.4f}")
+
+        drift, n, trim, level = worst_drift(params_path, params, workdir)
+        print(f"freerun_drift_pct = {drift:.4f}")
+        print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
+
+        if logic_sources() is None:
+            print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+            print("note: los_periods not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+        else:
+            logic_figures(params_path, params, workdir)
+        cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    except (ModelError, ValueError) as problem:
+        fail(str(problem))
+    print(f"cpu_s_blocks = {cpu_blocks:.0f}")
+    print(f"cpu_s_model = {cpu_model:.0f}")
+
+
+def logic_figures(params_path, params, workdir):
+    print("note: lock_time_us not printed: the logic's bench around the model is not wired into this bench yet")
+    print("note: los_periods not printed: the logic's bench around the model is not wired into this bench yet")
+
+
+if __name__ == "__main__":
+    main()

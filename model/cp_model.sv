@@ -93,7 +93,7 @@ module cp_model (
 
   task automatic check();
     if (vctrl < vmin || vctrl > vmax) begin
-      if (!outside) fail($sformatf("VCTRL %0.3f V outside the compliance %0.3f to %0.3f V", vctrl, vmin, vmax));
+      if (!outside) fail($realtime, $sformatf("VCTRL %0.3f V outside the compliance %0.3f to %0.3f V", vctrl, vmin, vmax));
       outside = 1;
     end else begin
       outside = 0;

@@ -55,11 +55,11 @@ module mdll_model (
   // REF more than 0.1 T ahead of x3's own edge cuts the pulse before it under 40%
   always @(strobe)
     if (t_ref >= 0 && t_fb >= 0 && (t_fb - t_ref) * 1e-12 > 0.1 / f_ring)
-      fail($sformatf("REF %0.1f ps ahead of x3's own edge, over 0.1 T", t_fb - t_ref));
+      fail($realtime, $sformatf("REF %0.1f ps ahead of x3's own edge, over 0.1 T", t_fb - t_ref));
 
   always @(nsel or inj_en)
     if (inj_en === 1'b1 && (nsel === 3'd7 || $isunknown(nsel)))
-      fail($sformatf("N = 12 + %0d outside 12 to 18", nsel));
+      fail($realtime, $sformatf("N = 12 + %0d outside 12 to 18", nsel));
 
   // the count is copied every nanosecond, so a bench reads it a nanosecond after its last event
   always #1000 assertion_failures = mdll_params::failures;

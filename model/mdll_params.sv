@@ -50,8 +50,9 @@ package mdll_params;
     return $rtoi(get(name) + 0.5);
   endfunction
 
-  function automatic void fail(input string message);
+  // callers pass the time, since $realtime inside a package upsets Icarus
+  function automatic void fail(input real now, input string message);
     failures++;
-    $display("assertion failed at %0.3f ns: %s", $realtime / 1000.0, message);
+    $display("assertion failed at %0.3f ns: %s", now / 1000.0, message);
   endfunction
 endpackage

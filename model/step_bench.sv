@@ -51,6 +51,8 @@ module step_bench;
       if (dut.ring.tuning(middle, band) > f_target) low = middle;
       else high = middle;
     end
+    // after the model has set its own start at time 0
+    #1;
     dut.cp.vctrl = middle;
 
     #(10 / f_ref * 1e12) rst_n = 1;

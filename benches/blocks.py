@@ -1,0 +1,620 @@
+#!/usr/bin/env python3
+"""Block characterisation at a corner: the real-number model's parameters from short block runs."""
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+FREF = 50e6
+TARGET_HZ = 800e6
+VMID = 0.9
+NSELS = range(7)
+
+RING_GRID = (0.35, 0.65, 0.9, 1.15, 1.45)
+LOCK_STEP = 0.04
+PUMP_GRID = (0.35, 1.45, 0.1)
+LEAK_GRID = (0.35, 1.45, 0.55)
+SUPPLIES = (1.71, 1.89)
+TEMPERATURES = (-40.0, 125.0)
+
+# detector windows: error (s) of each, REF leading when positive
+PFD_ERRORS = (100e-12, -100e-12, 30e-12, -30e-12, 0.0, 100e-12, -100e-12)
+PFD_SPACING = 20e-9
+PFD_FIRST = 40e-9
+
+# window timing not yet taken from a block run: the plan's figures
+PLAN = {
+    "window_end_fraction": 0.25,
+    "timeout_aligned_s": 12e-9,
+    "timeout_acq_s": 5e-9,
+    "timeout_lock_extra_s": 100e-12,
+    "ldet_threshold_s": 60e-12,
+}
+
+CONTROL = [".control", "set num_threads=1"]
+
+
+class CharacterisationError(RuntimeError):
+    """A block run that failed or gave no usable figure."""
+
+
+def fail(message):
+    raise CharacterisationError(message)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("missing " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+# ngspice
+def ngspice(deck_text, name, workdir):
+    workdir = pathlib.Path(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        fail(f"{name}: ngspice exited {result.returncode}; see {log}")
+    for pattern in (r"error", r"Timestep too small", r"simulation\(s\) aborted"):
+        if re.search(pattern, text, re.IGNORECASE):
+            fail(f"{name}: ngspice reported a problem; see {log}")
+    return text
+
+
+def in_parallel(*jobs):
+    """Run up to two (function, args) jobs side by side, one ngspice each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(function, *args) for function, args in jobs]
+        return [future.result() for future in futures]
+
+
+def preamble(env, library, ring):
+    return "\n".join([
+        f"* thorn-edge block characterisation, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {library}",
+        f".include {ring}",
+        ".options method=trap",
+        "",
+    ])
+
+
+def ports(library, cell):
+    """Port names of a .subckt in the netlist, upper case."""
+    for line in pathlib.Path(library).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return [word.upper() for word in words[2:] if "=" not in word]
+    fail(f"{library} has no .subckt {cell}")
+
+
+def instance(name, cell, cell_ports, nodes):
+    missing = [port for port in cell_ports if port not in nodes]
+    if missing:
+        fail(f"no node for port {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(nodes[port] for port in cell_ports)} {cell}"
+
+
+def ring_frequency(path):
+    table = measure.read_table(path)
+    t = table["time"]
+    v = table[[name for name in table.keys() if name != "time"][0]]
+    return measure.frequency(t, v, 0.0, 6)
+
+
+def band_levels(band, vdd):
+    return {f"b{bit}": vdd if band >> bit & 1 else 0.0 for bit in range(4)}
+
+
+# ring
+def ring_lines(env, library, ring):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [preamble(env, library, ring),
+             "vdd vdd 0 {vdd}",
+             "xbias 0 ibn ibp vdd 0 bias",
+             "vrefp refp 0 0",
+             "vrefn refn 0 {vdd}",
+             "vsel sel 0 0",
+             "vselb selb 0 {vdd}",
+             "vctrl vctrl 0 0.9"]
+    lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
+    lines += ["xring refp refn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
+              "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
+              "xd2sout x1p x1n ibp cko vdd 0 d2s",
+              "xd2sref refp refn ibp refc vdd 0 d2s",
+              ".ic v(x1p)=0 v(x1n)={vdd}",
+              *CONTROL,
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save v(x3p) v(x3n)"]
+    return lines
+
+
+def ring_runs(env, library, ring, runs, name, workdir):
+    """Frequency for each (band, vctrl, supply, temp) run, one deck; None keeps the corner's value."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ring_lines(env, library, ring)
+    for index, (band, vctrl, supply, temp) in enumerate(runs):
+        supply = vdd if supply is None else supply
+        lines += [f"alter v{node} dc = {supply if level else 0}" for node, level in band_levels(band, 1).items()]
+        lines += [f"alter vdd dc = {supply}", f"alter vrefn dc = {supply}", f"alter vselb dc = {supply}",
+                  f"alter vctrl dc = {vctrl}",
+                  f"option temp = {float(env['SIGNOFF_TEMP']) if temp is None else temp}",
+                  f"tran 5p {24 if band < 6 else 18}n 0 20p",
+                  f"wrdata {name}_{index}.dat v(x3p)-v(x3n)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    ngspice("\n".join(lines), name, workdir)
+    frequencies = []
+    for index, run in enumerate(runs):
+        try:
+            frequencies.append(ring_frequency(pathlib.Path(workdir) / f"{name}_{index}.dat"))
+        except ValueError as problem:
+            fail(f"{name} run {index} {run}: {problem}")
+    return frequencies
+
+
+def choose_band(env, library, ring, workdir):
+    """Band nearest 800 MHz at mid-compliance, and its gain, from short ring runs."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ring_lines(env, library, ring)
+    runs = [(band, VMID) for band in range(16)]
+    for index, (band, vctrl) in enumerate(runs):
+        lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+        lines += [f"alter vctrl dc = {vctrl}",
+                  "tran 5p 24n 0 20p",
+                  f"wrdata band_{index}.dat v(x3p)-v(x3n)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    ngspice("\n".join(lines), "band", workdir)
+
+    freqs = [ring_frequency(workdir / f"band_{index}.dat") for index in range(len(runs))]
+    band = min(range(16), key=lambda code: abs(freqs[code] - TARGET_HZ))
+    for code, freq in enumerate(freqs):
+        print(f"band_f_mid_mhz_{code} = {freq / 1e6:.2f}")
+
+    # gain of the chosen band about mid-compliance
+    gain_lines = [line for line in lines if not line.startswith(("alter", "tran", "wrdata", "destroy"))
+                  and line not in (".endc", ".end", "")]
+    for index, vctrl in enumerate((VMID - 0.1, VMID + 0.1)):
+        gain_lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+        gain_lines += [f"alter vctrl dc = {vctrl}", "tran 5p 24n 0 20p",
+                       f"wrdata gain_{index}.dat v(x3p)-v(x3n)", "destroy all"]
+    gain_lines += [".endc", ".end", ""]
+    ngspice("\n".join(gain_lines), "gain", workdir)
+    f_low, f_high = (ring_frequency(workdir / f"gain_{index}.dat") for index in range(2))
+    kappa = abs(f_high - f_low) / 0.2 / freqs[band]
+    return band, freqs[band], kappa, f_high < f_low
+
+
+# pump
+def pump_nodes(cell_ports):
+    """Node of each pump port; the preset ports are either VCP0 VCP1 or PRESET_EN PRESET0..2."""
+    nodes = {"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "IB": "ibp", "CP_EN": "cp_en", "LOS": "los",
+             "VCTRL": "vctrl", "VDD": "vdd", "VSS": "0", "VCP0": "vcp0", "VCP1": "vcp1", "PRESET_EN": "preset_en"}
+    nodes.update({f"B{bit}": f"b{bit}" for bit in range(4)})
+    nodes.update({f"TRIM{bit}": f"trim{bit}" for bit in range(6)})
+    nodes.update({f"PRESET{bit}": f"preset{bit}" for bit in range(3)})
+    unknown = [port for port in cell_ports if port not in nodes]
+    if unknown:
+        fail(f"cp has ports this bench does not know: {', '.join(unknown)}")
+    return nodes
+
+
+def preset_levels(cell_ports, code):
+    """Preset inputs for a code (None: off). The two-input pump has mid (VCP0) and fast (VCP1) only."""
+    if "PRESET_EN" in cell_ports:
+        levels = {"preset_en": int(code is not None)}
+        levels.update({f"preset{bit}": (code or 0) >> bit & 1 for bit in range(3)})
+        return levels
+    if "VCP0" in cell_ports and "VCP1" in cell_ports:
+        return {"vcp0": int(code == 0), "vcp1": int(code is not None and code > 0)}
+    fail("cp has neither PRESET_EN PRESET0..2 nor VCP0 VCP1")
+
+
+def trim_levels(code):
+    return {f"trim{bit}": (code & 63) >> bit & 1 for bit in range(6)}
+
+
+def pump_deck(env, library, ring, band, up, vcp1, cp_en=1, preset=7):
+    """The pump alone with its bias; vcp1 asks for the fast preset, which is code `preset` on a coded pump."""
+    vdd = float(env["SIGNOFF_VDD"])
+    cell_ports = ports(library, "cp")
+    lines = [preamble(env, library, ring),
+             "vdd vdd 0 {vdd}",
+             "xbias 0 ibn ibp vdd 0 bias"]
+    codes = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    codes.update(trim_levels(0))
+    codes.update({"cp_en": cp_en, "los": 0, "dn": 0, "dnb": 1, "up": up, "upb": 1 - up})
+    codes.update(preset_levels(cell_ports, preset if vcp1 else None))
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in codes.items()]
+    lines += [instance("xcp", "cp", cell_ports, pump_nodes(cell_ports))]
+    return lines
+
+
+def printed(text, name, deck):
+    match = re.search(rf"{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        fail(f"{deck}: no {name} printed")
+    return float(match.group(1))
+
+
+def pump_gain(env, library, ring, band, workdir):
+    """Pump current at mid-compliance, the loop capacitance, the fast preset voltage."""
+    common = pump_deck(env, library, ring, band, up=1, vcp1=0)
+    held = common + ["vhold vctrl 0 0.9", *CONTROL, "op",
+                     "print -i(vhold)", ".endc", ".end", ""]
+    text = ngspice("\n".join(held), "pump_held", workdir)
+    icp = abs(printed(text, "-i(vhold)", "pump_held"))
+
+    # capacitance: pump off, a known 10 uA into VCTRL
+    idle = pump_deck(env, library, ring, band, up=0, vcp1=0, cp_en=0)
+    idle += ["iramp 0 vctrl 10u", ".ic v(vctrl)=0.5", *CONTROL, "set wr_singlescale", "set wr_vecnames",
+             "tran 1n 100n 0 1n", "wrdata ramp.dat v(vctrl)", ".endc", ".end", ""]
+    ngspice("\n".join(idle), "pump_ramp", workdir)
+    c_loop = ramp_capacitance(workdir / "ramp.dat", 10e-6)
+
+    preset = pump_deck(env, library, ring, band, up=0, vcp1=1)
+    text = ngspice("\n".join(preset + [*CONTROL, "op", "print v(vctrl)", ".endc", ".end", ""]),
+                   "pump_preset", workdir)
+    return icp, c_loop, printed(text, "v(vctrl)", "pump_preset")
+
+
+def ramp_capacitance(path, current):
+    table = measure.read_table(path)
+    t, v = table["time"], table["v(vctrl)"]
+    early, late = t.searchsorted(20e-9), t.searchsorted(80e-9)
+    if late >= len(t) or v[late] == v[early]:
+        fail(f"{path}: the ramp does not cover 20 to 80 ns")
+    return current * (t[late] - t[early]) / (v[late] - v[early])
+
+
+def settling_time(t, v, fraction):
+    """First time v has gone `fraction` of the way from its start to its end."""
+    target = v[0] + fraction * (v[-1] - v[0])
+    rising = v[-1] > v[0]
+    for index in range(1, len(t)):
+        if (v[index] >= target) if rising else (v[index] <= target):
+            return t[index]
+    fail("the preset never settles")
+
+
+def sweep(path):
+    """(VCTRL, current into VCTRL) of a dc sweep of vc."""
+    table = measure.read_table(path)
+    scale = [name for name in table.keys() if name != "i(vc)"][0]
+    return list(table[scale]), list(table["i(vc)"])
+
+
+def pump_tables(env, library, ring, workdir):
+    """Pump currents over VCTRL for every band, leakage with the pump on and off, the trim's step."""
+    vdd = float(env["SIGNOFF_VDD"])
+    cell_ports = ports(library, "cp")
+    levels = {f"b{bit}": 0 for bit in range(4)}
+    levels.update(trim_levels(0))
+    levels.update({"cp_en": 1, "los": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1})
+    levels.update(preset_levels(cell_ports, None))
+    lines = [preamble(env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+    lines += [instance("xcp", "cp", cell_ports, pump_nodes(cell_ports)), f"vc vctrl 0 {VMID}",
+              *CONTROL, "set wr_singlescale", "set wr_vecnames"]
+
+    def setting(**changes):
+        return [f"alter v{name} dc = {vdd if level else 0}" for name, level in changes.items()]
+
+    def run(grid, name):
+        return [f"dc vc {grid[0]} {grid[1] + 1e-6} {grid[2]}", f"wrdata {name}.dat i(vc)", "destroy all"]
+
+    for band in range(16):
+        lines += setting(**{f"b{bit}": band >> bit & 1 for bit in range(4)})
+        lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
+        lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
+        lines += run(LEAK_GRID, f"idle_b{band}")
+        lines += setting(cp_en=0, los=1)
+        for label, code in (("m32", -32), ("0", 0), ("p31", 31)):
+            lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"hold_{label}_b{band}")
+        lines += setting(cp_en=1, los=0, **trim_levels(0))
+
+    # trim steps in one band, pump on and idle
+    lines += setting(**{f"b{bit}": 7 >> bit & 1 for bit in range(4)})
+    for label, code in (("m32", -32), ("p31", 31)):
+        lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"trim_{label}")
+    lines += [".endc", ".end", ""]
+    ngspice("\n".join(lines), "pump_tables", workdir)
+
+    workdir = pathlib.Path(workdir)
+    tables = {}
+    for band in range(16):
+        grid, up = sweep(workdir / f"up_b{band}.dat")
+        tables["pump_v"] = grid
+        # UP takes current out of VCTRL, DN puts it in; both kept as magnitudes
+        tables[f"up_b{band}"] = [-value for value in up]
+        tables[f"dn_b{band}"] = sweep(workdir / f"dn_b{band}.dat")[1]
+        leak_grid, tables[f"idle_b{band}"] = sweep(workdir / f"idle_b{band}.dat")
+        tables["leak_v"] = leak_grid
+        for label in ("m32", "0", "p31"):
+            tables[f"hold_{label}_b{band}"] = sweep(workdir / f"hold_{label}_b{band}.dat")[1]
+    for label in ("m32", "p31"):
+        tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")[1]
+    for band in range(16):
+        if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
+            fail(f"pump band {band}: UP or DN does not move VCTRL the planned way")
+    return tables
+
+
+def preset_runs(env, library, ring, workdir):
+    """Preset voltage of each code, the loop capacitance, and the preset's time constant."""
+    vdd = float(env["SIGNOFF_VDD"])
+    cell_ports = ports(library, "cp")
+    levels = {f"b{bit}": 7 >> bit & 1 for bit in range(4)}
+    levels.update(trim_levels(0))
+    levels.update({"cp_en": 0, "los": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1})
+    levels.update(preset_levels(cell_ports, None))
+    lines = [preamble(env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+    lines += [instance("xcp", "cp", cell_ports, pump_nodes(cell_ports)), "iramp 0 vctrl dc 0",
+              ".ic v(vctrl)=0.5", *CONTROL, "set wr_singlescale", "set wr_vecnames"]
+    off = preset_levels(cell_ports, None)
+    for code in range(8):
+        lines += [f"alter v{name} dc = {vdd if level else 0}" for name, level in preset_levels(cell_ports, code).items()]
+        lines += ["op", f"print v(vctrl)"]
+    lines += [f"alter v{name} dc = {vdd if level else 0}" for name, level in off.items()]
+    lines += ["alter iramp dc = 10u", "tran 1n 100n 0 1n", "wrdata ramp.dat v(vctrl)", "destroy all",
+              "alter iramp dc = 0"]
+    lines += [f"alter v{name} dc = {vdd if level else 0}" for name, level in preset_levels(cell_ports, 0).items()]
+    lines += ["tran 0.2n 300n 0 0.2n", "wrdata preset.dat v(vctrl)", ".endc", ".end", ""]
+    text = ngspice("\n".join(lines), "pump_presets", workdir)
+
+    voltages = [float(value) for value in re.findall(r"^v\(vctrl\)\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)]
+    if len(voltages) != 8:
+        fail(f"pump_presets: {len(voltages)} preset voltages printed, expected 8")
+    c_loop = ramp_capacitance(pathlib.Path(workdir) / "ramp.dat", 10e-6)
+    table = measure.read_table(pathlib.Path(workdir) / "preset.dat")
+    tau = settling_time(table["time"], table["v(vctrl)"], 1 - math.exp(-1))
+    return voltages, c_loop, tau
+
+
+# detector and pump
+def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
+    """Charge into VCTRL for each window error in PFD_ERRORS, detector and pump together."""
+    vdd = float(env["SIGNOFF_VDD"])
+    edge = 60e-12
+    width = 300e-12
+    cp_ports = ports(library, "cp")
+    pfd_ports = ports(library, "pfd")
+    levels = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    levels.update(trim_levels(0))
+    levels.update({"cp_en": 1, "los": 0})
+    levels.update(preset_levels(cp_ports, None))
+    lines = [preamble(env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
+    lines += [f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items()]
+
+    # REF, FB and WIN through kit inverters, from inverted sources
+    def pulses(times, length):
+        points = [(0.0, vdd)]
+        for start in times:
+            points += [(start - edge / 2, vdd), (start + edge / 2, 0.0),
+                       (start + length - edge / 2, 0.0), (start + length + edge / 2, vdd)]
+        return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in points) + ")"
+
+    centres = [PFD_FIRST + k * PFD_SPACING for k in range(len(PFD_ERRORS))]
+    ref_times = [centre - error / 2 for centre, error in zip(centres, PFD_ERRORS)]
+    fb_times = [centre + error / 2 for centre, error in zip(centres, PFD_ERRORS)]
+    win_times = [centre - 2e-9 for centre in centres]
+    lines += [f"vrefn refn 0 {pulses(ref_times, width)}",
+              f"vfbn fbn 0 {pulses(fb_times, width)}",
+              f"vwinn winn 0 {pulses(win_times, 5e-9)}",
+              "xdr1 refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
+              "xdr2 fbn 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2",
+              "xdr3 winn 0 0 vdd vdd win sky130_fd_sc_hd__inv_2"]
+    pfd_nodes = {"REF": "ref", "FB": "fb", "WIN": "win", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+                 "SIGN": "sign", "LDET": "ldet", "VDD": "vdd", "VSS": "0"}
+    lines += [instance("xpfd", "pfd", pfd_ports, pfd_nodes),
+              instance("xcp", "cp", cp_ports, pump_nodes(cp_ports)),
+              # the detector's flip-flops load their outputs as the logic's inputs would
+              "xls sign 0 0 vdd vdd sign_l sky130_fd_sc_hd__inv_1",
+              "xll ldet 0 0 vdd vdd ldet_l sky130_fd_sc_hd__inv_1",
+              f".ic v(vctrl)={vctrl:.4f}",
+              *CONTROL, "set wr_singlescale", "set wr_vecnames",
+              "save v(vctrl)",
+              f"tran 10p {(centres[-1] + PFD_SPACING / 2) * 1e9:.1f}n 0 10p",
+              "wrdata pfd.dat v(vctrl)", ".endc", ".end", ""]
+    ngspice("\n".join(lines), "pfd_charge", workdir)
+
+    table = measure.read_table(pathlib.Path(workdir) / "pfd.dat")
+    t, v = table["time"], table["v(vctrl)"]
+    # the pump's own leakage between windows is taken off at its rate just before each
+    charges = []
+    for centre in centres:
+        early = float(measure.np.interp(centre - 9e-9, t, v))
+        before = float(measure.np.interp(centre - 3e-9, t, v))
+        after = float(measure.np.interp(centre + 6e-9, t, v))
+        drift = (before - early) / 6e-9
+        charges.append((after - before - drift * 9e-9) * c_loop)
+    return charges
+
+
+def detector_fit(errors, charges):
+    """Slopes with REF leading and lagging, charge at zero error, and the dead zone."""
+    def mean_at(value):
+        picked = [charge for error, charge in zip(errors, charges) if abs(error - value) < 1e-15]
+        if not picked:
+            fail(f"no detector window at {value * 1e12:.0f} ps")
+        return sum(picked) / len(picked)
+
+    large = max(abs(error) for error in errors)
+    small = min(abs(error) for error in errors if error != 0)
+    zero = mean_at(0.0)
+    lead = (mean_at(large) - zero) / large
+    lag = (zero - mean_at(-large)) / large
+    if lead >= 0 or lag >= 0:
+        fail(f"detector and pump: charge does not fall as REF leads (slopes {lead:.3g}, {lag:.3g} A)")
+
+    # a dead zone shows as less charge at the small error than the slope gives
+    zone_lead = small - (mean_at(small) - zero) / lead
+    zone_lag = small - (zero - mean_at(-small)) / lag
+    dead_zone = max(0.0, 0.5 * (zone_lead + zone_lag))
+    return lead, lag, zero, dead_zone
+
+
+# tables and lock points
+def tuning(points, vctrl):
+    """Piecewise-linear f(VCTRL) through sorted (vctrl, f) points, as the model has it."""
+    if len(points) < 2:
+        raise ValueError("a tuning curve needs two points")
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if vctrl <= v1:
+            return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+    (v0, f0), (v1, f1) = points[-2:]
+    return f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0)
+
+
+def lock_voltage(points, frequency, low, high):
+    """VCTRL in [low, high] where a falling tuning curve gives `frequency`, or None."""
+    if not tuning(points, low) >= frequency >= tuning(points, high):
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if tuning(points, middle) > frequency:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def kappa(points, vctrl, step=0.005):
+    return (tuning(points, vctrl - step) - tuning(points, vctrl + step)) / (2 * step) / tuning(points, vctrl)
+
+
+def compliance(tables):
+    """VCTRL span over which UP and DN agree within 10% in every band."""
+    grid = tables["pump_v"]
+    good = [all(abs(tables[f"up_b{band}"][i] - tables[f"dn_b{band}"][i])
+                <= 0.1 * 0.5 * (tables[f"up_b{band}"][i] + tables[f"dn_b{band}"][i]) for band in range(16))
+            for i in range(len(grid))]
+    middle = min(range(len(grid)), key=lambda i: abs(grid[i] - VMID))
+    if not good[middle]:
+        fail(f"UP and DN differ by over 10% at {grid[middle]:.2f} V")
+    low = high = middle
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(grid) - 1 and good[high + 1]:
+        high += 1
+    return grid[low], grid[high]
+
+
+def characterise(env, workdir):
+    """Model parameters at the corner of env, from block runs in workdir."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    library = env["SIGNOFF_NETLIST"]
+    ring = ROOT / "spice" / "ring.spice"
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+
+    # ring grid beside the pump's tables, presets and capacitance
+    grid_runs = [(band, vctrl, None, None) for band in range(16) for vctrl in RING_GRID]
+
+    def pump_side():
+        return pump_tables(env, library, ring, workdir), preset_runs(env, library, ring, workdir)
+
+    grid_f, (tables, (presets, c_loop, preset_tau)) = in_parallel(
+        (ring_runs, (env, library, ring, grid_runs, "ring_grid", workdir)), (pump_side, ()))
+    curves = {band: [] for band in range(16)}
+    for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
+        curves[band].append((vctrl, frequency))
+    for band in range(16):
+        if any(f1 >= f0 for (_, f0), (_, f1) in zip(curves[band], curves[band][1:])):
+            fail(f"band {band}: the ring does not slow as VCTRL rises")
+
+    # bands the search takes (count nearest M at mid-compliance) and their lock points
+    vmin, vmax = compliance(tables)
+    vmid = 0.5 * (vmin + vmax)
+    chosen = {}
+    for nsel in NSELS:
+        n = 12 + nsel
+        band = min(range(16), key=lambda code: abs(tuning(curves[code], vmid) - n * FREF))
+        chosen[n] = (band, lock_voltage(curves[band], n * FREF, RING_GRID[0], RING_GRID[-1]))
+    reference_n = 16
+    reference_band = chosen[reference_n][0]
+
+    # points about each lock voltage, then supply and temperature in the reference band
+    extra = sorted({(band, round(vlock + side * LOCK_STEP, 4)) for band, vlock in chosen.values()
+                    if vlock is not None for side in (-1, 1)})
+    extra = [(band, vctrl) for band, vctrl in extra
+             if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+    extra_runs = [(band, vctrl, None, None) for band, vctrl in extra]
+    corner_runs = [(reference_band, VMID, supply, None) for supply in SUPPLIES]
+    corner_runs += [(reference_band, VMID, None, t) for t in TEMPERATURES]
+    lock_band, lock_v = chosen[reference_n]
+    if lock_v is None:
+        fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
+    extra_f, charges = in_parallel(
+        (ring_runs, (env, library, ring, extra_runs + corner_runs, "ring_lock", workdir)),
+        (detector_charge, (env, library, ring, lock_band, lock_v, c_loop, workdir)))
+    for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
+        curves[band] = sorted(curves[band] + [(vctrl, frequency)])
+    chosen = {n: (band, lock_voltage(curves[band], n * FREF, RING_GRID[0], RING_GRID[-1]))
+              for n, (band, _) in chosen.items()}
+    f_reference = tuning(curves[reference_band], VMID)
+    supply_f = extra_f[len(extra_runs):len(extra_runs) + 2]
+    temp_f = extra_f[len(extra_runs) + 2:]
+    lead, lag, zero, dead_zone = detector_fit(PFD_ERRORS, charges)
+
+    params = {"vdd": vdd, "temp_c": temp, "f_ref": FREF, "vctrl_min": vmin, "vctrl_max": vmax,
+              "vctrl_start": vmid}
+    for band in range(16):
+        params[f"ring_points_b{band}"] = len(curves[band])
+        for index, (vctrl, frequency) in enumerate(curves[band]):
+            params[f"ring_v_b{band}_{index}"] = vctrl
+            params[f"ring_f_b{band}_{index}"] = frequency
+    params.update({"ring_supply_lo": SUPPLIES[0], "ring_supply_hi": SUPPLIES[1],
+                   "ring_scale_supply_lo": supply_f[0] / f_reference,
+                   "ring_scale_supply_hi": supply_f[1] / f_reference,
+                   "ring_temp_lo": TEMPERATURES[0], "ring_temp_hi": TEMPERATURES[1],
+                   "ring_scale_temp_lo": temp_f[0] / f_reference, "ring_scale_temp_hi": temp_f[1] / f_reference,
+                   "ring_scale_band": reference_band})
+    params["pump_points"] = len(tables["pump_v"])
+    params.update({f"pump_v_{i}": value for i, value in enumerate(tables["pump_v"])})
+    for band in range(16):
+        params.update({f"pump_up_b{band}_{i}": value for i, value in enumerate(tables[f"up_b{band}"])})
+        params.update({f"pump_dn_b{band}_{i}": value for i, value in enumerate(tables[f"dn_b{band}"])})
+    params["leak_points"] = len(tables["leak_v"])
+    params.update({f"leak_v_{i}": value for i, value in enumerate(tables["leak_v"])})
+    for band in range(16):
+        params.update({f"leak_idle_b{band}_{i}": value for i, value in enumerate(tables[f"idle_b{band}"])})
+        for label in ("m32", "0", "p31"):
+            params.update({f"leak_hold_{label}_b{band}_{i}": value
+                           for i, value in enumerate(tables[f"hold_{label}_b{band}"])})
+    middle = tables["leak_v"].index(min(tables["leak_v"], key=lambda v: abs(v - VMID)))
+    idle = tables["idle_b7"][middle]
+    params["trim_lsb_up"] = (tables["trim_p31"][middle] - idle) / 31
+    params["trim_lsb_down"] = (idle - tables["trim_m32"][middle]) / 32
+    params.update({f"preset_v_{code}": value for code, value in enumerate(presets)})
+    params.update({"c_loop": c_loop, "preset_tau_s": preset_tau,
+                   "pfd_slope_ref_leads": lead, "pfd_slope_ref_lags": lag, "pfd_static_charge": zero,
+                   "pfd_dead_zone_s": dead_zone, "pfd_band": lock_band, "pfd_vctrl": lock_v})
+    params.update(PLAN)
+    for n, (band, vlock) in chosen.items():
+        params[f"band_n{n}"] = band
+        if vlock is not None:
+            params[f"vlock_n{n}"] = vlock
+            params[f"kappa_n{n}"] = kappa(curves[band], vlock)
+    return params
+
+
+PLAN_NOTE = ("window_end_fraction, timeout_aligned_s, timeout_acq_s, timeout_lock_extra_s and "
+             "ldet_threshold_s are the plan's figures, not block runs")
