@@ -46,3 +46,21 @@ plots:
 	@mkdir -p doc/img
 	$(PYTHON) tools/plots.py tuning $(TUNING_CSV) doc/img/tuning_tt.png "Tuning curves, ring bench, tt, schematic"
 	$(PYTHON) tools/plots.py lock $(LOCK_CSV) doc/img/lock_tt.png "Lock transient, loop bench, tt, schematic"
+
+# the logic: Verilator lint and Yosys synthesis. abc prints one warning of its own on every run
+# ("The network is combinational"), because Yosys hands it the logic between flops alone; any
+# other warning, a latch or a problem found by check fails the target.
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: rtl logic
+
+rtl:
+	verilator --lint-only -Wall --top-module thorn_logic $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL) --top thorn_logic; synth -top thorn_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch*; stat' >/dev/null
+	@! grep -i 'warning' build/rtl/yosys.log | grep -v -e 'ABC: Warning: The network is combinational' -e '^Build succeeded: 0 errors, 0 warnings'
+	@echo "rtl: lint and synthesis clean (build/rtl/yosys.log)"
+
+# the logic bench around the model, and the reset test
+logic:
+	$(PYTHON) benches/logic.py

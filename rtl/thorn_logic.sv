@@ -4,7 +4,8 @@
 // DIV itself, and a Gray count of REF edges tells them whether REF is alive.
 //
 // Crossings between REF and DIV, each also marked where it is made:
-//   REF edge count         REF -> DIV    5-bit Gray, first stage on DIV's falling edge  thorn_ref_watch
+//   REF edge count         REF -> DIV    5-bit Gray, sampled on both DIV edges, each
+//                                        sample used on the other edge                  thorn_ref_watch
 //   arm, HOLD, release     logic -> DIV  two-flop synchronisers                         thorn_ref_watch
 //   LOS, REF steady        DIV -> logic  two-flop synchronisers                         here
 //   count gate             logic -> DIV  two-flop synchroniser                          thorn_count
