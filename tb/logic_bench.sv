@@ -71,6 +71,17 @@ module logic_bench;
     $display("figure %s_%s%s = %0.3f", name, case_name, figure_tag, value);
   endtask
 
+  // The logic's own clock never gives a pulse under 2 ns, a third of DIV's shortest half period
+  // in SEARCH, through every switch between REF and DIV.
+  real t_logic_edge = -1;
+  always @(logic_dut.logic_clk)
+    if (rst_n === 1'b1 && (logic_dut.logic_clk === 1'b0 || logic_dut.logic_clk === 1'b1)) begin
+      if (t_logic_edge >= 0 && $realtime - t_logic_edge < 2000.0)
+        check(0, $sformatf("logic clock pulse of %0.1f ps ending %s", $realtime - t_logic_edge,
+                           logic_dut.logic_clk === 1'b1 ? "high" : "low"));
+      t_logic_edge = $realtime;
+    end
+
   // waits, all bounded by reference periods
   task automatic wait_periods(input int count);
     repeat (count) @(posedge tick);
@@ -506,6 +517,28 @@ module logic_bench;
     hold_then_return(band, trim);
   endtask
 
+  // LDET held high for 15 of 32 periods keeps the lock, for 16 loses it
+  task automatic case_lock_loss();
+    bit reached;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    force logic_dut.ldet = 1'b1;
+    wait_periods(15);
+    release logic_dut.ldet;
+    wait_periods(40);
+    check(logic_dut.sequencer.state == S_LOCKED, "lock lost with LDET high in 15 of 32 periods");
+    wait_periods(100);
+    force logic_dut.ldet = 1'b1;
+    wait_periods(16);
+    release logic_dut.ldet;
+    wait_periods(4);
+    check(logic_dut.sequencer.state == S_SEARCH && !inj_en,
+          "no SEARCH with LDET high in 16 of 32 periods");
+    wait_state(S_LOCKED, LOCK_LIMIT, reached);
+    check(reached, "no relock after the loss of lock");
+  endtask
+
   // which case, and its end
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic bench: no +case=NAME");
@@ -523,6 +556,7 @@ module logic_bench;
     else if (case_name == "n_change") case_n_change();
     else if (case_name == "nsel7") case_nsel7();
     else if (case_name == "bypass") case_bypass();
+    else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "ref_stop_search") case_ref_stop_search();
     else $fatal(1, "logic bench: no case %s", case_name);
     #2000;
