@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Block characterisation at a corner: the real-number model's parameters from short block runs."""
-import concurrent.futures
 import math
 import os
 import pathlib
@@ -72,13 +71,6 @@ def ngspice(deck_text, name, workdir):
         if re.search(pattern, text, re.IGNORECASE):
             fail(f"{name}: ngspice reported a problem; see {log}")
     return text
-
-
-def in_parallel(*jobs):
-    """Run up to two (function, args) jobs side by side, one ngspice each."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(function, *args) for function, args in jobs]
-        return [future.result() for future in futures]
 
 
 def preamble(env, library, ring):
@@ -448,7 +440,11 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
 
 
 def detector_fit(errors, charges):
-    """Slopes with REF leading and lagging, charge at zero error, and the dead zone."""
+    """Slopes with REF leading and lagging, charge at zero error, and the dead zone.
+
+    Each side is taken as q = q0 + slope (e - zone) through its large and small error, so a dead
+    zone does not pull the slope down.
+    """
     def mean_at(value):
         picked = [charge for error, charge in zip(errors, charges) if abs(error - value) < 1e-15]
         if not picked:
@@ -458,16 +454,13 @@ def detector_fit(errors, charges):
     large = max(abs(error) for error in errors)
     small = min(abs(error) for error in errors if error != 0)
     zero = mean_at(0.0)
-    lead = (mean_at(large) - zero) / large
-    lag = (zero - mean_at(-large)) / large
+    lead = (mean_at(large) - mean_at(small)) / (large - small)
+    lag = (mean_at(-small) - mean_at(-large)) / (large - small)
     if lead >= 0 or lag >= 0:
         fail(f"detector and pump: charge does not fall as REF leads (slopes {lead:.3g}, {lag:.3g} A)")
-
-    # a dead zone shows as less charge at the small error than the slope gives
-    zone_lead = small - (mean_at(small) - zero) / lead
-    zone_lag = small - (zero - mean_at(-small)) / lag
-    dead_zone = max(0.0, 0.5 * (zone_lead + zone_lag))
-    return lead, lag, zero, dead_zone
+    zone_lead = large - (mean_at(large) - zero) / lead
+    zone_lag = large - (zero - mean_at(-large)) / lag
+    return lead, lag, zero, max(0.0, 0.5 * (zone_lead + zone_lag))
 
 
 # tables and lock points
@@ -525,14 +518,11 @@ def characterise(env, workdir):
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
 
-    # ring grid beside the pump's tables, presets and capacitance
+    # one ngspice at a time, since the corner's runs go side by side
     grid_runs = [(band, vctrl, None, None) for band in range(16) for vctrl in RING_GRID]
-
-    def pump_side():
-        return pump_tables(env, library, ring, workdir), preset_runs(env, library, ring, workdir)
-
-    grid_f, (tables, (presets, c_loop, preset_tau)) = in_parallel(
-        (ring_runs, (env, library, ring, grid_runs, "ring_grid", workdir)), (pump_side, ()))
+    grid_f = ring_runs(env, library, ring, grid_runs, "ring_grid", workdir)
+    tables = pump_tables(env, library, ring, workdir)
+    presets, c_loop, preset_tau = preset_runs(env, library, ring, workdir)
     curves = {band: [] for band in range(16)}
     for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
         curves[band].append((vctrl, frequency))
@@ -562,9 +552,8 @@ def characterise(env, workdir):
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
-    extra_f, charges = in_parallel(
-        (ring_runs, (env, library, ring, extra_runs + corner_runs, "ring_lock", workdir)),
-        (detector_charge, (env, library, ring, lock_band, lock_v, c_loop, workdir)))
+    extra_f = ring_runs(env, library, ring, extra_runs + corner_runs, "ring_lock", workdir)
+    charges = detector_charge(env, library, ring, lock_band, lock_v, c_loop, workdir)
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
         curves[band] = sorted(curves[band] + [(vctrl, frequency)])
     chosen = {n: (band, lock_voltage(curves[band], n * FREF, RING_GRID[0], RING_GRID[-1]))

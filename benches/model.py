@@ -66,6 +66,7 @@ def params_file(params, workdir):
     """A params file for the model: the path given, or the dict written into workdir."""
     if isinstance(params, (str, os.PathLike)):
         return pathlib.Path(params).resolve()
+    pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
     path = pathlib.Path(workdir) / "model_params.txt"
     write_params(params, path, "written by benches/model.py for one model run")
     return path.resolve()
@@ -182,7 +183,7 @@ def write_alpha_csv(rows, path):
 def worst_drift(params_path, params, workdir):
     """Largest free-running change over 10 us after REF stops, over N, trim ends and the stopped level."""
     vvp = compile_model(workdir, MODEL / "drift_bench.sv")
-    worst = None
+    cases = []
     for nsel in NSELS:
         n = 12 + nsel
         if f"vlock_n{n}" not in params:
@@ -197,9 +198,16 @@ def worst_drift(params_path, params, workdir):
                     raise ModelError(f"drift bench printed no drift:\n{text}")
                 if int(failures.group(1)):
                     raise ModelError(f"drift bench: {failures.group(1)} assertions failed:\n{text}")
-                case = (float(drift.group(1)), n, trim - 64 if trim >= 32 else trim, "high" if stop_high else "low")
-                worst = case if worst is None or case[0] > worst[0] else worst
-    return worst
+                cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
+                               "high" if stop_high else "low"))
+    return worst(cases)
+
+
+def worst(cases):
+    """The case with the largest first entry."""
+    if not cases:
+        raise ValueError("no cases to pick the worst from")
+    return max(cases, key=lambda case: case[0])
 
 
 def logic_sources():
@@ -286,9 +294,45 @@ def main():
     print(f"cpu_s_model = {cpu_model:.0f}")
 
 
-def logic_figures(params_path, params, workdir):
-    print("note: lock_time_us not printed: the logic's bench around the model is not wired into this bench yet")
-    print("note: los_periods not printed: the logic's bench around the model is not wired into this bench yet")
+def logic_figures(params_path, params, workdir, limit_periods=5000):
+    """Lock time from reset (worst N) and the loss flag's delay (worst N and stopped level)."""
+    vvp = compile_model(workdir, MODEL / "lock_bench.sv", extra=logic_sources())
+    locks, losses, failures, unlocked, unflagged = [], [], [], [], []
+    for nsel in NSELS:
+        for stop_high in (1, 0):
+            text = run_model(vvp, params_path, {"nsel": nsel, "stop_high": stop_high, "limit": limit_periods},
+                             workdir)
+            count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+            if not count:
+                raise ModelError(f"lock bench printed no assertion count:\n{text}")
+            failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
+            lock = re.search(r"^lock_us = (\S+)", text, re.MULTILINE)
+            if not lock:
+                unlocked.append(12 + nsel)
+                continue
+            locks.append((float(lock.group(1)), 12 + nsel))
+            flag = re.search(r"^los_periods = (\S+)", text, re.MULTILINE)
+            if flag:
+                losses.append((float(flag.group(1)), 12 + nsel, "high" if stop_high else "low"))
+            else:
+                unflagged.append(f"N = {12 + nsel}, REF stopped {'high' if stop_high else 'low'}")
+
+    if unlocked:
+        print(f"note: lock_time_us not printed: no lock within {limit_periods} reference periods "
+              f"at N = {sorted(set(unlocked))}")
+    else:
+        lock_us, n = worst(locks)
+        print(f"lock_time_us = {lock_us:.3f}")
+        print(f"# slowest lock: N = {n}")
+    if unflagged or unlocked:
+        print(f"note: los_periods not printed: no flag within 100 periods ({'; '.join(unflagged) or 'no lock'})")
+    else:
+        periods, n, level = worst(losses)
+        print(f"los_periods = {periods:.3f}")
+        print(f"# slowest flag: N = {n}, REF stopped {level}")
+    print(f"model_assertion_failures = {len(failures)}")
+    for line in failures[:10]:
+        print(f"# {line}")
 
 
 if __name__ == "__main__":

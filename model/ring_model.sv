@@ -31,8 +31,10 @@ module ring_model (
   // supply and temperature as factors on the whole curve, measured in one band at the corner
   function automatic real factor(input real x, input real x0, input real x_lo, input real x_hi,
                                  input real s_lo, input real s_hi);
-    if (x <= x0) return 1.0 + (s_lo - 1.0) * (x - x0) / (x_lo - x0);
-    return 1.0 + (s_hi - 1.0) * (x - x0) / (x_hi - x0);
+    // the corner may sit at one end of the range, where that side has no slope
+    if (x < x0 && x_lo < x0) return 1.0 + (s_lo - 1.0) * (x - x0) / (x_lo - x0);
+    if (x > x0 && x_hi > x0) return 1.0 + (s_hi - 1.0) * (x - x0) / (x_hi - x0);
+    return 1.0;
   endfunction
 
   function automatic real frequency(input real v, input int b);

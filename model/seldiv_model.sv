@@ -1,8 +1,9 @@
 // Select generator: counts N ring periods and opens the window in which the reference edge takes
-// the place of the Nth. A window opens on a falling x3 with REF low, either when the count is due
-// or, after INJ_EN rises or any MISS, as an aligned window that waits for REF with the detector off.
-// It ends a quarter period after the later of the two rising edges, or at its time-out, which in
-// the aligned window runs from the opening and otherwise from x3's own edge.
+// the place of the Nth. A window opens on a falling x3 with REF low when the count is due. After
+// INJ_EN rises it opens at once as an aligned window, which waits for REF with the detector off,
+// and after any MISS the next window, at its count, is aligned too, so DIV keeps running while REF
+// is away. A window ends a quarter period after the later of the two rising edges, or at its
+// time-out, which in the aligned window runs from the opening and otherwise from x3's own edge.
 `timescale 1ps/1fs
 module seldiv_model (
   input  logic       x3,
@@ -27,7 +28,7 @@ module seldiv_model (
 
   real end_fraction, timeout_aligned, timeout_acq, timeout_lock_extra;
   int  count, n, window, arm;
-  logic aligned_next;
+  logic start_next, restart_next;
   int  timer;
 
   initial begin
@@ -36,7 +37,7 @@ module seldiv_model (
     timeout_acq = get("timeout_acq_s") * 1e12;
     timeout_lock_extra = get("timeout_lock_extra_s") * 1e12;
     sel = 0; aligned = 0; div = 0; miss = 0; count = 0; window = 0; arm = 0;
-    aligned_next = 1; t_open = -1; t_ref = -1; t_fb = -1; timer = 0;
+    start_next = 1; restart_next = 0; t_open = -1; t_ref = -1; t_fb = -1; timer = 0;
   end
 
   assign n = 12 + nsel;
@@ -52,7 +53,7 @@ module seldiv_model (
   task automatic close_window();
     sel = 0;
     miss = t_ref < 0;
-    aligned_next = miss;
+    restart_next = miss;
   endtask
 
   always @(timer)
@@ -62,7 +63,7 @@ module seldiv_model (
   always @(rst_n or inj_en or los) begin
     if (!rst_n || !inj_en || los) begin
       if (sel) sel = 0;
-      aligned_next = 1;
+      start_next = 1;
     end
     if (!rst_n) begin
       count = 0; div = 0; miss = 0;
@@ -85,10 +86,12 @@ module seldiv_model (
   end
 
   always @(negedge x3) begin
-    if (rst_n && inj_en && !los && !sel && !refd && (aligned_next || count == n - 1)) begin
+    if (rst_n && inj_en && !los && !sel && !refd && (start_next || count == n - 1)) begin
       window = window + 1;
       arm = 0;
-      aligned = aligned_next;
+      aligned = start_next || restart_next;
+      start_next = 0;
+      restart_next = 0;
       t_open = $realtime;
       t_ref = -1;
       t_fb = -1;

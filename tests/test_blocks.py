@@ -1,0 +1,191 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+
+
+def linear_curve(f_mid=800e6, gain=0.7, points=(0.35, 0.65, 0.9, 1.15, 1.45)):
+    return [(v, f_mid * (1 - gain * (v - 0.9))) for v in points]
+
+
+# tuning curves
+def test_tuning_interpolates_and_extends():
+    curve = [(0.5, 900e6), (1.0, 700e6)]
+    assert blocks.tuning(curve, 0.75) == pytest.approx(800e6)
+    assert blocks.tuning(curve, 1.25) == pytest.approx(600e6)
+    assert blocks.tuning(curve, 0.25) == pytest.approx(1000e6)
+
+
+def test_tuning_needs_two_points():
+    with pytest.raises(ValueError):
+        blocks.tuning([(0.9, 800e6)], 0.9)
+
+
+def test_lock_voltage_and_kappa_on_a_line():
+    curve = linear_curve()
+    assert blocks.lock_voltage(curve, 800e6, 0.35, 1.45) == pytest.approx(0.9, abs=1e-6)
+    # 5% slow of the middle: 0.05 / 0.7 V above it
+    assert blocks.lock_voltage(curve, 760e6, 0.35, 1.45) == pytest.approx(0.9 + 0.05 / 0.7, abs=1e-6)
+    assert blocks.kappa(curve, 0.9) == pytest.approx(0.7, rel=1e-6)
+
+
+def test_lock_voltage_out_of_reach():
+    curve = linear_curve()
+    assert blocks.lock_voltage(curve, 1.5e9, 0.35, 1.45) is None
+    assert blocks.lock_voltage(curve, 100e6, 0.35, 1.45) is None
+
+
+# detector and pump
+def charges_for(errors, lead=-120e-6, lag=-110e-6, zero=-1e-15, dead_zone=0.0):
+    result = []
+    for e in errors:
+        effective = math.copysign(max(abs(e) - dead_zone, 0.0), e)
+        result.append(zero + (lead if e > 0 else lag) * effective)
+    return result
+
+
+def test_detector_fit_recovers_slopes_and_offset():
+    errors = blocks.PFD_ERRORS
+    lead, lag, zero, dead_zone = blocks.detector_fit(errors, charges_for(errors))
+    assert lead == pytest.approx(-120e-6)
+    assert lag == pytest.approx(-110e-6)
+    assert zero == pytest.approx(-1e-15)
+    assert dead_zone == pytest.approx(0.0, abs=1e-15)
+
+
+def test_detector_fit_sees_a_dead_zone():
+    errors = blocks.PFD_ERRORS
+    charges = charges_for(errors, dead_zone=10 * PS)
+    lead, lag, zero, dead_zone = blocks.detector_fit(errors, charges)
+    assert lead == pytest.approx(-120e-6)
+    assert lag == pytest.approx(-110e-6)
+    assert dead_zone == pytest.approx(10 * PS)
+
+
+def test_detector_fit_refuses_a_pump_of_the_wrong_sense():
+    errors = blocks.PFD_ERRORS
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.detector_fit(errors, charges_for(errors, lead=120e-6, lag=110e-6))
+
+
+def test_detector_fit_needs_the_zero_window():
+    errors = [e for e in blocks.PFD_ERRORS if e != 0]
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.detector_fit(errors, charges_for(errors))
+
+
+# compliance
+def pump(up, dn):
+    grid = [round(0.35 + 0.1 * i, 2) for i in range(12)]
+    tables = {"pump_v": grid}
+    for band in range(16):
+        tables[f"up_b{band}"] = [up(v) for v in grid]
+        tables[f"dn_b{band}"] = [dn(v) for v in grid]
+    return tables
+
+
+def test_compliance_where_up_and_dn_agree():
+    # DN sags at both ends: agreement within 10% from 0.55 to 1.25 V
+    tables = pump(lambda v: 100e-6, lambda v: 100e-6 * (0.8 if v < 0.5 or v > 1.3 else 1.0))
+    assert blocks.compliance(tables) == (pytest.approx(0.55), pytest.approx(1.25))
+
+
+def test_compliance_fails_when_the_middle_disagrees():
+    tables = pump(lambda v: 100e-6, lambda v: 80e-6)
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.compliance(tables)
+
+
+# pump ports
+def test_pump_built_by_port_name_for_both_preset_styles():
+    for cell, expected in (("cp", "vcp0 vcp1 vctrl"), ("cp_coded", "preset_en preset0 preset1 preset2 vctrl")):
+        ports = blocks.ports(CASES / "cp_ports.spice", cell)
+        line = blocks.instance("xcp", cell, ports, blocks.pump_nodes(ports))
+        assert line.startswith("xcp up upb dn dnb ibp b0 b1 b2 b3 trim0")
+        assert f"los {expected} vdd 0 {cell}" in line
+
+
+def test_preset_codes_for_both_preset_styles():
+    old = blocks.ports(CASES / "cp_ports.spice", "cp")
+    new = blocks.ports(CASES / "cp_ports.spice", "cp_coded")
+    assert blocks.preset_levels(old, None) == {"vcp0": 0, "vcp1": 0}
+    assert blocks.preset_levels(old, 0) == {"vcp0": 1, "vcp1": 0}
+    assert blocks.preset_levels(old, 5) == {"vcp0": 0, "vcp1": 1}
+    assert blocks.preset_levels(new, None)["preset_en"] == 0
+    assert blocks.preset_levels(new, 6) == {"preset_en": 1, "preset0": 0, "preset1": 1, "preset2": 1}
+
+
+def test_pump_with_an_unknown_port_fails():
+    ports = blocks.ports(CASES / "cp_ports.spice", "cp_odd")
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.pump_nodes(ports)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.ports(CASES / "cp_ports.spice", "pfd")
+
+
+def test_trim_codes_are_twos_complement():
+    assert blocks.trim_levels(31) == {"trim0": 1, "trim1": 1, "trim2": 1, "trim3": 1, "trim4": 1, "trim5": 0}
+    assert blocks.trim_levels(-32) == {"trim0": 0, "trim1": 0, "trim2": 0, "trim3": 0, "trim4": 0, "trim5": 1}
+    assert blocks.trim_levels(-1)["trim5"] == 1 and blocks.trim_levels(-1)["trim0"] == 1
+
+
+# waveforms
+def test_ring_frequency_of_a_sine(tmp_path):
+    t = np.arange(0, 20e-9, 5e-12)
+    v = np.sin(2 * math.pi * 800e6 * t + 0.3)
+    path = tmp_path / "ring.dat"
+    path.write_text("time v(x3p)-v(x3n)\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
+    assert blocks.ring_frequency(path) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_ring_frequency_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "ring.dat"
+    path.write_text("time v(x3p)-v(x3n)\n1e-12 0.1\n2e-12 nonsense\n")
+    with pytest.raises(ValueError):
+        blocks.ring_frequency(path)
+
+
+def test_settling_time_of_an_exponential():
+    t = np.linspace(0, 1e-6, 10001)
+    rising = 0.5 + 0.4 * (1 - np.exp(-t / 100e-9))
+    falling = 1.2 - 0.3 * (1 - np.exp(-t / 50e-9))
+    assert blocks.settling_time(t, rising, 1 - math.exp(-1)) == pytest.approx(100e-9, rel=0.01)
+    assert blocks.settling_time(t, falling, 1 - math.exp(-1)) == pytest.approx(50e-9, rel=0.01)
+
+
+def test_ramp_capacitance(tmp_path):
+    t = np.linspace(0, 100e-9, 101)
+    v = 0.5 + 10e-6 * t / 10e-12
+    path = tmp_path / "ramp.dat"
+    path.write_text("time v(vctrl)\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
+    assert blocks.ramp_capacitance(path, 10e-6) == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_sweep_reads_a_dc_table(tmp_path):
+    path = tmp_path / "up.dat"
+    path.write_text("v-sweep i(vc)\n0.35 -1.2e-4\n0.9 -1.3e-4\n1.45 -1.1e-4\n")
+    assert blocks.sweep(path) == ([0.35, 0.9, 1.45], [-1.2e-4, -1.3e-4, -1.1e-4])
+
+
+def test_sweep_without_the_current_fails(tmp_path):
+    path = tmp_path / "up.dat"
+    path.write_text("v-sweep v(vctrl)\n0.35 0.35\n0.9 0.9\n")
+    with pytest.raises(ValueError):
+        blocks.sweep(path)
+
+
+def test_loop_bench_takes_the_moved_runs():
+    import loop
+    assert loop.choose_band is blocks.choose_band
+    assert loop.pump_gain is blocks.pump_gain
