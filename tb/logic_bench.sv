@@ -382,7 +382,8 @@ module logic_bench;
 
   logic [5:0] trim_end [2] = '{6'b011111, 6'b100000};
 
-  // the N whose band has the largest alpha, trim at each end, then REF lost
+  // the N whose band has the largest alpha, trim at each end, then REF lost (low at +31, high
+  // at -32)
   task automatic case_trim_ends();
     bit reached;
     real alpha, best;
@@ -423,7 +424,7 @@ module logic_bench;
       check(trim == trim_end[i], "TRIM output not the manual code");
       if (!reached) return;
       wait_periods(100);
-      stop_reference(1'b1);
+      stop_reference(trim_end[i][5]);
       if (!los) return;
       hold_then_return(band_auto, trim_end[i]);
       write(ADDR_MODE, 8'b0000_0101);

@@ -11,6 +11,8 @@ loss detector runs on DIV, as the plan requires, because REF is gone, so it neve
 edge and never sees two MISS in a row.
 
 The plan has the ring and divider go on after a MISS, one period longer by at most the time-out.
-The aligned restart after a MISS has to wait for the Nth count, as a normal window does, so that
-DIV keeps running. That is a change to `seldiv` (model and cell), not to the logic, and it is not
-made in this branch. The case stays in the bench and fails until it is.
+The aligned restart after a MISS now waits for the Nth count in the model's `seldiv`, as a normal
+window does, so DIV keeps running. With that change the same case flags LOS 2.02 periods after the
+last REF edge and relocks through HOLD and SEARCH (logic bench, case `ref_stop_low`, model with
+development parameters). The transistor `seldiv` must behave the same way, which its own bench
+has to show.
