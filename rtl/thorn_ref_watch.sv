@@ -1,10 +1,9 @@
 // Loss-of-reference detector and returning-reference judge, in the DIV domain.
 // A Gray count of REF rising edges is sampled on both edges of DIV, so a REF edge is seen within
-// half a DIV period wherever it falls against DIV. Armed in ACQUIRE and LOCKED, LOS rises after two
-// windows in a row with MISS or when no REF edge has come for one and a half DIV periods (one
-// edge missing by at least half a period); in SEARCH after 16 DIV periods with no REF edge.
-// LOS stays up until the sequencer releases it. In HOLD the same count tells whether REF has come
-// back at a rate within 1:4 to 4:1 of DIV for 64 periods.
+// half a DIV period wherever it falls. Armed in ACQUIRE and LOCKED, LOS rises after two windows
+// in a row with MISS or when no REF edge has come for one and a half DIV periods, and in SEARCH
+// after 16 quiet DIV periods; it stays up until the sequencer releases it. In HOLD the same count
+// tells whether REF has come back at a rate within 1:4 to 4:1 of DIV for 64 periods.
 module thorn_ref_watch #(
   parameter int QUIET_SEARCH = 16,  // DIV periods, since DIV may run 2.5 times REF in SEARCH
   parameter int STEADY_EDGES = 64,
@@ -57,7 +56,8 @@ module thorn_ref_watch #(
       fall_prev <= fall_last;
     end
 
-  // four samples alike: no REF edge over three half periods
+  // Four samples alike: no REF edge over three half periods. One more half period (two whole DIV
+  // periods) flagged LOS up to 3.1 REF periods after the last REF edge, over the 3 allowed.
   logic quiet_at_rise, quiet_at_fall;
   assign quiet_at_rise = fall_sample == rise_sample && rise_sample == fall_last
                       && fall_last == rise_last;
