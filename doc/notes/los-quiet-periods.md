@@ -1,14 +1,14 @@
 # loss of reference: two quiet DIV periods flag too late
 
 A variant of the loss detector that waits for two whole DIV periods with no REF rising edge, as
-the plan's fix for a reference stuck high puts it, was run around the model. LOS rose 3.09 and 3.10 REF
-periods after the last REF edge with REF stopped low, and 2.50 to 3.00 periods with it stopped
-high (logic bench, cases `ref_stop_low`, `ref_stop_high` and `trim_ends_hold`, model with
+the plan's fix for a reference stuck high puts it, was run around the model. LOS rose 3.09 and
+3.10 REF periods after the last REF edge with REF stopped low, and 2.50 to 3.00 periods with it
+stopped high (logic bench, cases `ref_stop_low`, `ref_stop_high` and `trim_ends_hold`, model with
 development parameters). The specification allows 3.
 
-Two whole periods of silence can only be known two periods after the last REF edge that was
-seen, and a synchroniser adds at least half a period to that. The second MISS in a row comes no
-sooner, since the aligned restart after the first MISS waits for its count.
+Two whole periods of silence can only be known two periods after the last REF edge that was seen,
+and a synchroniser adds at least half a period to that. The second MISS in a row comes no sooner,
+since the aligned restart after the first MISS waits for its count.
 
 We now sample the Gray count of REF edges on both edges of DIV and flag LOS when four samples in a
 row agree, which is one and a half DIV periods with no REF edge. In lock each DIV period holds
