@@ -62,6 +62,8 @@ def parse_case(name, text):
 
 
 def parse_reset(text):
+    if re.search(r"FATAL|VVP ERROR|^ERROR", text, re.MULTILINE):
+        raise BenchError(f"reset test stopped:\n{text[-2000:]}")
     found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
         raise BenchError(f"reset test printed {len(found)} reset_unknowns lines:\n{text[-2000:]}")

@@ -64,7 +64,8 @@ def test_parse_reset():
     assert logic.parse_reset("unknown hold in reset\nreset_unknowns = 3\n") == 3
 
 
-@pytest.mark.parametrize("text", ["", "reset_unknowns = 1\nreset_unknowns = 0\n", "reset_unknowns = x\n"])
+@pytest.mark.parametrize("text", ["", "reset_unknowns = 1\nreset_unknowns = 0\n", "reset_unknowns = x\n",
+                                  "VVP ERROR: bad\nreset_unknowns = 0\n"])
 def test_parse_reset_missing_or_garbled_fails(text):
     with pytest.raises(logic.BenchError):
         logic.parse_reset(text)
