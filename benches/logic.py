@@ -10,7 +10,7 @@ import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = ["thorn_sync.sv", "thorn_reset_sync.sv", "thorn_clock_switch.sv", "thorn_ref_watch.sv",
+RTL = ["thorn_sync.sv", "thorn_reset_sync.sv", "thorn_clock_switch.sv", "thorn_ref_watch.sv", "thorn_trim.sv",
        "thorn_count.sv", "thorn_search.sv", "thorn_regs.sv", "thorn_sequencer.sv", "thorn_logic.sv"]
 MODEL = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", "pfd_model.sv",
          "cp_model.sv", "clkmux_model.sv", "pulse_check.sv", "mdll_model.sv"]

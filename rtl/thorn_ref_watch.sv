@@ -1,8 +1,8 @@
 // Loss-of-reference detector and returning-reference judge, in the DIV domain.
 // A Gray count of REF rising edges is sampled on both edges of DIV, so a REF edge is seen within
 // half a DIV period wherever it falls. Armed in ACQUIRE and LOCKED, LOS rises after two windows
-// in a row with MISS or when no REF edge has come for one and a half DIV periods, and in SEARCH
-// after 16 quiet DIV periods; it stays up until the sequencer releases it. In HOLD the same count
+// in a row with MISS, or when no REF edge has come for one and a half DIV periods, or for one
+// after a MISS; in SEARCH after 16 quiet DIV periods. It stays up until the sequencer releases it. In HOLD the same count
 // tells whether REF has come back at a rate within 1:4 to 4:1 of DIV for 64 periods.
 module thorn_ref_watch #(
   parameter int QUIET_SEARCH = 16,  // DIV periods, since DIV may run 2.5 times REF in SEARCH
@@ -64,13 +64,22 @@ module thorn_ref_watch #(
   assign quiet_at_fall = rise_sample == fall_last && fall_last == rise_last
                       && rise_last == fall_prev;
 
+  // Three samples alike after a MISS: the window's REF edge did not come late either. The
+  // aligned restart after a MISS holds DIV for up to 12 ns, which would otherwise delay the
+  // fourth sample past 3 REF periods. A REF edge that is only late shows up in the next sample,
+  // which the MISS reaches no sooner.
+  logic brief_at_rise, brief_at_fall;
+  assign brief_at_rise = fall_sample == rise_sample && rise_sample == fall_last;
+  assign brief_at_fall = rise_sample == fall_last && fall_last == rise_last;
+
   // whole DIV periods with no REF edge, and MISS in a row
   logic [4:0] quiet_periods, quiet_periods_next;
   logic [1:0] miss_run, miss_run_next;
 
   assign quiet_periods_next = (rise_sample != rise_last || fall_sample != fall_last) ? 5'd0
                             : (quiet_periods == 5'd31 ? quiet_periods : quiet_periods + 5'd1);
-  assign miss_run_next = !miss ? 2'd0 : (miss_run == 2'd3 ? miss_run : miss_run + 2'd1);
+  assign miss_run_next = (!miss || !arm_lock_s) ? 2'd0
+                       : (miss_run == 2'd3 ? miss_run : miss_run + 2'd1);
 
   // LOS, set on either edge, cleared by the sequencer
   logic los_rise, los_fall;
@@ -84,7 +93,8 @@ module thorn_ref_watch #(
       quiet_periods <= quiet_periods_next;
       miss_run      <= miss_run_next;
       if (release_s) los_rise <= 1'b0;
-      else if ((arm_lock_s && (quiet_at_rise || miss_run_next >= 2'd2))
+      else if ((arm_lock_s && (quiet_at_rise || (miss_run != 2'd0 && brief_at_rise)
+                               || miss_run_next >= 2'd2))
             || (arm_search_s && quiet_periods_next >= 5'(QUIET_SEARCH)))
         los_rise <= 1'b1;
     end
@@ -92,7 +102,8 @@ module thorn_ref_watch #(
   always_ff @(negedge div_clk or negedge rst_n)
     if (!rst_n)                       los_fall <= 1'b0;
     else if (release_s)               los_fall <= 1'b0;
-    else if (arm_lock_s && quiet_at_fall) los_fall <= 1'b1;
+    else if (arm_lock_s && (quiet_at_fall || (miss_run != 2'd0 && brief_at_fall)))
+      los_fall <= 1'b1;
 
   assign los = los_rise | los_fall;
 

@@ -1,16 +1,15 @@
 // Start-up sequencer, lock and loss-of-lock detection, HOLD rules and the offset trim loop.
 // After reset and 64 bias periods it runs the band and preset search, then acquires with edge
-// replacement until LDET has stayed low for 32 periods, and trims the static offset on SIGN
-// while LOCKED. Loss of reference sends it to HOLD on the DIV clock, and a reference that has
-// come back steady sends it to a new search.
+// replacement until LDET has stayed low for 32 periods, and runs the offset trim while LOCKED.
+// Loss of reference sends it to HOLD on the DIV clock, and a reference that has come back steady
+// sends it to a new search.
 module thorn_sequencer #(
   parameter int BIAS_PERIODS    = 64,
   parameter int LOCK_PERIODS    = 32,      // LDET low in a row
   parameter int LOSS_WINDOW     = 32,      // LDET high in half of these
   parameter int ACQUIRE_PERIODS = 5000,    // 100 us of REF
   parameter int HOLD_PERIODS    = 500,     // 10 us of DIV before the mid preset
-  parameter int PRESET_PERIODS  = 2,       // searched preset kept on as ACQUIRE starts
-  parameter int TRIM_PERIODS    = 16       // SIGN majority a trim step
+  parameter int PRESET_PERIODS  = 2        // searched preset kept on as ACQUIRE starts
 ) (
   input  logic       clk,                  // logic clock
   input  logic       rst_n,
@@ -66,13 +65,10 @@ module thorn_sequencer #(
   logic [LOSS_WINDOW-1:0] ldet_history;
   logic [5:0]  ldet_high;
   logic        launch;             // a search is to start once LOS is down
-  logic [3:0]  trim_period;
-  logic [4:0]  sign_ones;
+  logic [1:0]  divider_reset;      // periods left of the divider reset as a search starts
   logic signed [5:0] trim_loop;
 
-  logic [4:0]  sign_ones_next;
   logic [5:0]  ldet_high_next;
-  assign sign_ones_next = sign_ones + {4'd0, sign};
   assign ldet_high_next = ldet_high + {5'd0, ldet} - {5'd0, ldet_history[LOSS_WINDOW-1]};
 
   assign search_abort = state != SEARCH;
@@ -88,8 +84,6 @@ module thorn_sequencer #(
     ldet_run     <= '0;
     ldet_history <= '0;
     ldet_high    <= '0;
-    trim_period  <= '0;
-    sign_ones    <= '0;
     launch       <= next == SEARCH;
   endtask
 
@@ -101,14 +95,13 @@ module thorn_sequencer #(
       ldet_run     <= '0;
       ldet_history <= '0;
       ldet_high    <= '0;
-      launch       <= 1'b0;
-      release_los  <= 1'b0;
-      search_start <= 1'b0;
-      trim_period  <= '0;
-      sign_ones    <= '0;
-      trim_loop    <= '0;
+      launch        <= 1'b0;
+      divider_reset <= '0;
+      release_los   <= 1'b0;
+      search_start  <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      if (divider_reset != 2'd0) divider_reset <= divider_reset - 2'd1;
       if (!los) release_los <= 1'b0;
 
       if (!run) enter(RESET);
@@ -124,9 +117,13 @@ module thorn_sequencer #(
 
         SEARCH:
           if (launch) begin
+            // The divider and window reset clears a MISS left from the last windows, which would
+            // otherwise count against the first windows of ACQUIRE. It waits for LOS to fall,
+            // since LOS is released on DIV.
             if (!los) begin
-              launch       <= 1'b0;
-              search_start <= 1'b1;
+              launch        <= 1'b0;
+              search_start  <= 1'b1;
+              divider_reset <= 2'd2;
             end
           end else if (search_done && search_fail) enter(CAL_FAIL);
           else if (search_done) enter(ACQUIRE);
@@ -141,19 +138,6 @@ module thorn_sequencer #(
         LOCKED: begin
           ldet_history <= {ldet_history[LOSS_WINDOW-2:0], ldet};
           ldet_high    <= ldet_high_next;
-
-          // SIGN majority, one step a block; a tie leaves the code
-          trim_period <= trim_period + 4'd1;
-          sign_ones   <= sign_ones_next;
-          if (trim_period == 4'(TRIM_PERIODS - 1)) begin
-            sign_ones <= '0;
-            if (trim_enable && !manual) begin
-              if (sign_ones_next > 5'(TRIM_PERIODS / 2) && trim_loop != -6'sd32)
-                trim_loop <= trim_loop - 6'sd1;
-              else if (sign_ones_next < 5'(TRIM_PERIODS / 2) && trim_loop != 6'sd31)
-                trim_loop <= trim_loop + 6'sd1;
-            end
-          end
 
           if (ldet_high_next >= 6'(LOSS_WINDOW / 2)) enter(SEARCH);
         end
@@ -173,6 +157,12 @@ module thorn_sequencer #(
       endcase
     end
 
+  // offset trim
+  thorn_trim trim_loop_unit (
+    .clk(clk), .rst_n(rst_n), .run(state == LOCKED && trim_enable && !manual), .sign(sign),
+    .code(trim_loop)
+  );
+
   // outputs, registered
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -190,7 +180,7 @@ module thorn_sequencer #(
       acq          <= state == ACQUIRE;
       cp_en        <= state == ACQUIRE || state == LOCKED;
       hold         <= state == ACQUIRE || state == HOLD || bypass_mode;
-      seldiv_rst_n <= state != RESET;
+      seldiv_rst_n <= state != RESET && divider_reset == 2'd0;
       locked       <= state == LOCKED;
       cal_fail     <= state == CAL_FAIL;
       case (state)

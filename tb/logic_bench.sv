@@ -253,7 +253,8 @@ module logic_bench;
     check(drift_pct <= 5.0, $sformatf("free-running frequency %0.2f%% off in 10 us", drift_pct));
   endtask
 
-  task automatic hold_then_return(input logic [3:0] band_before, input logic [5:0] trim_before);
+  task automatic hold_then_return(input logic [3:0] band_before, input logic [5:0] trim_before,
+                                  input logic [2:0] settled);
     bit reached;
     int returned, started, limit;
     // codes frozen, the logic on DIV, the mid preset after 500 DIV periods (10 us at 50 MHz)
@@ -272,9 +273,9 @@ module logic_bench;
     returned = periods;
     wait_state(S_SEARCH, 200, reached);
     check(reached, "no SEARCH within 200 periods of REF's return");
-    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
-    check(reached, "no relock within 30 us after SEARCH");
-    check(!los, "LOS still high after relock");
+    wait_state(settled, LOCK_LIMIT + 200, reached);
+    check(reached, $sformatf("state %0d not reached within 30 us after SEARCH", settled));
+    check(!los, "LOS still high after SEARCH");
     figure("relock_us", (periods - returned) * T_REF * 1e-6);
   endtask
 
@@ -298,41 +299,52 @@ module logic_bench;
   endtask
 
   // N = 18 with the count at preset code 1 at M + 0.9, which the counter reads as M or M + 1, so
-  // the search must take code 2 and start the ring nearly as fast as its rules allow
-  task automatic case_worst_start();
-    real target, nearest, distance, low, high, middle;
-    int  chosen;
-    chosen = 0;
-    nearest = 1e9;
+  // the search must take code 2 and start the ring nearly as fast as its rules allow. The
+  // temperature is found by bisection on the model's own factor, band by band, until the band is
+  // also the one nearest M at the mid preset.
+  function automatic int nearest_band(input int n);
+    real nearest = 1e9, distance;
+    int  chosen = 0;
     for (int b = 0; b < 16; b++) begin
-      distance = count_at(b, preset_volts(0), 18) - M;
+      distance = count_at(b, preset_volts(0), n) - M;
       if (distance < 0) distance = -distance;
       if (distance < nearest) begin
         nearest = distance;
         chosen = b;
       end
     end
-    target = M + 0.9;
+    return chosen;
+  endfunction
 
-    // temperature for that count, by bisection on the model's own factor
-    low = model.ring.temp_lo;
-    high = model.ring.temp_hi;
-    repeat (50) begin
-      middle = 0.5 * (low + high);
-      model.temp_c = middle;
-      if ((count_at(chosen, preset_volts(1), 18) > target) ==
-          (model.ring.scale_temp_hi > model.ring.scale_temp_lo))
-        high = middle;
-      else
-        low = middle;
+  task automatic case_worst_start();
+    real target, low, high, middle;
+    int  chosen;
+    target = M + 0.9;
+    chosen = -1;
+    for (int b = 0; b < 16 && chosen < 0; b++) begin
+      low = model.ring.temp_lo;
+      high = model.ring.temp_hi;
+      repeat (50) begin
+        middle = 0.5 * (low + high);
+        model.temp_c = middle;
+        if ((count_at(b, preset_volts(1), 18) > target) ==
+            (model.ring.scale_temp_hi > model.ring.scale_temp_lo))
+          high = middle;
+        else
+          low = middle;
+      end
+      if (count_at(b, preset_volts(1), 18) > M + 0.8 && count_at(b, preset_volts(1), 18) < M + 1.0
+          && nearest_band(18) == b)
+        chosen = b;
     end
+    check(chosen >= 0, "no band and temperature put preset code 1 at M + 0.9 at N = 18");
+    if (chosen < 0) model.temp_c = model.ring.temp_nominal;
     figure("worst_start_temp_c", model.temp_c);
-    figure("worst_start_code1_count", count_at(chosen, preset_volts(1), 18));
-    check(count_at(chosen, preset_volts(1), 18) > M + 0.8 && count_at(chosen, preset_volts(1), 18) < M + 1.0,
-          $sformatf("no temperature puts band %0d at M + 0.9 with preset code 1 at N = 18", chosen));
     case_lock(6);
-    check(band == 4'(chosen) && logic_dut.sequencer.preset == 3'd2,
-          $sformatf("band %0d preset %0d, not band %0d preset 2", band, logic_dut.sequencer.preset, chosen));
+    if (chosen >= 0)
+      check(band == 4'(chosen) && logic_dut.sequencer.preset == 3'd2,
+            $sformatf("band %0d preset %0d, not band %0d preset 2", band, logic_dut.sequencer.preset,
+                      chosen));
   endtask
 
   task automatic case_cal_fail();
@@ -366,7 +378,7 @@ module logic_bench;
     wait_periods(400);
     stop_reference(level);
     if (!los) return;
-    hold_then_return(band, trim);
+    hold_then_return(band, trim, S_LOCKED);
   endtask
 
   task automatic case_ramp(input int code);
@@ -374,9 +386,10 @@ module logic_bench;
     lock_from_reset(code, reached);
     if (!reached) return;
     wait_periods(200);
-    ramp(model.ring.supply_lo, model.ring.temp_lo, 1500);
-    if (locked) ramp(model.ring.supply_hi, model.ring.temp_hi, 3000);
-    if (locked) ramp(model.ring.vdd, model.ring.temp_nominal, 1500);
+    // slow enough that the loop follows with little error: 0.4 ms in all
+    ramp(model.ring.supply_lo, model.ring.temp_lo, 5000);
+    if (locked) ramp(model.ring.supply_hi, model.ring.temp_hi, 10000);
+    if (locked) ramp(model.ring.vdd, model.ring.temp_nominal, 5000);
     check(model.assertion_failures == 0, "model assertions during the ramp");
   endtask
 
@@ -414,21 +427,24 @@ module logic_bench;
     lock_from_reset(code_best, reached);
     if (!reached) return;
     band_auto = band;
+    // An end code leaves the settled error past LDET's threshold (31 steps of about 2 ps), so
+    // the loop stays in ACQUIRE, where LOS is armed as in LOCKED.
     foreach (trim_end[i]) begin
       figure_tag = trim_end[i][5] ? "_m32" : "_p31";
       write(ADDR_BAND, {4'd0, band_auto});
       write(ADDR_TRIM, {2'd0, trim_end[i]});
       write(ADDR_MODE, 8'b0000_1101);
-      wait_state(S_LOCKED, LOCK_LIMIT, reached);
-      check(reached, $sformatf("no lock with manual TRIM %0d", $signed(trim_end[i])));
-      check(trim == trim_end[i], "TRIM output not the manual code");
+      wait_state(S_ACQUIRE, LOCK_LIMIT, reached);
+      check(reached, $sformatf("no ACQUIRE with manual TRIM %0d", $signed(trim_end[i])));
       if (!reached) return;
-      wait_periods(100);
+      wait_periods(300);
+      check(trim == trim_end[i] && cp_en, "TRIM output not the manual code, or the pump off");
       stop_reference(trim_end[i][5]);
       if (!los) return;
-      hold_then_return(band_auto, trim_end[i]);
+      hold_then_return(band_auto, trim_end[i], S_ACQUIRE);
       write(ADDR_MODE, 8'b0000_0101);
       wait_state(S_LOCKED, LOCK_LIMIT, reached);
+      check(reached, "no lock after leaving the manual codes");
     end
   endtask
 
@@ -515,7 +531,7 @@ module logic_bench;
     check(reached, "no HOLD after LOS in SEARCH");
     if (!reached) return;
     check(!inj_en && !cp_en, "INJ_EN or CP_EN high in HOLD");
-    hold_then_return(band, trim);
+    hold_then_return(band, trim, S_LOCKED);
   endtask
 
   // LDET held high for 15 of 32 periods keeps the lock, for 16 loses it

@@ -15,3 +15,10 @@ row agree, which is one and a half DIV periods with no REF edge. In lock each DI
 exactly one REF edge, half a period from the sample that sees it, so this still needs an edge to
 be missing by at least half a period. The same cases now flag LOS 2.00 to 2.50 periods after the
 last REF edge, and no case flags it while REF runs.
+
+With the tt block characterisation a second case was late: with REF stopped low at N = 16, LOS
+rose 3.09 periods after the last REF edge, because the aligned restart after the first MISS held
+DIV for its 12 ns time-out and delayed the fourth sample. After a MISS three samples alike are
+now enough, since a REF edge that is only late is seen by the next sample. The same case flags
+LOS after 2.02 periods (logic bench, case `ref_stop_low`, model with the tt block
+characterisation).
