@@ -86,9 +86,14 @@ def preamble(env, library, ring):
 
 def ports(library, cell):
     """Port names of a .subckt in the netlist, upper case."""
-    for line in pathlib.Path(library).read_text().splitlines():
+    lines = pathlib.Path(library).read_text().splitlines()
+    for index, line in enumerate(lines):
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
             return [word.upper() for word in words[2:] if "=" not in word]
     fail(f"{library} has no .subckt {cell}")
 

@@ -137,11 +137,11 @@ def loop_bandwidth_hz(alpha, f_ref):
 
 
 # bench cases
-def alpha_table(params_path, params, workdir, start_errors_s=(-100e-12, 60e-12), periods=16):
+def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.02, periods=16):
     """alpha from the step response for every N and every band that locks within compliance.
 
-    The step is the first of start_errors_s whose starting VCTRL stays inside the compliance, so a
-    lock point near either edge is stepped towards the middle.
+    The step moves VCTRL by at most span_v, so it stays on the tuning curve's local slope, and it
+    starts on the fast side unless that leaves the compliance, where it starts on the slow side.
     """
     rows = []
     sys.path.insert(0, str(ROOT / "benches"))
@@ -155,13 +155,14 @@ def alpha_table(params_path, params, workdir, start_errors_s=(-100e-12, 60e-12),
             if vlock is None:
                 continue
             margin = 0.005
-            usable = [error for error in start_errors_s
+            size = min(largest_step_s, span_v * blocks.kappa(points, vlock) / params["f_ref"])
+            usable = [error for error in (-size, 0.6 * size)
                       if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error),
                                              params["vctrl_min"] + margin, params["vctrl_max"] - margin)]
             if not usable:
                 continue
             errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
-            alpha = fit_alpha(errors)
+            alpha = fit_alpha(errors, floor_s=2e-12)
             rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "kappa_per_v": blocks.kappa(points, vlock),
                          "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
                          "searched": int(params[f"band_n{n}"]) == band})
