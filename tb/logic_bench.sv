@@ -7,7 +7,7 @@ module logic_bench;
   localparam int  LOCK_LIMIT = 1500;      // 30 us
 
   localparam logic [2:0] ADDR_NSEL = 3'd0, ADDR_MODE = 3'd1, ADDR_BAND = 3'd2, ADDR_TRIM = 3'd3,
-                         ADDR_STATUS = 3'd4, ADDR_BAND_Q = 3'd5, ADDR_TRIM_Q = 3'd6;
+                         ADDR_STATUS = 3'd4;
   localparam logic [2:0] S_RESET = 3'd0, S_SEARCH = 3'd1, S_ACQUIRE = 3'd2, S_LOCKED = 3'd3,
                          S_HOLD = 3'd4, S_CAL_FAIL = 3'd5;
 
@@ -26,7 +26,7 @@ module logic_bench;
   always @(posedge ref_in) t_ref_edge = $realtime;
 
   // the logic and the model
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic [2:0] addr = 3'd0;
   logic [7:0] wdata = 8'd0;
   logic       we = 1'b0;
