@@ -14,7 +14,7 @@ RTL = ["thorn_sync.sv", "thorn_reset_sync.sv", "thorn_clock_switch.sv", "thorn_r
        "thorn_count.sv", "thorn_search.sv", "thorn_regs.sv", "thorn_sequencer.sv", "thorn_logic.sv"]
 MODEL = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", "pfd_model.sv",
          "cp_model.sv", "clkmux_model.sv", "pulse_check.sv", "mdll_model.sv"]
-PARAMS = ROOT / "tb" / "logic_params.txt"
+PARAMS = ROOT / "model" / "params_tt.txt"
 CASES = ["lock_n12", "lock_n16", "lock_n18", "worst_start_n18", "cal_fail", "ref_stop_high",
          "ref_stop_low", "ramp_n12", "ramp_n18", "trim_ends_hold", "n_change", "nsel7", "bypass",
          "ref_stop_search", "lock_loss"]
