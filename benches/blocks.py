@@ -53,12 +53,19 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         fail("missing " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+    env = {name: os.environ[name] for name in names}
+    # the runs work in SIGNOFF_DIR, so the paths must not depend on where we started
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        env[name] = str(pathlib.Path(env[name]).resolve())
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(env[name]).is_file():
+            fail(f"{name}: no file {env[name]}")
+    return env
 
 
 # ngspice
 def ngspice(deck_text, name, workdir):
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"

@@ -218,9 +218,14 @@ def logic_sources():
 
 
 def header_line(env, command):
+    def shown(path):
+        path = pathlib.Path(path).resolve()
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return (f"written by {command} at corner {env['SIGNOFF_CORNER']} ({env.get('SIGNOFF_PROCESS', '?')}, "
-            f"{env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), block runs in {env['SIGNOFF_DIR']}, {stamp}")
+    return (f"written by {command} at corner {env['SIGNOFF_CORNER']} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+            f"{env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C) on {stamp}, with the corner header "
+            f"{shown(env['SIGNOFF_HEADER'])} and block runs in {shown(env['SIGNOFF_DIR'])}")
 
 
 def main():
