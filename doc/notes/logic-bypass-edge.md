@@ -6,9 +6,9 @@ period (logic bench, case `bypass`, model with development parameters).
 
 BYPASS then fell on the same REF edge on which the clock mux lets the reference go, so the mux
 released REF at once and took the ring half a ring period later. The pulse was a normal half
-period of the ring at 800 MHz, but the model judged it against the period that was selected at
-the edge before. In the circuit the same timing makes BYPASS change while the mux's falling-edge
-flops sample it.
+period of the ring at 800 MHz, but the model judged it against the period that was selected at the
+edge before. In the circuit the same timing makes BYPASS change while the mux's falling-edge flops
+sample it.
 
 BYPASS now comes straight from its register flop, which changes on REF's rising edge, half a
 period away from the mux's selection. The case passes with no assertion. The model's pulse check

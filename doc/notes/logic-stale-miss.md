@@ -1,8 +1,8 @@
 # logic: a MISS left over from HOLD raised LOS as ACQUIRE began
 
 After REF came back and the search ran again, LOS rose in the first periods of ACQUIRE and sent
-the logic back to HOLD, so the case never relocked within 30 us (logic bench, case
-`ref_stop_low`, model with development parameters).
+the logic back to HOLD, so the case never relocked within 30 us (logic bench, case `ref_stop_low`,
+model with development parameters).
 
 MISS is a level that `seldiv` updates only at the end of a window. No window opens in HOLD or
 SEARCH, so the MISS of the last window before the loss was still high when ACQUIRE armed the

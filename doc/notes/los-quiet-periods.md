@@ -14,7 +14,7 @@ The detector now samples the Gray count of REF edges on both edges of DIV and fl
 samples in a row agree, which is one and a half DIV periods with no REF edge. In lock each DIV
 period holds exactly one REF edge, half a period from the sample that sees it, so this still needs
 an edge to be missing by at least half a period. That alone brought REF stopped high to 2.50
-periods but left REF stopped low at 3.09. After a MISS three samples alike are now enough, since
-a REF edge that is only late is seen by the next sample. The same cases now flag LOS 2.00 and
-2.03 periods after the last REF edge, and the TRIM cases 2.30 and 2.48 periods (case
-`trim_ends_hold`). No case flags LOS while REF runs.
+periods but left REF stopped low at 3.09. After a MISS three samples alike are now enough, since a
+REF edge that is only late is seen by the next sample. The same cases now flag LOS 2.00 and 2.03
+periods after the last REF edge, and the TRIM cases 2.30 and 2.48 periods (case `trim_ends_hold`).
+No case flags LOS while REF runs.
