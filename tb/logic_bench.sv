@@ -276,7 +276,7 @@ module logic_bench;
     wait_state(settled, LOCK_LIMIT + 200, reached);
     check(reached, $sformatf("state %0d not reached within 30 us after SEARCH", settled));
     check(!los, "LOS still high after SEARCH");
-    figure("relock_us", (periods - returned) * T_REF * 1e-6);
+    figure("return_us", (periods - returned) * T_REF * 1e-6);
   endtask
 
   // supply and temperature, linear from where they are
