@@ -90,11 +90,11 @@ module thorn_sequencer #(
   // states
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= RESET;
-      timer        <= '0;
-      ldet_run     <= '0;
-      ldet_history <= '0;
-      ldet_high    <= '0;
+      state         <= RESET;
+      timer         <= '0;
+      ldet_run      <= '0;
+      ldet_history  <= '0;
+      ldet_high     <= '0;
       launch        <= 1'b0;
       divider_reset <= '0;
       release_los   <= 1'b0;
