@@ -24,7 +24,7 @@ SUPPLIES = (1.71, 1.89)
 TEMPERATURES = (-40.0, 125.0)
 
 # detector windows: error (s) of each, REF leading when positive
-PFD_ERRORS = (100e-12, -100e-12, 30e-12, -30e-12, 0.0, 100e-12, -100e-12)
+PFD_ERRORS = (300e-12, -300e-12, 100e-12, -100e-12, 30e-12, -30e-12, 0.0)
 PFD_SPACING = 20e-9
 PFD_FIRST = 40e-9
 
@@ -454,25 +454,30 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
 def detector_fit(errors, charges):
     """Slopes with REF leading and lagging, charge at zero error, and the dead zone.
 
-    Each side is taken as q = q0 + slope (e - zone) through its large and small error, so a dead
-    zone does not pull the slope down.
+    Each side is fitted as q = q0 + slope (e - zone) over its windows, so a dead zone does not
+    pull the slope down.
     """
-    def mean_at(value):
-        picked = [charge for error, charge in zip(errors, charges) if abs(error - value) < 1e-15]
-        if not picked:
-            fail(f"no detector window at {value * 1e12:.0f} ps")
-        return sum(picked) / len(picked)
+    zero = [charge for error, charge in zip(errors, charges) if error == 0]
+    if not zero:
+        fail("no detector window at zero error")
+    q0 = sum(zero) / len(zero)
 
-    large = max(abs(error) for error in errors)
-    small = min(abs(error) for error in errors if error != 0)
-    zero = mean_at(0.0)
-    lead = (mean_at(large) - mean_at(small)) / (large - small)
-    lag = (mean_at(-small) - mean_at(-large)) / (large - small)
+    def side(sign):
+        points = [(abs(error), (charge - q0) * sign) for error, charge in zip(errors, charges)
+                  if error * sign > 0]
+        if len({error for error, _ in points}) < 2:
+            fail("the detector needs two errors on each side")
+        mean_e = sum(error for error, _ in points) / len(points)
+        mean_q = sum(charge for _, charge in points) / len(points)
+        slope = (sum((error - mean_e) * (charge - mean_q) for error, charge in points)
+                 / sum((error - mean_e) ** 2 for error, _ in points))
+        return slope, mean_e - mean_q / slope if slope else 0.0
+
+    lead, zone_lead = side(1)
+    lag, zone_lag = side(-1)
     if lead >= 0 or lag >= 0:
         fail(f"detector and pump: charge does not fall as REF leads (slopes {lead:.3g}, {lag:.3g} A)")
-    zone_lead = large - (mean_at(large) - zero) / lead
-    zone_lag = large - (zero - mean_at(-large)) / lag
-    return lead, lag, zero, max(0.0, 0.5 * (zone_lead + zone_lag))
+    return lead, lag, q0, max(0.0, 0.5 * (zone_lead + zone_lag))
 
 
 # tables and lock points
