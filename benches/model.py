@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+"""Model bench: block characterisation at the corner, then the real-number model in Icarus."""
+import argparse
+import csv
+import datetime
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+SOURCES = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", "pfd_model.sv",
+           "cp_model.sv", "clkmux_model.sv", "pulse_check.sv", "mdll_model.sv"]
+NSELS = range(7)
+
+
+class ModelError(RuntimeError):
+    """A model run that failed or printed something it should not."""
+
+
+def fail(message):
+    print(f"model bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# params files
+def read_params(path):
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", text)
+            if not match:
+                raise ValueError(f"{path}:{number}: not a 'name = value' line: {line.rstrip()!r}")
+            name, value = match.groups()
+            try:
+                number_value = float(value)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {name} is not a number: {value!r}") from None
+            if not math.isfinite(number_value):
+                raise ValueError(f"{path}:{number}: {name} is not finite")
+            if name in params:
+                raise ValueError(f"{path}:{number}: {name} given twice")
+            params[name] = number_value
+    if not params:
+        raise ValueError(f"{path}: no parameters")
+    return params
+
+
+def write_params(params, path, first_line):
+    lines = [f"# {first_line}"]
+    for name, value in params.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name} = {value!r} is not a finite number")
+        lines.append(f"{name} = {value:.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def params_file(params, workdir):
+    """A params file for the model: the path given, or the dict written into workdir."""
+    if isinstance(params, (str, os.PathLike)):
+        return pathlib.Path(params).resolve()
+    pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+    path = pathlib.Path(workdir) / "model_params.txt"
+    write_params(params, path, "written by benches/model.py for one model run")
+    return path.resolve()
+
+
+# Icarus
+def compile_model(workdir, bench, extra=()):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    target = workdir / f"{pathlib.Path(bench).stem}.vvp"
+    sources = [str(MODEL / name) for name in SOURCES] + [str(path) for path in extra] + [str(bench)]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources],
+                            cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def run_model(vvp, params_path, plusargs, workdir):
+    arguments = [f"+params={params_path}"] + [f"+{name}={value}" for name, value in plusargs.items()]
+    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=workdir, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", text):
+        raise ModelError(f"vvp {vvp.name} {' '.join(arguments[1:])} failed (exit {result.returncode}):\n{text}")
+    return text
+
+
+def step_response(params, start_error_s, nsel, periods, workdir, band=None):
+    """Error at the mux in each window after the aligned one, from start_error_s, codes as in acquisition."""
+    if not 0 <= nsel <= 6:
+        raise ValueError(f"nsel = {nsel} is outside 0 to 6")
+    if periods < 2:
+        raise ValueError(f"periods = {periods}, need at least 2")
+    workdir = pathlib.Path(workdir)
+    path = params_file(params, workdir)
+    if band is None:
+        band = int(read_params(path)[f"band_n{12 + nsel}"])
+    vvp = compile_model(workdir, MODEL / "step_bench.sv")
+    text = run_model(vvp, path, {"band": band, "nsel": nsel, "start_error_ps": f"{start_error_s * 1e12:.3f}",
+                                 "periods": periods}, workdir)
+    errors = [float(value) * 1e-12 for value in re.findall(r"^window \d+ error_ps = (\S+)", text, re.MULTILINE)]
+    failures = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+    if len(errors) != periods or not failures:
+        raise ModelError(f"step bench gave {len(errors)} of {periods} windows:\n{text}")
+    if int(failures.group(1)):
+        raise ModelError(f"step bench: {failures.group(1)} assertions failed:\n{text}")
+    return errors
+
+
+def fit_alpha(errors, floor_s=20e-12):
+    """alpha from e[k+1] = (1 - alpha) e[k] + c, fitted over the windows whose error is above floor_s."""
+    pairs = [(now, after) for now, after in zip(errors, errors[1:]) if abs(now) > floor_s]
+    if len(pairs) < 3:
+        raise ValueError(f"{len(pairs)} windows above {floor_s * 1e12:.0f} ps, need 3 to fit alpha")
+    mean_x = sum(now for now, _ in pairs) / len(pairs)
+    mean_y = sum(after for _, after in pairs) / len(pairs)
+    spread = sum((now - mean_x) ** 2 for now, _ in pairs)
+    if spread == 0:
+        raise ValueError("the error does not move, so alpha cannot be fitted")
+    slope = sum((now - mean_x) * (after - mean_y) for now, after in pairs) / spread
+    return 1.0 - slope
+
+
+def loop_bandwidth_hz(alpha, f_ref):
+    if not 0 < alpha < 1:
+        raise ValueError(f"alpha = {alpha} is outside (0, 1)")
+    return -math.log(1.0 - alpha) * f_ref / (2.0 * math.pi)
+
+
+# bench cases
+def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.02, periods=16):
+    """alpha from the step response for every N and every band that locks within compliance.
+
+    The step moves VCTRL by at most span_v, so it stays on the tuning curve's local slope, and it
+    starts on the fast side unless that leaves the compliance, where it starts on the slow side.
+    """
+    rows = []
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    for nsel in NSELS:
+        n = 12 + nsel
+        for band in range(16):
+            points = [(params[f"ring_v_b{band}_{i}"], params[f"ring_f_b{band}_{i}"])
+                      for i in range(int(params[f"ring_points_b{band}"]))]
+            vlock = blocks.lock_voltage(points, n * params["f_ref"], params["vctrl_min"], params["vctrl_max"])
+            if vlock is None:
+                continue
+            margin = 0.005
+            size = min(largest_step_s, span_v * blocks.kappa(points, vlock) / params["f_ref"])
+            usable = [error for error in (-size, 0.6 * size)
+                      if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error),
+                                             params["vctrl_min"] + margin, params["vctrl_max"] - margin)]
+            if not usable:
+                continue
+            errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
+            alpha = fit_alpha(errors, floor_s=2e-12)
+            rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "kappa_per_v": blocks.kappa(points, vlock),
+                         "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
+                         "searched": int(params[f"band_n{n}"]) == band})
+    missing = [12 + nsel for nsel in NSELS if not any(row["n"] == 12 + nsel for row in rows)]
+    if missing:
+        raise ModelError(f"no band locks N = {missing} within the pump's compliance")
+    return rows
+
+
+def write_alpha_csv(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "band", "searched", "vlock_v", "step_ps", "kappa_per_v", "alpha", "bw_mhz"])
+        for row in rows:
+            writer.writerow([row["n"], row["band"], int(row["searched"]), f"{row['vlock_v']:.4f}", f"{row['step_ps']:.0f}",
+                             f"{row['kappa_per_v']:.4f}", f"{row['alpha']:.4f}", f"{row['bw_mhz']:.3f}"])
+
+
+def worst_drift(params_path, params, workdir):
+    """Largest free-running change over 10 us after REF stops, over N, trim ends and the stopped level."""
+    vvp = compile_model(workdir, MODEL / "drift_bench.sv")
+    cases = []
+    for nsel in NSELS:
+        n = 12 + nsel
+        if f"vlock_n{n}" not in params:
+            raise ModelError(f"N = {n} has no lock voltage in its searched band")
+        for trim in (31, 32):
+            for stop_high in (1, 0):
+                text = run_model(vvp, params_path, {"band": int(params[f"band_n{n}"]), "nsel": nsel,
+                                                    "trim": trim, "stop_high": stop_high}, workdir)
+                drift = re.search(r"^drift_pct = (\S+)", text, re.MULTILINE)
+                failures = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+                if not drift or not failures:
+                    raise ModelError(f"drift bench printed no drift:\n{text}")
+                if int(failures.group(1)):
+                    raise ModelError(f"drift bench: {failures.group(1)} assertions failed:\n{text}")
+                cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
+                               "high" if stop_high else "low"))
+    return worst(cases)
+
+
+def worst(cases):
+    """The case with the largest first entry."""
+    if not cases:
+        raise ValueError("no cases to pick the worst from")
+    return max(cases, key=lambda case: case[0])
+
+
+def logic_sources():
+    rtl = ROOT / "rtl"
+    top = rtl / "thorn_logic.sv"
+    return sorted(rtl.glob("*.sv")) if top.exists() else None
+
+
+def header_line(env, command):
+    def shown(path):
+        path = pathlib.Path(path).resolve()
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return (f"written by {command} at corner {env['SIGNOFF_CORNER']} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+            f"{env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C) on {stamp}, with the corner header "
+            f"{shown(env['SIGNOFF_HEADER'])} and block runs in {shown(env['SIGNOFF_DIR'])}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-params", metavar="FILE", help="characterise the corner and write its params file")
+    args = parser.parse_args()
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    try:
+        env = blocks.environment()
+        workdir = pathlib.Path(env["SIGNOFF_DIR"])
+        workdir.mkdir(parents=True, exist_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        params = blocks.characterise(env, workdir)
+        cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    except blocks.CharacterisationError as problem:
+        fail(f"characterisation: {problem}")
+
+    command = "python3 benches/model.py" + (f" --write-params {args.write_params}" if args.write_params else "")
+    params_path = workdir / "model_params.txt"
+    write_params(params, params_path, header_line(env, command))
+    if args.write_params:
+        write_params(params, args.write_params, header_line(env, command))
+        print(f"note: {blocks.PLAN_NOTE}")
+        return
+
+    # characterisation figures
+    reference = 16
+    print(f"band_n{reference} = {params[f'band_n{reference}']:.0f}")
+    print(f"kappa_lock_per_v = {params[f'kappa_n{reference}']:.4f}")
+    print(f"vlock_v = {params[f'vlock_n{reference}']:.4f}")
+    print(f"c_loop_pf = {params['c_loop'] * 1e12:.3f}")
+    print(f"detector_ua_ref_leads = {-params['pfd_slope_ref_leads'] * 1e6:.2f}")
+    print(f"detector_ua_ref_lags = {-params['pfd_slope_ref_lags'] * 1e6:.2f}")
+    print(f"detector_static_fc = {params['pfd_static_charge'] * 1e15:.3f}")
+    print(f"detector_dead_zone_ps = {params['pfd_dead_zone_s'] * 1e12:.2f}")
+    print(f"compliance_low_v = {params['vctrl_min']:.2f}")
+    print(f"compliance_high_v = {params['vctrl_max']:.2f}")
+    holds = [abs(params[f"leak_hold_{label}_b{band}_{i}"]) for label in ("m32", "0", "p31")
+             for band in range(16) for i in range(int(params["leak_points"]))]
+    print(f"hold_leak_na = {max(holds) * 1e9:.4f}")
+    print(f"note: {blocks.PLAN_NOTE}")
+
+    try:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        rows = alpha_table(params_path, params, workdir)
+        write_alpha_csv(rows, workdir / "alpha.csv")
+        alphas = [row["alpha"] for row in rows]
+        worst_row = max(rows, key=lambda row: row["alpha"])
+        print(f"alpha_min = {min(alphas):.4f}")
+        print(f"alpha_max = {max(alphas):.4f}")
+        print(f"loop_bw_mhz = {worst_row['bw_mhz']:.3f}")
+        print(f"# widest loop: N = {worst_row['n']}, band {worst_row['band']}, lock at {worst_row['vlock_v']:.3f} V")
+        searched = [row["alpha"] for row in rows if row["searched"]]
+        print(f"alpha_searched_min = {min(searched):.4f}")
+        print(f"alpha_searched_max = {max(searched):.4f}")
+
+        drift, n, trim, level = worst_drift(params_path, params, workdir)
+        print(f"freerun_drift_pct = {drift:.4f}")
+        print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
+
+        if logic_sources() is None:
+            print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+            print("note: los_periods not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+        else:
+            logic_figures(params_path, params, workdir)
+        cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    except (ModelError, ValueError) as problem:
+        fail(str(problem))
+    print(f"cpu_s_blocks = {cpu_blocks:.0f}")
+    print(f"cpu_s_model = {cpu_model:.0f}")
+
+
+def logic_figures(params_path, params, workdir, limit_periods=5000):
+    """Lock time from reset (worst N) and the loss flag's delay (worst N and stopped level)."""
+    vvp = compile_model(workdir, MODEL / "lock_bench.sv", extra=logic_sources())
+    locks, losses, failures, unlocked, unflagged = [], [], [], [], []
+    for nsel in NSELS:
+        for stop_high in (1, 0):
+            text = run_model(vvp, params_path, {"nsel": nsel, "stop_high": stop_high, "limit": limit_periods},
+                             workdir)
+            count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+            if not count:
+                raise ModelError(f"lock bench printed no assertion count:\n{text}")
+            failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
+            lock = re.search(r"^lock_us = (\S+)", text, re.MULTILINE)
+            if not lock:
+                unlocked.append(12 + nsel)
+                continue
+            locks.append((float(lock.group(1)), 12 + nsel))
+            flag = re.search(r"^los_periods = (\S+)", text, re.MULTILINE)
+            if flag:
+                losses.append((float(flag.group(1)), 12 + nsel, "high" if stop_high else "low"))
+            else:
+                unflagged.append(f"N = {12 + nsel}, REF stopped {'high' if stop_high else 'low'}")
+
+    if unlocked:
+        print(f"note: lock_time_us not printed: no lock within {limit_periods} reference periods "
+              f"at N = {sorted(set(unlocked))}")
+    else:
+        lock_us, n = worst(locks)
+        print(f"lock_time_us = {lock_us:.3f}")
+        print(f"# slowest lock: N = {n}")
+    if unflagged or unlocked:
+        print(f"note: los_periods not printed: no flag within 100 periods ({'; '.join(unflagged) or 'no lock'})")
+    else:
+        periods, n, level = worst(losses)
+        print(f"los_periods = {periods:.3f}")
+        print(f"# slowest flag: N = {n}, REF stopped {level}")
+    print(f"model_assertion_failures = {len(failures)}")
+    for line in failures[:10]:
+        print(f"# {line}")
+
+
+if __name__ == "__main__":
+    main()
