@@ -19,7 +19,7 @@ C {devices/iopin.sym} -600 440 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} -600 480 0 0 {name=p13 lab=VSS}
 T {vco_stage: feed-forward differential delay cell with composite load, starved from VDD by VCTRL and band legs} -600 -300 0 0 0.25 0.25 {}
 T {floorplan sketch: 22 x 30 um, input pairs at the bottom, FF pair, latch and composite load above, tail and band legs in a row on top, outputs leave on met2 to the right} -600 -265 0 0 0.25 0.25 {}
-T {primary pair, L=0.3 for flicker, W set by the 900 MHz top at ss} -60 -90 0 0 0.25 0.25 {}
+T {primary pair, L=0.3 for flicker} -60 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=INP}
@@ -30,31 +30,33 @@ C {devices/lab_pin.sym} 380 -30 0 1 {name=l18 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l19 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M3 L=0.3 W=16.5 nf=1 mult=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0.0176 nrs=0.0176 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M3 L=0.2 W=16.5 nf=1 mult=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0.0176 nrs=0.0176 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l22 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l23 sig_type=std_logic lab=FFP}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l24 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l25 sig_type=std_logic lab=VDD}
 T {feed-forward pair, gates from two stages back,
-turns the pull-up on early} 660 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=M6 L=0.3 W=16.5 nf=1 mult=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0.0176 nrs=0.0176 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+turns the pull-up on early. L=0.2 on every pMOS of the
+switching core: at L=0.3 band 15 reached 963 MHz at ss
+even with 2.5 times the leg current} 660 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=M6 L=0.2 W=16.5 nf=1 mult=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0.0176 nrs=0.0176 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l26 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l27 sig_type=std_logic lab=FFN}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l28 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l29 sig_type=std_logic lab=VDD}
-T {latch at 7/8 of the FF pair: at 1/3, and at 2/3 in the top bands, the halves drifted apart
-and the ring had a second, faster mode (see the design notes)} -60 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M9 L=0.3 W=14.5 nf=1 mult=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch at 1.2 times the FF pair: at 7/8 the two halves of band 0 took 36 ns to pull together
+(a 4.7% slower period in the end), and at 1/3 or 2/3 the ring had a second, faster mode (see the design notes)} -60 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M9 L=0.2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l30 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l31 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l32 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 320 0 0 {name=M10 L=0.3 W=14.5 nf=1 mult=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 320 0 0 {name=M10 L=0.2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 350 0 1 {name=l34 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l35 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l36 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M11 L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M11 L=0.2 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l38 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l39 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l40 sig_type=std_logic lab=PS}
@@ -69,7 +71,7 @@ C {devices/lab_pin.sym} 380 610 0 1 {name=l42 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 340 640 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 670 0 1 {name=l44 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=M12 L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=M12 L=0.2 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l46 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l47 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 740 610 0 1 {name=l48 sig_type=std_logic lab=PS}
@@ -80,19 +82,20 @@ C {devices/lab_pin.sym} 1060 640 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1100 670 0 1 {name=l52 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 1100 640 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {L=1 on every tail device: its flicker goes straight into frequency} -60 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MF L=1 W=6.6 nf=1 mult=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=MF L=1 W=4.95 nf=1 mult=1 ad=1.4355 as=1.4355 pd=10.48 ps=10.48 nrd=0.0586 nrs=0.0586 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l54 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1280 0 0 {name=MV L=1 W=7.4 nf=1 mult=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 nrd=0.0392 nrs=0.0392 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1280 0 0 {name=MV L=1 W=5.55 nf=1 mult=1 ad=1.6095 as=1.6095 pd=11.68 ps=11.68 nrd=0.0523 nrs=0.0523 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 1310 0 1 {name=l58 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 340 1280 0 0 {name=l59 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 380 1250 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l61 sig_type=std_logic lab=VDD}
 T {MV lvt so that it still conducts near VCTRL = 1.45 V} 300 1340 0 0 0.18 0.18 {}
 T {band legs: B high switches in 2^k units of fixed plus VCTRL current
-main tail is about 3 units (fixed part 3.4, VCTRL part 2.2), so band 0 to 1 is the largest step} -60 1510 0 0 0.25 0.25 {}
+main tail is about 1.5 units (fixed part 1.4, VCTRL part 0.9), set by band 0 at ff (560 MHz or less at 0.9 V),
+the unit by band 15 at ss (1000 MHz or more at 0.9 V), so band 0 to 1 is the largest step} -60 1510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l62 sig_type=std_logic lab=BB0}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l63 sig_type=std_logic lab=B0}
@@ -108,12 +111,12 @@ C {devices/lab_pin.sym} 740 1630 0 1 {name=l70 sig_type=std_logic lab=LK0}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l71 sig_type=std_logic lab=BB0}
 C {devices/lab_pin.sym} 740 1570 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1600 0 0 {name=MF0 L=1 W=1.93 nf=1 mult=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.1503 nrs=0.1503 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1600 0 0 {name=MF0 L=1 W=3.47 nf=1 mult=1 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l74 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l76 sig_type=std_logic lab=LK0}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MV0 L=1 W=3.3 nf=1 mult=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MV0 L=1 W=5.94 nf=1 mult=1 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1630 0 1 {name=l78 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l79 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 1570 0 1 {name=l80 sig_type=std_logic lab=LK0}
@@ -133,12 +136,12 @@ C {devices/lab_pin.sym} 740 1950 0 1 {name=l90 sig_type=std_logic lab=LK1}
 C {devices/lab_pin.sym} 700 1920 0 0 {name=l91 sig_type=std_logic lab=BB1}
 C {devices/lab_pin.sym} 740 1890 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1920 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MF1 L=1 W=1.93 nf=1 mult=2 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.1503 nrs=0.1503 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MF1 L=1 W=3.47 nf=1 mult=2 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1950 0 1 {name=l94 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 1920 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 1890 0 1 {name=l96 sig_type=std_logic lab=LK1}
 C {devices/lab_pin.sym} 1100 1920 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1920 0 0 {name=MV1 L=1 W=3.3 nf=1 mult=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1920 0 0 {name=MV1 L=1 W=5.94 nf=1 mult=2 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1950 0 1 {name=l98 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 1920 0 0 {name=l99 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 1890 0 1 {name=l100 sig_type=std_logic lab=LK1}
@@ -158,12 +161,12 @@ C {devices/lab_pin.sym} 740 2270 0 1 {name=l110 sig_type=std_logic lab=LK2}
 C {devices/lab_pin.sym} 700 2240 0 0 {name=l111 sig_type=std_logic lab=BB2}
 C {devices/lab_pin.sym} 740 2210 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 2240 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2240 0 0 {name=MF2 L=1 W=1.93 nf=1 mult=4 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.1503 nrs=0.1503 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2240 0 0 {name=MF2 L=1 W=3.47 nf=1 mult=4 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2270 0 1 {name=l114 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 2240 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 2210 0 1 {name=l116 sig_type=std_logic lab=LK2}
 C {devices/lab_pin.sym} 1100 2240 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2240 0 0 {name=MV2 L=1 W=3.3 nf=1 mult=4 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2240 0 0 {name=MV2 L=1 W=5.94 nf=1 mult=4 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2270 0 1 {name=l118 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 2240 0 0 {name=l119 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 2210 0 1 {name=l120 sig_type=std_logic lab=LK2}
@@ -183,12 +186,12 @@ C {devices/lab_pin.sym} 740 2590 0 1 {name=l130 sig_type=std_logic lab=LK3}
 C {devices/lab_pin.sym} 700 2560 0 0 {name=l131 sig_type=std_logic lab=BB3}
 C {devices/lab_pin.sym} 740 2530 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 2560 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2560 0 0 {name=MF3 L=1 W=1.93 nf=1 mult=8 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.1503 nrs=0.1503 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2560 0 0 {name=MF3 L=1 W=3.47 nf=1 mult=8 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2590 0 1 {name=l134 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 2560 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 2530 0 1 {name=l136 sig_type=std_logic lab=LK3}
 C {devices/lab_pin.sym} 1100 2560 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2560 0 0 {name=MV3 L=1 W=3.3 nf=1 mult=8 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2560 0 0 {name=MV3 L=1 W=5.94 nf=1 mult=8 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2590 0 1 {name=l138 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 2560 0 0 {name=l139 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 2530 0 1 {name=l140 sig_type=std_logic lab=LK3}
