@@ -26,8 +26,8 @@ MATCH_PCT = 10.0
 
 # Start-up is discarded, the rest of the run is averaged. The two halves of a stage take up to
 # about 18 ns to pull together in band 0 (ss), and the period moves by 0.1% until then. 13 ps keeps
-# 50 steps a period up to 1.5 GHz, and 18 ns leaves 4 periods at 230 MHz.
-T_STOP_NS = 36
+# 50 steps a period up to 1.5 GHz, and 22 ns leaves 4 periods at 180 MHz.
+T_STOP_NS = 40
 T_SETTLE_NS = 18
 MAX_STEP_PS = 13
 MIN_PERIODS = 4

@@ -94,8 +94,9 @@ C {devices/lab_pin.sym} 380 1250 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l61 sig_type=std_logic lab=VDD}
 T {MV lvt so that it still conducts near VCTRL = 1.45 V} 300 1340 0 0 0.18 0.18 {}
 T {band legs: B high switches in 2^k units of fixed plus VCTRL current
-main tail is about 1.5 units (fixed part 1.4, VCTRL part 0.9), set by band 0 at ff (560 MHz or less at 0.9 V),
-the unit by band 15 at ss (1000 MHz or more at 0.9 V), so band 0 to 1 is the largest step} -60 1510 0 0 0.25 0.25 {}
+the main tail is about 1.9 units of the fixed device and 0.85 of the VCTRL one, set by band 0 at ff (560 MHz or less at 0.9 V);
+the unit is mostly VCTRL current so that band 15 keeps 8% of tuning below its lock point at ss, where the top bands
+saturate, and band 15 still runs 1000 MHz or more at 0.9 V at ss} -60 1510 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l62 sig_type=std_logic lab=BB0}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l63 sig_type=std_logic lab=B0}
@@ -111,12 +112,12 @@ C {devices/lab_pin.sym} 740 1630 0 1 {name=l70 sig_type=std_logic lab=LK0}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l71 sig_type=std_logic lab=BB0}
 C {devices/lab_pin.sym} 740 1570 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1600 0 0 {name=MF0 L=1 W=3.47 nf=1 mult=1 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1600 0 0 {name=MF0 L=1 W=2.6 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l74 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l76 sig_type=std_logic lab=LK0}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MV0 L=1 W=5.94 nf=1 mult=1 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MV0 L=1 W=6.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1630 0 1 {name=l78 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l79 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 1570 0 1 {name=l80 sig_type=std_logic lab=LK0}
@@ -136,12 +137,12 @@ C {devices/lab_pin.sym} 740 1950 0 1 {name=l90 sig_type=std_logic lab=LK1}
 C {devices/lab_pin.sym} 700 1920 0 0 {name=l91 sig_type=std_logic lab=BB1}
 C {devices/lab_pin.sym} 740 1890 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1920 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MF1 L=1 W=3.47 nf=1 mult=2 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MF1 L=1 W=2.6 nf=1 mult=2 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1950 0 1 {name=l94 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 1920 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 1890 0 1 {name=l96 sig_type=std_logic lab=LK1}
 C {devices/lab_pin.sym} 1100 1920 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1920 0 0 {name=MV1 L=1 W=5.94 nf=1 mult=2 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1920 0 0 {name=MV1 L=1 W=6.5 nf=1 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1950 0 1 {name=l98 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 1920 0 0 {name=l99 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 1890 0 1 {name=l100 sig_type=std_logic lab=LK1}
@@ -161,12 +162,12 @@ C {devices/lab_pin.sym} 740 2270 0 1 {name=l110 sig_type=std_logic lab=LK2}
 C {devices/lab_pin.sym} 700 2240 0 0 {name=l111 sig_type=std_logic lab=BB2}
 C {devices/lab_pin.sym} 740 2210 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 2240 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2240 0 0 {name=MF2 L=1 W=3.47 nf=1 mult=4 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2240 0 0 {name=MF2 L=1 W=2.6 nf=1 mult=4 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2270 0 1 {name=l114 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 2240 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 2210 0 1 {name=l116 sig_type=std_logic lab=LK2}
 C {devices/lab_pin.sym} 1100 2240 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2240 0 0 {name=MV2 L=1 W=5.94 nf=1 mult=4 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2240 0 0 {name=MV2 L=1 W=6.5 nf=1 mult=4 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2270 0 1 {name=l118 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 2240 0 0 {name=l119 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 2210 0 1 {name=l120 sig_type=std_logic lab=LK2}
@@ -186,12 +187,12 @@ C {devices/lab_pin.sym} 740 2590 0 1 {name=l130 sig_type=std_logic lab=LK3}
 C {devices/lab_pin.sym} 700 2560 0 0 {name=l131 sig_type=std_logic lab=BB3}
 C {devices/lab_pin.sym} 740 2530 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 2560 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 2560 0 0 {name=MF3 L=1 W=3.47 nf=1 mult=8 ad=1.0063 as=1.0063 pd=7.52 ps=7.52 nrd=0.0836 nrs=0.0836 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2560 0 0 {name=MF3 L=1 W=2.6 nf=1 mult=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2590 0 1 {name=l134 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1060 2560 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 2530 0 1 {name=l136 sig_type=std_logic lab=LK3}
 C {devices/lab_pin.sym} 1100 2560 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2560 0 0 {name=MV3 L=1 W=5.94 nf=1 mult=8 ad=1.7226 as=1.7226 pd=12.46 ps=12.46 nrd=0.0488 nrs=0.0488 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 2560 0 0 {name=MV3 L=1 W=6.5 nf=1 mult=8 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2590 0 1 {name=l138 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 2560 0 0 {name=l139 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1460 2530 0 1 {name=l140 sig_type=std_logic lab=LK3}

@@ -30,3 +30,13 @@ within 0.2% in bands 0, 4, 8, 12 and 15 (VCTRL 0.75 and 1.05 V). The stronger la
 The ring bench also starts the ring from a solved operating point with X1 held differentially
 (`.ic` without `uic`), so every node starts consistent with the kick, and the hold is gone after
 t = 0. After the fix the tuning bench is monotonic in VCTRL and in the band code at tt, ss and ff.
+
+## The raised stage
+
+When the switching pMOS went to L=0.2 for range, the latch at 7/8 of the pair no longer pulled the
+two halves together quickly in band 0. The ring ran 4.7% fast for the first 36 ns before it
+settled (see "ring bench: band 0 read fast before the ring had settled"). The latch is now 1.2
+times the pair (W=20 beside W=16.5). The same deck started from the solved operating point and
+from `uic` gave 363.50 and 363.48 MHz in band 0, 829.78 and 829.78 MHz in band 3, 1232.96 and
+1233.10 MHz in band 8, and 1449.28 and 1449.01 MHz in band 15 (hand-run deck, tt, VCTRL 0.9 V,
+latch at W=14.5, periods from 30 to 44 ns), so the ring has one mode.
