@@ -20,6 +20,7 @@ the same deck, scaling the mux alone raised band 15 at 0.9 V from 850 to 939 MHz
 move (409 MHz), so the span grew. The input load it adds on x3 is small, since x3 drives only the mux
 and a d2s tap.
 
-With the current cells the mux delay from x3 to m is 221 ps against 155 ps for a stage (mux bench
-`ring_mux.sp`, tt, band 7, VCTRL 0.9 V, 795 MHz), so the mux is still about 1.4 stages. The rest of
-the range came from the stage sizes.
+With the AOI mux and the first ring the mux delay from x3 to m was 221 ps against 155 ps for a
+stage (mux bench `ring_mux.sp`, tt, band 7, VCTRL 0.9 V, 795 MHz), about 1.4 stages. The mux is
+now a tri-state level and an inverter (see "rmux: the deselected input set the ring's speed"),
+and "ring: bands, gain and delays" gives its delays.

@@ -36,7 +36,7 @@ t = 0. After the fix the tuning bench is monotonic in VCTRL and in the band code
 When the switching pMOS went to L=0.2 for range, the latch at 7/8 of the pair no longer pulled the
 two halves together quickly in band 0. The ring ran 4.7% fast for the first 36 ns before it
 settled (see "ring bench: band 0 read fast before the ring had settled"). The latch is now 1.2
-times the pair (W=20 beside W=16.5). The same deck started from the solved operating point and
-from `uic` gave 363.50 and 363.48 MHz in band 0, 829.78 and 829.78 MHz in band 3, 1232.96 and
-1233.10 MHz in band 8, and 1449.28 and 1449.01 MHz in band 15 (hand-run deck, tt, VCTRL 0.9 V,
-latch at W=14.5, periods from 30 to 44 ns), so the ring has one mode.
+times the pair (W=20 beside W=16.5). With the final sizes the ring started from the solved
+operating point and from `uic` ran at 362.66 and 362.65 MHz in band 0, 762.32 and 762.76 MHz in
+band 3, 1121.34 and 1121.37 MHz in band 8, and 1339.2 MHz both ways in band 15 (hand-run deck of
+the ring bench, tt, VCTRL 0.9 V, periods from 30 to 44 ns), so the ring has one mode.
