@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -191,3 +195,28 @@ def test_toggle_shift_needs_both_levels():
     t, v = chirped(t_ref, level, 1000 * PS, 1000 * PS, 40 * NS)
     with pytest.raises(ValueError):
         ring.toggle_shift_pct(t, v, t_ref, level, 2 * NS)
+
+
+# missing cells
+def run_bench(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.8",
+               SIGNOFF_CORNER="tt", SIGNOFF_DIR=str(tmp_path / "run"))
+    return subprocess.run([sys.executable, ring.__file__], env=env, capture_output=True, text=True)
+
+
+D2S = ".subckt d2s INP INN IB OUT VDD VSS\n.ends\n"
+CP = ".subckt cp " + " ".join(OLD_CP) + "\n.ends\n"
+
+
+def test_bench_fails_without_pump(tmp_path):
+    result = run_bench(tmp_path, D2S)
+    assert result.returncode != 0 and "no cp" in result.stderr
+
+
+def test_bench_fails_without_d2s(tmp_path):
+    result = run_bench(tmp_path, CP)
+    assert result.returncode != 0 and "no d2s" in result.stderr
