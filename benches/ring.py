@@ -83,7 +83,7 @@ def subckt_ports(netlist, name, depth=0):
     return None
 
 
-def pump_nodes(ports, band, vdd):
+def pump_nodes(ports, band):
     """Node for every port of cp, by name. Preset ports are tied low (off), the pump is on."""
     nodes = []
     for port in ports:
@@ -279,7 +279,7 @@ def pump_compliance(env, vdd, ports, work):
     ]
     for bit in range(4):
         lines.append(f"vb{bit} BS{bit} 0 0")
-    nodes = pump_nodes(ports, 0, vdd)
+    nodes = pump_nodes(ports, 0)
     nodes = [f"BS{port[1]}" if re.fullmatch(r"B[0-3]", port.upper()) else node for port, node in zip(ports, nodes)]
     lines += [
         f"xcp {' '.join(nodes)} cp",

@@ -88,7 +88,7 @@ def test_vctrl_points_need_room():
 # pump instance
 @pytest.mark.parametrize("ports", [OLD_CP, NEW_CP])
 def test_pump_nodes_by_name(ports):
-    nodes = dict(zip(ports, ring.pump_nodes(ports, 0b1010, 1.8)))
+    nodes = dict(zip(ports, ring.pump_nodes(ports, 0b1010)))
     assert [nodes[f"B{bit}"] for bit in range(4)] == ["LO", "HI", "LO", "HI"]
     assert nodes["CP_EN"] == "HI" and nodes["LOS"] == "LO" and nodes["VSS"] == "0"
     assert all(nodes[port] == "LO" for port in ports if port.startswith(("VCP", "PRESET", "TRIM")))
@@ -97,9 +97,9 @@ def test_pump_nodes_by_name(ports):
 
 def test_pump_nodes_unknown_or_missing_port_fails():
     with pytest.raises(ValueError):
-        ring.pump_nodes(OLD_CP + ["SPARE"], 0, 1.8)
+        ring.pump_nodes(OLD_CP + ["SPARE"], 0)
     with pytest.raises(ValueError):
-        ring.pump_nodes([port for port in OLD_CP if port != "DN"], 0, 1.8)
+        ring.pump_nodes([port for port in OLD_CP if port != "DN"], 0)
 
 
 def test_subckt_ports(tmp_path):
