@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 1430 400 0 0 {name=l78 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 1470 430 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1470 400 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {data devices outside, enable devices next to Q; the stacks are twice the width of a single gate's} -60 680 0 0 0.18 0.18 {}
-T {inverter sized for stage 1's primary pair plus stage 2's FF pair (about 75 fF with wire),
-so that the mux delay stays near a stage's} 490 480 0 0 0.18 0.18 {}
+T {inverter sized for stage 1's primary pair plus stage 2's FF pair (about 75 fF with wire);
+the mux takes about 1.6 stage delays, and wider devices only load x3 more} 490 480 0 0 0.18 0.18 {}
 C {devices/capa.sym} 0 1000 0 0 {name=CWQP m=1 value=2f}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l81 sig_type=std_logic lab=QP}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l82 sig_type=std_logic lab=VSS}
