@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Clock-mux bench: switch to bypass and back, and the reference lost high and low, into 200 fF."""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import pulses  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+# MDLL clock at 800 MHz from a driven copy of the ring's stage and d2s_out
+PERIOD_A_NS = 1.25
+BAND = 7
+VCTRL = 0.9
+
+# reference: 50 MHz, first rise at 3 ns
+PERIOD_B_NS = 20.0
+REF_START_NS = 3.0
+
+# Events. BYPASS moves at times unrelated to either clock. The reference dies three times: high
+# and low in bypass, then high with the MDLL clock selected. LOS follows the logic: it rises two
+# and a half reference periods after the last reference edge, 0.35 ns after a rising edge of the
+# MDLL clock's source, as a flop on the divided clock would place it. In the chip LOS stays high
+# until the sequencer is back in SEARCH; here it falls a couple of periods after the reference
+# returns, which makes the same handover.
+BYPASS_STEPS_NS = ((23.37, 1), (111.13, 0), (151.93, 1), (509.71, 0))
+REF_DEAD_NS = ((263.0, 323.0), (433.0, 503.0), (583.0, float("inf")))
+LOS_AFTER_NS = 2.5 * PERIOD_B_NS
+LOS_CLEAR_NS = (367.0, 547.0)
+LOS_PHASE_NS = 0.35
+T_STOP_NS = 650.0
+
+# where the output must run from one clock alone (the first two spans also give the path delays)
+SETTLED = (("A", 5.0, 23.0), ("B", 195.0, 265.0), ("B", 70.0, 111.0), ("A", 140.0, 152.0),
+           ("A", 335.0, 367.0), ("B", 405.0, 433.0), ("A", 495.0, T_STOP_NS))
+SLACK_PS = 60.0
+T_JUDGE_NS = 5.0
+EDGE_PS = 50.0
+
+
+def fail(message):
+    print(f"clkmux bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    values = {}
+    for name in names:
+        value = os.environ.get(name, "").strip()
+        if not value:
+            fail(f"{name} is not set")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(values[name]):
+            fail(f"{name}: no file {values[name]}")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}")
+    return values, vdd
+
+
+def a_source_edge(t_ns):
+    """The first rising edge of the MDLL clock's source at or after t."""
+    k = -(-t_ns // PERIOD_A_NS)
+    return k * PERIOD_A_NS
+
+
+def reference_edges():
+    """(time, level) steps of the reference source, before its inverter pair.
+
+    A dead span (last, back) keeps its last edge and the edge that brings the reference back,
+    and drops every edge between them.
+    """
+    steps = []
+    rise = REF_START_NS
+    while rise < T_STOP_NS:
+        for t_ns, level in ((rise, 1), (rise + PERIOD_B_NS / 2, 0)):
+            if not any(last < t_ns < back for last, back in REF_DEAD_NS):
+                steps.append((t_ns, level))
+        rise += PERIOD_B_NS
+    return steps
+
+
+def los_steps():
+    steps = [(a_source_edge(last + LOS_AFTER_NS) + LOS_PHASE_NS, 1) for last, _ in REF_DEAD_NS]
+    steps += [(a_source_edge(clear) + LOS_PHASE_NS, 0) for clear in LOS_CLEAR_NS]
+    return tuple(sorted(step for step in steps if step[0] < T_STOP_NS))
+
+
+def pwl(steps, vdd, start_level=0):
+    """A PWL source through the given (time, level) steps with EDGE_PS edges."""
+    points = [f"0 {start_level * vdd}"]
+    level = start_level
+    for t_ns, new in steps:
+        if new == level:
+            continue
+        points.append(f"{t_ns:.4f}n {level * vdd}")
+        points.append(f"{t_ns + EDGE_PS / 1000:.4f}n {new * vdd}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(env, vdd):
+    half = PERIOD_A_NS / 2
+    lines = [
+        "* clkmux bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "",
+        f"vsup VDD 0 {vdd}",
+        "iib IB 0 10u",
+        "xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        "* MDLL clock: kit inverters, a copy of the ring's stage loaded like x1, and d2s_out",
+        f"vsp SP 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000}n {PERIOD_A_NS}n)",
+        f"vsn SN 0 pulse({vdd} 0 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000}n {PERIOD_A_NS}n)",
+        "xinp SP 0 0 VDD VDD DP sky130_fd_sc_hd__inv_1",
+        "xinn SN 0 0 VDD VDD DN sky130_fd_sc_hd__inv_1",
+        f"vctrl VCTRL 0 {VCTRL}",
+    ]
+    for bit in range(4):
+        level = vdd if (BAND >> bit) & 1 else 0.0
+        lines.append(f"vb{bit} B{bit} 0 {level}")
+    lines += [
+        "xstage DP DN DP DN XP XN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
+        "xnext XP XN XP XN YP YN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
+        "xd2s XP XN IB A VDD 0 d2s",
+        "",
+        "* reference, BYPASS and LOS, each through two kit inverters",
+        f"vref RSRC 0 {pwl(reference_edges(), vdd)}",
+        f"vbyp BSRC 0 {pwl(BYPASS_STEPS_NS, vdd)}",
+        f"vlos LSRC 0 {pwl(los_steps(), vdd)}",
+    ]
+    for source, node in (("RSRC", "REFS"), ("BSRC", "BYPASS"), ("LSRC", "LOS")):
+        lines += [
+            f"x{node.lower()}1 {source} 0 0 VDD VDD {node}B sky130_fd_sc_hd__inv_1",
+            f"x{node.lower()}2 {node}B 0 0 VDD VDD {node} sky130_fd_sc_hd__inv_1",
+        ]
+    lines += [
+        "",
+        "xmux A REFS BYPASS LOS CKM VDD 0 clkmux",
+        "xbuf CKM CLK_OUT VDD 0 outbuf",
+        "* the sampler",
+        "cload CLK_OUT 0 200f",
+        "",
+        ".options method=trap",
+        ".save v(A) v(REFS) v(BYPASS) v(LOS) v(CLK_OUT)",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 25p {T_STOP_NS}n 0 25p",
+        "wrdata clkmux.txt v(A) v(REFS) v(BYPASS) v(LOS) v(CLK_OUT)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    env, vdd = environment()
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "clkmux.txt").unlink(missing_ok=True)
+
+    deck_path = work / "clkmux.sp"
+    deck_path.write_text(deck(env, vdd))
+    log_path = work / "clkmux.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see {log_path}")
+    text = log_path.read_text(errors="replace")
+    for pattern in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
+        if pattern.lower() in text.lower():
+            fail(f"ngspice reported '{pattern}', see {log_path}")
+
+    table = measure.read_table(work / "clkmux.txt")
+    t, out = table["time"], table["v(CLK_OUT)"]
+    level = vdd / 2
+    inputs = {"A": table["v(A)"], "B": table["v(REFS)"]}
+    delays = {}
+    for name, start, stop in SETTLED[:2]:
+        try:
+            delays[name] = pulses.path_delay(t, out, t, inputs[name], level, start * NS, stop * NS)
+        except ValueError as error:
+            print(f"note: no min_pulse_pct, the path delay from {name} was not measured: {error}")
+            fail("path delays not measured")
+        print(f"delay_{name.lower()}_ps = {delays[name] / PS:.1f}")
+
+    sources = {name: (t, inputs[name], delays[name]) for name in inputs}
+    share, when, name = pulses.min_pulse_pct(t, out, level, sources, SLACK_PS * PS, T_JUDGE_NS * NS)
+    origin = f"from {name}" if name else "launched by neither clock"
+    print(f"# shortest pulse starts at {when / NS:.3f} ns, {origin}")
+    print(f"min_pulse_pct = {share:.2f}")
+
+    # every event must have left the output on the clock it asked for
+    wrong = 0
+    for want, start, stop in SETTLED:
+        edges = pulses.edge_sources(t, out, level, sources, SLACK_PS * PS, start * NS, stop * NS)
+        others = [edge for edge, _, source in edges if source != want]
+        if not edges or others:
+            print(f"note: between {start} and {stop} ns the output does not follow {want} alone "
+                  f"({len(edges)} edges, {len(others)} from elsewhere)")
+            wrong += 1
+    print(f"switch_faults = {wrong}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

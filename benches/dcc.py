@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Duty bench: d2s_out, dcc, clkmux and outbuf into 200 fF, from a driven copy of the ring's stage."""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import pulses  # noqa: E402
+
+# Each frequency is run with the input duty off by the same amount both ways.
+FREQUENCIES_MHZ = (600, 900)
+INPUT_DUTIES = (0.46, 0.54)
+
+# the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
+BAND = 7
+VCTRL = 0.9
+
+# VC starts at one fixed value for every case, and the run must show that it has settled: the
+# last two runs of PERIODS periods may differ by no more than SETTLED_PCT points of duty.
+VC_START = 0.65
+T_STOP_NS = 400
+PERIODS = 40
+SETTLED_PCT = 0.1
+STEPS_PER_PERIOD = 50
+
+
+def fail(message):
+    print(f"dcc bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    values = {}
+    for name in names:
+        value = os.environ.get(name, "").strip()
+        if not value:
+            fail(f"{name} is not set")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(values[name]):
+            fail(f"{name}: no file {values[name]}")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}")
+    return values, vdd
+
+
+def run_name(freq_mhz, duty):
+    return f"dcc_f{freq_mhz}_d{round(duty * 100)}.txt"
+
+
+def deck(env, vdd):
+    lines = [
+        "* dcc bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "",
+        f".param per=1.25n duty=0.5 tedge=60p",
+        f"vsup VDD 0 {vdd}",
+        f"vlo LO 0 0",
+        "",
+        "* unit bias as in the core, 10 uA into a pMOS diode",
+        "iib IB 0 10u",
+        "xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        "* the clock leaves kit inverters as two complementary phases with the duty error in them",
+        "vsp SP 0 pulse(0 {vdd} 0 {tedge} {tedge} {per*(1-duty)-tedge} {per})".replace("{vdd}", f"{vdd}"),
+        "vsn SN 0 pulse({vdd} 0 0 {tedge} {tedge} {per*(1-duty)-tedge} {per})".replace("{vdd}", f"{vdd}"),
+        "xinp SP 0 0 VDD VDD DP sky130_fd_sc_hd__inv_1",
+        "xinn SN 0 0 VDD VDD DN sky130_fd_sc_hd__inv_1",
+        "",
+        "* a copy of the ring's stage gives the ring's swing, common mode and slope; a second copy",
+        "* loads it as stages 2 and 3 load x1 in the ring",
+        f"vctrl VCTRL 0 {VCTRL}",
+    ]
+    for bit in range(4):
+        level = vdd if (BAND >> bit) & 1 else 0.0
+        lines.append(f"vb{bit} B{bit} 0 {level}")
+    lines += [
+        "xstage DP DN DP DN XP XN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
+        "xnext XP XN XP XN YP YN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
+        "",
+        "* the output path as wired in the core, HOLD low, bypass off, the reference parked low",
+        "rhold HOLD LO 1k",
+        "rbyp BYPASS LO 1k",
+        "rlos LOS LO 1k",
+        "xrefs LO 0 0 VDD VDD REFSB sky130_fd_sc_hd__inv_1",
+        "xrefs2 REFSB 0 0 VDD VDD REFS sky130_fd_sc_hd__inv_1",
+        "xd2s XP XN IB CKO VDD 0 d2s",
+        "xdcc CKO IB HOLD CKD VDD 0 dcc",
+        "xmux CKD REFS BYPASS LOS CKM VDD 0 clkmux",
+        "xbuf CKM CLK_OUT VDD 0 outbuf",
+        "* the sampler",
+        "cload CLK_OUT 0 200f",
+        "",
+        f".ic v(xdcc.VC)={VC_START} v(xdcc.AVG)={vdd / 2:.4f} v(xdcc.REF)={vdd / 2:.4f}",
+        ".options method=trap",
+        ".save v(CKO) v(CLK_OUT) v(xdcc.VC)",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for freq in FREQUENCIES_MHZ:
+        period_ps = 1e6 / freq
+        step_ps = period_ps / STEPS_PER_PERIOD
+        for duty in INPUT_DUTIES:
+            lines += [
+                f"alterparam per={period_ps:.3f}p",
+                f"alterparam duty={duty}",
+                "reset",
+                f"tran {step_ps:.3f}p {T_STOP_NS}n 0 {step_ps:.3f}p",
+                f"wrdata {run_name(freq, duty)} v(CKO) v(CLK_OUT) v(xdcc.VC)",
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    env, vdd = environment()
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    for freq in FREQUENCIES_MHZ:
+        for duty in INPUT_DUTIES:
+            (work / run_name(freq, duty)).unlink(missing_ok=True)
+
+    deck_path = work / "dcc.sp"
+    deck_path.write_text(deck(env, vdd))
+    log_path = work / "dcc.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see {log_path}")
+    text = log_path.read_text(errors="replace")
+    for pattern in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
+        if pattern.lower() in text.lower():
+            fail(f"ngspice reported '{pattern}', see {log_path}")
+
+    unmeasured = 0
+    level = vdd / 2
+    for freq in FREQUENCIES_MHZ:
+        for duty in INPUT_DUTIES:
+            table = measure.read_table(work / run_name(freq, duty))
+            t = table["time"]
+            case = f"{freq} MHz, input drive {duty * 100:.0f}%"
+            try:
+                duty_in = pulses.duty_pct(t, table["v(CKO)"], level, 0.0, PERIODS)
+                print(f"# {case}: duty at d2s_out {duty_in:.2f}%, VC at the end "
+                      f"{table['v(xdcc.VC)'][-1]:.3f} V")
+            except ValueError as error:
+                print(f"note: {case}: d2s_out not measured: {error}")
+            try:
+                value = pulses.settled_duty_pct(t, table["v(CLK_OUT)"], level, PERIODS, SETTLED_PCT)
+            except ValueError as error:
+                print(f"note: {case}: no duty_pct, {error}")
+                unmeasured += 1
+                continue
+            print(f"duty_pct = {value:.3f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if unmeasured:
+        fail(f"{unmeasured} cases gave no duty figure")
+
+
+if __name__ == "__main__":
+    main()
