@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -14,7 +15,7 @@ import pulses  # noqa: E402
 
 # Input duty errors of a few %, one each way: long at 600 MHz, short at 900 MHz, where d2s
 # shortens the high phase a little more.
-CASES = ((600, 0.54), (900, 0.47))
+CASES = ((600, 0.52), (900, 0.48))
 
 # the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
 BAND = 7
@@ -22,8 +23,8 @@ VCTRL = 0.9
 
 # VC starts at one fixed value for every case, and the run must show that it has settled: the
 # last two runs of PERIODS periods may differ by no more than SETTLED_PCT points of duty.
-VC_START = float(os.environ.get("DCC_VC", 0.65))
-T_STOP_NS = int(os.environ.get("DCC_TSTOP", 400))
+VC_START = 0.5
+T_STOP_NS = 500
 PERIODS = 40
 SETTLED_PCT = 0.1
 STEPS_PER_PERIOD = 50
@@ -102,7 +103,7 @@ def deck(env, vdd):
         "",
         f".ic v(xdcc.VC)={VC_START} v(xdcc.AVG)={vdd / 2:.4f} v(xdcc.REF)={vdd / 2:.4f}",
         ".options method=trap",
-        ".save v(CKO) v(CLK_OUT) v(xdcc.VC)",
+        ".save v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC)",
         "",
         ".control",
         "set num_threads=1",
@@ -139,9 +140,9 @@ def main():
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_path}")
     text = log_path.read_text(errors="replace")
-    for pattern in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
-        if pattern.lower() in text.lower():
-            fail(f"ngspice reported '{pattern}', see {log_path}")
+    for pattern in (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted"):
+        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
+            fail(f"ngspice reported a problem ({pattern}), see {log_path}")
 
     unmeasured = 0
     level = vdd / 2

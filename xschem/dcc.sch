@@ -105,44 +105,45 @@ T {same resistor as RT and RA, so REF is VDD/2} 1020 1340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1280 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1250 0 0 {name=l70 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1440 1310 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MT1 L=2.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l72 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l73 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {unit: 10 uA} -60 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 uA, long for matching: a tail error shows up at the input as dI/2Gm} -60 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MT2 L=2.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1630 0 1 {name=l76 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 340 1600 0 0 {name=l77 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 380 1570 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l79 sig_type=std_logic lab=VDD}
-T {unit: 10 uA} 300 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1600 0 0 {name=RD L=108 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {4 uA, as MT1} 300 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1600 0 0 {name=RD L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1630 0 0 {name=l80 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 720 1570 0 0 {name=l81 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {800 k across split tails: Gm about 2.5 uS, linear over the whole ripple} 660 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1600 0 0 {name=MI1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {40 k across split tails: Gm about 30 uS, loop crossover 2 to 5 MHz under the 10 MHz RA/CA pole} 660 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1600 0 0 {name=MI1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l83 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l84 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l85 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l86 sig_type=std_logic lab=VDD}
 T {lvt keeps the tails out of triode at ff and -40 C} 1020 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MI2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1600 0 0 {name=MI2 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1630 0 1 {name=l87 sig_type=std_logic lab=OTAO}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l88 sig_type=std_logic lab=AVG}
 C {devices/lab_pin.sym} 1460 1570 0 1 {name=l89 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1460 1600 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=ML1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=ML1 L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1570 0 1 {name=l91 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l92 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 1820 1630 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 1600 0 0 {name=ML2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1600 0 0 {name=ML2 L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1570 0 1 {name=l95 sig_type=std_logic lab=OTAO}
 C {devices/lab_pin.sym} 2140 1600 0 0 {name=l96 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 2180 1630 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 1600 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {L=8 mirror at 4 uA: its mismatch reaches the input scaled by its gm over Gm} 1740 1660 0 0 0.18 0.18 {}
 T {HOLD opens the OTA from CI, so VC keeps its charge. L=0.5 switches for leakage.} -60 1830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l99 sig_type=std_logic lab=OTAO}
