@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import pulses  # noqa: E402
 
-# Input duty errors of a few %, one each way: long at 600 MHz, short at 900 MHz, where d2s
-# shortens the high phase a little more.
+# The drive is two points off 50%, long at 600 MHz and short at 900 MHz. d2s_out adds its own
+# error, which moves with corner and frequency; the log gives the duty there.
 CASES = ((600, 0.52), (900, 0.48))
 
 # the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
@@ -63,17 +63,17 @@ def deck(env, vdd):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         "",
-        f".param per=1.25n duty=0.5 tedge=60p",
+        ".param per=1.25n duty=0.5 tedge=60p",
         f"vsup VDD 0 {vdd}",
-        f"vlo LO 0 0",
+        "vlo LO 0 0",
         "",
         "* unit bias as in the core, 10 uA into a pMOS diode",
         "iib IB 0 10u",
         "xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "",
         "* the clock leaves kit inverters as two complementary phases with the duty error in them",
-        "vsp SP 0 pulse(0 {vdd} 0 {tedge} {tedge} {per*(1-duty)-tedge} {per})".replace("{vdd}", f"{vdd}"),
-        "vsn SN 0 pulse({vdd} 0 0 {tedge} {tedge} {per*(1-duty)-tedge} {per})".replace("{vdd}", f"{vdd}"),
+        f"vsp SP 0 pulse(0 {vdd} 0 {{tedge}} {{tedge}} {{per*(1-duty)-tedge}} {{per}})",
+        f"vsn SN 0 pulse({vdd} 0 0 {{tedge}} {{tedge}} {{per*(1-duty)-tedge}} {{per}})",
         "xinp SP 0 0 VDD VDD DP sky130_fd_sc_hd__inv_1",
         "xinn SN 0 0 VDD VDD DN sky130_fd_sc_hd__inv_1",
         "",
