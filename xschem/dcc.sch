@@ -10,7 +10,7 @@ C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=HOLD}
 C {devices/opin.sym} -600 120 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -600 160 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -600 200 0 0 {name=p6 lab=VSS}
-T {Floorplan: ramp stages and output inverters 14 x 10 um at the west edge, OTA and resistors 40 x 20 um in the middle,} -600 -300 0 0 0.25 0.25 {}
+T {Floorplan: ramp stages and output inverters 14 x 10 um at the west edge, OTA and resistors 60 x 25 um in the middle,} -600 -300 0 0 0.25 0.25 {}
 T {the 31 x 31 um integrator MIM and the two 10 x 10 um filter MIMs to the east.} -600 -265 0 0 0.25 0.25 {}
 T {Loop: OUT averaged by RA/CA, compared with VDD/2 (RT/RB), integrated on CI as VC, VC sets the charge current of X, so the delay of OUT's falling edge.} -600 -230 0 0 0.25 0.25 {}
 T {X and Y are each pulled to VSS within about 30 ps on every cycle and then ramp up from there, so no edge depends on the length of the pulse before it.} -600 -195 0 0 0.25 0.25 {}
@@ -93,15 +93,15 @@ T {100 k, with CA a 20 ns average} -60 1340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1280 0 0 {name=CA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1250 0 0 {name=l62 sig_type=std_logic lab=AVG}
 C {devices/lab_pin.sym} 360 1310 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1280 0 0 {name=RT L=13.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 1280 0 0 {name=RT L=54 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1310 0 0 {name=l64 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 720 1250 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 1280 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1280 0 0 {name=RB L=13.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1080 1280 0 0 {name=RB L=54 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 1310 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 1250 0 0 {name=l68 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1060 1280 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {same resistor as RT and RA, so REF is VDD/2} 1020 1340 0 0 0.18 0.18 {}
+T {equal to RT, so REF is VDD/2; both 1.41 um wide for matching, because REF sets the duty directly} 1020 1340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1280 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1250 0 0 {name=l70 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1440 1310 0 0 {name=l71 sig_type=std_logic lab=VSS}
@@ -117,11 +117,11 @@ C {devices/lab_pin.sym} 340 1600 0 0 {name=l77 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 380 1570 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l79 sig_type=std_logic lab=VDD}
 T {4 uA, as MT1} 300 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1600 0 0 {name=RD L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1600 0 0 {name=RD L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1630 0 0 {name=l80 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 720 1570 0 0 {name=l81 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 700 1600 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {40 k across split tails: Gm about 30 uS, loop crossover 2 to 5 MHz under the 10 MHz RA/CA pole} 660 1660 0 0 0.18 0.18 {}
+T {20 k across split tails: Gm about 40 uS, loop crossover a few MHz, under the RA/CA pole} 660 1660 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1600 0 0 {name=MI1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l83 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l84 sig_type=std_logic lab=REF}
