@@ -15,18 +15,20 @@ import pulses  # noqa: E402
 
 # The drive is two points off 50%, long at 600 MHz and short at 900 MHz. d2s_out adds its own
 # error, which moves with corner and frequency; the log gives the duty there.
-CASES = ((600, 0.52), (900, 0.48))
+# The loop's gain falls with frequency and at low VC, so the 600 MHz case runs twice as long.
+CASES = ((600, 0.52, 1000), (900, 0.48, 450))
 
 # the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
 BAND = 7
 VCTRL = 0.9
 
-# VC starts at one fixed value for every case, and the run must show that it has settled: the
-# last two runs of PERIODS periods may differ by no more than SETTLED_PCT points of duty.
+# VC starts at one fixed value for every case, and the run must show that the loop has settled:
+# VC may move by no more than SETTLED_MV over the last PERIODS periods, which are measured. 2 mV
+# is about 0.2 point of duty at 900 MHz. The duty itself wobbles by a few tenths of a point
+# from one 25 ns window to the next, so it is averaged over all of them.
 VC_START = 0.5
-T_STOP_NS = 500
-PERIODS = 40
-SETTLED_PCT = 0.1
+PERIODS = 80
+SETTLED_MV = 2.0
 STEPS_PER_PERIOD = 50
 
 
@@ -113,13 +115,13 @@ def deck(env, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for freq, duty in CASES:
+    for freq, duty, stop_ns in CASES:
         step_ps = 1e6 / freq / STEPS_PER_PERIOD
         lines += [
             f"alterparam per={1e6 / freq:.3f}p",
             f"alterparam duty={duty}",
             "reset",
-            f"tran {step_ps:.3f}p {T_STOP_NS}n 0 {step_ps:.3f}p",
+            f"tran {step_ps:.3f}p {stop_ns}n 0 {step_ps:.3f}p",
             f"wrdata {run_name(freq, duty)} v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC)",
             "destroy all",
         ]
@@ -131,7 +133,7 @@ def main():
     env, vdd = environment()
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
-    for freq, duty in CASES:
+    for freq, duty, _ in CASES:
         (work / run_name(freq, duty)).unlink(missing_ok=True)
 
     deck_path = work / "dcc.sp"
@@ -149,7 +151,7 @@ def main():
 
     unmeasured = 0
     level = vdd / 2
-    for freq, duty in CASES:
+    for freq, duty, _ in CASES:
         table = measure.read_table(work / run_name(freq, duty))
         t = table["time"]
         case = f"{freq} MHz, drive {duty * 100:.0f}%"
@@ -164,9 +166,15 @@ def main():
             print(f"note: {case}: inner duties not measured: {error}")
 
         try:
-            value = pulses.settled_duty_pct(t, table["v(CLK_OUT)"], level, PERIODS, SETTLED_PCT)
+            moved = pulses.drift(t, table["v(xdcc.VC)"], PERIODS / (freq * 1e6))
+            value = pulses.duty_pct(t, table["v(CLK_OUT)"], level, 0.0, PERIODS)
         except ValueError as error:
             print(f"note: {case}: no duty_pct, {error}")
+            unmeasured += 1
+            continue
+        if moved > SETTLED_MV * 1e-3:
+            print(f"note: {case}: no duty_pct, VC still moved {moved * 1e3:.2f} mV over the last "
+                  f"{PERIODS} periods (duty there {value:.3f}%)")
             unmeasured += 1
             continue
         print(f"duty_pct = {value:.3f}")

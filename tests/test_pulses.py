@@ -61,24 +61,22 @@ def test_duty_garbled_input():
         pulses.duty_pct(t, broken, 0.9, 0.0, 5)
 
 
-def test_settled_duty():
-    t, v = clock(1 * NS, 0.48 * NS, 50)
-    assert pulses.settled_duty_pct(t, v, 0.9, 20, 0.1) == pytest.approx(48.0, abs=1e-6)
+def test_drift_ramp():
+    t = np.linspace(0, 500 * NS, 5001)
+    x = 0.5 + 0.1 * t / (500 * NS)
+    assert pulses.drift(t, x, 100 * NS) == pytest.approx(0.02, rel=1e-9)
+    assert pulses.drift(t, x[::-1], 100 * NS) == pytest.approx(0.02, rel=1e-9)
+    assert pulses.drift(t, np.full(t.size, 0.5), 100 * NS) == 0.0
 
 
-def test_settled_duty_still_moving():
-    first = clock(1 * NS, 0.45 * NS, 20)
-    second = clock(1 * NS, 0.48 * NS, 21, start=20 * NS)
-    t, v = joined(first, second)
-    with pytest.raises(ValueError, match="still moving"):
-        pulses.settled_duty_pct(t, v, 0.9, 20, 0.1)
-    assert pulses.settled_duty_pct(t, v, 0.9, 20, 5.0) == pytest.approx(48.0, abs=1e-6)
-
-
-def test_settled_duty_short_run():
-    t, v = clock(1 * NS, 0.5 * NS, 30)
-    with pytest.raises(ValueError, match="settling"):
-        pulses.settled_duty_pct(t, v, 0.9, 20, 0.1)
+def test_drift_bad_span():
+    t = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(ValueError, match="span"):
+        pulses.drift(t, t, 200 * NS)
+    with pytest.raises(ValueError, match="span"):
+        pulses.drift(t, t, 0.0)
+    with pytest.raises(ValueError):
+        pulses.drift(t, t[:-1], 10 * NS)
 
 
 # runt pulses

@@ -54,29 +54,13 @@ def duty_pct(t, v, level, t_start, periods):
     return _duty_of(rises, falls, rises.size - 1 - periods, periods)
 
 
-def settled_duty_pct(t, v, level, periods, tolerance_pct):
-    """Duty of the last `periods` periods, or ValueError where it still moves.
-
-    The `periods` periods before them are measured too. Where the two means differ by more than
-    tolerance_pct (points of duty), the corrector has not settled and no figure is given.
-    """
-    periods = measure._count(periods, "periods")
-    tolerance = _span(tolerance_pct, "tolerance_pct")
-    if tolerance <= 0:
-        raise ValueError(f"tolerance_pct must be positive, got {tolerance_pct!r}")
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    if rises.size < 2 * periods + 1:
-        raise ValueError(
-            f"{2 * periods} periods needed to judge settling, {max(rises.size - 1, 0)} found"
-        )
-    early = _duty_of(rises, falls, rises.size - 1 - 2 * periods, periods)
-    late = _duty_of(rises, falls, rises.size - 1 - periods, periods)
-    if abs(late - early) > tolerance:
-        raise ValueError(
-            f"duty still moving: {early:.3f}% then {late:.3f}% over two runs of {periods} periods"
-        )
-    return late
+def drift(t, x, span):
+    """How far x moved over the last `span` seconds of the run."""
+    t, x = measure._waveform(t, x)
+    span = _span(span, "span")
+    if not 0 < span < t[-1] - t[0]:
+        raise ValueError(f"span {span!r} s does not fit in a run of {t[-1] - t[0]!r} s")
+    return float(abs(x[-1] - np.interp(t[-1] - span, t, x)))
 
 
 # runt pulses
