@@ -15,8 +15,8 @@ import pulses  # noqa: E402
 
 # The drive is two points off 50%, long at 600 MHz and short at 900 MHz. d2s_out adds its own
 # error, which moves with corner and frequency; the log gives the duty there.
-# The loop's gain falls with frequency and at low VC, so the 600 MHz case runs twice as long.
-CASES = ((600, 0.52, 1000), (900, 0.48, 450))
+# The loop's gain falls with frequency and at low VC, so the 600 MHz case runs longer.
+CASES = ((600, 0.52, 800), (900, 0.48, 450))
 
 # the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
 BAND = 7

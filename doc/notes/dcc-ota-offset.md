@@ -20,7 +20,7 @@ smaller at the input, and the longer tail and mirror devices make the errors the
 RT and RB are now 1.41 um wide, since REF sets the duty directly. We did not separate how much of
 the old sample 2 error came from the narrow divider. The loop now settles in about 100 ns at
 900 MHz and 150 to 250 ns at 600 MHz, where its gain is lower, so the bench runs the 600 MHz
-case for 1 us.
+case for 800 ns.
 
 | Run (`dcc` bench, schematic, drive 52% at 600 MHz, 48% at 900 MHz) | 600 MHz | 900 MHz |
 |---|---|---|
