@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -37,8 +38,9 @@ LOS_CLEAR_NS = (367.0, 547.0)
 LOS_PHASE_NS = 0.35
 T_STOP_NS = 650.0
 
-# where the output must run from one clock alone (the first two spans also give the path delays)
-SETTLED = (("A", 5.0, 23.0), ("B", 195.0, 265.0), ("B", 70.0, 111.0), ("A", 140.0, 152.0),
+# Where the output must run from one clock alone (the first two spans also give the path
+# delays). The mux has no power-up state, and may pass the reference until its first fall at 13 ns.
+SETTLED = (("A", 16.0, 23.0), ("B", 195.0, 265.0), ("B", 70.0, 111.0), ("A", 140.0, 152.0),
            ("A", 335.0, 367.0), ("B", 405.0, 433.0), ("A", 495.0, T_STOP_NS))
 SLACK_PS = 60.0
 T_JUDGE_NS = 5.0
@@ -183,9 +185,9 @@ def main():
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_path}")
     text = log_path.read_text(errors="replace")
-    for pattern in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
-        if pattern.lower() in text.lower():
-            fail(f"ngspice reported '{pattern}', see {log_path}")
+    for pattern in (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted"):
+        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
+            fail(f"ngspice reported a problem ({pattern}), see {log_path}")
 
     table = measure.read_table(work / "clkmux.txt")
     t, out = table["time"], table["v(CLK_OUT)"]
