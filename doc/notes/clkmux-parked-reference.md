@@ -10,6 +10,9 @@ to fall, and ENB can only fall on the reference's own edges (its flop samples on
 its latch opens while the reference is low) or when LOS clears it. With the reference parked and
 LOS low, neither happens, so the mux passed the parked reference for the whole run.
 
+The `clkmux` bench shows the same power-up state at ss (schematic): CLK_OUT followed the reference
+until its first fall at 13 ns and took the MDLL clock at 15.7 ns.
+
 In the chip the reference runs from power-up, and the reference side lets go within two reference
 periods (40 ns), before the sequencer leaves RESET. Where the reference is absent at power-up,
 CLK_OUT stays still until the logic raises LOS, which it only does in ACQUIRE and LOCKED. The
