@@ -24,14 +24,16 @@ case for 800 ns.
 
 | Run (`dcc` bench, schematic, drive 52% at 600 MHz, 48% at 900 MHz) | 600 MHz | 900 MHz |
 |---|---|---|
-| tt, mismatch sample 1 | 50.95% | 51.07% |
-| tt, mismatch sample 2 | 49.50% | 48.86% |
-| ss, mismatch sample 1 | 51.09% | 51.47% |
-| ss, mismatch sample 2 | 49.06% | 48.82% |
+| tt, mismatch samples 1 to 10 | 49.52 to 50.96% | 48.86 to 51.07% |
+| ss, mismatch sample 1 (600 MHz case run for 1 us) | 51.09% | 51.47% |
+| ss, mismatch sample 2 (600 MHz case run for 1 us) | 49.06% | 48.82% |
+| ff, mismatch sample 1 | 51.41% | 51.32% |
+| ff, mismatch sample 2 | 49.88% | 49.59% |
 
-In these runs the corrector's own output stays within 0.45 point of 50%. Most of the spread comes
-after it, in `clkmux` and `outbuf`, which are outside the loop and moved the duty by -1.0 to +1.4
-points between samples (CLK_OUT against the corrector's output, same runs). That is what misses
+In the runs with two samples the corrector's own output stayed within 0.45 point of 50% at tt
+and ss and within 0.55 point at ff. Most of the spread comes after it, in `clkmux` and `outbuf`,
+which are outside the loop and moved the duty by -1.0 to +1.4 points between samples (CLK_OUT
+against the corrector's output, same runs). That is what misses
 the stretch row (49 to 51%). Closing the loop on CLK_OUT would remove it, but the corrector then
 needs a sense input that `mdll_core` does not wire.
 
