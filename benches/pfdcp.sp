@@ -50,7 +50,7 @@ xd9 dt2 t2_s drive
 xd10 dt3 t3_s drive
 xd11 dt4 t4_s drive
 xd12 dt5 t5_s drive
-xcpd dup dupb ddn ddnb ib vss vss vss vss dt0 dt1 dt2 dt3 dt4 dt5 den dlos vss vss vcd vddd vss cp
+xcpd dup dupb ddn ddnb ib vss vss vss vss dt0 dt1 dt2 dt3 dt4 dt5 den dlos vss vss vss vss vcd vddd vss cp
 vc vcd 0 0.9
 
 *** detector driving a second pump, VCTRL on its own MIM
@@ -83,12 +83,12 @@ xpfd ref fb win up upb dn dnb sign ldet vddp vss pfd
 * SIGN and LDET into logic inputs
 xls sign vss vss vddp vddp sign_l sky130_fd_sc_hd__inv_1
 xll ldet vss vss vddp vddp ldet_l sky130_fd_sc_hd__inv_1
-* preset: fast, mid from 0.2 us, off from 1.4 us, fast again from 1.9 us
-vp0 p0_s 0 pwl(0 0 0.2u 0 0.20006u {vsup} 1.4u {vsup} 1.40006u 0)
-vp1 p1_s 0 pwl(0 {vsup} 0.2u {vsup} 0.20006u 0 1.9u 0 1.90006u {vsup})
-xd13 p0 p0_s drive
-xd14 p1 p1_s drive
-xcpt up upb dn dnb ib vss vss vss vss vss vss vss vss vss vss vdd vss p0 p1 vct vdd vss cp
+* preset: code 7 (fastest), mid from 0.2 us, off from 1.4 us, code 7 again from 1.9 us
+vpen pen_s 0 pwl(0 {vsup} 1.4u {vsup} 1.40006u 0 1.9u 0 1.90006u {vsup})
+vpc pc_s 0 pwl(0 {vsup} 0.2u {vsup} 0.20006u 0 1.9u 0 1.90006u {vsup})
+xd13 pen pen_s drive
+xd14 pc pc_s drive
+xcpt up upb dn dnb ib vss vss vss vss vss vss vss vss vss vss vdd vss pen pc pc pc vct vdd vss cp
 
 .control
 set num_threads=1

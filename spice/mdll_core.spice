@@ -1,6 +1,7 @@
 * thorn-edge core: every analog block wired as in the plan's block diagram, codes as inputs
 .subckt mdll_core REF_IN CLK_OUT BAND0 BAND1 BAND2 BAND3 NSEL0 NSEL1 NSEL2
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INJ_EN ACQ CP_EN VCP0 VCP1 BYPASS LOS RSTB HOLD ENB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INJ_EN ACQ CP_EN PRESET_EN PRESET0 PRESET1 PRESET2
++ BYPASS LOS RSTB HOLD ENB
 + DIV MISS SIGN LDET VCTRL VDD VSS
 
 * bias
@@ -24,7 +25,7 @@ xseldiv CK3 CKO REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FB
 * detector and pump
 xpfd REFW FBW SEL UP UPB DN DNB SIGN LDET VDD VSS pfd
 xcp UP UPB DN DNB IBP BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ CP_EN LOS VCP0 VCP1 VCTRL VDD VSS cp
++ CP_EN LOS PRESET_EN PRESET0 PRESET1 PRESET2 VCTRL VDD VSS cp
 
 * output path from x1, downstream of the mux
 xd2sout X1P X1N IBP CKO VDD VSS d2s
