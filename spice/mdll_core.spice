@@ -7,10 +7,14 @@
 * bias
 xbias ENB IBN IBP VDD VSS bias
 
-* reference in. REFD leaves through a copy of the ring's stage, so that the reference edge reaches
-* the mux and its d2s with the ring's own swing, common mode and slope.
+* reference in. REFD leaves through three copies of the ring's stages, wired as stages 1 to 3
+* are, so that xrefdrive sees stage outputs one stage delay apart on its primary and feed-forward
+* inputs, as stage 3 does with x2 and x1. REFD then has x3's swing, common mode and slope, and
+* the two d2s copies see the same waveform.
 xse2d REF_IN IBP REFP REFN REFS VDD VSS se2d
-xrefdrive REFP REFN REFP REFN REFDP REFDN VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefpre1 REFP REFN REFP REFN RF1P RF1N VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefpre2 RF1P RF1N REFP REFN RF2P RF2N VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefdrive RF2P RF2N RF1P RF1N REFDP REFDN VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
 
 * ring and mux
 xring REFDP REFDN SEL SELB VCTRL BAND0 BAND1 BAND2 BAND3 X1P X1N X3P X3N VDD VSS ring
