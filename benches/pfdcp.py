@@ -22,7 +22,7 @@ RING_PERIOD = 1.25e-9
 # the idle current measured at DC for the same trim code. The first period only warms up.
 T_SIM = 6e-9
 T_FIRST = 4e-9
-ERRORS_PS = (0, -30, -15, -6, -3, -1, 1, 3, 6, 15, 30)
+ERRORS_PS = (0, -50, -30, -15, -8, -4, -1, 2, 5, 8, 12, 20, 30, 50)
 MAX_STEP = "10p"
 
 BAND_VCTRL = 0.9
@@ -30,7 +30,7 @@ GAIN_POINTS = (0.8, 1.0)
 RING_STOP_NS = 16
 RING_SETTLE_NS = 4
 
-COMPLIANCE_SWEEP = (0.3, 1.5, 0.05)
+COMPLIANCE_SWEEP = (0.3, 1.5, 0.1)
 ICP_BANDS = (0, 7, 15)
 ICP_VCTRL = (0.5, 0.9, 1.3)
 
@@ -163,9 +163,13 @@ def pump_dc(env, vdd, band, v_lock):
     def level(name, value):
         return f"alter v{name} {vdd * value}"
 
+    # the whole sweep for the lock band, three points for the others
     for b in sorted(set(ICP_BANDS) | {band}):
         lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(b, 4))]
-        sweep = f"dc vhold {COMPLIANCE_SWEEP[0]} {COMPLIANCE_SWEEP[1]} {COMPLIANCE_SWEEP[2]}"
+        if b == band:
+            sweep = f"dc vhold {COMPLIANCE_SWEEP[0]} {COMPLIANCE_SWEEP[1]} {COMPLIANCE_SWEEP[2]}"
+        else:
+            sweep = f"dc vhold {ICP_VCTRL[0]} {ICP_VCTRL[-1]} {ICP_VCTRL[1] - ICP_VCTRL[0]}"
         lines += [level("up", 1), level("upb", 0), sweep, f"wrdata icp_up_b{b}.txt i(vhold)", level("up", 0), level("upb", 1),
                   level("dn", 1), level("dnb", 0), sweep, f"wrdata icp_dn_b{b}.txt i(vhold)", level("dn", 0), level("dnb", 1)]
 

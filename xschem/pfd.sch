@@ -92,7 +92,7 @@ T {load match for the SIGN clock tap} 1620 1260 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 2100 1200 0 0 {name=XSD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2060 1200 0 0 {name=l60 sig_type=std_logic lab=DNI}
 C {devices/lab_pin.sym} 2140 1200 0 1 {name=l61 sig_type=std_logic lab=SCK1}
-T {clock waits for the arbiter and the flop setup} 2040 1260 0 0 0.18 0.18 {}
+T {clock waits for the arbiter to resolve and for the flop setup} 2040 1260 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=XSD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 1500 0 0 {name=l62 sig_type=std_logic lab=SCK1}
 C {devices/lab_pin.sym} 40 1500 0 1 {name=l63 sig_type=std_logic lab=SCK2}
@@ -107,7 +107,20 @@ C {devices/lab_pin.sym} 1220 1500 0 0 {name=l68 sig_type=std_logic lab=SCK4}
 C {devices/lab_pin.sym} 1300 1500 0 1 {name=l69 sig_type=std_logic lab=SCK5}
 C {sky130_stdcells/inv_1.sym} 1680 1500 0 0 {name=XSD6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1640 1500 0 0 {name=l70 sig_type=std_logic lab=SCK5}
-C {devices/lab_pin.sym} 1720 1500 0 1 {name=l71 sig_type=std_logic lab=SCK}
+C {devices/lab_pin.sym} 1720 1500 0 1 {name=l71 sig_type=std_logic lab=SCK6}
+C {sky130_stdcells/inv_1.sym} 1260 3600 0 0 {name=XSD7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1220 3600 0 0 {name=ls7a sig_type=std_logic lab=SCK6}
+C {devices/lab_pin.sym} 1300 3600 0 1 {name=ls7b sig_type=std_logic lab=SCK7}
+C {sky130_stdcells/inv_1.sym} 1680 3600 0 0 {name=XSD8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1640 3600 0 0 {name=ls8a sig_type=std_logic lab=SCK7}
+C {devices/lab_pin.sym} 1720 3600 0 1 {name=ls8b sig_type=std_logic lab=SCK8}
+C {sky130_stdcells/inv_1.sym} 2100 3600 0 0 {name=XSD9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2060 3600 0 0 {name=ls9a sig_type=std_logic lab=SCK8}
+C {devices/lab_pin.sym} 2140 3600 0 1 {name=ls9b sig_type=std_logic lab=SCK9}
+C {sky130_stdcells/inv_1.sym} 2520 3600 0 0 {name=XSD10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2480 3600 0 0 {name=ls10a sig_type=std_logic lab=SCK9}
+C {devices/lab_pin.sym} 2560 3600 0 1 {name=ls10b sig_type=std_logic lab=SCK}
+T {ten stages: the arbiter must resolve an error of a few ps before SIGN samples it} 1200 3640 0 0 0.18 0.18 {}
 C {sky130_stdcells/dfxtp_1.sym} 2100 1500 0 0 {name=XFS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2010 1490 0 0 {name=l72 sig_type=std_logic lab=SCK}
 C {devices/lab_pin.sym} 2010 1510 0 0 {name=l73 sig_type=std_logic lab=UWON}
