@@ -22,7 +22,7 @@ RING_PERIOD = 1.25e-9
 # the idle current measured at DC for the same trim code. The first period only warms up.
 T_SIM = 6e-9
 T_FIRST = 4e-9
-ERRORS_PS = (0, -50, -30, -15, -8, -4, -1, 2, 5, 8, 12, 20, 30, 50)
+ERRORS_PS = (0, -70, -35, -18, -12, -8, -4, 0, 4, 8, 12, 16, 20, 26, 35, 70)
 MAX_STEP = "10p"
 
 BAND_VCTRL = 0.9
