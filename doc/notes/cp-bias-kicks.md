@@ -8,10 +8,10 @@ both-on time moved from -10 to -26 uA with the error.
 
 The cause was the legs' bias lines. IB and VBN had no capacitance of their own besides the gates,
 and every switching edge of the legs' drains kicked them through the gate-drain overlap. IB
-moved by 21 mV during a detector pulse, so the legs' currents changed while both halves were on,
+moved by 21 mV during a detector pulse (hand run of the bench's path deck, tt), so the legs' currents changed while both halves were on,
 by an amount that depended on which half switched first.
 
-A 2 pF MIM now holds IB to VDD and another holds VBN to VSS, both in the pump. On the same run
+A 2 pF MIM now holds IB to VDD and another holds VBN to VSS, both in the pump. On a hand run of the same deck
 the charge follows the error at 0.16 to 0.18 fC/ps outside +-6 ps, which is Icp, and a flat step
 of about 12 ps remains around zero error, where both halves switch within a few ps of each other
 and their switching charges share the dummy node. The loop may rest anywhere on that step, so the

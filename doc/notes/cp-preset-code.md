@@ -36,15 +36,15 @@ tap onto PSEL, which reaches VCTRL through the existing series gate. With the pr
 held at the dummy node so that the series gate leaks nothing.
 
 Preset voltages measured on the detector-and-pump bench (pump alone, VCTRL carrying only its MIM,
-schematic, no mismatch):
+schematic, no mismatch; tt 1.8 V, ss 1.71 V, ff 1.89 V):
 
-| code | tt (V) |
-|---|---|
-| 0 | 0.8961 |
-| 1 | 0.8619 |
-| 2 | 0.8277 |
-| 3 | 0.7935 |
-| 4 | 0.7594 |
-| 5 | 0.7252 |
-| 6 | 0.6910 |
-| 7 | 0.6568 |
+| code | tt (V) | ss (V) | ff (V) |
+|---|---|---|---|
+| 0 | 0.8961 | 0.8522 | 0.9403 |
+| 1 | 0.8619 | 0.8198 | 0.9044 |
+| 2 | 0.8277 | 0.7873 | 0.8685 |
+| 3 | 0.7935 | 0.7549 | 0.8326 |
+| 4 | 0.7594 | 0.7224 | 0.7967 |
+| 5 | 0.7252 | 0.6900 | 0.7608 |
+| 6 | 0.6910 | 0.6575 | 0.7248 |
+| 7 | 0.6568 | 0.6251 | 0.6889 |
