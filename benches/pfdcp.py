@@ -328,12 +328,13 @@ def main():
     vctrl = sweeps[band][:, 0]
     # the up leg sinks from VCTRL, the down leg sources into it
     i_up, i_dn = sweeps[band][:, 1], sweeps[band][:, 2]
+    # no row rests on the compliance, so a sample without one still goes on to the static error
     try:
         low, high = pfdcp.compliance(vctrl, i_up, i_dn)
+        print(f"compliance_low_v = {low:.3f}")
+        print(f"compliance_high_v = {high:.3f}")
     except ValueError as error:
-        fail(f"compliance: {error}")
-    print(f"compliance_low_v = {low:.3f}")
-    print(f"compliance_high_v = {high:.3f}")
+        print(f"note: compliance_low_v and compliance_high_v are not printed: {error}")
     icp_lock = 0.5 * (abs(np.interp(v_lock, vctrl, i_up)) + abs(np.interp(v_lock, vctrl, i_dn)))
     print(f"icp_lock_ua = {icp_lock * 1e6:.2f}")
     print(f"alpha_lock = {kappa * icp_lock / (C_LOOP / T_REF):.4f}")

@@ -22,35 +22,35 @@ C {devices/lab_pin.sym} 380 -30 0 1 {name=l11 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPT L=1 W=4 nf=1 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPT L=1 W=4 nf=1 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l16 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {6 units, 60 uA} 660 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MNT L=1 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 units, 30 uA} 660 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MNT L=1 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l19 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {6 units, 60 uA} 1020 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {3 units, 30 uA} 1020 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l24 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {lvt pairs: one of the two conducts anywhere in 0.5 to 1.3 V common mode} -60 380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 320 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 320 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l27 sig_type=std_logic lab=AO}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l28 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 380 350 0 1 {name=l29 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 320 0 0 {name=MPL1 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 320 0 0 {name=MPL1 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 350 0 1 {name=l31 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 700 320 0 0 {name=l32 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 320 0 0 {name=MPL2 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 320 0 0 {name=MPL2 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l35 sig_type=std_logic lab=AO}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l36 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1100 290 0 1 {name=l37 sig_type=std_logic lab=VDD}
@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 380 670 0 1 {name=l43 sig_type=std_logic lab=AO}
 C {devices/lab_pin.sym} 340 640 0 0 {name=l44 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 380 610 0 1 {name=l45 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MNL1 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MNL1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 610 0 1 {name=l47 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l48 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 640 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 640 0 0 {name=MNL2 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 640 0 0 {name=MNL2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 610 0 1 {name=l51 sig_type=std_logic lab=AO}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l52 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1100 670 0 1 {name=l53 sig_type=std_logic lab=VSS}
