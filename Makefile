@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # the same netlist with its .subckt lines restored, for standalone benches
 build/cells/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	sed -e 's/^\*+/+/' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 clean:
 	rm -rf build

@@ -1,15 +1,20 @@
 * thorn-edge core: every analog block wired as in the plan's block diagram, codes as inputs
 .subckt mdll_core REF_IN CLK_OUT BAND0 BAND1 BAND2 BAND3 NSEL0 NSEL1 NSEL2
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INJ_EN ACQ CP_EN VCP0 VCP1 BYPASS LOS RSTB HOLD ENB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INJ_EN ACQ CP_EN PRESET_EN PRESET0 PRESET1 PRESET2
++ BYPASS LOS RSTB HOLD ENB
 + DIV MISS SIGN LDET VCTRL VDD VSS
 
 * bias
 xbias ENB IBN IBP VDD VSS bias
 
-* reference in. REFD leaves through a copy of the ring's stage, so that the reference edge reaches
-* the mux and its d2s with the ring's own swing, common mode and slope.
+* reference in. REFD leaves through three copies of the ring's stages, wired as stages 1 to 3
+* are, so that xrefdrive sees stage outputs one stage delay apart on its primary and feed-forward
+* inputs, as stage 3 does with x2 and x1. REFD then has x3's swing, common mode and slope, and
+* the two d2s copies see the same waveform.
 xse2d REF_IN IBP REFP REFN REFS VDD VSS se2d
-xrefdrive REFP REFN REFP REFN REFDP REFDN VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefpre1 REFP REFN REFP REFN RF1P RF1N VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefpre2 RF1P RF1N REFP REFN RF2P RF2N VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
+xrefdrive RF2P RF2N RF1P RF1N REFDP REFDN VCTRL BAND0 BAND1 BAND2 BAND3 VDD VSS vco_stage
 
 * ring and mux
 xring REFDP REFDN SEL SELB VCTRL BAND0 BAND1 BAND2 BAND3 X1P X1N X3P X3N VDD VSS ring
@@ -24,7 +29,7 @@ xseldiv CK3 CKO REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FB
 * detector and pump
 xpfd REFW FBW SEL UP UPB DN DNB SIGN LDET VDD VSS pfd
 xcp UP UPB DN DNB IBP BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ CP_EN LOS VCP0 VCP1 VCTRL VDD VSS cp
++ CP_EN LOS PRESET_EN PRESET0 PRESET1 PRESET2 VCTRL VDD VSS cp
 
 * output path from x1, downstream of the mux
 xd2sout X1P X1N IBP CKO VDD VSS d2s
