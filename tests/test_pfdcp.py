@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-import pfdcp
+from tools import pfdcp
 
 PS = 1e-12
 UA = 1e-6

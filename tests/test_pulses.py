@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import pulses
+from tools import pulses
 
 PS = 1e-12
 NS = 1e-9
