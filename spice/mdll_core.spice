@@ -18,8 +18,9 @@ xring REFDP REFDN SEL SELB VCTRL BAND0 BAND1 BAND2 BAND3 X1P X1N X3P X3N VDD VSS
 xd2sref REFDP REFDN IBP REFC VDD VSS d2s
 xd2sfb X3P X3N IBP CK3 VDD VSS d2s
 
-* select window and divider; x1's copy opens the window in time, x3's copy closes it
-xseldiv CK3 CKO REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS seldiv
+* select window and divider on the ring's own nets: x1 opens the window, and the later rising edge
+* of x3 and the reference closes it (REFP, one stage ahead of REFD, for the reference's timing)
+xseldiv X1P X1N X3P X3N REFDP REFDN REFP REFN REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS seldiv
 
 * detector and pump
 xpfd REFW FBW SEL UP UPB DN DNB SIGN LDET VDD VSS pfd

@@ -4,62 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=CK3}
-C {devices/ipin.sym} -600 40 0 0 {name=p2 lab=CK1}
-C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=REFC}
-C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=REFS}
-C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=NSEL0}
-C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=NSEL1}
-C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=NSEL2}
-C {devices/ipin.sym} -600 280 0 0 {name=p8 lab=INJ_EN}
-C {devices/ipin.sym} -600 320 0 0 {name=p9 lab=ACQ}
-C {devices/ipin.sym} -600 360 0 0 {name=p10 lab=LOS}
-C {devices/ipin.sym} -600 400 0 0 {name=p11 lab=RSTB}
-C {devices/opin.sym} -600 440 0 0 {name=p12 lab=SEL}
-C {devices/opin.sym} -600 480 0 0 {name=p13 lab=SELB}
-C {devices/opin.sym} -600 520 0 0 {name=p14 lab=REFW}
-C {devices/opin.sym} -600 560 0 0 {name=p15 lab=FBW}
-C {devices/opin.sym} -600 600 0 0 {name=p16 lab=DIV}
-C {devices/opin.sym} -600 640 0 0 {name=p17 lab=MISS}
-C {devices/iopin.sym} -600 680 0 0 {name=p18 lab=VDD}
-C {devices/iopin.sym} -600 720 0 0 {name=p19 lab=VSS}
+C {devices/ipin.sym} -600 0 0 0 {name=p21 lab=X1P}
+C {devices/ipin.sym} -600 40 0 0 {name=p22 lab=X1N}
+C {devices/ipin.sym} -600 80 0 0 {name=p1 lab=X3P}
+C {devices/ipin.sym} -600 120 0 0 {name=p2 lab=X3N}
+C {devices/ipin.sym} -600 160 0 0 {name=p3 lab=RDP}
+C {devices/ipin.sym} -600 200 0 0 {name=p20 lab=RDN}
+C {devices/ipin.sym} -600 240 0 0 {name=p23 lab=RPP}
+C {devices/ipin.sym} -600 280 0 0 {name=p24 lab=RPN}
+C {devices/ipin.sym} -600 320 0 0 {name=p4 lab=REFS}
+C {devices/ipin.sym} -600 360 0 0 {name=p5 lab=NSEL0}
+C {devices/ipin.sym} -600 400 0 0 {name=p6 lab=NSEL1}
+C {devices/ipin.sym} -600 440 0 0 {name=p7 lab=NSEL2}
+C {devices/ipin.sym} -600 480 0 0 {name=p8 lab=INJ_EN}
+C {devices/ipin.sym} -600 520 0 0 {name=p9 lab=ACQ}
+C {devices/ipin.sym} -600 560 0 0 {name=p10 lab=LOS}
+C {devices/ipin.sym} -600 600 0 0 {name=p11 lab=RSTB}
+C {devices/opin.sym} -600 640 0 0 {name=p12 lab=SEL}
+C {devices/opin.sym} -600 680 0 0 {name=p13 lab=SELB}
+C {devices/opin.sym} -600 720 0 0 {name=p14 lab=REFW}
+C {devices/opin.sym} -600 760 0 0 {name=p15 lab=FBW}
+C {devices/opin.sym} -600 800 0 0 {name=p16 lab=DIV}
+C {devices/opin.sym} -600 840 0 0 {name=p17 lab=MISS}
+C {devices/iopin.sym} -600 880 0 0 {name=p18 lab=VDD}
+C {devices/iopin.sym} -600 920 0 0 {name=p19 lab=VSS}
 T {seldiv: select window, divide by N = 12 + NSEL, time-outs and MISS} -600 -300 0 0 0.25 0.25 {}
 T {floorplan sketch: two std-cell rows about 70 um long, the TSPC counter with its compare below, window flops, gates and output drivers above, the MIM ramp capacitor (10 x 10 um) at the right end (about 80 x 12 um)} -600 -265 0 0 0.25 0.25 {}
-T {input buffers} -60 -90 0 0 0.25 0.25 {}
+T {input buffers and the senses on the mux inputs} -60 -90 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_2.sym} 0 0 0 0 {name=XCKS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l20 sig_type=std_logic lab=CK1}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l20 sig_type=std_logic lab=S1H}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l21 sig_type=std_logic lab=CKS}
-T {own clock buffer for the SEL flop, nothing else on it} -60 60 0 0 0.18 0.18 {}
+T {own clock buffer for the SEL flop, nothing else on it. Both clocks rise as x1 falls, two stage delays ahead of x3 at the mux} -60 60 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_2.sym} 420 0 0 0 {name=XCKC VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=CK1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=S1H}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l23 sig_type=std_logic lab=CKC}
 C {sky130_stdcells/inv_1.sym} 840 0 0 0 {name=XC3B VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l24 sig_type=std_logic lab=CK3}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l25 sig_type=std_logic lab=CK3B}
+C {devices/lab_pin.sym} 800 0 0 0 {name=l24 sig_type=std_logic lab=X3P}
+C {devices/lab_pin.sym} 880 0 0 1 {name=l25 sig_type=std_logic lab=S3L}
 C {sky130_stdcells/inv_1.sym} 1260 0 0 0 {name=XRFB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l27 sig_type=std_logic lab=REFCB}
-T {CK3 and REFC drive the same three gates, so both d2s copies see one load} 1200 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MC3P L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=RDP}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l27 sig_type=std_logic lab=SRL}
+T {One inv_1 on each of X3P, X3N, RDP and RDN (about 2.5 fF of gate each), so both mux inputs carry the same load. The ring swings rail to rail, so a plain inverter is a fast sense} 1200 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 2520 0 0 0 {name=XS3H VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l400 sig_type=std_logic lab=X3N}
+C {devices/lab_pin.sym} 2560 0 0 1 {name=l401 sig_type=std_logic lab=S3H}
+T {S3H: x3 high at the mux} 2460 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 2940 0 0 0 {name=XSRH VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2900 0 0 0 {name=l402 sig_type=std_logic lab=RDN}
+C {devices/lab_pin.sym} 2980 0 0 1 {name=l403 sig_type=std_logic lab=SRH}
+T {SRH: REFD high at the mux} 2880 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 3360 0 0 0 {name=XS1H VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3320 0 0 0 {name=l404 sig_type=std_logic lab=X1N}
+C {devices/lab_pin.sym} 3400 0 0 1 {name=l405 sig_type=std_logic lab=S1H}
+T {S1H: x1 high. The counter and the window open run on x1, which leads x3 by about the open path} 3300 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 3780 0 0 0 {name=XS1L VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3740 0 0 0 {name=l406 sig_type=std_logic lab=X1P}
+C {devices/lab_pin.sym} 3820 0 0 1 {name=l407 sig_type=std_logic lab=S1L}
+T {dummy, keeps X1P and X1N equally loaded} 3720 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 4200 0 0 0 {name=XSPH VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 4160 0 0 0 {name=l414 sig_type=std_logic lab=RPN}
+C {devices/lab_pin.sym} 4240 0 0 1 {name=l415 sig_type=std_logic lab=SPH}
+C {sky130_stdcells/inv_1.sym} 4620 0 0 0 {name=XSPL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l416 sig_type=std_logic lab=RPP}
+C {devices/lab_pin.sym} 4660 0 0 1 {name=l417 sig_type=std_logic lab=SPL}
+T {SPH: REFP high, one stage ahead of REFD. SPL is a dummy that keeps REFP and REFN equally loaded} 4140 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MC3P L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l28 sig_type=std_logic lab=CK3D}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l29 sig_type=std_logic lab=CK3B}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l29 sig_type=std_logic lab=S3L}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {long-L inverter, the t_lock margin over d (about 60 ps at tt)} 1620 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MC3N L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long-L inverter, the t_lock margin over d} 1620 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MC3N L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l32 sig_type=std_logic lab=CK3D}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l33 sig_type=std_logic lab=CK3B}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l33 sig_type=std_logic lab=S3L}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRFP L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRFP L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l36 sig_type=std_logic lab=RFD}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l37 sig_type=std_logic lab=REFCB}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l37 sig_type=std_logic lab=SRL}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l39 sig_type=std_logic lab=VDD}
-T {dummy, matches the CK3D inverter on REFCB} -60 360 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MRFN L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy, matches the CK3D inverter on SRL} -60 360 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MRFN L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 270 0 1 {name=l40 sig_type=std_logic lab=RFD}
-C {devices/lab_pin.sym} 400 300 0 0 {name=l41 sig_type=std_logic lab=REFCB}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l41 sig_type=std_logic lab=SRL}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_stdcells/inv_1.sym} 840 300 0 0 {name=XIRS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -212,7 +240,7 @@ T {est. wire load: 40 um met1 along the counter row at 0.12 fF/um} 780 2160 0 0 
 C {sky130_stdcells/buf_2.sym} 1260 2100 0 0 {name=XDIV VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l152 sig_type=std_logic lab=K3}
 C {devices/lab_pin.sym} 1300 2100 0 1 {name=l153 sig_type=std_logic lab=DIV}
-T {window open on a falling edge of CK1, only while REFS is low} -60 2310 0 0 0.25 0.25 {}
+T {window open on a falling edge of x1, only while REFS is low} -60 2310 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_1.sym} 0 2400 0 0 {name=XG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 2380 0 0 {name=l154 sig_type=std_logic lab=MISSQ}
 C {devices/lab_pin.sym} -60 2420 0 0 {name=l155 sig_type=std_logic lab=REFS}
@@ -243,7 +271,7 @@ C {devices/lab_pin.sym} 1720 2400 0 1 {name=l173 sig_type=std_logic lab=SQN}
 C {sky130_stdcells/inv_1.sym} 2100 2400 0 0 {name=XSD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2060 2400 0 0 {name=l174 sig_type=std_logic lab=SQN}
 C {devices/lab_pin.sym} 2140 2400 0 1 {name=l175 sig_type=std_logic lab=SQD}
-T {SQ itself drives only the SEL gate} 2040 2460 0 0 0.18 0.18 {}
+T {SQ drives the SEL gate and one inverter} 2040 2460 0 0 0.18 0.18 {}
 C {sky130_stdcells/and4_1.sym} 0 2700 0 0 {name=XBD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 2640 0 0 {name=l176 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -60 2680 0 0 {name=l177 sig_type=std_logic lab=MISSB}
@@ -287,24 +315,24 @@ C {devices/lab_pin.sym} 1620 3020 0 0 {name=l204 sig_type=std_logic lab=AW}
 C {devices/lab_pin.sym} 1740 3000 0 1 {name=l205 sig_type=std_logic lab=LOCKM}
 T {window close} -60 3210 0 0 0.25 0.25 {}
 C {sky130_stdcells/o21a_1.sym} 0 3300 0 0 {name=XHL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -80 3260 0 0 {name=l206 sig_type=std_logic lab=CK3B}
+C {devices/lab_pin.sym} -80 3260 0 0 {name=l206 sig_type=std_logic lab=S3L}
 C {devices/lab_pin.sym} -80 3300 0 0 {name=l207 sig_type=std_logic lab=HL}
 C {devices/lab_pin.sym} -80 3340 0 0 {name=l208 sig_type=std_logic lab=SQD}
 C {devices/lab_pin.sym} 80 3300 0 1 {name=l209 sig_type=std_logic lab=HL}
-T {HL: CK3 has been low in this window} -60 3360 0 0 0.18 0.18 {}
+T {HL: x3 has been low in this window} -60 3360 0 0 0.18 0.18 {}
 C {sky130_stdcells/o21a_1.sym} 420 3300 0 0 {name=XRL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 340 3260 0 0 {name=l210 sig_type=std_logic lab=REFCB}
+C {devices/lab_pin.sym} 340 3260 0 0 {name=l210 sig_type=std_logic lab=SRL}
 C {devices/lab_pin.sym} 340 3300 0 0 {name=l211 sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 340 3340 0 0 {name=l212 sig_type=std_logic lab=SQD}
 C {devices/lab_pin.sym} 500 3300 0 1 {name=l213 sig_type=std_logic lab=RL}
-T {RL: REFC has been low in this window} 360 3360 0 0 0.18 0.18 {}
+T {RL: REFD has been low in this window} 360 3360 0 0 0.18 0.18 {}
 C {sky130_stdcells/nand2_2.sym} 840 3300 0 0 {name=XH3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 780 3280 0 0 {name=l214 sig_type=std_logic lab=CK3}
+C {devices/lab_pin.sym} 780 3280 0 0 {name=l214 sig_type=std_logic lab=S3H}
 C {devices/lab_pin.sym} 780 3320 0 0 {name=l215 sig_type=std_logic lab=HL}
 C {devices/lab_pin.sym} 900 3300 0 1 {name=l216 sig_type=std_logic lab=H3}
 T {H3 low: the ring's edge is in} 780 3360 0 0 0.18 0.18 {}
 C {sky130_stdcells/nand2_2.sym} 1260 3300 0 0 {name=XRN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1200 3280 0 0 {name=l217 sig_type=std_logic lab=REFC}
+C {devices/lab_pin.sym} 1200 3280 0 0 {name=l217 sig_type=std_logic lab=SRH}
 C {devices/lab_pin.sym} 1200 3320 0 0 {name=l218 sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 1320 3300 0 1 {name=l219 sig_type=std_logic lab=RN}
 T {RN low: the reference edge is in} 1200 3360 0 0 0.18 0.18 {}
@@ -313,7 +341,7 @@ C {devices/lab_pin.sym} 1620 3260 0 0 {name=l220 sig_type=std_logic lab=CK3D}
 C {devices/lab_pin.sym} 1620 3300 0 0 {name=l221 sig_type=std_logic lab=HL}
 C {devices/lab_pin.sym} 1620 3340 0 0 {name=l222 sig_type=std_logic lab=LOCKM}
 C {devices/lab_pin.sym} 1740 3300 0 1 {name=l223 sig_type=std_logic lab=X2}
-T {t_lock: CK3 two inverters late, outside ACQ and the aligned window} 1620 3360 0 0 0.18 0.18 {}
+T {t_lock: x3 two inverters late, outside ACQ and the aligned window} 1620 3360 0 0 0.18 0.18 {}
 C {sky130_stdcells/o211ai_1.sym} 2100 3300 0 0 {name=XEX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2020 3240 0 0 {name=l224 sig_type=std_logic lab=H3}
 C {devices/lab_pin.sym} 2020 3280 0 0 {name=l225 sig_type=std_logic lab=RN}
@@ -321,13 +349,20 @@ C {devices/lab_pin.sym} 2020 3320 0 0 {name=l226 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 2020 3360 0 0 {name=l227 sig_type=std_logic lab=RXB}
 C {devices/lab_pin.sym} 2180 3300 0 1 {name=l228 sig_type=std_logic lab=ENDX}
 T {ENDX: the window has ended by both edges, t_lock or the ramp} 2040 3360 0 0 0.18 0.18 {}
-C {sky130_stdcells/o211ai_2.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -80 3540 0 0 {name=l229 sig_type=std_logic lab=H3}
-C {devices/lab_pin.sym} -80 3580 0 0 {name=l230 sig_type=std_logic lab=RN}
-C {devices/lab_pin.sym} -80 3620 0 0 {name=l231 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} -80 3660 0 0 {name=l232 sig_type=std_logic lab=NTD}
-C {devices/lab_pin.sym} 80 3600 0 1 {name=l233 sig_type=std_logic lab=END}
-T {END: as ENDX, or disabled. It drives the SEL gates directly} -60 3660 0 0 0.18 0.18 {}
+C {sky130_stdcells/nand4_1.sym} 2520 3300 0 0 {name=XBO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 3240 0 0 {name=l409 sig_type=std_logic lab=S3H}
+C {devices/lab_pin.sym} 2460 3280 0 0 {name=l410 sig_type=std_logic lab=SPH}
+C {devices/lab_pin.sym} 2460 3320 0 0 {name=l411 sig_type=std_logic lab=HL}
+C {devices/lab_pin.sym} 2460 3360 0 0 {name=l412 sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 2580 3300 0 1 {name=l413 sig_type=std_logic lab=BOTHB}
+T {BOTHB low: both edges are in. The reference is taken one stage early, at refdrive's input, so the end comes about a stage delay sooner after REFD} 2460 3400 0 0 0.18 0.18 {}
+C {sky130_stdcells/nand4_2.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -60 3540 0 0 {name=l229 sig_type=std_logic lab=BOTHB}
+C {devices/lab_pin.sym} -60 3580 0 0 {name=l230 sig_type=std_logic lab=SQ}
+C {devices/lab_pin.sym} -60 3620 0 0 {name=l231 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} -60 3660 0 0 {name=l232 sig_type=std_logic lab=NTD}
+C {devices/lab_pin.sym} 60 3600 0 1 {name=l233 sig_type=std_logic lab=SELN}
+T {SELN: the window flop, ended by both edges, t_lock, the ramp or DIS. Every end is a single pMOS pulling up the SEL inverters} -60 3660 0 0 0.18 0.18 {}
 C {sky130_stdcells/or2_1.sym} 420 3600 0 0 {name=XRS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 360 3580 0 0 {name=l234 sig_type=std_logic lab=ENDX}
 C {devices/lab_pin.sym} 360 3620 0 0 {name=l235 sig_type=std_logic lab=DIS}
@@ -344,7 +379,7 @@ C {devices/lab_pin.sym} 1360 3570 0 1 {name=l243 sig_type=std_logic lab=MISSQ}
 C {devices/lab_pin.sym} 1360 3590 0 1 {name=l244 sig_type=std_logic lab=MISSB}
 C {devices/lab_pin.sym} 1360 3610 0 1 {name=l245 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1360 3630 0 1 {name=l246 sig_type=std_logic lab=VSS}
-T {MISS takes 'no REFC edge' as the window ends} 1200 3660 0 0 0.18 0.18 {}
+T {MISS takes 'no reference edge' as the window ends} 1200 3660 0 0 0.18 0.18 {}
 C {sky130_stdcells/buf_2.sym} 1680 3600 0 0 {name=XMO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1640 3600 0 0 {name=l247 sig_type=std_logic lab=MISSQ}
 C {devices/lab_pin.sym} 1720 3600 0 1 {name=l248 sig_type=std_logic lab=MISS}
@@ -358,13 +393,13 @@ C {sky130_stdcells/or2_1.sym} 420 3900 0 0 {name=XRG VGND=VSS VNB=VSS VPB=VDD VP
 C {devices/lab_pin.sym} 360 3880 0 0 {name=l252 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 360 3920 0 0 {name=l253 sig_type=std_logic lab=AW}
 C {devices/lab_pin.sym} 480 3900 0 1 {name=l254 sig_type=std_logic lab=RUNAB}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3900 0 0 {name=MRA L=0.75 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3900 0 0 {name=MRA L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3930 0 1 {name=l255 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 820 3900 0 0 {name=l256 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 860 3870 0 1 {name=l257 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 3900 0 1 {name=l258 sig_type=std_logic lab=VDD}
 T {source alone: the aligned window's T_ref/2 + 2 ns} 780 3960 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3900 0 0 {name=MRB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3900 0 0 {name=MRB L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3930 0 1 {name=l259 sig_type=std_logic lab=RX}
 C {devices/lab_pin.sym} 1240 3900 0 0 {name=l260 sig_type=std_logic lab=RUNAB}
 C {devices/lab_pin.sym} 1280 3870 0 1 {name=l261 sig_type=std_logic lab=VDD}
@@ -391,31 +426,29 @@ C {devices/lab_pin.sym} 780 4180 0 0 {name=l273 sig_type=std_logic lab=ENDT}
 C {devices/lab_pin.sym} 780 4220 0 0 {name=l274 sig_type=std_logic lab=DIS}
 C {devices/lab_pin.sym} 900 4200 0 1 {name=l275 sig_type=std_logic lab=NTD}
 T {outputs} -60 4410 0 0 0.25 0.25 {}
-C {sky130_stdcells/nor2_4.sym} 0 4500 0 0 {name=XSO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -60 4480 0 0 {name=l276 sig_type=std_logic lab=SQB}
-C {devices/lab_pin.sym} -60 4520 0 0 {name=l277 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 60 4500 0 1 {name=l278 sig_type=std_logic lab=SEL}
-T {SEL opens from the flop's latch node and closes from END, one gate each way} -60 4560 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_2.sym} 420 4500 0 0 {name=XSO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 360 4480 0 0 {name=l279 sig_type=std_logic lab=SQB}
-C {devices/lab_pin.sym} 360 4520 0 0 {name=l280 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 480 4500 0 1 {name=l281 sig_type=std_logic lab=SELX}
+C {sky130_stdcells/inv_4.sym} 0 4500 0 0 {name=XSO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -40 4500 0 0 {name=l276 sig_type=std_logic lab=SELN}
+C {devices/lab_pin.sym} 40 4500 0 1 {name=l278 sig_type=std_logic lab=SEL}
+T {one complex gate and an inverter each way; SELB follows SEL by one inv_2} -60 4560 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_2.sym} 420 4500 0 0 {name=XSO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 380 4500 0 0 {name=l279 sig_type=std_logic lab=SELN}
+C {devices/lab_pin.sym} 460 4500 0 1 {name=l281 sig_type=std_logic lab=SELX}
 C {sky130_stdcells/inv_4.sym} 840 4500 0 0 {name=XSO3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 800 4500 0 0 {name=l282 sig_type=std_logic lab=SELX}
 C {devices/lab_pin.sym} 880 4500 0 1 {name=l283 sig_type=std_logic lab=SELB}
-C {sky130_stdcells/nor2_1.sym} 1260 4500 0 0 {name=XWG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/or2_1.sym} 1260 4500 0 0 {name=XWG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1200 4480 0 0 {name=l284 sig_type=std_logic lab=SELB}
 C {devices/lab_pin.sym} 1200 4520 0 0 {name=l285 sig_type=std_logic lab=AW}
-C {devices/lab_pin.sym} 1320 4500 0 1 {name=l286 sig_type=std_logic lab=WG}
-T {pump gate, low in the aligned window} 1200 4560 0 0 0.18 0.18 {}
-C {sky130_stdcells/and2_1.sym} 1680 4500 0 0 {name=XRW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=REFC}
-C {devices/lab_pin.sym} 1620 4520 0 0 {name=l288 sig_type=std_logic lab=WG}
+C {devices/lab_pin.sym} 1320 4500 0 1 {name=l286 sig_type=std_logic lab=WGB}
+T {pump gate, high outside the window and in the aligned one} 1200 4560 0 0 0.18 0.18 {}
+C {sky130_stdcells/nor2_1.sym} 1680 4500 0 0 {name=XRW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=SRL}
+C {devices/lab_pin.sym} 1620 4520 0 0 {name=l288 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1740 4500 0 1 {name=l289 sig_type=std_logic lab=REFW}
-T {REFW and FBW: one gate type, one load} 1620 4560 0 0 0.18 0.18 {}
-C {sky130_stdcells/and2_1.sym} 2100 4500 0 0 {name=XFW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=CK3}
-C {devices/lab_pin.sym} 2040 4520 0 0 {name=l291 sig_type=std_logic lab=WG}
+T {REFW and FBW: one gate type, one load, taken from the senses so that both edges reach the detector well before SEL falls} 1620 4560 0 0 0.18 0.18 {}
+C {sky130_stdcells/nor2_1.sym} 2100 4500 0 0 {name=XFW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=S3L}
+C {devices/lab_pin.sym} 2040 4520 0 0 {name=l291 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 2160 4500 0 1 {name=l292 sig_type=std_logic lab=FBW}
 C {devices/capa.sym} 0 4800 0 0 {name=CW5 m=1 value=3f}
 C {devices/lab_pin.sym} 0 4770 0 0 {name=l293 sig_type=std_logic lab=SEL}
@@ -434,6 +467,6 @@ C {devices/lab_pin.sym} 1260 4770 0 0 {name=l299 sig_type=std_logic lab=FBW}
 C {devices/lab_pin.sym} 1260 4830 0 0 {name=l300 sig_type=std_logic lab=VSS}
 T {est. wire load: 15 um met1 to the block edge at 0.12 fF/um} 1200 4860 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1680 4800 0 0 {name=CW9 m=1 value=2f}
-C {devices/lab_pin.sym} 1680 4770 0 0 {name=l301 sig_type=std_logic lab=WG}
+C {devices/lab_pin.sym} 1680 4770 0 0 {name=l301 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1680 4830 0 0 {name=l302 sig_type=std_logic lab=VSS}
 T {est. wire load: 15 um met1 at 0.12 fF/um} 1620 4860 0 0 0.18 0.18 {}

@@ -1,6 +1,6 @@
 * Behavioural select generator: seldiv.v through d_cosim (compiled to seldiv.vvp in the run folder)
-.subckt seldiv CK3 CK1 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS
-aadc [CK3 CK1 REFC REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB]
+.subckt seldiv X1P X1N X3P X3N RDP RDN RPP RPN REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB SEL SELB REFW FBW DIV MISS VDD VSS
+aadc [X3P X1P RDP REFS NSEL0 NSEL1 NSEL2 INJ_EN ACQ LOS RSTB]
 + [dck3 dck1 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] seldiv_in
 acore [dck3 dck1 drefc drefs dn0 dn1 dn2 dinj dacq dlos drstb] [dsel dselb drefw dfbw ddiv dmiss]
 + null seldiv_core
