@@ -24,17 +24,17 @@ VCTRL_FAST = 0.35
 
 # Reference rising edges at 36 ns + k T_ref. The first aligned window opens at INJ_EN with the
 # reference low for 34 ns, so it ends by its time-out. Edge k = 3 is missing, so an ACQ window
-# times out; ACQ falls before the last window, which the ring reaches about 1 ns ahead of the
-# reference, so that one ends by the locked time-out.
+# times out; ACQ falls before the last window, whose edge k = 6 is missing too, so that one ends
+# by the locked time-out.
 REF_FIRST = 36e-9
-REF_EDGES = (0, 1, 2, 4, 5, 6)
+REF_EDGES = (0, 1, 2, 4, 5)
 T_INJ = 2e-9
 T_ACQ_OFF = 130e-9
 T_STOP = 158e-9
 STEP = 10e-12
 
 # count check: free-running divider, top band at the low end of compliance, and a driven 1.8 GHz
-COUNT_STOP = 40e-9
+COUNT_STOP = 60e-9
 COUNT_HZ = 1.8e9
 
 SAVED = ("v(x3p)", "v(x3n)", "v(refdp)", "v(refdn)", "v(sel)", "v(fbw)", "v(refw)", "v(miss)", "v(acq)")
@@ -322,7 +322,7 @@ def count_deck(env, vdd, band):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 4p {COUNT_STOP * 1e9:.0f}n 0 4p",
+        f"tran 8p {COUNT_STOP * 1e9:.0f}n 0 8p",
         "wrdata count.txt v(x3p) v(div) v(fxp) v(fdiv)",
         ".endc",
         ".end",

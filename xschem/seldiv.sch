@@ -31,10 +31,6 @@ C {devices/iopin.sym} -600 920 0 0 {name=p19 lab=VSS}
 T {seldiv: select window, divide by N = 12 + NSEL, time-outs and MISS} -600 -300 0 0 0.25 0.25 {}
 T {floorplan sketch: two std-cell rows about 70 um long, the TSPC counter with its compare below, window flops, gates and output drivers above, the MIM ramp capacitor (10 x 10 um) at the right end (about 80 x 12 um)} -600 -265 0 0 0.25 0.25 {}
 T {input buffers and the senses on the mux inputs} -60 -90 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_2.sym} 0 0 0 0 {name=XCKS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l20 sig_type=std_logic lab=S1H}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l21 sig_type=std_logic lab=CKS}
-T {own clock buffer for the SEL flop, nothing else on it. Both clocks rise as x1 falls, two stage delays ahead of x3 at the mux} -60 60 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_2.sym} 420 0 0 0 {name=XCKC VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=S1H}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l23 sig_type=std_logic lab=CKC}
@@ -56,11 +52,20 @@ T {SRH: REFD high at the mux} 2880 60 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 3360 0 0 0 {name=XS1H VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l404 sig_type=std_logic lab=X1N}
 C {devices/lab_pin.sym} 3400 0 0 1 {name=l405 sig_type=std_logic lab=S1H}
-T {S1H: x1 high. The counter and the window open run on x1, which leads x3 by about the open path} 3300 60 0 0 0.18 0.18 {}
+T {S1H: x1 high, the counter's clock. The counter and the window open run on x1, about two stage delays ahead of x3 at the mux} 3300 60 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 3780 0 0 0 {name=XS1L VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 3740 0 0 0 {name=l406 sig_type=std_logic lab=X1P}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l407 sig_type=std_logic lab=S1L}
 T {dummy, keeps X1P and X1N equally loaded} 3720 60 0 0 0.18 0.18 {}
+C {seldiv_dff.sym} 1680 2400 0 0 {name=XSDM}
+C {devices/lab_pin.sym} 1580 2370 0 0 {name=l418 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 2390 0 0 {name=l419 sig_type=std_logic lab=X1P}
+C {devices/lab_pin.sym} 1580 2410 0 0 {name=l420 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 2370 0 1 {name=l421 sig_type=std_logic lab=SDQ}
+C {devices/lab_pin.sym} 1780 2390 0 1 {name=l422 sig_type=std_logic lab=SDQB}
+C {devices/lab_pin.sym} 1780 2410 0 1 {name=l423 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 2430 0 1 {name=l424 sig_type=std_logic lab=VSS}
+T {XSDM: held in reset, the clock load of XS on X1P} 1620 2460 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 4200 0 0 0 {name=XSPH VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 4160 0 0 0 {name=l414 sig_type=std_logic lab=RPN}
 C {devices/lab_pin.sym} 4240 0 0 1 {name=l415 sig_type=std_logic lab=SPH}
@@ -115,10 +120,6 @@ C {devices/capa.sym} 840 600 0 0 {name=CW1 m=1 value=4f}
 C {devices/lab_pin.sym} 840 570 0 0 {name=l59 sig_type=std_logic lab=CKC}
 C {devices/lab_pin.sym} 840 630 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {est. wire load: 35 um met1 clock spine at 0.12 fF/um} 780 660 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1260 600 0 0 {name=CW2 m=1 value=1f}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l61 sig_type=std_logic lab=CKS}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {est. wire load: 8 um met1 at 0.12 fF/um} 1200 660 0 0 0.18 0.18 {}
 T {terminal count, N - 2 = 10 + NSEL} -60 810 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 900 0 0 {name=XT1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 900 0 0 {name=l63 sig_type=std_logic lab=NSEL1}
@@ -258,7 +259,7 @@ C {devices/lab_pin.sym} 920 2400 0 1 {name=l164 sig_type=std_logic lab=DS}
 T {P enters at the last gate, the slow terms are set up ahead} 780 2460 0 0 0.18 0.18 {}
 C {seldiv_dff.sym} 1260 2400 0 0 {name=XS}
 C {devices/lab_pin.sym} 1160 2370 0 0 {name=l165 sig_type=std_logic lab=DS}
-C {devices/lab_pin.sym} 1160 2390 0 0 {name=l166 sig_type=std_logic lab=CKS}
+C {devices/lab_pin.sym} 1160 2390 0 0 {name=l166 sig_type=std_logic lab=X1N}
 C {devices/lab_pin.sym} 1160 2410 0 0 {name=l167 sig_type=std_logic lab=RSTS}
 C {devices/lab_pin.sym} 1360 2370 0 1 {name=l168 sig_type=std_logic lab=SQ}
 C {devices/lab_pin.sym} 1360 2390 0 1 {name=l169 sig_type=std_logic lab=SQB}
@@ -356,9 +357,9 @@ C {devices/lab_pin.sym} 2460 3320 0 0 {name=l411 sig_type=std_logic lab=HL}
 C {devices/lab_pin.sym} 2460 3360 0 0 {name=l412 sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 2580 3300 0 1 {name=l413 sig_type=std_logic lab=BOTHB}
 T {BOTHB low: both edges are in. The reference is taken one stage early, at refdrive's input, so the end comes about a stage delay sooner after REFD} 2460 3400 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand4_2.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -60 3540 0 0 {name=l229 sig_type=std_logic lab=BOTHB}
-C {devices/lab_pin.sym} -60 3580 0 0 {name=l230 sig_type=std_logic lab=SQ}
+C {sky130_stdcells/nand4_4.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -60 3540 0 0 {name=l229 sig_type=std_logic lab=SQF}
+C {devices/lab_pin.sym} -60 3580 0 0 {name=l230 sig_type=std_logic lab=BOTHB}
 C {devices/lab_pin.sym} -60 3620 0 0 {name=l231 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} -60 3660 0 0 {name=l232 sig_type=std_logic lab=NTD}
 C {devices/lab_pin.sym} 60 3600 0 1 {name=l233 sig_type=std_logic lab=SELN}
@@ -426,10 +427,14 @@ C {devices/lab_pin.sym} 780 4180 0 0 {name=l273 sig_type=std_logic lab=ENDT}
 C {devices/lab_pin.sym} 780 4220 0 0 {name=l274 sig_type=std_logic lab=DIS}
 C {devices/lab_pin.sym} 900 4200 0 1 {name=l275 sig_type=std_logic lab=NTD}
 T {outputs} -60 4410 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_4.sym} 0 4500 0 0 {name=XSO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_8.sym} 0 4500 0 0 {name=XSO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 4500 0 0 {name=l276 sig_type=std_logic lab=SELN}
 C {devices/lab_pin.sym} 40 4500 0 1 {name=l278 sig_type=std_logic lab=SEL}
 T {one complex gate and an inverter each way; SELB follows SEL by one inv_2} -60 4560 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_2.sym} 2520 4200 0 0 {name=XSQ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2480 4200 0 0 {name=l425 sig_type=std_logic lab=SQB}
+C {devices/lab_pin.sym} 2560 4200 0 1 {name=l426 sig_type=std_logic lab=SQF}
+T {SQF: the window flop for SELN, on the input next to the output} 2460 4260 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_2.sym} 420 4500 0 0 {name=XSO2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 380 4500 0 0 {name=l279 sig_type=std_logic lab=SELN}
 C {devices/lab_pin.sym} 460 4500 0 1 {name=l281 sig_type=std_logic lab=SELX}
