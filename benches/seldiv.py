@@ -119,6 +119,9 @@ def classify(t, sel, x3, ref, fbw, acq, level):
             kind = "lock"
         x3_edge = first_after(x3_rise, rise, fall)
         ref_edge = first_after(ref_rise, rise, fall)
+        # a reference already high at the opening is in the window from the start
+        if ref_edge is None and np.interp(rise, t, ref) > 0 and ref_rise[ref_rise < rise].size:
+            ref_edge = float(ref_rise[ref_rise < rise][-1])
         both = x3_edge is not None and ref_edge is not None
         result.append({
             "kind": kind, "rise": rise, "fall": fall, "x3": x3_edge, "ref": ref_edge,

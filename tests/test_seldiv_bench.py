@@ -142,3 +142,11 @@ def test_bench_fails_on_a_garbled_netlist(tmp_path):
     result = subprocess.run([sys.executable, str(Path(seldiv.__file__))], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "lacks" in result.stderr
+
+
+def test_reference_already_high_at_the_opening_is_not_a_time_out():
+    # REF rises at 9.8 ns, before SEL opens at 10 ns; x3 is the later edge at 10.3 ns
+    found, result = found_figures([(10 * NS, 10.6 * NS)], [10.3 * NS, 10.8 * NS], [9.8 * NS, 20 * NS])
+    assert found[0]["ref"] == pytest.approx(9.8 * NS, abs=2 * PS)
+    assert "timeout_acq" not in result
+    assert result["end_delay"] == pytest.approx(300 * PS, abs=2 * PS)

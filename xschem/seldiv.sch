@@ -73,6 +73,13 @@ C {sky130_stdcells/inv_1.sym} 4620 0 0 0 {name=XSPL VGND=VSS VNB=VSS VPB=VDD VPW
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l416 sig_type=std_logic lab=RPP}
 C {devices/lab_pin.sym} 4660 0 0 1 {name=l417 sig_type=std_logic lab=SPL}
 T {SPH: REFP high, one stage ahead of REFD. SPL is a dummy that keeps REFP and REFN equally loaded} 4140 60 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 5040 0 0 0 {name=XSP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 5000 0 0 0 {name=l449 sig_type=std_logic lab=SPH}
+C {devices/lab_pin.sym} 5080 0 0 1 {name=l450 sig_type=std_logic lab=SPB}
+C {sky130_stdcells/inv_1.sym} 5460 0 0 0 {name=XSP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 5420 0 0 0 {name=l451 sig_type=std_logic lab=SPB}
+C {devices/lab_pin.sym} 5500 0 0 1 {name=l452 sig_type=std_logic lab=SPD}
+T {SPD: SPH two gates late, so that the end after a late reference still leaves the detector's flops time to set} 4980 60 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MC3P L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l28 sig_type=std_logic lab=CK3D}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l29 sig_type=std_logic lab=S3L}
@@ -350,20 +357,45 @@ C {devices/lab_pin.sym} 2020 3320 0 0 {name=l226 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 2020 3360 0 0 {name=l227 sig_type=std_logic lab=RXB}
 C {devices/lab_pin.sym} 2180 3300 0 1 {name=l228 sig_type=std_logic lab=ENDX}
 T {ENDX: the window has ended by both edges, t_lock or the ramp} 2040 3360 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand4_1.sym} 2520 3300 0 0 {name=XBO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2460 3240 0 0 {name=l409 sig_type=std_logic lab=S3H}
-C {devices/lab_pin.sym} 2460 3280 0 0 {name=l410 sig_type=std_logic lab=SPH}
+C {sky130_stdcells/nand4_2.sym} 2520 3300 0 0 {name=XBO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 3240 0 0 {name=l409 sig_type=std_logic lab=X3P}
+C {devices/lab_pin.sym} 2460 3280 0 0 {name=l410 sig_type=std_logic lab=SPD}
 C {devices/lab_pin.sym} 2460 3320 0 0 {name=l411 sig_type=std_logic lab=HL}
 C {devices/lab_pin.sym} 2460 3360 0 0 {name=l412 sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 2580 3300 0 1 {name=l413 sig_type=std_logic lab=BOTHB}
-T {BOTHB low: both edges are in. The reference is taken one stage early, at refdrive's input, so the end comes about a stage delay sooner after REFD} 2460 3400 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand4_4.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand4_2.sym} 2940 3300 0 0 {name=XBD0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2880 3240 0 0 {name=l431 sig_type=std_logic lab=X3N}
+C {devices/lab_pin.sym} 2880 3280 0 0 {name=l432 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2880 3320 0 0 {name=l433 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2880 3360 0 0 {name=l434 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3000 3300 0 1 {name=l435 sig_type=std_logic lab=BD0}
+C {sky130_stdcells/nand4_2.sym} 3360 3300 0 0 {name=XBD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3300 3240 0 0 {name=l437 sig_type=std_logic lab=RDP}
+C {devices/lab_pin.sym} 3300 3280 0 0 {name=l438 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 3320 0 0 {name=l439 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 3360 0 0 {name=l440 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 3300 0 1 {name=l441 sig_type=std_logic lab=BD1}
+C {sky130_stdcells/nand4_2.sym} 3780 3300 0 0 {name=XBD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 3720 3240 0 0 {name=l443 sig_type=std_logic lab=RDN}
+C {devices/lab_pin.sym} 3720 3280 0 0 {name=l444 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3720 3320 0 0 {name=l445 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3720 3360 0 0 {name=l446 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3840 3300 0 1 {name=l447 sig_type=std_logic lab=BD2}
+T {XBD0 to XBD2: the same gate load as XBO's on X3N, RDP and RDN, so all four mux input nets carry one inv_1 and one nand4_2 input} 2880 3400 0 0 0.18 0.18 {}
+T {BOTHB low: both edges are in. X3P drives it directly, which saves a sense inverter when x3 is the later edge. The reference is taken one stage early, at refdrive's input, so the end comes about a stage delay sooner after REFD} 2460 3400 0 0 0.18 0.18 {}
+C {sky130_stdcells/nand4_2.sym} 0 3600 0 0 {name=XEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 3540 0 0 {name=l229 sig_type=std_logic lab=SQF}
 C {devices/lab_pin.sym} -60 3580 0 0 {name=l230 sig_type=std_logic lab=BOTHB}
 C {devices/lab_pin.sym} -60 3620 0 0 {name=l231 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} -60 3660 0 0 {name=l232 sig_type=std_logic lab=NTD}
 C {devices/lab_pin.sym} 60 3600 0 1 {name=l233 sig_type=std_logic lab=SELN}
 T {SELN: the window flop, ended by both edges, t_lock, the ramp or DIS. Every end is a single pMOS pulling up the SEL inverters} -60 3660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 3600 0 0 {name=MEP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 3630 0 1 {name=l427 sig_type=std_logic lab=SELN}
+C {devices/lab_pin.sym} 2500 3600 0 0 {name=l428 sig_type=std_logic lab=BOTHB}
+C {devices/lab_pin.sym} 2540 3570 0 1 {name=l429 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 3600 0 1 {name=l430 sig_type=std_logic lab=VDD}
+T {MEP: a standard-Vt pull-up beside the cell's high-Vt one, for the end by both edges (the slow corner sets it)} 2460 3660 0 0 0.18 0.18 {}
 C {sky130_stdcells/or2_1.sym} 420 3600 0 0 {name=XRS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 360 3580 0 0 {name=l234 sig_type=std_logic lab=ENDX}
 C {devices/lab_pin.sym} 360 3620 0 0 {name=l235 sig_type=std_logic lab=DIS}
