@@ -16,3 +16,5 @@ cp, dcc, clkmux and outbuf behavioural, 12 reference periods) SEL falls 543 to 5
 later of the two edges at the mux, while x3 falls 447 to 500 ps after it. The reference then holds
 m high 55 to 95 ps past the ring's own falling edge, which stretches that half-period. A further
 cut of about 150 ps is needed, and the path through the d2s copy takes most of the budget.
+
+The end now comes from the ring's own nets, with no d2s copy in the path (see the note on the window end sensed through the d2s copies).

@@ -16,3 +16,5 @@ falling edge of CK1 arrives near the time x3 falls at the mux. The SEL flop has 
 its own, the counter runs on the same edges, and SEL is driven by a single complex gate and an
 inv_4. The testbench stand-in now has x1 and x3 taps and a d2s delay on CK1, CK3 and REFC, and it
 reports where SEL rises inside x3's low half-period.
+
+The window now opens on x1 itself, with no d2s copy in the path (see the note on the window end sensed through the d2s copies).

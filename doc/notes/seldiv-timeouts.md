@@ -34,3 +34,7 @@ lost reference stretches one ring period by at most that time-out before MISS is
 
 `seldiv` bench (schematic, ring from `spice/ring.spice`), figures in the table of the window-end
 note.
+
+The aligned time-out came to 17.96 ns at tt, 28.16 ns at ss and 12.20 ns at ff, t_acq to 5.00,
+6.82 and 3.61 ns, and t_lock to 0.463, 0.621 and 0.423 ns (`seldiv` bench, schematic). The ff
+figure clears 12 ns by only 0.2 ns, so a longer MRA is the next step if the ramp moves.
