@@ -63,10 +63,16 @@ fastest it runs at N = 18, at most 945 MHz).
 | timeout_aligned_ns | 17.96 | 28.16 | 12.20 |
 | timeout_acq_ns | 5.00 | 6.82 | 3.61 |
 | timeout_lock_ns | 0.463 | 0.621 | 0.423 |
-| count at the ring's fastest (MHz), N = 18 | 18 (1096.9) | 18 (892.5) | FF_COUNT |
-| count on a driven 1.8 GHz x1 and x3, N = 18 | 16 | 16 | FF_1800 |
-| seldiv supply power, uW | 331.3 | 304.7 | FF_POWER |
+| count at the ring's fastest (MHz), N = 18 | 18 (1096.9) | 18 (892.5) | 18 (1407) |
+| count on a driven 1.8 GHz x1 and x3, N = 18 | 16 | 16 | 18 |
+| seldiv supply power, uW | 331.3 | 304.7 | 379.4 |
 
 At ss the ring reaches only 887.8 MHz at N = 18 (band 15 at the low end of compliance), slower
 than 18 x 50 MHz, so x3 is the later edge there and the margin is the x3 path's. At tt the
 reference is the later edge (the ring runs fast, as after the fast preset).
+
+The count holds N = 18 at the ring's fastest at every corner. On a driven 1.8 GHz clock it holds
+at ff, where the ring's top band runs fastest, and reads 16 at tt and ss, where the counter's
+ripple and clear do not finish inside one period. The ring does not reach 1.8 GHz at those
+corners. The bench takes about 620 to 670 s of ngspice CPU a corner, of which the count run is
+more than half.
