@@ -119,6 +119,24 @@ def ring_frequency(path):
     return measure.frequency(t, v, 0.0, 6)
 
 
+def free_frequency(path, settle=3e-9, least=4):
+    """Frequency over every full period after the start-up."""
+    table = measure.read_table(path)
+    t = table["time"]
+    v = table[[name for name in table.keys() if name != "time"][0]]
+    keep = t >= settle
+    rises = measure.crossings(t[keep], v[keep], 0.0, "rise")
+    if rises.size < least + 1:
+        raise ValueError(f"{path}: {max(rises.size - 1, 0)} full periods after {settle * 1e9:.0f} ns, "
+                         f"need {least}")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def run_length_ns(band):
+    # four periods of the slowest ring (band 0 at ss and -40 C, about 200 MHz) after its start
+    return 36 if band < 4 else 24 if band < 8 else 18
+
+
 def band_levels(band, vdd):
     return {f"b{bit}": vdd if band >> bit & 1 else 0.0 for bit in range(4)}
 
@@ -157,7 +175,7 @@ def ring_runs(env, library, ring, runs, name, workdir):
         lines += [f"alter vdd dc = {supply}", f"alter vrefn dc = {supply}", f"alter vselb dc = {supply}",
                   f"alter vctrl dc = {vctrl}",
                   f"option temp = {float(env['SIGNOFF_TEMP']) if temp is None else temp}",
-                  f"tran 5p {24 if band < 6 else 18}n 0 20p",
+                  f"tran 5p {run_length_ns(band)}n 0 20p",
                   f"wrdata {name}_{index}.dat v(x3p)-v(x3n)",
                   "destroy all"]
     lines += [".endc", ".end", ""]
@@ -165,7 +183,7 @@ def ring_runs(env, library, ring, runs, name, workdir):
     frequencies = []
     for index, run in enumerate(runs):
         try:
-            frequencies.append(ring_frequency(pathlib.Path(workdir) / f"{name}_{index}.dat"))
+            frequencies.append(free_frequency(pathlib.Path(workdir) / f"{name}_{index}.dat"))
         except ValueError as problem:
             fail(f"{name} run {index} {run}: {problem}")
     return frequencies

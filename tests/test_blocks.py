@@ -189,3 +189,13 @@ def test_loop_bench_takes_the_moved_runs():
     import loop
     assert loop.choose_band is blocks.choose_band
     assert loop.pump_gain is blocks.pump_gain
+
+
+def test_free_frequency_counts_every_period_after_the_start(tmp_path):
+    t = np.arange(0, 24e-9, 5e-12)
+    v = np.sin(2 * math.pi * 210e6 * t)
+    path = tmp_path / "ring.dat"
+    path.write_text("time v(x3p)-v(x3n)\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
+    assert blocks.free_frequency(path) == pytest.approx(210e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        blocks.free_frequency(path, least=5)

@@ -20,7 +20,8 @@ into a charge on the loop capacitor,
 
 and the same with the other slope and sign for e < -zone. The slopes, q0 and the dead zone come
 from the detector and the pump together, driven through kit inverters, at the lock point of
-N = 16. The charge is scaled by the pump's current where VCTRL sits, over the current where it
+N = 16, with windows at 0, 30, 100 and 300 ps either way. Each side is fitted over its three
+windows, so the slope is the one a large error sees. The charge is scaled by the pump's current where VCTRL sits, over the current where it
 was measured, and by the band's legs. Between windows VCTRL moves only with the pump's idle
 leakage and the trim DAC, or, with CP_EN low, with the leakage measured with the pump off at both
 ends of the trim.
