@@ -162,8 +162,17 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
             if not usable:
                 continue
             errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
-            alpha = fit_alpha(errors, floor_s=2e-12)
-            rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "kappa_per_v": blocks.kappa(points, vlock),
+            # Where the curve is nearly flat the step is no larger than the dead zone and static
+            # offset, and the settling says nothing; there alpha is taken from its gains.
+            method = "step"
+            try:
+                alpha = fit_alpha(errors, floor_s=2e-12)
+            except ValueError:
+                alpha = 0.0
+            if not 0 < alpha < 1:
+                alpha = predicted_alpha(params, band, vlock, blocks.kappa(points, vlock))
+                method = "gains"
+            rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "method": method, "kappa_per_v": blocks.kappa(points, vlock),
                          "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
                          "searched": int(params[f"band_n{n}"]) == band})
     missing = [12 + nsel for nsel in NSELS if not any(row["n"] == 12 + nsel for row in rows)]
@@ -172,12 +181,31 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
     return rows
 
 
+def pump_mean(params, band, vctrl):
+    grid = [params[f"pump_v_{i}"] for i in range(int(params["pump_points"]))]
+    both = [0.5 * (params[f"pump_up_b{band}_{i}"] + params[f"pump_dn_b{band}_{i}"]) for i in range(len(grid))]
+    if vctrl <= grid[0]:
+        return both[0]
+    for i in range(1, len(grid)):
+        if vctrl <= grid[i]:
+            return both[i - 1] + (both[i] - both[i - 1]) * (vctrl - grid[i - 1]) / (grid[i] - grid[i - 1])
+    return both[-1]
+
+
+def predicted_alpha(params, band, vctrl, kappa):
+    """kappa g / (C f_ref), g the detector's mean slope scaled to the pump's current at (band, vctrl)."""
+    slope = 0.5 * abs(params["pfd_slope_ref_leads"] + params["pfd_slope_ref_lags"])
+    scale = pump_mean(params, band, vctrl) / pump_mean(params, int(params["pfd_band"]), params["pfd_vctrl"])
+    return kappa * slope * scale / (params["c_loop"] * params["f_ref"])
+
+
 def write_alpha_csv(rows, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["n", "band", "searched", "vlock_v", "step_ps", "kappa_per_v", "alpha", "bw_mhz"])
+        writer.writerow(["n", "band", "searched", "vlock_v", "step_ps", "method", "kappa_per_v", "alpha", "bw_mhz"])
         for row in rows:
-            writer.writerow([row["n"], row["band"], int(row["searched"]), f"{row['vlock_v']:.4f}", f"{row['step_ps']:.0f}",
+            writer.writerow([row["n"], row["band"], int(row["searched"]), f"{row['vlock_v']:.4f}",
+                             f"{row['step_ps']:.0f}", row["method"],
                              f"{row['kappa_per_v']:.4f}", f"{row['alpha']:.4f}", f"{row['bw_mhz']:.3f}"])
 
 

@@ -153,3 +153,13 @@ def test_hold_leakage_moves_the_free_running_ring(tmp_path):
     _, leaking = drift_end(tmp_path / "leaking", 20e-9)
     kappa = 0.7
     assert (leaking - still) / f_lock == pytest.approx(-kappa * 20e-3, rel=0.05)
+
+
+def test_predicted_alpha_from_the_gains():
+    params = linear_params()
+    assert model.predicted_alpha(params, 7, 0.9, 0.7) == pytest.approx(0.7 * 120e-6 / (10e-12 * F_REF))
+    # half the pump's current in a band halves alpha
+    for index in range(2):
+        params[f"pump_up_b3_{index}"] = 60e-6
+        params[f"pump_dn_b3_{index}"] = 60e-6
+    assert model.predicted_alpha(params, 3, 0.9, 0.7) == pytest.approx(0.5 * 0.7 * 120e-6 / (10e-12 * F_REF))
