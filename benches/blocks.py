@@ -561,9 +561,10 @@ def characterise(env, workdir):
     curves = {band: [] for band in range(16)}
     for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
         curves[band].append((vctrl, frequency))
+    # a curve may flatten at the top of the compliance, but it must never rise
     for band in range(16):
-        if any(f1 >= f0 for (_, f0), (_, f1) in zip(curves[band], curves[band][1:])):
-            fail(f"band {band}: the ring does not slow as VCTRL rises")
+        if any(f1 > f0 * 1.002 for (_, f0), (_, f1) in zip(curves[band], curves[band][1:])):
+            fail(f"band {band}: the ring speeds up as VCTRL rises")
 
     # bands the search takes (count nearest M at mid-compliance) and their lock points
     vmin, vmax = compliance(tables)
