@@ -152,7 +152,7 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
             points = [(params[f"ring_v_b{band}_{i}"], params[f"ring_f_b{band}_{i}"])
                       for i in range(int(params[f"ring_points_b{band}"]))]
             vlock = blocks.lock_voltage(points, n * params["f_ref"], params["vctrl_min"], params["vctrl_max"])
-            if vlock is None:
+            if vlock is None or blocks.kappa(points, vlock) <= 0:
                 continue
             margin = 0.005
             size = min(largest_step_s, span_v * blocks.kappa(points, vlock) / params["f_ref"])
