@@ -592,8 +592,9 @@ def characterise(env, workdir):
     charges = detector_charge(env, library, ring, lock_band, lock_v, c_loop, workdir)
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
         curves[band] = sorted(curves[band] + [(vctrl, frequency)])
-    chosen = {n: (band, lock_voltage(curves[band], n * FREF, RING_GRID[0], RING_GRID[-1]))
-              for n, (band, _) in chosen.items()}
+    chosen = {n: (band, lock_voltage(curves[band], n * FREF, vmin, vmax)) for n, (band, _) in chosen.items()}
+    if chosen[reference_n][1] is None:
+        fail(f"N = {reference_n} does not lock in band {reference_band} within the compliance")
     f_reference = tuning(curves[reference_band], VMID)
     supply_f = extra_f[len(extra_runs):len(extra_runs) + 2]
     temp_f = extra_f[len(extra_runs) + 2:]

@@ -1,5 +1,5 @@
-// Free-running drift: lock with the codes the bench holds, stop REF high or low, then take the
-// codes of HOLD two periods later and follow f_ring for 10 us
+// Free-running drift: lock with the codes the bench holds, stop REF high or low with TRIM set to
+// the code asked for, then take the codes of HOLD two periods later and follow f_ring for 10 us
 `timescale 1ps/1fs
 module drift_bench;
   import mdll_params::*;
@@ -29,7 +29,7 @@ module drift_bench;
     if (!$value$plusargs("nsel=%d", code)) $fatal(1, "drift bench: no +nsel");
     nsel = code;
     if (!$value$plusargs("trim=%d", code)) $fatal(1, "drift bench: no +trim");
-    trim = code;
+    trim = 0;
     if (!$value$plusargs("stop_high=%d", stop_high)) $fatal(1, "drift bench: no +stop_high");
     // after the model has set its own start at time 0
     #1;
@@ -49,6 +49,9 @@ module drift_bench;
     if (stop_high) @(posedge ref_in); else @(negedge ref_in);
     ref_run = 0;
     t_stop = $realtime;
+
+    // the trim code only moves the pump's leakage once CP_EN is low
+    trim = code;
     f_lock = dut.f_ring;
     $display("f_lock_hz = %0.6e", f_lock);
 
