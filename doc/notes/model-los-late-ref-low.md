@@ -2,7 +2,8 @@
 
 With REF stopped low in LOCKED, LOS rises 3.09 reference periods after REF's last rising edge at
 N = 18 and 3.087 at N = 12 (lock bench, tt, the logic around the model with the tt block
-characterisation). With REF stopped high it rises after 2.50 periods at every N.
+characterisation). With REF stopped high it rises after 2.50 periods at every N. The model bench
+gives 3.091 at tt, 3.093 at -40 C and 3.088 at 125 C, always with REF stopped low.
 
 This is how the time goes at N = 18 (T = 1.11 ns), from REF's last rising edge at 0 (same run):
 
