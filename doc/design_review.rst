@@ -154,3 +154,149 @@ Second review
        ``power_mw``, so the row fails as not measured. The analog part is printed as
        ``analog_power_mw``.
      - The loop bench. Row ``power`` stands in ``signoff/pending`` until the flow runs.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors (every analog block a first-cut schematic, ``lock_typical`` met at
+45.7 ps) was read as a designer reads it at review, from its netlists, benches and a whole
+sign-off run. R10 to R21 came from that reading and were folded into the plan. The cases marked
+"new" were found by the benches written for these fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - At ss the top band reached 913 MHz only at the compliance edge and 794 MHz at
+       mid-compliance (ring bench, ss, schematic), so N = 18 locked with 1.4% of tuning left.
+     - serious
+     - Core pMOS at L = 0.2, latch 1.2 times the feed-forward pair, band legs carrying mostly
+       VCTRL current. At ss band 15 runs 1092.3 MHz at 0.9 V and 1232.9 MHz at the compliance
+       edge, at ff band 0 runs 471.6 MHz at 0.9 V; least overlap 26.7%, least tuning either side
+       of a 0.9 V lock point 11.5% (ring bench, tt, ss and ff, schematic).
+     - Ring bench at every corner: ``f_top_mid_mhz``, ``f_bottom_mid_mhz``,
+       ``tuning_up_min_pct``, ``tuning_down_min_pct``, ``band_step_min_pct``; rows
+       ``range_low``, ``range_high``, ``band_overlap``.
+   * - R11
+     - The loop settled 40 to 46 ps off at the mux inputs with TRIM at zero, most of it between
+       the mux inputs and the detector, which the trim cannot see.
+     - serious
+     - REFD comes through three stage copies wired like the ring's stages, so REFD and x3 have
+       the same shape. ``seldiv`` senses both mux inputs with equal cells and gives REFW and FBW
+       from those senses, with equal loads on both inputs.
+     - Row ``static_error`` (detector-and-pump bench, mismatch samples) and ``static_mux_ps``
+       of the loop's lock run. The row is not met under mismatch yet (``signoff/pending``).
+   * - R12
+     - SEL fell 552 to 555 ps after REF at tt and 155 ps after x3 had fallen at ss (loop), so the
+       reference stretched the ring's half-period each reference period.
+     - serious
+     - The window ends from the ring's own nets (x3 straight into the end gate, the reference
+       taken at ``refdrive``'s input); SEL falls 147 to 293 ps after the later edge.
+     - ``seldiv`` bench ``end_margin_ps`` at every corner: 273.9, 133.7 and 276.6 ps at tt, ss
+       and ff (schematic).
+   * - R13
+     - One fixed fast tap started band 7 about 7.4% fast at tt and band 1 16.7% fast at ff, with
+       start errors up to 2.87 ns and pulses near 39% of the period.
+     - serious
+     - The preset is a 3-bit code, mid plus seven steps of VDD/52 towards fast, and the search
+       steps it in binary until the count first reaches M + 2.
+     - Preset voltages by code (detector-and-pump bench); the logic bench's start checks and
+       worst start; row ``runt_start`` from the loop's start runs at N = 12 and 18.
+   * - R14
+     - Alpha from the settling was 0.13 at tt and 0.09 at ss against 0.174 and 0.128 predicted
+       at mid-compliance.
+     - serious
+     - Alpha taken with kappa at the lock voltage and Icp where the pump sits; pump legs of
+       12 + 0.75 band units, which holds kappa Icp within 6% over the bands at tt.
+     - ``alpha_predicted`` beside ``alpha_settling`` in the loop bench; row ``model_match``;
+       row ``loop_bandwidth``.
+   * - R15
+     - The whole transistor loop took 2126 s of CPU at tt for 35 periods, did not settle at ss
+       and did not finish at ff within 45 minutes.
+     - serious
+     - The loop runs split at every corner: a settling run with the ring and ``seldiv`` as
+       fitted stand-ins, start runs on transistors at N = 18 and 12, and a lock run on
+       transistors started in lock, side by side.
+     - Rows ``lock``, ``runt_start`` and ``model_match`` at tt, ss and ff; CI's wall time.
+   * - R16
+     - The window's end was sensed through the ``d2s`` copies (240 to 390 ps), so at N = 18 and
+       ss it could not end before x3 fell.
+     - serious
+     - No ``d2s`` copy in the end path; REFW and FBW come from the same senses.
+     - ``seldiv`` bench ``end_margin_ps`` at N = 18 at every corner; ``window_overshoot_ps``
+       in the spur of row ``ref_spur``.
+   * - R17
+     - Row ``model_match`` divided the largest gap by the start error, so a model 1.65 times
+       too fast still passed.
+     - serious
+     - Each period's gap as a share of that period's error, or the gap in fitted decay per
+       period, the larger.
+     - Row ``model_match``; the test in which a model 25% off in alpha fails.
+   * - R18
+     - A lock run started where a stand-in settled inherits the stand-in's fit (0.23% between
+       two benches of one ring, 46 ps in the first window).
+     - serious
+     - Stand-ins fitted on the core deck itself at the corner; the lock run starts from the
+       lock VCTRL found on the transistor deck and prints its first error.
+     - Row ``lock`` at every corner, with ``first_error_ps``.
+   * - R19
+     - With REF stuck high ``seldiv`` flags MISS once and opens no window after it, so two MISS
+       in a row never come.
+     - serious
+     - LOS also rises after 1.5 DIV periods with no REF edge, or after one once a MISS has come.
+       The plan's two whole periods flagged at 3.00 and 3.09 reference periods, over the
+       limit (logic bench, model).
+     - Logic-bench cases ``ref_stop_high`` (2.00 periods) and ``ref_stop_low`` (2.03); row
+       ``los_flag``.
+   * - R20
+     - The mux's deselected reference input moved the ring's period by 3.6%, a spur near
+       -16 dBc at the output.
+     - serious
+     - Tri-state mux inputs with their enable devices next to the output in both networks.
+       The period moves 0.0020, 0.0012 and 0.0011% with the deselected input held high against
+       low, and 0.024 to 0.062% with it toggling at 50 MHz (ring bench, tt, ss, ff).
+     - Ring bench ``period_shift_pct`` at every corner; row ``ref_spur_loop``.
+   * - R21
+     - At ff the aligned window timed out 9.14 ns after it opened, before the reference arrived.
+     - serious
+     - The time-out ramps re-sized: the aligned window waits 12.20 ns at ff, 17.96 ns at tt and
+       28.16 ns at ss; acquisition 3.61 to 6.82 ns; locked 0.42 to 0.62 ns.
+     - ``seldiv`` bench ``timeout_aligned_ns``, ``timeout_acq_ns``, ``timeout_lock_ns`` at every
+       corner.
+   * - new
+     - The detector's SIGN flop sampled before its arbiter had resolved, so SIGN flipped 6 to
+       12 ps off the detector's zero.
+     - serious
+     - SIGN's clock waits ten inverters.
+     - Detector-and-pump bench, SIGN threshold.
+   * - new
+     - The pump's bias line moved 21 mV with each pulse, so charge was not linear in the error.
+     - serious
+     - 2 pF MIM decoupling on IB and VBN inside ``cp``.
+     - Detector-and-pump bench, charge against error.
+   * - new
+     - The duty corrector's integrator had about 2.5 uS, so a 1% current mismatch moved the duty
+       2.2 points (47.55% in one sample at tt) and it did not settle in 400 ns.
+     - serious
+     - About 40 uS of integrator transconductance, long tails and mirror, wide divider.
+     - Row ``duty`` on the corrector bench, 10 samples at every corner.
+   * - new
+     - INJ_EN falling inside a window gave a 13.4 ps runt; the trim loop cycled through the
+       detector's 13 ps dead zone (17.3 to 18.8 ps); a stale MISS from HOLD raised a false LOS
+       in ACQUIRE.
+     - serious
+     - Analog controls on the logic clock's falling edge; the trim's wait doubles at each
+       reversal; the divider is reset as each search starts.
+     - Logic-bench cases ``trim_ends_hold``, the lock cases and ``ref_stop_low``.
+   * - new
+     - The clock mux can power up on the reference side and stay there while the reference is
+       parked (corrector bench, tt, one sample).
+     - minor
+     - None yet: it needs a reset from RSTB, a port of ``mdll_core``.
+     - Listed in ``signoff/pending`` as ``clkmux_powerup``.
