@@ -295,3 +295,159 @@ def test_loop_alpha_rejects():
         measure.loop_alpha(4.0, 140e-6, 10e-12, 50e6)
     with pytest.raises(ValueError, match="icp"):
         measure.loop_alpha(0.18, 0.0, 10e-12, 50e6)
+
+
+# mean_frequency
+def test_mean_frequency_counts_span():
+    t = np.linspace(0, 20 * NS, 20001)
+    v = np.sin(2 * math.pi * 800e6 * t)
+    assert measure.mean_frequency(t, v, 0.0, 5 * NS, 20 * NS) == pytest.approx(800e6, rel=1e-5)
+
+
+def test_mean_frequency_rejects():
+    t = np.linspace(0, 5 * NS, 5001)
+    v = np.sin(2 * math.pi * 300e6 * t)
+    with pytest.raises(ValueError, match="need at least 3"):
+        measure.mean_frequency(t, v, 0.0, 0.0, 4 * NS)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.mean_frequency(t, v, 0.0, 0.0, 6 * NS)
+    with pytest.raises(ValueError, match="not before"):
+        measure.mean_frequency(t, v, 0.0, 3 * NS, 1 * NS)
+
+
+# window_edge_counts
+def test_window_edge_counts():
+    t_open = np.array([0.0, 20.0, 40.0, 60.0]) * NS
+    t_fb = np.concatenate([np.arange(16) * 1.25 + 0.5, np.arange(15) * 1.3 + 20.5,
+                           np.arange(17) * 1.17 + 40.5]) * NS
+    assert measure.window_edge_counts(t_fb, t_open).tolist() == [16, 15, 17]
+
+
+def test_window_edge_counts_rejects():
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.window_edge_counts([1 * NS], [0.0])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.window_edge_counts([1 * NS, math.nan], [0.0, 2 * NS])
+
+
+# edge_spur_dbc
+def grid_edges(f0, periods, deviation):
+    t = np.arange(int(f0 / 50e6) * periods) / f0 + 3 * NS
+    return t + deviation(t)
+
+
+def test_edge_spur_sine():
+    # 10 ps at 50 MHz on an 800 MHz clock: 20 log10(pi 800e6 10e-12) = -32.0 dBc
+    edges = grid_edges(800e6, 10, lambda t: 10 * PS * np.sin(2 * math.pi * 50e6 * t + 0.3))
+    spur = measure.edge_spur_dbc(edges, 50e6, 0.0, 1.0)
+    assert spur == pytest.approx(20 * math.log10(math.pi * 800e6 * 10 * PS), abs=0.05)
+    assert spur == pytest.approx(-32.0, abs=0.05)
+
+
+def test_edge_spur_sawtooth_matches_plan():
+    # a sawtooth of 15 ps peak to peak a reference period at 900 MHz sits near -37.4 dBc
+    edges = grid_edges(900e6, 10, lambda t: 15 * PS * ((t * 50e6) % 1.0))
+    spur = measure.edge_spur_dbc(edges, 50e6, 0.0, 1.0)
+    assert spur == pytest.approx(20 * math.log10(900e6 * 15 * PS), abs=0.3)
+
+
+def test_edge_spur_ignores_grid_and_other_harmonics():
+    slow = grid_edges(800e6 * (1 + 3e-4), 10,
+                      lambda t: 10 * PS * np.sin(2 * math.pi * 100e6 * t))
+    assert measure.edge_spur_dbc(slow, 50e6, 0.0, 1.0) < -70
+    doubled = grid_edges(800e6, 10, lambda t: 20 * PS * np.sin(2 * math.pi * 50e6 * t))
+    single = grid_edges(800e6, 10, lambda t: 10 * PS * np.sin(2 * math.pi * 50e6 * t))
+    gap = measure.edge_spur_dbc(doubled, 50e6, 0.0, 1.0) - measure.edge_spur_dbc(single, 50e6, 0.0, 1.0)
+    assert gap == pytest.approx(6.02, abs=0.05)
+
+
+def test_edge_spur_span_selects_edges():
+    edges = grid_edges(800e6, 12, lambda t: 30 * PS * np.sin(2 * math.pi * 50e6 * t) * (t < 60 * NS))
+    late = measure.edge_spur_dbc(edges, 50e6, 80 * NS, 1.0)
+    early = measure.edge_spur_dbc(edges, 50e6, 0.0, 55 * NS)
+    assert early == pytest.approx(20 * math.log10(math.pi * 800e6 * 30 * PS), abs=0.1)
+    assert late < -70
+
+
+def test_edge_spur_rejects():
+    edges = grid_edges(800e6, 10, lambda t: 0 * t)
+    with pytest.raises(ValueError, match="two reference periods"):
+        measure.edge_spur_dbc(edges[:20], 50e6, 0.0, 1.0)
+    with pytest.raises(ValueError, match="need at least 8"):
+        measure.edge_spur_dbc(edges, 50e6, 2.0, 3.0)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.edge_spur_dbc(np.append(edges, math.nan), 50e6, 0.0, 1.0)
+    with pytest.raises(ValueError, match="repeated"):
+        measure.edge_spur_dbc(np.append(edges, edges[5]), 50e6, 0.0, 1.0)
+    with pytest.raises(ValueError, match="f_ref"):
+        measure.edge_spur_dbc(edges, 0.0, 0.0, 1.0)
+
+
+# decay_alpha and model_gap_pct
+def decay(alpha, start, periods):
+    return start * (1 - alpha) ** np.arange(periods)
+
+
+def test_decay_alpha_known():
+    assert measure.decay_alpha(decay(0.13, -800 * PS, 10), 10 * PS) == pytest.approx(0.13, rel=1e-9)
+    assert measure.decay_alpha(decay(0.26, 800 * PS, 10), 10 * PS) == pytest.approx(0.26, rel=1e-9)
+
+
+def test_decay_alpha_uses_periods_above_floor():
+    e = np.append(decay(0.13, -800 * PS, 10), [3 * PS, -2 * PS, 1 * PS])
+    assert measure.decay_alpha(e, 10 * PS) == pytest.approx(0.13, rel=1e-9)
+
+
+def test_decay_alpha_rejects():
+    with pytest.raises(ValueError, match="need at least 3"):
+        measure.decay_alpha([800 * PS, 5 * PS, 1 * PS], 10 * PS)
+    with pytest.raises(ValueError, match="changes sign"):
+        measure.decay_alpha([800 * PS, -600 * PS, 400 * PS], 10 * PS)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.decay_alpha([800 * PS, math.nan, 400 * PS, 300 * PS], 10 * PS)
+
+
+def test_model_gap_equal_is_zero():
+    e = decay(0.13, -800 * PS, 10)
+    assert measure.model_gap_pct(e, e, 10 * PS) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1.25, 0.75])
+def test_model_gap_alpha_25_pct_off_fails(scale):
+    transistors = decay(0.13, -800 * PS, 11)
+    model = decay(0.13 * scale, -800 * PS, 11)
+    gap = measure.model_gap_pct(transistors, model, 10 * PS)
+    assert gap > 20
+    assert gap == pytest.approx(max(25.0, 100 * abs(((1 - 0.13 * scale) / 0.87) ** 10 - 1)), rel=1e-6)
+
+
+def test_model_gap_order_of_worst():
+    # a model off in its first period only is caught by the per-period share, in either order
+    transistors = decay(0.13, -800 * PS, 11)
+    model = transistors.copy()
+    model[2] *= 1.3
+    assert measure.model_gap_pct(transistors, model, 10 * PS) == pytest.approx(30.0, rel=1e-6)
+    model = transistors.copy()
+    model[9] *= 0.7
+    assert measure.model_gap_pct(transistors, model, 10 * PS) == pytest.approx(30.0, rel=1e-6)
+
+
+def test_model_gap_small_alpha_error_passes():
+    transistors = decay(0.13, -800 * PS, 11)
+    model = decay(0.13 * 1.05, -800 * PS, 11)
+    assert 4 < measure.model_gap_pct(transistors, model, 10 * PS) < 8
+
+
+def test_model_gap_sign_swapped_fails():
+    transistors = decay(0.13, -800 * PS, 11)
+    assert measure.model_gap_pct(transistors, -transistors, 10 * PS) >= 200
+
+
+def test_model_gap_rejects():
+    e = decay(0.13, -800 * PS, 10)
+    with pytest.raises(ValueError, match="against"):
+        measure.model_gap_pct(e, e[:-1], 10 * PS)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.model_gap_pct(e, np.append(e[:-1], math.nan), 10 * PS)
+    with pytest.raises(ValueError, match="fewer than 3"):
+        measure.model_gap_pct(e * 1e-3, e * 1e-3, 10 * PS)

@@ -288,3 +288,99 @@ def loop_bandwidth(alpha, fref):
 def _check_alpha(alpha):
     if not (isinstance(alpha, (int, float, np.floating, np.integer)) and 0.0 < alpha < 1.0):
         raise ValueError(f"alpha = {alpha!r} is outside (0, 1)")
+
+
+# free-running frequency over a span
+def mean_frequency(t, v, level, t0, t1):
+    if not t0 < t1:
+        raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
+    t, v = _waveform(t, v)
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"[{t0!r}, {t1!r}] s is not inside the simulated [{t[0]!r}, {t[-1]!r}] s")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= t0) & (rises <= t1)]
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising crossings in [{t0!r}, {t1!r}] s, need at least 3")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+# ring edges between window openings
+def window_edge_counts(t_fb, t_open):
+    t_fb = _edge_times(t_fb, "t_fb")
+    t_open = _edge_times(t_open, "t_open")
+    if t_open.size < 2:
+        raise ValueError(f"{t_open.size} window openings, need at least 2")
+    return np.array([np.count_nonzero((t_fb >= start) & (t_fb < end))
+                     for start, end in zip(t_open[:-1], t_open[1:])])
+
+
+# reference spur from edge timing
+def edge_spur_dbc(t_edges, f_ref, t0, t1):
+    """Sideband at f_ref from the first harmonic of the edges' deviation from an even grid."""
+    f_ref = _positive(f_ref, "f_ref")
+    if not t0 < t1:
+        raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
+    edges = _edge_times(t_edges, "t_edges")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if edges.size and (edges[-1] - edges[0]) * f_ref < 2:
+        raise ValueError("the edges span less than two reference periods")
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} edges in [{t0!r}, {t1!r}] s, need at least 8")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("repeated edge times")
+
+    # The grid and the harmonic are fitted together, so a span that is not a whole number of
+    # reference periods does not leak the grid's slope into the harmonic.
+    index = np.arange(edges.size, dtype=float)
+    phase = 2 * math.pi * f_ref * edges
+    basis = np.column_stack([np.ones_like(index), index, np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    period = solution[1]
+    if period <= 0:
+        raise ValueError("the edges do not advance")
+    amplitude = math.hypot(solution[2], solution[3])
+    if amplitude == 0:
+        raise ValueError("no deviation at the reference frequency")
+    return 20 * math.log10(math.pi * amplitude / period)
+
+
+# decay of a step response
+def decay_alpha(e, floor):
+    """Share of the error removed each period, fitted to the periods whose error is above floor."""
+    floor = _positive(floor, "floor")
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1:
+        raise ValueError("e must be a one-dimensional array")
+    if np.any(~np.isfinite(e)):
+        raise ValueError("e holds NaN or infinite values")
+    used = np.flatnonzero(np.abs(e) >= floor)
+    if used.size < 3:
+        raise ValueError(f"{used.size} periods with an error of at least {floor!r} s, need at least 3")
+    if np.any(np.sign(e[used]) != np.sign(e[used[0]])):
+        raise ValueError("the error changes sign above the floor; a decay does not describe it")
+    slope = np.polyfit(used.astype(float), np.log(np.abs(e[used])), 1)[0]
+    return 1.0 - math.exp(slope)
+
+
+def model_gap_pct(e_transistor, e_model, floor):
+    """Larger of each period's gap as a share of that period's error and the gap in decay."""
+    floor = _positive(floor, "floor")
+    e_transistor = np.asarray(e_transistor, dtype=float)
+    e_model = np.asarray(e_model, dtype=float)
+    if e_transistor.ndim != 1 or e_model.ndim != 1:
+        raise ValueError("both step responses must be one-dimensional arrays")
+    if e_transistor.size != e_model.size:
+        raise ValueError(f"{e_transistor.size} transistor periods against {e_model.size} model periods")
+    if np.any(~np.isfinite(e_transistor)) or np.any(~np.isfinite(e_model)):
+        raise ValueError("a step response holds NaN or infinite values")
+
+    used = np.abs(e_transistor) >= floor
+    if np.count_nonzero(used) < 3:
+        raise ValueError(f"fewer than 3 periods with an error of at least {floor!r} s")
+    per_period = np.max(np.abs(e_model[used] - e_transistor[used]) / np.abs(e_transistor[used]))
+    alpha_transistor = decay_alpha(e_transistor, floor)
+    alpha_model = decay_alpha(e_model, floor)
+    if alpha_transistor <= 0:
+        raise ValueError(f"the transistor error does not decay (alpha {alpha_transistor:.4f})")
+    decay = abs(alpha_model - alpha_transistor) / alpha_transistor
+    return 100.0 * max(per_period, decay)
