@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: band choice by short ring runs, pump gain, then the whole core from the fast preset."""
+"""Closed-loop bench, split: a settling run with ring and seldiv stand-ins, start and lock runs on transistors."""
 import argparse
 import csv
 import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 FREF = 50e6
 TARGET_HZ = 800e6
@@ -35,9 +37,12 @@ STAND_INS = {
 }
 
 
+class BenchError(Exception):
+    pass
+
+
 def fail(message):
-    print(f"loop bench: {message}", file=sys.stderr)
-    sys.exit(1)
+    raise BenchError(message)
 
 
 def environment():
@@ -67,7 +72,7 @@ def subckts(text):
     return blocks, outside
 
 
-def cell_library(netlist_path, behavioural, workdir):
+def cell_library(netlist_path, behavioural, workdir, name="library"):
     """The cells' netlist, with the named blocks swapped for their stand-ins."""
     text = pathlib.Path(netlist_path).read_text()
     blocks, outside = subckts(text)
@@ -86,17 +91,21 @@ def cell_library(netlist_path, behavioural, workdir):
         if verilog:
             target = workdir / verilog.replace(".v", ".vvp")
             run(["iverilog", "-g2012", "-o", str(target), str(BEHAVIOURAL / verilog)], workdir)
-    path = workdir / "library.spice"
+    path = workdir / f"{name}.spice"
     path.write_text("\n".join(kept) + "\n")
     has_stages = any(name == "vco_stage" for name, _ in blocks)
     return path, ROOT / "spice" / "ring.spice" if has_stages else BEHAVIOURAL / "ring.spice"
 
 
-def fitted_ring(workdir, f_mid, kappa):
-    """The behavioural ring with the gain and frequency measured on the transistor ring."""
+def fitted_ring(workdir, points):
+    """The behavioural ring following f(VCTRL) as measured on the core deck at this corner."""
+    points = sorted(points)
+    table = ", ".join(f"{vctrl:.6f}, {freq:.9g}" for vctrl, freq in points)
     text = (BEHAVIOURAL / "ring.spice").read_text()
-    text = re.sub(r"f_mid=\S+", f"f_mid={f_mid:.6g}", text, count=1)
-    text = re.sub(r"kappa=\S+", f"kappa={kappa:.6g}", text, count=1)
+    line = f"bfreq freq 0 v = max(pwl(v(VCTRL), {table}), 1e6)"
+    text, count = re.subn(r"^bfreq .*$", line, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        fail("ring.spice has no bfreq line to fit")
     path = workdir / "ring_fitted.spice"
     path.write_text(text)
     return path
@@ -109,11 +118,29 @@ def run(command, workdir, log=None):
         fail(f"{' '.join(command)} failed (exit {result.returncode}); see {log}")
 
 
+# At most three ngspice processes at once; each one's CPU time is kept by deck name.
+SLOTS = threading.Semaphore(3)
+CPU_S = {}
+PRINT_LOCK = threading.Lock()
+
+
+def say(line):
+    with PRINT_LOCK:
+        print(line, flush=True)
+
+
 def ngspice(deck_text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    run(["ngspice", "-b", str(deck)], workdir, log)
+    with SLOTS, open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_S[name] = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        fail(f"{name}: ngspice exited with {process.returncode}; see {log}")
     text = log.read_text(errors="replace")
 
     # The Icarus shim of the behavioural select generator reports each step ngspice takes back
@@ -121,7 +148,7 @@ def ngspice(deck_text, name, workdir):
     reversal = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
     reversals = len(re.findall(reversal, text))
     if reversals:
-        print(f"note: {name}: the Icarus shim took back {reversals} steps")
+        say(f"note: {name}: the Icarus shim took back {reversals} steps")
     judged = re.sub(reversal, "", text)
     for pattern in (r"error", r"Timestep too small", r"simulation\(s\) aborted"):
         if re.search(pattern, judged, re.IGNORECASE):
@@ -244,89 +271,477 @@ def pump_gain(env, library, ring, band, workdir):
     return icp, c_loop, float(match.group(1))
 
 
-def main_deck(env, library, ring, band, nsel, periods, t_inject, v_start):
-    vdd = float(env["SIGNOFF_VDD"])
-    t_stop = t_inject + periods / FREF
+# split runs
+M_SEARCH = 128
+T_STEP = 25e-12
+T_EDGE = 100e-12
+T_RSTB = 2e-9
+T_INJECT = 12e-9
+T_REF_DELAY = 5e-9
+T_FIRST_REF = T_REF_DELAY + 1 / FREF
+FREE_START = 5.5e-9
+PERIODS = {"settling": 40, "start_n18": 10, "start_n12": 6, "lock": 12}
+N_LOCK = 16
+OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
+
+
+def ports_of(text, cell):
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() in (".subckt", "**.subckt") and words[1].lower() == cell:
+            return [word for word in words[2:] if "=" not in word]
+    fail(f"no .subckt {cell}")
+
+
+def preset_levels(ports, code):
+    """Preset pins for a code: None is off, 0 mid, 1 to 7 step towards fast."""
+    if "PRESET_EN" in ports:
+        levels = {"preset_en": code is not None}
+        levels.update({f"preset{bit}": code is not None and bool(code >> bit & 1) for bit in range(3)})
+        return levels, range(8)
+
+    # the pump before its coded preset: mid or one fast tap
+    return {"vcp0": code == 0, "vcp1": bool(code)}, range(2)
+
+
+class Context:
+    def __init__(self, env, workdir):
+        self.env = env
+        self.workdir = workdir
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env["SIGNOFF_CORNER"]
+        self.ports = ports_of((ROOT / "spice" / "mdll_core.spice").read_text(), "mdll_core")
+        self.results = {}
+        self.lock = threading.Lock()
+
+    def figure(self, run, name, value, digits=2):
+        with self.lock:
+            self.results.setdefault(run, []).append(f"{name} = {value:.{digits}f}")
+
+    def note(self, run, text):
+        with self.lock:
+            self.results.setdefault(run, []).append(f"note: {text}")
+
+    def measured(self, run, name, measurement, digits=2):
+        try:
+            value = measurement()
+        except ValueError as problem:
+            self.note(run, f"{name} not measured: {problem}")
+            return None
+        self.figure(run, name, value, digits)
+        return value
+
+
+def source(name, level_before, level_after, vdd, t_switch):
+    before, after = (vdd if level_before else 0), (vdd if level_after else 0)
+    if t_switch is None or before == after:
+        return f"v{name} {name}_src 0 {before}"
+    return f"v{name} {name}_src 0 pwl(0 {before} {t_switch} {before} {t_switch + T_EDGE} {after})"
+
+
+def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, preset_code,
+              v_start, hold_vctrl, saves, data):
+    vdd = ctx.vdd
     steady = {f"band{bit}": band >> bit & 1 for bit in range(4)}
     steady.update({f"nsel{bit}": nsel >> bit & 1 for bit in range(3)})
     steady.update({f"trim{bit}": 0 for bit in range(6)})
-    steady.update({"acq": 1, "cp_en": 1, "bypass": 0, "los": 0, "hold": 1, "enb": 0, "vcp0": 0})
-    lines = [preamble(env, library, ring),
+    steady.update({"acq": acq, "cp_en": cp_en, "bypass": 0, "los": 0, "hold": 1, "enb": 0})
+    before, _ = preset_levels(ctx.ports, preset_code)
+    after, _ = preset_levels(ctx.ports, None)
+
+    lines = [preamble(ctx.env, library, ring),
              f".include {ROOT / 'spice' / 'mdll_core.spice'}",
              "vdd vdd 0 {vdd}",
              # reference: 50 MHz, 100 ps edges, through 500 ohm
-             f"vref refsrc 0 pulse(0 {vdd} 5n 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})",
+             f"vref refsrc 0 pulse(0 {vdd} {T_REF_DELAY} 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})",
              "rref refsrc ref_in 500"]
-    for name, level in steady.items():
-        lines += [f"v{name} {name}_src 0 {vdd if level else 0}", f"r{name} {name}_src {name} 1k"]
-    edge = 100e-12
-    lines += [f"vrstb rstb_src 0 pwl(0 0 10n 0 {10e-9 + edge} {vdd})", "rrstb rstb_src rstb 1k",
-              f"vinj inj_en_src 0 pwl(0 0 {t_inject} 0 {t_inject + edge} {vdd})", "rinj inj_en_src inj_en 1k",
-              f"vcp1 vcp1_src 0 pwl(0 {vdd} {t_inject} {vdd} {t_inject + edge} 0)", "rvcp1 vcp1_src vcp1 1k",
-              "xcore ref_in clk_out band0 band1 band2 band3 nsel0 nsel1 nsel2",
-              "+ trim0 trim1 trim2 trim3 trim4 trim5 inj_en acq cp_en vcp0 vcp1 bypass los rstb hold enb",
-              "+ div miss sign ldet vctrl vdd 0 mdll_core",
-              "cload clk_out 0 200f",
-              # ring kicked off its DC point, and the duty corrector's integrator and average at mid
-              f".ic v(vctrl)={v_start} v(xcore.x1p)=0 v(xcore.x1n)={vdd}"
-              f" v(xcore.xdcc.vc)=0.57 v(xcore.xdcc.avg)={vdd / 2}",
-              *CONTROL,
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save v(xcore.x3p) v(xcore.x3n) v(xcore.refdp) v(xcore.refdn) v(xcore.sel) v(vctrl)"
-              " v(clk_out) i(vdd) v(vdd)",
-              f"tran 25p {t_stop} 0 25p",
-              "wrdata loop.dat v(xcore.x3p)-v(xcore.x3n) v(xcore.refdp)-v(xcore.refdn) v(xcore.sel)"
-              " v(vctrl) v(clk_out) i(vdd) v(vdd)",
+    for port in ctx.ports:
+        name = port.lower()
+        if port in OUTPUTS:
+            continue
+        if name == "rstb":
+            lines.append(source(name, 0, 1, vdd, T_RSTB))
+        elif name == "inj_en":
+            lines.append(source(name, 0, t_inject is not None, vdd, t_inject))
+        elif name in before:
+            lines.append(source(name, before[name], after[name], vdd, t_inject))
+        elif name in steady:
+            lines.append(source(name, steady[name], steady[name], vdd, None))
+        else:
+            fail(f"no level for the core's input {port}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += ["xcore " + " ".join(port.lower() if port not in ("VSS",) else "0" for port in ctx.ports)
+              + " mdll_core",
+              "cload clk_out 0 200f"]
+    ic = f".ic v(xcore.x1p)=0 v(xcore.x1n)={vdd} v(xcore.xdcc.vc)=0.57 v(xcore.xdcc.avg)={vdd / 2}"
+    if hold_vctrl:
+        lines.append(f"vforce vctrl 0 {v_start}")
+    else:
+        ic += f" v(vctrl)={v_start}"
+    lines += [ic, *CONTROL, "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran {T_STEP} {t_stop} 0 {T_STEP}",
+              f"wrdata {data} " + " ".join(saves),
               ".endc", ".end", ""]
-    return "\n".join(lines), t_stop
+    return "\n".join(lines)
 
 
-def figures(workdir, vdd, nsel, t_inject, t_stop):
-    table = measure.read_table(workdir / "loop.dat")
-    names = [name for name in table.keys() if name != "time"]
-    t = table["time"]
-    x3, refd, sel, vctrl, clk_out, i_vdd, v_vdd = (table[name] for name in names)
-    n = 12 + nsel
-
-    t_fb = measure.crossings(t, x3, 0.0, "rise")
-    t_ref = measure.crossings(t, refd, 0.0, "rise")
-    t_open = measure.crossings(t, sel, vdd / 2, "rise")
-    t_close = measure.crossings(t, sel, vdd / 2, "fall")
-    t_close = t_close[t_close > t_open[0]] if len(t_open) else t_close
-    errors = measure.window_errors(t_ref, t_fb, t_open, t_close)
-
-    # the first, aligned window waits for the reference, which is no phase error
-    with open(workdir / "lock.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["k", "t_us", "e_ps", "vctrl_v"])
-        for k, (opened, e) in enumerate(zip(t_open, errors)):
-            if k > 0:
-                writer.writerow([k, f"{opened * 1e6:.5f}", f"{e * 1e12:.2f}",
-                                 f"{vctrl[t.searchsorted(opened)]:.4f}"])
-
-    print(f"windows = {len(errors)}")
-    print(f"aligned_wait_ps = {-errors[0] * 1e12:.1f}")
-    print(f"start_error_ps = {errors[1] * 1e12:.1f}")
-
-    # alpha seen by the loop: the share of the error removed each period, while it is large
-    ratios = [1 - later / earlier for earlier, later in zip(errors[1:], errors[2:])
-              if abs(earlier) > 100e-12 and math.isfinite(earlier) and math.isfinite(later)]
-    if ratios:
-        print(f"alpha_settling = {sorted(ratios)[len(ratios) // 2]:.4f}")
-    # a figure that can't be measured is left out, so its row fails as not measured
-    period = 1 / (n * FREF)
-    report("lock_error_ps", lambda: measure.lock_error(errors, 10) * 1e12)
-    report("min_pulse_pct", lambda: measure.min_pulse_pct(t, clk_out, vdd / 2, period, t_inject))
-    t_last = t_stop - 10 / FREF
-    return measure.mean_power(t, v_vdd, i_vdd, t_last, t_stop), vctrl[-1]
-
-
-def report(name, measurement):
+# free-running core deck: INJ_EN low, pump off, VCTRL held
+def free_run(ctx, library, ring, band, nsel, vctrl, name):
+    t_stop = FREE_START + 1 / FREF + 2.5e-9
+    deck = core_deck(ctx, library, ring, band, nsel, acq=1, cp_en=0, t_stop=t_stop, t_inject=None,
+                     preset_code=None, v_start=vctrl, hold_vctrl=True,
+                     saves=["v(xcore.x3p)", "v(xcore.x3n)"], data=f"{name}.dat")
+    ngspice(deck, name, ctx.workdir)
+    table = measure.read_table(ctx.workdir / f"{name}.dat")
     try:
-        print(f"{name} = {measurement():.2f}")
+        return measure.mean_frequency(table["time"], table["v(xcore.x3p)"] - table["v(xcore.x3n)"],
+                                      0.0, FREE_START, FREE_START + 1 / FREF)
     except ValueError as problem:
-        print(f"note: {name} not measured: {problem}")
+        fail(f"{name}: {problem}")
+
+
+def preset_voltages(ctx, library, ring, band, nsel, tag):
+    _, codes = preset_levels(ctx.ports, None)
+    deck = core_deck(ctx, library, ring, band, nsel, acq=1, cp_en=0, t_stop=1e-9, t_inject=None,
+                     preset_code=0, v_start=VMID, hold_vctrl=False, saves=["v(vctrl)"], data="unused")
+    head = deck[:deck.index(".control")]
+    lines = [head, *CONTROL]
+    for code in codes:
+        levels, _ = preset_levels(ctx.ports, code)
+        lines += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in levels.items()]
+        lines += ["op", f"let vpreset = v(vctrl)", f"echo preset_code_{code} $&vpreset"]
+    lines += [".endc", ".end", ""]
+    text = ngspice("\n".join(lines), f"preset_{tag}", ctx.workdir)
+    voltages = []
+    for code in codes:
+        match = re.search(rf"^preset_code_{code} ([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            fail(f"preset_{tag}: no VCTRL printed for code {code}")
+        voltages.append(float(match.group(1)))
+    return voltages
+
+
+def search_code(ctx, library, ring, band, nsel, run):
+    """The first code from mid whose count over M periods reaches M + 2, as the search steps it."""
+    n = 12 + nsel
+    voltages = preset_voltages(ctx, library, ring, band, nsel, run)
+    points = []
+    for code, vctrl in enumerate(voltages):
+        freq = free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_code{code}")
+        points.append((vctrl, freq))
+        count = M_SEARCH * freq / (n * FREF)
+        ctx.note(run, f"preset code {code}: VCTRL {vctrl:.4f} V, ring {freq / 1e6:.3f} MHz, "
+                      f"count {count:.2f} over {M_SEARCH} (core deck, free run, {ctx.corner})")
+        if count >= M_SEARCH + 2:
+            ctx.figure(run, "preset_code", code, 0)
+            ctx.figure(run, "vctrl_preset_v", vctrl, 4)
+            fast = 100 * (freq / (n * FREF) - 1)
+            ctx.figure(run, "start_fast_pct", fast, 2)
+            if fast > 5:
+                ctx.note(run, f"the ring starts {fast:.1f}% fast, over the 5% the search should give; "
+                              "the band chosen at mid-compliance lies that far above N f_ref")
+            return code, vctrl, points
+    fail(f"{run}: no preset code brings the count to {M_SEARCH + 2}; the search would stop at CAL_FAIL")
+
+
+def lock_voltage(ctx, library, ring, band, nsel, points, slows_with_vctrl, run):
+    """VCTRL where the free-running core deck runs at N f_ref, by secant steps."""
+    target = (12 + nsel) * FREF
+    points = list(points)
+    if len(points) < 2:
+        vctrl = points[0][0] + (0.05 if (points[0][1] > target) == slows_with_vctrl else -0.05)
+        points.append((vctrl, free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_0")))
+    for step in range(1, 6):
+        (v_a, f_a), (v_b, f_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+        if abs(f_a / target - 1) < 1e-4:
+            return v_a, f_a, points
+        if f_a == f_b:
+            fail(f"{run}: the ring's frequency does not move with VCTRL")
+        vctrl = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
+        vctrl = min(max(vctrl, 0.2), ctx.vdd - 0.2)
+        if min(abs(vctrl - point[0]) for point in points) < 1e-5:
+            break
+        points.append((vctrl, free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_{step}")))
+    v_a, f_a = min(points, key=lambda point: abs(point[1] - target))
+    ctx.note(run, f"the secant left the ring {100 * (f_a / target - 1):+.4f}% off N f_ref")
+    return v_a, f_a, points
+
+
+def first_error(ctx, library, ring, band, nsel, vctrl, name):
+    """Error in the window after the aligned one, with the pump off and VCTRL held."""
+    t_stop = T_FIRST_REF + 1 / FREF + 2e-9
+    deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
+                     preset_code=None, v_start=vctrl, hold_vctrl=True, saves=LOOP_SAVES[:5],
+                     data=f"{name}.dat")
+    ngspice(deck, name, ctx.workdir)
+    table = measure.read_table(ctx.workdir / f"{name}.dat")
+    t = table["time"]
+    t_open = measure.crossings(t, table["v(xcore.sel)"], ctx.vdd / 2, "rise")
+    t_close = measure.crossings(t, table["v(xcore.sel)"], ctx.vdd / 2, "fall")
+    if t_open.size < 2:
+        fail(f"{name}: {t_open.size} windows opened, the aligned one and the next are needed")
+    errors = measure.window_errors(
+        measure.crossings(t, table["v(xcore.refdp)"] - table["v(xcore.refdn)"], 0.0, "rise"),
+        measure.crossings(t, table["v(xcore.x3p)"] - table["v(xcore.x3n)"], 0.0, "rise"),
+        t_open, t_close[t_close > t_open[0]])
+    if errors.size < 2 or not np.isfinite(errors[1]):
+        fail(f"{name}: the window after the aligned one has no error")
+    return errors[1]
+
+
+def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
+    """VCTRL whose first window after the aligned one has no error, from the free-running estimate.
+
+    The ring under injection need not run as it runs free at the same VCTRL (the deselected mux
+    input and the two mux paths differ), so the free-running lock point is refined on the window
+    error itself, still with the pump off and VCTRL held.
+    """
+    gain = (1 if slows_with_vctrl else -1) * kappa / FREF
+    points = []
+    vctrl = v_free
+    for step in range(4):
+        error = first_error(ctx, library, ring, band, nsel, vctrl, f"first_{run}_{step}")
+        points.append((vctrl, error))
+        ctx.note(run, f"first error {error * 1e12:+.1f} ps at VCTRL {vctrl:.5f} V (core deck, pump off, "
+                      f"VCTRL held, {ctx.corner})")
+        if abs(error) < 3e-12:
+            break
+        if len(points) == 1:
+            vctrl = vctrl - error / gain
+        else:
+            (v_a, e_a), (v_b, e_b) = sorted(points, key=lambda point: abs(point[1]))[:2]
+            if e_a == e_b:
+                break
+            vctrl = v_a - e_a * (v_b - v_a) / (e_b - e_a)
+        vctrl = min(max(vctrl, 0.2), ctx.vdd - 0.2)
+    return min(points, key=lambda point: abs(point[1]))
+
+
+def pump_at(ctx, library, ring, band, vctrl):
+    """Pump currents up and down with VCTRL held at the lock point, and the loop capacitance."""
+    text = pathlib.Path(library).read_text()
+    ports = ports_of(text, "cp")
+    preset, _ = preset_levels(ports, None)
+
+    def deck(up, dn, cp_en, tail):
+        levels = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+        levels.update({f"trim{bit}": 0 for bit in range(6)})
+        levels.update(preset)
+        levels.update({"cp_en": cp_en, "los": 0, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+        lines = [preamble(ctx.env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
+        nets = {"IB": "ibp", "VCTRL": "vctrl", "VDD": "vdd", "VSS": "0"}
+        for port in ports:
+            if port in nets:
+                continue
+            if port.lower() not in levels:
+                fail(f"no level for the pump's input {port}")
+            lines.append(f"v{port.lower()} {port.lower()} 0 {ctx.vdd if levels[port.lower()] else 0}")
+        lines.append("xcp " + " ".join(nets.get(port, port.lower()) for port in ports) + " cp")
+        return "\n".join(lines + tail + [".endc", ".end", ""])
+
+    currents = []
+    for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+        text = ngspice(deck(up, dn, 1, [f"vforce vctrl 0 {vctrl}", *CONTROL, "op",
+                                        "let ipump = i(vforce)", "echo pump_current $&ipump"]),
+                       f"pump_{name}", ctx.workdir)
+        match = re.search(r"^pump_current ([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            fail(f"pump_{name}: no current printed")
+        currents.append(abs(float(match.group(1))))
+
+    # capacitance: pump off, a known 10 uA into VCTRL, across the lock point
+    v_from = vctrl - 0.03
+    ngspice(deck(0, 0, 0, ["iramp 0 vctrl 10u", f".ic v(vctrl)={v_from}", *CONTROL,
+                           "set wr_singlescale", "set wr_vecnames", "tran 1n 80n 0 1n",
+                           "wrdata ramp.dat v(vctrl)"]), "pump_ramp", ctx.workdir)
+    table = measure.read_table(ctx.workdir / "ramp.dat")
+    t, v = table["time"], table["v(vctrl)"]
+    early, late = t.searchsorted(10e-9), t.searchsorted(70e-9)
+    return currents[0], currents[1], 10e-6 * (t[late] - t[early]) / (v[late] - v[early])
+
+
+# a loop run: injection from the aligned window on
+LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
+              "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
+
+
+def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
+    t_stop = T_FIRST_REF + PERIODS[run] / FREF + 6e-9
+    deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
+                     t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
+                     saves=LOOP_SAVES, data=f"{run}.dat")
+    ngspice(deck, run, ctx.workdir)
+    table = measure.read_table(ctx.workdir / f"{run}.dat")
+    t = table["time"]
+    wave = {
+        "t": t,
+        "x3": table["v(xcore.x3p)"] - table["v(xcore.x3n)"],
+        "refd": table["v(xcore.refdp)"] - table["v(xcore.refdn)"],
+        "sel": table["v(xcore.sel)"],
+        "vctrl": table["v(vctrl)"],
+        "clk_out": table["v(clk_out)"],
+        "i_vdd": table["i(vdd)"],
+        "v_vdd": table["v(vdd)"],
+        "t_stop": t_stop,
+    }
+    t_fb = measure.crossings(t, wave["x3"], 0.0, "rise")
+    t_ref = measure.crossings(t, wave["refd"], 0.0, "rise")
+    t_open = measure.crossings(t, wave["sel"], ctx.vdd / 2, "rise")
+    t_close = measure.crossings(t, wave["sel"], ctx.vdd / 2, "fall")
+    if t_open.size == 0:
+        fail(f"{run}: no window opened")
+    t_close = t_close[t_close > t_open[0]]
+    wave.update(t_fb=t_fb, t_open=t_open,
+                errors=measure.window_errors(t_ref, t_fb, t_open, t_close))
+    ctx.figure(run, "windows", len(wave["errors"]), 0)
+    return wave
+
+
+def window_figures(ctx, run, wave, slows_with_vctrl, n):
+    errors, t_open = wave["errors"], wave["t_open"]
+    if len(errors) < 2:
+        ctx.note(run, f"only {len(errors)} windows closed")
+        return
+    ctx.figure(run, "aligned_wait_ps", -errors[0] * 1e12, 1)
+
+    # ring edges between the windows after the aligned one
+    counts = measure.window_edge_counts(wave["t_fb"], t_open[1:])
+    ctx.figure(run, "ring_edges_min", counts.min(), 0)
+    ctx.figure(run, "ring_edges_max", counts.max(), 0)
+    if np.any(counts != n):
+        ctx.note(run, f"windows without exactly N = {n} ring edges: {counts.tolist()}")
+
+    # the pump's correction in each window against the error's sign
+    vctrl_open = np.interp(t_open, wave["t"], wave["vctrl"])
+    judged = wrong = 0
+    for k in range(1, min(len(errors), len(t_open) - 1)):
+        if not np.isfinite(errors[k]) or abs(errors[k]) < 10e-12:
+            continue
+        step = vctrl_open[k + 1] - vctrl_open[k]
+        wanted = -np.sign(errors[k]) if slows_with_vctrl else np.sign(errors[k])
+        judged += 1
+        wrong += np.sign(step) != wanted
+    if judged:
+        ctx.figure(run, "wrong_corrections", wrong, 0)
+    else:
+        ctx.note(run, "correction sign not judged: no window with an error of 10 ps or more")
+
+
+def write_lock_csv(path, runs):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["run", "k", "t_us", "e_ps", "vctrl_v"])
+        for run, wave in runs:
+            for k, (opened, e) in enumerate(zip(wave["t_open"], wave["errors"])):
+                if k > 0 and np.isfinite(e):
+                    writer.writerow([run, k, f"{opened * 1e6:.5f}", f"{e * 1e12:.2f}",
+                                     f"{np.interp(opened, wave['t'], wave['vctrl']):.4f}"])
+
+
+def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
+    run = f"start_n{12 + nsel}"
+    band = bands[12 + nsel]
+    code, vctrl, _ = search_code(ctx, transistors, ring, band, nsel, run)
+    wave = loop_run(ctx, transistors, ring, band, nsel, run, acq=1, preset_code=code, v_start=vctrl)
+    n = 12 + nsel
+    window_figures(ctx, run, wave, slows_with_vctrl, n)
+    for k, e in enumerate(wave["errors"][1:], start=1):
+        if np.isfinite(e):
+            ctx.figure(run, f"e_ps_{k:02d}", e * 1e12, 1)
+    if len(wave["errors"]) > 1:
+        ctx.figure(run, "start_error_ps", wave["errors"][1] * 1e12, 1)
+    ctx.measured(run, "min_pulse_pct", lambda: measure.min_pulse_pct(
+        wave["t"], wave["clk_out"], ctx.vdd / 2, 1 / (n * FREF), T_INJECT))
+    return wave
+
+
+def lock_branch(ctx, transistors, stand_in_library, ring, bands, slows_with_vctrl, pool):
+    nsel = N_LOCK - 12
+    band = bands[N_LOCK]
+    code, v_preset, points = search_code(ctx, transistors, ring, band, nsel, "settling")
+    v_lock, f_lock, points = lock_voltage(ctx, transistors, ring, band, nsel, points,
+                                          slows_with_vctrl, "lock")
+    ctx.figure("lock", "vctrl_free_v", v_lock, 4)
+    ctx.figure("lock", "f_free_offset_pct", 100 * (f_lock / (N_LOCK * FREF) - 1), 4)
+    near = sorted(points, key=lambda point: abs(point[0] - v_lock))[:2]
+    kappa = abs((near[0][1] - near[1][1]) / (near[0][0] - near[1][0])) / f_lock
+
+    # stand-in ring on the transistor ring's own curve, checked at the lock point
+    fitted = fitted_ring(ctx.workdir, points)
+    f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_lock, "free_stand_in")
+    ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_lock - 1), 4)
+    if abs(f_stand_in / f_lock - 1) > 2e-4:
+        ctx.note("settling", "the stand-in ring is more than 0.02% off the transistor ring at the lock point")
+    settling = pool.submit(loop_run, ctx, stand_in_library, fitted, band, nsel, "settling", acq=1,
+                           preset_code=code, v_start=v_preset)
+
+    v_start, error = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl, "lock")
+    ctx.figure("lock", "vctrl_lock_v", v_start, 4)
+    ctx.figure("lock", "calibrated_first_error_ps", error * 1e12, 1)
+    lock = pool.submit(loop_run, ctx, transistors, ring, band, nsel, "lock", acq=0, preset_code=None,
+                       v_start=v_start)
+
+    # predicted alpha: kappa at the lock voltage, the pump where it sits, the measured capacitance
+    icp_up, icp_dn, c_loop = pump_at(ctx, transistors, ring, band, v_start)
+    icp = icp_up if slows_with_vctrl else icp_dn
+    ctx.figure("settling", "kappa_lock_per_v", kappa, 4)
+    ctx.figure("settling", "icp_up_ua", icp_up * 1e6, 2)
+    ctx.figure("settling", "icp_dn_ua", icp_dn * 1e6, 2)
+    ctx.figure("settling", "c_loop_pf", c_loop * 1e12, 3)
+    ctx.measured("settling", "alpha_predicted", lambda: measure.loop_alpha(kappa, icp, c_loop, FREF), 4)
+    return lock, settling
+
+
+def settling_figures(ctx, wave, slows_with_vctrl):
+    run = "settling"
+    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK)
+    errors = wave["errors"][1:]
+    if errors.size:
+        ctx.figure(run, "start_error_ps", errors[0] * 1e12, 1)
+    ctx.measured(run, "alpha_settling", lambda: measure.decay_alpha(errors[np.isfinite(errors)], 20e-12), 4)
+    ctx.figure(run, "vctrl_settled_v", wave["vctrl"][-1], 4)
+    tail = errors[-5:]
+    if tail.size == 5 and np.all(np.isfinite(tail)):
+        ctx.figure(run, "settled_error_ps", float(np.mean(tail)) * 1e12, 1)
+        if np.max(np.abs(tail)) > 20e-12:
+            ctx.note(run, f"e has not settled within {PERIODS[run]} periods")
+    else:
+        ctx.note(run, "settled_error_ps not measured: the last five windows are not all complete")
+
+
+def lock_figures(ctx, wave, slows_with_vctrl):
+    run = "lock"
+    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK)
+    errors = wave["errors"][1:]
+    if errors.size and np.isfinite(errors[0]):
+        ctx.figure(run, "first_error_ps", errors[0] * 1e12, 1)
+        if abs(errors[0]) >= 10e-12:
+            ctx.note(run, "the first error is 10 ps or more, so the run does not start in lock")
+    ctx.measured(run, "lock_error_ps", lambda: measure.lock_error(errors, 10) * 1e12)
+    tail = errors[-10:]
+    if tail.size == 10 and np.all(np.isfinite(tail)):
+        ctx.figure(run, "static_mux_ps", float(np.mean(tail)) * 1e12, 1)
+    t_stop = wave["t_stop"]
+    t_from = t_stop - 10 / FREF
+    rises = measure.crossings(wave["t"], wave["clk_out"], ctx.vdd / 2, "rise")
+    ctx.measured(run, "spur_dbc", lambda: measure.edge_spur_dbc(rises, FREF, t_from, t_stop))
+    return ctx.measured(run, "analog_power_mw", lambda: measure.mean_power(
+        wave["t"], wave["v_vdd"], wave["i_vdd"], t_from, t_stop) * 1e3, 3)
+
+
+def model_comparison(ctx, wave):
+    run = "start_n18"
+    try:
+        import model  # noqa: F401
+        step_response = model.step_response
+    except (ImportError, AttributeError):
+        ctx.note(run, "model_error_pct not measured: the model's step response is not in benches/model.py yet")
+        return
+    errors = wave["errors"][1:]
+    response = step_response(None, errors[0], 6, len(errors), ctx.workdir)
+    ctx.measured(run, "model_error_pct", lambda: measure.model_gap_pct(errors, response, 20e-12))
 
 
 def logic_power_w():
@@ -340,51 +755,105 @@ def logic_power_w():
     return float(match.group(1))
 
 
+RUN_TITLES = {
+    "bands": "band choice, ring with its converters, transistors",
+    "start_n18": "start run, transistors, N = 18, from the searched preset code through the aligned window",
+    "start_n12": "start run, transistors, N = 12, from the searched preset code through the aligned window",
+    "lock": "lock run, transistors, N = 16, LOCKED codes, TRIM 0, from the lock VCTRL of the core deck",
+    "settling": "settling run, N = 16, ring and seldiv stand-ins fitted on the core deck, other blocks transistors",
+}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="blocks replaced by their stand-ins, comma separated")
-    parser.add_argument("--periods", type=int, default=35, help="reference periods after injection starts")
-    parser.add_argument("--nsel", type=int, default=4, help="N = 12 + NSEL")
-    args = parser.parse_args()
+    parser.parse_args()
     env = environment()
     workdir = pathlib.Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(env["SIGNOFF_VDD"])
-    behavioural = {name.strip() for name in args.behavioural.split(",") if name.strip()}
-    if behavioural:
-        print(f"note: behavioural stand-ins for {', '.join(sorted(behavioural))}")
+    ctx = Context(env, workdir)
+    problems = []
 
-    library, ring = cell_library(env["SIGNOFF_NETLIST"], behavioural, workdir)
-    band, f_band, kappa, slows_with_vctrl = choose_band(env, library, ring, workdir)
-    if not slows_with_vctrl:
-        fail("the ring speeds up as VCTRL rises; the pump's polarity assumes the opposite")
-    icp, c_loop, v_fast = pump_gain(env, library, ring, band, workdir)
-    alpha = measure.loop_alpha(kappa, icp, c_loop, FREF)
-    print(f"band = {band}")
-    print(f"f_band_mhz = {f_band / 1e6:.2f}")
-    print(f"kappa_per_v = {kappa:.4f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"c_loop_pf = {c_loop * 1e12:.3f}")
-    print(f"vctrl_fast_v = {v_fast:.3f}")
-    print(f"alpha = {alpha:.4f}")
-    print(f"loop_bw_mhz = {measure.loop_bandwidth(alpha, FREF) / 1e6:.3f}")
+    try:
+        transistors, ring = cell_library(env["SIGNOFF_NETLIST"], set(), workdir)
+        stand_in_library, _ = cell_library(env["SIGNOFF_NETLIST"], {"seldiv"}, workdir, "stand_ins")
+        band, f_band, _, slows_with_vctrl = choose_band(env, transistors, ring, workdir)
+        if not slows_with_vctrl:
+            fail("the ring speeds up as VCTRL rises; the pump's polarity assumes the opposite")
+        freqs = [ring_frequency(workdir / f"band_{code}.dat") for code in range(16)]
+        bands = {n: min(range(16), key=lambda code: abs(freqs[code] - n * FREF)) for n in (12, 16, 18)}
+        for n, code in bands.items():
+            ctx.figure("bands", f"band_n{n}", code, 0)
+    except BenchError as problem:
+        print(f"loop bench: {problem}", file=sys.stderr)
+        sys.exit(1)
 
-    t_inject = 25e-9
-    if "ring" in behavioural:
-        ring = fitted_ring(workdir, f_band, kappa)
-    deck, t_stop = main_deck(env, library, ring, band, args.nsel, args.periods, t_inject, v_fast)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice(deck, "loop", workdir)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    analog_w, vctrl_end = figures(workdir, vdd, args.nsel, t_inject, t_stop)
-    print(f"vctrl_end_v = {vctrl_end:.4f}")
-    print(f"analog_power_mw = {analog_w * 1e3:.3f}")
-    logic_w = logic_power_w()
-    if logic_w is None:
-        print("note: power_mw is not printed because the flow's logic power at typical is not there yet")
+    # three ngspice processes at most, the long runs side by side
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
+        start_12 = pool.submit(start_branch, ctx, transistors, ring, bands, 0, slows_with_vctrl)
+        branch = pool.submit(lock_branch, ctx, transistors, stand_in_library, ring, bands,
+                             slows_with_vctrl, pool)
+        outcome = {}
+        for name, future in (("start_n18", start_18), ("start_n12", start_12)):
+            try:
+                outcome[name] = future.result()
+            except BenchError as problem:
+                problems.append(str(problem))
+        try:
+            lock, settling = branch.result()
+            for name, future in (("lock", lock), ("settling", settling)):
+                try:
+                    outcome[name] = future.result()
+                except BenchError as problem:
+                    problems.append(str(problem))
+        except BenchError as problem:
+            problems.append(str(problem))
+
+    analog_mw = None
+    try:
+        if "start_n18" in outcome:
+            model_comparison(ctx, outcome["start_n18"])
+        if "settling" in outcome:
+            settling_figures(ctx, outcome["settling"], slows_with_vctrl)
+        if "lock" in outcome:
+            analog_mw = lock_figures(ctx, outcome["lock"], slows_with_vctrl)
+        write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("settling", "lock")
+                                              if name in outcome])
+        logic_w = logic_power_w()
+    except BenchError as problem:
+        problems.append(str(problem))
+        logic_w = None
+
+    # the runt row takes the shorter pulse of the two start runs
+    pulses = [float(line.split("=")[1]) for name in ("start_n18", "start_n12")
+              for line in ctx.results.get(name, []) if line.startswith("min_pulse_pct =")]
+    for run in ("bands", "start_n18", "start_n12", "settling", "lock"):
+        print(f"# run {run}: {RUN_TITLES[run]}, {ctx.corner}, schematic")
+        for line in ctx.results.get(run, []):
+            if line.startswith("min_pulse_pct ="):
+                line = line.replace("min_pulse_pct", f"min_pulse_pct_n{run[-2:]}", 1)
+            print(line)
+    if len(pulses) == 2:
+        print("# min_pulse_pct: the shorter of the two start runs")
+        print(f"min_pulse_pct = {min(pulses):.2f}")
     else:
-        print(f"power_mw = {(analog_w + logic_w) * 1e3:.3f}")
-    print(f"cpu_s_loop = {cpu:.0f}")
+        print("note: min_pulse_pct not printed: a start run gave no pulse figure")
+    if analog_mw is not None and logic_w is None:
+        print("note: power_mw is not printed because the flow's logic power at typical is not there yet")
+    elif analog_mw is not None:
+        print(f"power_mw = {analog_mw + logic_w * 1e3:.3f}")
+
+    # CPU time of each run; the rest are the short free runs and block decks
+    print("# CPU time of each ngspice process, user and system")
+    for run in ("settling", "start_n18", "start_n12", "lock"):
+        if run in CPU_S:
+            print(f"cpu_s_{run} = {CPU_S[run]:.0f}")
+    others = sum(cpu for name, cpu in CPU_S.items() if name not in PERIODS)
+    print(f"cpu_s_calibration = {others:.0f}")
+    for problem in problems:
+        print(f"loop bench: {problem}", file=sys.stderr)
+    if problems:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -299,18 +299,28 @@ def test_loop_alpha_rejects():
 
 # mean_frequency
 def test_mean_frequency_counts_span():
-    t = np.linspace(0, 20 * NS, 20001)
+    t = np.linspace(0, 30 * NS, 30001)
     v = np.sin(2 * math.pi * 800e6 * t)
-    assert measure.mean_frequency(t, v, 0.0, 5 * NS, 20 * NS) == pytest.approx(800e6, rel=1e-5)
+    assert measure.mean_frequency(t, v, 0.0, 5.1 * NS, 25.1 * NS) == pytest.approx(800e6, rel=1e-5)
+
+
+def test_mean_frequency_averages_a_whole_disturbance_period():
+    # the period swings 4% at 50 MHz; over 20 ns the mean is the mean rate, whatever the start
+    t = np.linspace(0, 60 * NS, 600001)
+    phase = 800e6 * t + 0.04 * 800e6 / (2 * math.pi * 50e6) * np.sin(2 * math.pi * 50e6 * t)
+    v = np.sin(2 * math.pi * phase)
+    for start in (5.0, 7.3, 11.9):
+        assert measure.mean_frequency(t, v, 0.0, start * NS, (start + 20) * NS) == pytest.approx(
+            800e6, rel=2e-5)
 
 
 def test_mean_frequency_rejects():
     t = np.linspace(0, 5 * NS, 5001)
     v = np.sin(2 * math.pi * 300e6 * t)
-    with pytest.raises(ValueError, match="need at least 3"):
+    with pytest.raises(ValueError, match="do not cover"):
         measure.mean_frequency(t, v, 0.0, 0.0, 4 * NS)
     with pytest.raises(ValueError, match="not inside"):
-        measure.mean_frequency(t, v, 0.0, 0.0, 6 * NS)
+        measure.mean_frequency(t, v, 0.0, 1 * NS, 6 * NS)
     with pytest.raises(ValueError, match="not before"):
         measure.mean_frequency(t, v, 0.0, 3 * NS, 1 * NS)
 

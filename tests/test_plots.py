@@ -35,7 +35,8 @@ def png_text(path):
     return text
 
 
-@pytest.mark.parametrize("mode, csv", [("tuning", "tuning.csv"), ("lock", "lock.csv")])
+@pytest.mark.parametrize("mode, csv", [("tuning", "tuning.csv"), ("lock", "lock.csv"),
+                                       ("lock", "lock_runs.csv")])
 def test_plot_written(tmp_path, mode, csv):
     png = tmp_path / f"{mode}.png"
     result = run(mode, CASES / csv, png, f"{mode} test")
@@ -69,3 +70,18 @@ def test_plot_usage(tmp_path):
     result = run("spectrum", CASES / "lock.csv", tmp_path / "x.png")
     assert result.returncode == 2
     assert "usage" in result.stderr
+
+
+def test_plot_lock_run_missing(tmp_path):
+    csv = tmp_path / "bad.csv"
+    csv.write_text("run,k,t_us,e_ps,vctrl_v\nsettling,1,0.04,-600,0.78\n,2,0.06,-500,0.79\n")
+    result = run("lock", csv, tmp_path / "bad.png")
+    assert result.returncode != 0
+    assert "bad.csv:3" in result.stderr
+    assert not (tmp_path / "bad.png").exists()
+
+
+def test_plot_lock_missing_file(tmp_path):
+    result = run("lock", tmp_path / "none.csv", tmp_path / "none.png")
+    assert result.returncode == 1
+    assert "no such file" in result.stderr

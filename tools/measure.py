@@ -292,16 +292,22 @@ def _check_alpha(alpha):
 
 # free-running frequency over a span
 def mean_frequency(t, v, level, t0, t1):
+    """Cycles between t0 and t1 over the span, with fractional cycles taken between edges.
+
+    Over exactly one period of a disturbance (the reference at the mux's other input) its effect
+    on the period averages out, which a count of whole edges inside the span would not give.
+    """
     if not t0 < t1:
         raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
     t, v = _waveform(t, v)
     if t0 < t[0] or t1 > t[-1]:
         raise ValueError(f"[{t0!r}, {t1!r}] s is not inside the simulated [{t[0]!r}, {t[-1]!r}] s")
     rises = crossings(t, v, level, "rise")
-    rises = rises[(rises >= t0) & (rises <= t1)]
-    if rises.size < 3:
-        raise ValueError(f"{rises.size} rising crossings in [{t0!r}, {t1!r}] s, need at least 3")
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    inside = np.count_nonzero((rises >= t0) & (rises <= t1))
+    if inside < 2 or rises[0] > t0 or rises[-1] < t1:
+        raise ValueError(f"the rising crossings do not cover [{t0!r}, {t1!r}] s with 2 or more inside")
+    index = np.arange(rises.size, dtype=float)
+    return (np.interp(t1, rises, index) - np.interp(t0, rises, index)) / (t1 - t0)
 
 
 # ring edges between window openings

@@ -16,25 +16,37 @@ DPI = 100
 OUTPUT_LIMITS_MHZ = (600.0, 900.0)
 
 
-def read_csv(path, columns):
+def read_csv(path, columns, labels=()):
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
     with open(path, newline="", encoding="utf-8") as handle:
         reader = csv.DictReader(handle)
         header = [name.strip() for name in reader.fieldnames or []]
-        missing = [name for name in columns if name not in header]
+        missing = [name for name in [*columns, *labels] if name not in header]
         if missing:
             raise ValueError(f"{path}: missing columns {missing} (found {header})")
         rows = []
         for number, row in enumerate(reader, start=2):
             row = {key.strip(): value for key, value in row.items() if key is not None}
             try:
-                rows.append({name: float(row[name]) for name in columns})
+                values = {name: float(row[name]) for name in columns}
             except (TypeError, ValueError):
                 raise ValueError(f"{path}:{number}: bad or missing value in {row}") from None
+            for name in labels:
+                if not (row.get(name) or "").strip():
+                    raise ValueError(f"{path}:{number}: no {name} in {row}")
+                values[name] = row[name].strip()
+            rows.append(values)
     if not rows:
         raise ValueError(f"{path}: no data rows")
     return rows
+
+
+def csv_header(path):
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, newline="", encoding="utf-8") as handle:
+        return [name.strip() for name in handle.readline().split(",")]
 
 
 def save(figure, png, mode, csv_path):
@@ -71,20 +83,29 @@ def plot_tuning(csv_path, png, title):
     save(figure, png, "tuning", csv_path)
 
 
-# e[k] and VCTRL against time
+# e[k] and VCTRL against time, one line a run
 def plot_lock(csv_path, png, title):
-    rows = read_csv(csv_path, ["k", "t_us", "e_ps", "vctrl_v"])
-    rows.sort(key=lambda row: row["t_us"])
-    time = [row["t_us"] for row in rows]
+    columns = ["k", "t_us", "e_ps", "vctrl_v"]
+    has_runs = "run" in csv_header(csv_path)
+    rows = read_csv(csv_path, columns, ["run"] if has_runs else [])
+    runs = {}
+    for row in rows:
+        runs.setdefault(row.get("run", ""), []).append(row)
 
     figure, (error_axes, vctrl_axes) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
-    error_axes.plot(time, [row["e_ps"] for row in rows], marker=".", markersize=3)
+    for run, points in runs.items():
+        points.sort(key=lambda row: row["t_us"])
+        time = [row["t_us"] for row in points]
+        label = f"{run} run" if run else None
+        error_axes.plot(time, [row["e_ps"] for row in points], marker=".", markersize=3, label=label)
+        vctrl_axes.plot(time, [row["vctrl_v"] for row in points], label=label)
     error_axes.axhline(0.0, color="black", linewidth=0.8)
     error_axes.set_ylabel("e[k] (ps)")
     error_axes.set_title(title)
     error_axes.grid(True, alpha=0.3)
+    if has_runs:
+        error_axes.legend(fontsize="small")
 
-    vctrl_axes.plot(time, [row["vctrl_v"] for row in rows], color="tab:orange")
     vctrl_axes.set_xlabel("time (us)")
     vctrl_axes.set_ylabel("VCTRL (V)")
     vctrl_axes.grid(True, alpha=0.3)

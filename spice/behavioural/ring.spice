@@ -1,6 +1,6 @@
 * Behavioural ring and mux: a phase accumulator in cycles with the mux's hold and early release.
-* f(VCTRL, band) is the fitted line f_mid(band) * (1 - kappa * (VCTRL - 0.9)); the loop bench
-* passes the fitted figures as parameters.
+* The bfreq line is a placeholder: the loop bench replaces it with a table of f(VCTRL) measured
+* on the transistor core deck at its corner and band (INJ_EN low, the loop's time step).
 .subckt ring REFP REFN SEL SELB VCTRL B0 B1 B2 B3 X1P X1N X3P X3N VDD VSS
 + f_mid=800e6 kappa=0.3 swing=0.8 cm=0.9
 
