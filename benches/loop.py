@@ -502,7 +502,7 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     return wave
 
 
-def window_figures(ctx, run, wave, slows_with_vctrl, n):
+def window_figures(ctx, run, wave, slows_with_vctrl, n, settled=0.0):
     errors, t_open = wave["errors"], wave["t_open"]
     if len(errors) < 2:
         ctx.note(run, f"only {len(errors)} windows closed")
@@ -516,14 +516,16 @@ def window_figures(ctx, run, wave, slows_with_vctrl, n):
     if np.any(counts != n):
         ctx.note(run, f"windows without exactly N = {n} ring edges: {counts.tolist()}")
 
-    # the pump's correction in each window against the error's sign
+    # The pump's correction in each window against the sign of the error. A settled run is judged
+    # about its own settled error, since the detector's zero need not be the mux's.
     vctrl_open = np.interp(t_open, wave["t"], wave["vctrl"])
     judged = wrong = 0
     for k in range(1, min(len(errors), len(t_open) - 1)):
-        if not np.isfinite(errors[k]) or abs(errors[k]) < 10e-12:
+        offset = errors[k] - settled
+        if not np.isfinite(offset) or abs(offset) < 10e-12:
             continue
         step = vctrl_open[k + 1] - vctrl_open[k]
-        wanted = -np.sign(errors[k]) if slows_with_vctrl else np.sign(errors[k])
+        wanted = -np.sign(offset) if slows_with_vctrl else np.sign(offset)
         judged += 1
         wrong += np.sign(step) != wanted
     if judged:
@@ -599,8 +601,8 @@ def lock_branch(ctx, transistors, stand_in_library, ring, bands, slows_with_vctr
 
 def settling_figures(ctx, wave, slows_with_vctrl):
     run = "settling"
-    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK)
     errors = wave["errors"][1:]
+    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK, float(np.nanmean(errors[-5:])))
     if errors.size:
         ctx.figure(run, "start_error_ps", errors[0] * 1e12, 1)
     ctx.measured(run, "alpha_settling", lambda: measure.decay_alpha(errors[np.isfinite(errors)], 20e-12), 4)
@@ -616,8 +618,8 @@ def settling_figures(ctx, wave, slows_with_vctrl):
 
 def lock_figures(ctx, wave, slows_with_vctrl):
     run = "lock"
-    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK)
     errors = wave["errors"][1:]
+    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK, float(np.nanmean(errors[-5:])))
     if errors.size and np.isfinite(errors[0]):
         ctx.figure(run, "first_error_ps", errors[0] * 1e12, 1)
         if abs(errors[0]) >= 10e-12:
