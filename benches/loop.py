@@ -101,10 +101,20 @@ def cell_library(netlist_path, behavioural, workdir, name="library"):
     return path, ROOT / "spice" / "ring.spice" if has_stages else BEHAVIOURAL / "ring.spice"
 
 
+def spread_points(points, v_lock, spacing=0.005):
+    """The point nearest v_lock and the others at least spacing apart, so that a few ppm of noise
+    between close secant points does not set the local slope."""
+    points = sorted(points, key=lambda point: abs(point[0] - v_lock))
+    kept = []
+    for point in points:
+        if all(abs(point[0] - other[0]) >= spacing for other in kept):
+            kept.append(point)
+    return sorted(kept)
+
+
 def fitted_ring(workdir, points):
     """The behavioural ring following f(VCTRL) as measured on the core deck at this corner."""
-    points = sorted(points)
-    table = ", ".join(f"{vctrl:.6f}, {freq:.9g}" for vctrl, freq in points)
+    table = ", ".join(f"{vctrl:.6f}, {freq:.9g}" for vctrl, freq in sorted(points))
     text = (BEHAVIOURAL / "ring.spice").read_text()
     line = f"bfreq freq 0 v = max(pwl(v(VCTRL), {table}), 1e6)"
     text, count = re.subn(r"^bfreq .*$", line, text, count=1, flags=re.MULTILINE)
@@ -305,18 +315,16 @@ def free_run(ctx, library, ring, band, nsel, vctrl, name):
         fail(f"{name}: {problem}")
 
 
-def preset_voltages(ctx, library, ring, band, nsel, tag):
-    _, codes = preset_levels(ctx.ports, None)
-    deck = core_deck(ctx, library, ring, band, nsel, acq=1, cp_en=0, t_stop=1e-9, t_inject=None,
-                     preset_code=0, v_start=VMID, hold_vctrl=False, saves=["v(vctrl)"], data="unused")
-    head = deck[:deck.index(".control")]
-    lines = [head, *CONTROL]
+def preset_voltages(ctx, library, ring, band, tag):
+    """VCTRL that each preset code holds with the pump off, from the pump alone."""
+    ports = ports_of(pathlib.Path(library).read_text(), "cp")
+    _, codes = preset_levels(ports, None)
+    tail = [*CONTROL]
     for code in codes:
-        levels, _ = preset_levels(ctx.ports, code)
-        lines += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in levels.items()]
-        lines += ["op", f"let vpreset = v(vctrl)", f"echo preset_code_{code} $&vpreset"]
-    lines += [".endc", ".end", ""]
-    text = ngspice("\n".join(lines), f"preset_{tag}", ctx.workdir)
+        levels, _ = preset_levels(ports, code)
+        tail += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in levels.items()]
+        tail += ["op", "let vpreset = v(vctrl)", f"echo preset_code_{code} $&vpreset"]
+    text = ngspice(cp_deck(ctx, library, ring, band, tail), f"preset_{tag}", ctx.workdir)
     voltages = []
     for code in codes:
         match = re.search(rf"^preset_code_{code} ([-+0-9.eE]+)", text, re.MULTILINE)
@@ -329,7 +337,7 @@ def preset_voltages(ctx, library, ring, band, nsel, tag):
 def search_code(ctx, library, ring, band, nsel, run):
     """The first code from mid whose count over M periods reaches M + 2, as the search steps it."""
     n = 12 + nsel
-    voltages = preset_voltages(ctx, library, ring, band, nsel, run)
+    voltages = preset_voltages(ctx, library, ring, band, run)
     points = []
     for code, vctrl in enumerate(voltages):
         freq = free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_code{code}")
@@ -356,9 +364,9 @@ def lock_voltage(ctx, library, ring, band, nsel, points, slows_with_vctrl, run):
     if len(points) < 2:
         vctrl = points[0][0] + (0.05 if (points[0][1] > target) == slows_with_vctrl else -0.05)
         points.append((vctrl, free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_0")))
-    for step in range(1, 6):
+    for step in range(1, 5):
         (v_a, f_a), (v_b, f_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-        if abs(f_a / target - 1) < 1e-4:
+        if abs(f_a / target - 1) < 2e-4:
             return v_a, f_a, points
         if f_a == f_b:
             fail(f"{run}: the ring's frequency does not move with VCTRL")
@@ -422,33 +430,30 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
     return min(points, key=lambda point: abs(point[1]))
 
 
+def cp_deck(ctx, library, ring, band, tail, up=0, dn=0, cp_en=0, preset_code=None):
+    ports = ports_of(pathlib.Path(library).read_text(), "cp")
+    levels = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    levels.update({f"trim{bit}": 0 for bit in range(6)})
+    levels.update(preset_levels(ports, preset_code)[0])
+    levels.update({"cp_en": cp_en, "los": 0, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+    lines = [preamble(ctx.env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
+    nets = {"IB": "ibp", "VCTRL": "vctrl", "VDD": "vdd", "VSS": "0"}
+    for port in ports:
+        if port in nets:
+            continue
+        if port.lower() not in levels:
+            fail(f"no level for the pump's input {port}")
+        lines.append(f"v{port.lower()} {port.lower()} 0 {ctx.vdd if levels[port.lower()] else 0}")
+    lines.append("xcp " + " ".join(nets.get(port, port.lower()) for port in ports) + " cp")
+    return "\n".join(lines + tail + [".endc", ".end", ""])
+
+
 def pump_at(ctx, library, ring, band, vctrl):
     """Pump currents up and down with VCTRL held at the lock point, and the loop capacitance."""
-    text = pathlib.Path(library).read_text()
-    ports = ports_of(text, "cp")
-    preset, _ = preset_levels(ports, None)
-
-    def deck(up, dn, cp_en, tail):
-        levels = {f"b{bit}": band >> bit & 1 for bit in range(4)}
-        levels.update({f"trim{bit}": 0 for bit in range(6)})
-        levels.update(preset)
-        levels.update({"cp_en": cp_en, "los": 0, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
-        lines = [preamble(ctx.env, library, ring), "vdd vdd 0 {vdd}", "xbias 0 ibn ibp vdd 0 bias"]
-        nets = {"IB": "ibp", "VCTRL": "vctrl", "VDD": "vdd", "VSS": "0"}
-        for port in ports:
-            if port in nets:
-                continue
-            if port.lower() not in levels:
-                fail(f"no level for the pump's input {port}")
-            lines.append(f"v{port.lower()} {port.lower()} 0 {ctx.vdd if levels[port.lower()] else 0}")
-        lines.append("xcp " + " ".join(nets.get(port, port.lower()) for port in ports) + " cp")
-        return "\n".join(lines + tail + [".endc", ".end", ""])
-
     currents = []
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-        text = ngspice(deck(up, dn, 1, [f"vforce vctrl 0 {vctrl}", *CONTROL, "op",
-                                        "let ipump = i(vforce)", "echo pump_current $&ipump"]),
-                       f"pump_{name}", ctx.workdir)
+        tail = [f"vforce vctrl 0 {vctrl}", *CONTROL, "op", "let ipump = i(vforce)", "echo pump_current $&ipump"]
+        text = ngspice(cp_deck(ctx, library, ring, band, tail, up=up, dn=dn, cp_en=1), f"pump_{name}", ctx.workdir)
         match = re.search(r"^pump_current ([-+0-9.eE]+)", text, re.MULTILINE)
         if not match:
             fail(f"pump_{name}: no current printed")
@@ -456,9 +461,9 @@ def pump_at(ctx, library, ring, band, vctrl):
 
     # capacitance: pump off, a known 10 uA into VCTRL, across the lock point
     v_from = vctrl - 0.03
-    ngspice(deck(0, 0, 0, ["iramp 0 vctrl 10u", f".ic v(vctrl)={v_from}", *CONTROL,
-                           "set wr_singlescale", "set wr_vecnames", "tran 1n 80n 0 1n",
-                           "wrdata ramp.dat v(vctrl)"]), "pump_ramp", ctx.workdir)
+    tail = ["iramp 0 vctrl 10u", f".ic v(vctrl)={v_from}", *CONTROL, "set wr_singlescale", "set wr_vecnames",
+            "tran 1n 80n 0 1n", "wrdata ramp.dat v(vctrl)"]
+    ngspice(cp_deck(ctx, library, ring, band, tail), "pump_ramp", ctx.workdir)
     table = measure.read_table(ctx.workdir / "ramp.dat")
     t, v = table["time"], table["v(vctrl)"]
     early, late = t.searchsorted(10e-9), t.searchsorted(70e-9)
@@ -570,11 +575,15 @@ def lock_branch(ctx, transistors, stand_in_library, ring, bands, slows_with_vctr
                                           slows_with_vctrl, "lock")
     ctx.figure("lock", "vctrl_free_v", v_lock, 4)
     ctx.figure("lock", "f_free_offset_pct", 100 * (f_lock / (N_LOCK * FREF) - 1), 4)
-    near = sorted(points, key=lambda point: abs(point[0] - v_lock))[:2]
-    kappa = abs((near[0][1] - near[1][1]) / (near[0][0] - near[1][0])) / f_lock
+    curve = spread_points(points, v_lock)
+    if len(curve) < 2:
+        fail("lock: fewer than two points 5 mV apart on the ring's curve")
+    near = [point for point in curve if abs(point[0] - v_lock) <= 0.08] or curve
+    near = near if len(near) >= 2 else sorted(curve, key=lambda point: abs(point[0] - v_lock))[:2]
+    kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
     # stand-in ring on the transistor ring's own curve, checked at the lock point
-    fitted = fitted_ring(ctx.workdir, points)
+    fitted = fitted_ring(ctx.workdir, curve)
     f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_lock, "free_stand_in")
     ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_lock - 1), 4)
     if abs(f_stand_in / f_lock - 1) > 2e-4:

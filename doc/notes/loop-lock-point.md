@@ -1,0 +1,23 @@
+# Loop: lock point from free runs against the injected ring
+
+The lock run must start with its first error under 10 ps, so that its last ten periods judge the
+loop and not the start. We first took the lock point as the VCTRL at which the free-running core
+deck (INJ_EN low, pump off, VCTRL held) runs at exactly N f_ref, found by secant steps on short
+free runs. With the first mux, whose deselected reference input moved the ring's period by up to
+4.5% within a reference period, the lock run started there gave a first error of -140.6 ps and a
+largest error of 106.8 ps over its last ten periods (loop bench, tt, schematic, lock run, N = 16,
+band 7). With the isolated mux the same method left +24.5 ps (loop bench, tt, schematic, band 3,
+VCTRL 0.9179 V).
+
+The ring under injection does not run exactly as it runs free at the same VCTRL, because its
+Nth edge leaves through the mux's reference input and the deselected input still reaches the
+selected path a little. The fix is in the bench. The free-running lock point is now only the
+first guess, and VCTRL is refined on the error of the first window after the aligned one, with
+the pump off and VCTRL held, until that error is under 3 ps. At tt two steps brought it to
+-2.0 ps at 0.9165 V, and the lock run starts from there. The stand-ins of the settling run are
+still fitted to the free-running curve, as the plan asks, so the settled VCTRL of the settling
+run and the lock VCTRL of the transistor deck differ by this offset.
+
+The free runs themselves scatter by about 0.02% from one VCTRL to the next, well inside a
+reference period's average, so the secant stops at 0.02% and the ring's gain is taken from
+points at least 5 mV apart.
