@@ -381,10 +381,14 @@ def lock_voltage(ctx, library, ring, band, nsel, points, slows_with_vctrl, run):
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
-    """Error in the window after the aligned one, with the pump off and VCTRL held."""
+    """Error in the window after the aligned one, started as the lock run starts but with the pump off.
+
+    VCTRL is not held: the ring's start from its kick and its stop in the aligned window move it
+    by several millivolts through the stages' gate capacitance, and the lock run sees the same.
+    """
     t_stop = T_FIRST_REF + 1 / FREF + 2e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
-                     preset_code=None, v_start=vctrl, hold_vctrl=True, saves=LOOP_SAVES[:5],
+                     preset_code=None, v_start=vctrl, hold_vctrl=False, saves=LOOP_SAVES[:6],
                      data=f"{name}.dat")
     ngspice(deck, name, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{name}.dat")
@@ -403,11 +407,9 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
 
 
 def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
-    """VCTRL whose first window after the aligned one has no error, from the free-running estimate.
-
-    The ring under injection need not run as it runs free at the same VCTRL (the deselected mux
-    input and the two mux paths differ), so the free-running lock point is refined on the window
-    error itself, still with the pump off and VCTRL held.
+    """Starting VCTRL whose first window after the aligned one has no error, from the free-running
+    lock point. The ring under injection need not run as it runs free at the same VCTRL, so the
+    estimate is refined on that window's error itself.
     """
     gain = (1 if slows_with_vctrl else -1) * kappa / FREF
     points = []
@@ -415,8 +417,8 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
     for step in range(4):
         error = first_error(ctx, library, ring, band, nsel, vctrl, f"first_{run}_{step}")
         points.append((vctrl, error))
-        ctx.note(run, f"first error {error * 1e12:+.1f} ps at VCTRL {vctrl:.5f} V (core deck, pump off, "
-                      f"VCTRL held, {ctx.corner})")
+        ctx.note(run, f"first error {error * 1e12:+.1f} ps from VCTRL {vctrl:.5f} V at the start (core deck, "
+                      f"pump off, {ctx.corner})")
         if abs(error) < 3e-12:
             break
         if len(points) == 1:

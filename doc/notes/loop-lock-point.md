@@ -11,12 +11,14 @@ VCTRL 0.9179 V).
 
 The ring under injection does not run exactly as it runs free at the same VCTRL, because its
 Nth edge leaves through the mux's reference input and the deselected input still reaches the
-selected path a little. The fix is in the bench. The free-running lock point is now only the
-first guess, and VCTRL is refined on the error of the first window after the aligned one, with
-the pump off and VCTRL held, until that error is under 3 ps. At tt two steps brought it to
--2.0 ps at 0.9165 V, and the lock run starts from there. The stand-ins of the settling run are
-still fitted to the free-running curve, as the plan asks, so the settled VCTRL of the settling
-run and the lock VCTRL of the transistor deck differ by this offset.
+selected path a little. So the free-running lock point is only the first guess, and VCTRL is
+refined on the error of the first window after the aligned one, with the pump off. At tt two
+steps with VCTRL held brought that error to -2.0 ps at 0.9165 V, yet the lock run started there
+gave -84.8 ps. VCTRL is not held in the lock run, and it fell 5 mV within the first nanosecond
+as the kicked ring started, and moved again while the aligned window held the ring (loop bench,
+tt, schematic, lock run). The refining runs now start exactly as the lock run does, from an
+initial VCTRL and not a held one, with only the pump switched off. The stand-ins of the settling
+run are still fitted to the free-running curve, as the plan asks.
 
 The free runs themselves scatter by about 0.02% from one VCTRL to the next, well inside a
 reference period's average, so the secant stops at 0.02% and the ring's gain is taken from
