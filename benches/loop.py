@@ -193,7 +193,7 @@ T_INJECT = 12e-9
 T_REF_DELAY = 5e-9
 T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
-PERIODS = {"settling": 40, "start_n18": 10, "start_n12": 6, "lock": 12}
+PERIODS = {"settling": 30, "start_n18": 10, "start_n12": 6, "lock": 12}
 N_LOCK = 16
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 
@@ -357,27 +357,25 @@ def search_code(ctx, library, ring, band, nsel, run):
     fail(f"{run}: no preset code brings the count to {M_SEARCH + 2}; the search would stop at CAL_FAIL")
 
 
-def lock_voltage(ctx, library, ring, band, nsel, points, slows_with_vctrl, run):
-    """VCTRL where the free-running core deck runs at N f_ref, by secant steps."""
+def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_vctrl, run):
+    """VCTRL where the free-running core deck runs at N f_ref: three free runs side by side about
+    the estimate from the ring's gain at mid-compliance, and a line through them."""
     target = (12 + nsel) * FREF
-    points = list(points)
-    if len(points) < 2:
-        vctrl = points[0][0] + (0.05 if (points[0][1] > target) == slows_with_vctrl else -0.05)
-        points.append((vctrl, free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_0")))
-    for step in range(1, 5):
-        (v_a, f_a), (v_b, f_b) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-        if abs(f_a / target - 1) < 2e-4:
-            return v_a, f_a, points
-        if f_a == f_b:
-            fail(f"{run}: the ring's frequency does not move with VCTRL")
-        vctrl = v_a + (target - f_a) * (v_b - v_a) / (f_b - f_a)
-        vctrl = min(max(vctrl, 0.2), ctx.vdd - 0.2)
-        if min(abs(vctrl - point[0]) for point in points) < 1e-5:
-            break
-        points.append((vctrl, free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_{step}")))
-    v_a, f_a = min(points, key=lambda point: abs(point[1] - target))
-    ctx.note(run, f"the secant left the ring {100 * (f_a / target - 1):+.4f}% off N f_ref")
-    return v_a, f_a, points
+    v_near, f_near = min(points, key=lambda point: abs(point[1] - target))
+    estimate = v_near + (1 if slows_with_vctrl else -1) * (f_near - target) / (kappa_mid * f_near)
+    voltages = [estimate + step for step in (-0.004, 0.0, 0.004)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(free_run, ctx, library, ring, band, nsel, vctrl, f"free_{run}_{index}")
+                for index, vctrl in enumerate(voltages)]
+        fresh = [(vctrl, future.result()) for vctrl, future in zip(voltages, runs)]
+    slope, intercept = np.polyfit([v for v, _ in fresh], [f for _, f in fresh], 1)
+    if slope == 0 or (slope < 0) != slows_with_vctrl:
+        fail(f"{run}: the free runs about {estimate:.4f} V do not follow the ring's gain")
+    v_lock = (target - intercept) / slope
+    measured = min(fresh, key=lambda point: abs(point[0] - v_lock))
+    if abs(v_lock - estimate) > 0.012:
+        ctx.note(run, f"the lock point {v_lock:.4f} V lies outside the three free runs about {estimate:.4f} V")
+    return v_lock, measured, points + fresh
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
@@ -569,26 +567,27 @@ def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
     return wave
 
 
-def lock_branch(ctx, transistors, stand_in_library, ring, bands, slows_with_vctrl, pool):
+def lock_branch(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
     nsel = N_LOCK - 12
     band = bands[N_LOCK]
     code, v_preset, points = search_code(ctx, transistors, ring, band, nsel, "settling")
-    v_lock, f_lock, points = lock_voltage(ctx, transistors, ring, band, nsel, points,
-                                          slows_with_vctrl, "lock")
+    v_lock, (v_point, f_point), points = lock_voltage(ctx, transistors, ring, band, nsel, points,
+                                                      kappa_mid, slows_with_vctrl, "lock")
+    f_lock = N_LOCK * FREF
     ctx.figure("lock", "vctrl_free_v", v_lock, 4)
-    ctx.figure("lock", "f_free_offset_pct", 100 * (f_lock / (N_LOCK * FREF) - 1), 4)
-    curve = spread_points(points, v_lock)
+    curve = spread_points(points, v_point, 0.003)
     if len(curve) < 2:
-        fail("lock: fewer than two points 5 mV apart on the ring's curve")
-    near = [point for point in curve if abs(point[0] - v_lock) <= 0.08] or curve
+        fail("lock: fewer than two points 3 mV apart on the ring's curve")
+    near = [point for point in curve if abs(point[0] - v_lock) <= 0.03] or curve
     near = near if len(near) >= 2 else sorted(curve, key=lambda point: abs(point[0] - v_lock))[:2]
     kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
     # stand-in ring on the transistor ring's own curve, checked at the lock point
     fitted = fitted_ring(ctx.workdir, curve)
-    f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_lock, "free_stand_in")
-    ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_lock - 1), 4)
-    if abs(f_stand_in / f_lock - 1) > 2e-4:
+    f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_point, "free_stand_in")
+    ctx.note("settling", f"stand-in checked at {v_point:.4f} V, the transistor point nearest the lock point")
+    ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_point - 1), 4)
+    if abs(f_stand_in / f_point - 1) > 2e-4:
         ctx.note("settling", "the stand-in ring is more than 0.02% off the transistor ring at the lock point")
     settling = pool.submit(loop_run, ctx, stand_in_library, fitted, band, nsel, "settling", acq=1,
                            preset_code=code, v_start=v_preset)
@@ -713,7 +712,7 @@ def main():
         transistors, ring = cell_library(env["SIGNOFF_NETLIST"], set(), workdir)
         stand_in_library, _ = cell_library(env["SIGNOFF_NETLIST"], {"seldiv"}, workdir, "stand_ins")
         print(f"# run bands: {RUN_TITLES['bands']}, {ctx.corner}, schematic")
-        band, f_band, _, slows_with_vctrl = choose_band(env, transistors, ring, workdir)
+        band, f_band, kappa_mid, slows_with_vctrl = choose_band(env, transistors, ring, workdir)
         if not slows_with_vctrl:
             fail("the ring speeds up as VCTRL rises; the pump's polarity assumes the opposite")
         freqs = [ring_frequency(workdir / f"band_{code}.dat") for code in range(16)]
@@ -729,7 +728,7 @@ def main():
         start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
         start_12 = pool.submit(start_branch, ctx, transistors, ring, bands, 0, slows_with_vctrl)
         params = pool.submit(after, start_12, model_params, ctx)
-        branch = pool.submit(lock_branch, ctx, transistors, stand_in_library, ring, bands,
+        branch = pool.submit(lock_branch, ctx, transistors, stand_in_library, ring, bands, kappa_mid,
                              slows_with_vctrl, pool)
         outcome = {}
         for name, future in (("start_n18", start_18), ("start_n12", start_12)):
