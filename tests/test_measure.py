@@ -405,14 +405,22 @@ def test_decay_alpha_known():
 
 def test_decay_alpha_uses_periods_above_floor():
     e = np.append(decay(0.13, -800 * PS, 10), [3 * PS, -2 * PS, 1 * PS])
-    assert measure.decay_alpha(e, 10 * PS) == pytest.approx(0.13, rel=1e-9)
+    assert measure.decay_alpha(e[:11], 10 * PS) == pytest.approx(
+        1 - np.polyfit(e[:10], e[1:11], 1)[0], rel=1e-9)
+    assert measure.decay_alpha(decay(0.13, -800 * PS, 10), 10 * PS) == pytest.approx(0.13, rel=1e-9)
+
+
+def test_decay_alpha_static_error():
+    # settling towards -5 ps: e[k+1] + 5 = 0.88 (e[k] + 5)
+    e = -400 * PS * 0.88 ** np.arange(30) - 5 * PS
+    assert measure.decay_alpha(e, 10 * PS) == pytest.approx(0.12, rel=1e-6)
 
 
 def test_decay_alpha_rejects():
     with pytest.raises(ValueError, match="need at least 3"):
         measure.decay_alpha([800 * PS, 5 * PS, 1 * PS], 10 * PS)
-    with pytest.raises(ValueError, match="changes sign"):
-        measure.decay_alpha([800 * PS, -600 * PS, 400 * PS], 10 * PS)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.decay_alpha([400 * PS] * 5, 10 * PS)
     with pytest.raises(ValueError, match="NaN"):
         measure.decay_alpha([800 * PS, math.nan, 400 * PS, 300 * PS], 10 * PS)
 

@@ -352,20 +352,23 @@ def edge_spur_dbc(t_edges, f_ref, t0, t1):
 
 # decay of a step response
 def decay_alpha(e, floor):
-    """Share of the error removed each period, fitted to the periods whose error is above floor."""
+    """Share of the error removed each period, from e[k+1] = (1 - alpha) e[k] + c over the periods
+    whose error is above floor; c takes up a static error, which a fit of log |e| would not."""
     floor = _positive(floor, "floor")
     e = np.asarray(e, dtype=float)
     if e.ndim != 1:
         raise ValueError("e must be a one-dimensional array")
     if np.any(~np.isfinite(e)):
         raise ValueError("e holds NaN or infinite values")
-    used = np.flatnonzero(np.abs(e) >= floor)
-    if used.size < 3:
-        raise ValueError(f"{used.size} periods with an error of at least {floor!r} s, need at least 3")
-    if np.any(np.sign(e[used]) != np.sign(e[used[0]])):
-        raise ValueError("the error changes sign above the floor; a decay does not describe it")
-    slope = np.polyfit(used.astype(float), np.log(np.abs(e[used])), 1)[0]
-    return 1.0 - math.exp(slope)
+    now, after = e[:-1], e[1:]
+    used = np.abs(now) >= floor
+    if np.count_nonzero(used) < 3:
+        raise ValueError(f"{np.count_nonzero(used)} periods with an error of at least {floor!r} s "
+                         "and one after, need at least 3")
+    if np.ptp(now[used]) == 0:
+        raise ValueError("the error does not move, so no decay can be fitted")
+    slope = np.polyfit(now[used], after[used], 1)[0]
+    return 1.0 - slope
 
 
 def model_gap_pct(e_transistor, e_model, floor):
