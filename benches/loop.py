@@ -136,6 +136,7 @@ def run(command, workdir, log=None):
 SLOTS = threading.Semaphore(3)
 CPU_S = {}
 PRINT_LOCK = threading.Lock()
+SETTLING_STARTED = threading.Event()
 
 
 def say(line):
@@ -148,6 +149,8 @@ def ngspice(deck_text, name, workdir):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     with SLOTS, open(log, "w") as out:
+        if name == "settling":
+            SETTLING_STARTED.set()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
                                    stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -554,6 +557,9 @@ def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
     run = f"start_n{12 + nsel}"
     band = bands[12 + nsel]
     code, vctrl, _ = search_code(ctx, transistors, ring, band, nsel, run)
+
+    # the settling run is the longest, so it takes its slot first
+    SETTLING_STARTED.wait()
     wave = loop_run(ctx, transistors, ring, band, nsel, run, acq=1, preset_code=code, v_start=vctrl)
     n = 12 + nsel
     window_figures(ctx, run, wave, slows_with_vctrl, n)
@@ -568,6 +574,13 @@ def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
 
 
 def lock_branch(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
+    try:
+        return lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool)
+    finally:
+        SETTLING_STARTED.set()
+
+
+def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
     nsel = N_LOCK - 12
     band = bands[N_LOCK]
     code, v_preset, points = search_code(ctx, transistors, ring, band, nsel, "settling")
@@ -727,7 +740,7 @@ def main():
     with ThreadPoolExecutor(max_workers=7) as pool:
         start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
         start_12 = pool.submit(start_branch, ctx, transistors, ring, bands, 0, slows_with_vctrl)
-        params = pool.submit(after, start_12, model_params, ctx)
+        params = pool.submit(after, start_18, model_params, ctx)
         branch = pool.submit(lock_branch, ctx, transistors, stand_in_library, ring, bands, kappa_mid,
                              slows_with_vctrl, pool)
         outcome = {}
