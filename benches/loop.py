@@ -668,16 +668,23 @@ def after(future, function, *args):
 
 
 def model_params(ctx):
-    """The model's parameters from the block benches at this corner, holding one ngspice slot."""
+    """The model's parameters from the block benches at this corner, holding one ngspice slot.
+
+    A characterisation that fails leaves model_match unmeasured (a note, so the row fails), and
+    the transistor runs' figures stand.
+    """
     with SLOTS:
         try:
             return blocks.characterise(ctx.env, ctx.workdir / "model")
         except blocks.CharacterisationError as problem:
-            fail(f"model characterisation: {problem}")
+            return problem
 
 
 def model_comparison(ctx, wave, params, band):
     run = "start_n18"
+    if isinstance(params, Exception):
+        ctx.note(run, f"model_error_pct not measured: the model's characterisation failed: {params}")
+        return
     errors = wave["errors"][1:]
     if errors.size < 3 or not np.all(np.isfinite(errors)):
         ctx.note(run, "model_error_pct not measured: the start run has fewer than 3 complete windows")
