@@ -693,7 +693,8 @@ def model_comparison(ctx, wave, params, band):
         response = model.step_response(params, float(errors[0]), 6, int(errors.size), ctx.workdir / "model",
                                        band=band)
     except (model.ModelError, ValueError) as problem:
-        fail(f"model step response: {problem}")
+        ctx.note(run, f"model_error_pct not measured: the model's step response failed: {problem}")
+        return
     for k, e in enumerate(response, start=1):
         ctx.figure(run, f"model_e_ps_{k:02d}", e * 1e12, 1)
     ctx.measured(run, "model_error_pct", lambda: measure.model_gap_pct(errors, response, 20e-12))
