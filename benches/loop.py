@@ -676,7 +676,7 @@ def model_params(ctx):
     with SLOTS:
         try:
             return blocks.characterise(ctx.env, ctx.workdir / "model")
-        except blocks.CharacterisationError as problem:
+        except (blocks.CharacterisationError, model.ModelError, ValueError) as problem:
             return problem
 
 
