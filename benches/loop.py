@@ -769,14 +769,14 @@ def main():
 
     analog_mw = None
     try:
-        if "start_n18" in outcome:
-            model_comparison(ctx, outcome["start_n18"], params.result(), bands[18])
         if "settling" in outcome:
             settling_figures(ctx, outcome["settling"], slows_with_vctrl)
         if "lock" in outcome:
             analog_mw = lock_figures(ctx, outcome["lock"], slows_with_vctrl)
         write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("settling", "lock")
                                               if name in outcome])
+        if "start_n18" in outcome:
+            model_comparison(ctx, outcome["start_n18"], params.result(), bands[18])
         logic_w = logic_power_w()
     except BenchError as problem:
         problems.append(str(problem))
