@@ -112,10 +112,14 @@ def spread_points(points, v_lock, spacing=0.005):
     return sorted(kept)
 
 
-def fitted_ring(workdir, points):
-    """The behavioural ring following f(VCTRL) as measured on the core deck at this corner."""
+def fitted_ring(workdir, points, levels):
+    """The behavioural ring following f(VCTRL) as measured on the core deck at this corner, with
+    the transistor ring's swing and common mode, which set the converters' delays."""
     table = ", ".join(f"{vctrl:.6f}, {freq:.9g}" for vctrl, freq in sorted(points))
     text = (BEHAVIOURAL / "ring.spice").read_text()
+    swing, common = levels
+    text = re.sub(r"swing=\S+", f"swing={swing:.4f}", text, count=1)
+    text = re.sub(r"cm=\S+", f"cm={common:.4f}", text, count=1)
     line = f"bfreq freq 0 v = max(pwl(v(VCTRL), {table}), 1e6)"
     text, count = re.subn(r"^bfreq .*$", line, text, count=1, flags=re.MULTILINE)
     if count != 1:
@@ -375,10 +379,16 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
     if slope == 0 or (slope < 0) != slows_with_vctrl:
         fail(f"{run}: the free runs about {estimate:.4f} V do not follow the ring's gain")
     v_lock = (target - intercept) / slope
-    measured = min(fresh, key=lambda point: abs(point[0] - v_lock))
+    index = min(range(3), key=lambda i: abs(fresh[i][0] - v_lock))
     if abs(v_lock - estimate) > 0.012:
         ctx.note(run, f"the lock point {v_lock:.4f} V lies outside the three free runs about {estimate:.4f} V")
-    return v_lock, measured, points + fresh
+
+    # the ring's own levels at x3 in that run, for the stand-in
+    table = measure.read_table(ctx.workdir / f"free_{run}_{index}.dat")
+    late = table["time"] >= FREE_START
+    x3p = table["v(xcore.x3p)"][late]
+    levels = (float(x3p.max() - x3p.min()), float(0.5 * (x3p.max() + x3p.min())))
+    return v_lock, fresh[index], points + fresh, levels
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
@@ -584,8 +594,8 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
     nsel = N_LOCK - 12
     band = bands[N_LOCK]
     code, v_preset, points = search_code(ctx, transistors, ring, band, nsel, "settling")
-    v_lock, (v_point, f_point), points = lock_voltage(ctx, transistors, ring, band, nsel, points,
-                                                      kappa_mid, slows_with_vctrl, "lock")
+    v_lock, (v_point, f_point), points, levels = lock_voltage(ctx, transistors, ring, band, nsel, points,
+                                                              kappa_mid, slows_with_vctrl, "lock")
     f_lock = N_LOCK * FREF
     ctx.figure("lock", "vctrl_free_v", v_lock, 4)
     curve = spread_points(points, v_point, 0.003)
@@ -596,7 +606,9 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
     kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
     # stand-in ring on the transistor ring's own curve, checked at the lock point
-    fitted = fitted_ring(ctx.workdir, curve)
+    fitted = fitted_ring(ctx.workdir, curve, levels)
+    ctx.figure("settling", "stand_in_swing_v", levels[0], 4)
+    ctx.figure("settling", "stand_in_cm_v", levels[1], 4)
     f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_point, "free_stand_in")
     ctx.note("settling", f"stand-in checked at {v_point:.4f} V, the transistor point nearest the lock point")
     ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_point - 1), 4)
