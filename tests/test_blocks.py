@@ -188,7 +188,7 @@ def test_sweep_without_the_current_fails(tmp_path):
 def test_loop_bench_takes_the_moved_runs():
     import loop
     assert loop.choose_band is blocks.choose_band
-    assert loop.pump_gain is blocks.pump_gain
+    assert loop.ring_frequency is blocks.ring_frequency
 
 
 def test_free_frequency_counts_every_period_after_the_start(tmp_path):
