@@ -13,28 +13,31 @@ stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
 ## Block diagram
 
 ```
-                 +------------ x3 (the ring's own edge, before the mux) --------------+
- REF_IN -> se2d -> refdrive -> REFD -> rmux -> m -> stage1 -> x1 -> stage2 -> x2 -> stage3 -+
-             |                   |        ^ SEL                 |
-             |              d2s_ref     seldiv <- CK3 <- d2s_fb <- x3
-             |                   |        ^  \                   +-> d2s_out -> dcc -> clkmux -> outbuf -> CLK_OUT
-             |                 REFC ------+   REFW, FBW -> pfd -> UP/DN -> cp -> VCTRL -> stages    ^
-             +-- REFS (CMOS copy) -> seldiv, clkmux (bypass) --------------------------------------+
+                              +------- x3 (the ring's own edge, before the mux) ----------+
+ REF_IN -> se2d -> refpre1 -> refpre2 -> refdrive -> REFD -> rmux -> m -> stage1 -> x1 -> stage2 -> x2 -> stage3 -+
+             |                  RF2 (refdrive's input)         ^ SEL               |
+             |                    |                            |                   +-> d2s_out -> dcc -> clkmux -> outbuf -> CLK_OUT
+             |                    +-----> seldiv <-- x1, x3, REFD (its own senses)                     ^
+             |                              |  REFW, FBW -> pfd -> UP/DN -> cp -> VCTRL -> stages      |
+             +-- REFS (CMOS copy) -> seldiv, clkmux (bypass), logic -----------------------------------+
  bias (beta multiplier, start-up) -> IB of se2d, d2s, cp, dcc
+ logic (rtl/, thorn_logic) -> BAND, NSEL, TRIM, INJ_EN, ACQ, CP_EN, PRESET_EN, PRESET, BYPASS, LOS, HOLD, RSTB
 ```
 
-The reference reaches the mux through a copy of the ring's stage (`refdrive`), so REFD has the
-ring's swing, common mode and slope, and the two `d2s` copies on the mux inputs see the same
-waveform. The detector therefore nulls the error where the mux sees it.
+The reference reaches the mux through three copies of the ring's stage wired as the ring's stages
+are, so REFD and x3 have the same swing, common mode and slope. `seldiv` senses both mux inputs
+with equal cells, ends each window from those senses and gives the detector REFW and FBW from
+them, so the detector's zero is the mux's zero up to the mismatch of two small gates. The two
+`d2s` copies on the mux inputs now drive nothing and stay as equal loads.
 
 | cell | kind | what it does |
 |---|---|---|
 | `vco_stage` | xschem | feed-forward delay cell, composite load, VCTRL on pMOS, 4 band legs |
-| `rmux` | xschem | differential 2:1 on the third stage's output, reference edge in with SEL |
+| `rmux` | xschem | tri-state 2:1 with its enable devices next to the output, on the third stage's output |
 | `se2d` | xschem | 50 MHz CMOS reference to a skew-matched differential pair, and REFS |
-| `seldiv` | xschem | divide-by-N (N = 12 + NSEL), select window with its time-outs, aligned start, MISS, DIV |
+| `seldiv` | xschem | divide-by-N (N = 12 + NSEL), select window from the ring's own nets, its three time-outs, aligned start, MISS, DIV |
 | `pfd` | xschem | tri-state detector with reset delay and window reset, SIGN and LDET flops |
-| `cp` | xschem | replica-biased pump with legs by band, signed 6-bit trim DAC, presets, 10 pF MIM |
+| `cp` | xschem | replica-biased pump with legs by band, signed 6-bit trim DAC, 3-bit preset code, 10 pF MIM |
 | `bias` | xschem | beta multiplier with start-up |
 | `d2s` | xschem | ring tap to a rail-to-rail clock (three copies) |
 | `dcc` | xschem | continuous duty-cycle corrector with HOLD |
@@ -42,26 +45,42 @@ waveform. The detector therefore nulls the error where the mux sees it.
 | `outbuf` | xschem | tapered inverters into 200 fF |
 | `ring` | SPICE | three stages and the mux (`spice/ring.spice`) |
 | `mdll_core` | SPICE | every analog block wired as above, codes as inputs (`spice/mdll_core.spice`) |
+| `thorn_logic` | SystemVerilog | sequencer, band and preset search, lock and loss detection, trim loop, registers (`rtl/`) |
 
 ## How the loop runs
 
-The transistor loop is exercised as `mdll_core` with its codes as inputs. At power-up the ring
-runs free in the band that the search would pick (nearest 800 MHz with VCTRL at mid-compliance,
-0.9 V) while the pump holds VCTRL at the fast preset (7/16 of the supply, 0.777 V in the loop bench at
-tt, schematic), so the
-ring starts a few % fast of any lock point in the band. When INJ_EN rises, `seldiv` opens its
-first window at the first ring falling edge while the reference is low and holds the ring there
-until the reference rises. The detector is kept out of that aligned window, because the wait is
-not a frequency error. From then on every Nth ring edge is replaced by the reference edge and the
-pump removes a share alpha of the error each reference period, with no overshoot:
+At reset the logic waits 64 reference periods for the bias, then searches with the ring free
+running and the pump's preset holding VCTRL. It picks the band whose DIV count over M = 128
+reference periods at the mid preset is nearest M, so edge replacement never starts on a
+harmonic, and then steps the preset code in binary until the count first reaches M + 2. The ring
+therefore starts a little fast of its lock point. When INJ_EN rises, `seldiv` opens its first
+window at the first ring falling edge while the reference is low and holds the ring there until
+the reference rises. The detector is kept out of that aligned window, because the wait is not a
+frequency error. From then on every Nth ring edge is replaced by the reference edge, and the pump
+removes a share alpha of the error each reference period with no overshoot:
 e[k+1] = (1 - alpha) e[k].
 
 The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
-alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f. The ring's kappa falls from about
-0.88 /V in band 0 to 0.44 /V in band 15 (ring bench, tt, schematic), so the pump's legs follow the
-band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units). The loop bench at tt
-(schematic) puts alpha at 0.174 from the measured gains, so the sampled loop's bandwidth,
--ln(1 - alpha) f_ref / 2 pi, is 1.52 MHz, under 2 MHz.
+alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f taken at the lock voltage and Icp where
+the pump sits. The ring's kappa is about 1.0 /V in bands 0 to 5 and falls to 0.49 /V in band 15
+(ring bench, tt, schematic), so the pump's legs follow the band code as 12 + 0.75 band units of
+10 uA. The sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz
+(alpha under 0.20).
+
+The preset is a code. PRESET_EN with code 0 sets VDD/2, and each code up lowers VCTRL by VDD/52
+(34.6 mV at 1.8 V), which speeds the ring up by 3.0 to 3.2% of its frequency at the kappa of the
+first ring (detector-and-pump bench, tt, schematic).
+
+The ring reaches 1092 MHz in its top band at mid-compliance and 1233 MHz at the compliance edge
+at ss, and its bottom band runs 472 MHz at mid-compliance at ff (ring bench, schematic). The mux's
+deselected reference input moves the ring's period by 0.002% or less (ring bench, every corner).
+The ring and mux draw 2.52 mW at 800 MHz (ring bench, tt, schematic).
+
+`seldiv` takes its timing from the ring's own nets. x1 opens the window, and the later of x3 and
+the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it. SEL falls 146 to
+293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench, ff to ss,
+schematic). The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at ss), and the
+aligned window waits at least 12.2 ns for the reference (seldiv bench).
 
 ### Interface of `mdll_core`
 
@@ -73,9 +92,10 @@ band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units). The loop be
 | NSEL0..2 | in | N = 12 + NSEL (0 to 6) |
 | TRIM0..5 | in | signed static-offset trim, TRIM5 the sign; a positive code slows the ring |
 | INJ_EN | in | edge replacement on; its rising edge starts the aligned window |
-| ACQ | in | long window time-out for acquisition (8.5 ns in this cut, seldiv bench, tt) instead of the short locked one |
+| ACQ | in | long window time-out for acquisition (5.0 ns at tt, seldiv bench) instead of the short locked one |
 | CP_EN | in | pump and trim DAC on (off steers the DAC into a dummy and keeps its code) |
-| VCP0, VCP1 | in | VCTRL preset: 00 off, 01 mid (0.9 V), 1x fast (about 0.79 V) |
+| PRESET_EN | in | VCTRL preset on |
+| PRESET0..2 | in | preset code: 0 is VDD/2, each code up lowers VCTRL by VDD/52 |
 | BYPASS | in | CLK_OUT from the reference |
 | LOS | in | loss of reference: SEL low, pump and DAC off, clock mux releases the reference |
 | RSTB | in | resets the divider and window state |
@@ -87,82 +107,167 @@ band code (Ibase 10 units of 10 uA, steps of 0.5, 1, 2 and 4 units). The loop be
 | LDET | out | 1 when the last window's error was over about 60 ps |
 | VCTRL | inout | control voltage, for probing |
 
-### The logic still to come
+## The logic
 
-The sequencer, band search, lock and loss detection, trim loop and registers are not built yet;
-in the transistor loop their outputs are held as inputs. Besides the plan's states, one rule was
-added by the second reading of the plan: after 10 us in HOLD the logic applies the mid preset so
-that DIV keeps running near the middle of the band, and it leaves HOLD once REF has been steady
-for 64 periods, judged with a ratio window of 1:4 to 4:1, so that a reference that returns after a
-long drift always gets back to SEARCH.
+The logic (`rtl/`, top `thorn_logic`) runs on the reference until the reference is lost, and on
+DIV from then until a new search starts. It finds the band and the preset code by counting DIV
+with the ring free, starts edge replacement from that code, and declares lock once LDET has
+stayed low for 32 periods in a row. While locked it trims the static offset on SIGN. When the
+reference stops, LOS rises, the codes freeze and the logic clock moves to DIV. Once the
+reference has been back and steady for 64 periods, the logic searches again and relocks.
+
+| state | code | INJ_EN | ACQ | CP_EN | PRESET_EN, PRESET | HOLD | leaves when |
+|---|---|---|---|---|---|---|---|
+| RESET/BIAS | 0 | 0 | 0 | 0 | on, mid | 0 | 64 REF periods after reset, with auto set |
+| SEARCH | 1 | 0 | 0 | 0 | on, the code under trial | 0 | search done: ACQUIRE; no code reaches M + 2: CAL_FAIL; LOS: HOLD |
+| ACQUIRE | 2 | 1 | 1 | 1 | searched code for 2 periods, then off | 1 | LDET low 32 periods in a row: LOCKED; 5000 periods: CAL_FAIL; LOS: HOLD |
+| LOCKED | 3 | 1 | 0 | 1 | off; trim loop on | 0 | LDET high in 16 of the last 32 periods: SEARCH; LOS: HOLD |
+| HOLD | 4 | 0 | 0 | 0 | off, then mid after 500 DIV periods (10 us) | 1 | REF back for 64 edges within 1:4 to 4:1 of DIV: SEARCH |
+| CAL_FAIL | 5 | 0 | 0 | 0 | on, mid | 0 | a register write, or reset |
+
+A change of NSEL, of the manual bit, or (in manual mode) of the BAND or TRIM override restarts
+SEARCH from any state but RESET/BIAS and HOLD. HOLD is also high whenever BYPASS is. The analog
+controls change on the logic clock's falling edge, half a reference period away from the
+windows, because INJ_EN falling inside a window gave a runt. BYPASS changes on REF's rising edge.
+
+The search counts DIV over M = 128 reference periods, after 16 periods of settling on each new
+code, and takes 4 to 8 counts of about 3 us each. Note that a count of M + 2 only shows that the
+ring runs at least (M + 1)/M fast, so the search can start the ring as little as 0.8% fast.
+
+The trim loop moves TRIM one step against the majority of SIGN over 16 periods. The wait between
+decisions doubles each time the steps change direction, up to 128 periods, because at a fixed 16
+periods the loop cycled through the detector's dead zone.
+
+LOS is decided on DIV from a 5-bit Gray count of REF edges sampled on both edges of DIV. Armed in
+ACQUIRE and LOCKED, it rises after two windows in a row with MISS, after 1.5 DIV periods with no
+REF edge, or after one such period once a MISS has come. In SEARCH a watchdog raises it after 16
+quiet DIV periods.
+
+| port | dir | domain | meaning |
+|---|---|---|---|
+| ref_clk | in | | REFS, the 50 MHz reference |
+| div_clk | in | | DIV from `seldiv` |
+| rst_n | in | async | reset, active low |
+| miss | in | DIV | the last window ended with no REF edge |
+| sign | in | pfd | retimed sign, 1 when REF led |
+| ldet | in | pfd | 1 when the last window's error was over about 60 ps |
+| addr[2:0], wdata[7:0], we | in | REF | register bus |
+| rdata[7:0] | out | REF | read data, from addr |
+| band, nsel, trim, inj_en, acq, cp_en, preset_en, preset, hold, seldiv_rst_n | out | logic clock, falling edge | analog codes and controls (trim two's complement, positive slows the ring) |
+| bypass | out | REF, rising edge | CLK_OUT from the reference |
+| los | out | DIV | loss of reference |
+| locked, cal_fail | out | logic clock | status |
+
+| addr | register | bits | reset | notes |
+|---|---|---|---|---|
+| 0 | NSEL | [2:0] | 4 | a write above 6 is refused and sets STATUS[6] |
+| 1 | MODE | [0] auto, [1] bypass, [2] trim enable, [3] manual | 0x05 | manual takes BAND and TRIM from the overrides |
+| 2 | BAND override | [3:0] | 8 | |
+| 3 | TRIM override | [5:0] | 0 | |
+| 4 | STATUS | [2:0] state, [3] LOCKED, [4] LOS, [5] CAL_FAIL, [6] NSEL refused | | read only; a write clears [6] |
+| 5, 6, 7 | BAND, TRIM, PRESET in use | | | read only |
+
+Every crossing between the two clocks is listed here and beside its logic in the RTL.
+
+| signal | from, to | scheme | where |
+|---|---|---|---|
+| REF edge count | REF to DIV | 5-bit Gray, sampled on both DIV edges, each sample used half a period later | `thorn_ref_watch` |
+| arm, HOLD, release | logic to DIV | two-flop synchronisers | `thorn_ref_watch` |
+| LOS, REF steady | DIV to logic | two-flop synchronisers | `thorn_logic` |
+| count gate | logic to DIV | two-flop synchroniser | `thorn_count` |
+| count | DIV to logic | handshake: acknowledge by two-flop synchroniser, count held until the next gate | `thorn_count` |
+| clock enables | both ways | two-flop synchronisers on falling edges; LOS clears the REF enable asynchronously | `thorn_clock_switch` |
+| SIGN, LDET | pfd to logic | two-flop synchronisers | `thorn_logic` |
+| MISS | DIV | none, it comes from `seldiv`'s counter as DIV does | `thorn_ref_watch` |
+
+`make rtl` lints the logic with Verilator (`-Wall`) and synthesises it with Yosys (`read_slang`,
+`synth -top thorn_logic`); it builds no latch.
+
+## The model
+
+The real-number model (`model/`, one SystemVerilog module a block, wired in `mdll_model`) stands
+in for every analog block when the logic is simulated and for runs too long for transistors. The
+ring is a half-period loop whose f(VCTRL, band) comes from ring runs at the corner, with factors
+for supply and temperature. The detector and pump put a charge q0 + g(e - zone) on the measured
+loop capacitor each window, with the pump's leakage and the trim DAC's current in HOLD. The model
+asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
+period, that the reference never comes more than 0.1 T ahead of x3's own edge, and that N is in
+range.
+
+Its parameters come from `benches/blocks.py` at the same corner, in the same run as the bench
+that uses them, written as a `name = value` file. `model/params_tt.txt` is such a file, written
+by `python3 benches/model.py --write-params` at tt (its first line names the run); the logic
+bench, which has no corner, reads it. For small errors the model follows e[k+1] = (1 - alpha)
+e[k] with alpha = kappa g / (C f_ref).
 
 ## Results
 
-The table is signoff's own (`spec/table.md`) from a whole `signoff run` on a clean clone, with the
-bench of each row added. Every figure is on the schematic, at the corner named in "Where". Rows
-that are not measured have no bench or model yet, or their run did not give the figure; each
-stands in `signoff/pending` with its reason.
+The tables below are written by `tools/readme_tables.py` from the output of one whole
+`signoff run signoff/mdll.toml` on a clean clone; the first is signoff's own table with each
+row's bench added. Every figure is on the schematic or the model, at the corner named in
+"Where". Rows that are not measured, or missed, stand in `signoff/pending` with their reason.
 
-| Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|---|
-| lowest frequency reached, lowest band, Vctrl within the pump's compliance | ring | at most 600 | 408.86 | MHz | ff | 291.94 | 408.86 | met on the schematic |
-| highest frequency reached, highest band, Vctrl within the pump's compliance | ring | at least 900 | 912.97 | MHz | ss | 912.97 | 1439.1 | met on the schematic |
-| overlap of each pair of adjacent bands, one value a pair | ring | at least 5 | 31.15 | % | ss | 31.15 | 71.07 | met on the schematic |
-| integrated random jitter 10 kHz to 25 MHz at 800 MHz (estimate) | noise | at most 10 |  | ps |  |  |  | not measured |
-| integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
-| ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
-| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 |  | dBc |  |  |  | not measured |
-| static phase error after trim, magnitude | pfdcp | at most 15 |  | ps |  |  |  | not measured |
-| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 |  | % |  |  |  | not measured |
-| output duty cycle after correction, stretch | dcc | at least 49, at most 51 |  | % |  |  |  | not measured (stretch) |
-| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 |  | % |  |  |  | not measured |
-| shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 |  | % |  |  |  | not measured |
-| lock from reset, band search included, worst N (model) | model | at most 30 |  | us |  |  |  | not measured |
-| reference periods from the last reference edge to the loss flag (model) | model | at most 3 |  | periods |  |  |  | not measured |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 |  | % |  |  |  | not measured |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 |  | MHz |  |  |  | not measured |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 45.7 | ps | tt | 45.7 | 45.7 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 |  | ps |  |  |  | not measured |
-| model against transistors on the settling from the start error, share of that error | loop | at most 20 |  | % |  |  |  | not measured |
-| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 |  | mW |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | logic | at most 0 |  | checks |  |  |  | not measured |
-| scenarios run by the logic bench, calibration failure among them | logic | at least 8 |  | cases |  |  |  | not measured |
-| outputs unknown after reset in Icarus | logic | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate applied, early and late | flow | at least 5 |  | % |  |  |  | not measured |
-| detailed-route DRC violations | flow | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations after repair | flow | at most 0 |  | violations |  |  |  | not measured |
+<!-- generated by tools/readme_tables.py: results -->
+<!-- end of results -->
 
-The same run gave, besides the worst figures above (loop bench, schematic):
+The loop bench at each corner (transistors, split runs):
 
-| figure | tt | ss |
-|---|---|---|
-| band chosen, frequency at 0.9 V | 7, 792 MHz | 15, 792 MHz |
-| kappa, pump current, loop capacitor | 0.683 /V, 130 uA, 10.18 pF | 0.419 /V, 205 uA, 10.18 pF |
-| alpha predicted, alpha from the settling | 0.174, 0.130 | 0.128, 0.090 |
-| start error after the aligned window | -1674 ps | -1072 ps |
-| largest error in the last 10 periods | 45.7 ps | 86.4 ps |
-| shortest output pulse | 39.84% | 41.58% |
-| analog supply power, last 10 periods | 5.26 mW | 5.24 mW |
+<!-- generated by tools/readme_tables.py: loop -->
+<!-- end of loop -->
 
-At tt the loop settles to about +45 ps at the mux inputs with the trim at zero, which is the
-static offset the trim loop is there to remove. The ff loop did not finish within the bench's
-time-out in that run.
+The model bench at each corner (model, parameters from the block runs of that corner):
+
+<!-- generated by tools/readme_tables.py: model -->
+<!-- end of model -->
+
+Wall time of each bench run in that sign-off run (eight jobs at a time):
+
+<!-- generated by tools/readme_tables.py: runtime -->
+<!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of that run
-(`make plots`).
+Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files (`make
+plots`).
+
+## How the loop is judged on transistors
+
+The whole transistor loop is too slow to run in CI (2126 s of CPU at tt for 35 periods on one
+machine), so the loop bench runs it split at every corner. A settling run starts from the
+searched preset with the aligned start. The ring and `seldiv` are stand-ins there, with the
+ring's f(VCTRL), swing and common mode fitted on the core deck at that corner, and every other
+block is transistors. Two start runs on transistors, at N = 18 and N = 12, begin from the preset
+code the search would choose and give `runt_start` and the step response that `model_match`
+compares with the model. A lock run on transistors starts from the lock VCTRL refined on the
+core deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the
+output's edges, the error at the mux inputs and the analog power. The runs go side by side, at
+most three ngspice processes of one thread each, and each figure is printed under its run's name.
+
+## Benches
+
+| bench | what it runs | rows |
+|---|---|---|
+| `ring` | the ring and mux under their `d2s` loads, every band over the pump's compliance measured at the corner | `range_low`, `range_high`, `band_overlap` |
+| `seldiv` | `seldiv` and `pfd` driven by the ring and the reference path | printed margins and time-outs |
+| `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
+| `dcc` | `d2s_out`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
+| `clkmux` | the clock mux and buffer through bypass switches and reference loss | `runt_switch` |
+| `model` | the block characterisation, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth` |
+| `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
+| `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
+
+Three planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch
+open in the wrong phase (row `runt_switch`), the trim DAC left sourcing into VCTRL in HOLD (row
+`freerun_drift` of the model) and NSEL = 7 accepted by the registers (the logic bench).
 
 ## Running it
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice 45, xschem,
-Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is
-signed off. Today the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is
-not met yet with its reason, and every part of the specification not built yet.
+Icarus Verilog, Verilator, Yosys and the sky130A kit under `$PDK_ROOT`. Only a run that ends in
+`SIGNOFF PASS` is signed off. Today the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists
+every row that is not met yet with its reason, and every part of the specification not built yet.
 
 On a fresh machine, the main job (the closed loop at tt on transistors, printing its figures) is
 
@@ -172,18 +277,11 @@ and the tests pass with
 
     make test
 
-`make signoff` runs the whole sign-off, `make plots` remakes the PNGs in `doc/img/` from its
-runs, and `bash .ci/run` is what CI runs. The block testbenches (`benches/*.sp`) are plain ngspice
-decks, run after `make netlist` as `ngspice -b benches/NAME.sp`; their figures are quoted in the
-notes in `doc/notes/`. The loop bench can swap any block for its stand-in in `spice/behavioural/`
-(`python3 benches/loop.py --behavioural ring,seldiv` with the `SIGNOFF_*` variables set), which
-is how the loop was first closed and how a split settling run is made.
-
-The loop bench at tt took 2126 s of CPU (`cpu_s_loop`, loop bench, tt, schematic, one ngspice
-thread, 35 reference periods after 25 ns of free run, three corners running side by side in CI).
-That is over the 30 minutes a corner after which the specification splits the run into a settling
-run with the fitted behavioural ring and divider and ten transistor periods from lock; the split
-is not wired as the CI run yet and stands in `signoff/pending`.
+`make signoff` runs the whole sign-off, `make rtl` lints and synthesises the logic, `make plots`
+remakes the PNGs in `doc/img/` from its runs, and `bash .ci/run` is what CI runs. After a whole
+sign-off run, `python3 tools/readme_tables.py build/signoff/mdll README.md` rewrites the tables
+above. The block testbenches (`benches/*.sp`) are plain ngspice decks, run after `make netlist`
+as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/notes/`.
 
 ## Layout of the repository
 
@@ -191,8 +289,11 @@ is not wired as the CI run yet and stands in `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells and their symbols, edited in xschem |
 | `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
-| `benches/` | the signoff benches `ring.py` and `loop.py`, and the block testbenches |
-| `tools/` | measurement code used by the benches, and the plot generator |
-| `tests/` | tests of the measurement code and plots; their inputs in `tests/cases/` |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `model/` | the real-number model, its small benches and its tt parameters |
+| `tb/` | the logic bench and the reset test |
+| `benches/` | the signoff benches and the block testbenches |
+| `tools/` | measurement code used by the benches, the plot and README table generators |
+| `tests/` | tests of the measurement code, benches and plots; their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, design-failure notes, plots |
