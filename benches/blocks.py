@@ -561,13 +561,15 @@ def characterise(env, workdir):
     curves = {band: [] for band in range(16)}
     for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
         curves[band].append((vctrl, frequency))
-    # a curve may flatten at the top of the compliance, but it must never rise
+    # Within the pump's compliance a curve may flatten but must never rise. Outside it the
+    # ring is never run, and at -40 C the lower bands turn up again past 1.15 V.
+    vmin, vmax = compliance(tables)
     for band in range(16):
-        if any(f1 > f0 * 1.002 for (_, f0), (_, f1) in zip(curves[band], curves[band][1:])):
-            fail(f"band {band}: the ring speeds up as VCTRL rises")
+        inside = [(vctrl, f) for vctrl, f in curves[band] if vmin - 1e-9 <= vctrl <= vmax + 1e-9]
+        if any(f1 > f0 * 1.002 for (_, f0), (_, f1) in zip(inside, inside[1:])):
+            fail(f"band {band}: the ring speeds up as VCTRL rises within the pump's compliance")
 
     # bands the search takes (count nearest M at mid-compliance) and their lock points
-    vmin, vmax = compliance(tables)
     vmid = 0.5 * (vmin + vmax)
     chosen = {}
     for nsel in NSELS:
