@@ -2,7 +2,9 @@
 // BAND is found by successive approximation at the mid preset, which ends on the largest band
 // whose count is at most M, having counted the band above it on the way; the one nearer M wins.
 // The preset code is then searched in binary steps for the lowest code whose count reaches
-// M + 2, so the ring starts 1.6 to 5% fast. With no such code the search fails.
+// M + 2, so the ring starts 1.6 to 5% fast. With no such code the search fails. The chosen code
+// is held for 2 * SETTLE periods before done, because the search ends on whichever code it tried
+// last and the preset takes several time constants of about 150 ns to move VCTRL there.
 module thorn_search #(
   parameter int M      = 128,
   parameter int WIDTH  = 10,
@@ -26,7 +28,7 @@ module thorn_search #(
   localparam logic [WIDTH-1:0] TARGET = WIDTH'(M);
   localparam logic [WIDTH-1:0] FAST   = WIDTH'(M + 2);
 
-  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, DECIDE} step_t;
+  typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, DECIDE, FINAL} step_t;
   typedef enum logic [1:0] {APPROX, BAND_ZERO, MANUAL_MID, PRESET} phase_t;
   step_t  step;
   phase_t phase;
@@ -36,6 +38,7 @@ module thorn_search #(
   logic [WIDTH-1:0] result, count_below, count_above;
   logic [3:0]       code_low, code_high;
   logic [4:0]       settle;
+  logic             fail_pending;
 
   // one approximation step
   logic       slow;
@@ -105,6 +108,7 @@ module thorn_search #(
       code_low    <= 4'd1;
       code_high   <= 4'd8;
       settle      <= '0;
+      fail_pending <= 1'b0;
     end else begin
       done        <= 1'b0;
       fail        <= 1'b0;
@@ -177,11 +181,10 @@ module thorn_search #(
               code_low  <= code_low_next;
               code_high <= code_high_next;
               if (code_low_next >= code_high_next) begin
-                busy   <= 1'b0;
-                done   <= 1'b1;
-                fail   <= code_high_next == 4'd8;
-                preset <= (code_high_next == 4'd8) ? 3'd0 : code_high_next[2:0];
-                step   <= IDLE;
+                fail_pending <= code_high_next == 4'd8;
+                preset       <= (code_high_next == 4'd8) ? 3'd0 : code_high_next[2:0];
+                settle       <= '0;
+                step         <= FINAL;
               end else begin
                 preset <= 3'((code_low_next + code_high_next) >> 1);
                 settle <= '0;
@@ -191,6 +194,16 @@ module thorn_search #(
 
             default: step <= IDLE;
           endcase
+
+        FINAL: begin
+          settle <= settle + 5'd1;
+          if (settle == 5'(2 * SETTLE - 1)) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+            fail <= fail_pending;
+            step <= IDLE;
+          end
+        end
 
         default: step <= IDLE;
       endcase
