@@ -11,3 +11,11 @@ The pMOS legs and the replica device now sit at L = 2 against the bias diode's L
 every leg's current. The replica loop brings the nMOS legs along, and the legs keep their
 headroom because their overdrive is unchanged. The band steps keep their ratio, so the pump still
 follows 1/kappa across the bands.
+
+The first run after the change showed a second effect. The trim DAC carries a fixed leg of 16 LSB
+that centres the pump's own switching charge, and the DAC had kept its full current. With the
+pump halved, that leg alone pushed 273 nA into VCTRL with TRIM at zero (model bench, tt, block
+runs), so the model's loop settled 78.6 ps off. That is over LDET's 60 ps, so ACQUIRE never ended
+and the trim loop, which runs only in LOCKED, never started. The DAC's reference device now runs
+at L = 6, which halves every bit and the fixed leg with the pump, and the LSB stays near 3 ps of
+error.
