@@ -200,7 +200,7 @@ T_INJECT = 12e-9
 T_REF_DELAY = 5e-9
 T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
-PERIODS = {"settling": 30, "start_n18": 10, "start_n12": 6, "lock": 12}
+PERIODS = {"settling": 30, "start_n18": 10, "start_n12": 6, "lock": 20}
 N_LOCK = 16
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 

@@ -213,7 +213,8 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        at mid-compliance.
      - serious
      - Alpha taken with kappa at the lock voltage and Icp where the pump sits; pump legs of
-       12 + 0.75 band units, which holds kappa Icp within 6% over the bands at tt.
+       11 + 0.75 band units at half the bias current (legs at L = 2), so alpha stays under 0.2
+       on the raised ring.
      - ``alpha_predicted`` beside ``alpha_settling`` in the loop bench; row ``model_match``;
        row ``loop_bandwidth``.
    * - R15

@@ -63,8 +63,8 @@ e[k+1] = (1 - alpha) e[k].
 The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
 alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f taken at the lock voltage and Icp where
 the pump sits. The ring's kappa is about 1.0 /V in bands 0 to 5 and falls to 0.49 /V in band 15
-(ring bench, tt, schematic), so the pump's legs follow the band code as 12 + 0.75 band units of
-10 uA. The sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz
+(ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units, a unit being
+about half the bias current (legs at L = 2 against the bias diode's L = 1). The sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz
 (alpha under 0.20).
 
 The preset is a code. PRESET_EN with code 0 sets VDD/2, and each code up lowers VCTRL by VDD/52

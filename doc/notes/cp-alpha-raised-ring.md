@@ -19,3 +19,6 @@ runs), so the model's loop settled 78.6 ps off. That is over LDET's 60 ps, so AC
 and the trim loop, which runs only in LOCKED, never started. The DAC's reference device now runs
 at L = 6, which halves every bit and the fixed leg with the pump, and the LSB stays near 3 ps of
 error.
+
+At ff the model still put the widest loop at alpha 0.223 and 2.004 MHz (model bench, ff, model),
+just over the limit, so the base leg went from 12 to 11 units on both the pMOS and the nMOS side.
