@@ -12,10 +12,12 @@ END = "<!-- end of {name} -->"
 
 # per-corner figures of the loop bench, in the order they are shown
 LOOP_FIGURES = [
-    ("band chosen", "band", "{:.0f}"),
-    ("frequency of that band at 0.9 V (MHz)", "f_band_mhz", "{:.1f}"),
+    ("band chosen at N = 12", "band_n12", "{:.0f}"),
+    ("band chosen at N = 16", "band_n16", "{:.0f}"),
+    ("band chosen at N = 18", "band_n18", "{:.0f}"),
     ("kappa at the lock voltage (/V)", "kappa_lock_per_v", "{:.3f}"),
-    ("pump current at the lock voltage (uA)", "icp_lock_ua", "{:.1f}"),
+    ("pump current up, settling run (uA)", "icp_up_ua", "{:.1f}"),
+    ("pump current down, settling run (uA)", "icp_dn_ua", "{:.1f}"),
     ("loop capacitance (pF)", "c_loop_pf", "{:.3f}"),
     ("alpha predicted", "alpha_predicted", "{:.3f}"),
     ("alpha from the settling run", "alpha_settling", "{:.3f}"),
@@ -26,6 +28,7 @@ LOOP_FIGURES = [
     ("shortest output pulse from the start runs (%)", "min_pulse_pct", "{:.2f}"),
     ("model against transistors (%)", "model_error_pct", "{:.1f}"),
     ("analog supply power, lock run (mW)", "analog_power_mw", "{:.2f}"),
+    ("CPU of all runs of the bench (s)", "cpu_s_total", "{:.0f}"),
 ]
 
 # per-corner figures of the model bench
