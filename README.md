@@ -397,7 +397,7 @@ most three ngspice processes of one thread each, and each figure is printed unde
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 
-Three planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch
+X
 open in the wrong phase (row `runt_switch`), the trim DAC left sourcing into VCTRL in HOLD (row
 `freerun_drift` of the model) and NSEL = 7 accepted by the registers (the logic bench).
 
@@ -424,15 +424,6 @@ as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/n
 
 ## Layout of the repository
 
-| folder | contents |
-|---|---|
-| `xschem/` | leaf cells and their symbols, edited in xschem |
-| `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
-| `rtl/` | the logic, synthesisable SystemVerilog |
-| `model/` | the real-number model, its small benches and its tt parameters |
-| `tb/` | the logic bench and the reset test |
-| `benches/` | the signoff benches and the block testbenches |
-| `tools/` | measurement code used by the benches, the plot and README table generators |
-| `tests/` | tests of the measurement code, benches and plots; their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design-failure notes, plots |
+Two planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open in
+the wrong phase (row `runt_switch`) and NSEL = 7 accepted by the registers (`tests/test_registers.py`).
+A third, the trim DAC left sourcing into VCTRL in HOLD, is written but not wired yet (`signoff/pending`).
