@@ -397,9 +397,9 @@ most three ngspice processes of one thread each, and each figure is printed unde
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 
-X
-open in the wrong phase (row `runt_switch`), the trim DAC left sourcing into VCTRL in HOLD (row
-`freerun_drift` of the model) and NSEL = 7 accepted by the registers (the logic bench).
+Two planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open in
+the wrong phase (row `runt_switch`) and NSEL = 7 accepted by the registers (`tests/test_registers.py`).
+A third, the trim DAC left sourcing into VCTRL in HOLD, is written but not wired yet (`signoff/pending`).
 
 ## Running it
 
@@ -423,7 +423,3 @@ above. The block testbenches (`benches/*.sp`) are plain ngspice decks, run after
 as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/notes/`.
 
 ## Layout of the repository
-
-Two planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open in
-the wrong phase (row `runt_switch`) and NSEL = 7 accepted by the registers (`tests/test_registers.py`).
-A third, the trim DAC left sourcing into VCTRL in HOLD, is written but not wired yet (`signoff/pending`).
