@@ -423,3 +423,16 @@ above. The block testbenches (`benches/*.sp`) are plain ngspice decks, run after
 as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/notes/`.
 
 ## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells and their symbols, edited in xschem |
+| `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `model/` | the real-number model, its small benches and its tt parameters |
+| `tb/` | the logic bench and the reset test |
+| `benches/` | the signoff benches and the block testbenches |
+| `tools/` | measurement code used by the benches, the plot and README table generators |
+| `tests/` | tests of the measurement code, benches and plots; their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table, design-failure notes, plots |
