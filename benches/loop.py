@@ -136,11 +136,11 @@ def run(command, workdir, log=None):
         fail(f"{' '.join(command)} failed (exit {result.returncode}); see {log}")
 
 
-# At most three ngspice processes at once; each one's CPU time is kept by deck name.
-SLOTS = threading.Semaphore(3)
+# At most four ngspice processes at once; each one's CPU time is kept by deck name.
+SLOTS = threading.Semaphore(4)
 CPU_S = {}
 PRINT_LOCK = threading.Lock()
-SETTLING_STARTED = threading.Event()
+LOCK_STARTED = threading.Event()
 
 
 def say(line):
@@ -153,8 +153,8 @@ def ngspice(deck_text, name, workdir):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     with SLOTS, open(log, "w") as out:
-        if name == "settling":
-            SETTLING_STARTED.set()
+        if name == "lock":
+            LOCK_STARTED.set()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
                                    stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -200,7 +200,7 @@ T_INJECT = 12e-9
 T_REF_DELAY = 5e-9
 T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
-PERIODS = {"settling": 30, "start_n18": 10, "start_n12": 6, "lock": 20}
+PERIODS = {"settling": 20, "start_n18": 10, "start_n12": 6, "lock": 20}
 N_LOCK = 16
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 
@@ -419,28 +419,28 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
 
 def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
     """Starting VCTRL whose first window after the aligned one has no error, from the free-running
-    lock point. The ring under injection need not run as it runs free at the same VCTRL, so the
-    estimate is refined on that window's error itself.
+    lock point. The ring under injection need not run as it runs free at the same VCTRL, so three
+    starts about the estimate run side by side and a line through their first errors gives the start.
     """
     gain = (1 if slows_with_vctrl else -1) * kappa / FREF
-    points = []
-    vctrl = v_free
-    for step in range(4):
-        error = first_error(ctx, library, ring, band, nsel, vctrl, f"first_{run}_{step}")
-        points.append((vctrl, error))
+    step = 0.006
+    voltages = [min(max(v_free + offset, 0.2), ctx.vdd - 0.2) for offset in (-step, 0.0, step)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(first_error, ctx, library, ring, band, nsel, vctrl, f"first_{run}_{index}")
+                for index, vctrl in enumerate(voltages)]
+        points = [(vctrl, future.result()) for vctrl, future in zip(voltages, runs)]
+    for vctrl, error in points:
         ctx.note(run, f"first error {error * 1e12:+.1f} ps from VCTRL {vctrl:.5f} V at the start (core deck, "
                       f"pump off, {ctx.corner})")
-        if abs(error) < 3e-12:
-            break
-        if len(points) == 1:
-            vctrl = vctrl - error / gain
-        else:
-            (v_a, e_a), (v_b, e_b) = sorted(points, key=lambda point: abs(point[1]))[:2]
-            if e_a == e_b:
-                break
-            vctrl = v_a - e_a * (v_b - v_a) / (e_b - e_a)
-        vctrl = min(max(vctrl, 0.2), ctx.vdd - 0.2)
-    return min(points, key=lambda point: abs(point[1]))
+    slope, intercept = np.polyfit([v for v, _ in points], [e for _, e in points], 1)
+    if slope == 0 or (slope > 0) != (gain > 0):
+        best = min(points, key=lambda point: abs(point[1]))
+        ctx.note(run, "the three first errors do not follow the ring's gain; the lock run starts from the "
+                      "nearest of them")
+        return best[0], best
+    vctrl = min(max(-intercept / slope, voltages[0] - step), voltages[-1] + step)
+    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors")
+    return vctrl, min(points, key=lambda point: abs(point[1]))
 
 
 def cp_deck(ctx, library, ring, band, tail, up=0, dn=0, cp_en=0, preset_code=None):
@@ -568,8 +568,8 @@ def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
     band = bands[12 + nsel]
     code, vctrl, _ = search_code(ctx, transistors, ring, band, nsel, run)
 
-    # the settling run is the longest, so it takes its slot first
-    SETTLING_STARTED.wait()
+    # the lock run is at the end of the longest chain, so it takes its slot first
+    LOCK_STARTED.wait()
     wave = loop_run(ctx, transistors, ring, band, nsel, run, acq=1, preset_code=code, v_start=vctrl)
     n = 12 + nsel
     window_figures(ctx, run, wave, slows_with_vctrl, n)
@@ -587,7 +587,7 @@ def lock_branch(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slow
     try:
         return lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool)
     finally:
-        SETTLING_STARTED.set()
+        LOCK_STARTED.set()
 
 
 def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
@@ -605,6 +605,13 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
     near = near if len(near) >= 2 else sorted(curve, key=lambda point: abs(point[0] - v_lock))[:2]
     kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
+    v_start, (_, error) = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl,
+                                     "lock")
+    ctx.figure("lock", "vctrl_lock_v", v_start, 4)
+    ctx.figure("lock", "nearest_first_error_ps", error * 1e12, 1)
+    lock = pool.submit(loop_run, ctx, transistors, ring, band, nsel, "lock", acq=0, preset_code=None,
+                       v_start=v_start)
+
     # stand-in ring on the transistor ring's own curve, checked at the lock point
     fitted = fitted_ring(ctx.workdir, curve, levels)
     ctx.figure("settling", "stand_in_swing_v", levels[0], 4)
@@ -616,12 +623,6 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
         ctx.note("settling", "the stand-in ring is more than 0.02% off the transistor ring at the lock point")
     settling = pool.submit(loop_run, ctx, stand_in_library, fitted, band, nsel, "settling", acq=1,
                            preset_code=code, v_start=v_preset)
-
-    v_start, error = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl, "lock")
-    ctx.figure("lock", "vctrl_lock_v", v_start, 4)
-    ctx.figure("lock", "calibrated_first_error_ps", error * 1e12, 1)
-    lock = pool.submit(loop_run, ctx, transistors, ring, band, nsel, "lock", acq=0, preset_code=None,
-                       v_start=v_start)
 
     # predicted alpha: kappa at the lock voltage, the pump where it sits, the measured capacitance
     icp_up, icp_dn, c_loop = pump_at(ctx, transistors, ring, band, v_start)

@@ -301,3 +301,13 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
      - minor
      - None yet: it needs a reset from RSTB, a port of ``mdll_core``.
      - Listed in ``signoff/pending`` as ``clkmux_powerup``.
+   * - new
+     - A locked window leaves the ring's two halves skewed (x3 skew -45 to +55 ps at ff), so the
+       ring runs 3.8% slower at the same VCTRL. At ff the second window then opens 600 ps late and
+       the lock run alternates between aligned and locked windows; at tt it gives the
+       window-to-window swing.
+     - serious
+     - None yet: a latch or a mux that pulls the halves together within a period with the core's
+       loads on the ring.
+     - Rows ``lock``, ``ref_spur_loop`` and ``model_match`` on the loop bench, listed in
+       ``signoff/pending``.
