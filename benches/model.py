@@ -211,7 +211,7 @@ def write_alpha_csv(rows, path):
 def worst_drift(params_path, params, workdir):
     """Largest free-running change over 10 us after REF stops, over N, trim ends and the stopped level."""
     vvp = compile_model(workdir, MODEL / "drift_bench.sv")
-    cases = []
+    cases, failures = [], []
     for nsel in NSELS:
         n = 12 + nsel
         # the bench starts 10 mV fast of the lock point, inside the compliance
@@ -223,14 +223,14 @@ def worst_drift(params_path, params, workdir):
                 text = run_model(vvp, params_path, {"band": int(params[f"band_n{n}"]), "nsel": nsel,
                                                     "trim": trim, "stop_high": stop_high}, workdir)
                 drift = re.search(r"^drift_pct = (\S+)", text, re.MULTILINE)
-                failures = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
-                if not drift or not failures:
+                count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+                if not drift or not count:
                     raise ModelError(f"drift bench printed no drift:\n{text}")
-                if int(failures.group(1)):
-                    raise ModelError(f"drift bench: {failures.group(1)} assertions failed:\n{text}")
+                # a VCTRL pinned at a rail still gives a drift, so its assertions are only counted
+                failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
                 cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
                                "high" if stop_high else "low"))
-    return worst(cases)
+    return worst(cases), failures
 
 
 def worst(cases):
@@ -335,9 +335,12 @@ def main():
             print(f"alpha_searched_min = {min(searched):.4f}")
             print(f"alpha_searched_max = {max(searched):.4f}")
 
-        drift, n, trim, level = worst_drift(params_path, params, workdir)
+        (drift, n, trim, level), drift_failures = worst_drift(params_path, params, workdir)
         print(f"freerun_drift_pct = {drift:.4f}")
         print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
+        print(f"drift_assertion_failures = {len(drift_failures)}")
+        for line in drift_failures[:10]:
+            print(f"# {line}")
 
         if logic_sources() is None:
             print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")

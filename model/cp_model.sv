@@ -25,7 +25,7 @@ module cp_model (
   real hold_zero [0:15][0:POINTS-1];
   real hold_high [0:15][0:POINTS-1];
   real preset_v [0:7];
-  real c_loop, preset_tau, lsb_up, lsb_down, pump_reference, vmin, vmax;
+  real c_loop, preset_tau, lsb_up, lsb_down, pump_reference, vmin, vmax, rail;
   real t_last;
   logic outside;
 
@@ -91,7 +91,11 @@ module cp_model (
     check();
   endtask
 
+  // Past the compliance the pump's devices leave saturation and VCTRL stops at a rail, so a
+  // current that never stops (a DAC left on in HOLD) pins the ring at the end of its curve.
   task automatic check();
+    if (vctrl > rail) vctrl = rail;
+    if (vctrl < 0.0) vctrl = 0.0;
     if (vctrl < vmin || vctrl > vmax) begin
       if (!outside) fail($realtime, $sformatf("VCTRL %0.3f V outside the compliance %0.3f to %0.3f V", vctrl, vmin, vmax));
       outside = 1;
@@ -126,6 +130,7 @@ module cp_model (
     lsb_down = get("trim_lsb_down");
     vmin = get("vctrl_min");
     vmax = get("vctrl_max");
+    rail = get("vdd");
     pump_reference = pump_current(get("pfd_vctrl"), get_int("pfd_band"));
     vctrl = get("vctrl_start");
     t_last = 0;
