@@ -2,7 +2,9 @@
 // BAND is found by successive approximation at the mid preset, which ends on the largest band
 // whose count is at most M, having counted the band above it on the way; the one nearer M wins.
 // The preset code is then searched in binary steps for the lowest code whose count reaches
-// M + 2, so the ring starts 1.6 to 5% fast. With no such code the search fails. The chosen code
+// M + 2, so the ring starts 1.6 to 5% fast. A band above that counts past M + 4 at mid would
+// start the ring too fast, so the band below is searched instead, and the band above at mid is
+// kept for when no code of the lower band reaches M + 2. With no such code the search fails. The chosen code
 // is held for 2 * SETTLE periods before done, because the search ends on whichever code it tried
 // last and the preset takes several time constants of about 150 ns to move VCTRL there.
 module thorn_search #(
@@ -27,6 +29,8 @@ module thorn_search #(
 );
   localparam logic [WIDTH-1:0] TARGET = WIDTH'(M);
   localparam logic [WIDTH-1:0] FAST   = WIDTH'(M + 2);
+  // A count of M + 4 at most keeps the start under 3.9% fast, 750 ps at N = 18.
+  localparam logic [WIDTH-1:0] TOO_FAST = WIDTH'(M + 4);
 
   typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, DECIDE, FINAL} step_t;
   typedef enum logic [1:0] {APPROX, BAND_ZERO, MANUAL_MID, PRESET} phase_t;
@@ -39,6 +43,8 @@ module thorn_search #(
   logic [3:0]       code_low, code_high;
   logic [4:0]       settle;
   logic             fail_pending;
+  logic             fallback_valid;
+  logic [3:0]       fallback_band;
 
   // one approximation step
   logic       slow;
@@ -48,8 +54,8 @@ module thorn_search #(
   assign prefix   = slow ? band : (band & ~bit_mask);
 
   // choice between the last slow band and the one above it
-  logic             choose_from_zero, take_above;
-  logic [3:0]       band_chosen;
+  logic             choose_from_zero, take_above, step_down;
+  logic [3:0]       band_chosen, band_above;
   logic [WIDTH-1:0] count_chosen;
 
   always_comb begin
@@ -64,8 +70,10 @@ module thorn_search #(
     // band 0 counted fast: every band is fast, and band 0 is the nearest
     take_above = high_known && low_band != 4'd15 && low_count <= TARGET &&
                  (high_count - TARGET) < (TARGET - low_count);
-    band_chosen  = take_above ? low_band + 4'd1 : low_band;
-    count_chosen = take_above ? high_count : low_count;
+    step_down  = take_above && high_count > TOO_FAST;
+    band_chosen  = (take_above && !step_down) ? low_band + 4'd1 : low_band;
+    count_chosen = (take_above && !step_down) ? high_count : low_count;
+    band_above   = low_band + 4'd1;
   end
 
   // one binary step on the preset code
@@ -109,6 +117,8 @@ module thorn_search #(
       code_high   <= 4'd8;
       settle      <= '0;
       fail_pending <= 1'b0;
+      fallback_valid <= 1'b0;
+      fallback_band  <= 4'd0;
     end else begin
       done        <= 1'b0;
       fail        <= 1'b0;
@@ -119,6 +129,7 @@ module thorn_search #(
         preset      <= 3'd0;
         above_known <= 1'b0;
         count_below <= '0;
+        fallback_valid <= 1'b0;
         bit_index   <= 2'd3;
         if (manual) phase <= MANUAL_MID;
         else        phase <= APPROX;
@@ -165,13 +176,17 @@ module thorn_search #(
                 settle <= '0;
                 step   <= SETTLING;
               end else begin
-                band <= band_chosen;
+                band           <= band_chosen;
+                fallback_valid <= step_down;
+                fallback_band  <= band_above;
                 begin_preset(count_chosen);
               end
             end
 
             BAND_ZERO: begin
-              band <= band_chosen;
+              band           <= band_chosen;
+              fallback_valid <= step_down;
+              fallback_band  <= band_above;
               begin_preset(count_chosen);
             end
 
@@ -181,7 +196,9 @@ module thorn_search #(
               code_low  <= code_low_next;
               code_high <= code_high_next;
               if (code_low_next >= code_high_next) begin
-                fail_pending <= code_high_next == 4'd8;
+                // no code of the lower band reaches M + 2: the band above at mid after all
+                if (code_high_next == 4'd8 && fallback_valid) band <= fallback_band;
+                fail_pending <= code_high_next == 4'd8 && !fallback_valid;
                 preset       <= (code_high_next == 4'd8) ? 3'd0 : code_high_next[2:0];
                 settle       <= '0;
                 step         <= FINAL;

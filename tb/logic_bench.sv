@@ -142,16 +142,22 @@ module logic_bench;
   // ratio, so two bands may swap within two counts, and a code reads M + 2 between M + 1 and M + 3.
   task automatic check_search(input string where);
     real best, distance, here, below;
+    int  nearest;
     best = 1e9;
+    nearest = 0;
     for (int b = 0; b < 16; b++) begin
       distance = count_at(b, preset_volts(0), n_now) - M;
       if (distance < 0) distance = -distance;
-      if (distance < best) best = distance;
+      if (distance < best) begin
+        best = distance;
+        nearest = b;
+      end
     end
     distance = count_at(band, preset_volts(0), n_now) - M;
     if (distance < 0) distance = -distance;
-    check(distance <= best + 2.0, $sformatf("%s: band %0d is %0.1f counts from M, the nearest %0.1f",
-                                            where, band, distance, best));
+    // a nearest band past M + 4 at mid starts too fast, so the band below with a code is right
+    check(distance <= best + 2.0 || (int'(band) == nearest - 1 && count_at(nearest, preset_volts(0), n_now) > M + 3.0),
+          $sformatf("%s: band %0d is %0.1f counts from M, the nearest %0.1f", where, band, distance, best));
     here = count_at(band, preset_volts(logic_dut.sequencer.preset), n_now);
     check(here > M + 0.95, $sformatf("%s: preset %0d counts %0.1f, under M + 2", where,
                                      logic_dut.sequencer.preset, here));
