@@ -311,3 +311,18 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        loads on the ring.
      - Rows ``lock``, ``ref_spur_loop`` and ``model_match`` on the loop bench, listed in
        ``signoff/pending``.
+   * - new
+     - The band search took a band 9.32% fast at N = 12 (-1704 ps first error), because the band
+       nearest M at mid-compliance already counted that far past it.
+     - serious
+     - The search steps down to the slower band and searches its preset code, keeping the upper
+       band at mid only if no code of the lower band reaches M + 2.
+     - Logic-bench cases ``lock_n12`` and ``ramp_n12`` (2.19% fast at N = 12).
+   * - new
+     - Under the trim-DAC fault the model's drift case stopped instead of reporting, so the fault
+       was not caught by its row.
+     - minor
+     - The model's pump holds VCTRL at the rails, the assertion is counted, and the drift is
+       always printed.
+     - Model bench at tt, -40 C with the patched pump: 36.37% against 5%; listed in
+       ``signoff/pending`` as ``fault_circuit_model`` until the fault runs in CI.

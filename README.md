@@ -116,6 +116,11 @@ stayed low for 32 periods in a row. While locked it trims the static offset on S
 reference stops, LOS rises, the codes freeze and the logic clock moves to DIV. Once the
 reference has been back and steady for 64 periods, the logic searches again and relocks.
 
+The band is the one whose count at the mid preset comes nearest M. When that band already counts
+past M + 4, the search takes the band below it and steps that band's preset code towards fast,
+keeping the upper band at mid only if no code of the lower band reaches M + 2. At N = 12 the ring
+then starts 2.19% fast (logic bench, model, tt parameters).
+
 | state | code | INJ_EN | ACQ | CP_EN | PRESET_EN, PRESET | HOLD | leaves when |
 |---|---|---|---|---|---|---|---|
 | RESET/BIAS | 0 | 0 | 0 | 0 | on, mid | 0 | 64 REF periods after reset, with auto set |
