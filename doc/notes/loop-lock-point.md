@@ -23,3 +23,8 @@ run are still fitted to the free-running curve, as the plan asks.
 The free runs themselves scatter by about 0.02% from one VCTRL to the next, well inside a
 reference period's average, so the secant stops at 0.02% and the ring's gain is taken from
 points at least 5 mV apart.
+
+The refinement used to take up to four secant steps one after another, which put up to 24 minutes
+on the loop bench's longest chain at ff. Three starts now run side by side, 6 mV apart about the
+free-running lock point, and the lock run starts from the line through their first errors. At ff
+the loop bench then took 24 minutes in all, run alone (loop bench, ff, schematic, `signoff sim`).
