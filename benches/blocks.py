@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -321,8 +322,8 @@ def sweep(path):
     return list(table[scale]), list(table["i(vc)"])
 
 
-def pump_tables(env, library, ring, workdir):
-    """Pump currents over VCTRL for every band, leakage with the pump on and off, the trim's step."""
+def pump_tables(env, library, ring, workdir, bands=range(16), trim=True, name="pump_tables"):
+    """Pump currents over VCTRL for each band, leakage with the pump on and off, the trim's step."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -340,7 +341,7 @@ def pump_tables(env, library, ring, workdir):
     def run(grid, name):
         return [f"dc vc {grid[0]} {grid[1] + 1e-6} {grid[2]}", f"wrdata {name}.dat i(vc)", "destroy all"]
 
-    for band in range(16):
+    for band in bands:
         lines += setting(**{f"b{bit}": band >> bit & 1 for bit in range(4)})
         lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
@@ -351,15 +352,16 @@ def pump_tables(env, library, ring, workdir):
         lines += setting(cp_en=1, los=0, **trim_levels(0))
 
     # trim steps in one band, pump on and idle
-    lines += setting(**{f"b{bit}": 7 >> bit & 1 for bit in range(4)})
-    for label, code in (("m32", -32), ("p31", 31)):
-        lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"trim_{label}")
+    if trim:
+        lines += setting(**{f"b{bit}": 7 >> bit & 1 for bit in range(4)})
+        for label, code in (("m32", -32), ("p31", 31)):
+            lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"trim_{label}")
     lines += [".endc", ".end", ""]
-    ngspice("\n".join(lines), "pump_tables", workdir)
+    ngspice("\n".join(lines), name, workdir)
 
     workdir = pathlib.Path(workdir)
     tables = {}
-    for band in range(16):
+    for band in bands:
         grid, up = sweep(workdir / f"up_b{band}.dat")
         tables["pump_v"] = grid
         # UP takes current out of VCTRL, DN puts it in; both kept as magnitudes
@@ -369,9 +371,10 @@ def pump_tables(env, library, ring, workdir):
         tables["leak_v"] = leak_grid
         for label in ("m32", "0", "p31"):
             tables[f"hold_{label}_b{band}"] = sweep(workdir / f"hold_{label}_b{band}.dat")[1]
-    for label in ("m32", "p31"):
-        tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")[1]
-    for band in range(16):
+    if trim:
+        for label in ("m32", "p31"):
+            tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")[1]
+    for band in bands:
         if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
             fail(f"pump band {band}: UP or DN does not move VCTRL the planned way")
     return tables
@@ -544,20 +547,77 @@ def compliance(tables):
     return grid[low], grid[high]
 
 
-def characterise(env, workdir):
-    """Model parameters at the corner of env, from block runs in workdir."""
+# decks side by side
+def results(futures):
+    """Each future's result, in order. The first failure cancels the decks not yet started and is raised."""
+    wait(futures, return_when=FIRST_EXCEPTION)
+    for future in futures:
+        if future.done() and not future.cancelled() and future.exception() is not None:
+            for other in futures:
+                other.cancel()
+            raise future.exception()
+    return [future.result() for future in futures]
+
+
+def part_names(name, count):
+    return [name] if count == 1 else [f"{name}_part{index}" for index in range(count)]
+
+
+def ring_parts(runs, parts):
+    """Indices of runs in at most `parts` groups of about equal simulated time, each in run order."""
+    groups = [[] for _ in range(max(1, min(parts, len(runs))))]
+    load = [0] * len(groups)
+    for index in sorted(range(len(runs)), key=lambda index: -run_length_ns(runs[index][0])):
+        lightest = load.index(min(load))
+        groups[lightest].append(index)
+        load[lightest] += run_length_ns(runs[index][0])
+    return [sorted(group) for group in groups]
+
+
+def submit_ring_runs(pool, env, library, ring, runs, name, workdir, parts):
+    groups = ring_parts(runs, parts)
+    return [(group, pool.submit(ring_runs, env, library, ring, [runs[index] for index in group], deck, workdir))
+            for group, deck in zip(groups, part_names(name, len(groups)))]
+
+
+def ring_results(parts, count):
+    """Frequencies of submit_ring_runs's parts, back in the order of the runs."""
+    frequencies = [None] * count
+    for (group, _), values in zip(parts, results([future for _, future in parts])):
+        for index, value in zip(group, values):
+            frequencies[index] = value
+    return frequencies
+
+
+def characterise(env, workdir, processes=1):
+    """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     library = env["SIGNOFF_NETLIST"]
     ring = ROOT / "spice" / "ring.spice"
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
+    processes = max(1, processes)
 
-    # one ngspice at a time, since the corner's runs go side by side
+    # With more than one process the ring runs and the pump's bands are split into decks of their
+    # own. A ring run sets every source before it starts and a pump band starts from the deck's rest
+    # levels, so each run gives the same figures in any deck. The pump's parts are the longest and
+    # go first, so the short ring parts fill in behind them.
     grid_runs = [(band, vctrl, None, None) for band in range(16) for vctrl in RING_GRID]
-    grid_f = ring_runs(env, library, ring, grid_runs, "ring_grid", workdir)
-    tables = pump_tables(env, library, ring, workdir)
-    presets, c_loop, preset_tau = preset_runs(env, library, ring, workdir)
+    pump_count = min(processes, 16)
+    pump_bands = [range(16)[index * 16 // pump_count:(index + 1) * 16 // pump_count] for index in range(pump_count)]
+    with ThreadPoolExecutor(processes) as pool:
+        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, bands[-1] == 15, deck)
+                        for bands, deck in zip(pump_bands, part_names("pump_tables", pump_count))]
+        preset_future = pool.submit(preset_runs, env, library, ring, workdir)
+        grid_parts = submit_ring_runs(pool, env, library, ring, grid_runs, "ring_grid", workdir,
+                                      1 if processes == 1 else 2 * processes)
+        results(pump_futures + [preset_future] + [future for _, future in grid_parts])
+    tables = {}
+    for future in pump_futures:
+        tables.update(future.result())
+    presets, c_loop, preset_tau = preset_future.result()
+    grid_f = ring_results(grid_parts, len(grid_runs))
     curves = {band: [] for band in range(16)}
     for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
         curves[band].append((vctrl, frequency))
@@ -597,8 +657,15 @@ def characterise(env, workdir):
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
-    extra_f = ring_runs(env, library, ring, extra_runs + corner_runs, "ring_lock", workdir)
-    charges = detector_charge(env, library, ring, lock_band, lock_v, c_loop, workdir)
+    # the detector's run is the longest of all, so the lock points share the other processes
+    lock_runs = extra_runs + corner_runs
+    with ThreadPoolExecutor(processes) as pool:
+        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)
+        lock_parts = submit_ring_runs(pool, env, library, ring, lock_runs, "ring_lock", workdir,
+                                      max(1, processes - 1))
+        results([charge_future] + [future for _, future in lock_parts])
+    charges = charge_future.result()
+    extra_f = ring_results(lock_parts, len(lock_runs))
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
         curves[band] = sorted(curves[band] + [(vctrl, frequency)])
     chosen = {n: (band, lock_voltage(curves[band], n * FREF, vmin, vmax)) for n, (band, _) in chosen.items()}

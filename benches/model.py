@@ -262,6 +262,8 @@ def main():
     parser.add_argument("--write-params", metavar="FILE", help="characterise the corner and write its params file")
     parser.add_argument("--params", metavar="FILE",
                         help="run the model on this params file instead of characterising (not for sign-off)")
+    parser.add_argument("--processes", type=int, default=4, metavar="N",
+                        help="ngspice runs side by side in the characterisation (default 4)")
     args = parser.parse_args()
 
     sys.path.insert(0, str(ROOT / "benches"))
@@ -282,7 +284,7 @@ def main():
             workdir = pathlib.Path(env["SIGNOFF_DIR"])
             workdir.mkdir(parents=True, exist_ok=True)
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            params = blocks.characterise(env, workdir)
+            params = blocks.characterise(env, workdir, processes=args.processes)
             cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         except blocks.CharacterisationError as problem:
             fail(f"characterisation: {problem}")

@@ -325,4 +325,4 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
      - The model's pump holds VCTRL at the rails, the assertion is counted, and the drift is
        always printed.
      - Model bench at tt, -40 C with the patched pump: 36.37% against 5%; listed in
-       ``signoff/pending`` as ``fault_circuit_model`` until the fault runs in CI.
+       ``signoff/pending`` as ``fault_trim_dac_held_out``, held out of CI for its nine reruns.

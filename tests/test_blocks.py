@@ -104,6 +104,32 @@ def test_compliance_fails_when_the_middle_disagrees():
         blocks.compliance(tables)
 
 
+# decks side by side
+def test_ring_parts_take_every_run_once_and_share_the_time():
+    runs = [(band, vctrl, None, None) for band in range(16) for vctrl in blocks.RING_GRID]
+    parts = blocks.ring_parts(runs, 8)
+    assert sorted(index for part in parts for index in part) == list(range(len(runs)))
+    assert all(part == sorted(part) for part in parts)
+    loads = [sum(blocks.run_length_ns(runs[index][0]) for index in part) for part in parts]
+    assert max(loads) - min(loads) <= 36
+    assert blocks.ring_parts(runs, 1) == [list(range(len(runs)))]
+    assert len(blocks.ring_parts(runs[:3], 8)) == 3
+
+
+def test_results_in_order_and_the_failure_raised():
+    from concurrent.futures import ThreadPoolExecutor
+
+    def deck(value):
+        if value == 2:
+            blocks.fail("deck 2 broke")
+        return value * 10
+
+    with ThreadPoolExecutor(2) as pool:
+        assert blocks.results([pool.submit(deck, value) for value in (0, 1, 3)]) == [0, 10, 30]
+        with pytest.raises(blocks.CharacterisationError, match="deck 2"):
+            blocks.results([pool.submit(deck, value) for value in (0, 1, 2, 3)])
+
+
 # pump ports
 def test_pump_built_by_port_name_for_both_preset_styles():
     for cell, expected in (("cp", "vcp0 vcp1 vctrl"), ("cp_coded", "preset_en preset0 preset1 preset2 vctrl")):

@@ -402,9 +402,20 @@ most three ngspice processes of one thread each, and each figure is printed unde
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 
-Two planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open in
-the wrong phase (row `runt_switch`) and NSEL = 7 accepted by the registers (`tests/test_registers.py`).
-A third, the trim DAC left sourcing into VCTRL in HOLD, is written but not wired yet (`signoff/pending`).
+Three planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open
+in the wrong phase (row `runt_switch`), the pump's base legs at twice their size (row
+`loop_bandwidth`, the model bench at tt, ss and ff) and NSEL = 7 accepted by the registers
+(`tests/test_registers.py`). A fourth, the trim DAC left sourcing into VCTRL in HOLD, fails row
+`freerun_drift` when the model bench is run by hand, but it is held out of CI because that row's two
+temperatures make it rerun the model bench nine times (`signoff/pending`).
+
+The model bench runs its block decks on up to four ngspice processes at once. The ring runs and the
+pump's bands are split into decks of their own, and the detector's run goes beside the runs about
+the lock points. Each run starts from the same source settings as in a single deck, so every
+parameter comes out the same as from the single decks (model bench, tt at 27, -40 and 125 C,
+schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s. The
+loop bench characterises its corner on one process, since it already holds one of its own ngspice
+slots.
 
 ## Running it
 
