@@ -657,7 +657,7 @@ def characterise(env, workdir, processes=1):
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
-    # the detector's run is the longest of all, so the lock points share the other processes
+    # the detector's run takes longest here, so the lock points share the other processes
     lock_runs = extra_runs + corner_runs
     with ThreadPoolExecutor(processes) as pool:
         charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)

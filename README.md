@@ -405,9 +405,11 @@ most three ngspice processes of one thread each, and each figure is printed unde
 Three planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open
 in the wrong phase (row `runt_switch`), the pump's base legs at twice their size (row
 `loop_bandwidth`, the model bench at tt, ss and ff) and NSEL = 7 accepted by the registers
-(`tests/test_registers.py`). A fourth, the trim DAC left sourcing into VCTRL in HOLD, fails row
-`freerun_drift` when the model bench is run by hand, but it is held out of CI because that row's two
-temperatures make it rerun the model bench nine times (`signoff/pending`).
+(`tests/test_registers.py`). With the pump's fault the widest loop at ff is 3.715 MHz against
+1.849 MHz without it (model bench, ff, schematic, N = 15 in band 2). A fourth, the trim DAC left
+sourcing into VCTRL in HOLD, fails row `freerun_drift` when the model bench is run by hand, but it
+is held out of CI because that row's two temperatures make it rerun the model bench nine times
+(`signoff/pending`).
 
 The model bench runs its block decks on up to four ngspice processes at once. The ring runs and the
 pump's bands are split into decks of their own, and the detector's run goes beside the runs about
