@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -65,13 +66,45 @@ def environment():
 
 
 # ngspice
+IN_FLIGHT = threading.Condition()
+in_flight = 0
+
+
+def machine_full():
+    """True when the machine already runs an ngspice for each of its cores."""
+    running = 0
+    for entry in os.scandir("/proc"):
+        if entry.name.isdigit():
+            try:
+                with open(f"/proc/{entry.name}/comm") as handle:
+                    running += handle.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return running >= (os.cpu_count() or 1)
+
+
 def ngspice(deck_text, name, workdir):
+    global in_flight
     workdir = pathlib.Path(workdir).resolve()
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
+
+    # A deck beside another of ours waits while every core has an ngspice, so that the side-by-side
+    # decks speed up a run alone on the machine and do not crowd out the other benches in a
+    # sign-off. The first deck always starts, and the figures do not depend on the order.
+    with IN_FLIGHT:
+        while in_flight > 0 and machine_full():
+            IN_FLIGHT.wait(timeout=1.0)
+        in_flight += 1
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
+                                    stderr=subprocess.STDOUT)
+    finally:
+        with IN_FLIGHT:
+            in_flight -= 1
+            IN_FLIGHT.notify_all()
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         fail(f"{name}: ngspice exited {result.returncode}; see {log}")
