@@ -415,9 +415,11 @@ The model bench runs its block decks on up to four ngspice processes at once. Th
 pump's bands are split into decks of their own, and the detector's run goes beside the runs about
 the lock points. Each run starts from the same source settings as in a single deck, so every
 parameter comes out the same as from the single decks (model bench, tt at 27, -40 and 125 C,
-schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s. The
-loop bench characterises its corner on one process, since it already holds one of its own ngspice
-slots.
+schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s. A
+deck beside another one waits while the machine already runs an ngspice on every core, so in a
+whole sign-off, where the eight bench runs fill the cores, the model bench mostly runs one deck at
+a time and does not slow the loop bench. The loop bench characterises its corner on one process,
+since it already holds one of its own ngspice slots.
 
 ## Running it
 
