@@ -307,10 +307,14 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        the lock run alternates between aligned and locked windows; at tt it gives the
        window-to-window swing.
      - serious
-     - None yet: a latch or a mux that pulls the halves together within a period with the core's
-       loads on the ring.
-     - Rows ``lock``, ``ref_spur_loop`` and ``model_match`` on the loop bench, listed in
-       ``signoff/pending``.
+     - A cross-coupled keeper on the mux's inner nodes (QN, QP), so both halves of the mux
+       switch together whatever the P/N timing of x3 or the reference. In a window deck of the
+       core (ring with every core load, VCTRL held) the period after a locked window moves by
+       +0.01% at ff and +0.14% at tt, against +3.6% and +1.3% before.
+     - Window deck at ff and tt (see the note on the ring's window skew). The lock run's deck at
+       ff holds lock with 16 edges in every window, -33.38 dBc (row ``ref_spur_loop``), and
+       60.96 ps on row ``lock``, which still fails from a -40 ps offset at the mux inputs.
+       Rows ``lock``, ``ref_spur_loop`` and ``model_match`` stay in ``signoff/pending``.
    * - new
      - The band search took a band 9.32% fast at N = 12 (-1704 ps first error), because the band
        nearest M at mid-compliance already counted that far past it.

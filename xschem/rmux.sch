@@ -141,3 +141,27 @@ C {devices/lab_pin.sym} 1080 970 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1080 1030 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {est. wire load: 60 um met2 at 0.13 fF/um
 (stage 1 inputs, stage 2 FF inputs)} 1020 1060 0 0 0.18 0.18 {}
+T {keeper: cross-coupled inverters on QN and QP, so that the two halves switch together.
+A reference edge whose P and N halves are timed unlike x3's then leaves no skew in the ring:
+without it the ring ran 3.6% slower for tens of ns after a locked window at ff.
+Small beside the stacks, which still set the delay; it costs the ring 2 to 5% of speed} 1800 -200 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 200 0 0 {name=MKPP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 170 0 1 {name=lMKPPs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1830 200 0 0 {name=lMKPPg sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 1870 230 0 1 {name=lMKPPd sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1870 200 0 1 {name=lMKPPb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 400 0 0 {name=MKNP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 370 0 1 {name=lMKNPd sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 1830 400 0 0 {name=lMKNPg sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 1870 430 0 1 {name=lMKNPs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1870 400 0 1 {name=lMKNPb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 200 0 0 {name=MKPN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2170 170 0 1 {name=lMKPNs sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2130 200 0 0 {name=lMKPNg sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 2170 230 0 1 {name=lMKPNd sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 2170 200 0 1 {name=lMKPNb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 400 0 0 {name=MKNN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2170 370 0 1 {name=lMKNNd sig_type=std_logic lab=QN}
+C {devices/lab_pin.sym} 2130 400 0 0 {name=lMKNNg sig_type=std_logic lab=QP}
+C {devices/lab_pin.sym} 2170 430 0 1 {name=lMKNNs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2170 400 0 1 {name=lMKNNb sig_type=std_logic lab=VSS}

@@ -33,7 +33,7 @@ them, so the detector's zero is the mux's zero up to the mismatch of two small g
 | cell | kind | what it does |
 |---|---|---|
 | `vco_stage` | xschem | feed-forward delay cell, composite load, VCTRL on pMOS, 4 band legs |
-| `rmux` | xschem | tri-state 2:1 with its enable devices next to the output, on the third stage's output |
+| `rmux` | xschem | tri-state 2:1 with its enable devices next to the output and a keeper tying its two halves, on the third stage's output |
 | `se2d` | xschem | 50 MHz CMOS reference to a skew-matched differential pair, and REFS |
 | `seldiv` | xschem | divide-by-N (N = 12 + NSEL), select window from the ring's own nets, its three time-outs, aligned start, MISS, DIV |
 | `pfd` | xschem | tri-state detector with reset delay and window reset, SIGN and LDET flops |
