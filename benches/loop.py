@@ -200,7 +200,9 @@ T_INJECT = 12e-9
 T_REF_DELAY = 5e-9
 T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
-PERIODS = {"settling": 20, "start_n18": 10, "start_n12": 6, "lock": 20}
+# The settling run with stand-ins gives alpha and the settled error, which no row judges, so it
+# runs 12 periods: it costs about as much CPU a period as the lock run on transistors.
+PERIODS = {"settling": 12, "start_n18": 10, "start_n12": 6, "lock": 20}
 N_LOCK = 16
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 
@@ -683,12 +685,14 @@ def after(future, function, *args):
 def model_params(ctx):
     """The model's parameters from the block benches at this corner, holding one ngspice slot.
 
+    Its decks run up to four at a time, each extra one only while a core is free (blocks.ngspice),
+    so the characterisation speeds up the bench's tail without crowding the runs beside it.
     A characterisation that fails leaves model_match unmeasured (a note, so the row fails), and
     the transistor runs' figures stand.
     """
     with SLOTS:
         try:
-            return blocks.characterise(ctx.env, ctx.workdir / "model")
+            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4)
         except (blocks.CharacterisationError, model.ModelError, ValueError) as problem:
             return problem
 

@@ -380,14 +380,16 @@ plots`).
 
 The whole transistor loop is too slow to run in CI (2126 s of CPU at tt for 35 periods on one
 machine), so the loop bench runs it split at every corner. A settling run starts from the
-searched preset with the aligned start. The ring and `seldiv` are stand-ins there, with the
-ring's f(VCTRL), swing and common mode fitted on the core deck at that corner, and every other
-block is transistors. Two start runs on transistors, at N = 18 and N = 12, begin from the preset
+searched preset with the aligned start and runs 12 periods. The ring and `seldiv` are stand-ins
+there, with the ring's f(VCTRL), swing and common mode fitted on the core deck at that corner, and
+every other block is transistors; it took about as much CPU a period as the lock run on
+transistors (1594 s for 20 periods against 1899 s, loop bench, tt, schematic), so it is kept
+short, since no row judges its alpha. Two start runs on transistors, at N = 18 and N = 12, begin from the preset
 code the search would choose and give `runt_start` and the step response that `model_match`
 compares with the model. A lock run on transistors starts from the lock VCTRL refined on the
 core deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the
 output's edges, the error at the mux inputs and the analog power. The runs go side by side, at
-most three ngspice processes of one thread each, and each figure is printed under its run's name.
+most four ngspice processes of one thread each, and each figure is printed under its run's name.
 
 ## Benches
 
@@ -418,8 +420,9 @@ parameter comes out the same as from the single decks (model bench, tt at 27, -4
 schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s. A
 deck beside another one waits while the machine already runs an ngspice on every core, so in a
 whole sign-off, where the eight bench runs fill the cores, the model bench mostly runs one deck at
-a time and does not slow the loop bench. The loop bench characterises its corner on one process,
-since it already holds one of its own ngspice slots.
+a time and does not slow the loop bench. The loop bench characterises its corner the same way, up
+to four decks at once while cores are free, so its characterisation, which comes last, speeds up
+the end of a whole sign-off.
 
 ## Running it
 
