@@ -311,10 +311,12 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        switch together whatever the P/N timing of x3 or the reference. In a window deck of the
        core (ring with every core load, VCTRL held) the period after a locked window moves by
        +0.01% at ff and +0.14% at tt, against +3.6% and +1.3% before.
-     - Window deck at ff and tt (see the note on the ring's window skew). The lock run's deck at
-       ff holds lock with 16 edges in every window, -33.38 dBc (row ``ref_spur_loop``), and
-       60.96 ps on row ``lock``, which still fails from a -40 ps offset at the mux inputs.
-       Rows ``lock``, ``ref_spur_loop`` and ``model_match`` stay in ``signoff/pending``.
+     - Window deck at ff and tt (see the note on the ring's window skew). Whole loop bench at
+       every corner: row ``ref_spur_loop`` met at -32.35, -30.25 and -35.19 dBc (tt, ss, ff),
+       every lock window with 16 ring edges. Row ``lock`` met at tt (28.37 ps) but failing at ss
+       (65.70 ps) and ff (60.61 ps): with TRIM at zero the lock runs settle -22.5, -58.5 and
+       -45.6 ps from the mux's zero, against -5.9 and -6.4 ps at tt and ss before the keeper.
+       Rows ``lock`` and ``model_match`` stay in ``signoff/pending``.
    * - new
      - The band search took a band 9.32% fast at N = 12 (-1704 ps first error), because the band
        nearest M at mid-compliance already counted that far past it.

@@ -116,3 +116,28 @@ not measured on its own. The settling run's stand-ins do not contain the transis
 hardly pulled in from their -1061 ps start within 20 periods. We did not run the loop bench at tt,
 the model comparison at ff (the bench stopped during its characterisation) or the window deck at
 ss.
+
+## The whole loop bench with the keeper
+
+Later the whole loop bench ran at each corner with the keeper (`signoff sim`, schematic, one
+corner a run, two runs side by side on the machine):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `lock_error_ps` (lock run) | 28.37 | 65.70 | 60.61 | at most 50 |
+| `static_mux_ps` (lock run, TRIM 0) | -22.5 | -58.5 | -45.6 | |
+| wrong corrections in the lock run | 0 | 5 | 1 | |
+| `spur_dbc` (lock run) | -32.35 | -30.25 | -35.19 | at most -30 |
+| `min_pulse_pct` (shorter start run) | 42.45 | 43.43 | 42.61 | at least 40 |
+| `model_error_pct` (start run, N = 18) | 25.41 | not printed | 29.62 | at most 20 |
+| CPU of the bench (s) | 8527 | 6899 | 10757 | |
+
+Row `ref_spur_loop` is now met at every corner, and every lock window has 16 ring edges. The
+lock row is met at tt only. Before the keeper the same runs settled -5.9 ps (tt) and -6.4 ps (ss)
+from the mux's zero, so the keeper has moved the detector's zero away from the mux's by 15 to 50
+ps. Where that offset comes from was not measured. The trim loop would take it out in LOCKED, but
+the lock row is judged with TRIM at zero.
+
+The start runs at N = 18 now fall by a nearly constant step a window (about 60 ps at tt, 30 to
+40 ps at ss), not by a share of the error as the model's do. At ss the bench's fit found no decay
+(alpha -0.0164) and printed no `model_error_pct`.
