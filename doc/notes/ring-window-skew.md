@@ -120,7 +120,7 @@ ss.
 ## The whole loop bench with the keeper
 
 Later the whole loop bench ran at each corner with the keeper (`signoff sim`, schematic, one
-corner a run, two runs side by side on the machine):
+corner a run, beside other runs on the machine):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
