@@ -404,14 +404,14 @@ most four ngspice processes of one thread each, and each figure is printed under
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 
-Three planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open
-in the wrong phase (row `runt_switch`), the pump's base legs at twice their size (row
-`loop_bandwidth`, the model bench at tt, ss and ff) and NSEL = 7 accepted by the registers
-(`tests/test_registers.py`). With the pump's fault the widest loop at ff is 3.715 MHz against
-1.849 MHz without it (model bench, ff, schematic, N = 15 in band 2). A fourth, the trim DAC left
-sourcing into VCTRL in HOLD, fails row `freerun_drift` when the model bench is run by hand, but it
-is held out of CI because that row's two temperatures make it rerun the model bench nine times
-(`signoff/pending`).
+Two planted faults (`tests/faults/`) are rerun by `signoff run`: the clock mux's enable latch open
+in the wrong phase (row `runt_switch`) and NSEL = 7 accepted by the registers
+(`tests/test_registers.py`). Two more, which move rows of the model, are run by hand and held out
+of CI for its run time (`signoff/pending`): the pump's base legs at twice their size fail row
+`loop_bandwidth` (3.715 MHz at ff against 1.849 MHz without the fault, model bench, ff, schematic,
+N = 15 in band 2), and the trim DAC left sourcing into VCTRL in HOLD fails row `freerun_drift`.
+Each reruns the model bench, with its characterisation, at every corner: three runs for the first
+and nine for the second, since that row is judged at -40 and 125 C.
 
 The model bench runs its block decks on up to four ngspice processes at once. The ring runs and the
 pump's bands are split into decks of their own, and the detector's run goes beside the runs about
