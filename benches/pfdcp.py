@@ -31,8 +31,6 @@ RING_STOP_NS = 16
 RING_SETTLE_NS = 4
 
 COMPLIANCE_SWEEP = (0.3, 1.5, 0.1)
-ICP_BANDS = (0, 7, 15)
-ICP_VCTRL = (0.5, 0.9, 1.3)
 
 
 def fail(message):
@@ -145,33 +143,32 @@ def ring_frequency(path):
     return measure.frequency(t[keep], v, 0.0, rises.size - 1)
 
 
-# pump alone: compliance, Icp by band, presets by code
+# pump alone: compliance and current in the lock band, leakage in HOLD. Each DC point of the pump
+# converges by gmin stepping under the sign-off's simulator settings (the note on the pump's DC
+# sweeps), so the bench sweeps only what its figures need; the model bench has the pump's every
+# band and the presets.
 def pump_dc(env, vdd, band, v_lock):
     lines = head(env, "pfdcp bench: pump at DC")
     lines += [f"vsup VDD 0 {vdd}", "venb ENB 0 0", "xbias ENB IBN IBP VDD 0 bias"]
     names = ["up", "upb", "dn", "dnb", "b0", "b1", "b2", "b3"] + [f"t{bit}" for bit in range(6)] + \
-            ["cpen", "los", "pen", "p0", "p1", "p2"]
-    start = {"upb": 1, "dnb": 1, "cpen": 1, "pen": 1}
+            ["cpen", "los"]
+    start = {"upb": 1, "dnb": 1, "cpen": 1}
     for name in names:
         lines += [f"v{name} {name}_s 0 {vdd * start.get(name, 0)}", f"r{name} {name}_s {name} 1k"]
     ports = "up upb dn dnb IBP b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 cpen los"
     lines += [f"vhold vc 0 {v_lock}",
-              f"xcp {ports} 0 0 0 0 vc VDD 0 cp",
-              f"xcpp {ports} pen p0 p1 p2 vfree VDD 0 cp"]
+              f"xcp {ports} 0 0 0 0 vc VDD 0 cp"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     def level(name, value):
         return f"alter v{name} {vdd * value}"
 
-    # the whole sweep for the lock band, three points for the others
-    for b in sorted(set(ICP_BANDS) | {band}):
-        lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(b, 4))]
-        if b == band:
-            sweep = f"dc vhold {COMPLIANCE_SWEEP[0]} {COMPLIANCE_SWEEP[1]} {COMPLIANCE_SWEEP[2]}"
-        else:
-            sweep = f"dc vhold {ICP_VCTRL[0]} {ICP_VCTRL[-1]} {ICP_VCTRL[1] - ICP_VCTRL[0]}"
-        lines += [level("up", 1), level("upb", 0), sweep, f"wrdata icp_up_b{b}.txt i(vhold)", level("up", 0), level("upb", 1),
-                  level("dn", 1), level("dnb", 0), sweep, f"wrdata icp_dn_b{b}.txt i(vhold)", level("dn", 0), level("dnb", 1)]
+    # the whole sweep in the lock band
+    b = band
+    lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(b, 4))]
+    sweep = f"dc vhold {COMPLIANCE_SWEEP[0]} {COMPLIANCE_SWEEP[1]} {COMPLIANCE_SWEEP[2]}"
+    lines += [level("up", 1), level("upb", 0), sweep, f"wrdata icp_up_b{b}.txt i(vhold)", level("up", 0), level("upb", 1),
+              level("dn", 1), level("dnb", 0), sweep, f"wrdata icp_dn_b{b}.txt i(vhold)", level("dn", 0), level("dnb", 1)]
 
     # hold: pump off, trim at both ends, at the lock voltage
     lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(band, 4))]
@@ -180,23 +177,15 @@ def pump_dc(env, vdd, band, v_lock):
         lines += [level(f"t{bit}", value) for bit, value in enumerate(bits(code & 63, 6))]
         lines += ["op", f"let {name} = i(vhold)", f"print {name}"]
     lines += [level(f"t{bit}", 0) for bit in range(6)]
-
-    # presets: VCTRL of the second pump carries only its MIM
-    for code in range(8):
-        lines += [level(f"p{bit}", value) for bit, value in enumerate(bits(code, 3))]
-        lines += ["op", f"let preset_{code} = v(vfree)", f"print preset_{code}"]
     lines += [".endc", ".end"]
     text = ngspice(env, "pump_dc", lines)
 
-    sweeps = {}
-    for b in sorted(set(ICP_BANDS) | {band}):
-        up = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_up_b{b}.txt"))
-        dn = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_dn_b{b}.txt"))
-        scale = list(up)[0]
-        sweeps[b] = np.column_stack([up[scale], up["i(vhold)"], dn["i(vhold)"]])
+    up = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_up_b{band}.txt"))
+    dn = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_dn_b{band}.txt"))
+    scale = list(up)[0]
+    sweeps = {band: np.column_stack([up[scale], up["i(vhold)"], dn["i(vhold)"]])}
     holds = [printed(text, name) for name in ("hold_trim_high", "hold_trim_low")]
-    presets = [printed(text, f"preset_{code}") for code in range(8)]
-    return sweeps, holds, presets
+    return sweeps, holds
 
 
 # detector and pump through the mux-input paths
@@ -324,7 +313,7 @@ def main():
     print(f"kappa_per_v = {kappa:.4f}")
     print(f"vctrl_lock_v = {v_lock:.4f}")
 
-    sweeps, holds, presets = pump_dc(env, vdd, band, v_lock)
+    sweeps, holds = pump_dc(env, vdd, band, v_lock)
     vctrl = sweeps[band][:, 0]
     # the up leg sinks from VCTRL, the down leg sources into it
     i_up, i_dn = sweeps[band][:, 1], sweeps[band][:, 2]
@@ -338,13 +327,6 @@ def main():
     icp_lock = 0.5 * (abs(np.interp(v_lock, vctrl, i_up)) + abs(np.interp(v_lock, vctrl, i_dn)))
     print(f"icp_lock_ua = {icp_lock * 1e6:.2f}")
     print(f"alpha_lock = {kappa * icp_lock / (C_LOOP / T_REF):.4f}")
-    for b in ICP_BANDS:
-        for v in ICP_VCTRL:
-            up = abs(np.interp(v, sweeps[b][:, 0], sweeps[b][:, 1]))
-            dn = abs(np.interp(v, sweeps[b][:, 0], sweeps[b][:, 2]))
-            print(f"icp_ua_band{b}_v{int(v * 100):03d} = {0.5 * (up + dn) * 1e6:.2f}")
-    for code, volts in enumerate(presets):
-        print(f"preset_v_code{code} = {volts:.4f}")
     print(f"hold_leak_na = {max(abs(value) for value in holds) * 1e9:.3f}")
 
     text = ngspice(env, "paths", path_deck(env, vdd, band, v_lock))
