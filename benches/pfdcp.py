@@ -164,14 +164,12 @@ def pump_dc(env, vdd, band, v_lock):
         return f"alter v{name} {vdd * value}"
 
     # the whole sweep in the lock band
-    b = band
-    lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(b, 4))]
+    lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(band, 4))]
     sweep = f"dc vhold {COMPLIANCE_SWEEP[0]} {COMPLIANCE_SWEEP[1]} {COMPLIANCE_SWEEP[2]}"
-    lines += [level("up", 1), level("upb", 0), sweep, f"wrdata icp_up_b{b}.txt i(vhold)", level("up", 0), level("upb", 1),
-              level("dn", 1), level("dnb", 0), sweep, f"wrdata icp_dn_b{b}.txt i(vhold)", level("dn", 0), level("dnb", 1)]
+    lines += [level("up", 1), level("upb", 0), sweep, "wrdata icp_up.txt i(vhold)", level("up", 0), level("upb", 1),
+              level("dn", 1), level("dnb", 0), sweep, "wrdata icp_dn.txt i(vhold)", level("dn", 0), level("dnb", 1)]
 
     # hold: pump off, trim at both ends, at the lock voltage
-    lines += [level(f"b{bit}", value) for bit, value in enumerate(bits(band, 4))]
     lines += [f"alter vhold {v_lock}", level("cpen", 0)]
     for name, code in (("hold_trim_high", 31), ("hold_trim_low", -32)):
         lines += [level(f"t{bit}", value) for bit, value in enumerate(bits(code & 63, 6))]
@@ -180,12 +178,11 @@ def pump_dc(env, vdd, band, v_lock):
     lines += [".endc", ".end"]
     text = ngspice(env, "pump_dc", lines)
 
-    up = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_up_b{band}.txt"))
-    dn = measure.read_table(os.path.join(env["SIGNOFF_DIR"], f"icp_dn_b{band}.txt"))
+    up = measure.read_table(os.path.join(env["SIGNOFF_DIR"], "icp_up.txt"))
+    dn = measure.read_table(os.path.join(env["SIGNOFF_DIR"], "icp_dn.txt"))
     scale = list(up)[0]
-    sweeps = {band: np.column_stack([up[scale], up["i(vhold)"], dn["i(vhold)"]])}
     holds = [printed(text, name) for name in ("hold_trim_high", "hold_trim_low")]
-    return sweeps, holds
+    return up[scale], up["i(vhold)"], dn["i(vhold)"], holds
 
 
 # detector and pump through the mux-input paths
@@ -313,10 +310,8 @@ def main():
     print(f"kappa_per_v = {kappa:.4f}")
     print(f"vctrl_lock_v = {v_lock:.4f}")
 
-    sweeps, holds = pump_dc(env, vdd, band, v_lock)
-    vctrl = sweeps[band][:, 0]
     # the up leg sinks from VCTRL, the down leg sources into it
-    i_up, i_dn = sweeps[band][:, 1], sweeps[band][:, 2]
+    vctrl, i_up, i_dn, holds = pump_dc(env, vdd, band, v_lock)
     # no row rests on the compliance, so a sample without one still goes on to the static error
     try:
         low, high = pfdcp.compliance(vctrl, i_up, i_dn)
