@@ -343,27 +343,73 @@ def preset_voltages(ctx, library, ring, band, tag):
     return voltages
 
 
+def predicted_frequency(ctx, band, vctrl):
+    sign = -1 if ctx.slows_with_vctrl else 1
+    return ctx.band_freqs[band] * (1 + sign * ctx.kappa_mid * (vctrl - VMID))
+
+
 def search_code(ctx, library, ring, band, nsel, run):
-    """The first code from mid whose count over M periods reaches M + 2, as the search steps it."""
+    """The first code from mid whose count over M periods reaches M + 2, as the search steps it.
+
+    The count rises with the code, so the answer is the code that reaches M + 2 where the code
+    below it does not. Each step runs the code predicted from the band run at mid-compliance and
+    the one below it, side by side, and the next prediction is scaled by what the core deck gave,
+    since the band run's ring is a few percent off the core's. The code found is the one a search
+    stepping up from mid finds; only the free runs needed to show it are run.
+    """
     n = 12 + nsel
+    threshold = (M_SEARCH + 2) / M_SEARCH * n * FREF
     voltages = preset_voltages(ctx, library, ring, band, run)
-    points = []
-    for code, vctrl in enumerate(voltages):
-        freq = free_run(ctx, library, ring, band, nsel, vctrl, f"free_{run}_code{code}")
-        points.append((vctrl, freq))
-        count = M_SEARCH * freq / (n * FREF)
-        ctx.note(run, f"preset code {code}: VCTRL {vctrl:.4f} V, ring {freq / 1e6:.3f} MHz, "
-                      f"count {count:.2f} over {M_SEARCH} (core deck, free run, {ctx.corner})")
-        if count >= M_SEARCH + 2:
-            ctx.figure(run, "preset_code", code, 0)
-            ctx.figure(run, "vctrl_preset_v", vctrl, 4)
-            fast = 100 * (freq / (n * FREF) - 1)
-            ctx.figure(run, "start_fast_pct", fast, 2)
-            if fast > 5:
-                ctx.note(run, f"the ring starts {fast:.1f}% fast, over the 5% the search should give; "
-                              "the band chosen at mid-compliance lies that far above N f_ref")
-            return code, vctrl, points
-    fail(f"{run}: no preset code brings the count to {M_SEARCH + 2}; the search would stop at CAL_FAIL")
+    measured = {}
+
+    def counts(codes):
+        codes = [code for code in codes if 0 <= code < len(voltages) and code not in measured]
+        with ThreadPoolExecutor(max_workers=max(1, len(codes))) as pool:
+            runs = {code: pool.submit(free_run, ctx, library, ring, band, nsel, voltages[code],
+                                      f"free_{run}_code{code}") for code in codes}
+            for code, future in runs.items():
+                measured[code] = future.result()
+                count = M_SEARCH * measured[code] / (n * FREF)
+                ctx.note(run, f"preset code {code}: VCTRL {voltages[code]:.4f} V, ring "
+                              f"{measured[code] / 1e6:.3f} MHz, count {count:.2f} over {M_SEARCH} "
+                              f"(core deck, free run, {ctx.corner})")
+
+    def predicted(scale):
+        for code, vctrl in enumerate(voltages):
+            if scale * predicted_frequency(ctx, band, vctrl) >= threshold:
+                return code
+        return len(voltages) - 1
+
+    # highest code known to miss M + 2 and lowest known to reach it
+    low, high = -1, len(voltages)
+    code = predicted(1.0)
+    while True:
+        code = min(max(code, low + 1), high - 1)
+        counts([code - 1, code])
+        for known, freq in measured.items():
+            if freq >= threshold:
+                high = min(high, known)
+            else:
+                low = max(low, known)
+        if low == len(voltages) - 1:
+            fail(f"{run}: no preset code brings the count to {M_SEARCH + 2}; the search would stop at CAL_FAIL")
+        if high == low + 1:
+            break
+        nearest = min(measured, key=lambda known: abs(measured[known] - threshold))
+        code = predicted(measured[nearest] / predicted_frequency(ctx, band, voltages[nearest]))
+
+    code = high
+    vctrl, freq = voltages[code], measured[code]
+    points = [(voltages[index], measured[index]) for index in sorted(measured)]
+    ctx.figure(run, "preset_code", code, 0)
+    ctx.figure(run, "vctrl_preset_v", vctrl, 4)
+    ctx.figure(run, "free_runs", len(measured), 0)
+    fast = 100 * (freq / (n * FREF) - 1)
+    ctx.figure(run, "start_fast_pct", fast, 2)
+    if fast > 5:
+        ctx.note(run, f"the ring starts {fast:.1f}% fast, over the 5% the search should give; "
+                      "the band chosen at mid-compliance lies that far above N f_ref")
+    return code, vctrl, points
 
 
 def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_vctrl, run):
@@ -754,6 +800,7 @@ def main():
         if not slows_with_vctrl:
             fail("the ring speeds up as VCTRL rises; the pump's polarity assumes the opposite")
         freqs = [ring_frequency(workdir / f"band_{code}.dat") for code in range(16)]
+        ctx.band_freqs, ctx.kappa_mid, ctx.slows_with_vctrl = freqs, kappa_mid, slows_with_vctrl
         bands = {n: min(range(16), key=lambda code: abs(freqs[code] - n * FREF)) for n in (12, 16, 18)}
         for n, code in bands.items():
             ctx.figure("bands", f"band_n{n}", code, 0)
