@@ -22,6 +22,7 @@ RING_PERIOD = 1.25e-9
 # the idle current measured at DC for the same trim code. The first period only warms up.
 T_SIM = 6e-9
 T_FIRST = 4e-9
+SPAN_END = 3.1e-9           # a period's charge span ends this long after its compared edges
 ERRORS_PS = (0, -70, -35, -18, -12, -8, -4, 0, 4, 8, 12, 16, 20, 26, 35, 70)
 MAX_STEP = "10p"
 
@@ -94,7 +95,7 @@ def bits(code, width):
 
 
 # ring: band nearest 800 MHz at mid, its gain and the lock voltage
-def ring_runs(env, vdd):
+def ring_lines(env, vdd):
     lines = head(env, "pfdcp bench: ring for band, gain and lock voltage")
     lines += [f".include {os.path.join(REPO, 'spice', 'ring.spice')}", f"vsup VDD 0 {vdd}", "vctrl VCTRL 0 0.9"]
     lines += [f"vb{bit} B{bit} 0 0" for bit in range(4)]
@@ -104,16 +105,41 @@ def ring_runs(env, vdd):
               "xd1 X1P X1N IB D1 VDD 0 d2s", "xd3 X3P X3N IB D3 VDD 0 d2s", "xd3r X3P X3N IB D3R VDD 0 d2s",
               f".ic v(X1P)={vdd:.2f} v(X1N)=0", ".options method=trap", ".save v(X3P) v(X3N)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for band in range(16):
-        lines += [f"alter vb{bit} {vdd * level}" for bit, level in enumerate(bits(band, 4))]
-        lines += [f"tran 13p {RING_STOP_NS}n 0 13p", f"wrdata ring_b{band}.txt v(X3P) v(X3N)", "destroy all"]
-    lines += [".endc", ".end"]
-    ngspice(env, "ring_bands", lines)
-    work = env["SIGNOFF_DIR"]
-    freqs = [ring_frequency(os.path.join(work, f"ring_b{band}.txt")) for band in range(16)]
-    band = min(range(16), key=lambda code: abs(freqs[code] - F_TARGET))
+    return lines
 
-    lines = [line for line in lines if not line.startswith(("alter", "tran", "wrdata", "destroy", ".endc", ".end"))]
+
+def ring_runs(env, vdd):
+    work = env["SIGNOFF_DIR"]
+    freqs = {}
+
+    # Every band runs faster than the one below it (ring bench), so the band is found by
+    # bisection, one deck a band. The decks differ only in their control lines, so every run
+    # draws the same mismatch.
+    def probe(band):
+        if band not in freqs:
+            lines = ring_lines(env, vdd)
+            lines += [f"alter vb{bit} {vdd * level}" for bit, level in enumerate(bits(band, 4))]
+            lines += [f"tran 13p {RING_STOP_NS}n 0 13p", f"wrdata ring_b{band}.txt v(X3P) v(X3N)", ".endc", ".end"]
+            ngspice(env, f"ring_b{band}", lines)
+            freqs[band] = ring_frequency(os.path.join(work, f"ring_b{band}.txt"))
+        return freqs[band]
+
+    low, high = 0, 16
+    while low < high:
+        middle = (low + high) // 2
+        if probe(middle) >= F_TARGET:
+            high = middle
+        else:
+            low = middle + 1
+    neighbours = [code for code in (low - 1, low) if 0 <= code < 16]
+    band = min(neighbours, key=lambda code: abs(probe(code) - F_TARGET))
+    probed = sorted(freqs)
+    for below, above in zip(probed, probed[1:]):
+        if not freqs[above] > freqs[below]:
+            fail(f"band {above} runs no faster than band {below} ({freqs[above]:.4g}, {freqs[below]:.4g} Hz)")
+    print(f"# bands run: {', '.join(f'{code} at {freqs[code] / 1e6:.1f} MHz' for code in probed)}")
+
+    lines = ring_lines(env, vdd)
     lines += [f"alter vb{bit} {vdd * level}" for bit, level in enumerate(bits(band, 4))]
     for index, vctrl in enumerate(GAIN_POINTS):
         lines += [f"alter vctrl {vctrl}", f"tran 13p {RING_STOP_NS}n 0 13p",
@@ -258,11 +284,12 @@ def path_deck(env, vdd, band, v_lock):
     lines += [".options method=trap", ".save i(vhold) v(REFDP) v(REFDN) v(X3P) v(X3N) v(REFC) v(CK3) v(SIGN) v(LDET)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # idle current by trim bit: the DAC's legs are independent, so a code's current is the sum
-    lines += ["op", "let idle_0 = i(vhold)", "print idle_0"]
+    # idle current by trim bit: the DAC's legs are independent, so a code's current is the sum.
+    # With no trim it is the transient's first point.
     for bit in range(6):
         lines += [f"alter vt{bit} {vdd}", "op", f"let idle_bit{bit} = i(vhold)", f"print idle_bit{bit}", f"alter vt{bit} 0"]
-    t_stop = T_FIRST + len(ERRORS_PS) * T_SIM - 0.5e-9
+    # the run ends just after the last period's charge span and SIGN sample
+    t_stop = T_FIRST + (len(ERRORS_PS) - 1) * T_SIM + SPAN_END + 0.1e-9
     lines += [f"tran {MAX_STEP} {t_stop * 1e9:.3f}n 0 {MAX_STEP}",
               "wrdata paths.txt i(vhold) v(REFDP) v(REFDN) v(X3P) v(X3N) v(REFC) v(CK3) v(SIGN) v(LDET)",
               ".endc", ".end"]
@@ -289,15 +316,17 @@ def analyse_paths(path, vdd):
             if found.size != 1:
                 raise ValueError(f"period {index}: {found.size} rising edges on {name}, not one")
             edges[name] = found[0]
-        span = (t >= t0 - 2.9e-9) & (t < t0 + T_SIM - 2.9e-9)
+        if t[-1] < t0 + SPAN_END:
+            raise ValueError(f"period {index}: the run ends at {t[-1] * 1e9:.3f} ns, before the period does")
+        span = (t >= t0 + SPAN_END - T_SIM) & (t < t0 + SPAN_END)
         # i(vhold) runs from the held node into the source: the charge the pump gives VCTRL
         charge = np.trapezoid(current[span], t[span])
-        settle = t0 + 3.0e-9
+        settle = t0 + SPAN_END - 0.1e-9
         sign = np.interp(settle, t, table["v(SIGN)"]) > vdd / 2
         ldet = np.interp(settle, t, table["v(LDET)"]) > vdd / 2
         skew = (edges["refc"] - edges["refd"]) - (edges["ck3"] - edges["x3"])
         rows.append((edges["x3"] - edges["refd"], charge, int(sign), int(ldet), skew))
-    return np.array(rows)
+    return np.array(rows), current[0]
 
 
 def main():
@@ -325,12 +354,11 @@ def main():
     print(f"hold_leak_na = {max(abs(value) for value in holds) * 1e9:.3f}")
 
     text = ngspice(env, "paths", path_deck(env, vdd, band, v_lock))
-    idle0 = printed(text, "idle_0")
-    per_bit = [printed(text, f"idle_bit{bit}") - idle0 for bit in range(6)]
     try:
-        rows = analyse_paths(os.path.join(env["SIGNOFF_DIR"], "paths.txt"), vdd)
+        rows, idle0 = analyse_paths(os.path.join(env["SIGNOFF_DIR"], "paths.txt"), vdd)
     except ValueError as error:
         fail(str(error))
+    per_bit = [printed(text, f"idle_bit{bit}") - idle0 for bit in range(6)]
     e_mux, charge_sim, sign, ldet, skew = rows.T
 
     # a period's charge: its simulated part plus the idle current over the rest of 20 ns
