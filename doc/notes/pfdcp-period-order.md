@@ -32,7 +32,9 @@ inputs) read 0 in rising order and 1 after +8 ps. The mux-input errors themselve
 So the order of the error points is part of the bench, and its figures hold only for the
 rising order with the present spacing. A bench that simulates fewer points, or places them
 while it runs, gives other figures unless each point is preceded by a period at or near its
-own error, which costs as many periods as it saves. The bench therefore keeps its fixed
-rising set. It now finds the lock band by bisection over the bands (every band is faster than
-the one below it), takes the untrimmed idle current from the transient's first point, and ends
-the transient just after the last charge span.
+own error, and those extra periods take back about what the placement saves. The bench
+therefore keeps its fixed rising set. It now finds the lock band by bisection over the bands
+(every band is faster than the one below it), takes the untrimmed idle current from the
+transient's first point, and ends the transient just after the last charge span. These three
+changes leave every printed figure as it was at tt, ss and ff and in tt mismatch samples 1
+and 2 (schematic).
