@@ -22,6 +22,11 @@ RING_GRID = (0.35, 0.65, 0.9, 1.15, 1.45)
 LOCK_STEP = 0.04
 PUMP_GRID = (0.35, 1.45, 0.1)
 LEAK_GRID = (0.35, 1.45, 0.55)
+# band 0 and the one-bit bands; the rest follow from the legs (pump_superpose)
+LEG_BANDS = (0, 1, 2, 4, 8)
+# band 15 at three points of PUMP_GRID, to check the sum of the legs in every run
+CHECK_GRID = (0.45, 1.45, 0.5)
+SUPERPOSITION_LIMIT = 0.01
 SUPPLIES = (1.71, 1.89)
 TEMPERATURES = (-40.0, 125.0)
 
@@ -99,15 +104,20 @@ def ngspice(deck_text, name, workdir):
         in_flight += 1
     try:
         with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
-                                    stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            # wait4 for the deck's own CPU, kept in deck_cpu.txt to show where the time goes
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     finally:
         with IN_FLIGHT:
             in_flight -= 1
             IN_FLIGHT.notify_all()
+    with IN_FLIGHT, open(workdir / "deck_cpu.txt", "a") as record:
+        record.write(f"{name} {usage.ru_utime + usage.ru_stime:.1f}\n")
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"{name}: ngspice exited {result.returncode}; see {log}")
+    if process.returncode != 0:
+        fail(f"{name}: ngspice exited {process.returncode}; see {log}")
     for pattern in (r"error", r"Timestep too small", r"simulation\(s\) aborted"):
         if re.search(pattern, text, re.IGNORECASE):
             fail(f"{name}: ngspice reported a problem; see {log}")
@@ -355,8 +365,8 @@ def sweep(path):
     return list(table[scale]), list(table["i(vc)"])
 
 
-def pump_tables(env, library, ring, workdir, bands=range(16), trim=True, name="pump_tables"):
-    """Pump currents over VCTRL for each band, leakage with the pump on and off, the trim's step."""
+def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, name="pump_tables"):
+    """Pump currents over VCTRL and idle leakage in each of `bands`, HOLD leakage, the trim's step."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -374,19 +384,31 @@ def pump_tables(env, library, ring, workdir, bands=range(16), trim=True, name="p
     def run(grid, name):
         return [f"dc vc {grid[0]} {grid[1] + 1e-6} {grid[2]}", f"wrdata {name}.dat i(vc)", "destroy all"]
 
+    def band_bits(band):
+        return setting(**{f"b{bit}": band >> bit & 1 for bit in range(4)})
+
     for band in bands:
-        lines += setting(**{f"b{bit}": band >> bit & 1 for bit in range(4)})
+        lines += band_bits(band)
         lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
         lines += run(LEAK_GRID, f"idle_b{band}")
-        lines += setting(cp_en=0, los=1)
+
+    # HOLD in band 0 only: see pump_superpose
+    if hold:
+        lines += band_bits(0) + setting(cp_en=0, los=1)
         for label, code in (("m32", -32), ("0", 0), ("p31", 31)):
-            lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"hold_{label}_b{band}")
+            lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"hold_{label}")
         lines += setting(cp_en=1, los=0, **trim_levels(0))
+
+        # band 15 at a few points, against the sum of its legs
+        lines += band_bits(15)
+        lines += setting(up=1, upb=0) + run(CHECK_GRID, "check_up") + setting(up=0, upb=1)
+        lines += setting(dn=1, dnb=0) + run(CHECK_GRID, "check_dn") + setting(dn=0, dnb=1)
+        lines += setting(cp_en=0, los=1) + run(LEAK_GRID, "check_hold") + setting(cp_en=1, los=0)
 
     # trim steps in one band, pump on and idle
     if trim:
-        lines += setting(**{f"b{bit}": 7 >> bit & 1 for bit in range(4)})
+        lines += band_bits(7)
         for label, code in (("m32", -32), ("p31", 31)):
             lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"trim_{label}")
     lines += [".endc", ".end", ""]
@@ -400,17 +422,61 @@ def pump_tables(env, library, ring, workdir, bands=range(16), trim=True, name="p
         # UP takes current out of VCTRL, DN puts it in; both kept as magnitudes
         tables[f"up_b{band}"] = [-value for value in up]
         tables[f"dn_b{band}"] = sweep(workdir / f"dn_b{band}.dat")[1]
-        leak_grid, tables[f"idle_b{band}"] = sweep(workdir / f"idle_b{band}.dat")
-        tables["leak_v"] = leak_grid
+        tables["leak_v"], tables[f"idle_b{band}"] = sweep(workdir / f"idle_b{band}.dat")
+    if hold:
         for label in ("m32", "0", "p31"):
-            tables[f"hold_{label}_b{band}"] = sweep(workdir / f"hold_{label}_b{band}.dat")[1]
+            tables["leak_v"], tables[f"hold_{label}"] = sweep(workdir / f"hold_{label}.dat")
+        tables["check_v"], up = sweep(workdir / "check_up.dat")
+        tables["check_up"] = [-value for value in up]
+        tables["check_dn"] = sweep(workdir / "check_dn.dat")[1]
+        tables["check_hold"] = sweep(workdir / "check_hold.dat")[1]
     if trim:
         for label in ("m32", "p31"):
-            tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")[1]
+            tables["leak_v"], tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")
     for band in bands:
         if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
             fail(f"pump band {band}: UP or DN does not move VCTRL the planned way")
     return tables
+
+
+def pump_superpose(tables):
+    """Every band's tables from band 0 and the four one-bit bands.
+
+    Each band bit switches in one binary-weighted leg beside the always-on base leg, in the
+    sources and in the sinks, so a band's current is band 0's plus each of its bits' legs, at
+    every VCTRL: I(b) = I(0) + sum over the bits k of b of (I(2^k) - I(0)). The legs share only
+    the switch nodes SP and SN, whose small shift with the total current is what this leaves
+    out; against all sixteen bands simulated one by one it is within 0.1% of the current at tt
+    and ff, and the idle leakage within 1 pA (schematic, model bench).
+
+    In HOLD the bits reach the pump only through NAND gates with EN, which is low, so every
+    band holds exactly the same circuit and band 0's leakage stands for all.
+    """
+    out = dict(tables)
+    for kind in ("up", "dn", "idle"):
+        base = tables[f"{kind}_b0"]
+        legs = {bit: [value - zero for value, zero in zip(tables[f"{kind}_b{1 << bit}"], base)] for bit in range(4)}
+        for band in range(16):
+            if f"{kind}_b{band}" in tables:
+                continue
+            out[f"{kind}_b{band}"] = [base[i] + sum(legs[bit][i] for bit in range(4) if band >> bit & 1)
+                                      for i in range(len(base))]
+    for label in ("m32", "0", "p31"):
+        for band in range(16):
+            out[f"hold_{label}_b{band}"] = list(tables[f"hold_{label}"])
+    return out
+
+
+def superposition_error(tables):
+    """Largest relative error of UP and DN, and largest HOLD error (A), of band 15 from its legs."""
+    grid = [round(value, 6) for value in tables["pump_v"]]
+    current = 0.0
+    for kind in ("up", "dn"):
+        for vctrl, simulated in zip(tables["check_v"], tables[f"check_{kind}"]):
+            index = grid.index(round(vctrl, 6))
+            current = max(current, abs(tables[f"{kind}_b15"][index] / simulated - 1))
+    hold = max(abs(derived - simulated) for derived, simulated in zip(tables["hold_0_b15"], tables["check_hold"]))
+    return current, hold
 
 
 def preset_runs(env, library, ring, workdir):
@@ -622,6 +688,21 @@ def ring_results(parts, count):
     return frequencies
 
 
+def pump_split(parts):
+    """(bands, hold, trim) of at most `parts` pump decks of about equal DC points."""
+    # DC points: UP and DN 12 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
+    # two trim sweeps of 3
+    items = [((band,), False, False, 27) for band in LEG_BANDS] + [((), True, False, 18), ((), False, True, 6)]
+    groups = [[(), False, False, 0] for _ in range(max(1, min(parts, len(items))))]
+    for bands, hold, trim, points in items:
+        group = min(groups, key=lambda group: group[3])
+        group[0] += bands
+        group[1] |= hold
+        group[2] |= trim
+        group[3] += points
+    return [tuple(group[:3]) for group in groups]
+
+
 def characterise(env, workdir, processes=1):
     """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once."""
     workdir = pathlib.Path(workdir)
@@ -637,11 +718,10 @@ def characterise(env, workdir, processes=1):
     # levels, so each run gives the same figures in any deck. The pump's parts are the longest and
     # go first, so the short ring parts fill in behind them.
     grid_runs = [(band, vctrl, None, None) for band in range(16) for vctrl in RING_GRID]
-    pump_count = min(processes, 16)
-    pump_bands = [range(16)[index * 16 // pump_count:(index + 1) * 16 // pump_count] for index in range(pump_count)]
+    pump_parts = pump_split(processes)
     with ThreadPoolExecutor(processes) as pool:
-        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, bands[-1] == 15, deck)
-                        for bands, deck in zip(pump_bands, part_names("pump_tables", pump_count))]
+        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, hold, trim, deck)
+                        for (bands, hold, trim), deck in zip(pump_parts, part_names("pump_tables", len(pump_parts)))]
         preset_future = pool.submit(preset_runs, env, library, ring, workdir)
         grid_parts = submit_ring_runs(pool, env, library, ring, grid_runs, "ring_grid", workdir,
                                       1 if processes == 1 else 2 * processes)
@@ -649,6 +729,12 @@ def characterise(env, workdir, processes=1):
     tables = {}
     for future in pump_futures:
         tables.update(future.result())
+    tables = pump_superpose(tables)
+    current_error, hold_error = superposition_error(tables)
+    largest_hold = max(abs(value) for value in tables["hold_0"])
+    if current_error > SUPERPOSITION_LIMIT or hold_error > SUPERPOSITION_LIMIT * largest_hold:
+        fail(f"band 15 differs from the sum of its legs by {current_error:.2%} of the current and "
+             f"{hold_error * 1e12:.3f} pA in HOLD, over the {SUPERPOSITION_LIMIT:.0%} allowed")
     presets, c_loop, preset_tau = preset_future.result()
     grid_f = ring_results(grid_parts, len(grid_runs))
     curves = {band: [] for band in range(16)}

@@ -10,12 +10,14 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 SOURCES = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", "pfd_model.sv",
            "cp_model.sv", "clkmux_model.sv", "pulse_check.sv", "mdll_model.sv"]
 NSELS = range(7)
+LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 
 
 class ModelError(RuntimeError):
@@ -257,6 +259,38 @@ def header_line(env, command):
             f"{shown(env['SIGNOFF_HEADER'])} and block runs in {shown(env['SIGNOFF_DIR'])}")
 
 
+def corner_temperature(corner):
+    """The corner's own temperature in the locked limits, or None where it cannot be read."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError):
+        return None
+    for entry in corners:
+        if isinstance(entry, dict) and entry.get("name") == corner and isinstance(entry.get("temp"), (int, float)):
+            return float(entry["temp"])
+    return None
+
+
+def drift_only(env):
+    """True in a run at another temperature than the corner's own, where only the drift is judged.
+
+    A run at the corner's own temperature, or one whose corner the limits do not give, is a
+    whole run.
+    """
+    own = corner_temperature(env["SIGNOFF_CORNER"])
+    return own is not None and float(env["SIGNOFF_TEMP"]) != own
+
+
+def print_drift(params_path, params, workdir):
+    (drift, n, trim, level), drift_failures = worst_drift(params_path, params, workdir)
+    print(f"freerun_drift_pct = {drift:.4f}")
+    print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
+    print(f"drift_assertion_failures = {len(drift_failures)}")
+    for line in drift_failures[:10]:
+        print(f"# {line}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-params", metavar="FILE", help="characterise the corner and write its params file")
@@ -295,13 +329,26 @@ def main():
         write_params(params, args.write_params, header_line(env, command))
         print(f"note: {blocks.PLAN_NOTE}")
         return
-
-    # characterisation figures
     unlocked = [12 + nsel for nsel in NSELS
                 if not params["vctrl_min"] + 0.01 <= params.get(f"vlock_n{12 + nsel}", -1) <= params["vctrl_max"]]
     if unlocked:
         print(f"note: N = {unlocked} has no lock point in its searched band within the pump's compliance "
               f"({params['vctrl_min']:.2f} to {params['vctrl_max']:.2f} V), so its drift is not measured")
+
+    if not args.params and drift_only(env):
+        print(f"note: {env['SIGNOFF_TEMP']} C is not the corner's own temperature "
+              f"({corner_temperature(env['SIGNOFF_CORNER']):g} C), so this run gives the free-running drift only")
+        try:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            print_drift(params_path, params, workdir)
+            cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        except (ModelError, ValueError) as problem:
+            fail(str(problem))
+        print(f"cpu_s_blocks = {cpu_blocks:.0f}")
+        print(f"cpu_s_model = {cpu_model:.0f}")
+        return
+
+    # characterisation figures
     reference = 16
     print(f"band_n{reference} = {params[f'band_n{reference}']:.0f}")
     print(f"kappa_lock_per_v = {params[f'kappa_n{reference}']:.4f}")
@@ -337,12 +384,7 @@ def main():
             print(f"alpha_searched_min = {min(searched):.4f}")
             print(f"alpha_searched_max = {max(searched):.4f}")
 
-        (drift, n, trim, level), drift_failures = worst_drift(params_path, params, workdir)
-        print(f"freerun_drift_pct = {drift:.4f}")
-        print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
-        print(f"drift_assertion_failures = {len(drift_failures)}")
-        for line in drift_failures[:10]:
-            print(f"# {line}")
+        print_drift(params_path, params, workdir)
 
         if logic_sources() is None:
             print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")

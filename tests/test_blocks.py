@@ -225,3 +225,60 @@ def test_free_frequency_counts_every_period_after_the_start(tmp_path):
     assert blocks.free_frequency(path) == pytest.approx(210e6, rel=1e-3)
     with pytest.raises(ValueError):
         blocks.free_frequency(path, least=5)
+
+
+# pump bands from the legs
+def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
+    grid = [round(0.35 + 0.1 * i, 2) for i in range(12)]
+    tables = {"pump_v": grid, "leak_v": [0.35, 0.9, 1.45]}
+    for band in blocks.LEG_BANDS:
+        for kind in ("up", "dn"):
+            tables[f"{kind}_b{band}"] = [44e-6 + sum(leg(bit, v) for bit in range(4) if band >> bit & 1)
+                                         for v in grid]
+        tables[f"idle_b{band}"] = [1e-12 * (1 + band)] * 3
+    for label in ("m32", "0", "p31"):
+        tables[f"hold_{label}"] = [2e-12, 3e-12, 4e-12]
+    return tables
+
+
+def test_superposed_bands_add_their_legs():
+    tables = blocks.pump_superpose(leg_tables())
+    for band in range(16):
+        expected = [44e-6 + sum(10e-6 * (1 << bit) * (1 + 0.1 * v) for bit in range(4) if band >> bit & 1)
+                    for v in tables["pump_v"]]
+        assert tables[f"up_b{band}"] == pytest.approx(expected, rel=1e-12)
+        assert tables[f"dn_b{band}"] == pytest.approx(expected, rel=1e-12)
+        assert tables[f"hold_p31_b{band}"] == [2e-12, 3e-12, 4e-12]
+    assert tables["idle_b15"] == pytest.approx([16e-12] * 3)
+
+
+def test_superposition_keeps_the_simulated_bands():
+    simulated = leg_tables()
+    tables = blocks.pump_superpose(simulated)
+    for band in blocks.LEG_BANDS:
+        assert tables[f"up_b{band}"] == simulated[f"up_b{band}"]
+
+
+def test_pump_parts_hold_every_sweep_once():
+    for parts in (1, 2, 4, 16):
+        split = blocks.pump_split(parts)
+        assert len(split) <= max(1, parts)
+        assert sorted(band for bands, _, _ in split for band in bands) == sorted(blocks.LEG_BANDS)
+        assert sum(hold for _, hold, _ in split) == 1
+        assert sum(trim for _, _, trim in split) == 1
+
+
+def test_band_15_is_checked_against_its_legs():
+    simulated = leg_tables()
+    simulated["check_v"] = [0.45, 0.95, 1.45]
+    for kind in ("up", "dn"):
+        simulated[f"check_{kind}"] = [44e-6 + sum(10e-6 * (1 << bit) * (1 + 0.1 * v) for bit in range(4))
+                                      for v in simulated["check_v"]]
+    simulated["check_hold"] = [2e-12, 3e-12, 4e-12]
+    current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
+    assert current == pytest.approx(0, abs=1e-12) and hold == 0
+    simulated["check_dn"][2] *= 1.03
+    simulated["check_hold"][0] = 5e-12
+    current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
+    assert current == pytest.approx(0.03 / 1.03, rel=1e-6)
+    assert hold == pytest.approx(3e-12)

@@ -163,3 +163,16 @@ def test_predicted_alpha_from_the_gains():
         params[f"pump_up_b3_{index}"] = 60e-6
         params[f"pump_dn_b3_{index}"] = 60e-6
     assert model.predicted_alpha(params, 3, 0.9, 0.7) == pytest.approx(0.5 * 0.7 * 120e-6 / (10e-12 * F_REF))
+
+
+# runs beside the corner's own
+@pytest.mark.parametrize("corner, temp, alone", [("tt", "27", False), ("tt", "-40", True), ("tt", "125", True),
+                                                 ("ss", "125", False), ("ff", "-40", False), ("ff", "125", True),
+                                                 ("no_such_corner", "125", False)])
+def test_drift_only_away_from_the_corners_own_temperature(corner, temp, alone):
+    assert model.drift_only({"SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp}) is alone
+
+
+def test_unreadable_limits_give_a_whole_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "LIMITS", tmp_path / "missing.toml")
+    assert not model.drift_only({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "125"})

@@ -38,7 +38,7 @@ detector's slope where the pump sits.
 | `rmux_model` | edge replacement | none |
 | `seldiv_model` | count of N, aligned start, window end, time-outs, MISS, DIV, REFW and FBW | the plan's window timing (not yet a block run) |
 | `pfd_model` | tri-state detector reset by the window, SIGN from DN's edge, LDET | detector and pump run, LDET threshold from the plan |
-| `cp_model` | charge on C, idle and hold leakage, trim DAC, preset with its time constant, compliance | pump DC sweeps of every band, preset runs, capacitor ramp |
+| `cp_model` | charge on C, idle and hold leakage, trim DAC, preset with its time constant, compliance | pump DC sweeps of band 0 and the four one-bit bands (the other bands as the sum of their legs), HOLD in band 0, preset runs, capacitor ramp |
 | `clkmux_model` | glitch-free switch to the reference, LOS lets go of a dead reference | none |
 | `pulse_check` | every output pulse against 40% of the selected clock's period | none |
 
