@@ -22,10 +22,12 @@ RING_GRID = (0.35, 0.65, 0.9, 1.15, 1.45)
 LOCK_STEP = 0.04
 PUMP_GRID = (0.35, 1.45, 0.1)
 LEAK_GRID = (0.35, 1.45, 0.55)
-# band 0 and the one-bit bands; the rest follow from the legs (pump_superpose)
+# band 0 and the one-bit bands; the rest follow from the legs (pump_superpose), but for DN from
+# DN_TOP up, where every band is swept
 LEG_BANDS = (0, 1, 2, 4, 8)
+DN_TOP = (1.05, 1.45, 0.1)
 # band 15 at three points of PUMP_GRID, to check the sum of the legs in every run
-CHECK_GRID = (0.45, 1.45, 0.5)
+CHECK_GRID = (0.35, 0.95, 0.3)
 SUPERPOSITION_LIMIT = 0.01
 SUPPLIES = (1.71, 1.89)
 TEMPERATURES = (-40.0, 125.0)
@@ -365,8 +367,9 @@ def sweep(path):
     return list(table[scale]), list(table["i(vc)"])
 
 
-def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, name="pump_tables"):
-    """Pump currents over VCTRL and idle leakage in each of `bands`, HOLD leakage, the trim's step."""
+def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, top=(), name="pump_tables"):
+    """Pump currents over VCTRL and idle leakage in each of `bands`, HOLD leakage, the trim's step,
+    and DN from DN_TOP up in each of `top`."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -392,6 +395,10 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
         lines += run(LEAK_GRID, f"idle_b{band}")
+
+    for band in top:
+        lines += band_bits(band)
+        lines += setting(dn=1, dnb=0) + run(DN_TOP, f"dn_top_b{band}") + setting(dn=0, dnb=1)
 
     # HOLD in band 0 only: see pump_superpose
     if hold:
@@ -433,6 +440,8 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
     if trim:
         for label in ("m32", "p31"):
             tables["leak_v"], tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")
+    for band in top:
+        tables["dn_top_v"], tables[f"dn_top_b{band}"] = sweep(workdir / f"dn_top_b{band}.dat")
     for band in bands:
         if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
             fail(f"pump band {band}: UP or DN does not move VCTRL the planned way")
@@ -442,12 +451,14 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
 def pump_superpose(tables):
     """Every band's tables from band 0 and the four one-bit bands.
 
-    Each band bit switches in one binary-weighted leg beside the always-on base leg, in the
-    sources and in the sinks, so a band's current is band 0's plus each of its bits' legs, at
-    every VCTRL: I(b) = I(0) + sum over the bits k of b of (I(2^k) - I(0)). The legs share only
-    the switch nodes SP and SN, whose small shift with the total current is what this leaves
-    out; against all sixteen bands simulated one by one it is within 0.1% of the current at tt
-    and ff, and the idle leakage within 1 pA (schematic, model bench).
+    Each band bit switches in one leg beside the always-on base leg, in the sources and in the
+    sinks, so a band's current is band 0's plus each of its bits' legs, at every VCTRL:
+    I(b) = I(0) + sum over the bits k of b of (I(2^k) - I(0)). The legs share only the switch
+    nodes SP and SN, whose shift with the total current this leaves out. That shift matters only
+    where the source legs run out of headroom: against all sixteen bands swept one by one, DN
+    was off by up to 2.9% at 1.45 V and 0.26% at 1.15 V at ss, so DN is swept in every band from
+    DN_TOP up. Elsewhere UP and DN are within 0.37% of the current and the idle leakage within
+    0.15 pA, at tt, ss and ff (schematic, model bench).
 
     In HOLD the bits reach the pump only through NAND gates with EN, which is low, so every
     band holds exactly the same circuit and band 0's leakage stands for all.
@@ -461,6 +472,15 @@ def pump_superpose(tables):
                 continue
             out[f"{kind}_b{band}"] = [base[i] + sum(legs[bit][i] for bit in range(4) if band >> bit & 1)
                                       for i in range(len(base))]
+    grid = [round(value, 6) for value in tables["pump_v"]]
+    for band in range(16):
+        if band in LEG_BANDS:
+            continue
+        if f"dn_top_b{band}" not in tables:
+            fail(f"pump band {band}: no DN sweep from {DN_TOP[0]} V up")
+        out[f"dn_b{band}"] = list(out[f"dn_b{band}"])
+        for vctrl, current in zip(tables["dn_top_v"], tables[f"dn_top_b{band}"]):
+            out[f"dn_b{band}"][grid.index(round(vctrl, 6))] = current
     for label in ("m32", "0", "p31"):
         for band in range(16):
             out[f"hold_{label}_b{band}"] = list(tables[f"hold_{label}"])
@@ -689,18 +709,21 @@ def ring_results(parts, count):
 
 
 def pump_split(parts):
-    """(bands, hold, trim) of at most `parts` pump decks of about equal DC points."""
+    """(bands, hold, trim, top) of at most `parts` pump decks of about equal DC points."""
     # DC points: UP and DN 12 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
-    # two trim sweeps of 3
-    items = [((band,), False, False, 27) for band in LEG_BANDS] + [((), True, False, 18), ((), False, True, 6)]
-    groups = [[(), False, False, 0] for _ in range(max(1, min(parts, len(items))))]
-    for bands, hold, trim, points in items:
-        group = min(groups, key=lambda group: group[3])
+    # two trim sweeps of 3, the top of DN 5 in each other band
+    items = [((band,), False, False, (), 27) for band in LEG_BANDS]
+    items += [((), True, False, (), 18), ((), False, True, (), 6)]
+    items += [((), False, False, (band,), 5) for band in range(16) if band not in LEG_BANDS]
+    groups = [[(), False, False, (), 0] for _ in range(max(1, min(parts, len(items))))]
+    for bands, hold, trim, top, points in items:
+        group = min(groups, key=lambda group: group[4])
         group[0] += bands
         group[1] |= hold
         group[2] |= trim
-        group[3] += points
-    return [tuple(group[:3]) for group in groups]
+        group[3] += top
+        group[4] += points
+    return [tuple(group[:4]) for group in groups if group[4]]
 
 
 def characterise(env, workdir, processes=1):
@@ -720,8 +743,9 @@ def characterise(env, workdir, processes=1):
     grid_runs = [(band, vctrl, None, None) for band in range(16) for vctrl in RING_GRID]
     pump_parts = pump_split(processes)
     with ThreadPoolExecutor(processes) as pool:
-        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, hold, trim, deck)
-                        for (bands, hold, trim), deck in zip(pump_parts, part_names("pump_tables", len(pump_parts)))]
+        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, hold, trim, top, deck)
+                        for (bands, hold, trim, top), deck in zip(pump_parts,
+                                                                  part_names("pump_tables", len(pump_parts)))]
         preset_future = pool.submit(preset_runs, env, library, ring, workdir)
         grid_parts = submit_ring_runs(pool, env, library, ring, grid_runs, "ring_grid", workdir,
                                       1 if processes == 1 else 2 * processes)
@@ -729,12 +753,26 @@ def characterise(env, workdir, processes=1):
     tables = {}
     for future in pump_futures:
         tables.update(future.result())
-    tables = pump_superpose(tables)
-    current_error, hold_error = superposition_error(tables)
+    derived = pump_superpose(tables)
+    current_error, hold_error = superposition_error(derived)
     largest_hold = max(abs(value) for value in tables["hold_0"])
-    if current_error > SUPERPOSITION_LIMIT or hold_error > SUPERPOSITION_LIMIT * largest_hold:
-        fail(f"band 15 differs from the sum of its legs by {current_error:.2%} of the current and "
-             f"{hold_error * 1e12:.3f} pA in HOLD, over the {SUPERPOSITION_LIMIT:.0%} allowed")
+    if hold_error > SUPERPOSITION_LIMIT * largest_hold:
+        fail(f"band 15 leaks {hold_error * 1e12:.3f} pA more or less than band 0 in HOLD, "
+             f"over the {SUPERPOSITION_LIMIT:.0%} allowed")
+    if current_error > SUPERPOSITION_LIMIT:
+        # every band swept as before, so a corner where the legs do not add up costs time only
+        print(f"note: band 15 differs from the sum of its legs by {current_error:.2%} of the current, "
+              "so every band's pump current is swept")
+        others = tuple(band for band in range(16) if band not in LEG_BANDS)
+        with ThreadPoolExecutor(processes) as pool:
+            futures = [pool.submit(pump_tables, env, library, ring, workdir, others[index::processes], False, False,
+                                   (), deck)
+                       for index, deck in enumerate(part_names("pump_bands", min(processes, len(others))))]
+            results(futures)
+        for future in futures:
+            tables.update(future.result())
+        derived = pump_superpose(tables)
+    tables = derived
     presets, c_loop, preset_tau = preset_future.result()
     grid_f = ring_results(grid_parts, len(grid_runs))
     curves = {band: [] for band in range(16)}

@@ -238,6 +238,11 @@ def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
         tables[f"idle_b{band}"] = [1e-12 * (1 + band)] * 3
     for label in ("m32", "0", "p31"):
         tables[f"hold_{label}"] = [2e-12, 3e-12, 4e-12]
+    tables["dn_top_v"] = [1.05, 1.15, 1.25, 1.35, 1.45]
+    for band in range(16):
+        if band not in blocks.LEG_BANDS:
+            tables[f"dn_top_b{band}"] = [44e-6 + sum(leg(bit, v) for bit in range(4) if band >> bit & 1)
+                                         for v in tables["dn_top_v"]]
     return tables
 
 
@@ -254,23 +259,35 @@ def test_superposed_bands_add_their_legs():
 
 def test_superposition_keeps_the_simulated_bands():
     simulated = leg_tables()
+    simulated["dn_top_b15"] = [1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
     tables = blocks.pump_superpose(simulated)
     for band in blocks.LEG_BANDS:
         assert tables[f"up_b{band}"] == simulated[f"up_b{band}"]
+    assert tables["dn_b15"][-5:] == [1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    assert tables["dn_b15"][-6] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.095 for bit in range(4)))
+
+
+def test_superposition_needs_the_top_of_dn():
+    simulated = leg_tables()
+    del simulated["dn_top_b9"]
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.pump_superpose(simulated)
 
 
 def test_pump_parts_hold_every_sweep_once():
     for parts in (1, 2, 4, 16):
         split = blocks.pump_split(parts)
         assert len(split) <= max(1, parts)
-        assert sorted(band for bands, _, _ in split for band in bands) == sorted(blocks.LEG_BANDS)
-        assert sum(hold for _, hold, _ in split) == 1
-        assert sum(trim for _, _, trim in split) == 1
+        assert sorted(band for bands, _, _, _ in split for band in bands) == sorted(blocks.LEG_BANDS)
+        assert sorted(band for _, _, _, top in split for band in top) == [
+            band for band in range(16) if band not in blocks.LEG_BANDS]
+        assert sum(hold for _, hold, _, _ in split) == 1
+        assert sum(trim for _, _, trim, _ in split) == 1
 
 
 def test_band_15_is_checked_against_its_legs():
     simulated = leg_tables()
-    simulated["check_v"] = [0.45, 0.95, 1.45]
+    simulated["check_v"] = [0.35, 0.65, 0.95]
     for kind in ("up", "dn"):
         simulated[f"check_{kind}"] = [44e-6 + sum(10e-6 * (1 << bit) * (1 + 0.1 * v) for bit in range(4))
                                       for v in simulated["check_v"]]
