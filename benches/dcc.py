@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
@@ -15,21 +17,43 @@ import pulses  # noqa: E402
 
 # The drive is two points off 50%, long at 600 MHz and short at 900 MHz. d2s_out adds its own
 # error, which moves with corner and frequency; the log gives the duty there.
-# The loop's gain falls with frequency and at low VC, so the 600 MHz case runs longer.
-CASES = ((600, 0.52, 800), (900, 0.48, 450))
+# The loop's gain falls with frequency and at low VC, so the 600 MHz case may run longer.
+# Each case is (MHz, drive duty, most periods of the closed-loop run).
+CASES = ((600, 0.52, 480), (900, 0.48, 410))
 
 # the stage copy sits where the ring runs near 800 MHz at mid-compliance (band 7 at tt)
 BAND = 7
 VCTRL = 0.9
 
-# VC starts at one fixed value for every case, and the run must show that the loop has settled:
-# VC may move by no more than SETTLED_MV over the last PERIODS periods, which are measured. 2 mV
-# is about 0.2 point of duty at 900 MHz. The duty itself wobbles by a few tenths of a point
-# from one 25 ns window to the next, so it is averaged over all of them.
-VC_START = 0.5
+# The run must show that the loop has settled: VC may move by no more than SETTLED_MV over the
+# last PERIODS periods, which are measured. 2 mV is about 0.2 point of duty at 900 MHz. The duty
+# itself wobbles by a few tenths of a point from one 25 ns window to the next, so it is averaged
+# over all of them.
 PERIODS = 80
 SETTLED_MV = 2.0
 STEPS_PER_PERIOD = 50
+
+# Start point. Corner and mismatch move the settled VC from 0.31 to 0.63 V, and the loop takes up
+# to 400 periods to get there from a fixed start, so each case first finds its own start. With HOLD
+# high VC stays where it was put, and the corrector's output is compared with REF over a few
+# periods. A secant search on that error from two fixed points gives VC, and REF gives the start
+# of AVG. The amplifier's own offset is left to the closed loop.
+PROBES = (0.45, 0.55)
+PROBE_PERIODS = 20
+PROBE_SKIP = 12
+PROBE_STEPS_PER_PERIOD = 25
+SECANT_STEPS = 1
+SECANT_DONE_V = 0.5e-3
+VC_RANGE = (0.1, 1.2)
+
+# The closed-loop run holds VC for its first RELEASE_PERIODS, while the path after the probe's
+# reset warms up and AVG follows, since otherwise the first periods kick VC by several mV. It then
+# runs in chunks and stops at the first chunk end where VC has moved no more than SETTLED_MV over
+# the last PERIODS periods and the means of the chunks in that span also lie within SETTLED_MV.
+# The second test keeps a run from stopping while VC swings back through its start value.
+RELEASE_PERIODS = 20
+CHUNK_PERIODS = 10
+WINDOW_CHUNKS = PERIODS // CHUNK_PERIODS
 
 
 def fail(message):
@@ -59,13 +83,42 @@ def run_name(freq_mhz, duty):
     return f"dcc_f{freq_mhz}_d{round(duty * 100)}.txt"
 
 
+def probe(period):
+    """Control lines that run the corrector with VC held at $vcx, leaving the error in $errx."""
+    skip = PROBE_SKIP * period
+    stop = PROBE_PERIODS * period
+    step_ps = period * 1e12 / PROBE_STEPS_PER_PERIOD
+    return [
+        "alterparam vcstart=$vcx",
+        "reset",
+        f"tran {step_ps:.3f}p {stop * 1e9:.3f}n 0 {step_ps:.3f}p",
+        f"meas tran outmean avg v(CKD) from={skip:.6e} to={stop:.6e}",
+        f"meas tran refmean avg v(xdcc.REF) from={skip:.6e} to={stop:.6e}",
+        "let errx = outmean - refmean",
+        'set errx = "$&errx"',
+        'set refx = "$&refmean"',
+        'echo "probe VC $vcx error $errx"',
+        "destroy all",
+    ]
+
+
+def spread_lines():
+    """Control lines that widen high and low over the chunk means held in $mean1 and on."""
+    lines = []
+    for index in range(1, WINDOW_CHUNKS):
+        lines += [f"if $mean{index} > high", f"let high = $mean{index}", "end",
+                  f"if $mean{index} < low", f"let low = $mean{index}", "end"]
+    return lines
+
+
 def deck(env, vdd):
     lines = [
         "* dcc bench",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         "",
-        ".param per=1.25n duty=0.5 tedge=60p",
+        ".param per=1.25n duty=0.5 tedge=60p release=0 vcstart=0.5",
+        f".param avgstart={vdd / 2:.4f} refstart={vdd / 2:.4f}",
         f"vsup VDD 0 {vdd}",
         "vlo LO 0 0",
         "",
@@ -90,10 +143,11 @@ def deck(env, vdd):
         "xstage DP DN DP DN XP XN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
         "xnext XP XN XP XN YP YN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
         "",
-        "* the output path as wired in the core, HOLD low, bypass off. The reference runs, as in the",
-        "* chip: a mux that powers up with the reference side enabled leaves it on the reference's",
-        "* next edges, and a parked reference would hold it there.",
-        "rhold HOLD LO 1k",
+        "* the output path as wired in the core, bypass off, HOLD low in the closed loop. The reference",
+        "* runs, as in the chip: a mux that powers up with the reference side enabled leaves it on the",
+        "* reference's next edges, and a parked reference would hold it there.",
+        "rhold HOLD HL 1k",
+        f"vhl HL 0 pwl(0 {vdd} {{release}} {vdd} {{release+10p}} 0)",
         "rbyp BYPASS LO 1k",
         "rlos LOS LO 1k",
         f"vref RSRC 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)",
@@ -106,27 +160,122 @@ def deck(env, vdd):
         "* the sampler",
         "cload CLK_OUT 0 200f",
         "",
-        f".ic v(xdcc.VC)={VC_START} v(xdcc.AVG)={vdd / 2:.4f} v(xdcc.REF)={vdd / 2:.4f}",
+        ".ic v(xdcc.VC)={vcstart} v(xdcc.AVG)={avgstart} v(xdcc.REF)={refstart}",
         ".options method=trap",
-        ".save v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC)",
+        ".save v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC) v(xdcc.REF)",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for freq, duty, stop_ns in CASES:
-        step_ps = 1e6 / freq / STEPS_PER_PERIOD
+    for freq, duty, most in CASES:
+        period = 1e-6 / freq
+        step_ps = period * 1e12 / STEPS_PER_PERIOD
+        tran = f"tran {step_ps:.3f}p {{stop}} 0 {step_ps:.3f}p"
+        checks = (most - RELEASE_PERIODS) // CHUNK_PERIODS
         lines += [
-            f"alterparam per={1e6 / freq:.3f}p",
+            "",
+            f"* {freq} MHz, start point",
+            f"alterparam per={period * 1e12:.3f}p",
             f"alterparam duty={duty}",
+            "alterparam release=1",
+            f"set vcx = {PROBES[0]}",
+            *probe(period),
+            "set vca = $vcx",
+            "set ea = $errx",
+            f"set vcx = {PROBES[1]}",
+            *probe(period),
+            "set vcb = $vcx",
+            "set eb = $errx",
+            f"let left = {SECANT_STEPS}",
+            f"repeat {SECANT_STEPS + 1}",
+            "let slope = (($eb) - ($ea)) / (($vcb) - ($vca))",
+            "if slope = 0",
+            "set vcx = $vcb",
+            "break",
+            "end",
+            "let next = ($vcb) - ($eb) / slope",
+            f"if next < {VC_RANGE[0]}",
+            f"let next = {VC_RANGE[0]}",
+            "end",
+            f"if next > {VC_RANGE[1]}",
+            f"let next = {VC_RANGE[1]}",
+            "end",
+            'set vcx = "$&next"',
+            f"if abs(next - ($vcb)) < {SECANT_DONE_V}",
+            "break",
+            "end",
+            "if left = 0",
+            "break",
+            "end",
+            "let left = left - 1",
+            *probe(period),
+            "set vca = $vcb",
+            "set ea = $eb",
+            "set vcb = $vcx",
+            "set eb = $errx",
+            "end",
+            "",
+            f"* {freq} MHz, closed loop in chunks",
+            f"alterparam release={RELEASE_PERIODS * period * 1e9:.3f}n",
+            "alterparam vcstart=$vcx",
+            "alterparam avgstart=$refx",
+            "alterparam refstart=$refx",
             "reset",
-            f"tran {step_ps:.3f}p {stop_ns}n 0 {step_ps:.3f}p",
+            f'echo "start {freq}: VC $vcx REF $refx"',
+            *[f"set mean{index} = {index + 10}" for index in range(WINDOW_CHUNKS)],
+            f"let left = {checks - 1}",
+            f"let check = {(RELEASE_PERIODS + CHUNK_PERIODS) * period:.6e}",
+            "stop when time > $&check",
+            tran.format(stop=f"{most * period * 1e9:.3f}n"),
+            f"repeat {checks}",
+            f"let from = check - {CHUNK_PERIODS * period:.6e}",
+            "meas tran chunkmean avg v(xdcc.VC) from=$&from to=$&check",
+            *[f"set mean{index} = $mean{index - 1}" for index in range(WINDOW_CHUNKS - 1, 0, -1)],
+            'set mean0 = "$&chunkmean"',
+            "let high = $mean0",
+            "let low = $mean0",
+            *spread_lines(),
+            "let last = length(time) - 1",
+            f"let back = time[last] - {PERIODS * period:.6e}",
+            "if back >= 0",
+            "meas tran vcback find v(xdcc.VC) at=$&back",
+            "let moved = abs(v(xdcc.VC)[last] - vcback)",
+            f"if moved <= {SETTLED_MV * 1e-3}",
+            f"if high - low <= {SETTLED_MV * 1e-3}",
+            "break",
+            "end",
+            "end",
+            "end",
+            "if left = 0",
+            "break",
+            "end",
+            "let left = left - 1",
+            f"let check = check + {CHUNK_PERIODS * period:.6e}",
+            "delete all",
+            "stop when time > $&check",
+            "resume",
+            "end",
             f"wrdata {run_name(freq, duty)} v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC)",
+            "delete all",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def chunk_spread(t, x, period):
+    """Spread of the means of x over the chunks that make up the last PERIODS periods."""
+    means = []
+    for index in range(WINDOW_CHUNKS):
+        end = t[-1] - index * CHUNK_PERIODS * period
+        start = end - CHUNK_PERIODS * period
+        if start < t[0]:
+            raise ValueError(f"the run is shorter than {PERIODS} periods")
+        grid = np.linspace(start, end, 20 * CHUNK_PERIODS + 1)
+        means.append(np.interp(grid, t, x).mean())
+    return max(means) - min(means)
 
 
 def main():
@@ -149,6 +298,8 @@ def main():
         if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
             fail(f"ngspice reported a problem ({pattern}), see {log_path}")
 
+    starts = dict(re.findall(r"^start (\d+): VC (\S+)", text, re.MULTILINE))
+
     unmeasured = 0
     level = vdd / 2
     for freq, duty, _ in CASES:
@@ -161,20 +312,23 @@ def main():
             before = pulses.duty_pct(t, table["v(CKO)"], level, 0.0, PERIODS)
             inside = pulses.duty_pct(t, table["v(CKD)"], level, 0.0, PERIODS)
             print(f"# {case}: duty at d2s_out {before:.2f}%, at the dcc output {inside:.2f}%, "
-                  f"VC at the end {table['v(xdcc.VC)'][-1]:.3f} V")
+                  f"VC from {float(starts.get(str(freq), 'nan')):.4f} to "
+                  f"{table['v(xdcc.VC)'][-1]:.4f} V in {t[-1] * freq * 1e6:.0f} periods")
         except ValueError as error:
             print(f"note: {case}: inner duties not measured: {error}")
 
         try:
             moved = pulses.drift(t, table["v(xdcc.VC)"], PERIODS / (freq * 1e6))
+            spread = chunk_spread(t, table["v(xdcc.VC)"], 1 / (freq * 1e6))
             value = pulses.duty_pct(t, table["v(CLK_OUT)"], level, 0.0, PERIODS)
         except ValueError as error:
             print(f"note: {case}: no duty_pct, {error}")
             unmeasured += 1
             continue
-        if moved > SETTLED_MV * 1e-3:
+        if moved > SETTLED_MV * 1e-3 or spread > SETTLED_MV * 1e-3:
             print(f"note: {case}: no duty_pct, VC still moved {moved * 1e3:.2f} mV over the last "
-                  f"{PERIODS} periods (duty there {value:.3f}%)")
+                  f"{PERIODS} periods, its {CHUNK_PERIODS}-period means by {spread * 1e3:.2f} mV "
+                  f"(duty there {value:.3f}%)")
             unmeasured += 1
             continue
         print(f"duty_pct = {value:.3f}")
