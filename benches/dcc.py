@@ -34,24 +34,30 @@ SETTLED_MV = 2.0
 STEPS_PER_PERIOD = 50
 
 # Start point. Corner and mismatch move the settled VC from 0.31 to 0.63 V, and the loop takes up
-# to 400 periods to get there from a fixed start, so each case first finds its own start. With HOLD
-# high VC stays where it was put, and the corrector's output is compared with REF over a few
-# periods. A secant search on that error from two fixed points gives VC, and REF gives the start
-# of AVG. The amplifier's own offset is left to the closed loop.
+# to 400 periods to get there from a fixed start, so each case first finds its own start. With
+# HOLD high VC stays where it was put, and a short probe compares the corrector's output with REF.
+# A regula falsi search (Illinois) on that error from two fixed points gives VC, and the closed
+# loop then starts there. The amplifier's own offset, up to about 15 mV of VC, is left to the
+# closed loop.
+# Each run after the first starts the nodes below where the previous probe had them at the start
+# of a period, and AVG at REF plus the ripple it had there. From the DC point the corrector's first
+# pulse is a whole period long (Y starts at VDD), the bias lines take some 12 periods to settle
+# about 15 mV away from their DC values, and either kicks VC by 3 to 7 mV.
+STATE_NODES = ("IB", "xd2s.NB", "xd2s.TP", "xd2s.TN", "xd2s.DP", "xd2s.DN", "xd2s.AO", "xd2s.AB",
+              "CKO", "xdcc.X", "xdcc.XB", "xdcc.XD", "xdcc.Y", "xdcc.Z", "CKD")
 PROBES = (0.45, 0.55)
-PROBE_PERIODS = 20
+PROBE_PERIODS = 8
 PROBE_SKIP = 12
+PROBE_SKIP_WARM = 8
 PROBE_STEPS_PER_PERIOD = 25
-SECANT_STEPS = 1
+SECANT_STEPS = 2
 SECANT_DONE_V = 0.5e-3
 VC_RANGE = (0.1, 1.2)
 
-# The closed-loop run holds VC for its first RELEASE_PERIODS, while the path after the probe's
-# reset warms up and AVG follows, since otherwise the first periods kick VC by several mV. It then
-# runs in chunks and stops at the first chunk end where VC has moved no more than SETTLED_MV over
-# the last PERIODS periods and the means of the chunks in that span also lie within SETTLED_MV.
-# The second test keeps a run from stopping while VC swings back through its start value.
-RELEASE_PERIODS = 20
+# The closed loop runs in chunks and stops at the first chunk end where VC has moved no more than
+# SETTLED_MV over the last PERIODS periods and the means of the chunks in that span also lie
+# within SETTLED_MV. The second test keeps a run from stopping while VC swings back through its
+# start value.
 CHUNK_PERIODS = 10
 WINDOW_CHUNKS = PERIODS // CHUNK_PERIODS
 
@@ -83,20 +89,30 @@ def run_name(freq_mhz, duty):
     return f"dcc_f{freq_mhz}_d{round(duty * 100)}.txt"
 
 
-def probe(period):
+def probe(period, skip_periods):
     """Control lines that run the corrector with VC held at $vcx, leaving the error in $errx."""
-    skip = PROBE_SKIP * period
-    stop = PROBE_PERIODS * period
+    skip = skip_periods * period
+    stop = (skip_periods + PROBE_PERIODS) * period
     step_ps = period * 1e12 / PROBE_STEPS_PER_PERIOD
-    return [
+    lines = [
         "alterparam vcstart=$vcx",
+        *[f"alterparam state{index}=$state{index}" for index in range(len(STATE_NODES))],
         "reset",
         f"tran {step_ps:.3f}p {stop * 1e9:.3f}n 0 {step_ps:.3f}p",
         f"meas tran outmean avg v(CKD) from={skip:.6e} to={stop:.6e}",
         f"meas tran refmean avg v(xdcc.REF) from={skip:.6e} to={stop:.6e}",
+        f"meas tran avgend find v(xdcc.AVG) at={stop - period:.6e}",
+        f"meas tran avgtail avg v(xdcc.AVG) from={stop - period:.6e} to={stop:.6e}",
+    ]
+    for index, node in enumerate(STATE_NODES):
+        lines += [f"meas tran stateend find v({node}) at={stop - period:.6e}",
+                  f'set state{index} = "$&stateend"']
+    return lines + [
         "let errx = outmean - refmean",
         'set errx = "$&errx"',
         'set refx = "$&refmean"',
+        'let avgend = refmean + avgend - avgtail',
+        'set avgx = "$&avgend"',
         'echo "probe VC $vcx error $errx"',
         "destroy all",
     ]
@@ -117,8 +133,9 @@ def deck(env, vdd):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         "",
-        ".param per=1.25n duty=0.5 tedge=60p release=0 vcstart=0.5",
+        ".param per=1.25n duty=0.5 tedge=60p hold=0 vcstart=0.5",
         f".param avgstart={vdd / 2:.4f} refstart={vdd / 2:.4f}",
+        ".param " + " ".join(f"state{index}=0" for index in range(len(STATE_NODES))),
         f"vsup VDD 0 {vdd}",
         "vlo LO 0 0",
         "",
@@ -147,7 +164,7 @@ def deck(env, vdd):
         "* runs, as in the chip: a mux that powers up with the reference side enabled leaves it on the",
         "* reference's next edges, and a parked reference would hold it there.",
         "rhold HOLD HL 1k",
-        f"vhl HL 0 pwl(0 {vdd} {{release}} {vdd} {{release+10p}} 0)",
+        "vhl HL 0 {hold}",
         "rbyp BYPASS LO 1k",
         "rlos LOS LO 1k",
         f"vref RSRC 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)",
@@ -161,8 +178,10 @@ def deck(env, vdd):
         "cload CLK_OUT 0 200f",
         "",
         ".ic v(xdcc.VC)={vcstart} v(xdcc.AVG)={avgstart} v(xdcc.REF)={refstart}",
+        ".ic " + " ".join(f"v({node})={{state{index}}}" for index, node in enumerate(STATE_NODES)),
         ".options method=trap",
-        ".save v(CKO) v(CKD) v(CLK_OUT) v(xdcc.VC) v(xdcc.REF)",
+        ".save v(CLK_OUT) v(xdcc.VC) v(xdcc.REF) v(xdcc.AVG) "
+        + " ".join(f"v({node})" for node in STATE_NODES),
         "",
         ".control",
         "set num_threads=1",
@@ -173,19 +192,23 @@ def deck(env, vdd):
         period = 1e-6 / freq
         step_ps = period * 1e12 / STEPS_PER_PERIOD
         tran = f"tran {step_ps:.3f}p {{stop}} 0 {step_ps:.3f}p"
-        checks = (most - RELEASE_PERIODS) // CHUNK_PERIODS
+        checks = most // CHUNK_PERIODS
         lines += [
             "",
             f"* {freq} MHz, start point",
             f"alterparam per={period * 1e12:.3f}p",
             f"alterparam duty={duty}",
-            "alterparam release=1",
+            f"alterparam hold={vdd}",
+            "reset",
+            "op",
+            *[f'set state{index} = "$&v({node})"' for index, node in enumerate(STATE_NODES)],
+            "destroy all",
             f"set vcx = {PROBES[0]}",
-            *probe(period),
+            *probe(period, PROBE_SKIP),
             "set vca = $vcx",
             "set ea = $errx",
             f"set vcx = {PROBES[1]}",
-            *probe(period),
+            *probe(period, PROBE_SKIP_WARM),
             "set vcb = $vcx",
             "set eb = $errx",
             f"let left = {SECANT_STEPS}",
@@ -210,23 +233,30 @@ def deck(env, vdd):
             "break",
             "end",
             "let left = left - 1",
-            *probe(period),
+            *probe(period, PROBE_SKIP_WARM),
+            "let product = ($errx) * ($eb)",
+            "if product < 0",
             "set vca = $vcb",
             "set ea = $eb",
+            "else",
+            "let half = ($ea) / 2",
+            'set ea = "$&half"',
+            "end",
             "set vcb = $vcx",
             "set eb = $errx",
             "end",
             "",
             f"* {freq} MHz, closed loop in chunks",
-            f"alterparam release={RELEASE_PERIODS * period * 1e9:.3f}n",
+            "alterparam hold=0",
             "alterparam vcstart=$vcx",
-            "alterparam avgstart=$refx",
+            "alterparam avgstart=$avgx",
             "alterparam refstart=$refx",
+            *[f"alterparam state{index}=$state{index}" for index in range(len(STATE_NODES))],
             "reset",
-            f'echo "start {freq}: VC $vcx REF $refx"',
+            f'echo "start {freq}: VC $vcx REF $refx AVG $avgx"',
             *[f"set mean{index} = {index + 10}" for index in range(WINDOW_CHUNKS)],
             f"let left = {checks - 1}",
-            f"let check = {(RELEASE_PERIODS + CHUNK_PERIODS) * period:.6e}",
+            f"let check = {CHUNK_PERIODS * period:.6e}",
             "stop when time > $&check",
             tran.format(stop=f"{most * period * 1e9:.3f}n"),
             f"repeat {checks}",
@@ -239,7 +269,7 @@ def deck(env, vdd):
             *spread_lines(),
             "let last = length(time) - 1",
             f"let back = time[last] - {PERIODS * period:.6e}",
-            "if back >= 0",
+            f"if back > {CHUNK_PERIODS * period / 2:.6e}",
             "meas tran vcback find v(xdcc.VC) at=$&back",
             "let moved = abs(v(xdcc.VC)[last] - vcback)",
             f"if moved <= {SETTLED_MV * 1e-3}",
