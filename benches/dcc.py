@@ -53,12 +53,20 @@ PROBE_STEPS_PER_PERIOD = 25
 SECANT_STEPS = 2
 SECANT_DONE_V = 0.5e-3
 VC_RANGE = (0.1, 1.2)
+# The held corrector's error flattens at low VC, where two probes a few mV apart can give nearly
+# the same error and the secant then runs far out (0.10 V against a settled 0.38 V at tt, mismatch
+# sample 9, 600 MHz). A step goes at most STEP_MAX_V past the probes that bound it.
+STEP_MAX_V = 0.05
 
 # The closed loop runs in chunks and stops at the first chunk end where VC has moved no more than
 # SETTLED_MV over the last PERIODS periods and the means of the chunks in that span also lie
 # within SETTLED_MV. The second test keeps a run from stopping while VC swings back through its
 # start value.
 CHUNK_PERIODS = 10
+# CLK_OUT follows the ring only once the clock mux has let go of the reference's first high
+# phase, 8 to 12 periods in, so a run stops no sooner than PERIODS + WARM_PERIODS periods (at
+# 90 periods, 900 MHz, tt mismatch sample 2 had only 78 whole periods at CLK_OUT).
+WARM_PERIODS = 20
 WINDOW_CHUNKS = PERIODS // CHUNK_PERIODS
 
 
@@ -225,6 +233,20 @@ def deck(env, vdd):
             f"if next > {VC_RANGE[1]}",
             f"let next = {VC_RANGE[1]}",
             "end",
+            "let lowest = $vca",
+            "let highest = $vcb",
+            "if lowest > highest",
+            "let lowest = $vcb",
+            "let highest = $vca",
+            "end",
+            f"let lowest = lowest - {STEP_MAX_V}",
+            f"let highest = highest + {STEP_MAX_V}",
+            "if next < lowest",
+            "let next = lowest",
+            "end",
+            "if next > highest",
+            "let next = highest",
+            "end",
             'set vcx = "$&next"',
             f"if abs(next - ($vcb)) < {SECANT_DONE_V}",
             "break",
@@ -269,7 +291,7 @@ def deck(env, vdd):
             *spread_lines(),
             "let last = length(time) - 1",
             f"let back = time[last] - {PERIODS * period:.6e}",
-            f"if back > {CHUNK_PERIODS * period / 2:.6e}",
+            f"if back > {(WARM_PERIODS - CHUNK_PERIODS / 2) * period:.6e}",
             "meas tran vcback find v(xdcc.VC) at=$&back",
             "let moved = abs(v(xdcc.VC)[last] - vcback)",
             f"if moved <= {SETTLED_MV * 1e-3}",

@@ -14,14 +14,14 @@ point of the pump costs about 1 s of CPU at tt.
 ## Fewer bands, the rest from the legs
 
 Each band bit switches in one leg beside the always-on base leg, on the source side and on the
-sink side, and the legs meet only at the switch nodes SP and SN. So we sweep band 0 and the four
+sink side, and the legs meet only at the switch nodes SP and SN. So the bench sweeps band 0 and the four
 one-bit bands (1, 2, 4 and 8) and take every other band as band 0 plus the legs of its bits,
 
     I(b) = I(0) + sum over the bits k of b of (I(2^k) - I(0)),
 
 for UP, DN and the idle leakage at every VCTRL point. What this leaves out is the shift of SP and
 SN with the total current. The legs are not exactly binary (at tt the DN legs stand at 1, 1.74,
-3.73 and 7.46 times the first), so we use the four simulated legs and not their nominal ratios.
+3.73 and 7.46 times the first), so the bench uses the four simulated legs and not their nominal ratios.
 
 The shift matters where the source legs run out of headroom. Against all sixteen bands swept one
 by one, the sum was off in DN by 0.70% at 1.45 V at tt, by 1.9% at tt and 125 C, and by 2.9% at
@@ -73,7 +73,7 @@ The ring's frequency is the mean over every full period after the first 3 ns, an
 long as the slowest ring at ss and -40 C needs. Taking only the first six periods after 3 ns
 moved the mean by up to 0.21% at tt and 0.19% at ff (the same ring runs), about 2 mV of lock
 voltage, so shorter runs would move the printed figures. They would need a run length from each
-band's own period, which we have not tried. The detector's run at a 40 ps largest step in place
+band's own period, which has not been tried. The detector's run at a 40 ps largest step in place
 of 10 ps took 68 s in place of 158 s but moved the slopes by 4% and the charge at zero error from
 -0.37 to -0.81 fC (tt).
 

@@ -5,7 +5,7 @@ from -70 to +70 ps. The pump has not returned to its idle current when the next 
 so what a period measures depends on the error of the period before it. Both the charge and
 SIGN move, by far more than the bench's resolution.
 
-We met this while trying to place the error points as the run went (the coarse points first,
+This showed up in an attempt to place the error points as the run went (the coarse points first,
 then halving SIGN's bracket and filling in about it), to simulate fewer periods. The table
 compares the same points in the two orders (pfdcp paths deck, tt mismatch sample 1, schematic,
 same band and lock voltage). The charge is the simulated part of the period only.
