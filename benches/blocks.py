@@ -106,8 +106,9 @@ def ngspice(deck_text, name, workdir):
         in_flight += 1
     try:
         with open(log, "w") as out:
+            # at a lower priority than the loop bench's lock chain (loop.py, CHAIN)
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir, stdout=out,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(5))
             # wait4 for the deck's own CPU, kept in deck_cpu.txt to show where the time goes
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)

@@ -341,8 +341,10 @@ def main():
     deck_path.write_text(deck(env, vdd))
     log_path = work / "dcc.log"
     with open(log_path, "w") as log:
+        # at a lower priority than the loop bench's lock chain (loop.py, CHAIN); no figure moves
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT,
+                                preexec_fn=lambda: os.nice(5))
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_path}")
     text = log_path.read_text(errors="replace")

@@ -148,6 +148,18 @@ def say(line):
         print(line, flush=True)
 
 
+# In a whole sign-off the lock runs at the three corners end last, so the decks of their chain
+# (bands, gain, presets, free and first-error runs, the lock run) keep the normal priority and the
+# rest of this bench runs at a lower one, as every other bench's decks do. The priority moves
+# only the order in which a full machine serves its processes, never a figure.
+CHAIN = ("band", "gain", "preset_", "free_", "first_", "lock")
+NICE = 5
+
+
+def lower_priority():
+    os.nice(NICE)
+
+
 def ngspice(deck_text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
@@ -156,7 +168,8 @@ def ngspice(deck_text, name, workdir):
         if name == "lock":
             LOCK_STARTED.set()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
-                                   stdout=out, stderr=subprocess.STDOUT)
+                                   stdout=out, stderr=subprocess.STDOUT,
+                                   preexec_fn=None if name.startswith(CHAIN) else lower_priority)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     CPU_S[name] = usage.ru_utime + usage.ru_stime

@@ -65,7 +65,9 @@ def ngspice(env, name, lines):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+        # at a lower priority than the loop bench's lock chain (loop.py, CHAIN); no figure moves
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=handle, stderr=subprocess.STDOUT,
+                                preexec_fn=lambda: os.nice(5))
     text = open(log, errors="replace").read()
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode} on {name}, see {log}")

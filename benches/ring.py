@@ -462,7 +462,9 @@ def isolation_deck(env, vdd, band, toggle):
 
 def run_ngspice(deck_path, log_path, work):
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        # at a lower priority than the loop bench's lock chain (loop.py, CHAIN); no figure moves
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                preexec_fn=lambda: os.nice(5))
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {log_path}")
     with open(log_path) as log:

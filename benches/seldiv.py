@@ -343,7 +343,9 @@ def ngspice(work, name, text):
         handle.write(text)
     log = os.path.join(work, f"{name}.log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+        # at a lower priority than the loop bench's lock chain (loop.py, CHAIN); no figure moves
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out, stderr=subprocess.STDOUT,
+                                preexec_fn=lambda: os.nice(5))
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode} on {name}, see {log}")
     with open(log, errors="replace") as handle:
