@@ -332,3 +332,18 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        always printed.
      - Model bench at tt, -40 C with the patched pump: 36.37% against 5%; listed in
        ``signoff/pending`` as ``fault_trim_dac_held_out``, held out of CI for its nine reruns.
+   * - new
+     - The whole sign-off ran past CI's 120 minutes. Since the run before it, which took 72 minutes
+       on a clean clone, the detector-and-pump bench had moved onto the real mux-input paths and
+       the mux had gained its keeper. The loop bench's runs at the three corners are the last
+       to end, and eight jobs shared the cores with them.
+     - serious
+     - Faster benches with the same figures: the loop bench's preset search runs two codes side by
+       side from a predicted code; the model's pump tables come from band 0 and the one-bit bands;
+       a model run at another temperature than its corner's own runs only the drift; the
+       detector-and-pump bench finds its band by bisection; the duty bench starts each case near
+       its settled VC and stops once it has settled. Every deck off the loop's lock chain runs at
+       a lower priority.
+     - Clean-clone run of ``.ci/run`` with an empty HOME: 4114 s before the priorities were added,
+       with the same loop, ring and model figures as the runs before (note on the sign-off's run
+       time).

@@ -45,3 +45,18 @@ of 1/25 of a period moved `duty_pct` by 0.15 and 0.33 point at tt, so the closed
 In the last full sign-off run, ff sample 9 at 600 MHz held VC within 0.1 mV per 10 periods from
 period 200 to 350, and then VC fell by 15 mV by period 470. A run that stops at its first
 settled window takes its figure before that fall. The cause has not been found yet.
+
+## Two slips of the new start, and the runs after them
+
+The clean-clone sign-off run of 8fda894 left two of its 30 samples without a figure, both at tt.
+Sample 2 stopped at 90 periods at 900 MHz, when CLK_OUT had only 78 whole periods: the clock mux
+lets go of the reference's first high phase 8 to 12 periods in. A run now goes at least 100
+periods. Sample 9's start search at 600 MHz ran out to 0.10 V: the held corrector's error was
+0.0118 and 0.0106 at 0.419 and 0.385 V, so the secant was nearly flat, and the closed loop had
+not settled in its 480 periods from there. A secant step now goes at most 50 mV past the probes
+that bound it.
+
+With both, `signoff sim signoff/mdll.toml dcc` at tt, ss and ff (10 mismatch samples each,
+schematic) gave all 60 figures: 48.868 to 51.072% at tt, 48.664 to 51.706% at ss and 49.648 to
+51.425% at ff, within the 48 to 52% of row `duty`; 10 of them lie outside the 49 to 51% of the
+stretch row. The three corners took 137, 143 and 206 s of wall time on the 8-core machine.

@@ -1,0 +1,47 @@
+# Sign-off run time
+
+## Failing case
+
+A whole sign-off (`.ci/run`, every bench at every corner, mismatch samples, faults) ran past CI's
+120 minutes. The run before it had taken 72 minutes on a clean clone. Since then the
+detector-and-pump bench drives the detector through the real mux-input paths, and the mux has its
+keeper, which slowed every ring run.
+
+## Where the time went
+
+`signoff` runs the rows' jobs eight at a time in the order of the locked rows: the ring at three
+corners and the 30 detector-and-pump samples first, then the loop bench at three corners, the 30
+duty samples, the clock mux, the model at nine corner and temperature points, and the logic. The
+loop bench at each corner is a chain of runs (bands, preset search, free runs about the lock
+point, first-error runs, the 20-period lock run on transistors) and ends last.
+
+## Fix
+
+The figures stay as they were; only the work behind them shrank.
+
+- Loop bench: the preset search runs the predicted code and the one below it side by side,
+  predicted from the core deck's own band frequencies, in place of a linear search from code 0.
+- Model bench (and the loop bench's characterisation): the pump is swept in band 0 and the one-bit
+  bands, and the other bands are the sum of their legs (note on the pump's DC sweeps). A run at
+  another temperature than the corner's own prints only the drift.
+- Detector-and-pump bench: the lock band by bisection over the bands; the paths transient ends
+  after the last charge span (note on the period order).
+- Duty bench: each case starts from a probed VC and stops once VC and its 10-period means have
+  settled (note on the duty bench's start).
+- Every deck off the loop's lock chain runs at nice 5, so that with the machine full the three
+  lock chains keep their cores.
+
+## Runs
+
+Clean-clone run of `.ci/run` at the merge of the first four changes (8fda894), empty HOME, this
+8-core machine: 4114 s in all, 3991 s of it the specification's rows and 73 s the two faults. The
+loop bench took 2678, 2548 and 3192 s (tt, ss, ff) against 80 minutes at tt before, with 4419,
+3979 and 5812 s of CPU against 8527, 6899 and 10757 s. Its figures at every corner are the ones
+the runs before gave (`lock_error_ps` 28.37, 65.70 and 60.61; `spur_dbc` -32.35, -30.25 and
+-35.19). A duty sample took 62 to 162 s of CPU against about 400 s.
+
+That run found two slips in the duty bench's new start, both fixed after it: at tt, mismatch
+sample 2 stopped at 90 periods at 900 MHz, when CLK_OUT had only 78 whole periods since the clock
+mux lets go of the reference's first high phase some 12 periods in, so a run now goes at least 100
+periods; and sample 9's start search ran out to 0.10 V at 600 MHz, where the held corrector's
+error is flat, so a secant step now goes at most 50 mV past its probes.
