@@ -344,6 +344,6 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        detector-and-pump bench finds its band by bisection; the duty bench starts each case near
        its settled VC and stops once it has settled. Every deck off the loop's lock chain runs at
        a lower priority.
-     - Clean-clone run of ``.ci/run`` with an empty HOME: 4114 s before the priorities were added,
-       with the same loop, ring and model figures as the runs before (note on the sign-off's run
-       time).
+     - Clean-clone runs of ``.ci/run`` with an empty HOME: 4114 s before the priorities were
+       added, and 3697 s with them and with four faults in place of two, with the same loop, ring
+       and model figures as the runs before (note on the sign-off's run time).

@@ -45,3 +45,11 @@ sample 2 stopped at 90 periods at 900 MHz, when CLK_OUT had only 78 whole period
 mux lets go of the reference's first high phase some 12 periods in, so a run now goes at least 100
 periods; and sample 9's start search ran out to 0.10 V at 600 MHz, where the held corrector's
 error is flat, so a secant step now goes at most 50 mV past its probes.
+
+With the priorities, the duty bench's two mends and the trim DAC and pump base-leg faults added,
+the clean-clone run of `.ci/run` at 68b9cc6 (empty HOME, same machine) took 3697 s: 3014 s for
+the rows and 664 s for the four faults, whose model reruns (nine of them) are most of that. The
+lock chain reached its lock run 5 to 6 minutes into the loop bench at tt and ss and 9.5 minutes in
+at ff, against 10 to 19 minutes before, and the loop bench took 31, 30 and 26 minutes of wall time
+(tt, ss, ff; 3194, 2810 and 4053 s of CPU). Its figures are again those above. Row `duty` is met
+there on all 60 figures (48.664 to 51.706%).
