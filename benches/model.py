@@ -291,6 +291,18 @@ def print_drift(params_path, params, workdir):
         print(f"# {line}")
 
 
+def model_runs(run, cpu_blocks):
+    """run() the model's benches, then print the CPU of the block runs and of the model's."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        run()
+    except (ModelError, ValueError) as problem:
+        fail(str(problem))
+    cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"cpu_s_blocks = {cpu_blocks:.0f}")
+    print(f"cpu_s_model = {cpu_model:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-params", metavar="FILE", help="characterise the corner and write its params file")
@@ -338,14 +350,7 @@ def main():
     if not args.params and drift_only(env):
         print(f"note: {env['SIGNOFF_TEMP']} C is not the corner's own temperature "
               f"({corner_temperature(env['SIGNOFF_CORNER']):g} C), so this run gives the free-running drift only")
-        try:
-            before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            print_drift(params_path, params, workdir)
-            cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        except (ModelError, ValueError) as problem:
-            fail(str(problem))
-        print(f"cpu_s_blocks = {cpu_blocks:.0f}")
-        print(f"cpu_s_model = {cpu_model:.0f}")
+        model_runs(lambda: print_drift(params_path, params, workdir), cpu_blocks)
         return
 
     # characterisation figures
@@ -365,37 +370,35 @@ def main():
     print(f"hold_leak_na = {max(holds) * 1e9:.4f}")
     print(f"note: {blocks.PLAN_NOTE}")
 
-    try:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        rows = alpha_table(params_path, params, workdir)
-        write_alpha_csv(rows, workdir / "alpha.csv")
-        without = [12 + nsel for nsel in NSELS if not any(row["n"] == 12 + nsel for row in rows)]
-        if without:
-            print(f"note: alpha_min, alpha_max and loop_bw_mhz leave out N = {without}, "
-                  "which locks in no band within the pump's compliance")
-        alphas = [row["alpha"] for row in rows]
-        worst_row = max(rows, key=lambda row: row["alpha"])
-        print(f"alpha_min = {min(alphas):.4f}")
-        print(f"alpha_max = {max(alphas):.4f}")
-        print(f"loop_bw_mhz = {worst_row['bw_mhz']:.3f}")
-        print(f"# widest loop: N = {worst_row['n']}, band {worst_row['band']}, lock at {worst_row['vlock_v']:.3f} V")
-        searched = [row["alpha"] for row in rows if row["searched"]]
-        if searched:
-            print(f"alpha_searched_min = {min(searched):.4f}")
-            print(f"alpha_searched_max = {max(searched):.4f}")
+    model_runs(lambda: model_figures(params_path, params, workdir), cpu_blocks)
 
-        print_drift(params_path, params, workdir)
 
-        if logic_sources() is None:
-            print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
-            print("note: los_periods not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
-        else:
-            logic_figures(params_path, params, workdir)
-        cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    except (ModelError, ValueError) as problem:
-        fail(str(problem))
-    print(f"cpu_s_blocks = {cpu_blocks:.0f}")
-    print(f"cpu_s_model = {cpu_model:.0f}")
+def model_figures(params_path, params, workdir):
+    """The model's figures at the corner's own temperature: alpha over band and N, drift, logic."""
+    rows = alpha_table(params_path, params, workdir)
+    write_alpha_csv(rows, workdir / "alpha.csv")
+    without = [12 + nsel for nsel in NSELS if not any(row["n"] == 12 + nsel for row in rows)]
+    if without:
+        print(f"note: alpha_min, alpha_max and loop_bw_mhz leave out N = {without}, "
+              "which locks in no band within the pump's compliance")
+    alphas = [row["alpha"] for row in rows]
+    worst_row = max(rows, key=lambda row: row["alpha"])
+    print(f"alpha_min = {min(alphas):.4f}")
+    print(f"alpha_max = {max(alphas):.4f}")
+    print(f"loop_bw_mhz = {worst_row['bw_mhz']:.3f}")
+    print(f"# widest loop: N = {worst_row['n']}, band {worst_row['band']}, lock at {worst_row['vlock_v']:.3f} V")
+    searched = [row["alpha"] for row in rows if row["searched"]]
+    if searched:
+        print(f"alpha_searched_min = {min(searched):.4f}")
+        print(f"alpha_searched_max = {max(searched):.4f}")
+
+    print_drift(params_path, params, workdir)
+
+    if logic_sources() is None:
+        print("note: lock_time_us not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+        print("note: los_periods not printed: the logic (rtl/thorn_logic.sv) is not in this tree")
+    else:
+        logic_figures(params_path, params, workdir)
 
 
 def logic_figures(params_path, params, workdir, limit_periods=5000):
