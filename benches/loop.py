@@ -406,6 +406,10 @@ def search_code(ctx, library, ring, band, nsel, run):
                 low = max(low, known)
         if low == len(voltages) - 1:
             fail(f"{run}: no preset code brings the count to {M_SEARCH + 2}; the search would stop at CAL_FAIL")
+        # the search below rests on counts that rise with the code; where they do not, it stops
+        if low >= high:
+            fail(f"{run}: code {low} misses M + 2 while code {high} below it reaches it; "
+                 "the count does not rise with the preset code")
         if high == low + 1:
             break
         nearest = min(measured, key=lambda known: abs(measured[known] - threshold))

@@ -47,3 +47,10 @@ def test_search_stops_where_no_code_reaches_the_count(monkeypatch):
     frequencies = [700e6 * 1.01 ** code for code in range(8)]
     with pytest.raises(loop.BenchError, match="CAL_FAIL"):
         searched(monkeypatch, frequencies, 1.0)
+
+
+def test_search_stops_where_the_count_falls_with_the_code(monkeypatch):
+    # code 1 reaches M + 2 and code 2 above it misses: the search fails rather than loops
+    frequencies = [860e6, 950e6, 900e6, 950e6, 960e6, 970e6, 980e6, 990e6]
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        searched(monkeypatch, frequencies, 1.0)

@@ -411,7 +411,8 @@ enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by t
 fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). The last is a
 listed miss in `signoff/pending`: it doubles the model's bandwidth, but the clean loop's
 bandwidth now lies more than a factor of two under the limit (1.917 MHz at ff with the fault,
-0.974 MHz without it, the same fault run and the clean-clone sign-off run of 8fda894).
+0.974 MHz without it; model bench, schematic, the same fault run and the clean-clone sign-off
+run of 8fda894).
 
 A whole sign-off on a clean clone took 3697 s on an 8-core machine (`.ci/run` at 68b9cc6, empty
 HOME: 3014 s for the rows and 664 s for the four faults), against 4114 s at 8fda894 before the

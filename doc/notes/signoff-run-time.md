@@ -36,9 +36,9 @@ The figures stay as they were; only the work behind them shrank.
 Clean-clone run of `.ci/run` at the merge of the first four changes (8fda894), empty HOME, this
 8-core machine: 4114 s in all, 3991 s of it the specification's rows and 73 s the two faults. The
 loop bench took 2678, 2548 and 3192 s (tt, ss, ff) against 80 minutes at tt before, with 4419,
-3979 and 5812 s of CPU against 8527, 6899 and 10757 s. Its figures at every corner are the ones
-the runs before gave (`lock_error_ps` 28.37, 65.70 and 60.61; `spur_dbc` -32.35, -30.25 and
--35.19). A duty sample took 62 to 162 s of CPU against about 400 s.
+3979 and 5812 s of CPU against 8527, 6899 and 10757 s. Its figures at every corner (schematic) are the
+ones the runs before gave (`lock_error_ps` 28.37, 65.70 and 60.61; `spur_dbc` -32.35, -30.25 and
+-35.19). A duty sample (schematic, mismatch) took 62 to 162 s of CPU against about 400 s.
 
 That run found two slips in the duty bench's new start, both fixed after it: at tt, mismatch
 sample 2 stopped at 90 periods at 900 MHz, when CLK_OUT had only 78 whole periods since the clock
@@ -53,3 +53,6 @@ lock chain reached its lock run 5 to 6 minutes into the loop bench at tt and ss 
 at ff, against 10 to 19 minutes before, and the loop bench took 31, 30 and 26 minutes of wall time
 (tt, ss, ff; 3194, 2810 and 4053 s of CPU). Its figures are again those above. Row `duty` is met
 there on all 60 figures (48.664 to 51.706%).
+
+The clean-clone run at 0fb12b3 (the model bench's CPU lines moved into one helper, nothing else)
+took 3585 s: 2917 s for the rows and 653 s for the faults, with the same row verdicts.
