@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ import numpy as np
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 from tools import measure, pfdcp  # noqa: E402
+import seldiv  # noqa: E402
 
 T_REF = 20e-9
 C_LOOP = 10.18e-12          # MIM of cp, from its W and L at 2 fF/um2 plus wire load
@@ -32,6 +34,18 @@ RING_STOP_NS = 16
 RING_SETTLE_NS = 4
 
 COMPLIANCE_SWEEP = (0.3, 1.5, 0.1)
+
+# seldiv's window at N = 18 with the ring at its fastest there, as the seldiv bench runs it. The
+# first reference edge comes soon after INJ_EN, so the aligned window closes on it, and the ACQ
+# window after it closes on both edges. The run stops once x3 has fallen after that one. A second
+# ACQ window gave the first's end margin within 0.2 ps (this bench, schematic, tt, ss and ff, and
+# one tt mismatch sample), so it is not run.
+WINDOW_CELLS = ("seldiv", "seldiv_dff")
+WINDOW_REF_FIRST = 6e-9
+WINDOW_REF_EDGES = (0, 1)
+WINDOW_STOP = WINDOW_REF_FIRST + WINDOW_REF_EDGES[-1] * T_REF + 2.5e-9
+WINDOW_SLOPE_STEP = 0.2
+WINDOW_VCTRL = (0.35, 1.45)
 
 
 def fail(message):
@@ -110,13 +124,12 @@ def ring_lines(env, vdd):
     return lines
 
 
-def ring_runs(env, vdd):
+def band_probe(env, vdd):
+    """Ring frequency of a band at mid VCTRL, one deck a band, each band run once a sample."""
     work = env["SIGNOFF_DIR"]
     freqs = {}
 
-    # Every band runs faster than the one below it (ring bench), so the band is found by
-    # bisection, one deck a band. The decks differ only in their control lines, so every run
-    # draws the same mismatch.
+    # The decks differ only in their control lines, so every run draws the same mismatch.
     def probe(band):
         if band not in freqs:
             lines = ring_lines(env, vdd)
@@ -126,19 +139,35 @@ def ring_runs(env, vdd):
             freqs[band] = ring_frequency(os.path.join(work, f"ring_b{band}.txt"))
         return freqs[band]
 
+    probe.freqs = freqs
+    return probe
+
+
+def nearest_band(probe, target):
+    # Every band runs faster than the one below it (ring bench), so the band is found by
+    # bisection.
     low, high = 0, 16
     while low < high:
         middle = (low + high) // 2
-        if probe(middle) >= F_TARGET:
+        if probe(middle) >= target:
             high = middle
         else:
             low = middle + 1
     neighbours = [code for code in (low - 1, low) if 0 <= code < 16]
-    band = min(neighbours, key=lambda code: abs(probe(code) - F_TARGET))
+    band = min(neighbours, key=lambda code: abs(probe(code) - target))
+    freqs = probe.freqs
     probed = sorted(freqs)
     for below, above in zip(probed, probed[1:]):
         if not freqs[above] > freqs[below]:
             fail(f"band {above} runs no faster than band {below} ({freqs[above]:.4g}, {freqs[below]:.4g} Hz)")
+    return band
+
+
+def ring_runs(env, vdd, probe):
+    work = env["SIGNOFF_DIR"]
+    freqs = probe.freqs
+    band = nearest_band(probe, F_TARGET)
+    probed = sorted(freqs)
     print(f"# bands run: {', '.join(f'{code} at {freqs[code] / 1e6:.1f} MHz' for code in probed)}")
 
     lines = ring_lines(env, vdd)
@@ -169,6 +198,58 @@ def ring_frequency(path):
     if rises.size < 3:
         raise SystemExit(f"pfdcp bench: {path}: the ring did not run")
     return measure.frequency(t[keep], v, 0.0, rises.size - 1)
+
+
+# seldiv's own window at N = 18 with the ring at its fastest there
+def window_ring(env, vdd, probe):
+    """Band nearest the target at mid VCTRL, then VCTRL on the line through a second point."""
+    target = seldiv.TARGET_HZ
+    band = nearest_band(probe, target)
+    f_mid = probe(band)
+    step = -WINDOW_SLOPE_STEP if f_mid < target else WINDOW_SLOPE_STEP
+    lines = ring_lines(env, vdd)
+    lines += [f"alter vb{bit} {vdd * level}" for bit, level in enumerate(bits(band, 4))]
+    lines += [f"alter vctrl {BAND_VCTRL + step}", f"tran 13p {RING_STOP_NS}n 0 13p",
+              "wrdata ring_w.txt v(X3P) v(X3N)", ".endc", ".end"]
+    ngspice(env, "ring_window", lines)
+    f_step = ring_frequency(os.path.join(env["SIGNOFF_DIR"], "ring_w.txt"))
+    slope = (f_step - f_mid) / step
+    if not slope < 0:
+        fail(f"band {band}: frequency does not fall as VCTRL rises ({f_mid:.4g} Hz at {BAND_VCTRL} V,"
+             f" {f_step:.4g} Hz at {BAND_VCTRL + step:.2f} V)")
+    vctrl = BAND_VCTRL + (target - f_mid) / slope
+    return band, float(np.clip(vctrl, *WINDOW_VCTRL))
+
+
+def window_run(env, vdd, probe):
+    """Worst end margin and overshoot of the windows closed by both edges."""
+    band, vctrl = window_ring(env, vdd, probe)
+    print(f"# window run: N = {seldiv.N}, band {band}, VCTRL {vctrl:.3f} V for {seldiv.TARGET_HZ / 1e6:.0f} MHz")
+
+    deck = seldiv.window_deck(env, vdd, band, vctrl, WINDOW_REF_FIRST, WINDOW_REF_EDGES, WINDOW_STOP,
+                              save_only=True).split("\n")
+    deck[0] = f"* pfdcp bench: seldiv's window at N = {seldiv.N}, corner {env['SIGNOFF_CORNER']}"
+    ngspice(env, "window", deck)
+    try:
+        t, x3, found = seldiv.read_windows(os.path.join(env["SIGNOFF_DIR"], "windows.txt"), vdd / 2)
+        margin, overshoot = pfdcp.window_overshoot(found)
+    except ValueError as error:
+        fail(f"window run: {error}")
+    for window in found:
+        closed = window["x3_fall"] is not None
+        print(f"# window {window['kind']:7s} {window['rise'] * 1e9:7.3f} to {window['fall'] * 1e9:7.3f} ns, "
+              + (f"end margin {(window['x3_fall'] - window['fall']) * 1e12:6.1f} ps" if closed
+                 else "not closed on both edges"))
+    if not any(window["kind"] == "acq" and window["x3_fall"] is not None for window in found):
+        fail("window run: no ACQ window closed on both the ring's edge and the reference")
+
+    # ring period after the aligned window, where the median leaves out the held periods
+    rises = measure.crossings(t, x3, 0.0, "rise")
+    gaps = np.diff(rises[rises > WINDOW_REF_FIRST])
+    if gaps.size == 0:
+        fail("window run: the ring did not run after the aligned window")
+    print(f"window_ring_mhz = {1e-6 / np.median(gaps):.1f}")
+    return margin, overshoot
 
 
 # pump alone: compliance and current in the lock band, leakage in HOLD. Each DC point of the pump
@@ -334,8 +415,12 @@ def analyse_paths(path, vdd):
 def main():
     env, vdd = environment()
     corner = env["SIGNOFF_CORNER"]
+    missing = [cell for cell in WINDOW_CELLS if cell not in seldiv.subckt_names(env["SIGNOFF_NETLIST"])]
+    if missing:
+        fail("the netlist lacks " + ", ".join(missing))
 
-    band, f_mid, kappa, v_lock = ring_runs(env, vdd)
+    probe = band_probe(env, vdd)
+    band, f_mid, kappa, v_lock = ring_runs(env, vdd, probe)
     print(f"band = {band}")
     print(f"band_f_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"kappa_per_v = {kappa:.4f}")
@@ -408,8 +493,16 @@ def main():
     print(f"ripple_mv = {np.ptp(ripple) * 1e3:.4f}")
     spur_terms = pfdcp.spur_dbc(F_WORST, T_REF, e_final, 0.0, ripple, kappa)
     print(f"spur_static_ripple_dbc = {spur_terms:.2f}")
-    print("note: spur_dbc is not printed: the window's overshoot past x3's fall at N = 18 needs"
-          " seldiv's window in this bench, which it does not carry yet")
+
+    # window overshoot, then the spur with every term
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    margin, overshoot = window_run(env, vdd, probe)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"window_end_margin_ps = {margin * 1e12:.1f}")
+    print(f"window_overshoot_ps = {overshoot * 1e12:.1f}")
+    print(f"spur_dbc = {pfdcp.spur_dbc(F_WORST, T_REF, e_final, overshoot, ripple, kappa):.2f}")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"# window run CPU {cpu:.0f} s (ngspice: its band and VCTRL runs and the window deck)")
     print(f"# corner {corner}, band {band}, lock at {v_lock:.3f} V, LDET high in {int(ldet.sum())} of {ldet.size} periods")
 
 

@@ -220,10 +220,10 @@ def search_deck(env, vdd, points):
     return "\n".join(lines)
 
 
-def ref_pwl(vdd):
+def ref_pwl(vdd, first=REF_FIRST, edges=REF_EDGES):
     points = [(0.0, 0.0)]
-    for k in REF_EDGES:
-        rise = REF_FIRST + k * T_REF
+    for k in edges:
+        rise = first + k * T_REF
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
     return " ".join(f"{time * 1e9:.4f}n {level:.3f}" for time, level in points)
@@ -276,28 +276,47 @@ def core_lines(vdd, band, vctrl, nsel):
     return lines
 
 
-def main_deck(env, vdd, band, vctrl):
+def window_deck(env, vdd, band, vctrl, ref_first, ref_edges, t_stop, acq_off=None, control=(), save_only=False):
+    """The core driven by a reference from INJ_EN on, ACQ high until acq_off (or throughout),
+    SEL and the mux inputs written to windows.txt. With save_only ngspice keeps no other vector,
+    which took a 48.5 ns run from about 75 to 58 s of CPU (pfdcp bench, tt, schematic)."""
+    acq = f"pwl({control_pwl(vdd, acq_off, start_high=True)})" if acq_off is not None else f"{vdd}"
+    saves = [".save " + " ".join(SAVED)] if save_only else []
     lines = header(env) + core_lines(vdd, band, vctrl, NSEL) + [
-        f"vref refi 0 pwl({ref_pwl(vdd)})",
+        f"vref refi 0 pwl({ref_pwl(vdd, ref_first, ref_edges)})",
         "rref refi ref_in 100",
         f"vrstb rstbi 0 pwl({control_pwl(vdd, 1e-9)})",
         f"vinj inj_eni 0 pwl({control_pwl(vdd, T_INJ)})",
-        f"vacq acqi 0 pwl({control_pwl(vdd, T_ACQ_OFF, start_high=True)})",
+        f"vacq acqi 0 {acq}",
         "vlos losi 0 0",
         f".ic v(x1p)={vdd:.2f} v(x1n)=0",
+        *saves,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP * 1e12:.0f}p {T_STOP * 1e9:.1f}n 0 {STEP * 1e12:.0f}p",
+        f"tran {STEP * 1e12:.0f}p {t_stop * 1e9:.1f}n 0 {STEP * 1e12:.0f}p",
         "wrdata windows.txt " + " ".join(SAVED),
-        "meas tran idd avg i(vdut) from=60n to=100n",
-        "echo \"seldiv_current $&idd\" > current.txt",
+        *control,
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def main_deck(env, vdd, band, vctrl):
+    power = ["meas tran idd avg i(vdut) from=60n to=100n", "echo \"seldiv_current $&idd\" > current.txt"]
+    return window_deck(env, vdd, band, vctrl, REF_FIRST, REF_EDGES, T_STOP, T_ACQ_OFF, power)
+
+
+def read_windows(path, level):
+    """Time, x3 at the mux and the classified windows of a window deck's output."""
+    table = measure.read_table(path)
+    t = table["time"]
+    x3 = table["v(x3p)"] - table["v(x3n)"]
+    ref = table["v(refdp)"] - table["v(refdn)"]
+    return t, x3, classify(t, table["v(sel)"], x3, ref, table["v(fbw)"], table["v(acq)"], level)
 
 
 def count_deck(env, vdd, band):
@@ -389,12 +408,8 @@ def main():
     print(f"# N = {N}, band {band}, VCTRL {vctrl:.3f} V for {TARGET_HZ / 1e6:.0f} MHz")
 
     ngspice(work, "windows", main_deck(env, vdd, band, vctrl))
-    table = measure.read_table(os.path.join(work, "windows.txt"))
-    t = table["time"]
-    x3 = table["v(x3p)"] - table["v(x3n)"]
-    ref = table["v(refdp)"] - table["v(refdn)"]
     try:
-        found = classify(t, table["v(sel)"], x3, ref, table["v(fbw)"], table["v(acq)"], level)
+        t, x3, found = read_windows(os.path.join(work, "windows.txt"), level)
         result = figures(found)
     except ValueError as error:
         fail(str(error))

@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -179,3 +182,49 @@ def test_compliance_refuses_falling_sweep():
     v = np.linspace(1.5, 0.3, 7)
     with pytest.raises(ValueError):
         pfdcp.compliance(v, np.full(7, 1e-4), np.full(7, 1e-4))
+
+
+# window end
+def window(fall, x3_fall, x3=0.0, ref=0.0, kind="acq"):
+    return {"kind": kind, "rise": -1e-9, "fall": fall, "x3": x3, "ref": ref, "x3_fall": x3_fall}
+
+
+def test_window_overshoot_zero_when_every_window_ends_in_time():
+    windows = [window(0.27e-9, 0.46e-9, kind="aligned"), window(0.28e-9, 0.45e-9), window(0.30e-9, 0.44e-9)]
+    margin, overshoot = pfdcp.window_overshoot(windows)
+    assert margin == pytest.approx(140 * PS)
+    assert overshoot == 0.0
+
+
+def test_window_overshoot_takes_the_worst_window():
+    # the second window's SEL falls 35 ps after x3 has fallen
+    windows = [window(0.27e-9, 0.46e-9), window(0.48e-9, 0.445e-9), window(0.44e-9, 0.43e-9)]
+    margin, overshoot = pfdcp.window_overshoot(windows)
+    assert margin == pytest.approx(-35 * PS)
+    assert overshoot == pytest.approx(35 * PS)
+
+
+def test_window_overshoot_skips_windows_without_both_edges():
+    windows = [window(5e-9, None, ref=None, kind="aligned"), window(0.6e-9, None, x3=None),
+               window(0.29e-9, 0.45e-9)]
+    assert pfdcp.window_overshoot(windows) == (pytest.approx(160 * PS), 0.0)
+
+
+def test_window_overshoot_fails_with_no_closed_window():
+    with pytest.raises(ValueError, match="no window closed"):
+        pfdcp.window_overshoot([window(5e-9, None, ref=None)])
+    with pytest.raises(ValueError, match="no window closed"):
+        pfdcp.window_overshoot([])
+
+
+def test_bench_fails_without_seldiv_in_the_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no seldiv here\n.subckt vco_stage a b\n.ends\n")
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path / "run")}
+    bench = Path(__file__).resolve().parent.parent / "benches" / "pfdcp.py"
+    result = subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "the netlist lacks seldiv, seldiv_dff" in result.stderr

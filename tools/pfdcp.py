@@ -153,6 +153,23 @@ def spur_dbc(f0, t_ref, e_static, overshoot, ripple_v, kappa, points=2048):
     return 20 * math.log10(beta / 2)
 
 
+def window_overshoot(windows):
+    """Worst end margin of the windows closed by both edges, and how far SEL outlasts x3 there.
+
+    Each window is a record as the seldiv bench classifies it: SEL's fall ("fall"), the ring's and
+    the reference's edges in the window ("x3", "ref") and x3's fall after the later of the two
+    ("x3_fall"), None where the window lacks one. The margin is x3's fall less SEL's, and the
+    overshoot is the margin's negative where SEL falls last, zero otherwise.
+    """
+    closed = [w for w in windows if w["x3"] is not None and w["ref"] is not None and w["x3_fall"] is not None]
+    if not closed:
+        raise ValueError("no window closed on both the ring's edge and the reference")
+    margin = min(w["x3_fall"] - w["fall"] for w in closed)
+    if not math.isfinite(margin):
+        raise ValueError("a window's end margin is not finite")
+    return margin, max(0.0, -margin)
+
+
 def ripple_wave(charge_event, idle_current, cap, t_ref, t_event, points=2048):
     """Control voltage over one period: a step of the event's charge, then the idle ramp back."""
     if not (cap > 0 and t_ref > 0 and 0 <= t_event < t_ref):
