@@ -19,7 +19,12 @@ VMID = 0.9
 NSELS = range(7)
 
 RING_GRID = (0.35, 0.65, 0.9, 1.15, 1.45)
-LOCK_STEP = 0.04
+# VCTRL's load from the six stages on it: a 20 mV ramp over the second half of each grid run
+LOAD_RAMP_V = 0.02
+# the core's ring, loaded by seldiv and the reference path, against the bare ring of the grid
+CORE_RUN = (7, 0.9, None, None)
+# points about each lock voltage, and on the fast side down to where the preset starts the ring
+LOCK_STEPS = (-0.12, -0.08, -0.04, 0.04)
 PUMP_GRID = (0.35, 1.45, 0.1)
 LEAK_GRID = (0.35, 1.45, 0.55)
 # band 0 and the one-bit bands; the rest follow from the legs (pump_superpose), but for DN from
@@ -166,17 +171,45 @@ def ring_frequency(path):
     return measure.frequency(t, v, 0.0, 6)
 
 
-def free_frequency(path, settle=3e-9, least=4):
-    """Frequency over every full period after the start-up."""
+def free_frequency(path, settle=3e-9, least=4, end=None):
+    """Frequency over every full period after the start-up, up to end if given."""
     table = measure.read_table(path)
     t = table["time"]
-    v = table[[name for name in table.keys() if name != "time"][0]]
+    v = table["v(x3p)-v(x3n)"] if "v(x3p)-v(x3n)" in table else table[[name for name in table.keys() if name != "time"][0]]
     keep = t >= settle
+    if end is not None:
+        keep &= t <= end
     rises = measure.crossings(t[keep], v[keep], 0.0, "rise")
     if rises.size < least + 1:
         raise ValueError(f"{path}: {max(rises.size - 1, 0)} full periods after {settle * 1e9:.0f} ns, "
                          f"need {least}")
     return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def load_capacitance(path, t_ramp, ramp_v, ramp_s):
+    """VCTRL's load (F): the source's current over whole ring periods on the ramp, against the
+    same span just before it. The stages' gate currents repeat every period, so whole periods
+    leave only the charge that the ramp moves."""
+    table = measure.read_table(path)
+    t, current = table["time"], table["i(vctrl)"]
+    rises = measure.crossings(t, table["v(x3p)-v(x3n)"], 0.0, "rise")
+
+    def mean_current(start, stop):
+        edges = rises[(rises >= start) & (rises <= stop)]
+        if edges.size < 3:
+            raise ValueError(f"{path}: {max(edges.size - 1, 0)} ring periods from {start * 1e9:.1f} to "
+                             f"{stop * 1e9:.1f} ns, need 2")
+        span = (t >= edges[0]) & (t <= edges[-1])
+        return measure.np.trapezoid(current[span], t[span]) / (edges[-1] - edges[0])
+
+    before = mean_current(t_ramp - ramp_s, t_ramp)
+    during = mean_current(t_ramp, t_ramp + ramp_s)
+    # i(vctrl) flows into the source, so the ramp draws it negative
+    return -(during - before) * ramp_s / ramp_v
+
+
+def ramp_ns(band):
+    return run_length_ns(band) / 2
 
 
 def run_length_ns(band):
@@ -188,52 +221,78 @@ def band_levels(band, vdd):
     return {f"b{bit}": vdd if band >> bit & 1 else 0.0 for bit in range(4)}
 
 
-# ring
-def ring_lines(env, library, ring):
+# ring. With reference_path, the reference path's three stages sit on VCTRL as in the core, for
+# VCTRL's load. With core, the ring is loaded as the core loads it: the reference path also drives
+# the mux's reference input, and seldiv, held in reset, senses x1 and x3.
+def ring_lines(env, library, ring, reference_path=False, core=False):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble(env, library, ring),
              "vdd vdd 0 {vdd}",
              "xbias 0 ibn ibp vdd 0 bias",
-             "vrefp refp 0 0",
-             "vrefn refn 0 {vdd}",
              "vsel sel 0 0",
              "vselb selb 0 {vdd}",
-             "vctrl vctrl 0 0.9"]
+             "vctrl vctrl vbase pwl(0 0 1 0)",
+             "vbase vbase 0 0.9",
+             "vlo lo 0 0",
+             "vhi hi 0 {vdd}"]
     lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
-    lines += ["xring refp refn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
-              "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
+    if reference_path or core:
+        lines += ["xse2d lo ibp refp refn refs vdd 0 se2d",
+                  "xrefpre1 refp refn refp refn rf1p rf1n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
+                  "xrefpre2 rf1p rf1n refp refn rf2p rf2n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
+                  "xrefdrive rf2p rf2n rf1p rf1n refdp refdn vctrl b0 b1 b2 b3 vdd 0 vco_stage"]
+    if core:
+        lines += ["xring refdp refdn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
+                  "xd2sref refdp refdn ibp refc vdd 0 d2s",
+                  "xseldiv x1p x1n x3p x3n refdp refdn rf2p rf2n refs lo lo hi lo lo lo lo"
+                  " wsel wselb wrefw wfbw wdiv wmiss vdd 0 seldiv"]
+    else:
+        lines += ["xring lo hi sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
+                  "xd2sref lo hi ibp refc vdd 0 d2s"]
+    lines += ["xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
               "xd2sout x1p x1n ibp cko vdd 0 d2s",
-              "xd2sref refp refn ibp refc vdd 0 d2s",
               ".ic v(x1p)=0 v(x1n)={vdd}",
               *CONTROL,
               "set wr_singlescale",
               "set wr_vecnames",
-              "save v(x3p) v(x3n)"]
+              "save v(x3p) v(x3n) i(vctrl)"]
     return lines
 
 
-def ring_runs(env, library, ring, runs, name, workdir):
-    """Frequency for each (band, vctrl, supply, temp) run, one deck; None keeps the corner's value."""
+def ring_runs(env, library, ring, runs, name, workdir, load=False, core=False):
+    """Frequency for each (band, vctrl, supply, temp) run, one deck; None keeps the corner's value.
+
+    With load, each run goes on with a ramp on VCTRL, and gives (frequency, VCTRL's load).
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    lines = ring_lines(env, library, ring)
+    lines = ring_lines(env, library, ring, reference_path=load, core=core)
     for index, (band, vctrl, supply, temp) in enumerate(runs):
         supply = vdd if supply is None else supply
+        length = run_length_ns(band)
         lines += [f"alter v{node} dc = {supply if level else 0}" for node, level in band_levels(band, 1).items()]
-        lines += [f"alter vdd dc = {supply}", f"alter vrefn dc = {supply}", f"alter vselb dc = {supply}",
-                  f"alter vctrl dc = {vctrl}",
-                  f"option temp = {float(env['SIGNOFF_TEMP']) if temp is None else temp}",
-                  f"tran 5p {run_length_ns(band)}n 0 20p",
-                  f"wrdata {name}_{index}.dat v(x3p)-v(x3n)",
-                  "destroy all"]
+        lines += [f"alter vdd dc = {supply}", f"alter vhi dc = {supply}", f"alter vselb dc = {supply}",
+                  f"alter vbase dc = {vctrl}",
+                  f"option temp = {float(env['SIGNOFF_TEMP']) if temp is None else temp}"]
+        if load:
+            lines += [f"alter @vctrl[pwl] = [ 0 0 {length}n 0 {length + ramp_ns(band):g}n {LOAD_RAMP_V} ]",
+                      f"tran 5p {length + ramp_ns(band):g}n 0 20p",
+                      f"wrdata {name}_{index}.dat v(x3p)-v(x3n) i(vctrl)"]
+        else:
+            lines += [f"tran 5p {length}n 0 20p", f"wrdata {name}_{index}.dat v(x3p)-v(x3n)"]
+        lines += ["destroy all"]
     lines += [".endc", ".end", ""]
     ngspice("\n".join(lines), name, workdir)
-    frequencies = []
+    values = []
     for index, run in enumerate(runs):
+        path = pathlib.Path(workdir) / f"{name}_{index}.dat"
+        length = run_length_ns(run[0]) * 1e-9
         try:
-            frequencies.append(free_frequency(pathlib.Path(workdir) / f"{name}_{index}.dat"))
+            frequency = free_frequency(path, end=length)
+            values.append((frequency, load_capacitance(path, length, LOAD_RAMP_V, ramp_ns(run[0]) * 1e-9))
+                          if load else frequency)
         except ValueError as problem:
             fail(f"{name} run {index} {run}: {problem}")
-    return frequencies
+    return values
 
 
 def choose_band(env, library, ring, workdir):
@@ -243,7 +302,7 @@ def choose_band(env, library, ring, workdir):
     runs = [(band, VMID) for band in range(16)]
     for index, (band, vctrl) in enumerate(runs):
         lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        lines += [f"alter vctrl dc = {vctrl}",
+        lines += [f"alter vbase dc = {vctrl}",
                   "tran 5p 24n 0 20p",
                   f"wrdata band_{index}.dat v(x3p)-v(x3n)",
                   "destroy all"]
@@ -260,7 +319,7 @@ def choose_band(env, library, ring, workdir):
                   and line not in (".endc", ".end", "")]
     for index, vctrl in enumerate((VMID - 0.1, VMID + 0.1)):
         gain_lines += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        gain_lines += [f"alter vctrl dc = {vctrl}", "tran 5p 24n 0 20p",
+        gain_lines += [f"alter vbase dc = {vctrl}", "tran 5p 24n 0 20p",
                        f"wrdata gain_{index}.dat v(x3p)-v(x3n)", "destroy all"]
     gain_lines += [".endc", ".end", ""]
     ngspice("\n".join(gain_lines), "gain", workdir)
@@ -694,9 +753,9 @@ def ring_parts(runs, parts):
     return [sorted(group) for group in groups]
 
 
-def submit_ring_runs(pool, env, library, ring, runs, name, workdir, parts):
+def submit_ring_runs(pool, env, library, ring, runs, name, workdir, parts, load=False):
     groups = ring_parts(runs, parts)
-    return [(group, pool.submit(ring_runs, env, library, ring, [runs[index] for index in group], deck, workdir))
+    return [(group, pool.submit(ring_runs, env, library, ring, [runs[index] for index in group], deck, workdir, load))
             for group, deck in zip(groups, part_names(name, len(groups)))]
 
 
@@ -749,8 +808,9 @@ def characterise(env, workdir, processes=1):
                                                                   part_names("pump_tables", len(pump_parts)))]
         preset_future = pool.submit(preset_runs, env, library, ring, workdir)
         grid_parts = submit_ring_runs(pool, env, library, ring, grid_runs, "ring_grid", workdir,
-                                      1 if processes == 1 else 2 * processes)
-        results(pump_futures + [preset_future] + [future for _, future in grid_parts])
+                                      1 if processes == 1 else 2 * processes, load=True)
+        core_future = pool.submit(ring_runs, env, library, ring, [CORE_RUN], "ring_core", workdir, False, True)
+        results(pump_futures + [preset_future, core_future] + [future for _, future in grid_parts])
     tables = {}
     for future in pump_futures:
         tables.update(future.result())
@@ -775,10 +835,17 @@ def characterise(env, workdir, processes=1):
         derived = pump_superpose(tables)
     tables = derived
     presets, c_loop, preset_tau = preset_future.result()
-    grid_f = ring_results(grid_parts, len(grid_runs))
+    grid = ring_results(grid_parts, len(grid_runs))
+    # The bare ring runs faster than the core's, by a share that hardly moves with band or VCTRL
+    # (0.971 to 0.976 at tt), so one run of the core's ring scales every curve.
+    core_scale = core_future.result()[0] / grid[grid_runs.index(CORE_RUN)][0]
     curves = {band: [] for band in range(16)}
-    for (band, vctrl, _, _), frequency in zip(grid_runs, grid_f):
-        curves[band].append((vctrl, frequency))
+    loads = {band: [] for band in range(16)}
+    for (band, vctrl, _, _), (frequency, load) in zip(grid_runs, grid):
+        curves[band].append((vctrl, frequency * core_scale))
+        loads[band].append(load)
+        if not load > 0:
+            fail(f"ring_grid: VCTRL's load at band {band}, {vctrl} V is {load * 1e12:.3f} pF, not positive")
     # A curve may flatten but must never rise. At -40 C the lower bands turn up again past
     # 1.15 V, inside the pump's compliance, so the model's VCTRL range ends where the first
     # band turns and its assertion holds the loop below that. The mid preset stays at the
@@ -805,8 +872,8 @@ def characterise(env, workdir, processes=1):
     reference_band = chosen[reference_n][0]
 
     # points about each lock voltage, then supply and temperature in the reference band
-    extra = sorted({(band, round(vlock + side * LOCK_STEP, 4)) for band, vlock in chosen.values()
-                    if vlock is not None for side in (-1, 1)})
+    extra = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
+                    if vlock is not None for step in LOCK_STEPS})
     extra = [(band, vctrl) for band, vctrl in extra
              if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
     extra_runs = [(band, vctrl, None, None) for band, vctrl in extra]
@@ -825,11 +892,11 @@ def characterise(env, workdir, processes=1):
     charges = charge_future.result()
     extra_f = ring_results(lock_parts, len(lock_runs))
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
-        curves[band] = sorted(curves[band] + [(vctrl, frequency)])
+        curves[band] = sorted(curves[band] + [(vctrl, frequency * core_scale)])
     chosen = {n: (band, lock_voltage(curves[band], n * FREF, vmin, vmax)) for n, (band, _) in chosen.items()}
     if chosen[reference_n][1] is None:
         fail(f"N = {reference_n} does not lock in band {reference_band} within the compliance")
-    f_reference = tuning(curves[reference_band], VMID)
+    f_reference = tuning(curves[reference_band], VMID) / core_scale
     supply_f = extra_f[len(extra_runs):len(extra_runs) + 2]
     temp_f = extra_f[len(extra_runs) + 2:]
     lead, lag, zero, dead_zone = detector_fit(PFD_ERRORS, charges)
@@ -846,7 +913,12 @@ def characterise(env, workdir, processes=1):
                    "ring_scale_supply_hi": supply_f[1] / f_reference,
                    "ring_temp_lo": TEMPERATURES[0], "ring_temp_hi": TEMPERATURES[1],
                    "ring_scale_temp_lo": temp_f[0] / f_reference, "ring_scale_temp_hi": temp_f[1] / f_reference,
-                   "ring_scale_band": reference_band})
+                   "ring_scale_band": reference_band, "ring_scale_core": core_scale})
+    # the stages' load, read on VCTRL's ramp from each grid point
+    params["load_points"] = len(RING_GRID)
+    params.update({f"load_v_{i}": vctrl + LOAD_RAMP_V / 2 for i, vctrl in enumerate(RING_GRID)})
+    for band in range(16):
+        params.update({f"load_c_b{band}_{i}": value for i, value in enumerate(loads[band])})
     params["pump_points"] = len(tables["pump_v"])
     params.update({f"pump_v_{i}": value for i, value in enumerate(tables["pump_v"])})
     for band in range(16):

@@ -12,6 +12,8 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 SOURCES = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", "pfd_model.sv",
@@ -193,11 +195,20 @@ def pump_mean(params, band, vctrl):
     return both[-1]
 
 
+def stage_load(params, band, vctrl):
+    """The stages' capacitance on VCTRL at (band, vctrl), as the model interpolates it."""
+    grid = [params[f"load_v_{i}"] for i in range(int(params["load_points"]))]
+    values = [params[f"load_c_b{band}_{i}"] for i in range(len(grid))]
+    return float(np.interp(vctrl, grid, values))
+
+
 def predicted_alpha(params, band, vctrl, kappa):
-    """kappa g / (C f_ref), g the detector's mean slope scaled to the pump's current at (band, vctrl)."""
+    """kappa g / (C f_ref), g the detector's mean slope scaled to the pump's current at (band, vctrl),
+    C the pump's own and the stages' load there."""
     slope = 0.5 * abs(params["pfd_slope_ref_leads"] + params["pfd_slope_ref_lags"])
     scale = pump_mean(params, band, vctrl) / pump_mean(params, int(params["pfd_band"]), params["pfd_vctrl"])
-    return kappa * slope * scale / (params["c_loop"] * params["f_ref"])
+    capacitance = params["c_loop"] + stage_load(params, band, vctrl)
+    return kappa * slope * scale / (capacitance * params["f_ref"])
 
 
 def write_alpha_csv(rows, path):
@@ -359,6 +370,8 @@ def main():
     print(f"kappa_lock_per_v = {params[f'kappa_n{reference}']:.4f}")
     print(f"vlock_v = {params[f'vlock_n{reference}']:.4f}")
     print(f"c_loop_pf = {params['c_loop'] * 1e12:.3f}")
+    load = stage_load(params, int(params[f"band_n{reference}"]), params[f"vlock_n{reference}"])
+    print(f"c_stages_lock_pf = {load * 1e12:.3f}")
     print(f"detector_ua_ref_leads = {-params['pfd_slope_ref_leads'] * 1e6:.2f}")
     print(f"detector_ua_ref_lags = {-params['pfd_slope_ref_lags'] * 1e6:.2f}")
     print(f"detector_static_fc = {params['pfd_static_charge'] * 1e15:.3f}")

@@ -347,3 +347,26 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
      - Clean-clone runs of ``.ci/run`` with an empty HOME: 4114 s before the priorities were
        added, and 3697 s with them and with four faults in place of two, with the same loop, ring
        and model figures as the runs before (note on the sign-off's run time).
+   * - new
+     - The detector-and-pump bench printed no ``spur_dbc``, because the window's overshoot past
+       x3's fall needs seldiv's own window, which the bench did not carry.
+     - serious
+     - Each sample runs seldiv's window at N = 18 with the ring 5% fast of lock, from an early
+       reference edge through the aligned window and one acquisition window, on the sample's own
+       netlist. The worst window's overshoot goes into the spur.
+     - Row ``ref_spur``. Nominal runs (signoff sim, schematic) give end margins of 160.9, 121.8
+       and 160.0 ps at tt, ss and ff, no overshoot, and ``spur_dbc`` of -31.53, -38.70 and
+       -32.12 dBc. The run adds 42 to 52 s of CPU a sample.
+   * - new
+     - The model decayed about 25% faster than the transistors in the start run at N = 18
+       (``model_error_pct`` 25.43 at tt and 29.62 at ff). It took VCTRL's capacitance as the
+       pump's alone, ran the bare ring's tuning curves, and drew them straight from 0.65 V to
+       40 mV below lock.
+     - serious
+     - The characterisation measures the six stages' load on VCTRL by band and voltage (1.2 to
+       5 pF at tt), scales the curves by one run of the ring with the core's loads (0.9726 at
+       tt), and adds curve points 80 and 120 mV below each lock voltage (note on the model's
+       VCTRL node).
+     - Row ``model_match``. The model's step response against the start runs of the clean-clone
+       sign-off run of 0fb12b3 gives 12.40% at tt and 34.00% at ff, and none at ss, where the
+       transistors' fitted decay is negative. The row stays in ``signoff/pending``.

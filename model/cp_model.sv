@@ -1,4 +1,5 @@
-// Pump and loop capacitor: C dVCTRL/dt = I_trim + I_leak, plus each window's charge
+// Pump and loop capacitor: C(VCTRL) dVCTRL/dt = I_trim + I_leak, plus each window's charge, where C
+// is the pump's own and the six stages' gates on VCTRL
 `timescale 1ps/1fs
 module cp_model (
   input  logic       strobe,       // a window's charge is ready
@@ -15,7 +16,7 @@ module cp_model (
   localparam int POINTS = 16;
   localparam real TICK = 1000.0;   // ps between updates of the continuous currents
 
-  int  pump_points, leak_points;
+  int  pump_points, leak_points, load_points;
   real pump_v [0:POINTS-1];
   real pump_up [0:15][0:POINTS-1];
   real pump_dn [0:15][0:POINTS-1];
@@ -24,12 +25,14 @@ module cp_model (
   real hold_low [0:15][0:POINTS-1];
   real hold_zero [0:15][0:POINTS-1];
   real hold_high [0:15][0:POINTS-1];
+  real load_v [0:POINTS-1];
+  real load_c [0:15][0:POINTS-1];
   real preset_v [0:7];
   real c_loop, preset_tau, lsb_up, lsb_down, pump_reference, vmin, vmax, rail;
   real t_last;
   logic outside;
 
-  localparam int UP = 0, DN = 1, IDLE = 2, HOLD_LOW = 3, HOLD_ZERO = 4, HOLD_HIGH = 5;
+  localparam int UP = 0, DN = 1, IDLE = 2, HOLD_LOW = 3, HOLD_ZERO = 4, HOLD_HIGH = 5, LOAD = 6;
 
   function automatic real entry(input int which, input int b, input int i);
     case (which)
@@ -38,17 +41,19 @@ module cp_model (
       IDLE: return idle[b][i];
       HOLD_LOW: return hold_low[b][i];
       HOLD_ZERO: return hold_zero[b][i];
+      LOAD: return load_c[b][i];
       default: return hold_high[b][i];
     endcase
   endfunction
 
   function automatic real grid(input int which, input int i);
+    if (which == LOAD) return load_v[i];
     return which <= DN ? pump_v[i] : leak_v[i];
   endfunction
 
   // piecewise linear in VCTRL, held flat outside the table
   function automatic real lookup(input int which, input int b, input real v);
-    int n = which <= DN ? pump_points : leak_points;
+    int n = which == LOAD ? load_points : which <= DN ? pump_points : leak_points;
     if (v <= grid(which, 0)) return entry(which, b, 0);
     for (int i = 1; i < n; i++)
       if (v <= grid(which, i))
@@ -64,6 +69,11 @@ module cp_model (
   // mean of UP and DN at this band and VCTRL
   function automatic real pump_current(input real v, input int b);
     return 0.5 * (lookup(UP, b, v) + lookup(DN, b, v));
+  endfunction
+
+  // VCTRL's whole capacitance at this band
+  function automatic real capacitance(input real v);
+    return c_loop + lookup(LOAD, band, v);
   endfunction
 
   // current into VCTRL besides the windows' charge
@@ -85,7 +95,7 @@ module cp_model (
       if (preset_en === 1'b1)
         vctrl = preset_v[preset] + (vctrl - preset_v[preset]) * $exp(-dt / preset_tau);
       else
-        vctrl = vctrl + steady_current(vctrl) * dt / c_loop;
+        vctrl = vctrl + steady_current(vctrl) * dt / capacitance(vctrl);
     end
     t_last = $realtime;
     check();
@@ -107,10 +117,13 @@ module cp_model (
   initial begin
     pump_points = get_int("pump_points");
     leak_points = get_int("leak_points");
-    if (pump_points < 2 || pump_points > POINTS || leak_points < 2 || leak_points > POINTS)
-      $fatal(1, "model: pump_points %0d, leak_points %0d", pump_points, leak_points);
+    load_points = get_int("load_points");
+    if (pump_points < 2 || pump_points > POINTS || leak_points < 2 || leak_points > POINTS
+        || load_points < 2 || load_points > POINTS)
+      $fatal(1, "model: pump_points %0d, leak_points %0d, load_points %0d", pump_points, leak_points, load_points);
     for (int i = 0; i < pump_points; i++) pump_v[i] = get($sformatf("pump_v_%0d", i));
     for (int i = 0; i < leak_points; i++) leak_v[i] = get($sformatf("leak_v_%0d", i));
+    for (int i = 0; i < load_points; i++) load_v[i] = get($sformatf("load_v_%0d", i));
     for (int b = 0; b < 16; b++) begin
       for (int i = 0; i < pump_points; i++) begin
         pump_up[b][i] = get($sformatf("pump_up_b%0d_%0d", b, i));
@@ -122,6 +135,7 @@ module cp_model (
         hold_zero[b][i] = get($sformatf("leak_hold_0_b%0d_%0d", b, i));
         hold_high[b][i] = get($sformatf("leak_hold_p31_b%0d_%0d", b, i));
       end
+      for (int i = 0; i < load_points; i++) load_c[b][i] = get($sformatf("load_c_b%0d_%0d", b, i));
     end
     for (int code = 0; code < 8; code++) preset_v[code] = get($sformatf("preset_v_%0d", code));
     c_loop = get("c_loop");
@@ -145,7 +159,7 @@ module cp_model (
   always @(strobe) begin
     advance();
     if (cp_en && !los && preset_en !== 1'b1) begin
-      vctrl = vctrl + charge * pump_current(vctrl, band) / pump_reference / c_loop;
+      vctrl = vctrl + charge * pump_current(vctrl, band) / pump_reference / capacitance(vctrl);
       check();
     end
   end

@@ -10,7 +10,7 @@ module ring_model (
   output real        f_ring
 );
   import mdll_params::*;
-  localparam int POINTS = 16;
+  localparam int POINTS = 32;
 
   int  points [0:15];
   real v_table [0:15][0:POINTS-1];

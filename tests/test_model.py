@@ -11,7 +11,7 @@ PS = 1e-12
 F_REF = 50e6
 
 
-def linear_params(gain=0.7, detector=120e-6, c_loop=10e-12, hold_leak=0.0, static=0.0):
+def linear_params(gain=0.7, detector=120e-6, c_loop=10e-12, hold_leak=0.0, static=0.0, load=0.0):
     """A ring whose every band runs 800 MHz at 0.9 V with kappa = gain there, and a plain pump."""
     params = {"vdd": 1.8, "temp_c": 27, "f_ref": F_REF, "vctrl_min": 0.35, "vctrl_max": 1.45, "vctrl_start": 0.9}
     for band in range(16):
@@ -24,9 +24,13 @@ def linear_params(gain=0.7, detector=120e-6, c_loop=10e-12, hold_leak=0.0, stati
                    "ring_scale_temp_lo": 1.0, "ring_scale_temp_hi": 1.0, "ring_scale_band": 7})
     params["pump_points"] = 2
     params["leak_points"] = 2
+    params["load_points"] = 2
     for index, v in enumerate((0.35, 1.45)):
         params[f"pump_v_{index}"] = v
         params[f"leak_v_{index}"] = v
+        params[f"load_v_{index}"] = v
+        for band in range(16):
+            params[f"load_c_b{band}_{index}"] = load
         for band in range(16):
             params[f"pump_up_b{band}_{index}"] = detector
             params[f"pump_dn_b{band}_{index}"] = detector
@@ -113,6 +117,17 @@ def test_step_response_settles_with_the_predicted_alpha(tmp_path):
     assert errors[0] == pytest.approx(-100 * PS, abs=1 * PS)
     assert all(abs(later) < abs(earlier) for earlier, later in zip(errors, errors[1:]))
     assert model.fit_alpha(errors, floor_s=5 * PS) == pytest.approx(expected, rel=0.03)
+
+
+def test_stage_load_slows_the_step_response(tmp_path):
+    # the stages' load adds to the pump's capacitor: 10 pF of load acts as 10 pF more capacitor
+    loaded = model.step_response(linear_params(load=10e-12), -100 * PS, 4, 12, tmp_path)
+    larger = model.step_response(linear_params(c_loop=20e-12), -100 * PS, 4, 12, tmp_path)
+    bare = model.step_response(linear_params(), -100 * PS, 4, 12, tmp_path)
+    assert loaded == pytest.approx(larger, abs=0.01 * PS)
+    assert model.fit_alpha(loaded, floor_s=5 * PS) < 0.6 * model.fit_alpha(bare, floor_s=5 * PS)
+    expected = 0.7 * 120e-6 / (20e-12 * F_REF)
+    assert model.predicted_alpha(linear_params(load=10e-12), 7, 0.9, 0.7) == pytest.approx(expected, rel=1e-6)
 
 
 def test_step_response_from_the_slow_side(tmp_path):

@@ -192,9 +192,11 @@ Every crossing between the two clocks is listed here and beside its logic in the
 
 The real-number model (`model/`, one SystemVerilog module a block, wired in `mdll_model`) stands
 in for every analog block when the logic is simulated and for runs too long for transistors. The
-ring is a half-period loop whose f(VCTRL, band) comes from ring runs at the corner, with factors
-for supply and temperature. The detector and pump put a charge q0 + g(e - zone) on the measured
-loop capacitor each window, with the pump's leakage and the trim DAC's current in HOLD. The model
+ring is a half-period loop whose f(VCTRL, band) comes from ring runs at the corner, scaled by one
+run of the ring under the core's loads (seldiv and the reference path), with factors for supply
+and temperature. The detector and pump put a charge q0 + g(e - zone) on VCTRL each window, with
+the pump's leakage and the trim DAC's current in HOLD. VCTRL's capacitance is the pump's capacitor
+plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt). The model
 asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
 period, that the reference never comes more than 0.1 T ahead of x3's own edge, and that N is in
 range.
