@@ -369,4 +369,5 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        VCTRL node).
      - Row ``model_match``. The model's step response against the start runs of the clean-clone
        sign-off run of 0fb12b3 gives 12.40% at tt and 34.00% at ff, and none at ss, where the
-       transistors' fitted decay is negative. The row stays in ``signoff/pending``.
+       transistors' fitted decay is negative. The loop bench in the clean-clone sign-off run of
+       47051b4 gives 12.39% and 34.17%. The row stays in ``signoff/pending``.

@@ -224,21 +224,21 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
 | reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 |  | dBc |  |  |  | not measured |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -30.25 | dBc | ss | -35.19 | -30.25 | met on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -30.13 | dBc | ss | -36.44 | -30.13 | met on the schematic |
 | static phase error after trim, magnitude | pfdcp | at most 15 |  | ps |  |  |  | not measured |
 | output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 51.706 | % | ss sample 1 | 48.664 | 51.706 | met on the schematic |
 | output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 51.706 | % | ss sample 1 | 48.664 | 51.706 | missed on the schematic (stretch) |
 | shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.45 | % | tt | 42.45 | 43.43 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 42 | % | ff | 42 | 47.97 | met on the schematic |
-| lock from reset, band search included, worst N (model) | model | at most 30 | 27.67 | us | ff | 24.49 | 27.67 | met on the schematic |
-| reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.034 | periods | tt | 2.03 | 2.034 | met on the schematic |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.5363 | % | ff temp=125 | 0.2798 | 0.5363 | met on the schematic |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.461 | MHz | ss | 0.881 | 1.461 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 28.37 | ps | tt | 28.37 | 28.37 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 65.7 | ps | ss | 28.37 | 65.7 | missed on the schematic |
+| lock from reset, band search included, worst N (model) | model | at most 30 | 27.63 | us | ff | 24.59 | 27.63 | met on the schematic |
+| reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.033 | periods | tt | 2.03 | 2.033 | met on the schematic |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.4046 | % | ff temp=125 | 0.215 | 0.4046 | met on the schematic |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 0.917 | MHz | ff | 0.663 | 0.917 | met on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 26.27 | ps | tt | 26.27 | 26.27 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 72.39 | ps | ff | 26.27 | 72.39 | missed on the schematic |
 | model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 |  | % |  |  |  | not measured |
 | supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 |  | mW |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | logic | at most 0 | 8 | checks | tt | 8 | 8 | missed |
+| failed checks of the self-checking bench around the model | logic | at most 0 | 7 | checks | tt | 7 | 7 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 15 | cases | tt | 15 | 15 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
@@ -261,15 +261,15 @@ The loop bench at each corner (transistors, split runs):
 | pump current down, settling run (uA) | 59.0 | 70.4 | 48.7 |
 | loop capacitance (pF) | 10.182 | 11.379 | 9.040 |
 | alpha predicted | 0.109 | 0.087 | 0.117 |
-| alpha from the settling run | 0.054 | 0.621 | -0.004 |
-| first error of the lock run (ps) | 8.6 | 2.8 | 15.1 |
-| largest error, last 10 periods of the lock run (ps) | 28.4 | 65.7 | 60.6 |
-| settled error at the mux, TRIM at zero (ps) | -22.5 | -58.5 | -45.6 |
-| spur from the output's edges (dBc) | -32.4 | -30.2 | -35.2 |
+| alpha from the settling run | 0.054 | 0.621 | -0.055 |
+| first error of the lock run (ps) | 7.2 | 2.8 | 20.2 |
+| largest error, last 10 periods of the lock run (ps) | 26.3 | 65.9 | 72.4 |
+| settled error at the mux, TRIM at zero (ps) | -21.1 | -59.0 | -46.8 |
+| spur from the output's edges (dBc) | -32.8 | -30.1 | -36.4 |
 | shortest output pulse from the start runs (%) | 42.45 | 43.43 | 42.61 |
-| model against transistors (%) | 25.4 | not printed | 29.6 |
+| model against transistors (%) | 12.4 | not printed | 34.2 |
 | analog supply power, lock run (mW) | 6.14 | 5.73 | 6.64 |
-| CPU of all runs of the bench (s) | 3194 | 2810 | 4053 |
+| CPU of all runs of the bench (s) | 3526 | 3123 | 4288 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -277,12 +277,12 @@ The model bench at each corner (model, parameters from the block runs of that co
 <!-- generated by tools/readme_tables.py: model -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| alpha, least over band and N | 0.017 | 0.005 | 0.026 |
-| alpha, greatest over band and N | 0.105 | 0.168 | 0.115 |
-| loop bandwidth, worst (MHz) | 0.881 | 1.461 | 0.974 |
-| lock from reset, worst N (us) | 24.49 | 24.63 | 27.67 |
+| alpha, least over band and N | 0.016 | 0.015 | 0.023 |
+| alpha, greatest over band and N | 0.080 | 0.096 | 0.109 |
+| loop bandwidth, worst (MHz) | 0.663 | 0.800 | 0.917 |
+| lock from reset, worst N (us) | 24.59 | 24.87 | 27.63 |
 | reference periods to the loss flag | 2.03 | 2.03 | 2.03 |
-| free-running drift over 10 us (%) | 0.40 | 0.32 | 0.46 |
+| free-running drift over 10 us (%) | 0.33 | 0.26 | 0.37 |
 <!-- end of model -->
 
 Wall time of each bench run in that sign-off run (eight jobs at a time):
@@ -290,85 +290,85 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 103 |
-| clkmux | ss | 76 |
-| clkmux | tt | 93 |
-| dcc | ff_sample_1 | 216 |
-| dcc | ff_sample_10 | 162 |
-| dcc | ff_sample_2 | 252 |
-| dcc | ff_sample_3 | 174 |
-| dcc | ff_sample_4 | 155 |
-| dcc | ff_sample_5 | 140 |
-| dcc | ff_sample_6 | 155 |
-| dcc | ff_sample_7 | 139 |
-| dcc | ff_sample_8 | 107 |
-| dcc | ff_sample_9 | 154 |
-| dcc | ss_sample_1 | 222 |
-| dcc | ss_sample_10 | 151 |
-| dcc | ss_sample_2 | 183 |
-| dcc | ss_sample_3 | 222 |
-| dcc | ss_sample_4 | 239 |
-| dcc | ss_sample_5 | 152 |
-| dcc | ss_sample_6 | 145 |
-| dcc | ss_sample_7 | 130 |
-| dcc | ss_sample_8 | 159 |
-| dcc | ss_sample_9 | 113 |
-| dcc | tt_sample_1 | 273 |
-| dcc | tt_sample_10 | 240 |
-| dcc | tt_sample_2 | 259 |
-| dcc | tt_sample_3 | 163 |
-| dcc | tt_sample_4 | 233 |
-| dcc | tt_sample_5 | 223 |
-| dcc | tt_sample_6 | 278 |
-| dcc | tt_sample_7 | 252 |
-| dcc | tt_sample_8 | 171 |
-| dcc | tt_sample_9 | 277 |
-| logic | tt | 20 |
-| loop | ff | 2029 |
-| loop | ss | 1771 |
-| loop | tt | 1865 |
-| model | ff | 469 |
-| model | ff_temp_-40 | 276 |
-| model | ff_temp_125 | 226 |
-| model | ss | 429 |
-| model | ss_temp_-40 | 379 |
-| model | ss_temp_125 | 327 |
-| model | tt | 464 |
-| model | tt_temp_-40 | 456 |
-| model | tt_temp_125 | 345 |
-| pfdcp | ff_sample_1 | 171 |
-| pfdcp | ff_sample_10 | 512 |
-| pfdcp | ff_sample_2 | 218 |
-| pfdcp | ff_sample_3 | 175 |
-| pfdcp | ff_sample_4 | 187 |
-| pfdcp | ff_sample_5 | 258 |
-| pfdcp | ff_sample_6 | 217 |
-| pfdcp | ff_sample_7 | 496 |
-| pfdcp | ff_sample_8 | 488 |
-| pfdcp | ff_sample_9 | 487 |
-| pfdcp | ss_sample_1 | 163 |
-| pfdcp | ss_sample_10 | 159 |
-| pfdcp | ss_sample_2 | 147 |
-| pfdcp | ss_sample_3 | 147 |
-| pfdcp | ss_sample_4 | 145 |
-| pfdcp | ss_sample_5 | 168 |
-| pfdcp | ss_sample_6 | 136 |
-| pfdcp | ss_sample_7 | 151 |
-| pfdcp | ss_sample_8 | 164 |
-| pfdcp | ss_sample_9 | 174 |
-| pfdcp | tt_sample_1 | 228 |
-| pfdcp | tt_sample_10 | 176 |
-| pfdcp | tt_sample_2 | 203 |
-| pfdcp | tt_sample_3 | 216 |
-| pfdcp | tt_sample_4 | 236 |
-| pfdcp | tt_sample_5 | 218 |
-| pfdcp | tt_sample_6 | 179 |
-| pfdcp | tt_sample_7 | 188 |
-| pfdcp | tt_sample_8 | 199 |
-| pfdcp | tt_sample_9 | 173 |
-| ring | ff | 489 |
-| ring | ss | 434 |
-| ring | tt | 476 |
+| clkmux | ff | 79 |
+| clkmux | ss | 69 |
+| clkmux | tt | 74 |
+| dcc | ff_sample_1 | 198 |
+| dcc | ff_sample_10 | 141 |
+| dcc | ff_sample_2 | 186 |
+| dcc | ff_sample_3 | 157 |
+| dcc | ff_sample_4 | 136 |
+| dcc | ff_sample_5 | 103 |
+| dcc | ff_sample_6 | 117 |
+| dcc | ff_sample_7 | 119 |
+| dcc | ff_sample_8 | 77 |
+| dcc | ff_sample_9 | 120 |
+| dcc | ss_sample_1 | 196 |
+| dcc | ss_sample_10 | 136 |
+| dcc | ss_sample_2 | 170 |
+| dcc | ss_sample_3 | 187 |
+| dcc | ss_sample_4 | 193 |
+| dcc | ss_sample_5 | 124 |
+| dcc | ss_sample_6 | 129 |
+| dcc | ss_sample_7 | 116 |
+| dcc | ss_sample_8 | 141 |
+| dcc | ss_sample_9 | 111 |
+| dcc | tt_sample_1 | 245 |
+| dcc | tt_sample_10 | 205 |
+| dcc | tt_sample_2 | 304 |
+| dcc | tt_sample_3 | 213 |
+| dcc | tt_sample_4 | 253 |
+| dcc | tt_sample_5 | 213 |
+| dcc | tt_sample_6 | 241 |
+| dcc | tt_sample_7 | 224 |
+| dcc | tt_sample_8 | 129 |
+| dcc | tt_sample_9 | 256 |
+| logic | tt | 11 |
+| loop | ff | 2436 |
+| loop | ss | 1872 |
+| loop | tt | 2179 |
+| model | ff | 648 |
+| model | ff_temp_-40 | 431 |
+| model | ff_temp_125 | 346 |
+| model | ss | 555 |
+| model | ss_temp_-40 | 637 |
+| model | ss_temp_125 | 464 |
+| model | tt | 742 |
+| model | tt_temp_-40 | 747 |
+| model | tt_temp_125 | 627 |
+| pfdcp | ff_sample_1 | 167 |
+| pfdcp | ff_sample_10 | 727 |
+| pfdcp | ff_sample_2 | 200 |
+| pfdcp | ff_sample_3 | 213 |
+| pfdcp | ff_sample_4 | 144 |
+| pfdcp | ff_sample_5 | 154 |
+| pfdcp | ff_sample_6 | 571 |
+| pfdcp | ff_sample_7 | 409 |
+| pfdcp | ff_sample_8 | 577 |
+| pfdcp | ff_sample_9 | 781 |
+| pfdcp | ss_sample_1 | 156 |
+| pfdcp | ss_sample_10 | 142 |
+| pfdcp | ss_sample_2 | 135 |
+| pfdcp | ss_sample_3 | 135 |
+| pfdcp | ss_sample_4 | 142 |
+| pfdcp | ss_sample_5 | 129 |
+| pfdcp | ss_sample_6 | 199 |
+| pfdcp | ss_sample_7 | 198 |
+| pfdcp | ss_sample_8 | 186 |
+| pfdcp | ss_sample_9 | 172 |
+| pfdcp | tt_sample_1 | 135 |
+| pfdcp | tt_sample_10 | 150 |
+| pfdcp | tt_sample_2 | 222 |
+| pfdcp | tt_sample_3 | 160 |
+| pfdcp | tt_sample_4 | 150 |
+| pfdcp | tt_sample_5 | 145 |
+| pfdcp | tt_sample_6 | 209 |
+| pfdcp | tt_sample_7 | 218 |
+| pfdcp | tt_sample_8 | 230 |
+| pfdcp | tt_sample_9 | 215 |
+| ring | ff | 421 |
+| ring | ss | 360 |
+| ring | tt | 383 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -409,16 +409,19 @@ most four ngspice processes of one thread each, and each figure is printed under
 Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
 (`tests/test_registers.py`), the trim DAC left sourcing into VCTRL in HOLD (row `freerun_drift`,
-19.50 to 49.57% against 5%, model bench at -40 and 125 C of every corner, schematic, a `signoff`
+15.35 to 37.05% against 5%, model bench at -40 and 125 C of every corner, schematic, a `signoff`
 fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). The last is a
-listed miss in `signoff/pending`: it doubles the model's bandwidth, but the clean loop's
-bandwidth now lies more than a factor of two under the limit (1.917 MHz at ff with the fault,
-0.974 MHz without it; model bench, schematic, the same fault run and the clean-clone sign-off
-run of 8fda894).
+listed miss in `signoff/pending`: it nearly doubles the model's bandwidth, but the clean loop's
+bandwidth lies more than a factor of two under the limit (1.266, 1.511 and 1.358 MHz at tt, ss and
+ff with the fault, 0.663, 0.800 and 0.917 MHz without it; model bench, schematic, the same fault
+run and the clean-clone sign-off run of 47051b4).
 
-A whole sign-off on a clean clone took 3697 s on an 8-core machine (`.ci/run` at 68b9cc6, empty
-HOME: 3014 s for the rows and 664 s for the four faults), against 4114 s at 8fda894 before the
-priorities below and the two model faults. `signoff` runs eight jobs at a time in the order of the
+A whole sign-off on a clean clone took 4230 s on an 8-core machine (`.ci/run` at 47051b4, empty
+HOME: 3354 s for the rows and 859 s for the four faults), against 3585 s at 0fb12b3. Since then
+each sample of the detector-and-pump bench also runs seldiv's window (42 to 52 s of CPU), and each
+characterisation measures VCTRL's load and runs the ring under the core's loads (about 250 s of
+CPU more at every corner and temperature, twelve times in the rows and twelve in the faults).
+`signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
 search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and
 every other deck of every bench runs at nice 5. The wall time of each run is in the

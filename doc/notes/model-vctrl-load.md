@@ -45,3 +45,6 @@ fitted decay is 0.073 against 0.111. The transistors' own steps alternate there 
 60, 25 and 57 ps), so a fit over ten windows is loose. At ss the transistors take out a nearly
 constant 30 to 40 ps a window, a share that rises from 0.045 to 0.088 as the error falls, and
 the model's share rises only from 0.047 to 0.064.
+
+The loop bench in the clean-clone sign-off run of 47051b4 gives the same picture: 12.39% at tt,
+34.17% at ff, and no figure at ss.

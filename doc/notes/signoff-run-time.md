@@ -56,3 +56,13 @@ there on all 60 figures (48.664 to 51.706%).
 
 The clean-clone run at 0fb12b3 (the model bench's CPU lines moved into one helper, nothing else)
 took 3585 s: 2917 s for the rows and 653 s for the faults, with the same row verdicts.
+
+The clean-clone run at 47051b4 took 4230 s: 3354 s for the rows and 859 s for the faults, under
+CI's 120 minutes but with less room than before. Two additions cost the time. Each of the 30
+detector-and-pump samples now runs seldiv's window (42 to 52 s of CPU), and that bench runs
+before the loop bench starts. Each characterisation now carries the VCTRL ramps, one run of the
+ring under the core's loads and the points below each lock voltage (609, 567 and 755 s of CPU at
+tt, ss and ff against 308 to 464 s before), and it runs twelve times in the rows and twelve in
+the fault reruns. The loop bench took 2179, 1872 and 2436 s of wall time (tt, ss, ff). If the
+run needs room again, the fault reruns of the model bench are the first place to look, since
+each repeats the whole characterisation for a fault that moves only the pump or the trim DAC.
