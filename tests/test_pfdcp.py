@@ -217,13 +217,8 @@ def test_window_overshoot_fails_with_no_closed_window():
         pfdcp.window_overshoot([])
 
 
-def test_bench_fails_without_seldiv_in_the_netlist(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no seldiv here\n.subckt vco_stage a b\n.ends\n")
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-           "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path / "run")}
+def test_bench_fails_without_seldiv_in_the_netlist(stub_corner):
+    env = stub_corner("* no seldiv here\n.subckt vco_stage a b\n.ends\n")
     bench = Path(__file__).resolve().parent.parent / "benches" / "pfdcp.py"
     result = subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True)
     assert result.returncode != 0

@@ -132,13 +132,8 @@ def test_bench_fails_without_its_environment(tmp_path):
     assert "SIGNOFF_HEADER is not set" in result.stderr
 
 
-def test_bench_fails_on_a_garbled_netlist(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells here\n.subckt vco_stage a b\n.ends\n")
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-           "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path / "run")}
+def test_bench_fails_on_a_garbled_netlist(stub_corner):
+    env = stub_corner("* no cells here\n.subckt vco_stage a b\n.ends\n")
     result = subprocess.run([sys.executable, str(Path(seldiv.__file__))], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "lacks" in result.stderr
