@@ -223,7 +223,8 @@ def band_levels(band, vdd):
 
 # ring. With reference_path, the reference path's three stages sit on VCTRL as in the core, for
 # VCTRL's load. With core, the ring is loaded as the core loads it: the reference path also drives
-# the mux's reference input, and seldiv, held in reset, senses x1 and x3.
+# the mux's reference input, and seldiv, held in reset, senses x1 and x3. The core's ring runs 2.8%
+# slower than the bare ring at the same VCTRL (hand decks side by side, tt, band 5, 0.83 V, schematic).
 def ring_lines(env, library, ring, reference_path=False, core=False):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [preamble(env, library, ring),

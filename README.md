@@ -196,7 +196,7 @@ ring is a half-period loop whose f(VCTRL, band) comes from ring runs at the corn
 run of the ring under the core's loads (seldiv and the reference path), with factors for supply
 and temperature. The detector and pump put a charge q0 + g(e - zone) on VCTRL each window, with
 the pump's leakage and the trim DAC's current in HOLD. VCTRL's capacitance is the pump's capacitor
-plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt). The model
+plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt; block characterisation, schematic). The model
 asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
 period, that the reference never comes more than 0.1 T ahead of x3's own edge, and that N is in
 range.

@@ -15,15 +15,17 @@ Three things the model left out:
 
 - VCTRL carries the gates of six stages (the ring's three and the reference path's three) besides
   the pump's MIM capacitor. With the ring running, their load is 1.2 to 5 pF, largest at low VCTRL
-  and in the upper bands (3.07 pF at band 5 and 0.9 V, 4.68 pF at 0.65 V, tt). The model took
+  and in the upper bands (3.07 pF at band 5 and 0.9 V, 4.68 pF at 0.65 V; characterisation at tt, schematic, run by hand). The model took
   only the pump's own 10.19 pF, so its steps were a quarter too large.
 - The core's ring runs 2.7 to 3.0% slower than the bare ring of the characterisation at the same
   VCTRL, because seldiv senses x1 and x3 and the reference path drives the mux's other input
-  (970 against 942 MHz at band 5, 0.83 V, tt; 0.971 to 0.976 over bands 5 to 15). So the model
+  (970 against 942 MHz at band 5, 0.83 V, and 0.971 to 0.976 over bands 5 to 15; hand decks of the bare ring and the loaded ring side by side, tt, schematic). So the model
   sat on the wrong part of every curve.
 - The tuning curves were straight lines between 0.65 V and the point 40 mV below each lock
   voltage, where the start runs spend their windows. There the model's slope was 730 MHz/V
-  against 825 MHz/V on transistors (band 5, tt).
+  against 825 MHz/V on transistors (band 5, tt; the model's curve from the characterisation
+  against the loop bench's start run at N = 18 in the clean-clone sign-off run of 0fb12b3,
+  schematic).
 
 ## Fixes
 
@@ -33,7 +35,7 @@ Three things the model left out:
   and VCTRL, to the pump's capacitor.
 - One run of the ring with the core's loads (seldiv held in reset, the reference path on the
   mux) at band 7 and 0.9 V scales every curve (`ring_scale_core`, 0.9726 at tt, 0.9733 at ss,
-  0.9704 at ff).
+  0.9704 at ff; characterisation by hand at each corner, schematic).
 - The curves gain points 80 and 120 mV below each lock voltage.
 
 With all three, the model's VCTRL in the first window is 0.8204 V against 0.8207 V on
