@@ -787,8 +787,62 @@ def pump_split(parts):
     return [tuple(group[:4]) for group in groups if group[4]]
 
 
-def characterise(env, workdir, processes=1):
-    """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once."""
+def pump_results(env, library, ring, workdir, processes, pump_futures):
+    """Every band's pump tables from the parts' sweeps, sweeping the other bands where the legs do not add up."""
+    tables = {}
+    for future in pump_futures:
+        tables.update(future.result())
+    derived = pump_superpose(tables)
+    current_error, hold_error = superposition_error(derived)
+    largest_hold = max(abs(value) for value in tables["hold_0"])
+    if hold_error > SUPERPOSITION_LIMIT * largest_hold:
+        fail(f"band 15 leaks {hold_error * 1e12:.3f} pA more or less than band 0 in HOLD, "
+             f"over the {SUPERPOSITION_LIMIT:.0%} allowed")
+    if current_error > SUPERPOSITION_LIMIT:
+        # every band swept as before, so a corner where the legs do not add up costs time only
+        print(f"note: band 15 differs from the sum of its legs by {current_error:.2%} of the current, "
+              "so every band's pump current is swept")
+        others = tuple(band for band in range(16) if band not in LEG_BANDS)
+        with ThreadPoolExecutor(processes) as pool:
+            futures = [pool.submit(pump_tables, env, library, ring, workdir, others[index::processes], False, False,
+                                   (), deck)
+                       for index, deck in enumerate(part_names("pump_bands", min(processes, len(others))))]
+            results(futures)
+        for future in futures:
+            tables.update(future.result())
+        derived = pump_superpose(tables)
+    return derived
+
+
+def model_range(tables, curves):
+    """(vmin, vmid, vmax) of the model's VCTRL: the pump's compliance, cut where a curve turns up.
+
+    A curve may flatten but must never rise. At -40 C the lower bands turn up again past 1.15 V,
+    inside the pump's compliance, so the model's VCTRL range ends where the first band turns and
+    its assertion holds the loop below that. The mid preset stays at the middle of the pump's
+    compliance, as in the circuit.
+    """
+    vmin, vmax = compliance(tables)
+    vmid = 0.5 * (vmin + vmax)
+    for band in range(16):
+        inside = [(vctrl, f) for vctrl, f in curves[band] if vmin - 1e-9 <= vctrl <= vmax + 1e-9]
+        for (v0, f0), (_, f1) in zip(inside, inside[1:]):
+            if f1 > f0 * 1.002:
+                print(f"note: band {band} speeds up again above {v0:.2f} V, so the model's VCTRL range ends there")
+                vmax = v0
+                break
+    if vmax <= vmid:
+        fail(f"the tuning curves turn at {vmax:.2f} V, below the middle of the pump's compliance")
+    return vmin, vmid, vmax
+
+
+def characterise(env, workdir, processes=1, drift_only=False):
+    """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once.
+
+    With drift_only, only what the drift bench reads is measured (characterise_drift).
+    """
+    if drift_only:
+        return characterise_drift(env, workdir, processes)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     library = env["SIGNOFF_NETLIST"]
@@ -812,29 +866,7 @@ def characterise(env, workdir, processes=1):
                                       1 if processes == 1 else 2 * processes, load=True)
         core_future = pool.submit(ring_runs, env, library, ring, [CORE_RUN], "ring_core", workdir, False, True)
         results(pump_futures + [preset_future, core_future] + [future for _, future in grid_parts])
-    tables = {}
-    for future in pump_futures:
-        tables.update(future.result())
-    derived = pump_superpose(tables)
-    current_error, hold_error = superposition_error(derived)
-    largest_hold = max(abs(value) for value in tables["hold_0"])
-    if hold_error > SUPERPOSITION_LIMIT * largest_hold:
-        fail(f"band 15 leaks {hold_error * 1e12:.3f} pA more or less than band 0 in HOLD, "
-             f"over the {SUPERPOSITION_LIMIT:.0%} allowed")
-    if current_error > SUPERPOSITION_LIMIT:
-        # every band swept as before, so a corner where the legs do not add up costs time only
-        print(f"note: band 15 differs from the sum of its legs by {current_error:.2%} of the current, "
-              "so every band's pump current is swept")
-        others = tuple(band for band in range(16) if band not in LEG_BANDS)
-        with ThreadPoolExecutor(processes) as pool:
-            futures = [pool.submit(pump_tables, env, library, ring, workdir, others[index::processes], False, False,
-                                   (), deck)
-                       for index, deck in enumerate(part_names("pump_bands", min(processes, len(others))))]
-            results(futures)
-        for future in futures:
-            tables.update(future.result())
-        derived = pump_superpose(tables)
-    tables = derived
+    tables = pump_results(env, library, ring, workdir, processes, pump_futures)
     presets, c_loop, preset_tau = preset_future.result()
     grid = ring_results(grid_parts, len(grid_runs))
     # The bare ring runs faster than the core's, by a share that hardly moves with band or VCTRL
@@ -847,21 +879,7 @@ def characterise(env, workdir, processes=1):
         loads[band].append(load)
         if not load > 0:
             fail(f"ring_grid: VCTRL's load at band {band}, {vctrl} V is {load * 1e12:.3f} pF, not positive")
-    # A curve may flatten but must never rise. At -40 C the lower bands turn up again past
-    # 1.15 V, inside the pump's compliance, so the model's VCTRL range ends where the first
-    # band turns and its assertion holds the loop below that. The mid preset stays at the
-    # middle of the pump's compliance, as in the circuit.
-    vmin, vmax = compliance(tables)
-    vmid = 0.5 * (vmin + vmax)
-    for band in range(16):
-        inside = [(vctrl, f) for vctrl, f in curves[band] if vmin - 1e-9 <= vctrl <= vmax + 1e-9]
-        for (v0, f0), (_, f1) in zip(inside, inside[1:]):
-            if f1 > f0 * 1.002:
-                print(f"note: band {band} speeds up again above {v0:.2f} V, so the model's VCTRL range ends there")
-                vmax = v0
-                break
-    if vmax <= vmid:
-        fail(f"the tuning curves turn at {vmax:.2f} V, below the middle of the pump's compliance")
+    vmin, vmid, vmax = model_range(tables, curves)
 
     # bands the search takes (count nearest M at mid-compliance) and their lock points
     chosen = {}
@@ -902,6 +920,20 @@ def characterise(env, workdir, processes=1):
     temp_f = extra_f[len(extra_runs) + 2:]
     lead, lag, zero, dead_zone = detector_fit(PFD_ERRORS, charges)
 
+    scales = {"ring_supply_lo": SUPPLIES[0], "ring_supply_hi": SUPPLIES[1],
+              "ring_scale_supply_lo": supply_f[0] / f_reference,
+              "ring_scale_supply_hi": supply_f[1] / f_reference,
+              "ring_temp_lo": TEMPERATURES[0], "ring_temp_hi": TEMPERATURES[1],
+              "ring_scale_temp_lo": temp_f[0] / f_reference, "ring_scale_temp_hi": temp_f[1] / f_reference,
+              "ring_scale_band": reference_band, "ring_scale_core": core_scale}
+    return model_params(vdd, temp, (vmin, vmid, vmax), curves, scales, loads, tables, presets, c_loop, preset_tau,
+                        (lead, lag, zero, dead_zone, lock_band, lock_v), chosen)
+
+
+def model_params(vdd, temp, span, curves, scales, loads, tables, presets, c_loop, preset_tau, detector, chosen):
+    """The params file's entries from the block runs."""
+    vmin, vmid, vmax = span
+    lead, lag, zero, dead_zone, lock_band, lock_v = detector
     params = {"vdd": vdd, "temp_c": temp, "f_ref": FREF, "vctrl_min": vmin, "vctrl_max": vmax,
               "vctrl_start": vmid}
     for band in range(16):
@@ -909,12 +941,7 @@ def characterise(env, workdir, processes=1):
         for index, (vctrl, frequency) in enumerate(curves[band]):
             params[f"ring_v_b{band}_{index}"] = vctrl
             params[f"ring_f_b{band}_{index}"] = frequency
-    params.update({"ring_supply_lo": SUPPLIES[0], "ring_supply_hi": SUPPLIES[1],
-                   "ring_scale_supply_lo": supply_f[0] / f_reference,
-                   "ring_scale_supply_hi": supply_f[1] / f_reference,
-                   "ring_temp_lo": TEMPERATURES[0], "ring_temp_hi": TEMPERATURES[1],
-                   "ring_scale_temp_lo": temp_f[0] / f_reference, "ring_scale_temp_hi": temp_f[1] / f_reference,
-                   "ring_scale_band": reference_band, "ring_scale_core": core_scale})
+    params.update(scales)
     # the stages' load, read on VCTRL's ramp from each grid point
     params["load_points"] = len(RING_GRID)
     params.update({f"load_v_{i}": vctrl + LOAD_RAMP_V / 2 for i, vctrl in enumerate(RING_GRID)})
@@ -947,6 +974,130 @@ def characterise(env, workdir, processes=1):
             params[f"vlock_n{n}"] = vlock
             params[f"kappa_n{n}"] = kappa(curves[band], vlock)
     return params
+
+
+# drift only
+def mid_segment(vmid):
+    """The two grid points whose segment gives a tuning curve's frequency at vmid."""
+    for index in range(1, len(RING_GRID)):
+        if vmid <= RING_GRID[index]:
+            return RING_GRID[index - 1], RING_GRID[index]
+    return RING_GRID[-2], RING_GRID[-1]
+
+
+def characterise_drift(env, workdir, processes=1):
+    """Model parameters for the drift bench alone, with the drift of a whole characterisation.
+
+    The drift bench holds each N in its searched band, so only those bands get their whole tuning
+    curve, the points about each lock and VCTRL's load. Every other band runs at the two grid
+    points about mid-compliance, which is all that the band search reads. The supply and
+    temperature runs are left out, since the drift bench runs at the run's own supply and
+    temperature, where the model's ring takes no scale. The pump, presets, core ring and
+    detector run as in a whole characterisation.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    library = env["SIGNOFF_NETLIST"]
+    ring = ROOT / "spice" / "ring.spice"
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    processes = max(1, processes)
+    ring_parts_count = 1 if processes == 1 else 2 * processes
+
+    # pump, presets, core ring and every band about mid-compliance
+    mid_runs = [(band, vctrl, None, None) for vctrl in mid_segment(VMID) for band in range(16)]
+    if CORE_RUN not in mid_runs:
+        fail(f"the core's ring run {CORE_RUN} is not among the mid-compliance runs")
+    pump_parts = pump_split(processes)
+    with ThreadPoolExecutor(processes) as pool:
+        pump_futures = [pool.submit(pump_tables, env, library, ring, workdir, bands, hold, trim, top, deck)
+                        for (bands, hold, trim, top), deck in zip(pump_parts,
+                                                                  part_names("pump_tables", len(pump_parts)))]
+        preset_future = pool.submit(preset_runs, env, library, ring, workdir)
+        mid_parts = submit_ring_runs(pool, env, library, ring, mid_runs, "ring_mid", workdir, ring_parts_count,
+                                     load=True)
+        core_future = pool.submit(ring_runs, env, library, ring, [CORE_RUN], "ring_core", workdir, False, True)
+        results(pump_futures + [preset_future, core_future] + [future for _, future in mid_parts])
+    tables = pump_results(env, library, ring, workdir, processes, pump_futures)
+    presets, c_loop, preset_tau = preset_future.result()
+    measured = dict(zip(mid_runs, ring_results(mid_parts, len(mid_runs))))
+
+    def run_more(runs, name):
+        if runs:
+            with ThreadPoolExecutor(processes) as pool:
+                parts = submit_ring_runs(pool, env, library, ring, runs, name, workdir, ring_parts_count, load=True)
+                measured.update(zip(runs, ring_results(parts, len(runs))))
+
+    # a compliance off its usual middle needs another segment in every band
+    vmin, vmax = compliance(tables)
+    vmid = 0.5 * (vmin + vmax)
+    run_more([(band, vctrl, None, None) for vctrl in mid_segment(vmid) for band in range(16)
+              if (band, vctrl, None, None) not in measured], "ring_mid_more")
+
+    # the searched bands' whole curves
+    core_scale = core_future.result()[0] / measured[CORE_RUN][0]
+    mid_curves = {band: sorted((vctrl, values[0] * core_scale) for (code, vctrl, _, _), values in measured.items()
+                               if code == band) for band in range(16)}
+    searched = {min(range(16), key=lambda code: abs(tuning(mid_curves[code], vmid) - (12 + nsel) * FREF))
+                for nsel in NSELS}
+    run_more([(band, vctrl, None, None) for band in sorted(searched) for vctrl in RING_GRID
+              if (band, vctrl, None, None) not in measured], "ring_searched")
+
+    curves = {band: [] for band in range(16)}
+    loads = {}
+    for band in range(16):
+        points = sorted((vctrl, values) for (code, vctrl, _, _), values in measured.items() if code == band)
+        for vctrl, (frequency, load) in points:
+            curves[band].append((vctrl, frequency * core_scale))
+            if not load > 0:
+                fail(f"ring_mid: VCTRL's load at band {band}, {vctrl} V is {load * 1e12:.3f} pF, not positive")
+        # The drift bench never runs a band it does not search, so such a band's load is held
+        # flat past its two points; the model reads a value at every grid point.
+        loads[band] = [float(measure.np.interp(vctrl, [v for v, _ in points], [values[1] for _, values in points]))
+                       for vctrl in RING_GRID]
+    vmin, vmid, vmax = model_range(tables, curves)
+
+    chosen = {}
+    for nsel in NSELS:
+        n = 12 + nsel
+        band = min(range(16), key=lambda code: abs(tuning(curves[code], vmid) - n * FREF))
+        if len(curves[band]) != len(RING_GRID):
+            fail(f"N = {n} searches band {band}, whose tuning curve was not run in full")
+        chosen[n] = (band, lock_voltage(curves[band], n * FREF, RING_GRID[0], RING_GRID[-1]))
+    partial = [band for band in range(16) if len(curves[band]) < len(RING_GRID)]
+    print(f"note: drift only: bands {partial} are not searched, so they run at "
+          f"{' and '.join(f'{vctrl:g}' for vctrl in mid_segment(vmid))} V only, and a turn of their curves "
+          "above that does not end the model's VCTRL range")
+    reference_n = 16
+    reference_band = chosen[reference_n][0]
+
+    # points about each lock voltage, beside the detector
+    extra = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
+                    if vlock is not None for step in LOCK_STEPS})
+    extra_runs = [(band, vctrl, None, None) for band, vctrl in extra
+                  if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+    lock_band, lock_v = chosen[reference_n]
+    if lock_v is None:
+        fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
+    with ThreadPoolExecutor(processes) as pool:
+        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)
+        lock_parts = submit_ring_runs(pool, env, library, ring, extra_runs, "ring_lock", workdir,
+                                      max(1, processes - 1))
+        results([charge_future] + [future for _, future in lock_parts])
+    extra_f = ring_results(lock_parts, len(extra_runs))
+    for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
+        curves[band] = sorted(curves[band] + [(vctrl, frequency * core_scale)])
+    chosen = {n: (band, lock_voltage(curves[band], n * FREF, vmin, vmax)) for n, (band, _) in chosen.items()}
+    if chosen[reference_n][1] is None:
+        fail(f"N = {reference_n} does not lock in band {reference_band} within the compliance")
+    lead, lag, zero, dead_zone = detector_fit(PFD_ERRORS, charge_future.result())
+
+    # the run's own supply and temperature at both ends, so the model's ring takes no scale
+    scales = {"ring_supply_lo": vdd, "ring_supply_hi": vdd, "ring_scale_supply_lo": 1.0, "ring_scale_supply_hi": 1.0,
+              "ring_temp_lo": temp, "ring_temp_hi": temp, "ring_scale_temp_lo": 1.0, "ring_scale_temp_hi": 1.0,
+              "ring_scale_band": reference_band, "ring_scale_core": core_scale}
+    return model_params(vdd, temp, (vmin, vmid, vmax), curves, scales, loads, tables, presets, c_loop, preset_tau,
+                        (lead, lag, zero, dead_zone, lock_band, lock_v), chosen)
 
 
 PLAN_NOTE = ("window_end_fraction, timeout_aligned_s, timeout_acq_s, timeout_lock_extra_s and "

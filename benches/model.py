@@ -284,13 +284,27 @@ def corner_temperature(corner):
 
 
 def drift_only(env):
-    """True in a run at another temperature than the corner's own, where only the drift is judged.
+    """True in a run that only the drift row judges: one at another temperature than the corner's
+    own, or one of that row's own temperature runs (folder CORNER_temp_T) at the corner's own.
 
-    A run at the corner's own temperature, or one whose corner the limits do not give, is a
-    whole run.
+    A run whose corner the limits do not give is a whole run.
     """
     own = corner_temperature(env["SIGNOFF_CORNER"])
-    return own is not None and float(env["SIGNOFF_TEMP"]) != own
+    if own is None:
+        return False
+    if float(env["SIGNOFF_TEMP"]) != own:
+        return True
+    return temperature_run(env)
+
+
+def temperature_run(env):
+    """True when the run's folder is named as a run at a given temperature (ss_temp_125.0).
+
+    The plain corner run (folder ss) judges every model row, so any other name is taken as one.
+    """
+    folder = pathlib.Path(env.get("SIGNOFF_DIR", "")).name
+    match = re.fullmatch(rf"{re.escape(env['SIGNOFF_CORNER'])}_temp_(-?[0-9]+(?:\.[0-9]*)?)", folder)
+    return match is not None and float(match.group(1)) == float(env["SIGNOFF_TEMP"])
 
 
 def print_drift(params_path, params, workdir):
@@ -340,8 +354,9 @@ def main():
             env = blocks.environment()
             workdir = pathlib.Path(env["SIGNOFF_DIR"])
             workdir.mkdir(parents=True, exist_ok=True)
+            alone = not args.write_params and drift_only(env)
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            params = blocks.characterise(env, workdir, processes=args.processes)
+            params = blocks.characterise(env, workdir, processes=args.processes, drift_only=alone)
             cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         except blocks.CharacterisationError as problem:
             fail(f"characterisation: {problem}")
@@ -358,9 +373,9 @@ def main():
         print(f"note: N = {unlocked} has no lock point in its searched band within the pump's compliance "
               f"({params['vctrl_min']:.2f} to {params['vctrl_max']:.2f} V), so its drift is not measured")
 
-    if not args.params and drift_only(env):
-        print(f"note: {env['SIGNOFF_TEMP']} C is not the corner's own temperature "
-              f"({corner_temperature(env['SIGNOFF_CORNER']):g} C), so this run gives the free-running drift only")
+    if not args.params and alone:
+        print(f"note: the run at {env['SIGNOFF_TEMP']} C (corner's own {corner_temperature(env['SIGNOFF_CORNER']):g} C) "
+              "is judged on the free-running drift only, so it gives only that")
         model_runs(lambda: print_drift(params_path, params, workdir), cpu_blocks)
         return
 

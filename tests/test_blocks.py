@@ -299,3 +299,31 @@ def test_band_15_is_checked_against_its_legs():
     current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
     assert current == pytest.approx(0.03 / 1.03, rel=1e-6)
     assert hold == pytest.approx(3e-12)
+
+
+# drift only
+@pytest.mark.parametrize("vmid, segment", [(0.9, (0.65, 0.9)), (0.95, (0.9, 1.15)), (0.3, (0.35, 0.65)),
+                                           (1.5, (1.15, 1.45)), (0.65, (0.35, 0.65))])
+def test_mid_segment_is_the_one_tuning_reads(vmid, segment):
+    assert blocks.mid_segment(vmid) == segment
+    # the two points alone give the whole curve's frequency there
+    curve = [(vctrl, 1e9 - 4e8 * vctrl + 1e8 * vctrl ** 2) for vctrl in blocks.RING_GRID]
+    alone = [point for point in curve if point[0] in segment]
+    assert blocks.tuning(alone, vmid) == blocks.tuning(curve, vmid)
+
+
+def test_model_range_cut_where_a_curve_turns_up():
+    grid = [0.35 + 0.1 * index for index in range(12)]
+    tables = {"pump_v": grid}
+    for band in range(16):
+        tables[f"up_b{band}"] = [10e-6] * len(grid)
+        tables[f"dn_b{band}"] = [10.5e-6] * len(grid)
+    falling = [(vctrl, 1e9 - 2e8 * vctrl) for vctrl in blocks.RING_GRID]
+    curves = {band: falling for band in range(16)}
+    assert blocks.model_range(tables, curves) == pytest.approx((0.35, 0.9, 1.45))
+    curves[3] = falling[:4] + [(1.45, falling[3][1] * 1.01)]
+    assert blocks.model_range(tables, curves) == pytest.approx((0.35, 0.9, 1.15))
+    # a turn at the middle leaves no range above it
+    curves[5] = falling[:3] + [(1.15, falling[2][1] * 1.01), (1.45, falling[2][1] * 1.02)]
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.model_range(tables, curves)

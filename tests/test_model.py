@@ -191,3 +191,10 @@ def test_drift_only_away_from_the_corners_own_temperature(corner, temp, alone):
 def test_unreadable_limits_give_a_whole_run(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "LIMITS", tmp_path / "missing.toml")
     assert not model.drift_only({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "125"})
+
+
+@pytest.mark.parametrize("folder, alone", [("ss_temp_125.0", True), ("ss_temp_125", True), ("ss", False),
+                                           ("ss_temp_-40.0", False), ("tt_temp_125.0", False), ("", False)])
+def test_the_drift_rows_own_run_at_the_corners_temperature(tmp_path, folder, alone):
+    env = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(tmp_path / "model" / folder)}
+    assert model.drift_only(env) is alone
