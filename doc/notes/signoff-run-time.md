@@ -66,3 +66,44 @@ tt, ss and ff against 308 to 464 s before), and it runs twelve times in the rows
 the fault reruns. The loop bench took 2179, 1872 and 2436 s of wall time (tt, ss, ff). If the
 run needs room again, the fault reruns of the model bench are the first place to look, since
 each repeats the whole characterisation for a fault that moves only the pump or the trim DAC.
+
+## Drift-only runs and the CPU count
+
+A clean-clone `.ci/run` later took 94 minutes on one machine (702 minutes of CPU) and 72 on
+another. CI now counts CPU rather than wall time, because a machine may have fewer cores than
+this one's eight, and the aim is under 400 minutes for the whole run, faults included.
+`.ci/run` prints its wall time and CPU (user and system, in minutes) on its last line, also when
+a step fails. It makes itself a child subreaper first, so a process that detaches from its parent
+is reparented to the script and its CPU still lands in the count, and a child still running at the
+end is counted with the CPU it has used so far.
+
+Row `freerun_drift` is judged at -40 and 125 C at every corner, and its runs print only the
+drift. Until now each of them still characterised the blocks as a whole run does, and the
+trim DAC fault repeated six of them. The drift bench holds each N in its searched band, so a
+drift-only run now measures:
+
+- the pump, the presets, the core's ring and the detector, as a whole run does,
+- every band at the two grid points about mid-compliance (0.65 and 0.9 V), which is all the band
+  search reads,
+- the searched bands' whole grid with VCTRL's load, and the points about each lock voltage.
+
+The supply and temperature runs are left out, because the drift bench runs at the run's own
+supply and temperature, where the model's ring takes no scale. A band that is not searched has
+its two points only, so a turn of its curve above them does not end the model's VCTRL range,
+and its load is held flat past them. The run says so in a note. The row's own run at the
+corner's temperature (ss at 125 C, ff at -40 C, folder `ss_temp_125.0`) is now drift-only as
+well, since the plain corner run gives every other figure. A folder named any other way is taken
+as a whole run.
+
+Hand runs (`signoff sim`, model, tt at -40 C, schematic, two ngspice at a time):
+
+| run | freerun_drift_pct | cpu_s_blocks | cpu_s_model |
+|---|---|---|---|
+| whole characterisation | 0.3155 | 721 | 37 |
+| drift only | 0.3155 | 658 | 35 |
+
+Every parameter the drift bench reads in the searched bands (3 to 7) came out the same to the
+last digit. The machine was busier in the second run, where the same detector deck took 87.5 s
+against 68.9 s. Deck by deck, the 80 grid runs (460 s) became 32 mid-compliance runs (228 s) and
+15 runs of the searched bands (108 s), and the lock points lost the four supply and temperature
+runs. Taken at the first run's load, the drift-only run is about 28% cheaper.
