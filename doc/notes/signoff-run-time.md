@@ -107,3 +107,10 @@ last digit. The machine was busier in the second run, where the same detector de
 against 68.9 s. Deck by deck, the 80 grid runs (460 s) became 32 mid-compliance runs (228 s) and
 15 runs of the searched bands (108 s), and the lock points lost the four supply and temperature
 runs. Taken at the first run's load, the drift-only run is about 28% cheaper.
+
+The trim DAC fault is still caught by row `freerun_drift` in a drift-only run. With its patch
+applied to a copy of the tree, the hand run at tt and -40 C gave `freerun_drift_pct` 26.058%
+against 5% (`cpu_s_blocks` 686, `cpu_s_model` 48, on a machine as busy as in the second run
+above). Its six runs in a sign-off are now all drift-only, where four were before and the two at
+the corners' own temperatures were whole runs. The fault with the pump's base legs doubled still
+needs whole runs, because row `loop_bandwidth` reads every band's curve and the alpha table.
