@@ -327,3 +327,46 @@ def test_model_range_cut_where_a_curve_turns_up():
     curves[5] = falling[:3] + [(1.15, falling[2][1] * 1.01), (1.45, falling[2][1] * 1.02)]
     with pytest.raises(blocks.CharacterisationError):
         blocks.model_range(tables, curves)
+
+
+# one characterisation a corner
+def shared_env(tmp_path, netlist="* cells\n"):
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    return {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+
+
+def test_a_corner_is_characterised_once(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    runs = []
+
+    def whole(env, workdir, processes=1):
+        runs.append(workdir)
+        return {"band_n16": 7, "c_loop": 1.0123456789e-11, "index": len(runs)}
+
+    monkeypatch.setattr(blocks, "characterise_corner", whole)
+    first = blocks.characterise(shared_env(tmp_path), tmp_path / "model")
+    second = blocks.characterise(shared_env(tmp_path), tmp_path / "loop")
+    assert second == first and len(runs) == 1
+    assert str(tmp_path / "model") in capsys.readouterr().out
+    # another netlist, or a drift-only run, is characterised afresh
+    blocks.characterise(shared_env(tmp_path, "* patched\n"), tmp_path / "fault")
+    assert len(runs) == 2
+    monkeypatch.setattr(blocks, "characterise_drift", whole)
+    assert blocks.characterise(shared_env(tmp_path), tmp_path / "drift", drift_only=True)["index"] == 3
+
+
+def test_a_failed_characterisation_is_not_shared(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
+    calls = []
+
+    def broken(env, workdir, processes=1):
+        calls.append(workdir)
+        blocks.fail("pump band 0: UP or DN does not move VCTRL the planned way")
+
+    monkeypatch.setattr(blocks, "characterise_corner", broken)
+    for _ in range(2):
+        with pytest.raises(blocks.CharacterisationError):
+            blocks.characterise(shared_env(tmp_path), tmp_path / "model")
+    assert len(calls) == 2
