@@ -114,3 +114,12 @@ against 5% (`cpu_s_blocks` 686, `cpu_s_model` 48, on a machine as busy as in the
 above). Its six runs in a sign-off are now all drift-only, where four were before and the two at
 the corners' own temperatures were whole runs. The fault with the pump's base legs doubled still
 needs whole runs, because row `loop_bandwidth` reads every band's curve and the alpha table.
+
+The loop bench characterises the blocks for its model comparison, and at tt, ss and ff that is
+the same netlist at the same corner as the model bench's own run. The characterisation is now
+made once a corner. Its figures are kept under `build/characterised/`, keyed by a digest of the
+netlist, the corner header, the ring deck, the characterisation code and the corner, and the
+bench that comes second waits on a lock and takes them (a note names the run they came from).
+A patched netlist gives another key, so a fault is always characterised afresh. In the
+47051b4 run this work cost 609, 567 and 755 s of CPU at tt, ss and ff each time it ran. This
+has not been through a whole sign-off yet.
