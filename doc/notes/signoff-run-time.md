@@ -123,3 +123,12 @@ bench that comes second waits on a lock and takes them (a note names the run the
 A patched netlist gives another key, so a fault is always characterised afresh. In the
 47051b4 run this work cost 609, 567 and 755 s of CPU at tt, ss and ff each time it ran. This
 has not been through a whole sign-off yet.
+
+In the 47051b4 run the detector-and-pump samples at ff took 409 to 781 s of wall time, against
+135 to 230 s at tt and ss. By hand, one at a time, the same samples need no more work than the
+others. Sample 9 (781 s in the sign-off) used 183 s of CPU and stops before the window run,
+because its loop locks outside the errors simulated. Sample 8 (577 s) used 212 s and sample 1
+(167 s) used 286 s, on a machine shared with other work. The paths deck takes 126 to 170 s of
+that and seldiv's window about 58 s, and both have a fixed length. The long ff samples are the
+ones that waited for cores, because they run beside the loop benches and the model's
+characterisations. Their work was left as it is.
