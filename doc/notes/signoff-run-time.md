@@ -106,8 +106,8 @@ Every parameter the drift bench reads in the searched bands (3 to 7) came out th
 last digit. The machine was busier in the second run, where the same detector deck took 87.5 s
 against 68.9 s. Deck by deck, the 80 grid runs (460 s) became 32 mid-compliance runs (228 s) and
 15 runs of the searched bands (108 s), and the lock points lost the four supply and temperature
-runs. Taken at the first run's load, the drift-only run is about 28% cheaper. A third run at the
-final commit gave 0.3155% again with 605 s and 51 s (its detector deck 89.1 s), and a fourth,
+runs. Taken at the first run's load, the drift-only run is about 28% cheaper. A third run at 2636f40
+gave 0.3155% again with 605 s and 51 s (its detector deck 89.1 s), and a fourth,
 with the characterisation shared as described below, took its block runs from the third and gave
 0.3155% with 0 s and 47 s.
 
