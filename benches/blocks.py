@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
 """Block characterisation at a corner: the real-number model's parameters from short block runs."""
-import fcntl
-import hashlib
-import json
 import math
 import os
 import pathlib
@@ -17,7 +14,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 
 FREF = 50e6
-SHARED = ROOT / "build" / "characterised"
 TARGET_HZ = 800e6
 VMID = 0.9
 NSELS = range(7)
@@ -840,46 +836,13 @@ def model_range(tables, curves):
     return vmin, vmid, vmax
 
 
-def characterisation_key(env, drift_only):
-    """A digest of everything a characterisation's figures follow from."""
-    digest = hashlib.sha256()
-    for path in (pathlib.Path(__file__), ROOT / "tools" / "measure.py", ROOT / "spice" / "ring.spice",
-                 env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"]):
-        digest.update(pathlib.Path(path).read_bytes())
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        digest.update(f"{name}={env[name]}".encode())
-    digest.update(f"drift_only={bool(drift_only)}".encode())
-    return digest.hexdigest()
-
-
 def characterise(env, workdir, processes=1, drift_only=False):
     """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once.
 
     With drift_only, only what the drift bench reads is measured (characterise_drift).
     """
-    # The model bench and the loop bench characterise the same netlist at the same corner. The
-    # first one to start does it and leaves the figures under SHARED, and the other waits on the
-    # lock and takes them, so the block runs are made once a corner.
-    key = characterisation_key(env, drift_only)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        saved = SHARED / f"{key}.json"
-        if saved.exists():
-            record = json.loads(saved.read_text())
-            print(f"note: the block runs of {record['workdir']} are taken, which characterised the same "
-                  "netlist at the same corner")
-            return record["params"]
-        if drift_only:
-            params = characterise_drift(env, workdir, processes)
-        else:
-            params = characterise_corner(env, workdir, processes)
-        saved.write_text(json.dumps({"workdir": str(workdir), "params": params}, default=float))
-    return params
-
-
-def characterise_corner(env, workdir, processes=1):
-    """A whole characterisation at the corner of env."""
+    if drift_only:
+        return characterise_drift(env, workdir, processes)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     library = env["SIGNOFF_NETLIST"]
