@@ -106,10 +106,8 @@ Every parameter the drift bench reads in the searched bands (3 to 7) came out th
 last digit. The machine was busier in the second run, where the same detector deck took 87.5 s
 against 68.9 s. Deck by deck, the 80 grid runs (460 s) became 32 mid-compliance runs (228 s) and
 15 runs of the searched bands (108 s), and the lock points lost the four supply and temperature
-runs. Taken at the first run's load, the drift-only run is about 28% cheaper. A third run at 2636f40
-gave 0.3155% again with 605 s and 51 s (its detector deck 89.1 s), and a fourth,
-with the characterisation shared as described below, took its block runs from the third and gave
-0.3155% with 0 s and 47 s.
+runs. Taken at the first run's load, the drift-only run is about 28% cheaper. A third run
+gave 0.3155% again with 605 s and 51 s (its detector deck 89.1 s).
 
 The trim DAC fault is still caught by row `freerun_drift` in a drift-only run. With its patch
 applied to a copy of the tree, the hand run at tt and -40 C gave `freerun_drift_pct` 26.058%
@@ -118,14 +116,9 @@ above). Its six runs in a sign-off are now all drift-only, where four were befor
 the corners' own temperatures were whole runs. The fault with the pump's base legs doubled still
 needs whole runs, because row `loop_bandwidth` reads every band's curve and the alpha table.
 
-The loop bench characterises the blocks for its model comparison, and at tt, ss and ff that is
-the same netlist at the same corner as the model bench's own run. The characterisation is now
-made once a corner. Its figures are kept under `build/characterised/`, keyed by a digest of the
-netlist, the corner header, the ring deck, the characterisation code and the corner, and the
-bench that comes second waits on a lock and takes them (a note names the run they came from).
-A patched netlist gives another key, so a fault is always characterised afresh. In the
-47051b4 run this work cost 609, 567 and 755 s of CPU at tt, ss and ff each time it ran. This
-has not been through a whole sign-off yet.
+The loop bench characterises the blocks again for its model comparison, at the same corner as
+the model bench's own run (609, 567 and 755 s of CPU at tt, ss and ff in the 47051b4 run). The
+two are left apart, because benches share no results and nothing writes a cache.
 
 In the 47051b4 run the detector-and-pump samples at ff took 409 to 781 s of wall time, against
 135 to 230 s at tt and ss. By hand, one at a time, the same samples need no more work than the
