@@ -12,7 +12,10 @@ module pfd_model (
 );
   import mdll_params::*;
 
-  real slope_lead, slope_lag, static_charge, dead_zone, threshold;
+  real slope_lead, slope_lag, static_charge, dead_zone, threshold_lead, threshold_lag;
+  // A bench moves the zero-charge point by this much to stand for an untrimmed offset; SIGN and
+  // LDET still see the true error.
+  real charge_offset_s;
   real t_up, t_dn;
 
   initial begin
@@ -20,13 +23,16 @@ module pfd_model (
     slope_lag = get("pfd_slope_ref_lags");
     static_charge = get("pfd_static_charge");
     dead_zone = get("pfd_dead_zone_s");
-    threshold = get("ldet_threshold_s");
+    threshold_lead = get("ldet_threshold_lead_s");
+    threshold_lag = get("ldet_threshold_lag_s");
+    charge_offset_s = 0.0;
     sign = 0; ldet = 1; strobe = 0; error_s = 0; charge = 0;
     t_up = -1; t_dn = -1;
   end
 
   // e > 0: REF led, the ring is slow
-  function automatic real window_charge(input real e);
+  function automatic real window_charge(input real error);
+    real e = error - charge_offset_s;
     real effective = e > dead_zone ? e - dead_zone : e < -dead_zone ? e + dead_zone : 0.0;
     return static_charge + (e > 0 ? slope_lead : slope_lag) * effective;
   endfunction
@@ -46,7 +52,7 @@ module pfd_model (
       if (t_up >= 0 && t_dn >= 0) begin
         e = (t_dn - t_up) * 1e-12;
         error_s = e;
-        ldet = (e > threshold) || (e < -threshold);
+        ldet = (e > threshold_lead) || (e < -threshold_lag);
       end else begin
         e = t_up >= 0 ? ($realtime - t_up) * 1e-12 : -($realtime - t_dn) * 1e-12;
         ldet = 1;

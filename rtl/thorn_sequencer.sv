@@ -1,6 +1,9 @@
 // Start-up sequencer, lock and loss-of-lock detection, HOLD rules and the offset trim loop.
 // After reset and 64 bias periods it runs the band and preset search, then acquires with edge
 // replacement until LDET has stayed low for 32 periods, and runs the offset trim while LOCKED.
+// A part whose untrimmed offset lies past LDET's threshold never sees those 32 periods, so the
+// trim also starts in ACQUIRE once LDET and SIGN have held for 128 periods, and carries on into
+// LOCKED as it is.
 // Loss of reference sends it to HOLD on the DIV clock, and a reference that has come back steady
 // sends it to a new search.
 module thorn_sequencer #(
@@ -9,7 +12,8 @@ module thorn_sequencer #(
   parameter int LOSS_WINDOW     = 32,      // LDET high in half of these
   parameter int ACQUIRE_PERIODS = 5000,    // 100 us of REF
   parameter int HOLD_PERIODS    = 500,     // 10 us of DIV before the mid preset
-  parameter int PRESET_PERIODS  = 2        // searched preset kept on as ACQUIRE starts
+  parameter int PRESET_PERIODS  = 2,       // searched preset kept on as ACQUIRE starts
+  parameter int SIGN_PERIODS    = 128      // LDET high and SIGN unchanged before ACQUIRE trims
 ) (
   input  logic       clk,                  // logic clock
   input  logic       rst_n,
@@ -67,6 +71,9 @@ module thorn_sequencer #(
   logic        launch;             // a search is to start once LOS is down
   logic [1:0]  divider_reset;      // periods left of the divider reset as a search starts
   logic signed [5:0] trim_loop;
+  logic [7:0]  sign_run;
+  logic        sign_last;
+  logic        acquire_trim;       // the pull-in is over with the error still past LDET
 
   logic [5:0]  ldet_high_next;
   assign ldet_high_next = ldet_high + {5'd0, ldet} - {5'd0, ldet_history[LOSS_WINDOW-1]};
@@ -84,6 +91,8 @@ module thorn_sequencer #(
     ldet_run     <= '0;
     ldet_history <= '0;
     ldet_high    <= '0;
+    sign_run     <= '0;
+    acquire_trim <= 1'b0;
     launch       <= next == SEARCH;
   endtask
 
@@ -95,12 +104,16 @@ module thorn_sequencer #(
       ldet_run      <= '0;
       ldet_history  <= '0;
       ldet_high     <= '0;
+      sign_run      <= '0;
+      sign_last     <= 1'b0;
+      acquire_trim  <= 1'b0;
       launch        <= 1'b0;
       divider_reset <= '0;
       release_los   <= 1'b0;
       search_start  <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      sign_last    <= sign;
       if (divider_reset != 2'd0) divider_reset <= divider_reset - 2'd1;
       if (!los) release_los <= 1'b0;
 
@@ -131,6 +144,12 @@ module thorn_sequencer #(
         ACQUIRE: begin
           timer    <= timer + 13'd1;
           ldet_run <= ldet ? 6'd0 : ldet_run + 6'd1;
+
+          // a steady sign with LDET high: the error has stopped shrinking
+          if (!ldet || sign != sign_last) sign_run <= '0;
+          else if (sign_run != 8'(SIGN_PERIODS - 1)) sign_run <= sign_run + 8'd1;
+          if (sign_run == 8'(SIGN_PERIODS - 1)) acquire_trim <= 1'b1;
+
           if (!ldet && ldet_run == 6'(LOCK_PERIODS - 1)) enter(LOCKED);
           else if (timer == 13'(ACQUIRE_PERIODS - 1))   enter(CAL_FAIL);
         end
@@ -157,9 +176,12 @@ module thorn_sequencer #(
       endcase
     end
 
-  // offset trim
+  // offset trim, not restarted as ACQUIRE hands over to LOCKED
+  logic trim_run;
+  assign trim_run = (state == LOCKED || (state == ACQUIRE && acquire_trim)) && trim_enable && !manual;
+
   thorn_trim trim_loop_unit (
-    .clk(clk), .rst_n(rst_n), .run(state == LOCKED && trim_enable && !manual), .sign(sign),
+    .clk(clk), .rst_n(rst_n), .run(trim_run), .sign(sign),
     .code(trim_loop)
   );
 

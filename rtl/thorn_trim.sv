@@ -1,4 +1,4 @@
-// Static-offset trim on SIGN, run while LOCKED.
+// Static-offset trim on SIGN, run while LOCKED and, once the pull-in is over, in ACQUIRE.
 // Each decision takes the majority of SIGN over 16 periods and moves the signed code one step
 // against it (SIGN = 1, REF leading, lowers the code, since a positive code slows the ring). Each
 // time the steps change direction, the wait between decisions doubles, up to 128 periods. Inside

@@ -562,6 +562,57 @@ module logic_bench;
     check(reached, "no relock after the loss of lock");
   endtask
 
+  // A part whose pump balances past LDET's threshold with the trim at code 0 (side +1: REF
+  // leads). Once the search is done, the model's zero-charge point is moved so that the
+  // untrimmed error settles 15 ps past the threshold at the lock voltage. The loop must still
+  // reach LOCKED and trim the error under 15 ps.
+  task automatic case_untrimmed(input int side);
+    bit reached;
+    int released;
+    real threshold, untrimmed, low, high, v_lock, scale, balance, own;
+    threshold = side > 0 ? model.pfd.threshold_lead : model.pfd.threshold_lag;
+    reset_logic();
+    released = periods;
+    write(ADDR_NSEL, 8'd4);
+    wait_state(S_ACQUIRE, LOCK_LIMIT, reached);
+    check(reached, "no ACQUIRE with the untrimmed offset");
+    if (!reached) return;
+
+    // the model's own untrimmed error: static charge and idle current against the detector's slope
+    low = model.cp.vmin;
+    high = model.cp.vmax;
+    repeat (50) begin
+      v_lock = 0.5 * (low + high);
+      if (model.ring.frequency(v_lock, band) > n_now / (T_REF * 1e-12)) low = v_lock;
+      else high = v_lock;
+    end
+    scale = model.cp.pump_current(v_lock, band) / model.cp.pump_reference;
+    balance = model.pfd.static_charge + model.cp.lookup(model.cp.IDLE, band, v_lock) * T_REF * 1e-12 / scale;
+    own = -balance / (balance > 0 ? model.pfd.slope_lead : model.pfd.slope_lag);
+    model.pfd.charge_offset_s = side * (threshold + 15e-12) - own;
+    figure("own_error_ps", own * 1e12);
+
+    // the error the pull-in leaves, read just before the trim's first step
+    untrimmed = 0.0;
+    while (trim == 6'd0 && logic_dut.sequencer.state == S_ACQUIRE && periods - released < LOCK_LIMIT) begin
+      @(posedge tick);
+      untrimmed = model.error_ps;
+    end
+    figure("untrimmed_error_ps", untrimmed);
+    check(side * untrimmed * 1e-12 > threshold,
+          $sformatf("untrimmed error %0.1f ps not past LDET's threshold %0.1f ps", untrimmed, threshold * 1e12));
+    check(logic_dut.sequencer.state == S_ACQUIRE, "left ACQUIRE before the trim moved");
+
+    wait_state(S_LOCKED, 3 * LOCK_LIMIT, reached);
+    check(reached, "not LOCKED within 90 us with the untrimmed offset");
+    if (!reached) return;
+    figure("lock_us", (periods - released) * T_REF * 1e-6);
+    check(side > 0 ? $signed(trim) < 0 : $signed(trim) > 0,
+          $sformatf("TRIM %0d moved the wrong way", $signed(trim)));
+    check_trimmed(800);
+    figure("trim_code", $signed(logic_dut.trim));
+  endtask
+
   // which case, and its end
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic bench: no +case=NAME");
@@ -581,6 +632,8 @@ module logic_bench;
     else if (case_name == "bypass") case_bypass();
     else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "ref_stop_search") case_ref_stop_search();
+    else if (case_name == "untrimmed_lead") case_untrimmed(1);
+    else if (case_name == "untrimmed_lag") case_untrimmed(-1);
     else $fatal(1, "logic bench: no case %s", case_name);
     #2000;
     check(model.assertion_failures == 0,
