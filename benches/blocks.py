@@ -41,6 +41,9 @@ TEMPERATURES = (-40.0, 125.0)
 PFD_ERRORS = (300e-12, -300e-12, 100e-12, -100e-12, 30e-12, -30e-12, 0.0)
 PFD_SPACING = 20e-9
 PFD_FIRST = 40e-9
+# LDET's threshold: windows 10 ps apart each side, then LDET_STEP apart where it turned
+LDET_ERRORS = tuple(side * step * 1e-12 for step in range(30, 131, 10) for side in (1, -1))
+LDET_STEP = 2e-12
 
 # window timing not yet taken from a block run: the plan's figures
 PLAN = {
@@ -48,7 +51,6 @@ PLAN = {
     "timeout_aligned_s": 12e-9,
     "timeout_acq_s": 5e-9,
     "timeout_lock_extra_s": 100e-12,
-    "ldet_threshold_s": 60e-12,
 }
 
 CONTROL = [".control", "set num_threads=1"]
@@ -593,8 +595,8 @@ def preset_runs(env, library, ring, workdir):
 
 
 # detector and pump
-def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
-    """Charge into VCTRL for each window error in PFD_ERRORS, detector and pump together."""
+def detector_deck(env, library, ring, band, vctrl, errors, name, workdir):
+    """Detector and pump with one window for each error (s); times, VCTRL and LDET of the run."""
     vdd = float(env["SIGNOFF_VDD"])
     edge = 60e-12
     width = 300e-12
@@ -615,9 +617,9 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
                        (start + length - edge / 2, 0.0), (start + length + edge / 2, vdd)]
         return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in points) + ")"
 
-    centres = [PFD_FIRST + k * PFD_SPACING for k in range(len(PFD_ERRORS))]
-    ref_times = [centre - error / 2 for centre, error in zip(centres, PFD_ERRORS)]
-    fb_times = [centre + error / 2 for centre, error in zip(centres, PFD_ERRORS)]
+    centres = window_centres(errors)
+    ref_times = [centre - error / 2 for centre, error in zip(centres, errors)]
+    fb_times = [centre + error / 2 for centre, error in zip(centres, errors)]
     win_times = [centre - 2e-9 for centre in centres]
     lines += [f"vrefn refn 0 {pulses(ref_times, width)}",
               f"vfbn fbn 0 {pulses(fb_times, width)}",
@@ -634,22 +636,80 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
               "xll ldet 0 0 vdd vdd ldet_l sky130_fd_sc_hd__inv_1",
               f".ic v(vctrl)={vctrl:.4f}",
               *CONTROL, "set wr_singlescale", "set wr_vecnames",
-              "save v(vctrl)",
+              "save v(vctrl) v(ldet)",
               f"tran 10p {(centres[-1] + PFD_SPACING / 2) * 1e9:.1f}n 0 10p",
-              "wrdata pfd.dat v(vctrl)", ".endc", ".end", ""]
-    ngspice("\n".join(lines), "pfd_charge", workdir)
+              f"wrdata {name}.dat v(vctrl) v(ldet)", ".endc", ".end", ""]
+    ngspice("\n".join(lines), name, workdir)
+    table = measure.read_table(pathlib.Path(workdir) / f"{name}.dat")
+    return table["time"], table["v(vctrl)"], table["v(ldet)"]
 
-    table = measure.read_table(pathlib.Path(workdir) / "pfd.dat")
-    t, v = table["time"], table["v(vctrl)"]
+
+def window_centres(errors):
+    return [PFD_FIRST + k * PFD_SPACING for k in range(len(errors))]
+
+
+def ldet_levels(t, ldet, errors, vdd):
+    """LDET after each window, read 6 ns past its centre, once both flip-flops have taken it."""
+    return [float(measure.np.interp(centre + 6e-9, t, ldet)) > vdd / 2 for centre in window_centres(errors)]
+
+
+def ldet_bracket(errors, levels, side):
+    """(largest |e| with LDET low, smallest |e| with LDET high) on one side (+1: REF leads).
+
+    LDET must be low at every error under the first high one, and high at every error past it.
+    """
+    points = sorted((abs(error), level) for error, level in zip(errors, levels) if error * side > 0)
+    low = [error for error, level in points if not level]
+    high = [error for error, level in points if level]
+    name = "REF leading" if side > 0 else "REF lagging"
+    if not low or not high:
+        fail(f"LDET's threshold with {name} is not inside the windows' errors "
+             f"({len(low)} low, {len(high)} high)")
+    if max(low) > min(high):
+        fail(f"LDET with {name} is high at {min(high) * 1e12:.1f} ps and low at {max(low) * 1e12:.1f} ps")
+    return max(low), min(high)
+
+
+def ldet_refine(brackets, step=LDET_STEP):
+    """Errors inside each side's bracket, `step` apart, for the second run."""
+    errors = []
+    for side, (low, high) in zip((1, -1), brackets):
+        count = max(1, int(round((high - low) / step)) - 1)
+        errors += [side * (low + (high - low) * k / (count + 1)) for k in range(1, count + 1)]
+    return errors
+
+
+def ldet_threshold(errors, levels):
+    """LDET's threshold (s) with REF leading and lagging, each the middle of its last bracket."""
+    return tuple(0.5 * sum(ldet_bracket(errors, levels, side)) for side in (1, -1))
+
+
+def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
+    """Charge into VCTRL for each window error in PFD_ERRORS, and LDET's threshold on each side.
+
+    The first run holds PFD_ERRORS and LDET_ERRORS. The second puts windows LDET_STEP apart
+    inside the errors where LDET turned on each side, and the threshold is the middle of the
+    bracket the two runs leave.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    errors = list(PFD_ERRORS) + list(LDET_ERRORS)
+    t, v, ldet = detector_deck(env, library, ring, band, vctrl, errors, "pfd_charge", workdir)
+
     # the pump's own leakage between windows is taken off at its rate just before each
     charges = []
-    for centre in centres:
+    for centre in window_centres(PFD_ERRORS):
         early = float(measure.np.interp(centre - 9e-9, t, v))
         before = float(measure.np.interp(centre - 3e-9, t, v))
         after = float(measure.np.interp(centre + 6e-9, t, v))
         drift = (before - early) / 6e-9
         charges.append((after - before - drift * 9e-9) * c_loop)
-    return charges
+
+    levels = ldet_levels(t, ldet, errors, vdd)
+    brackets = [ldet_bracket(errors, levels, side) for side in (1, -1)]
+    fine = ldet_refine(brackets)
+    t, _, ldet = detector_deck(env, library, ring, band, vctrl, fine, "pfd_ldet", workdir)
+    lead, lag = ldet_threshold(errors + fine, levels + ldet_levels(t, ldet, fine, vdd))
+    return {"charges": charges, "ldet_threshold_lead_s": lead, "ldet_threshold_lag_s": lag}
 
 
 def detector_fit(errors, charges):
@@ -890,7 +950,8 @@ def characterise(env, workdir, processes=1):
         lock_parts = submit_ring_runs(pool, env, library, ring, lock_runs, "ring_lock", workdir,
                                       max(1, processes - 1))
         results([charge_future] + [future for _, future in lock_parts])
-    charges = charge_future.result()
+    detector = charge_future.result()
+    charges = detector["charges"]
     extra_f = ring_results(lock_parts, len(lock_runs))
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
         curves[band] = sorted(curves[band] + [(vctrl, frequency * core_scale)])
@@ -939,7 +1000,9 @@ def characterise(env, workdir, processes=1):
     params.update({f"preset_v_{code}": value for code, value in enumerate(presets)})
     params.update({"c_loop": c_loop, "preset_tau_s": preset_tau,
                    "pfd_slope_ref_leads": lead, "pfd_slope_ref_lags": lag, "pfd_static_charge": zero,
-                   "pfd_dead_zone_s": dead_zone, "pfd_band": lock_band, "pfd_vctrl": lock_v})
+                   "pfd_dead_zone_s": dead_zone, "pfd_band": lock_band, "pfd_vctrl": lock_v,
+                   "ldet_threshold_lead_s": detector["ldet_threshold_lead_s"],
+                   "ldet_threshold_lag_s": detector["ldet_threshold_lag_s"]})
     params.update(PLAN)
     for n, (band, vlock) in chosen.items():
         params[f"band_n{n}"] = band
@@ -949,5 +1012,5 @@ def characterise(env, workdir, processes=1):
     return params
 
 
-PLAN_NOTE = ("window_end_fraction, timeout_aligned_s, timeout_acq_s, timeout_lock_extra_s and "
-             "ldet_threshold_s are the plan's figures, not block runs")
+PLAN_NOTE = ("window_end_fraction, timeout_aligned_s, timeout_acq_s and timeout_lock_extra_s "
+             "are the plan's figures, not block runs")

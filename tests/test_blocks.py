@@ -299,3 +299,52 @@ def test_band_15_is_checked_against_its_legs():
     current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
     assert current == pytest.approx(0.03 / 1.03, rel=1e-6)
     assert hold == pytest.approx(3e-12)
+
+
+# LDET's threshold
+def ldet_flags(errors, lead=63 * PS, lag=57 * PS):
+    return [error > lead or error < -lag for error in errors]
+
+
+def test_ldet_threshold_on_each_side():
+    errors = list(blocks.LDET_ERRORS)
+    flags = ldet_flags(errors)
+    brackets = [blocks.ldet_bracket(errors, flags, side) for side in (1, -1)]
+    assert brackets == [pytest.approx((60 * PS, 70 * PS)), pytest.approx((50 * PS, 60 * PS))]
+    fine = blocks.ldet_refine(brackets)
+    assert sorted(round(e / PS) for e in fine) == [-58, -56, -54, -52, 62, 64, 66, 68]
+    lead, lag = blocks.ldet_threshold(errors + fine, flags + ldet_flags(fine))
+    assert lead == pytest.approx(63 * PS)
+    assert lag == pytest.approx(57 * PS)
+
+
+def test_ldet_threshold_swapped_sides():
+    errors = list(blocks.LDET_ERRORS)
+    flags = ldet_flags(errors, lead=45 * PS, lag=85 * PS)
+    assert blocks.ldet_threshold(errors, flags) == pytest.approx((45 * PS, 85 * PS))
+
+
+def test_ldet_threshold_needs_both_levels_on_each_side():
+    errors = list(blocks.LDET_ERRORS)
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.ldet_threshold(errors, ldet_flags(errors, lead=200 * PS))
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.ldet_threshold(errors, [True] * len(errors))
+
+
+def test_ldet_threshold_refuses_a_flag_that_turns_back():
+    errors = list(blocks.LDET_ERRORS)
+    flags = ldet_flags(errors)
+    flags[errors.index(100 * PS)] = False
+    with pytest.raises(blocks.CharacterisationError):
+        blocks.ldet_threshold(errors, flags)
+
+
+def test_ldet_levels_read_after_each_window():
+    errors = [50 * PS, -80 * PS, 70 * PS]
+    centres = blocks.window_centres(errors)
+    t = np.linspace(0, centres[-1] + 10e-9, 20001)
+    ldet = np.zeros_like(t)
+    for centre, high in zip(centres, (False, True, True)):
+        ldet[(t > centre + 1e-9) & (t < centre + 15e-9)] = 1.8 if high else 0.0
+    assert blocks.ldet_levels(t, ldet, errors, 1.8) == [False, True, True]

@@ -42,7 +42,8 @@ def linear_params(gain=0.7, detector=120e-6, c_loop=10e-12, hold_leak=0.0, stati
                    "pfd_slope_ref_leads": -detector, "pfd_slope_ref_lags": -detector,
                    "pfd_static_charge": static, "pfd_dead_zone_s": 0.0, "pfd_band": 7, "pfd_vctrl": 0.9,
                    "window_end_fraction": 0.25, "timeout_aligned_s": 12e-9, "timeout_acq_s": 5e-9,
-                   "timeout_lock_extra_s": 100e-12, "ldet_threshold_s": 60e-12})
+                   "timeout_lock_extra_s": 100e-12, "ldet_threshold_lead_s": 60e-12,
+                   "ldet_threshold_lag_s": 60e-12})
     for n in range(12, 19):
         params[f"band_n{n}"] = 7
         vlock = 0.9 + (1 - n * F_REF / 800e6) / gain
