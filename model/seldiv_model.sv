@@ -82,7 +82,9 @@ module seldiv_model (
       count = count + 1;
       if (count >= n) count = 0;
     end
-    div = rst_n && count >= n / 2;
+    // DIV is bit 3 of the circuit's counter, which counts to N - 2 and is cleared over the last
+    // edge, so it is high for counts 8 to N - 2, and never past 15.
+    div = rst_n && count >= 8 && count <= n - 2 && count <= 15;
   end
 
   always @(negedge x3) begin
