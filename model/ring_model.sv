@@ -17,6 +17,10 @@ module ring_model (
   real f_table [0:15][0:POINTS-1];
   real vdd, temp_nominal, supply_lo, supply_hi, scale_supply_lo, scale_supply_hi;
   real temp_lo, temp_hi, scale_temp_lo, scale_temp_hi;
+  // Above turn_v a band's table stops falling, where the loop's feedback would reverse, so VCTRL
+  // entering it is an assertion rather than a lock point.
+  real turn_v [0:15];
+  logic above_turn;
 
   function automatic real tuning(input real v, input int b);
     int n = points[b];
@@ -68,6 +72,9 @@ module ring_model (
         f_table[b][i] = get($sformatf("ring_f_b%0d_%0d", b, i));
         if (i > 0 && v_table[b][i] <= v_table[b][i-1]) $fatal(1, "model: ring_v_b%0d not rising", b);
       end
+      turn_v[b] = 1e9;
+      for (int i = points[b] - 1; i > 0; i--)
+        if (f_table[b][i] >= f_table[b][i-1]) turn_v[b] = v_table[b][i-1];
     end
   end
 
@@ -77,7 +84,14 @@ module ring_model (
     #1 x3 = 1'b1;
   end
 
+  initial above_turn = 0;
+
   always @(m) begin
+    if (!$isunknown(band) && $realtime > 0) begin
+      if (vctrl > turn_v[band] && !above_turn)
+        fail($realtime, $sformatf("VCTRL %0.3f V above band %0d's turn at %0.3f V", vctrl, band, turn_v[band]));
+      above_turn = vctrl > turn_v[band];
+    end
     f_ring = frequency(vctrl, band);
     x3 <= #(0.5e12 / f_ring) ~m;
   end
