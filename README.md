@@ -112,7 +112,8 @@ aligned window waits at least 12.2 ns for the reference (seldiv bench).
 The logic (`rtl/`, top `thorn_logic`) runs on the reference until the reference is lost, and on
 DIV from then until a new search starts. It finds the band and the preset code by counting DIV
 with the ring free, starts edge replacement from that code, and declares lock once LDET has
-stayed low for 32 periods in a row. While locked it trims the static offset on SIGN. When the
+stayed low for 32 periods in a row. While locked it trims the static offset on SIGN, and it
+starts that trim in ACQUIRE already when the offset alone keeps LDET high. When the
 reference stops, LOS rises, the codes freeze and the logic clock moves to DIV. Once the
 reference has been back and steady for 64 periods, the logic searches again and relocks.
 
@@ -125,7 +126,7 @@ then starts 2.19% fast (logic bench, model, tt parameters).
 |---|---|---|---|---|---|---|---|
 | RESET/BIAS | 0 | 0 | 0 | 0 | on, mid | 0 | 64 REF periods after reset, with auto set |
 | SEARCH | 1 | 0 | 0 | 0 | on, the code under trial | 0 | search done: ACQUIRE; no code reaches M + 2: CAL_FAIL; LOS: HOLD |
-| ACQUIRE | 2 | 1 | 1 | 1 | searched code for 2 periods, then off | 1 | LDET low 32 periods in a row: LOCKED; 5000 periods: CAL_FAIL; LOS: HOLD |
+| ACQUIRE | 2 | 1 | 1 | 1 | searched code for 2 periods, then off; trim loop on once LDET and SIGN have held for 128 periods | 1 | LDET low 32 periods in a row: LOCKED; 5000 periods: CAL_FAIL; LOS: HOLD |
 | LOCKED | 3 | 1 | 0 | 1 | off; trim loop on | 0 | LDET high in 16 of the last 32 periods: SEARCH; LOS: HOLD |
 | HOLD | 4 | 0 | 0 | 0 | off, then mid after 500 DIV periods (10 us) | 1 | REF back for 64 edges within 1:4 to 4:1 of DIV: SEARCH |
 | CAL_FAIL | 5 | 0 | 0 | 0 | on, mid | 0 | a register write, or reset |
@@ -143,6 +144,16 @@ The trim loop moves TRIM one step against the majority of SIGN over 16 periods. 
 decisions doubles each time the steps change direction, up to 128 periods, because at a fixed 16
 periods the loop cycled through the detector's dead zone.
 
+A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods, so it would
+sit in ACQUIRE until CAL_FAIL. We therefore let the trim loop start in ACQUIRE once LDET has been
+high with SIGN unchanged for 128 periods in a row. By then the pull-in is long over (it takes
+about 40 periods at the searched bands' alpha), and what is left is a static error of one sign.
+The trim walks the error inside LDET's threshold, LOCKED follows 32 periods later, and the trim
+carries on across the change of state without restarting its count or its wait. For example, a
+part that settles 15 ps past the threshold (+86 ps with REF leading) locks 20 us after reset at
+TRIM = -26 and trims to within 1.2 ps (logic bench, case `untrimmed_lead`, tt parameters). The
+5000-period CAL_FAIL still holds, so a loop that cannot reach its frequency at all still fails.
+
 LOS is decided on DIV from a 5-bit Gray count of REF edges sampled on both edges of DIV. Armed in
 ACQUIRE and LOCKED, it rises after two windows in a row with MISS, after 1.5 DIV periods with no
 REF edge, or after one such period once a MISS has come. In SEARCH a watchdog raises it after 16
@@ -155,7 +166,7 @@ quiet DIV periods.
 | rst_n | in | async | reset, active low |
 | miss | in | DIV | the last window ended with no REF edge |
 | sign | in | pfd | retimed sign, 1 when REF led |
-| ldet | in | pfd | 1 when the last window's error was over about 60 ps |
+| ldet | in | pfd | 1 when the last window's error was past LDET's threshold (71 ps with REF leading, 61 ps lagging; tt, block characterisation) |
 | addr[2:0], wdata[7:0], we | in | REF | register bus |
 | rdata[7:0] | out | REF | read data, from addr |
 | band, nsel, trim, inj_en, acq, cp_en, preset_en, preset, hold, seldiv_rst_n | out | logic clock, falling edge | analog codes and controls (trim two's complement, positive slows the ring) |
@@ -198,8 +209,15 @@ and temperature. The detector and pump put a charge q0 + g(e - zone) on VCTRL ea
 the pump's leakage and the trim DAC's current in HOLD. VCTRL's capacitance is the pump's capacitor
 plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt; block characterisation, schematic). The model
 asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
-period, that the reference never comes more than 0.1 T ahead of x3's own edge, and that N is in
-range.
+period, that the reference never comes more than 0.1 T ahead of x3's own edge, that N is in
+range, and that VCTRL never goes above the point where a band's tuning table stops falling. Past
+that point the ring speeds up again as VCTRL rises, so the loop's feedback would reverse.
+
+DIV follows the divider's bit 3, which is high for counts 8 to N - 2 (3 of 12 at N = 12, 8 of 18
+at N = 18). LDET flags a window whose error is past its threshold, taken on each side from the
+detector-and-pump deck at the corner: windows 10 ps apart from 40 to 90 ps, then 2 ps apart where
+LDET turned. At tt this gives 71 ps with REF leading and 61 ps with REF lagging (band 4, VCTRL
+0.926 V, schematic).
 
 Its parameters come from `benches/blocks.py` at the same corner, in the same run as the bench
 that uses them, written as a `name = value` file. `model/params_tt.txt` is such a file, written
