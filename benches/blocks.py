@@ -41,8 +41,8 @@ TEMPERATURES = (-40.0, 125.0)
 PFD_ERRORS = (300e-12, -300e-12, 100e-12, -100e-12, 30e-12, -30e-12, 0.0)
 PFD_SPACING = 20e-9
 PFD_FIRST = 40e-9
-# LDET's threshold: windows 10 ps apart each side, then LDET_STEP apart where it turned
-LDET_ERRORS = tuple(side * step * 1e-12 for step in range(30, 131, 10) for side in (1, -1))
+# LDET's threshold: windows 10 ps apart on each side, then LDET_STEP apart where it turned
+LDET_ERRORS = tuple(side * step * 1e-12 for side in (1, -1) for step in range(40, 91, 10))
 LDET_STEP = 2e-12
 
 # window timing not yet taken from a block run: the plan's figures
@@ -687,13 +687,11 @@ def ldet_threshold(errors, levels):
 def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
     """Charge into VCTRL for each window error in PFD_ERRORS, and LDET's threshold on each side.
 
-    The first run holds PFD_ERRORS and LDET_ERRORS. The second puts windows LDET_STEP apart
-    inside the errors where LDET turned on each side, and the threshold is the middle of the
-    bracket the two runs leave.
+    LDET is read in decks of its own, one for each side, first at LDET_ERRORS and then LDET_STEP
+    apart inside the errors where it turned. The threshold is the middle of the bracket left.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    errors = list(PFD_ERRORS) + list(LDET_ERRORS)
-    t, v, ldet = detector_deck(env, library, ring, band, vctrl, errors, "pfd_charge", workdir)
+    t, v, _ = detector_deck(env, library, ring, band, vctrl, PFD_ERRORS, "pfd_charge", workdir)
 
     # the pump's own leakage between windows is taken off at its rate just before each
     charges = []
@@ -704,11 +702,24 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
         drift = (before - early) / 6e-9
         charges.append((after - before - drift * 9e-9) * c_loop)
 
-    levels = ldet_levels(t, ldet, errors, vdd)
-    brackets = [ldet_bracket(errors, levels, side) for side in (1, -1)]
+    # A deck holding every LDET window after the charge windows stopped on a time step too small
+    # at 503 ns (tt), so each side has short decks of its own.
+    def levels(errors, name):
+        t, _, ldet = detector_deck(env, library, ring, band, vctrl, errors, name, workdir)
+        return ldet_levels(t, ldet, errors, vdd)
+
+    errors, found = [], []
+    for side, name in ((1, "lead"), (-1, "lag")):
+        coarse = [error for error in LDET_ERRORS if error * side > 0]
+        errors += coarse
+        found += levels(coarse, f"pfd_ldet_{name}")
+    brackets = [ldet_bracket(errors, found, side) for side in (1, -1)]
     fine = ldet_refine(brackets)
-    t, _, ldet = detector_deck(env, library, ring, band, vctrl, fine, "pfd_ldet", workdir)
-    lead, lag = ldet_threshold(errors + fine, levels + ldet_levels(t, ldet, fine, vdd))
+    for side, name in ((1, "lead"), (-1, "lag")):
+        near = [error for error in fine if error * side > 0]
+        errors += near
+        found += levels(near, f"pfd_ldet_{name}_fine")
+    lead, lag = ldet_threshold(errors, found)
     return {"charges": charges, "ldet_threshold_lead_s": lead, "ldet_threshold_lag_s": lag}
 
 

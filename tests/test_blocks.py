@@ -335,7 +335,7 @@ def test_ldet_threshold_needs_both_levels_on_each_side():
 def test_ldet_threshold_refuses_a_flag_that_turns_back():
     errors = list(blocks.LDET_ERRORS)
     flags = ldet_flags(errors)
-    flags[errors.index(100 * PS)] = False
+    flags[errors.index(90 * PS)] = False
     with pytest.raises(blocks.CharacterisationError):
         blocks.ldet_threshold(errors, flags)
 
