@@ -154,6 +154,30 @@ def test_step_response_reports_a_broken_assertion(tmp_path):
         model.step_response(params, -900 * PS, 4, 5, tmp_path)
 
 
+def turned_params(turn_v):
+    """Every band falls as linear_params's up to turn_v and rises again above it."""
+    params = linear_params()
+    for band in range(16):
+        f_turn = 800e6 * (1 - 0.7 * (turn_v - 0.9))
+        points = [(0.35, 800e6 * (1 - 0.7 * (0.35 - 0.9))), (turn_v, f_turn), (1.45, f_turn * 1.1)]
+        params[f"ring_points_b{band}"] = len(points)
+        for index, (v, f) in enumerate(points):
+            params[f"ring_v_b{band}_{index}"] = v
+            params[f"ring_f_b{band}_{index}"] = f
+    return params
+
+
+def test_vctrl_above_a_turned_curve_is_an_assertion(tmp_path):
+    # the run starts at 0.9 V, above the turn at 0.85 V
+    with pytest.raises(model.ModelError, match="turn at 0.850 V"):
+        model.step_response(turned_params(0.85), -100 * PS, 4, 5, tmp_path)
+
+
+def test_a_turn_the_loop_never_reaches_is_no_assertion(tmp_path):
+    errors = model.step_response(turned_params(1.3), -100 * PS, 4, 12, tmp_path)
+    assert abs(errors[-1]) < abs(errors[0])
+
+
 def drift_end(tmp_path, hold_leak):
     params = linear_params(hold_leak=hold_leak)
     path = model.params_file(params, tmp_path)
