@@ -11,8 +11,9 @@ compliance part of the failure goes away once the model takes the measured span.
 compliance widened in a scratch copy of the parameters the lock is still lost, because the trim
 loop reads the ramp's tracking lag as a static offset. Over the first 100 us it walks TRIM from -16
 to -22, and at the turn those six extra codes (about 60 nA sinking) add to the new lag of the
-other sign, so the error passes -60 ps within 1.2 us. With the trim frozen after lock, the same
-scratch run passes the whole ramp (error +19 ps before the turn, about -48 ps after it).
+other sign, so the error passes -60 ps within 1.2 us. With TRIM forced to stay at its
+code from 40 us on, the same scratch run of `ramp_n12` passes the whole ramp, with the error at
++19 ps before the turn and down to -50.1 ps in the 12 us after it (`ramp_n18` was not rerun so).
 
 This is not mended yet. The trim must keep following a slow drift of the offset with temperature,
 so a fix has to tell a tracking lag from an offset, for example by stepping far slower than the
