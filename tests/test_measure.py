@@ -188,6 +188,78 @@ def test_window_errors_overlapping_windows():
         measure.window_errors([5 * NS], [6 * NS], [0.0, 2 * NS], [10 * NS, 12 * NS])
 
 
+# output_errors and detector_offset
+def replaced_ring(errors, n=16, period=1.25 * NS, drift=0.0):
+    """Output rises of a ring whose edge k of each window comes from the reference.
+
+    Each window's replaced edge sits errors[k] ahead of where the ring's own edge would have
+    been, and the ring runs on from it. drift lengthens every period by that much per edge.
+    """
+    edges, opens, closes = [], [], []
+    t = 10 * NS
+    for error in [0.0] + list(errors):
+        replaced = t - error
+        opens.append(replaced - 300 * PS)
+        closes.append(replaced + 200 * PS)
+        edges.append(replaced)
+        t, step = replaced, period
+        for _ in range(n):
+            t += step
+            step += drift
+            edges.append(t)
+        edges.pop()
+    return np.array(edges), np.array(opens), np.array(closes)
+
+
+def test_output_errors_known_answer():
+    edges, opens, closes = replaced_ring([40 * PS, -25 * PS, 7 * PS])
+    e = measure.output_errors(edges, opens, closes)
+    assert e.size == 4 and math.isnan(e[0])
+    np.testing.assert_allclose(e[1:], [40 * PS, -25 * PS, 7 * PS], atol=0.01 * PS)
+
+
+def test_output_errors_fit_through_jitter():
+    edges, opens, closes = replaced_ring([-60 * PS], period=1.11 * NS)
+    shaken = edges.copy()
+    own = (edges > closes[0]) & (edges < opens[1])
+    shaken[own] += np.where(np.arange(edges.size)[own] % 2, 4 * PS, -4 * PS)
+    e = measure.output_errors(shaken, opens, closes)
+    assert e[1] == pytest.approx(-60 * PS, abs=1.5 * PS)
+
+
+def test_output_errors_missing_edges_give_nan():
+    edges, opens, closes = replaced_ring([40 * PS, 40 * PS])
+    gone = edges[(edges < opens[1]) | (edges > closes[1] + 1 * NS)]
+    e = measure.output_errors(gone, opens, closes)
+    assert math.isnan(e[1])
+    few = measure.output_errors(edges, opens, closes, min_edges=20)
+    assert np.all(np.isnan(few))
+
+
+def test_output_errors_reject_garbled_input():
+    edges, opens, closes = replaced_ring([40 * PS])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.output_errors(np.append(edges, np.nan), opens, closes)
+    with pytest.raises(ValueError, match="opens again"):
+        measure.output_errors(edges, [0.0, 1 * NS], [5 * NS, 6 * NS])
+    with pytest.raises(ValueError, match="one-dimensional"):
+        measure.output_errors(edges.reshape(1, -1), opens, closes)
+    with pytest.raises(ValueError, match="2 or more"):
+        measure.output_errors(edges, opens, closes, min_edges=1)
+
+
+def test_detector_offset():
+    detector = [900 * PS, 12 * PS, 20 * PS]
+    output = [np.nan, 2 * PS, -10 * PS]
+    assert measure.detector_offset(detector, output, 2) == pytest.approx(20 * PS)
+    assert measure.detector_offset(output, detector, 2) == pytest.approx(-20 * PS)
+    with pytest.raises(ValueError, match="only 3"):
+        measure.detector_offset(detector, output, 4)
+    with pytest.raises(ValueError, match="no detector or output"):
+        measure.detector_offset(detector, output, 3)
+    with pytest.raises(ValueError, match="against"):
+        measure.detector_offset(detector, output[1:], 2)
+
 # lock_error
 def test_lock_error_worst_of_tail():
     assert measure.lock_error([-900 * PS, 5 * PS, -8 * PS], 2) == pytest.approx(8 * PS)

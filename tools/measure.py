@@ -233,6 +233,72 @@ def window_errors(t_ref, t_fb, t_win_rise, t_win_fall):
     return np.array(errors, dtype=float)
 
 
+def output_errors(t_out, t_win_rise, t_win_fall, min_edges=3, late=0.5e-9):
+    """Error of each window's replaced edge as the mux output carries it.
+
+    The ring's own rising edges at the output since the previous window's replaced edge are fitted
+    with a straight line over their index and extrapolated one period on, to where the ring's own
+    edge would have been. The error is that point minus the replaced edge, the sign of
+    window_errors (positive when the reference leads). The first window, and any window without
+    a replaced edge or with fewer than min_edges own edges before it, gives NaN. The replaced edge
+    is the output's first rise after the window opens and at most late after it closes, because
+    the output follows the mux inputs by the mux's delay.
+    """
+    edges = _edge_times(t_out, "t_out")
+    rises = _edge_times(t_win_rise, "t_win_rise")
+    falls = _edge_times(t_win_fall, "t_win_fall")
+    min_edges = _count(min_edges, "min_edges")
+    late = _positive(late, "late")
+    if min_edges < 2:
+        raise ValueError(f"a line needs 2 or more edges, got min_edges = {min_edges}")
+
+    replaced = []
+    for k, opened in enumerate(rises):
+        later = falls[falls > opened]
+        if later.size == 0:
+            break
+        following = rises[k + 1] if k + 1 < rises.size else math.inf
+        if following < later[0]:
+            raise ValueError(
+                f"window opened at {opened:.6e} s opens again at {following:.6e} s "
+                f"before it closes at {later[0]:.6e} s"
+            )
+        inside = edges[(edges >= opened) & (edges < min(following, later[0] + late))]
+        replaced.append(inside[0] if inside.size else math.nan)
+
+    errors = []
+    for k, edge in enumerate(replaced):
+        previous = replaced[k - 1] if k else math.nan
+        if math.isnan(edge) or math.isnan(previous):
+            errors.append(math.nan)
+            continue
+        own = edges[(edges > previous) & (edges < edge)]
+        if own.size < min_edges:
+            errors.append(math.nan)
+            continue
+        index = np.arange(1, own.size + 1, dtype=float)
+        slope, intercept = np.polyfit(index, own, 1)
+        errors.append(intercept + slope * (own.size + 1) - edge)
+    return np.array(errors, dtype=float)
+
+
+def detector_offset(detector, output, last):
+    """Mean of the detector's own error less the output's over the last windows."""
+    last = _count(last, "last")
+    detector = np.asarray(detector, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if detector.ndim != 1 or output.ndim != 1:
+        raise ValueError("the errors must be one-dimensional arrays")
+    if detector.size != output.size:
+        raise ValueError(f"{detector.size} detector errors against {output.size} output errors")
+    if detector.size < last:
+        raise ValueError(f"{last} windows asked for but only {detector.size} measured")
+    tail = detector[-last:] - output[-last:]
+    missing = np.flatnonzero(np.isnan(tail))
+    if missing.size:
+        raise ValueError(f"{missing.size} of the last {last} windows have no detector or output error")
+    return float(np.mean(tail))
+
 def lock_error(e, last):
     last = _count(last, "last")
     e = np.asarray(e, dtype=float)
