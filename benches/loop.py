@@ -552,12 +552,18 @@ def pump_at(ctx, library, ring, band, vctrl):
 LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
               "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
+# The mux output and the detector's inputs. The behavioural ring has no MP or MN, so only runs on
+# the transistor ring save them.
+OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.refw)", "v(xcore.fbw)"]
+
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     t_stop = T_FIRST_REF + PERIODS[run] / FREF + 6e-9
+    transistor_ring = pathlib.Path(ring) == ROOT / "spice" / "ring.spice"
+    saves = LOOP_SAVES + (OUTPUT_SAVES if transistor_ring else [])
     deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
                      t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
-                     saves=LOOP_SAVES, data=f"{run}.dat")
+                     saves=saves, data=f"{run}.dat")
     ngspice(deck, run, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{run}.dat")
     t = table["time"]
@@ -582,6 +588,18 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     wave.update(t_fb=t_fb, t_open=t_open,
                 errors=measure.window_errors(t_ref, t_fb, t_open, t_close))
     ctx.figure(run, "windows", len(wave["errors"]), 0)
+
+    # error at the mux output and the detector's own view of it
+    if transistor_ring:
+        out = table["v(xcore.xring.mp)"] - table["v(xcore.xring.mn)"]
+        t_refw = measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise")
+        t_fbw = measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise")
+        try:
+            wave["output_errors"] = measure.output_errors(measure.crossings(t, out, 0.0, "rise"),
+                                                          t_open, t_close)
+            wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
+        except ValueError as problem:
+            fail(f"{run}: output or detector error not measured: {problem}")
     return wave
 
 
@@ -717,6 +735,19 @@ def settling_figures(ctx, wave, slows_with_vctrl):
         ctx.note(run, "settled_error_ps not measured: the last five windows are not all complete")
 
 
+def output_figures(ctx, run, wave):
+    """The error the output carries, which the rows judge, and the detector's zero against it."""
+    if "output_errors" not in wave:
+        fail(f"{run}: no mux output saved, so the output's error is not measured")
+    output = wave["output_errors"][1:]
+    ctx.measured(run, "lock_error_ps", lambda: measure.lock_error(output, 10) * 1e12)
+    tail = output[-10:]
+    if tail.size == 10 and np.all(np.isfinite(tail)):
+        ctx.figure(run, "static_output_ps", float(np.mean(tail)) * 1e12, 1)
+    ctx.measured(run, "detector_offset_ps", lambda: measure.detector_offset(
+        wave["detector_errors"][1:], output, 10) * 1e12, 1)
+
+
 def lock_figures(ctx, wave, slows_with_vctrl):
     run = "lock"
     errors = wave["errors"][1:]
@@ -725,7 +756,7 @@ def lock_figures(ctx, wave, slows_with_vctrl):
         ctx.figure(run, "first_error_ps", errors[0] * 1e12, 1)
         if abs(errors[0]) >= 10e-12:
             ctx.note(run, "the first error is 10 ps or more, so the run does not start in lock")
-    ctx.measured(run, "lock_error_ps", lambda: measure.lock_error(errors, 10) * 1e12)
+    output_figures(ctx, run, wave)
     tail = errors[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):
         ctx.figure(run, "static_mux_ps", float(np.mean(tail)) * 1e12, 1)
