@@ -479,12 +479,12 @@ C {devices/lab_pin.sym} 1200 4520 0 0 {name=l285 sig_type=std_logic lab=AW}
 C {devices/lab_pin.sym} 1320 4500 0 1 {name=l286 sig_type=std_logic lab=WGB}
 T {pump gate, high outside the window and in the aligned one} 1200 4560 0 0 0.18 0.18 {}
 C {sky130_stdcells/nor2_1.sym} 1680 4500 0 0 {name=XRW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=RQN}
+C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=SRL}
 C {devices/lab_pin.sym} 1620 4520 0 0 {name=l288 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1740 4500 0 1 {name=l289 sig_type=std_logic lab=REFW}
-T {REFW and FBW: one gate type, one load, each from its mux replica} 1620 4560 0 0 0.18 0.18 {}
+T {REFW and FBW: one gate type, one load, taken from the senses so that both edges reach the detector well before SEL falls} 1620 4560 0 0 0.18 0.18 {}
 C {sky130_stdcells/nor2_1.sym} 2100 4500 0 0 {name=XFW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=FQN}
+C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=S3L}
 C {devices/lab_pin.sym} 2040 4520 0 0 {name=l291 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 2160 4500 0 1 {name=l292 sig_type=std_logic lab=FBW}
 C {devices/capa.sym} 0 4800 0 0 {name=CW5 m=1 value=3f}
@@ -507,248 +507,3 @@ C {devices/capa.sym} 1680 4800 0 0 {name=CW9 m=1 value=2f}
 C {devices/lab_pin.sym} 1680 4770 0 0 {name=l301 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1680 4830 0 0 {name=l302 sig_type=std_logic lab=VSS}
 T {est. wire load: 15 um met1 at 0.12 fF/um} 1620 4860 0 0 0.18 0.18 {}
-T {mux replicas for the detector} -60 5040 0 0 0.25 0.25 {}
-T {One quarter-scale copy of rmux's input stage for each mux input, built as the mux acts on it: the selected stacks with their enables on, the deselected stacks' enable devices off on Q, the keeper and the output inverters. The Q node that follows the P input feeds FBW and REFW, so the detector switches where the mux does for either input's swing and common mode} -60 5080 0 0 0.18 0.18 {}
-T {We tap Q and not the output to save the inverter's delay in the window. The output inverters stay as Q's gate load, and the replicas differ only in their input, so their delay cancels in REFW - FBW} -60 5160 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5300 0 0 {name=MFDNP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5270 0 1 {name=l_MFDNP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 5300 0 0 {name=l_MFDNP_2 sig_type=std_logic lab=X3P}
-C {devices/lab_pin.sym} 20 5330 0 1 {name=l_MFDNP_3 sig_type=std_logic lab=FXN}
-C {devices/lab_pin.sym} 20 5300 0 1 {name=l_MFDNP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5500 0 0 {name=MFENP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5470 0 1 {name=l_MFENP_1 sig_type=std_logic lab=FXN}
-C {devices/lab_pin.sym} -20 5500 0 0 {name=l_MFENP_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 5530 0 1 {name=l_MFENP_3 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 20 5500 0 1 {name=l_MFENP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5700 0 0 {name=MFENN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5670 0 1 {name=l_MFENN_1 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} -20 5700 0 0 {name=l_MFENN_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 5730 0 1 {name=l_MFENN_3 sig_type=std_logic lab=FYN}
-C {devices/lab_pin.sym} 20 5700 0 1 {name=l_MFENN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5900 0 0 {name=MFDNN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5870 0 1 {name=l_MFDNN_1 sig_type=std_logic lab=FYN}
-C {devices/lab_pin.sym} -20 5900 0 0 {name=l_MFDNN_2 sig_type=std_logic lab=X3P}
-C {devices/lab_pin.sym} 20 5930 0 1 {name=l_MFDNN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 5900 0 1 {name=l_MFDNN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 5500 0 0 {name=MFONP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5470 0 1 {name=l_MFONP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 5500 0 0 {name=l_MFONP_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 5530 0 1 {name=l_MFONP_3 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 270 5500 0 1 {name=l_MFONP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 5700 0 0 {name=MFONN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5670 0 1 {name=l_MFONN_1 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 230 5700 0 0 {name=l_MFONN_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 5730 0 1 {name=l_MFONN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 5700 0 1 {name=l_MFONN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 5500 0 0 {name=MFINP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 5470 0 1 {name=l_MFINP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 530 5500 0 0 {name=l_MFINP_2 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 570 5530 0 1 {name=l_MFINP_3 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 570 5500 0 1 {name=l_MFINP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 550 5700 0 0 {name=MFINN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 5670 0 1 {name=l_MFINN_1 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 530 5700 0 0 {name=l_MFINN_2 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 570 5730 0 1 {name=l_MFINN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 5700 0 1 {name=l_MFINN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 850 5500 0 0 {name=MFKNP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 5470 0 1 {name=l_MFKNP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 830 5500 0 0 {name=l_MFKNP_2 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 870 5530 0 1 {name=l_MFKNP_3 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 870 5500 0 1 {name=l_MFKNP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 850 5700 0 0 {name=MFKNN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 5670 0 1 {name=l_MFKNN_1 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 830 5700 0 0 {name=l_MFKNN_2 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 870 5730 0 1 {name=l_MFKNN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 870 5700 0 1 {name=l_MFKNN_4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 5600 0 0 {name=CFQN m=1 value=0.5f}
-C {devices/lab_pin.sym} 1100 5570 0 0 {name=l_CFQN_1 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1100 5630 0 0 {name=l_CFQN_2 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 5900 0 0 {name=CFON m=1 value=18f}
-C {devices/lab_pin.sym} 1100 5870 0 0 {name=l_CFON_1 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 1100 5930 0 0 {name=l_CFON_2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 5300 0 0 {name=MFDPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 5270 0 1 {name=l_MFDPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 5300 0 0 {name=l_MFDPP_2 sig_type=std_logic lab=X3N}
-C {devices/lab_pin.sym} 1520 5330 0 1 {name=l_MFDPP_3 sig_type=std_logic lab=FXP}
-C {devices/lab_pin.sym} 1520 5300 0 1 {name=l_MFDPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 5500 0 0 {name=MFEPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 5470 0 1 {name=l_MFEPP_1 sig_type=std_logic lab=FXP}
-C {devices/lab_pin.sym} 1480 5500 0 0 {name=l_MFEPP_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 5530 0 1 {name=l_MFEPP_3 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1520 5500 0 1 {name=l_MFEPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 5700 0 0 {name=MFEPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 5670 0 1 {name=l_MFEPN_1 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1480 5700 0 0 {name=l_MFEPN_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 5730 0 1 {name=l_MFEPN_3 sig_type=std_logic lab=FYP}
-C {devices/lab_pin.sym} 1520 5700 0 1 {name=l_MFEPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 5900 0 0 {name=MFDPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 5870 0 1 {name=l_MFDPN_1 sig_type=std_logic lab=FYP}
-C {devices/lab_pin.sym} 1480 5900 0 0 {name=l_MFDPN_2 sig_type=std_logic lab=X3N}
-C {devices/lab_pin.sym} 1520 5930 0 1 {name=l_MFDPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 5900 0 1 {name=l_MFDPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 5500 0 0 {name=MFOPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 5470 0 1 {name=l_MFOPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1730 5500 0 0 {name=l_MFOPP_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1770 5530 0 1 {name=l_MFOPP_3 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1770 5500 0 1 {name=l_MFOPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 5700 0 0 {name=MFOPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 5670 0 1 {name=l_MFOPN_1 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1730 5700 0 0 {name=l_MFOPN_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1770 5730 0 1 {name=l_MFOPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1770 5700 0 1 {name=l_MFOPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 5500 0 0 {name=MFIPP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 5470 0 1 {name=l_MFIPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2030 5500 0 0 {name=l_MFIPP_2 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2070 5530 0 1 {name=l_MFIPP_3 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2070 5500 0 1 {name=l_MFIPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 5700 0 0 {name=MFIPN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 5670 0 1 {name=l_MFIPN_1 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2030 5700 0 0 {name=l_MFIPN_2 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2070 5730 0 1 {name=l_MFIPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2070 5700 0 1 {name=l_MFIPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 5500 0 0 {name=MFKPP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2370 5470 0 1 {name=l_MFKPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2330 5500 0 0 {name=l_MFKPP_2 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 2370 5530 0 1 {name=l_MFKPP_3 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2370 5500 0 1 {name=l_MFKPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 5700 0 0 {name=MFKPN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2370 5670 0 1 {name=l_MFKPN_1 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2330 5700 0 0 {name=l_MFKPN_2 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 2370 5730 0 1 {name=l_MFKPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2370 5700 0 1 {name=l_MFKPN_4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 5600 0 0 {name=CFQP m=1 value=0.5f}
-C {devices/lab_pin.sym} 2600 5570 0 0 {name=l_CFQP_1 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2600 5630 0 0 {name=l_CFQP_2 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 5900 0 0 {name=CFOP m=1 value=18f}
-C {devices/lab_pin.sym} 2600 5870 0 0 {name=l_CFOP_1 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2600 5930 0 0 {name=l_CFOP_2 sig_type=std_logic lab=VSS}
-T {x3 replica (FQN falls as X3P rises)} -60 6000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6200 0 0 {name=MRDNP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6170 0 1 {name=l_MRDNP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 6200 0 0 {name=l_MRDNP_2 sig_type=std_logic lab=RDP}
-C {devices/lab_pin.sym} 20 6230 0 1 {name=l_MRDNP_3 sig_type=std_logic lab=RXN}
-C {devices/lab_pin.sym} 20 6200 0 1 {name=l_MRDNP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6400 0 0 {name=MRENP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6370 0 1 {name=l_MRENP_1 sig_type=std_logic lab=RXN}
-C {devices/lab_pin.sym} -20 6400 0 0 {name=l_MRENP_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 6430 0 1 {name=l_MRENP_3 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 20 6400 0 1 {name=l_MRENP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6600 0 0 {name=MRENN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6570 0 1 {name=l_MRENN_1 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} -20 6600 0 0 {name=l_MRENN_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 6630 0 1 {name=l_MRENN_3 sig_type=std_logic lab=RYN}
-C {devices/lab_pin.sym} 20 6600 0 1 {name=l_MRENN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6800 0 0 {name=MRDNN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6770 0 1 {name=l_MRDNN_1 sig_type=std_logic lab=RYN}
-C {devices/lab_pin.sym} -20 6800 0 0 {name=l_MRDNN_2 sig_type=std_logic lab=RDP}
-C {devices/lab_pin.sym} 20 6830 0 1 {name=l_MRDNN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 6800 0 1 {name=l_MRDNN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 6400 0 0 {name=MRONP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6370 0 1 {name=l_MRONP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 6400 0 0 {name=l_MRONP_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 6430 0 1 {name=l_MRONP_3 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 270 6400 0 1 {name=l_MRONP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 6600 0 0 {name=MRONN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6570 0 1 {name=l_MRONN_1 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 230 6600 0 0 {name=l_MRONN_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 6630 0 1 {name=l_MRONN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 6600 0 1 {name=l_MRONN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 6400 0 0 {name=MRINP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 6370 0 1 {name=l_MRINP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 530 6400 0 0 {name=l_MRINP_2 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 570 6430 0 1 {name=l_MRINP_3 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 570 6400 0 1 {name=l_MRINP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 550 6600 0 0 {name=MRINN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 6570 0 1 {name=l_MRINN_1 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 530 6600 0 0 {name=l_MRINN_2 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 570 6630 0 1 {name=l_MRINN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 6600 0 1 {name=l_MRINN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 850 6400 0 0 {name=MRKNP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 6370 0 1 {name=l_MRKNP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 830 6400 0 0 {name=l_MRKNP_2 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 870 6430 0 1 {name=l_MRKNP_3 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 870 6400 0 1 {name=l_MRKNP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 850 6600 0 0 {name=MRKNN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 870 6570 0 1 {name=l_MRKNN_1 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 830 6600 0 0 {name=l_MRKNN_2 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 870 6630 0 1 {name=l_MRKNN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 870 6600 0 1 {name=l_MRKNN_4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 6500 0 0 {name=CRQN m=1 value=0.5f}
-C {devices/lab_pin.sym} 1100 6470 0 0 {name=l_CRQN_1 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1100 6530 0 0 {name=l_CRQN_2 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 6800 0 0 {name=CRON m=1 value=18f}
-C {devices/lab_pin.sym} 1100 6770 0 0 {name=l_CRON_1 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 1100 6830 0 0 {name=l_CRON_2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 6200 0 0 {name=MRDPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 6170 0 1 {name=l_MRDPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 6200 0 0 {name=l_MRDPP_2 sig_type=std_logic lab=RDN}
-C {devices/lab_pin.sym} 1520 6230 0 1 {name=l_MRDPP_3 sig_type=std_logic lab=RXP}
-C {devices/lab_pin.sym} 1520 6200 0 1 {name=l_MRDPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 6400 0 0 {name=MREPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 6370 0 1 {name=l_MREPP_1 sig_type=std_logic lab=RXP}
-C {devices/lab_pin.sym} 1480 6400 0 0 {name=l_MREPP_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 6430 0 1 {name=l_MREPP_3 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1520 6400 0 1 {name=l_MREPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 6600 0 0 {name=MREPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 6570 0 1 {name=l_MREPN_1 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1480 6600 0 0 {name=l_MREPN_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 6630 0 1 {name=l_MREPN_3 sig_type=std_logic lab=RYP}
-C {devices/lab_pin.sym} 1520 6600 0 1 {name=l_MREPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 6800 0 0 {name=MRDPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 6770 0 1 {name=l_MRDPN_1 sig_type=std_logic lab=RYP}
-C {devices/lab_pin.sym} 1480 6800 0 0 {name=l_MRDPN_2 sig_type=std_logic lab=RDN}
-C {devices/lab_pin.sym} 1520 6830 0 1 {name=l_MRDPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 6800 0 1 {name=l_MRDPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 6400 0 0 {name=MROPP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 6370 0 1 {name=l_MROPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1730 6400 0 0 {name=l_MROPP_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1770 6430 0 1 {name=l_MROPP_3 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1770 6400 0 1 {name=l_MROPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 6600 0 0 {name=MROPN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1770 6570 0 1 {name=l_MROPN_1 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1730 6600 0 0 {name=l_MROPN_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1770 6630 0 1 {name=l_MROPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1770 6600 0 1 {name=l_MROPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 6400 0 0 {name=MRIPP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 6370 0 1 {name=l_MRIPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2030 6400 0 0 {name=l_MRIPP_2 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2070 6430 0 1 {name=l_MRIPP_3 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2070 6400 0 1 {name=l_MRIPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 6600 0 0 {name=MRIPN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 6570 0 1 {name=l_MRIPN_1 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2030 6600 0 0 {name=l_MRIPN_2 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2070 6630 0 1 {name=l_MRIPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2070 6600 0 1 {name=l_MRIPN_4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 6400 0 0 {name=MRKPP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2370 6370 0 1 {name=l_MRKPP_1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2330 6400 0 0 {name=l_MRKPP_2 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 2370 6430 0 1 {name=l_MRKPP_3 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2370 6400 0 1 {name=l_MRKPP_4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 6600 0 0 {name=MRKPN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2370 6570 0 1 {name=l_MRKPN_1 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2330 6600 0 0 {name=l_MRKPN_2 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 2370 6630 0 1 {name=l_MRKPN_3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2370 6600 0 1 {name=l_MRKPN_4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 6500 0 0 {name=CRQP m=1 value=0.5f}
-C {devices/lab_pin.sym} 2600 6470 0 0 {name=l_CRQP_1 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2600 6530 0 0 {name=l_CRQP_2 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 6800 0 0 {name=CROP m=1 value=18f}
-C {devices/lab_pin.sym} 2600 6770 0 0 {name=l_CROP_1 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2600 6830 0 0 {name=l_CROP_2 sig_type=std_logic lab=VSS}
-T {REFD replica (RQN falls as RDP rises)} -60 6900 0 0 0.18 0.18 {}
-T {est. wire load: 4 um met1 at 0.12 fF/um} 1040 5900 0 0 0.18 0.18 {}
-T {stands for a quarter of OUTP's load (stage 1 inputs, stage 2 FF inputs, 60 um met2)} 1040 6260 0 0 0.18 0.18 {}
-T {deselected stack's enable, held off} 250 5260 0 0 0.18 0.18 {}
-T {rmux's inverter / 4} 550 5260 0 0 0.18 0.18 {}
-T {keeper / 4. The nMOS is at minimum width, so L = 0.25 stands for the quarter width} 850 5260 0 0 0.18 0.18 {}
-T {stacks: rmux / 4 (about 7 fF on each mux input net)} 0 5240 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 3000 5400 0 0 {name=XFWD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 5380 0 0 {name=l_XFWD_1 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2940 5420 0 0 {name=l_XFWD_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3060 5400 0 1 {name=l_XFWD_3 sig_type=std_logic lab=FWD}
-C {sky130_stdcells/nor2_1.sym} 3000 6300 0 0 {name=XRWD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2940 6280 0 0 {name=l_XRWD_1 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2940 6320 0 0 {name=l_XRWD_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3060 6300 0 1 {name=l_XRWD_3 sig_type=std_logic lab=RWD}
-T {dummy: the gate load XFW puts on FQN, on FQP} 2940 5460 0 0 0.18 0.18 {}
-T {dummy: the gate load XRW puts on RQN, on RQP} 2940 6360 0 0 0.18 0.18 {}
