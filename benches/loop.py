@@ -595,8 +595,8 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
         t_refw = measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise")
         t_fbw = measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise")
         try:
-            wave["output_errors"] = measure.output_errors(measure.crossings(t, out, 0.0, "rise"),
-                                                          t_open, t_close)
+            rises = measure.band_rises(t, out, -ctx.vdd / 4, ctx.vdd / 4)
+            wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
             wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
         except ValueError as problem:
             fail(f"{run}: output or detector error not measured: {problem}")

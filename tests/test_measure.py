@@ -188,6 +188,19 @@ def test_window_errors_overlapping_windows():
         measure.window_errors([5 * NS], [6 * NS], [0.0, 2 * NS], [10 * NS, 12 * NS])
 
 
+def test_band_rises_ignore_dither():
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10], dtype=float) * NS
+    v = np.array([-1, -1, 0.02, -0.02, 0.02, 1, 1, -1, -1, 1, 1])
+    rises = measure.band_rises(t, v, -0.5, 0.5)
+    assert rises.size == 2
+    assert rises[0] == pytest.approx(0.5 * (1 + 0.5 / 1.02 + 4 + 0.48 / 0.98) * NS, rel=1e-9)
+    assert rises[1] == pytest.approx(8.5 * NS)
+    assert measure.crossings(t, v, 0.0, "rise").size == 3
+    with pytest.raises(ValueError, match="not below"):
+        measure.band_rises(t, v, 0.5, -0.5)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.band_rises(t, np.append(v[:-1], np.nan), -0.5, 0.5)
+
 # output_errors and detector_offset
 def replaced_ring(errors, n=16, period=1.25 * NS, drift=0.0):
     """Output rises of a ring whose edge k of each window comes from the reference.
@@ -224,15 +237,23 @@ def test_output_errors_fit_through_jitter():
     own = (edges > closes[0]) & (edges < opens[1])
     shaken[own] += np.where(np.arange(edges.size)[own] % 2, 4 * PS, -4 * PS)
     e = measure.output_errors(shaken, opens, closes)
-    assert e[1] == pytest.approx(-60 * PS, abs=1.5 * PS)
+    assert e[1] == pytest.approx(-60 * PS, abs=3 * PS)
 
+
+def test_output_errors_skip_the_settling_periods():
+    edges, opens, closes = replaced_ring([50 * PS])
+    after = (edges > closes[0]) & (edges < opens[1])
+    index = np.cumsum(after)
+    edges[after] += 12 * PS * (1 - 0.5 ** index[after]) * 2
+    e = measure.output_errors(edges, opens, closes)
+    assert e[1] == pytest.approx(50 * PS + 24 * PS, abs=0.5 * PS)
 
 def test_output_errors_missing_edges_give_nan():
     edges, opens, closes = replaced_ring([40 * PS, 40 * PS])
     gone = edges[(edges < opens[1]) | (edges > closes[1] + 1 * NS)]
     e = measure.output_errors(gone, opens, closes)
     assert math.isnan(e[1])
-    few = measure.output_errors(edges, opens, closes, min_edges=20)
+    few = measure.output_errors(edges, opens, closes, fit_edges=20)
     assert np.all(np.isnan(few))
 
 
@@ -245,7 +266,7 @@ def test_output_errors_reject_garbled_input():
     with pytest.raises(ValueError, match="one-dimensional"):
         measure.output_errors(edges.reshape(1, -1), opens, closes)
     with pytest.raises(ValueError, match="2 or more"):
-        measure.output_errors(edges, opens, closes, min_edges=1)
+        measure.output_errors(edges, opens, closes, fit_edges=1)
 
 
 def test_detector_offset():

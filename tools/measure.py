@@ -152,6 +152,24 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def band_rises(t, v, low, high):
+    """Rises that pass from below low to above high, each timed midway between the two.
+
+    A differential output whose halves are both low for a while sits at zero and dithers there,
+    so a plain zero crossing would count its noise as edges.
+    """
+    if not low < high:
+        raise ValueError(f"low = {low!r} is not below high = {high!r}")
+    lows = crossings(t, v, low, "rise")
+    highs = crossings(t, v, high, "rise")
+    times, previous = [], -math.inf
+    for top in highs:
+        start = lows[(lows > previous) & (lows < top)]
+        if start.size:
+            times.append(0.5 * (start[-1] + top))
+        previous = top
+    return np.array(times, dtype=float)
+
 def frequency(t, v, level, periods):
     periods = _count(periods, "periods")
     rises = crossings(t, v, level, "rise")
@@ -233,24 +251,25 @@ def window_errors(t_ref, t_fb, t_win_rise, t_win_fall):
     return np.array(errors, dtype=float)
 
 
-def output_errors(t_out, t_win_rise, t_win_fall, min_edges=3, late=0.5e-9):
+def output_errors(t_out, t_win_rise, t_win_fall, fit_edges=8, late=0.5e-9):
     """Error of each window's replaced edge as the mux output carries it.
 
-    The ring's own rising edges at the output since the previous window's replaced edge are fitted
-    with a straight line over their index and extrapolated one period on, to where the ring's own
-    edge would have been. The error is that point minus the replaced edge, the sign of
+    The last fit_edges of the ring's own rising edges at the output since the previous window's
+    replaced edge are fitted with a straight line over their index and extrapolated one period on,
+    to where the ring's own edge would have been. The first edges after a replacement are left out
+    because the ring's period takes about six periods to settle from it (10 to 14 ps long at tt). The error is that point minus the replaced edge, the sign of
     window_errors (positive when the reference leads). The first window, and any window without
-    a replaced edge or with fewer than min_edges own edges before it, gives NaN. The replaced edge
+    a replaced edge or with fewer than fit_edges own edges before it, gives NaN. The replaced edge
     is the output's first rise after the window opens and at most late after it closes, because
     the output follows the mux inputs by the mux's delay.
     """
     edges = _edge_times(t_out, "t_out")
     rises = _edge_times(t_win_rise, "t_win_rise")
     falls = _edge_times(t_win_fall, "t_win_fall")
-    min_edges = _count(min_edges, "min_edges")
+    fit_edges = _count(fit_edges, "fit_edges")
     late = _positive(late, "late")
-    if min_edges < 2:
-        raise ValueError(f"a line needs 2 or more edges, got min_edges = {min_edges}")
+    if fit_edges < 2:
+        raise ValueError(f"a line needs 2 or more edges, got fit_edges = {fit_edges}")
 
     replaced = []
     for k, opened in enumerate(rises):
@@ -273,11 +292,11 @@ def output_errors(t_out, t_win_rise, t_win_fall, min_edges=3, late=0.5e-9):
             errors.append(math.nan)
             continue
         own = edges[(edges > previous) & (edges < edge)]
-        if own.size < min_edges:
+        if own.size < fit_edges:
             errors.append(math.nan)
             continue
-        index = np.arange(1, own.size + 1, dtype=float)
-        slope, intercept = np.polyfit(index, own, 1)
+        index = np.arange(own.size - fit_edges + 1, own.size + 1, dtype=float)
+        slope, intercept = np.polyfit(index, own[-fit_edges:], 1)
         errors.append(intercept + slope * (own.size + 1) - edge)
     return np.array(errors, dtype=float)
 
