@@ -25,10 +25,14 @@ stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
 ```
 
 The reference reaches the mux through three copies of the ring's stage wired as the ring's stages
-are, so REFD and x3 have the same swing, common mode and slope. `seldiv` senses both mux inputs
-with equal cells, ends each window from those senses and gives the detector REFW and FBW from
-them, so the detector's zero is the mux's zero up to the mismatch of two small gates. The two
-`d2s` copies on the mux inputs now drive nothing and stay as equal loads.
+are. They settle between reference edges, so in the running ring REFD swings 0 to 1.67 V about
+0.82 V while x3 swings 0 to 1.41 V about 0.56 V (loop bench, lock run, schematic). `seldiv` senses
+both mux inputs with equal single-ended cells, ends each window from those senses and gives the
+detector REFW and FBW from them. Because the two swings differ, the detector's zero is not the
+mux's. The loop bench therefore judges the lock run by the error that the mux output carries (the
+replaced edge against a line through the ring's own edges before it) and prints the detector's
+offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
+stay as equal loads.
 
 | cell | kind | what it does |
 |---|---|---|
