@@ -66,6 +66,10 @@ replacement (tt). At ff both output halves
 sit low for about 150 ps on every edge and the differential output dithers at zero. Each rise is
 therefore timed midway between its -VDD/4 and +VDD/4 crossings.
 
-In the runs above the output carries 54 ps (tt), 45 ps (ss) and 101 ps (ff) more than the mux inputs show in
+On the kept single-ended cell the loop bench at tt now prints lock_error_ps = 37.69 from the
+output, static_output_ps = 29.0 and detector_offset_ps = 42.2, beside static_mux_ps = -21.1 at
+the mux inputs (lock run, schematic).
+
+In the replica runs above the output carries 54 ps (tt), 45 ps (ss) and 101 ps (ff) more than the mux inputs show in
 the same windows, so even an exact differential sense of the mux inputs would not give the
 output's zero.
