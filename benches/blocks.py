@@ -25,12 +25,14 @@ LOAD_RAMP_V = 0.02
 CORE_RUN = (7, 0.9, None, None)
 # points about each lock voltage, and on the fast side down to where the preset starts the ring
 LOCK_STEPS = (-0.12, -0.08, -0.04, 0.04)
-PUMP_GRID = (0.35, 1.45, 0.1)
+# wide enough that UP and DN part at both ends, so the compliance is found inside the sweep
+PUMP_GRID = (0.05, 1.75, 0.05)
 LEAK_GRID = (0.35, 1.45, 0.55)
-# band 0 and the one-bit bands; the rest follow from the legs (pump_superpose), but for DN from
-# DN_TOP up, where every band is swept
+# band 0 and the one-bit bands; the rest follow from the legs (pump_superpose), but for UP up to
+# UP_BOTTOM's end and DN from DN_TOP's start, where every band is swept
 LEG_BANDS = (0, 1, 2, 4, 8)
-DN_TOP = (1.05, 1.45, 0.1)
+UP_BOTTOM = (0.05, 0.5, 0.05)
+DN_TOP = (1.05, 1.75, 0.05)
 # band 15 at three points of PUMP_GRID, to check the sum of the legs in every run
 CHECK_GRID = (0.35, 0.95, 0.3)
 SUPERPOSITION_LIMIT = 0.01
@@ -430,7 +432,7 @@ def sweep(path):
 
 def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, top=(), name="pump_tables"):
     """Pump currents over VCTRL and idle leakage in each of `bands`, HOLD leakage, the trim's step,
-    and DN from DN_TOP up in each of `top`."""
+    and the ends (UP over UP_BOTTOM, DN over DN_TOP) in each of `top`."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -459,6 +461,7 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
 
     for band in top:
         lines += band_bits(band)
+        lines += setting(up=1, upb=0) + run(UP_BOTTOM, f"up_bottom_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(DN_TOP, f"dn_top_b{band}") + setting(dn=0, dnb=1)
 
     # HOLD in band 0 only: see pump_superpose
@@ -502,6 +505,8 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         for label in ("m32", "p31"):
             tables["leak_v"], tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")
     for band in top:
+        tables["up_bottom_v"], up = sweep(workdir / f"up_bottom_b{band}.dat")
+        tables[f"up_bottom_b{band}"] = [-value for value in up]
         tables["dn_top_v"], tables[f"dn_top_b{band}"] = sweep(workdir / f"dn_top_b{band}.dat")
     for band in bands:
         if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
@@ -516,10 +521,11 @@ def pump_superpose(tables):
     sinks, so a band's current is band 0's plus each of its bits' legs, at every VCTRL:
     I(b) = I(0) + sum over the bits k of b of (I(2^k) - I(0)). The legs share only the switch
     nodes SP and SN, whose shift with the total current this leaves out. That shift matters only
-    where the source legs run out of headroom: against all sixteen bands swept one by one, DN
-    was off by up to 2.9% at 1.45 V and 0.26% at 1.15 V at ss, so DN is swept in every band from
-    DN_TOP up. Elsewhere UP and DN are within 0.37% of the current and the idle leakage within
-    0.15 pA, at tt, ss and ff (schematic, model bench).
+    where the legs run out of headroom: against all sixteen bands swept one by one, DN was off by
+    up to 2.9% at 1.45 V and 0.26% at 1.15 V at ss, so DN is swept in every band from DN_TOP up,
+    and UP, whose sinks run out at the other end, up to UP_BOTTOM's end. Between them UP and DN
+    were within 0.37% of the current and the idle leakage within 0.15 pA, at tt, ss and ff
+    (schematic, model bench, on the pump before its legs were widened by 1.9).
 
     In HOLD the bits reach the pump only through NAND gates with EN, which is low, so every
     band holds exactly the same circuit and band 0's leakage stands for all.
@@ -537,11 +543,12 @@ def pump_superpose(tables):
     for band in range(16):
         if band in LEG_BANDS:
             continue
-        if f"dn_top_b{band}" not in tables:
-            fail(f"pump band {band}: no DN sweep from {DN_TOP[0]} V up")
-        out[f"dn_b{band}"] = list(out[f"dn_b{band}"])
-        for vctrl, current in zip(tables["dn_top_v"], tables[f"dn_top_b{band}"]):
-            out[f"dn_b{band}"][grid.index(round(vctrl, 6))] = current
+        for kind, end, span in (("up", "bottom", f"up to {UP_BOTTOM[1]} V"), ("dn", "top", f"from {DN_TOP[0]} V up")):
+            if f"{kind}_{end}_b{band}" not in tables:
+                fail(f"pump band {band}: no {kind.upper()} sweep {span}")
+            out[f"{kind}_b{band}"] = list(out[f"{kind}_b{band}"])
+            for vctrl, current in zip(tables[f"{kind}_{end}_v"], tables[f"{kind}_{end}_b{band}"]):
+                out[f"{kind}_b{band}"][grid.index(round(vctrl, 6))] = current
     for label in ("m32", "0", "p31"):
         for band in range(16):
             out[f"hold_{label}_b{band}"] = list(tables[f"hold_{label}"])
@@ -711,7 +718,11 @@ def kappa(points, vctrl, step=0.005):
 
 
 def compliance(tables):
-    """VCTRL span over which UP and DN agree within 10% in every band."""
+    """VCTRL span about VMID over which UP and DN agree within 10% in every band.
+
+    Both ends must lie inside the sweep: a span that runs to the sweep's first or last point
+    gives the sweep's ends, not the pump's, and fails.
+    """
     grid = tables["pump_v"]
     good = [all(abs(tables[f"up_b{band}"][i] - tables[f"dn_b{band}"][i])
                 <= 0.1 * 0.5 * (tables[f"up_b{band}"][i] + tables[f"dn_b{band}"][i]) for band in range(16))
@@ -724,6 +735,10 @@ def compliance(tables):
         low -= 1
     while high < len(grid) - 1 and good[high + 1]:
         high += 1
+    if low == 0:
+        fail(f"UP and DN still agree at {grid[0]:.2f} V, the sweep's lower end, so the compliance's low end is not found")
+    if high == len(grid) - 1:
+        fail(f"UP and DN still agree at {grid[-1]:.2f} V, the sweep's upper end, so the compliance's high end is not found")
     return grid[low], grid[high]
 
 
@@ -771,11 +786,11 @@ def ring_results(parts, count):
 
 def pump_split(parts):
     """(bands, hold, trim, top) of at most `parts` pump decks of about equal DC points."""
-    # DC points: UP and DN 12 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
-    # two trim sweeps of 3, the top of DN 5 in each other band
-    items = [((band,), False, False, (), 27) for band in LEG_BANDS]
+    # DC points: UP and DN 35 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
+    # two trim sweeps of 3, the bottom of UP 10 and the top of DN 15 in each other band
+    items = [((band,), False, False, (), 73) for band in LEG_BANDS]
     items += [((), True, False, (), 18), ((), False, True, (), 6)]
-    items += [((), False, False, (band,), 5) for band in range(16) if band not in LEG_BANDS]
+    items += [((), False, False, (band,), 25) for band in range(16) if band not in LEG_BANDS]
     groups = [[(), False, False, (), 0] for _ in range(max(1, min(parts, len(items))))]
     for bands, hold, trim, top, points in items:
         group = min(groups, key=lambda group: group[4])
@@ -849,10 +864,12 @@ def characterise(env, workdir, processes=1):
             fail(f"ring_grid: VCTRL's load at band {band}, {vctrl} V is {load * 1e12:.3f} pF, not positive")
     # A curve may flatten but must never rise. At -40 C the lower bands turn up again past
     # 1.15 V, inside the pump's compliance, so the model's VCTRL range ends where the first
-    # band turns and its assertion holds the loop below that. The mid preset stays at the
-    # middle of the pump's compliance, as in the circuit.
+    # band turns and its assertion holds the loop below that.
     vmin, vmax = compliance(tables)
-    vmid = 0.5 * (vmin + vmax)
+    # the search and the model start from the mid preset (code 0), not the compliance's middle
+    vmid = presets[0]
+    if not vmin < vmid < vmax:
+        fail(f"the mid preset, {vmid:.3f} V, lies outside the pump's compliance ({vmin:.2f} to {vmax:.2f} V)")
     for band in range(16):
         inside = [(vctrl, f) for vctrl, f in curves[band] if vmin - 1e-9 <= vctrl <= vmax + 1e-9]
         for (v0, f0), (_, f1) in zip(inside, inside[1:]):

@@ -13,7 +13,7 @@ module cp_model (
   output real        vctrl
 );
   import mdll_params::*;
-  localparam int POINTS = 16;
+  localparam int POINTS = 40;
   localparam real TICK = 1000.0;   // ps between updates of the continuous currents
 
   int  pump_points, leak_points, load_points;

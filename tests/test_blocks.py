@@ -84,7 +84,7 @@ def test_detector_fit_needs_the_zero_window():
 
 # compliance
 def pump(up, dn):
-    grid = [round(0.35 + 0.1 * i, 2) for i in range(12)]
+    grid = [round(0.05 + 0.05 * i, 2) for i in range(35)]
     tables = {"pump_v": grid}
     for band in range(16):
         tables[f"up_b{band}"] = [up(v) for v in grid]
@@ -95,7 +95,29 @@ def pump(up, dn):
 def test_compliance_where_up_and_dn_agree():
     # DN sags at both ends: agreement within 10% from 0.55 to 1.25 V
     tables = pump(lambda v: 100e-6, lambda v: 100e-6 * (0.8 if v < 0.5 or v > 1.3 else 1.0))
-    assert blocks.compliance(tables) == (pytest.approx(0.55), pytest.approx(1.25))
+    assert blocks.compliance(tables) == (pytest.approx(0.5), pytest.approx(1.3))
+
+
+def test_compliance_ends_found_on_either_side():
+    # UP gives out low, DN high: the ends are the last points within 10% on each side
+    tables = pump(lambda v: 100e-6 * min(1.0, v / 0.2), lambda v: 100e-6 * min(1.0, (1.8 - v) / 0.25))
+    assert blocks.compliance(tables) == (pytest.approx(0.2), pytest.approx(1.55))
+    tables = pump(lambda v: 100e-6 * min(1.0, (1.8 - v) / 0.25), lambda v: 100e-6 * min(1.0, v / 0.2))
+    assert blocks.compliance(tables) == (pytest.approx(0.2), pytest.approx(1.55))
+
+
+def test_compliance_is_the_worst_band():
+    tables = pump(lambda v: 100e-6, lambda v: 100e-6 * (0.8 if v < 0.5 or v > 1.3 else 1.0))
+    tables["dn_b11"] = [100e-6 * (0.8 if v < 0.7 else 1.0) for v in tables["pump_v"]]
+    assert blocks.compliance(tables) == (pytest.approx(0.7), pytest.approx(1.3))
+
+
+@pytest.mark.parametrize("sag", [lambda v: v < 0.5, lambda v: v > 1.3])
+def test_compliance_fails_when_an_end_is_not_in_the_sweep(sag):
+    # agreement right to one end of the sweep: that end is the sweep's, not the pump's
+    tables = pump(lambda v: 100e-6, lambda v: 100e-6 * (0.8 if sag(v) else 1.0))
+    with pytest.raises(blocks.CharacterisationError, match="not found"):
+        blocks.compliance(tables)
 
 
 def test_compliance_fails_when_the_middle_disagrees():
@@ -229,7 +251,7 @@ def test_free_frequency_counts_every_period_after_the_start(tmp_path):
 
 # pump bands from the legs
 def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
-    grid = [round(0.35 + 0.1 * i, 2) for i in range(12)]
+    grid = [round(0.05 + 0.05 * i, 2) for i in range(35)]
     tables = {"pump_v": grid, "leak_v": [0.35, 0.9, 1.45]}
     for band in blocks.LEG_BANDS:
         for kind in ("up", "dn"):
@@ -238,11 +260,13 @@ def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
         tables[f"idle_b{band}"] = [1e-12 * (1 + band)] * 3
     for label in ("m32", "0", "p31"):
         tables[f"hold_{label}"] = [2e-12, 3e-12, 4e-12]
-    tables["dn_top_v"] = [1.05, 1.15, 1.25, 1.35, 1.45]
+    tables["dn_top_v"] = [round(1.05 + 0.05 * i, 2) for i in range(15)]
+    tables["up_bottom_v"] = [round(0.05 + 0.05 * i, 2) for i in range(10)]
     for band in range(16):
         if band not in blocks.LEG_BANDS:
-            tables[f"dn_top_b{band}"] = [44e-6 + sum(leg(bit, v) for bit in range(4) if band >> bit & 1)
-                                         for v in tables["dn_top_v"]]
+            for kind, end in (("dn", "top"), ("up", "bottom")):
+                tables[f"{kind}_{end}_b{band}"] = [44e-6 + sum(leg(bit, v) for bit in range(4) if band >> bit & 1)
+                                                   for v in tables[f"{kind}_{end}_v"]]
     return tables
 
 
@@ -259,17 +283,24 @@ def test_superposed_bands_add_their_legs():
 
 def test_superposition_keeps_the_simulated_bands():
     simulated = leg_tables()
-    simulated["dn_top_b15"] = [1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    top = [1e-6 * (1 + i) for i in range(15)]
+    bottom = [2e-6 * (1 + i) for i in range(10)]
+    simulated["dn_top_b15"] = top
+    simulated["up_bottom_b15"] = bottom
     tables = blocks.pump_superpose(simulated)
     for band in blocks.LEG_BANDS:
         assert tables[f"up_b{band}"] == simulated[f"up_b{band}"]
-    assert tables["dn_b15"][-5:] == [1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
-    assert tables["dn_b15"][-6] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.095 for bit in range(4)))
+    assert tables["dn_b15"][-15:] == top
+    assert tables["dn_b15"][-16] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.1 for bit in range(4)))
+    assert tables["up_b15"][:10] == bottom
+    assert tables["up_b15"][10] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.055 for bit in range(4)))
+    assert tables["dn_b15"][:10] != bottom
 
 
-def test_superposition_needs_the_top_of_dn():
+@pytest.mark.parametrize("end", ["dn_top_b9", "up_bottom_b3"])
+def test_superposition_needs_both_ends(end):
     simulated = leg_tables()
-    del simulated["dn_top_b9"]
+    del simulated[end]
     with pytest.raises(blocks.CharacterisationError):
         blocks.pump_superpose(simulated)
 
