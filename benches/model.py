@@ -155,14 +155,17 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
         for band in range(16):
             points = [(params[f"ring_v_b{band}_{i}"], params[f"ring_f_b{band}_{i}"])
                       for i in range(int(params[f"ring_points_b{band}"]))]
-            vlock = blocks.lock_voltage(points, n * params["f_ref"], params["vctrl_min"], params["vctrl_max"])
+            # The compliance reaches past the ring's own runs, where its curve is only extended, so
+            # no alpha is taken there.
+            low = max(params["vctrl_min"], points[0][0])
+            high = min(params["vctrl_max"], points[-1][0])
+            vlock = blocks.lock_voltage(points, n * params["f_ref"], low, high)
             if vlock is None or blocks.kappa(points, vlock) <= 0:
                 continue
             margin = 0.005
             size = min(largest_step_s, span_v * blocks.kappa(points, vlock) / params["f_ref"])
             usable = [error for error in (-size, 0.6 * size)
-                      if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error),
-                                             params["vctrl_min"] + margin, params["vctrl_max"] - margin)]
+                      if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error), low + margin, high - margin)]
             if not usable:
                 continue
             errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
@@ -209,6 +212,21 @@ def predicted_alpha(params, band, vctrl, kappa):
     scale = pump_mean(params, band, vctrl) / pump_mean(params, int(params["pfd_band"]), params["pfd_vctrl"])
     capacitance = params["c_loop"] + stage_load(params, band, vctrl)
     return kappa * slope * scale / (capacitance * params["f_ref"])
+
+
+def idle_current(params, band, vctrl):
+    grid = [params[f"leak_v_{i}"] for i in range(int(params["leak_points"]))]
+    return float(np.interp(vctrl, grid, [params[f"leak_idle_b{band}_{i}"] for i in range(len(grid))]))
+
+
+def untrimmed_offset(params, band, vctrl):
+    """Error (s, REF leading positive) where a window's charge and a period of the pump's idle
+    current cancel, TRIM at zero: (q0 + I_idle T) / g, g the detector's mean slope at (band, vctrl)."""
+    slope = 0.5 * abs(params["pfd_slope_ref_leads"] + params["pfd_slope_ref_lags"])
+    slope *= pump_mean(params, band, vctrl) / pump_mean(params, int(params["pfd_band"]), params["pfd_vctrl"])
+    if not slope > 0:
+        raise ModelError("the detector's slope is not positive")
+    return (params["pfd_static_charge"] + idle_current(params, band, vctrl) / params["f_ref"]) / slope
 
 
 def write_alpha_csv(rows, path):
@@ -404,6 +422,22 @@ def model_figures(params_path, params, workdir):
     if searched:
         print(f"alpha_searched_min = {min(searched):.4f}")
         print(f"alpha_searched_max = {max(searched):.4f}")
+    else:
+        print("note: alpha_searched_min and alpha_searched_max not printed: no searched band locks within the compliance")
+
+    # the pump and the untrimmed offset where each N locks in its searched band
+    locks = [(int(params[f"band_n{12 + nsel}"]), params[f"vlock_n{12 + nsel}"]) for nsel in NSELS
+             if f"vlock_n{12 + nsel}" in params]
+    if locks:
+        currents = [pump_mean(params, band, vlock) for band, vlock in locks]
+        offsets = [untrimmed_offset(params, band, vlock) for band, vlock in locks]
+        print(f"icp_lock_min_ua = {min(currents) * 1e6:.2f}")
+        print(f"icp_lock_max_ua = {max(currents) * 1e6:.2f}")
+        print(f"untrimmed_offset_min_ps = {min(offsets) * 1e12:.2f}")
+        print(f"untrimmed_offset_max_ps = {max(offsets) * 1e12:.2f}")
+        lsb = 0.5 * (params["trim_lsb_up"] + params["trim_lsb_down"]) / params["f_ref"]
+        print(f"trim_lsb_min_ps = {lsb / max(currents) * 1e12:.2f}")
+        print(f"trim_lsb_max_ps = {lsb / min(currents) * 1e12:.2f}")
 
     print_drift(params_path, params, workdir)
 

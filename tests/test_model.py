@@ -180,6 +180,28 @@ def test_predicted_alpha_from_the_gains():
     assert model.predicted_alpha(params, 3, 0.9, 0.7) == pytest.approx(0.5 * 0.7 * 120e-6 / (10e-12 * F_REF))
 
 
+def test_untrimmed_offset_balances_the_static_charge_and_the_idle_current():
+    # -2 fC a window against 50 nA for 20 ns (+1 fC) leaves -1 fC for a 120 uA slope: REF lags 8.33 ps
+    params = linear_params(static=-2e-15)
+    for index in range(2):
+        params[f"leak_idle_b7_{index}"] = 50e-9
+    assert model.untrimmed_offset(params, 7, 0.9) == pytest.approx(-1e-15 / 120e-6)
+    params["pfd_static_charge"] = -0.5e-15
+    assert model.untrimmed_offset(params, 7, 0.9) == pytest.approx(0.5e-15 / 120e-6)
+    # the idle current only in band 7, and half the pump in band 3: twice the offset there
+    for index in range(2):
+        params[f"pump_up_b3_{index}"] = 60e-6
+        params[f"pump_dn_b3_{index}"] = 60e-6
+    assert model.untrimmed_offset(params, 3, 0.9) == pytest.approx(-0.5e-15 / 60e-6)
+
+
+def test_untrimmed_offset_needs_a_slope():
+    params = linear_params()
+    params["pfd_slope_ref_leads"] = params["pfd_slope_ref_lags"] = 0.0
+    with pytest.raises(model.ModelError):
+        model.untrimmed_offset(params, 7, 0.9)
+
+
 # runs beside the corner's own
 @pytest.mark.parametrize("corner, temp, alone", [("tt", "27", False), ("tt", "-40", True), ("tt", "125", True),
                                                  ("ss", "125", False), ("ff", "-40", False), ("ff", "125", True),
