@@ -689,14 +689,24 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
     settling = pool.submit(loop_run, ctx, stand_in_library, fitted, band, nsel, "settling", acq=1,
                            preset_code=code, v_start=v_preset)
 
-    # predicted alpha: kappa at the lock voltage, the pump where it sits, the measured capacitance
+    # predicted alpha: kappa at the lock voltage, the pump where it sits, and C as the pump's own
+    # capacitor plus the six stages' gates at the lock voltage and band
     icp_up, icp_dn, c_loop = pump_at(ctx, transistors, ring, band, v_start)
     icp = icp_up if slows_with_vctrl else icp_dn
+    try:
+        _, c_stages = blocks.ring_runs(ctx.env, transistors, ring, [(band, v_start, None, None)], "stage_load",
+                                       ctx.workdir, load=True)[0]
+    except blocks.CharacterisationError as problem:
+        fail(f"stage_load: {problem}")
+    if not c_stages > 0:
+        fail(f"stage_load: the stages' load on VCTRL is {c_stages * 1e12:.3f} pF, not positive")
     ctx.figure("settling", "kappa_lock_per_v", kappa, 4)
     ctx.figure("settling", "icp_up_ua", icp_up * 1e6, 2)
     ctx.figure("settling", "icp_dn_ua", icp_dn * 1e6, 2)
     ctx.figure("settling", "c_loop_pf", c_loop * 1e12, 3)
-    ctx.measured("settling", "alpha_predicted", lambda: measure.loop_alpha(kappa, icp, c_loop, FREF), 4)
+    ctx.figure("settling", "c_stages_pf", c_stages * 1e12, 3)
+    ctx.measured("settling", "alpha_predicted",
+                 lambda: measure.loop_alpha(kappa, icp, c_loop + c_stages, FREF), 4)
     return lock, settling
 
 
