@@ -26,13 +26,13 @@ CORE_RUN = (7, 0.9, None, None)
 # points about each lock voltage, and on the fast side down to where the preset starts the ring
 LOCK_STEPS = (-0.12, -0.08, -0.04, 0.04)
 # wide enough that UP and DN part at both ends, so the compliance is found inside the sweep
-PUMP_GRID = (0.05, 1.75, 0.05)
+PUMP_GRID = (0.05, 1.85, 0.05)
 LEAK_GRID = (0.35, 1.45, 0.55)
 # band 0 and the one-bit bands; the rest follow from the legs (pump_superpose), but for UP up to
 # UP_BOTTOM's end and DN from DN_TOP's start, where every band is swept
 LEG_BANDS = (0, 1, 2, 4, 8)
 UP_BOTTOM = (0.05, 0.5, 0.05)
-DN_TOP = (1.05, 1.75, 0.05)
+DN_TOP = (1.05, 1.85, 0.05)
 # band 15 at three points of PUMP_GRID, to check the sum of the legs in every run
 CHECK_GRID = (0.35, 0.95, 0.3)
 SUPERPOSITION_LIMIT = 0.01
@@ -508,9 +508,12 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         tables["up_bottom_v"], up = sweep(workdir / f"up_bottom_b{band}.dat")
         tables[f"up_bottom_b{band}"] = [-value for value in up]
         tables["dn_top_v"], tables[f"dn_top_b{band}"] = sweep(workdir / f"dn_top_b{band}.dat")
+    # Past the compliance a current may reverse (DN above VDD at ss), so the sense is checked
+    # at VMID only, and the ends are left to compliance().
     for band in bands:
-        if min(tables[f"up_b{band}"]) <= 0 or min(tables[f"dn_b{band}"]) <= 0:
-            fail(f"pump band {band}: UP or DN does not move VCTRL the planned way")
+        middle = min(range(len(tables["pump_v"])), key=lambda i: abs(tables["pump_v"][i] - VMID))
+        if tables[f"up_b{band}"][middle] <= 0 or tables[f"dn_b{band}"][middle] <= 0:
+            fail(f"pump band {band}: UP or DN does not move VCTRL the planned way at {VMID} V")
     return tables
 
 
@@ -786,11 +789,11 @@ def ring_results(parts, count):
 
 def pump_split(parts):
     """(bands, hold, trim, top) of at most `parts` pump decks of about equal DC points."""
-    # DC points: UP and DN 35 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
-    # two trim sweeps of 3, the bottom of UP 10 and the top of DN 15 in each other band
-    items = [((band,), False, False, (), 73) for band in LEG_BANDS]
+    # DC points: UP and DN 37 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
+    # two trim sweeps of 3, the bottom of UP 10 and the top of DN 17 in each other band
+    items = [((band,), False, False, (), 77) for band in LEG_BANDS]
     items += [((), True, False, (), 18), ((), False, True, (), 6)]
-    items += [((), False, False, (band,), 25) for band in range(16) if band not in LEG_BANDS]
+    items += [((), False, False, (band,), 27) for band in range(16) if band not in LEG_BANDS]
     groups = [[(), False, False, (), 0] for _ in range(max(1, min(parts, len(items))))]
     for bands, hold, trim, top, points in items:
         group = min(groups, key=lambda group: group[4])

@@ -84,7 +84,7 @@ def test_detector_fit_needs_the_zero_window():
 
 # compliance
 def pump(up, dn):
-    grid = [round(0.05 + 0.05 * i, 2) for i in range(35)]
+    grid = [round(0.05 + 0.05 * i, 2) for i in range(37)]
     tables = {"pump_v": grid}
     for band in range(16):
         tables[f"up_b{band}"] = [up(v) for v in grid]
@@ -251,7 +251,7 @@ def test_free_frequency_counts_every_period_after_the_start(tmp_path):
 
 # pump bands from the legs
 def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
-    grid = [round(0.05 + 0.05 * i, 2) for i in range(35)]
+    grid = [round(0.05 + 0.05 * i, 2) for i in range(37)]
     tables = {"pump_v": grid, "leak_v": [0.35, 0.9, 1.45]}
     for band in blocks.LEG_BANDS:
         for kind in ("up", "dn"):
@@ -260,7 +260,7 @@ def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
         tables[f"idle_b{band}"] = [1e-12 * (1 + band)] * 3
     for label in ("m32", "0", "p31"):
         tables[f"hold_{label}"] = [2e-12, 3e-12, 4e-12]
-    tables["dn_top_v"] = [round(1.05 + 0.05 * i, 2) for i in range(15)]
+    tables["dn_top_v"] = [round(1.05 + 0.05 * i, 2) for i in range(17)]
     tables["up_bottom_v"] = [round(0.05 + 0.05 * i, 2) for i in range(10)]
     for band in range(16):
         if band not in blocks.LEG_BANDS:
@@ -283,15 +283,15 @@ def test_superposed_bands_add_their_legs():
 
 def test_superposition_keeps_the_simulated_bands():
     simulated = leg_tables()
-    top = [1e-6 * (1 + i) for i in range(15)]
+    top = [1e-6 * (1 + i) for i in range(17)]
     bottom = [2e-6 * (1 + i) for i in range(10)]
     simulated["dn_top_b15"] = top
     simulated["up_bottom_b15"] = bottom
     tables = blocks.pump_superpose(simulated)
     for band in blocks.LEG_BANDS:
         assert tables[f"up_b{band}"] == simulated[f"up_b{band}"]
-    assert tables["dn_b15"][-15:] == top
-    assert tables["dn_b15"][-16] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.1 for bit in range(4)))
+    assert tables["dn_b15"][-17:] == top
+    assert tables["dn_b15"][-18] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.1 for bit in range(4)))
     assert tables["up_b15"][:10] == bottom
     assert tables["up_b15"][10] == pytest.approx(44e-6 + sum(10e-6 * (1 << bit) * 1.055 for bit in range(4)))
     assert tables["dn_b15"][:10] != bottom
