@@ -63,9 +63,13 @@ e[k+1] = (1 - alpha) e[k].
 The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
 alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f taken at the lock voltage and Icp where
 the pump sits. The ring's kappa is about 1.0 /V in bands 0 to 5 and falls to 0.49 /V in band 15
-(ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units, a unit being
-about half the bias current (legs at L = 2 against the bias diode's L = 1). The sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz
-(alpha under 0.20).
+(ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units. A
+unit is one pMOS of W = 8.8, L = 2 on IB, about 8.3 uA at tt, and the replica loop matches the nMOS
+sinks to it. C is the pump's 10 pF plus the six stages' gates on VCTRL (2.8 pF in band 4 at the
+lock voltage, tt). Over the bands the search picks, alpha is 0.137 to 0.153 at tt, 0.110 to 0.133 at ss
+and 0.135 to 0.155 at ff (model bench, schematic), inside the 0.10 to 0.20 the loop is planned for. The
+sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz (alpha under
+0.20).
 
 The preset is a code. PRESET_EN with code 0 sets VDD/2, and each code up lowers VCTRL by VDD/52
 (34.6 mV at 1.8 V), which speeds the ring up by 3.0 to 3.2% of its frequency at the kappa of the
@@ -197,7 +201,9 @@ run of the ring under the core's loads (seldiv and the reference path), with fac
 and temperature. The detector and pump put a charge q0 + g(e - zone) on VCTRL each window, with
 the pump's leakage and the trim DAC's current in HOLD. VCTRL's capacitance is the pump's capacitor
 plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt; block characterisation, schematic). The model
-asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
+asserts that VCTRL stays within the pump's compliance, the span about mid-supply where UP and DN
+agree within 10% in every band (0.15 to 1.60 V at tt, 0.20 to 1.50 V at ss and 0.10 to 1.70 V at
+ff, from a pump sweep of 0.05 to 1.85 V that must find both ends inside it), that no output pulse is under 40% of the
 period, that the reference never comes more than 0.1 T ahead of x3's own edge, and that N is in
 range.
 

@@ -1,33 +1,68 @@
 # cp: pump legs follow the ring's gain
 
-The first loop on transistors settled with α = 0.13 at tt and 0.09 at ss (loop bench, schematic),
-and at ss that was too slow to settle in 35 periods. The pump then had Ibase = 10 units and band
-legs of 0.5, 1, 2 and 4 units, so Icp rose by 1.75 from band 0 to band 15 while κ fell by 2.0.
+The pump's current follows 1/kappa of the ring across the bands. The base leg is 11 units and
+each band step adds 0.75 unit, so Icp = (11 + 0.75 b) units in band b. The band legs are 0.75,
+1.5, 3 and 6 units on B0 to B3. A unit is one pMOS of W = 8.8, L = 2 fed from IB, and one nMOS of
+W = 4.4, L = 1 on VBN, which the replica loop sets so that the sinks match the sources at VCTRL.
+The replica is one unit.
 
-Icp now follows 1/κ. A unit is one pMOS of W = 4, L = 1 (and one nMOS of W = 2, L = 1) fed from
-IB, about 9.6 µA at tt. Ibase is 12 units and the band legs are 0.75, 1.5, 3 and 6 units, so
-Icp = (12 + 0.75 b) units for band b. Against the ring's κ at tt (0.88 /V in band 0 to 0.44 /V in
-band 15, ring bench, schematic) κ·Icp stays within 6% of its mean over the bands. To follow a
-ring whose κ changes, move Ibase by the ratio of the new κ to the old one in the bands near
-800 MHz, and move the legs if the ratio between the slowest and fastest band changes.
+The loop's gain is alpha = kappa Icp / (C f_ref), where C is the 10 pF MIM plus the gates of the
+six ring stages on VCTRL (2.8 pF in band 4 at the lock voltage, tt). We keep alpha between 0.10
+and 0.20 over the bands the search picks, which keeps the loop's bandwidth under 2 MHz and lets
+a transistor run settle in about 30 periods.
 
-Figures from the detector-and-pump bench (schematic, no mismatch). The band is the one nearest
-800 MHz at VCTRL = 0.9 V, κ is measured on the ring at that band between 0.8 and 1.0 V, and Icp
-is the mean of the UP and DN currents at the lock voltage.
+## Widening the pump
 
-| corner | band | κ (/V) | lock VCTRL (V) | Icp at lock (µA) | α at lock, κ·Icp/(C·f_ref) |
-|---|---|---|---|---|---|
-| tt | 8 | 0.679 | 0.909 | 173.2 | 0.231 |
-| ss | 15 | 0.441 | 0.835 | 228.8 | 0.198 |
-| ff | 3 | 0.894 | 0.884 | 133.6 | 0.235 |
+With the stages' load in the model, the pump as it was (unit W = 4, L = 2) gave alpha 0.072 to
+0.080 at tt, 0.058 to 0.067 at ss and 0.073 to 0.083 at ff over the searched bands (model bench,
+schematic). Every leg, every leg switch, the steering switches and the replica's devices were
+widened by the same factor, so the current densities and the switch drops stay as they were and
+the replica still matches. Only the current scales.
 
-Icp by band and VCTRL (µA, same runs):
+The first try, a factor of 1.9, raised Icp by only 1.72 (101.4 uA against 58.8 uA in band 4 at
+0.92 V, tt) and alpha over the searched bands to 0.120 to 0.133 at tt (model bench, tt,
+schematic). Scaled the same way, ss would have stayed near 0.096, so we went to 2.2, which gives
+116.5 uA there (1.98 times the old pump).
 
-| corner | band 0 at 0.5 / 0.9 / 1.3 V | band 7 at 0.5 / 0.9 / 1.3 V | band 15 at 0.5 / 0.9 / 1.3 V |
+The trim DAC's LSB must stay near 2 ps of static error (Ilsb about 2 ps Icp / T_ref), so its
+reference device MTR1 went from W = 0.5 to W = 0.675 with the pump. That gives 12.0 nA up and
+12.4 nA down, or 2.06 to 2.13 ps in band 4 at tt.
+
+## The parked trim leg
+
+The DAC has a fixed leg into VCTRL while the pump is on. It was 16 LSB, sized for a switching
+charge of -4 to -7 fC a period, but the charge that the detector and pump leave at zero error was
+-0.41 fC on the old pump. That leg alone moved the zero-charge point by +40 to +48 ps (bands 5 to
+2, tt, model parameters), close to LDET's 60 ps.
+
+The charge grew faster than the pump: -1.42 fC at the factor of 1.9 and -1.90 fC at 2.2 (model
+bench, tt, detector characterisation, schematic). We have not looked into why. Sized from that
+charge, the leg needs 7.9 LSB (12.0 nA each), so it is now 8 LSB. Removing it instead would leave
+the untrimmed offset at -16.4 to -19.3 ps over the searched bands at tt, while 7 LSB left -1.9 to
+-2.3 ps, so the leg stays.
+
+## Results
+
+Model bench at each corner's own temperature (signoff sim with `--at temp`, schematic). Icp is
+the mean of UP and DN at the lock point of each N in its searched band. The ss and ff runs have the
+final sizes. The tt run had the parked leg at 7 LSB and the pump sweep up to 1.75 V, and it was
+not repeated. Its alpha, Icp and compliance do not depend on the leg, and its offset with 8 LSB
+is worked out from that run's parameters with the idle current scaled by 8/7.
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| tt | 116.2 / 116.0 / 111.5 | 166.3 / 166.0 / 158.3 | 223.2 / 222.7 / 209.4 |
-| ss | 121.0 / 120.4 / 98.3 | 172.2 / 171.5 / 137.2 | 228.5 / 227.5 / 178.1 |
-| ff | 113.0 / 112.8 / 111.4 | 161.9 / 161.6 / 159.4 | 217.8 / 217.3 / 214.0 |
+| bands the search picks, N = 12 to 18 | 2 to 5 | 2 to 8 | 1 to 3 |
+| alpha, searched bands | 0.137 to 0.153 | 0.110 to 0.133 | 0.135 to 0.155 |
+| alpha, every band and N, greatest | 0.153 | 0.133 | 0.178 |
+| loop bandwidth, worst (MHz) | 1.317 | 1.132 | 1.562 |
+| Icp at the lock points (uA) | 104.3 to 122.8 | 117.3 to 158.9 | 89.0 to 100.5 |
+| detector charge at zero error (fC) | -1.90 | -4.56 | -3.05 |
+| untrimmed offset, searched bands (ps) | +0.12 to +0.15 (8 LSB, worked out), -2.3 to -1.9 (7 LSB) | -25.0 to -18.5 | -11.2 to -9.9 |
+| untrimmed offset without the leg (ps) | -19.3 to -16.4 | -41.6 to -30.7 | -35.9 to -31.8 |
+| trim LSB (ps) | 1.99 to 2.34 | 1.45 to 1.97 | 2.66 to 3.01 |
+| compliance, UP and DN within 10% in every band (V) | 0.15 to 1.60 | 0.20 to 1.50 | 0.10 to 1.70 |
 
-The first loop settled at 0.70 to 0.75 of the α predicted at mid-compliance, so these sizes should
-settle near 0.14 to 0.18. That has not been run yet: the loop bench gives the settling α.
+The charge at zero error changes a lot with the corner, so one fixed leg cannot null it
+everywhere. The worst untrimmed offset is now -25 ps at ss, against +40 to +48 ps at tt before,
+and the trim takes the rest once LOCKED. The loop bench has not been run with the widened pump,
+so the transistor start runs and the settling run still show the old pump.
