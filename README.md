@@ -416,11 +416,10 @@ Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows:
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
 (`tests/test_registers.py`), the trim DAC left sourcing into VCTRL in HOLD (row `freerun_drift`,
 15.35 to 37.05% against 5%, model bench at -40 and 125 C of every corner, schematic, a `signoff`
-fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). The last is a
-listed miss in `signoff/pending`: it nearly doubles the model's bandwidth, but the clean loop's
-bandwidth lies more than a factor of two under the limit (1.266, 1.511 and 1.358 MHz at tt, ss and
-ff with the fault, 0.663, 0.800 and 0.917 MHz without it; model bench, schematic, the same fault
-run and the clean-clone sign-off run of 47051b4).
+fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). With the widened
+pump the last gives 2.513 MHz at tt against 1.317 MHz without it, alpha over the searched bands
+0.228 to 0.271 (model bench, tt, schematic, one hand run on a patched copy). Its ss and ff runs
+have not been made.
 
 A whole sign-off on a clean clone took 4230 s on an 8-core machine (`.ci/run` at 47051b4, empty
 HOME: 3354 s for the rows and 859 s for the four faults), against 3585 s at 0fb12b3. Since then
