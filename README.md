@@ -66,7 +66,7 @@ the pump sits. The ring's kappa is about 1.0 /V in bands 0 to 5 and falls to 0.4
 (ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units. A
 unit is one pMOS of W = 8.8, L = 2 on IB, about 8.3 uA at tt, and the replica loop matches the nMOS
 sinks to it. C is the pump's 10 pF plus the six stages' gates on VCTRL (2.8 pF in band 4 at the
-lock voltage, tt). Over the bands the search picks, alpha is 0.137 to 0.153 at tt, 0.110 to 0.133 at ss
+lock voltage, tt). Over the bands the search picks, alpha is 0.138 to 0.153 at tt, 0.110 to 0.133 at ss
 and 0.135 to 0.155 at ff (model bench, schematic), inside the 0.10 to 0.20 the loop is planned for. The
 sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz (alpha under
 0.20).

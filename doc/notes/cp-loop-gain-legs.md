@@ -43,21 +43,18 @@ the untrimmed offset at -16.4 to -19.3 ps over the searched bands at tt, while 7
 
 ## Results
 
-Model bench at each corner's own temperature (signoff sim with `--at temp`, schematic). Icp is
-the mean of UP and DN at the lock point of each N in its searched band. The ss and ff runs have the
-final sizes. The tt run had the parked leg at 7 LSB and the pump sweep up to 1.75 V, and it was
-not repeated. Its alpha, Icp and compliance do not depend on the leg, and its offset with 8 LSB
-is worked out from that run's parameters with the idle current scaled by 8/7.
+Model bench at each corner's own temperature (signoff sim with `--at temp`, schematic, the final
+sizes). Icp is the mean of UP and DN at the lock point of each N in its searched band.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bands the search picks, N = 12 to 18 | 2 to 5 | 2 to 8 | 1 to 3 |
-| alpha, searched bands | 0.137 to 0.153 | 0.110 to 0.133 | 0.135 to 0.155 |
+| alpha, searched bands | 0.138 to 0.153 | 0.110 to 0.133 | 0.135 to 0.155 |
 | alpha, every band and N, greatest | 0.153 | 0.133 | 0.178 |
-| loop bandwidth, worst (MHz) | 1.317 | 1.132 | 1.562 |
+| loop bandwidth, worst (MHz) | 1.318 | 1.132 | 1.562 |
 | Icp at the lock points (uA) | 104.3 to 122.8 | 117.3 to 158.9 | 89.0 to 100.5 |
-| detector charge at zero error (fC) | -1.90 | -4.56 | -3.05 |
-| untrimmed offset, searched bands (ps) | +0.12 to +0.15 (8 LSB, worked out), -2.3 to -1.9 (7 LSB) | -25.0 to -18.5 | -11.2 to -9.9 |
+| detector charge at zero error (fC) | -1.88 | -4.56 | -3.05 |
+| untrimmed offset, searched bands (ps) | +0.28 to +0.33 | -25.0 to -18.5 | -11.2 to -9.9 |
 | untrimmed offset without the leg (ps) | -19.3 to -16.4 | -41.6 to -30.7 | -35.9 to -31.8 |
 | trim LSB (ps) | 1.99 to 2.34 | 1.45 to 1.97 | 2.66 to 3.01 |
 | compliance, UP and DN within 10% in every band (V) | 0.15 to 1.60 | 0.20 to 1.50 | 0.10 to 1.70 |
