@@ -67,9 +67,13 @@ e[k+1] = (1 - alpha) e[k].
 The loop's gain follows from the ring's gain, the pump current and the loop capacitor:
 alpha = kappa Icp / (C f_ref), with kappa = |df/dVCTRL| / f taken at the lock voltage and Icp where
 the pump sits. The ring's kappa is about 1.0 /V in bands 0 to 5 and falls to 0.49 /V in band 15
-(ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units, a unit being
-about half the bias current (legs at L = 2 against the bias diode's L = 1). The sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz
-(alpha under 0.20).
+(ring bench, tt, schematic), so the pump's legs follow the band code as 11 + 0.75 band units. A
+unit is one pMOS of W = 8.8, L = 2 on IB, about 8.3 uA at tt, and the replica loop matches the nMOS
+sinks to it. C is the pump's 10 pF plus the six stages' gates on VCTRL (2.8 pF in band 4 at the
+lock voltage, tt). Over the bands the search picks, alpha is 0.138 to 0.153 at tt, 0.110 to 0.133 at ss
+and 0.135 to 0.155 at ff (model bench, schematic), inside the 0.10 to 0.20 the loop is planned for. The
+sampled loop's bandwidth is -ln(1 - alpha) f_ref / 2 pi, which must stay under 2 MHz (alpha under
+0.20).
 
 The preset is a code. PRESET_EN with code 0 sets VDD/2, and each code up lowers VCTRL by VDD/52
 (34.6 mV at 1.8 V), which speeds the ring up by 3.0 to 3.2% of its frequency at the kappa of the
@@ -212,16 +216,19 @@ run of the ring under the core's loads (seldiv and the reference path), with fac
 and temperature. The detector and pump put a charge q0 + g(e - zone) on VCTRL each window, with
 the pump's leakage and the trim DAC's current in HOLD. VCTRL's capacitance is the pump's capacitor
 plus the gates of the six stages on VCTRL, a table by band and voltage (1.2 to 5 pF at tt; block characterisation, schematic). The model
-asserts that VCTRL stays within the pump's compliance, that no output pulse is under 40% of the
-period, that the reference never comes more than 0.1 T ahead of x3's own edge, that N is in
-range, and that VCTRL never goes above the point where a band's tuning table stops falling. Past
-that point the ring speeds up again as VCTRL rises, so the loop's feedback would reverse.
+asserts that VCTRL stays within the pump's compliance, the span about mid-supply where UP and DN
+agree within 10% in every band (0.15 to 1.60 V at tt, 0.20 to 1.50 V at ss and 0.10 to 1.70 V at
+ff, from a pump sweep of 0.05 to 1.85 V that must find both ends inside it), that no output pulse
+is under 40% of the period, that the reference never comes more than 0.1 T ahead of x3's own edge,
+that N is in range, and that VCTRL never goes above the point where a band's tuning table stops
+falling. Past that point the ring speeds up again as VCTRL rises, so the loop's feedback would
+reverse.
 
 DIV follows the divider's bit 3, which is high for counts 8 to N - 2 (3 of 12 at N = 12, 8 of 18
 at N = 18). LDET flags a window whose error is past its threshold, taken on each side from the
 detector-and-pump deck at the corner: windows 10 ps apart from 40 to 90 ps, then 2 ps apart where
 LDET turned. At tt this gives 71 ps with REF leading and 61 ps with REF lagging (band 4, VCTRL
-0.926 V, schematic).
+0.926 V, schematic, before the pump was widened).
 
 Its parameters come from `benches/blocks.py` at the same corner, in the same run as the bench
 that uses them, written as a `name = value` file. `model/params_tt.txt` is such a file, written
@@ -432,11 +439,10 @@ Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows:
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
 (`tests/test_registers.py`), the trim DAC left sourcing into VCTRL in HOLD (row `freerun_drift`,
 15.35 to 37.05% against 5%, model bench at -40 and 125 C of every corner, schematic, a `signoff`
-fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). The last is a
-listed miss in `signoff/pending`: it nearly doubles the model's bandwidth, but the clean loop's
-bandwidth lies more than a factor of two under the limit (1.266, 1.511 and 1.358 MHz at tt, ss and
-ff with the fault, 0.663, 0.800 and 0.917 MHz without it; model bench, schematic, the same fault
-run and the clean-clone sign-off run of 47051b4).
+fault run) and the pump's base legs at twice their size (row `loop_bandwidth`). With the widened
+pump the last gives 2.513 MHz at tt against 1.317 MHz without it, alpha over the searched bands
+0.228 to 0.271 (model bench, tt, schematic, one hand run on a patched copy). Its ss and ff runs
+have not been made.
 
 A whole sign-off on a clean clone took 4230 s on an 8-core machine (`.ci/run` at 47051b4, empty
 HOME: 3354 s for the rows and 859 s for the four faults), against 3585 s at 0fb12b3. Since then
