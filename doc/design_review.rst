@@ -371,3 +371,75 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        sign-off run of 0fb12b3 gives 12.40% at tt and 34.00% at ff, and none at ss, where the
        transistors' fitted decay is negative. The loop bench in the clean-clone sign-off run of
        47051b4 gives 12.39% and 34.17%. The row stays in ``signoff/pending``.
+
+Review of the loop at every corner
+----------------------------------
+
+The loop with its logic, model and corner benches was read from one whole sign-off run on a clean
+clone: the netlists, the lock and start runs' waveforms at tt, ss and ff, the detector-and-pump
+bench's thirty mismatch samples and the logic. R22 to R26 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - ``seldiv`` senses each mux input with one ``inv_1``, while in the running ring x3 swings 0
+       to 1.41 V about 0.56 V and REFD 0 to 1.67 V about 0.82 V, so the detector's zero lies 56 to
+       106 ps from the mux inputs' zero, and a trim that nulls SIGN moves the loop by that much.
+     - serious
+     - The lock run is now judged where the output carries the error: the replaced edge at the
+       mux output against a line through the ring's own edges before it. The detector's offset
+       from it is printed as ``detector_offset_ps``. A quarter-scale replica of the mux's input
+       stage on each input was tried as the sense and taken back: its one-half tap stayed 28 to
+       42 ps off the output, and REFW came about 250 ps after REFD, too late for the detector's
+       flops (note on the mux-replica sense). A differential readout of the replica's two halves
+       came within 9.2 ps of the output in one ss run, but is not built.
+     - Loop bench ``detector_offset_ps`` (42.2 ps at tt with the single-ended senses, loop bench,
+       signoff sim, schematic). Not met: listed as ``detector_zero`` in ``signoff/pending``.
+   * - R23
+     - A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods and
+       ends in CAL_FAIL, and the parked trim leg moved the zero-charge point by +49 to +63 ps.
+     - serious
+     - The trim also runs in ACQUIRE once LDET and SIGN have held for 128 periods, and carries on
+       into LOCKED. LDET's threshold is measured on each side in the block characterisation at
+       the corner (71 ps with REF leading, 61 ps lagging at tt) and the model uses it. The parked
+       leg is cut to 8 LSB, sized from the switching charge of the widened pump (-1.90 fC at
+       tt), which leaves an untrimmed offset of +0.3, -25.0 to -18.5 and -11.2 to -9.9 ps at tt,
+       ss and ff (model bench, signoff sim, schematic).
+     - Logic-bench cases ``untrimmed_lead`` (+86 ps untrimmed, locked at TRIM -26, within
+       1.12 ps) and ``untrimmed_lag`` (-76 ps, TRIM +25, within 2.41 ps), model, tt parameters.
+   * - R24
+     - The lock run holds TRIM at zero and HOLD high, codes the logic leaves once LOCKED, and
+       SIGN's own zero spreads from -47 to +55 ps under mismatch.
+     - serious
+     - Not built yet: the whole transistor run with the TRIM code that the logic's trim loop
+       reaches on the transistor core, and a chopped or sized SIGN path.
+     - Listed in ``signoff/pending`` as ``loop_codes`` and ``sign_spread``; rows ``static_error``
+       and ``ref_spur`` stay pending.
+   * - R25
+     - With the stages' load on VCTRL, alpha over the searched bands was 0.058 to 0.083, under
+       the 0.10 the plan sets, and the stand-in settling run did not settle.
+     - serious
+     - Every pump leg, switch and the replica widened by 2.2, the trim DAC's LSB scaled with them:
+       alpha over the searched bands is 0.138 to 0.153 at tt, 0.110 to 0.133 at ss and 0.135 to
+       0.155 at ff, and ``loop_bw_mhz`` 1.318, 1.132 and 1.562 MHz (model bench, signoff sim,
+       schematic). The loop bench's ``alpha_predicted`` now takes the stages' load.
+     - Rows ``loop_bandwidth`` and ``lock_time``; fault ``pump_base_doubled`` is now caught
+       (2.513 MHz at tt, hand run of the patched copy). The whole transistor run a corner is not
+       built, so the split runs remain (``loop_settling_standin`` in ``signoff/pending``).
+   * - R26
+     - A whole clean-clone ``.ci/run`` took 94 minutes and 702 minutes of CPU, against the
+       specification's 30-minute aim, and the time was neither recorded nor printed.
+     - serious
+     - ``.ci/run`` prints its wall time and the CPU of everything it started. A model run at
+       another temperature than its corner's own, and the drift row's own run at the corner's
+       temperature, characterise only what the drift bench reads, so the trim DAC fault's six
+       reruns are all drift-only (note on the sign-off's run time).
+     - The run time and CPU of the last clean-clone run stand in ``signoff/pending`` as
+       ``ci_run_time``.
