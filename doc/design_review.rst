@@ -412,8 +412,9 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        leg is cut to 8 LSB, sized from the switching charge of the widened pump (-1.90 fC at
        tt), which leaves an untrimmed offset of +0.3, -25.0 to -18.5 and -11.2 to -9.9 ps at tt,
        ss and ff (model bench, signoff sim, schematic).
-     - Logic-bench cases ``untrimmed_lead`` (+86 ps untrimmed, locked at TRIM -26, within
-       1.12 ps) and ``untrimmed_lag`` (-76 ps, TRIM +25, within 2.41 ps), model, tt parameters.
+     - Logic-bench cases ``untrimmed_lead`` (+86 ps untrimmed, locked 19.7 us after reset,
+       10.7 ps at TRIM -32) and ``untrimmed_lag`` (-76 ps, 11.2 ps at TRIM +31), model, tt
+       parameters of the widened pump, whose LSB is about 2 ps, so the trim's ends are reached.
    * - R24
      - The lock run holds TRIM at zero and HOLD high, codes the logic leaves once LOCKED, and
        SIGN's own zero spreads from -47 to +55 ps under mismatch.

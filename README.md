@@ -158,8 +158,9 @@ high with SIGN unchanged for 128 periods in a row. By then the pull-in is long o
 about 40 periods at the searched bands' alpha), and what is left is a static error of one sign.
 The trim walks the error inside LDET's threshold, LOCKED follows 32 periods later, and the trim
 carries on across the change of state without restarting its count or its wait. For example, a
-part that settles 15 ps past the threshold (+86 ps with REF leading) locks 20 us after reset at
-TRIM = -26 and trims to within 1.2 ps (logic bench, case `untrimmed_lead`, tt parameters). The
+part that settles 15 ps past the threshold (+86 ps with REF leading) locks 19.7 us after reset
+and trims to 10.7 ps at the trim's end code, -32 (logic bench, case `untrimmed_lead`, tt
+parameters of the widened pump, whose LSB is about 2 ps). The
 5000-period CAL_FAIL still holds, so a loop that cannot reach its frequency at all still fails.
 
 LOS is decided on DIV from a 5-bit Gray count of REF edges sampled on both edges of DIV. Armed in
@@ -227,8 +228,8 @@ reverse.
 DIV follows the divider's bit 3, which is high for counts 8 to N - 2 (3 of 12 at N = 12, 8 of 18
 at N = 18). LDET flags a window whose error is past its threshold, taken on each side from the
 detector-and-pump deck at the corner: windows 10 ps apart from 40 to 90 ps, then 2 ps apart where
-LDET turned. At tt this gives 71 ps with REF leading and 61 ps with REF lagging (band 4, VCTRL
-0.926 V, schematic, before the pump was widened).
+LDET turned. At tt this gives 71 ps with REF leading and 61 ps with REF lagging (model bench, signoff sim
+at tt, schematic, widened pump).
 
 Its parameters come from `benches/blocks.py` at the same corner, in the same run as the bench
 that uses them, written as a `name = value` file. `model/params_tt.txt` is such a file, written
