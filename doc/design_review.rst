@@ -400,8 +400,9 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        42 ps off the output, and REFW came about 250 ps after REFD, too late for the detector's
        flops (note on the mux-replica sense). A differential readout of the replica's two halves
        came within 9.2 ps of the output in one ss run, but is not built.
-     - Loop bench ``detector_offset_ps`` (42.2 ps at tt with the single-ended senses, loop bench,
-       signoff sim, schematic). Not met: listed as ``detector_zero`` in ``signoff/pending``.
+     - Loop bench ``detector_offset_ps``: 41.5, 56.8 and 37.5 ps at tt, ss and ff with the
+       single-ended senses (lock run, schematic, clean-clone sign-off run of 575b572). Not met:
+       listed as ``detector_zero`` in ``signoff/pending``.
    * - R23
      - A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods and
        ends in CAL_FAIL, and the parked trim leg moved the zero-charge point by +49 to +63 ps.
@@ -432,7 +433,8 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        0.155 at ff, and ``loop_bw_mhz`` 1.318, 1.132 and 1.562 MHz (model bench, signoff sim,
        schematic). The loop bench's ``alpha_predicted`` now takes the stages' load.
      - Rows ``loop_bandwidth`` and ``lock_time``; fault ``pump_base_doubled`` is now caught
-       (2.513 MHz at tt, hand run of the patched copy). The whole transistor run a corner is not
+       (2.513, 2.212 and 2.487 MHz at tt, ss and ff, fault run of the clean-clone sign-off run of
+       575b572), and held out of CI for run time. The whole transistor run a corner is not
        built, so the split runs remain (``loop_settling_standin`` in ``signoff/pending``).
    * - R26
      - A whole clean-clone ``.ci/run`` took 94 minutes and 702 minutes of CPU, against the
