@@ -14,12 +14,12 @@ parameters (71 ps leading, 61 ps lagging), parts that settle 15 ps past it on ei
 and 2.4 ps (same bench, cases `untrimmed_lead` and `untrimmed_lag`).
 
 Note that the trim covers about 100 ps of error on each side at 3 ps a step, and the model's own
-part already sits at +42 ps with TRIM at 0 (its idle pump current), so the lead side has about
+part already sits at +42 ps with TRIM at 0 (its idle pump current), so the REF-leading side has about
 60 ps of range left past the threshold.
 
 Those figures are from the tt parameters of the pump before it was widened. With the widened pump
 (LSB about 2 ps, own part at +0.3 ps with TRIM at 0) the same cases lock 19.7 and 19.4 us after
 reset and end at 10.7 and 11.2 ps with TRIM at its end codes, -32 and +31 (logic bench, tt
 parameters from signoff sim model at tt, schematic). The trim's range, 32 steps of 2.0 to 2.3 ps a side, is then
-what limits a part this far off: at -32 the trim took 75 ps off the lead case, so an offset past
+what limits a part this far off: at -32 the trim took 75 ps off the REF-leading case, so an offset past
 about 90 ps would not trim inside 15 ps.
