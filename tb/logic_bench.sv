@@ -285,7 +285,10 @@ module logic_bench;
     figure("return_us", (periods - returned) * T_REF * 1e-6);
   endtask
 
-  // supply and temperature, linear from where they are
+  // supply and temperature, linear from where they are, with the extremes each ramp reaches
+  real ramp_vctrl_low, ramp_vctrl_high, ramp_error_ps;
+  int  ramp_trim_low, ramp_trim_high;
+
   task automatic ramp(input real supply_end, input real temp_end, input int count);
     real supply_start = model.supply_v, temp_start = model.temp_c;
     for (int i = 1; i <= count; i++) begin
@@ -294,6 +297,12 @@ module logic_bench;
       model.temp_c = temp_start + (temp_end - temp_start) * i / count;
       check(locked && !los, $sformatf("lock lost at %0.3f V, %0.1f C", model.supply_v, model.temp_c));
       if (!locked) return;
+      if (model.vctrl < ramp_vctrl_low) ramp_vctrl_low = model.vctrl;
+      if (model.vctrl > ramp_vctrl_high) ramp_vctrl_high = model.vctrl;
+      if (model.error_ps > ramp_error_ps) ramp_error_ps = model.error_ps;
+      if (-model.error_ps > ramp_error_ps) ramp_error_ps = -model.error_ps;
+      if ($signed(trim) < ramp_trim_low) ramp_trim_low = $signed(trim);
+      if ($signed(trim) > ramp_trim_high) ramp_trim_high = $signed(trim);
     end
   endtask
 
@@ -392,10 +401,22 @@ module logic_bench;
     lock_from_reset(code, reached);
     if (!reached) return;
     wait_periods(200);
+    ramp_vctrl_low = model.vctrl;
+    ramp_vctrl_high = model.vctrl;
+    ramp_error_ps = 0.0;
+    ramp_trim_low = $signed(trim);
+    ramp_trim_high = $signed(trim);
+    figure("band", band);
+    figure("trim_at_ramp", $signed(trim));
     // slow enough that the loop follows with little error: 0.4 ms in all
     ramp(model.ring.supply_lo, model.ring.temp_lo, 5000);
     if (locked) ramp(model.ring.supply_hi, model.ring.temp_hi, 10000);
     if (locked) ramp(model.ring.vdd, model.ring.temp_nominal, 5000);
+    figure("ramp_vctrl_low", ramp_vctrl_low);
+    figure("ramp_vctrl_high", ramp_vctrl_high);
+    figure("ramp_error_ps", ramp_error_ps);
+    figure("ramp_trim_low", ramp_trim_low);
+    figure("ramp_trim_high", ramp_trim_high);
     check(model.assertion_failures == 0, "model assertions during the ramp");
   endtask
 
