@@ -70,8 +70,9 @@ First review
      - The band is chosen at mid-compliance (count nearest M); the fast preset is for the start
        only; bands leave about 8% of tuning either side of the lock point.
      - The loop bench picks its band nearest 800 MHz at mid-compliance by short ring runs
-       (``loop.band``). Row ``band_overlap`` on the ring bench. The logic bench's ramp case is
-       not built yet.
+       (``loop.band``). Row ``band_overlap`` on the ring bench. The logic bench's ramp cases
+       at N = 12 and 18. At N = 18 no band holds the ramp in the model (band 4 falls 0.8% short
+       at 1.71 V and -40 C, band 5 1.8% at 1.89 V and 125 C), so ``logic_bench`` stays unmet.
    * - R6
      - A drawn ring runs at 0.45 to 0.8 of its bare schematic, which costs power and range.
      - serious

@@ -150,7 +150,11 @@ ring runs at least (M + 1)/M fast, so the search can start the ring as little as
 
 The trim loop moves TRIM one step against the majority of SIGN over 16 periods. The wait between
 decisions doubles each time the steps change direction, up to 128 periods, because at a fixed 16
-periods the loop cycled through the detector's dead zone.
+periods the loop cycled through the detector's dead zone. Once the steps have turned the first
+time, TRIM stays within 4 codes of where they turned. During a supply or temperature ramp the
+loop lags the drift with an error of one sign, and an unbounded trim integrated that lag and
+added it to the lag of the other sign when the ramp turned (from -13 to +14 codes and 79 ps at
+N = 18; bounded, -3 to +5 codes and 64.8 ps; logic bench, `ramp_n18`, tt parameters).
 
 A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods, so it would
 sit in ACQUIRE until CAL_FAIL. We therefore let the trim loop start in ACQUIRE once LDET has been

@@ -1,21 +1,34 @@
-# logic: lock lost as the cold, low-supply ramp turns
+# logic: the trim winds up on a supply and temperature ramp
 
-Cases `ramp_n12` and `ramp_n18` lose lock at 1.711 V and -39 C, just as the ramp turns from
-slowing the ring to speeding it up (logic bench, tt parameters). With the model's compliance of
-0.35 to 1.45 V, VCTRL also trips the compliance assertion at 0.350 V a few microseconds earlier.
+In the ramp cases the trim loop read the loop's tracking lag as a static offset. While supply and
+temperature move, the loop settles a few picoseconds behind the drift with an error of one sign,
+so SIGN held one way and the trim stepped on it for the whole leg of the ramp. At N = 18 it walked
+from 0 to -13 on the cold, low-supply leg and to +14 on the hot leg. When the ramp turned, those
+codes added their current to the new lag of the other sign, and the error reached -43 ps at the
+first turn and 79 ps in all (logic bench, `ramp_n18`, model, tt parameters, before the fix). At
+N = 12 the trim spanned -8 to +5 and the error 37.7 ps.
 
-Two things add up here. The search at N = 12 takes band 1 with a fast preset, so the ring locks at
-0.74 V, and the slow corner of the ramp (the ring at 0.72 of its speed) needs VCTRL at 0.34 V.
-That is inside the pump's measured compliance (0.15 to 1.50 V at tt) but under the model's, so the
-compliance part of the failure goes away once the model takes the measured span. With the
-compliance widened in a scratch copy of the parameters the lock is still lost, because the trim
-loop reads the ramp's tracking lag as a static offset. Over the first 100 us it walks TRIM from -16
-to -22, and at the turn those six extra codes (about 60 nA sinking) add to the new lag of the
-other sign, so the error passes -60 ps within 1.2 us. With TRIM forced to stay at its
-code from 40 us on, the same scratch run of `ramp_n12` passes the whole ramp, with the error at
-+19 ps before the turn and down to -50.1 ps in the 12 us after it (`ramp_n18` was not rerun so).
+An offset and a lag differ in how they behave once the trim has reached them. The trim walks onto
+a static offset, SIGN turns, and from then on it only dithers about that code. A lag comes later,
+while the part is locked and already trimmed. So we let the trim walk freely until its steps
+first change direction, and from then on keep it within 4 codes (about 8 ps) of the code where
+they turned. A part past LDET's threshold still walks its whole way in one direction, since its
+steps do not turn until the balance. The bound is cleared whenever the trim stops running, so
+every new lock finds its own code.
 
-This is not mended yet. The trim must keep following a slow drift of the offset with temperature,
-so a fix has to tell a tracking lag from an offset, for example by stepping far slower than the
-loop can follow a supply or temperature ramp, or by bounding how far the trim may move from the
-code it reached at lock.
+| case | TRIM during the ramp | worst error during the ramp | result |
+|---|---|---|---|
+| `ramp_n12`, before | -8 to +5 | 37.7 ps | pass |
+| `ramp_n12`, after | -6 to +2 | 32.1 ps | pass |
+| `ramp_n18`, before | -13 to +14 | 79.1 ps | lock lost at 1.889 V, 123.5 C |
+| `ramp_n18`, after | -3 to +5 | 64.8 ps | lock held, VCTRL at 1.699 V |
+
+All figures come from the logic bench on the model with the tt parameters. `untrimmed_lead` and
+`untrimmed_lag` still lock and trim to 10.7 and 11.2 ps at the end codes -32 and +31.
+
+With the fix `ramp_n18` no longer loses lock, but VCTRL still passes the pump's compliance at the
+hot end. That part is a matter of the band the search picks, and it is covered in the note on the
+band's headroom for the ramp at N = 18.
+
+Following a slow drift of the offset beyond the 4 codes is left to the background drift tracker,
+which is later work.
