@@ -42,6 +42,8 @@ TEMPERATURES = (-40.0, 125.0)
 # detector windows: error (s) of each, REF leading when positive
 PFD_ERRORS = (300e-12, -300e-12, 100e-12, -100e-12, 30e-12, -30e-12, 0.0)
 PFD_SPACING = 20e-9
+# LDET's decks read no charge, so their windows need no quiet stretch for the leakage between them
+LDET_SPACING = 10e-9
 PFD_FIRST = 40e-9
 # LDET's threshold: windows 10 ps apart on each side, then LDET_STEP apart where it turned
 LDET_ERRORS = tuple(side * step * 1e-12 for side in (1, -1) for step in range(40, 91, 10))
@@ -605,7 +607,7 @@ def preset_runs(env, library, ring, workdir):
 
 
 # detector and pump
-def detector_deck(env, library, ring, band, vctrl, errors, name, workdir):
+def detector_deck(env, library, ring, band, vctrl, errors, name, workdir, spacing=PFD_SPACING):
     """Detector and pump with one window for each error (s); times, VCTRL and LDET of the run."""
     vdd = float(env["SIGNOFF_VDD"])
     edge = 60e-12
@@ -627,7 +629,7 @@ def detector_deck(env, library, ring, band, vctrl, errors, name, workdir):
                        (start + length - edge / 2, 0.0), (start + length + edge / 2, vdd)]
         return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in points) + ")"
 
-    centres = window_centres(errors)
+    centres = window_centres(errors, spacing)
     ref_times = [centre - error / 2 for centre, error in zip(centres, errors)]
     fb_times = [centre + error / 2 for centre, error in zip(centres, errors)]
     win_times = [centre - 2e-9 for centre in centres]
@@ -647,20 +649,21 @@ def detector_deck(env, library, ring, band, vctrl, errors, name, workdir):
               f".ic v(vctrl)={vctrl:.4f}",
               *CONTROL, "set wr_singlescale", "set wr_vecnames",
               "save v(vctrl) v(ldet)",
-              f"tran 10p {(centres[-1] + PFD_SPACING / 2) * 1e9:.1f}n 0 10p",
+              f"tran 10p {(centres[-1] + spacing / 2) * 1e9:.1f}n 0 10p",
               f"wrdata {name}.dat v(vctrl) v(ldet)", ".endc", ".end", ""]
     ngspice("\n".join(lines), name, workdir)
     table = measure.read_table(pathlib.Path(workdir) / f"{name}.dat")
     return table["time"], table["v(vctrl)"], table["v(ldet)"]
 
 
-def window_centres(errors):
-    return [PFD_FIRST + k * PFD_SPACING for k in range(len(errors))]
+def window_centres(errors, spacing=PFD_SPACING):
+    return [PFD_FIRST + k * spacing for k in range(len(errors))]
 
 
-def ldet_levels(t, ldet, errors, vdd):
+def ldet_levels(t, ldet, errors, vdd, spacing=PFD_SPACING):
     """LDET after each window, read 6 ns past its centre, once both flip-flops have taken it."""
-    return [float(measure.np.interp(centre + 6e-9, t, ldet)) > vdd / 2 for centre in window_centres(errors)]
+    return [float(measure.np.interp(centre + 6e-9, t, ldet)) > vdd / 2
+            for centre in window_centres(errors, spacing)]
 
 
 def ldet_bracket(errors, levels, side):
@@ -715,8 +718,8 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
     # A deck holding every LDET window after the charge windows stopped on a time step too small
     # at 503 ns (tt), so each side has short decks of its own.
     def levels(errors, name):
-        t, _, ldet = detector_deck(env, library, ring, band, vctrl, errors, name, workdir)
-        return ldet_levels(t, ldet, errors, vdd)
+        t, _, ldet = detector_deck(env, library, ring, band, vctrl, errors, name, workdir, LDET_SPACING)
+        return ldet_levels(t, ldet, errors, vdd, LDET_SPACING)
 
     errors, found = [], []
     for side, name in ((1, "lead"), (-1, "lag")):
@@ -926,13 +929,14 @@ def model_range(tables, curves, vmid):
     return vmin, vmid, vmax
 
 
-def characterise(env, workdir, processes=1, drift_only=False):
+def characterise(env, workdir, processes=1, drift_only=False, full_bands=()):
     """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once.
 
-    With drift_only, only what the drift bench reads is measured (characterise_drift).
+    With drift_only, only what the drift bench reads is measured (characterise_drift), with the
+    whole tuning curves of full_bands beside the searched ones.
     """
     if drift_only:
-        return characterise_drift(env, workdir, processes)
+        return characterise_drift(env, workdir, processes, full_bands)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     library = env["SIGNOFF_NETLIST"]
@@ -1079,11 +1083,13 @@ def mid_segment(vmid):
     return RING_GRID[-2], RING_GRID[-1]
 
 
-def characterise_drift(env, workdir, processes=1):
-    """Model parameters for the drift bench alone, with the drift of a whole characterisation.
+def characterise_drift(env, workdir, processes=1, full_bands=()):
+    """Model parameters for the drift bench and the loop's step response, with the drift of a whole
+    characterisation.
 
-    The drift bench holds each N in its searched band, so only those bands get their whole tuning
-    curve, the points about each lock and VCTRL's load. Every other band runs at the two grid
+    The drift bench holds each N in its searched band, so only those bands (and full_bands, where
+    a step response runs) get their whole tuning curve, the points about each lock and VCTRL's
+    load. Every other band runs at the two grid
     points about mid-compliance, which is all that the band search reads. The supply and
     temperature runs are left out, since the drift bench runs at the run's own supply and
     temperature, where the model's ring takes no scale. The pump, presets, core ring and
@@ -1132,7 +1138,7 @@ def characterise_drift(env, workdir, processes=1):
     mid_curves = {band: sorted((vctrl, values[0] * core_scale) for (code, vctrl, _, _), values in measured.items()
                                if code == band) for band in range(16)}
     searched = {min(range(16), key=lambda code: abs(tuning(mid_curves[code], vmid) - (12 + nsel) * FREF))
-                for nsel in NSELS}
+                for nsel in NSELS} | set(full_bands)
     run_more([(band, vctrl, None, None) for band in sorted(searched) for vctrl in RING_GRID
               if (band, vctrl, None, None) not in measured], "ring_searched")
 

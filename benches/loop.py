@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Closed-loop bench, split: a settling run with ring and seldiv stand-ins, start and lock runs on transistors."""
+"""Closed-loop bench on transistors: start runs from the searched preset, and a lock run."""
 import argparse
 import csv
-import math
 import os
 import pathlib
 import re
@@ -23,24 +22,6 @@ from blocks import choose_band, ring_frequency  # noqa: E402
 FREF = 50e6
 TARGET_HZ = 800e6
 VMID = 0.9
-BEHAVIOURAL = ROOT / "spice" / "behavioural"
-
-# stand-ins by block: file and the Verilog it needs compiled beside the deck
-STAND_INS = {
-    "ring": ("ring.spice", None),
-    "seldiv": ("seldiv.spice", "seldiv.v"),
-    "pfd": ("pfd.spice", None),
-    "cp": ("cp.spice", None),
-    "se2d": ("conv.spice", None),
-    "d2s": ("conv.spice", None),
-    "bias": ("conv.spice", None),
-    "dcc": ("conv.spice", None),
-    "clkmux": ("conv.spice", None),
-    "outbuf": ("conv.spice", None),
-    "vco_stage": ("conv.spice", None),
-}
-
-
 class BenchError(Exception):
     pass
 
@@ -76,29 +57,17 @@ def subckts(text):
     return blocks, outside
 
 
-def cell_library(netlist_path, behavioural, workdir, name="library"):
-    """The cells' netlist, with the named blocks swapped for their stand-ins."""
+def cell_library(netlist_path, workdir, name="library"):
+    """The cells' netlist as one file, and the ring above them."""
     text = pathlib.Path(netlist_path).read_text()
     blocks, outside = subckts(text)
     kept = [line for line in outside if line.strip().lower() != ".end"]
-    kept += [block for name, block in blocks if name not in behavioural]
-    for block in sorted(behavioural):
-        if block == "ring":
-            continue
-        if block not in STAND_INS:
-            fail(f"no stand-in for {block}")
-        source, verilog = STAND_INS[block]
-        stand_in = dict(subckts((BEHAVIOURAL / source).read_text())[0])
-        if block not in stand_in:
-            fail(f"{source} has no .subckt {block}")
-        kept.append(stand_in[block])
-        if verilog:
-            target = workdir / verilog.replace(".v", ".vvp")
-            run(["iverilog", "-g2012", "-o", str(target), str(BEHAVIOURAL / verilog)], workdir)
+    kept += [block for _, block in blocks]
+    if not any(name == "vco_stage" for name, _ in blocks):
+        fail("the netlist has no vco_stage")
     path = workdir / f"{name}.spice"
     path.write_text("\n".join(kept) + "\n")
-    has_stages = any(name == "vco_stage" for name, _ in blocks)
-    return path, ROOT / "spice" / "ring.spice" if has_stages else BEHAVIOURAL / "ring.spice"
+    return path, ROOT / "spice" / "ring.spice"
 
 
 def spread_points(points, v_lock, spacing=0.005):
@@ -110,30 +79,6 @@ def spread_points(points, v_lock, spacing=0.005):
         if all(abs(point[0] - other[0]) >= spacing for other in kept):
             kept.append(point)
     return sorted(kept)
-
-
-def fitted_ring(workdir, points, levels):
-    """The behavioural ring following f(VCTRL) as measured on the core deck at this corner, with
-    the transistor ring's swing and common mode, which set the converters' delays."""
-    table = ", ".join(f"{vctrl:.6f}, {freq:.9g}" for vctrl, freq in sorted(points))
-    text = (BEHAVIOURAL / "ring.spice").read_text()
-    swing, common = levels
-    text = re.sub(r"swing=\S+", f"swing={swing:.4f}", text, count=1)
-    text = re.sub(r"cm=\S+", f"cm={common:.4f}", text, count=1)
-    line = f"bfreq freq 0 v = max(pwl(v(VCTRL), {table}), 1e6)"
-    text, count = re.subn(r"^bfreq .*$", line, text, count=1, flags=re.MULTILINE)
-    if count != 1:
-        fail("ring.spice has no bfreq line to fit")
-    path = workdir / "ring_fitted.spice"
-    path.write_text(text)
-    return path
-
-
-def run(command, workdir, log=None):
-    with open(log or os.devnull, "w") as out:
-        result = subprocess.run(command, cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"{' '.join(command)} failed (exit {result.returncode}); see {log}")
 
 
 # At most four ngspice processes at once; each one's CPU time is kept by deck name.
@@ -213,9 +158,7 @@ T_INJECT = 12e-9
 T_REF_DELAY = 5e-9
 T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
-# The settling run with stand-ins gives alpha and the settled error, which no row judges, so it
-# runs 12 periods: it costs about as much CPU a period as the lock run on transistors.
-PERIODS = {"settling": 12, "start_n18": 10, "start_n12": 6, "lock": 20}
+PERIODS = {"start_n18": 10, "start_n12": 6, "lock": 20}
 N_LOCK = 16
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 
@@ -526,26 +469,47 @@ def cp_deck(ctx, library, ring, band, tail, up=0, dn=0, cp_en=0, preset_code=Non
     return "\n".join(lines + tail + [".endc", ".end", ""])
 
 
-def pump_at(ctx, library, ring, band, vctrl):
+def pump_at(ctx, library, ring, band, vctrl, tag):
     """Pump currents up and down with VCTRL held at the lock point, and the loop capacitance."""
     currents = []
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
         tail = [f"vforce vctrl 0 {vctrl}", *CONTROL, "op", "let ipump = i(vforce)", "echo pump_current $&ipump"]
-        text = ngspice(cp_deck(ctx, library, ring, band, tail, up=up, dn=dn, cp_en=1), f"pump_{name}", ctx.workdir)
+        deck = f"pump_{name}_{tag}"
+        text = ngspice(cp_deck(ctx, library, ring, band, tail, up=up, dn=dn, cp_en=1), deck, ctx.workdir)
         match = re.search(r"^pump_current ([-+0-9.eE]+)", text, re.MULTILINE)
         if not match:
-            fail(f"pump_{name}: no current printed")
+            fail(f"{deck}: no current printed")
         currents.append(abs(float(match.group(1))))
 
     # capacitance: pump off, a known 10 uA into VCTRL, across the lock point
     v_from = vctrl - 0.03
     tail = ["iramp 0 vctrl 10u", f".ic v(vctrl)={v_from}", *CONTROL, "set wr_singlescale", "set wr_vecnames",
-            "tran 1n 80n 0 1n", "wrdata ramp.dat v(vctrl)"]
-    ngspice(cp_deck(ctx, library, ring, band, tail), "pump_ramp", ctx.workdir)
-    table = measure.read_table(ctx.workdir / "ramp.dat")
+            "tran 1n 80n 0 1n", f"wrdata ramp_{tag}.dat v(vctrl)"]
+    ngspice(cp_deck(ctx, library, ring, band, tail), f"pump_ramp_{tag}", ctx.workdir)
+    table = measure.read_table(ctx.workdir / f"ramp_{tag}.dat")
     t, v = table["time"], table["v(vctrl)"]
     early, late = t.searchsorted(10e-9), t.searchsorted(70e-9)
     return currents[0], currents[1], 10e-6 * (t[late] - t[early]) / (v[late] - v[early])
+
+
+def predicted_alpha(ctx, library, ring, band, vctrl, kappa, run):
+    """alpha = kappa Icp / (C f_ref) at vctrl: the pump where it sits, and C as the pump's own
+    capacitor plus the six stages' gates at that voltage and band."""
+    icp_up, icp_dn, c_loop = pump_at(ctx, library, ring, band, vctrl, run)
+    icp = icp_up if ctx.slows_with_vctrl else icp_dn
+    try:
+        _, c_stages = blocks.ring_runs(ctx.env, library, ring, [(band, vctrl, None, None)], f"stage_load_{run}",
+                                       ctx.workdir, load=True)[0]
+    except blocks.CharacterisationError as problem:
+        fail(f"stage_load_{run}: {problem}")
+    if not c_stages > 0:
+        fail(f"stage_load_{run}: the stages' load on VCTRL is {c_stages * 1e12:.3f} pF, not positive")
+    ctx.figure(run, "kappa_lock_per_v", kappa, 4)
+    ctx.figure(run, "icp_up_ua", icp_up * 1e6, 2)
+    ctx.figure(run, "icp_dn_ua", icp_dn * 1e6, 2)
+    ctx.figure(run, "c_loop_pf", c_loop * 1e12, 3)
+    ctx.figure(run, "c_stages_pf", c_stages * 1e12, 3)
+    ctx.measured(run, "alpha_predicted", lambda: measure.loop_alpha(kappa, icp, c_loop + c_stages, FREF), 4)
 
 
 # a loop run: injection from the aligned window on
@@ -649,7 +613,9 @@ def write_lock_csv(path, runs):
 def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
     run = f"start_n{12 + nsel}"
     band = bands[12 + nsel]
-    code, vctrl, _ = search_code(ctx, transistors, ring, band, nsel, run)
+    code, vctrl, points = search_code(ctx, transistors, ring, band, nsel, run)
+    if nsel == 6:
+        start_alpha_predicted(ctx, transistors, ring, band, 12 + nsel, points, run)
 
     # the lock run is at the end of the longest chain, so it takes its slot first
     LOCK_STARTED.wait()
@@ -663,22 +629,40 @@ def start_branch(ctx, transistors, ring, bands, nsel, slows_with_vctrl):
         ctx.figure(run, "start_error_ps", wave["errors"][1] * 1e12, 1)
     ctx.measured(run, "min_pulse_pct", lambda: measure.min_pulse_pct(
         wave["t"], wave["clk_out"], ctx.vdd / 2, 1 / (n * FREF), T_INJECT))
+    if nsel == 6:
+        errors = wave["errors"][1:]
+        ctx.measured(run, "alpha_start", lambda: measure.decay_alpha(errors[np.isfinite(errors)], 20e-12), 4)
     return wave
 
 
-def lock_branch(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
+def start_alpha_predicted(ctx, library, ring, band, n, points, run):
+    """alpha predicted where the start run ends up: the lock voltage on the line through the
+    search's two free runs nearest N f_ref, with kappa from the same line."""
+    target = n * FREF
+    near = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    if len(near) < 2 or near[0][0] == near[1][0]:
+        fail(f"{run}: fewer than two free runs to predict alpha from")
+    slope, intercept = np.polyfit([v for v, _ in near], [f for _, f in near], 1)
+    if slope == 0:
+        fail(f"{run}: the free runs give no tuning slope")
+    v_lock = (target - intercept) / slope
+    ctx.figure(run, "vctrl_lock_v", v_lock, 4)
+    predicted_alpha(ctx, library, ring, band, v_lock, abs(slope) / target, run)
+
+
+def lock_branch(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     try:
-        return lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool)
+        return lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool)
     finally:
         LOCK_STARTED.set()
 
 
-def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_with_vctrl, pool):
+def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     nsel = N_LOCK - 12
     band = bands[N_LOCK]
-    code, v_preset, points = search_code(ctx, transistors, ring, band, nsel, "settling")
-    v_lock, (v_point, f_point), points, levels = lock_voltage(ctx, transistors, ring, band, nsel, points,
-                                                              kappa_mid, slows_with_vctrl, "lock")
+    _, _, points = search_code(ctx, transistors, ring, band, nsel, "lock")
+    v_lock, (v_point, _), points, _ = lock_voltage(ctx, transistors, ring, band, nsel, points,
+                                                   kappa_mid, slows_with_vctrl, "lock")
     f_lock = N_LOCK * FREF
     ctx.figure("lock", "vctrl_free_v", v_lock, 4)
     curve = spread_points(points, v_point, 0.003)
@@ -694,55 +678,8 @@ def lock_runs(ctx, transistors, stand_in_library, ring, bands, kappa_mid, slows_
     ctx.figure("lock", "nearest_first_error_ps", error * 1e12, 1)
     lock = pool.submit(loop_run, ctx, transistors, ring, band, nsel, "lock", acq=0, preset_code=None,
                        v_start=v_start)
-
-    # stand-in ring on the transistor ring's own curve, checked at the lock point
-    fitted = fitted_ring(ctx.workdir, curve, levels)
-    ctx.figure("settling", "stand_in_swing_v", levels[0], 4)
-    ctx.figure("settling", "stand_in_cm_v", levels[1], 4)
-    f_stand_in = free_run(ctx, stand_in_library, fitted, band, nsel, v_point, "free_stand_in")
-    ctx.note("settling", f"stand-in checked at {v_point:.4f} V, the transistor point nearest the lock point")
-    ctx.figure("settling", "stand_in_gap_pct", 100 * (f_stand_in / f_point - 1), 4)
-    if abs(f_stand_in / f_point - 1) > 2e-4:
-        ctx.note("settling", "the stand-in ring is more than 0.02% off the transistor ring at the lock point")
-    settling = pool.submit(loop_run, ctx, stand_in_library, fitted, band, nsel, "settling", acq=1,
-                           preset_code=code, v_start=v_preset)
-
-    # predicted alpha: kappa at the lock voltage, the pump where it sits, and C as the pump's own
-    # capacitor plus the six stages' gates at the lock voltage and band
-    icp_up, icp_dn, c_loop = pump_at(ctx, transistors, ring, band, v_start)
-    icp = icp_up if slows_with_vctrl else icp_dn
-    try:
-        _, c_stages = blocks.ring_runs(ctx.env, transistors, ring, [(band, v_start, None, None)], "stage_load",
-                                       ctx.workdir, load=True)[0]
-    except blocks.CharacterisationError as problem:
-        fail(f"stage_load: {problem}")
-    if not c_stages > 0:
-        fail(f"stage_load: the stages' load on VCTRL is {c_stages * 1e12:.3f} pF, not positive")
-    ctx.figure("settling", "kappa_lock_per_v", kappa, 4)
-    ctx.figure("settling", "icp_up_ua", icp_up * 1e6, 2)
-    ctx.figure("settling", "icp_dn_ua", icp_dn * 1e6, 2)
-    ctx.figure("settling", "c_loop_pf", c_loop * 1e12, 3)
-    ctx.figure("settling", "c_stages_pf", c_stages * 1e12, 3)
-    ctx.measured("settling", "alpha_predicted",
-                 lambda: measure.loop_alpha(kappa, icp, c_loop + c_stages, FREF), 4)
-    return lock, settling
-
-
-def settling_figures(ctx, wave, slows_with_vctrl):
-    run = "settling"
-    errors = wave["errors"][1:]
-    window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK, float(np.nanmean(errors[-5:])))
-    if errors.size:
-        ctx.figure(run, "start_error_ps", errors[0] * 1e12, 1)
-    ctx.measured(run, "alpha_settling", lambda: measure.decay_alpha(errors[np.isfinite(errors)], 20e-12), 4)
-    ctx.figure(run, "vctrl_settled_v", wave["vctrl"][-1], 4)
-    tail = errors[-5:]
-    if tail.size == 5 and np.all(np.isfinite(tail)):
-        ctx.figure(run, "settled_error_ps", float(np.mean(tail)) * 1e12, 1)
-        if np.max(np.abs(tail)) > 20e-12:
-            ctx.note(run, f"e has not settled within {PERIODS[run]} periods")
-    else:
-        ctx.note(run, "settled_error_ps not measured: the last five windows are not all complete")
+    predicted_alpha(ctx, transistors, ring, band, v_start, kappa, "lock")
+    return lock
 
 
 def output_figures(ctx, run, wave):
@@ -786,17 +723,20 @@ def after(future, function, *args):
     return function(*args)
 
 
-def model_params(ctx):
+def model_params(ctx, band):
     """The model's parameters from the block benches at this corner, holding one ngspice slot.
 
-    Its decks run up to four at a time, each extra one only while a core is free (blocks.ngspice),
-    so the characterisation speeds up the bench's tail without crowding the runs beside it.
-    A characterisation that fails leaves model_match unmeasured (a note, so the row fails), and
-    the transistor runs' figures stand.
+    The step response reads the pump, the detector and the ring in the start run's band, so the
+    characterisation is the drift bench's (the searched bands in full, every other band about
+    mid-compliance) with that band's whole curve. Its decks run up to four at a time, each extra
+    one only while a core is free (blocks.ngspice), so it speeds up the bench's tail without
+    crowding the runs beside it. A characterisation that fails leaves model_match unmeasured (a
+    note, so the row fails), and the transistor runs' figures stand.
     """
     with SLOTS:
         try:
-            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4)
+            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4, drift_only=True,
+                                       full_bands=(band,))
         except (blocks.CharacterisationError, model.ModelError, ValueError) as problem:
             return problem
 
@@ -837,7 +777,6 @@ RUN_TITLES = {
     "start_n18": "start run, transistors, N = 18, from the searched preset code through the aligned window",
     "start_n12": "start run, transistors, N = 12, from the searched preset code through the aligned window",
     "lock": "lock run, transistors, N = 16, LOCKED codes, TRIM 0, from the lock VCTRL of the core deck",
-    "settling": "settling run, N = 16, ring and seldiv stand-ins fitted on the core deck, other blocks transistors",
 }
 
 
@@ -851,8 +790,7 @@ def main():
     problems = []
 
     try:
-        transistors, ring = cell_library(env["SIGNOFF_NETLIST"], set(), workdir)
-        stand_in_library, _ = cell_library(env["SIGNOFF_NETLIST"], {"seldiv"}, workdir, "stand_ins")
+        transistors, ring = cell_library(env["SIGNOFF_NETLIST"], workdir)
         print(f"# run bands: {RUN_TITLES['bands']}, {ctx.corner}, schematic")
         band, f_band, kappa_mid, slows_with_vctrl = choose_band(env, transistors, ring, workdir)
         if not slows_with_vctrl:
@@ -870,8 +808,8 @@ def main():
     with ThreadPoolExecutor(max_workers=7) as pool:
         start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
         start_12 = pool.submit(start_branch, ctx, transistors, ring, bands, 0, slows_with_vctrl)
-        params = pool.submit(after, start_18, model_params, ctx)
-        branch = pool.submit(lock_branch, ctx, transistors, stand_in_library, ring, bands, kappa_mid,
+        params = pool.submit(after, start_18, model_params, ctx, bands[18])
+        branch = pool.submit(lock_branch, ctx, transistors, ring, bands, kappa_mid,
                              slows_with_vctrl, pool)
         outcome = {}
         for name, future in (("start_n18", start_18), ("start_n12", start_12)):
@@ -880,22 +818,15 @@ def main():
             except BenchError as problem:
                 problems.append(str(problem))
         try:
-            lock, settling = branch.result()
-            for name, future in (("lock", lock), ("settling", settling)):
-                try:
-                    outcome[name] = future.result()
-                except BenchError as problem:
-                    problems.append(str(problem))
+            outcome["lock"] = branch.result().result()
         except BenchError as problem:
             problems.append(str(problem))
 
     analog_mw = None
     try:
-        if "settling" in outcome:
-            settling_figures(ctx, outcome["settling"], slows_with_vctrl)
         if "lock" in outcome:
             analog_mw = lock_figures(ctx, outcome["lock"], slows_with_vctrl)
-        write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("settling", "lock")
+        write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("start_n18", "lock")
                                               if name in outcome])
         if "start_n18" in outcome:
             model_comparison(ctx, outcome["start_n18"], params.result(), bands[18])
@@ -907,7 +838,7 @@ def main():
     # the runt row takes the shorter pulse of the two start runs
     pulses = [float(line.split("=")[1]) for name in ("start_n18", "start_n12")
               for line in ctx.results.get(name, []) if line.startswith("min_pulse_pct =")]
-    for run in ("bands", "start_n18", "start_n12", "settling", "lock"):
+    for run in ("bands", "start_n18", "start_n12", "lock"):
         print(f"# run {run}: {RUN_TITLES[run]}, {ctx.corner}, schematic")
         for line in ctx.results.get(run, []):
             if line.startswith("min_pulse_pct ="):
@@ -925,7 +856,7 @@ def main():
 
     # CPU time of each run; the rest are the short free runs and block decks
     print("# CPU time of each ngspice process, user and system")
-    for run in ("settling", "start_n18", "start_n12", "lock"):
+    for run in ("start_n18", "start_n12", "lock"):
         if run in CPU_S:
             print(f"cpu_s_{run} = {CPU_S[run]:.0f}")
     others = sum(cpu for name, cpu in CPU_S.items() if name not in PERIODS)

@@ -508,7 +508,7 @@ as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/n
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols, edited in xschem |
-| `spice/` | the levels above the leaves, and `spice/behavioural/` with the fitted stand-ins |
+| `spice/` | the levels above the leaves |
 | `rtl/` | the logic, synthesisable SystemVerilog |
 | `model/` | the real-number model, its small benches and its tt parameters |
 | `tb/` | the logic bench and the reset test |
