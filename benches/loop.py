@@ -704,6 +704,9 @@ def lock_figures(ctx, wave, slows_with_vctrl):
         if abs(errors[0]) >= 10e-12:
             ctx.note(run, "the first error is 10 ps or more, so the run does not start in lock")
     output_figures(ctx, run, wave)
+    ctx.figure(run, "trim_code", 0, 0)
+    ctx.note(run, "TRIM is held at code 0 through the run; the code that the logic's trim loop would reach "
+                  "from SIGN on this core is not searched here")
     tail = errors[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):
         ctx.figure(run, "static_mux_ps", float(np.mean(tail)) * 1e12, 1)

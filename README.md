@@ -419,18 +419,22 @@ plots`).
 
 ## How the loop is judged on transistors
 
-The whole transistor loop is too slow to run in CI (2126 s of CPU at tt for 35 periods on one
-machine), so the loop bench runs it split at every corner. A settling run starts from the
-searched preset with the aligned start and runs 12 periods. The ring and `seldiv` are stand-ins
-there, with the ring's f(VCTRL), swing and common mode fitted on the core deck at that corner, and
-every other block is transistors; it took about as much CPU a period as the lock run on
-transistors (1594 s for 20 periods against 1899 s, loop bench, tt, schematic), so it is kept
-short, since no row judges its alpha. Two start runs on transistors, at N = 18 and N = 12, begin from the preset
-code the search would choose and give `runt_start` and the step response that `model_match`
-compares with the model. A lock run on transistors starts from the lock VCTRL refined on the
-core deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the
-output's edges, the error at the mux inputs and the analog power. The runs go side by side, at
-most four ngspice processes of one thread each, and each figure is printed under its run's name.
+The whole transistor loop from the preset code to a settled lock is too slow to run in CI (2126 s
+of CPU at tt for 35 periods on one machine), so the loop bench runs it in pieces at every corner,
+all on transistors. Two start runs, at N = 18 and N = 12, begin from the preset code the search
+would choose and go through the aligned window into acquisition. They give `runt_start` and the
+step response that `model_match` compares with the model, and the N = 18 run gives the loop's
+alpha from the decay of its errors beside the alpha predicted from the ring's gain between the
+search's free runs, the pump's current and VCTRL's capacitance there (0.130 against 0.161, loop
+bench, tt, schematic, signoff sim). A lock run starts from the lock VCTRL refined on the core
+deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the output's
+edges, the error at the mux inputs and the analog power. The runs go side by side, at most four
+ngspice processes of one thread each, and each figure is printed under its run's name.
+
+The settling run with a behavioural ring and `seldiv` fitted on the core deck, which the
+specification allows in place of the whole run, is no longer run. Its stand-ins gave an alpha of
+0.085, 1.335 and 0.330 against 0.169, 0.142 and 0.174 predicted at tt, ss and ff, and it cost
+about as much CPU a period as the transistors. `signoff/pending` lists it as `settling_run`.
 
 ## Benches
 
@@ -445,18 +449,17 @@ most four ngspice processes of one thread each, and each figure is printed under
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 
-Three planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
+Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
-(`tests/test_registers.py`), and the trim DAC left sourcing into VCTRL in HOLD (row
-`freerun_drift`, 19.31 to 48.39% against 5%, model bench at -40 and 125 C of every corner,
-schematic, fault run of the clean-clone sign-off run of 575b572). A fourth, the pump's base legs at
-twice their size, fails row `loop_bandwidth` with 2.513, 2.212 and 2.487 MHz at tt, ss and ff
-(against 1.318, 1.132 and 1.562 MHz without it; model bench, schematic, the same run). Its three
-whole characterisations ran one after the other with the other faults and took about 12 minutes of
-that run's 95.5, so it is held out of CI and listed in `signoff/pending` as
-`fault_pump_base_held_out`. To run it, add its `[[fault]]` entry (patch
-`tests/faults/pump_base_doubled.patch`, build `make netlist`, fails `spec:loop_bandwidth`) to
-`signoff/mdll.toml`.
+(`tests/test_registers.py`), the trim DAC left sourcing into VCTRL in HOLD, and the pump's base
+legs at twice their size (row `loop_bandwidth`, 2.513, 2.212 and 2.487 MHz at tt, ss and ff
+against 1.318, 1.132 and 1.562 MHz without it, model bench, schematic, fault run of the
+clean-clone sign-off run of 575b572). The trim DAC fault moved row `freerun_drift` to 19.31 to
+48.39% against 5% in that run, over six model runs at -40 and 125 C. It is now aimed at the pump's
+own test on transistors (`tests/test_pump.py`, one deck of operating points at tt, a few
+seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low against none
+without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
+current, which the doubled base legs cut to 1.51.
 
 A whole sign-off on a clean clone took 95.5 minutes and 666.9 minutes of CPU on an 8-core machine
 (`.ci/run` at 575b572, empty HOME: 4099 s for the rows and 1612 s for the four faults, which run
