@@ -219,8 +219,12 @@ def ramp_ns(band):
 
 
 def run_length_ns(band):
-    # four periods of the slowest ring (band 0 at ss and -40 C, about 200 MHz) after its start
-    return 36 if band < 4 else 24 if band < 8 else 18
+    # Five periods of the slowest ring (band 0 at ss and -40 C, about 200 MHz) after its start, and
+    # more in the faster groups. Against runs half as long again the frequencies moved by 0.07% at
+    # most (tt at -40 C, bands 0, 3, 4, 7, 8 and 15 at 0.35 and 1.45 V). VCTRL's load at 0.35 V
+    # moved by up to 8% there, as much as it did between two runs of the longer ramp that started
+    # at another phase of the ring, and by 0.5% at 1.45 V.
+    return 28 if band < 4 else 16 if band < 8 else 12
 
 
 def band_levels(band, vdd):

@@ -453,7 +453,7 @@ def main():
     charge = charge_sim + idle_current * (T_REF - T_SIM)
     try:
         slope = pfdcp.charge_slope(e_mux, charge)
-        e_zero = pfdcp.worst_lock_error(e_mux, charge, 0.0)
+        e_zero, extended = pfdcp.lock_error_extended(e_mux, charge, 0.0)
         threshold, resolution = pfdcp.sign_threshold(e_mux, sign.astype(int))
     except ValueError as error:
         fail(str(error))
@@ -464,28 +464,42 @@ def main():
     print(f"d2s_skew_ps = {np.mean(skew) * 1e12:.2f}")
     print(f"# d2s skew over the periods {np.min(skew) * 1e12:.2f} to {np.max(skew) * 1e12:.2f} ps")
     print(f"error_trim0_ps = {e_zero * 1e12:.2f}")
+    if extended:
+        print("note: with TRIM at zero no error simulated gives zero charge, so the untrimmed error is the zero "
+              "of the charge line extended from the outermost errors")
 
     def trim_current(code):
         # current the code adds into VCTRL
         word = code & 63
         return sum(per_bit[bit] for bit in range(6) if word >> bit & 1)
 
+    extended_codes = set()
+
     def lock_error_of(code):
-        return pfdcp.worst_lock_error(e_mux, charge, trim_current(code) * T_REF)
+        error, extended = pfdcp.lock_error_extended(e_mux, charge, trim_current(code) * T_REF)
+        if extended:
+            extended_codes.add(code)
+        return error
 
     # SIGN's threshold is known to lie between two simulated errors: search with both ends and
     # keep the worse outcome
     outcomes = []
     for end in (threshold - resolution / 2, threshold + resolution / 2):
         try:
-            outcomes.append(pfdcp.trim_search(lock_error_of, end))
+            outcomes.append(pfdcp.trim_search(lock_error_of, end, hold_at_end=True))
         except ValueError as error:
             fail(f"trim search: {error}")
     code, e_final, steps = max(outcomes, key=lambda outcome: abs(outcome[1]))
     print(f"trim_code = {code}")
+    if code in (-32, 31):
+        print(f"note: the trim stops at its end code {code}, where the logic holds it, so what is left is the "
+              "design's static error")
     print(f"trim_steps = {steps}")
     print(f"trim_lsb_ps = {per_bit[0] * T_REF / -slope * 1e12:.3f}")
     print(f"static_error_ps = {abs(e_final) * 1e12:.2f}")
+    if extended_codes:
+        print(f"note: at codes {sorted(extended_codes)} the loop settles past the errors simulated, on the charge "
+              "line extended from the outermost errors")
 
     # ripple at lock: the detector's net charge in one step, then the idle ramp back
     idle_lock = idle_current + trim_current(code)

@@ -45,6 +45,19 @@ def test_lock_error_outside_the_simulated_errors_fails():
         pfdcp.lock_errors(e, -100 * UA * e - 5e-15, 0.0)
 
 
+def test_lock_error_extended_past_the_simulated_errors():
+    e = np.array([-20, 0, 20]) * PS
+    error, extended = pfdcp.lock_error_extended(e, -100 * UA * e - 5e-15, 0.0)
+    assert extended
+    assert error == pytest.approx(-50 * PS)
+    error, extended = pfdcp.lock_error_extended(e, -100 * UA * e + 3e-15, 0.0)
+    assert extended
+    assert error == pytest.approx(30 * PS)
+    error, extended = pfdcp.lock_error_extended(e, -100 * UA * e - 1e-15, 0.0)
+    assert not extended
+    assert error == pytest.approx(-10 * PS)
+
+
 @pytest.mark.parametrize("e, q", [([], []), ([1e-12, 2e-12], [1e-18, 0]),
                                   ([0, 1e-12, float("nan")], [0, -1, -2]), ([0, 1e-12, 2e-12], [0, -1e-18]),
                                   ([0, 0, 1e-12], [1, 0, -1])])
@@ -105,9 +118,11 @@ def test_trim_search_majority_of_sixteen():
     assert code == -3
 
 
-def test_trim_search_out_of_lock_fails():
-    with pytest.raises(ValueError, match="lock window"):
-        pfdcp.trim_search(lambda c: 80 * PS, 0.0)
+def test_trim_search_starts_past_ldet():
+    # 70 ps untrimmed, past LDET's window: the logic trims in ACQUIRE, so the search goes on
+    code, error, _ = pfdcp.trim_search(lambda c: (70 + 2.5 * c) * PS, 0.0)
+    assert code in (-28, -29)
+    assert abs(error) <= 2.5 * PS
 
 
 def test_trim_search_out_of_range_fails():

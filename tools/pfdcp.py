@@ -64,6 +64,20 @@ def worst_lock_error(e, q, extra):
     return errors[np.argmax(np.abs(errors))]
 
 
+def lock_error_extended(e, q, extra):
+    """(error, extended): worst_lock_error, or where no error simulated gives zero charge, the zero
+    of the line through the two outermost points on the side where it lies. Out there the pump is
+    linear in the error, as charge_slope takes it."""
+    e, q = _charge_curve(e, q)
+    y = q + extra
+    if np.any(y >= 0) and np.any(y <= 0):
+        return worst_lock_error(e, q, extra), False
+    # charge falls as the error rises, so a charge above zero everywhere puts the zero past the top
+    pair = slice(-2, None) if y[-1] > 0 else slice(0, 2)
+    (e0, e1), (y0, y1) = e[pair], y[pair]
+    return e0 - y0 * (e1 - e0) / (y1 - y0), True
+
+
 # SIGN threshold from periods at known errors
 def sign_threshold(e, sign):
     """Error where SIGN turns from 0 to 1, midway between the closest pair that straddles it."""
@@ -85,13 +99,14 @@ def sign_threshold(e, sign):
 
 
 # trim search as the logic runs it
-def trim_search(lock_error_of, threshold, code_min=-32, code_max=31, lock_window=60e-12,
-                periods=16, sign_of=None, max_steps=200):
+def trim_search(lock_error_of, threshold, code_min=-32, code_max=31, periods=16, sign_of=None, max_steps=200,
+                hold_at_end=False):
     """Steps the trim code one LSB per decision until SIGN dithers.
 
     lock_error_of(code) gives the error where the loop settles with that code. Each decision is
-    the majority of SIGN over `periods` reference periods, taken only while the error lies inside
-    the lock window. Returns (code, error, steps): the code where SIGN first reverses, and the
+    the majority of SIGN over `periods` reference periods. The logic trims inside LDET's window in
+    LOCKED and past it in ACQUIRE once LDET and SIGN have held, so no error stops the search. With
+    hold_at_end a search that runs into an end code stops there, as the logic holds it. Returns (code, error, steps): the code where SIGN first reverses, and the
     larger error of the two codes the logic then dithers between.
     """
     if sign_of is None:
@@ -102,8 +117,6 @@ def trim_search(lock_error_of, threshold, code_min=-32, code_max=31, lock_window
         error = lock_error_of(code)
         if not math.isfinite(error):
             raise ValueError(f"lock error at code {code} is not finite")
-        if abs(error) > lock_window:
-            raise ValueError(f"error {error * 1e12:.1f} ps at code {code} is outside the lock window")
         votes = sum(sign_of(error) for _ in range(periods))
         sign = 1 if 2 * votes > periods else 0
         if last is not None and sign != last:
@@ -114,6 +127,8 @@ def trim_search(lock_error_of, threshold, code_min=-32, code_max=31, lock_window
         # REF led (SIGN 1): speed the ring up, so the code goes down
         step = -1 if sign else 1
         if not code_min <= code + step <= code_max:
+            if hold_at_end:
+                return code, error, steps
             raise ValueError(f"trim code runs out of range at {code}")
         code += step
         step_taken = step
