@@ -61,6 +61,20 @@ with the copies and at 811.58 MHz with the single-ended senses, so the copies co
 of its speed. The bands' overlap has to absorb that, and the ring bench, which loads the ring with
 the `d2s` copies only, does not see it.
 
+The `seldiv` bench at tt (schematic, one run with each cell) gives the window's own figures. The
+copies' load slows its ring by 1.35%, and the comparators' crossover current doubles the cell's
+supply power.
+
+| figure | single-ended senses | mux copies |
+|---|---|---|
+| ring, MHz | 919.2 | 906.8 |
+| end_margin_ps | 169.9 | 181.1 |
+| end_delay_ps | 273.1 | 287.8 |
+| open_margin_ps | 274.6 | 284.4 |
+| timeout_aligned_ns, timeout_acq_ns, timeout_lock_ns | 17.92, 4.96, 0.597 | 17.93, 4.96, 0.582 |
+| count at the ring's fastest, on a driven 1.8 GHz clock | 18, 16 | 18, 16 |
+| seldiv supply power, uW | 331.1 | 708.1 |
+
 ## Tries that failed
 
 Each try was a set of hand runs as above. The comparator was sized between them by replaying the
@@ -90,7 +104,7 @@ leave the margins in the table.
 
 ## Not run
 
-The loop bench, the `seldiv` bench and the detector-and-pump bench were not run with the new
-cell, and neither were mismatch samples or a window without a reference. The seldiv bench now
+The loop bench and the detector-and-pump bench were not run with the new cell, the `seldiv` bench
+ran at tt only, and neither mismatch samples nor a window without a reference were run. The seldiv bench now
 looks for a window's FBW up to 0.6 ns after SEL falls, and the loop bench looks for REFW and FBW
 up to 0.6 ns after SEL falls, since both now rise after it.
