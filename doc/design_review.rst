@@ -421,10 +421,18 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
      - The lock run holds TRIM at zero and HOLD high, codes the logic leaves once LOCKED, and
        SIGN's own zero spreads from -47 to +55 ps under mismatch.
      - serious
-     - Not built yet: the whole transistor run with the TRIM code that the logic's trim loop
-       reaches on the transistor core, and a chopped or sized SIGN path.
-     - Listed in ``signoff/pending`` as ``loop_codes`` and ``sign_spread``; rows ``static_error``
-       and ``ref_spur`` stay pending.
+     - The detector-and-pump bench's trim search now runs as the logic does since the trim also
+       acts in ACQUIRE: it goes on past LDET's window, holds at an end code, and takes a lock
+       point past the errors simulated on the charge line extended from the outermost ones, so
+       every sample prints its untrimmed error, SIGN's threshold, its code and its static error.
+       The lock run prints the TRIM code it holds (0). Not built: the whole transistor run with
+       the code that the logic's trim loop reaches on the transistor core, SIGN's threshold found
+       to 2 ps on the real path, and a chopped or sized SIGN path.
+     - Detector-and-pump bench at tt, ten samples (signoff sim, schematic): SIGN's threshold lies
+       at -47.0 to +54.9 ps, and three samples trim to an end code or to SIGN's far threshold,
+       so ``static_error_ps`` is 7.03 to 65.56 ps with six over 15 ps. Listed in
+       ``signoff/pending`` as ``loop_codes``, ``sign_spread`` and ``pfdcp_real_path``; rows
+       ``static_error`` and ``ref_spur`` stay pending.
    * - R25
      - With the stages' load on VCTRL, alpha over the searched bands was 0.058 to 0.083, under
        the 0.10 the plan sets, and the stand-in settling run did not settle.
@@ -432,11 +440,15 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
      - Every pump leg, switch and the replica widened by 2.2, the trim DAC's LSB scaled with them:
        alpha over the searched bands is 0.138 to 0.153 at tt, 0.110 to 0.133 at ss and 0.135 to
        0.155 at ff, and ``loop_bw_mhz`` 1.318, 1.132 and 1.562 MHz (model bench, signoff sim,
-       schematic). The loop bench's ``alpha_predicted`` now takes the stages' load.
-     - Rows ``loop_bandwidth`` and ``lock_time``; fault ``pump_base_doubled`` is now caught
-       (2.513, 2.212 and 2.487 MHz at tt, ss and ff, fault run of the clean-clone sign-off run of
-       575b572), and held out of CI for run time. The whole transistor run a corner is not
-       built, so the split runs remain (``loop_settling_standin`` in ``signoff/pending``).
+       schematic). The loop bench's ``alpha_predicted`` takes the stages' load. The stand-in
+       settling run, whose ``seldiv`` delays were never fitted, is replaced by alpha on
+       transistors from the decay of the N = 18 start run, beside the alpha predicted there
+       (note on the stand-in alpha).
+     - Rows ``loop_bandwidth`` and ``lock_time``; fault ``pump_base_doubled`` (2.513, 2.212 and
+       2.487 MHz at tt, ss and ff, fault run of the clean-clone sign-off run of 575b572), back in
+       CI. Loop bench ``alpha_start`` 0.1298 against ``alpha_predicted`` 0.1607 at N = 18, tt
+       (signoff sim, schematic). The whole transistor run a corner is not built, and the
+       settling run the specification allows is not run (``settling_run`` in ``signoff/pending``).
    * - R26
      - A whole clean-clone ``.ci/run`` took 94 minutes and 702 minutes of CPU, against the
        specification's 30-minute aim, and the time was neither recorded nor printed.
