@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 880 0 0 1 {name=l25 sig_type=std_logic lab=S3L}
 C {sky130_stdcells/inv_1.sym} 1260 0 0 0 {name=XRFB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=RDP}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l27 sig_type=std_logic lab=SRL}
-T {One inv_1 on each of X3P, X3N, RDP and RDN (about 2.5 fF of gate each), so both mux inputs carry the same load. They time the window only, and the detector takes the mux replicas below} 1200 60 0 0 0.18 0.18 {}
+T {One inv_1 on each of X3P, X3N, RDP and RDN (about 2.5 fF of gate each), so both mux inputs carry the same load. The ring swings rail to rail, so a plain inverter is a fast sense} 1200 60 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 2520 0 0 0 {name=XS3H VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l400 sig_type=std_logic lab=X3N}
 C {devices/lab_pin.sym} 2560 0 0 1 {name=l401 sig_type=std_logic lab=S3H}
@@ -476,15 +476,15 @@ C {devices/lab_pin.sym} 880 4500 0 1 {name=l283 sig_type=std_logic lab=SELB}
 C {sky130_stdcells/or2_1.sym} 1260 4500 0 0 {name=XWG VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1200 4480 0 0 {name=l284 sig_type=std_logic lab=SELB}
 C {devices/lab_pin.sym} 1200 4520 0 0 {name=l285 sig_type=std_logic lab=AW}
-C {devices/lab_pin.sym} 1320 4500 0 1 {name=l286 sig_type=std_logic lab=WGO}
+C {devices/lab_pin.sym} 1320 4500 0 1 {name=l286 sig_type=std_logic lab=WGB}
 T {pump gate, high outside the window and in the aligned one} 1200 4560 0 0 0.18 0.18 {}
 C {sky130_stdcells/nor2_1.sym} 1680 4500 0 0 {name=XRW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=RCI}
+C {devices/lab_pin.sym} 1620 4480 0 0 {name=l287 sig_type=std_logic lab=SRL}
 C {devices/lab_pin.sym} 1620 4520 0 0 {name=l288 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1740 4500 0 1 {name=l289 sig_type=std_logic lab=REFW}
-T {REFW and FBW: one gate type, one load, from the mux replicas below} 1620 4560 0 0 0.18 0.18 {}
+T {REFW and FBW: one gate type, one load, taken from the senses so that both edges reach the detector well before SEL falls} 1620 4560 0 0 0.18 0.18 {}
 C {sky130_stdcells/nor2_1.sym} 2100 4500 0 0 {name=XFW VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=FCI}
+C {devices/lab_pin.sym} 2040 4480 0 0 {name=l290 sig_type=std_logic lab=S3L}
 C {devices/lab_pin.sym} 2040 4520 0 0 {name=l291 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 2160 4500 0 1 {name=l292 sig_type=std_logic lab=FBW}
 C {devices/capa.sym} 0 4800 0 0 {name=CW5 m=1 value=3f}
@@ -507,410 +507,3 @@ C {devices/capa.sym} 1680 4800 0 0 {name=CW9 m=1 value=2f}
 C {devices/lab_pin.sym} 1680 4770 0 0 {name=l301 sig_type=std_logic lab=WGB}
 C {devices/lab_pin.sym} 1680 4830 0 0 {name=l302 sig_type=std_logic lab=VSS}
 T {est. wire load: 15 um met1 at 0.12 fF/um} 1620 4860 0 0 0.18 0.18 {}
-T {mux replicas: the detector's senses} -60 5110 0 0 0.25 0.25 {}
-T {Each mux input drives a quarter-scale copy of rmux's input stage, keeper, output inverters and load, and a comparator reads the copy's two halves against each other. The copy switches as the mux does on that input's own swing and common mode, so REFW and FBW carry the mux's zero. Both copies are the same cell, so X3P, X3N, RDP and RDN each see one data pair (about 7 fF)} -60 5150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5300 0 0 {name=MFPDN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5270 0 1 {name=l9001 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 5300 0 0 {name=l9002 sig_type=std_logic lab=X3P}
-C {devices/lab_pin.sym} 20 5330 0 1 {name=l9003 sig_type=std_logic lab=FXN}
-C {devices/lab_pin.sym} 20 5300 0 1 {name=l9004 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5500 0 0 {name=MFPEN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5470 0 1 {name=l9005 sig_type=std_logic lab=FXN}
-C {devices/lab_pin.sym} -20 5500 0 0 {name=l9006 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 5530 0 1 {name=l9007 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 20 5500 0 1 {name=l9008 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5700 0 0 {name=MFNEN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5670 0 1 {name=l9009 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} -20 5700 0 0 {name=l9010 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 5730 0 1 {name=l9011 sig_type=std_logic lab=FYN}
-C {devices/lab_pin.sym} 20 5700 0 1 {name=l9012 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5900 0 0 {name=MFNDN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5870 0 1 {name=l9013 sig_type=std_logic lab=FYN}
-C {devices/lab_pin.sym} -20 5900 0 0 {name=l9014 sig_type=std_logic lab=X3P}
-C {devices/lab_pin.sym} 20 5930 0 1 {name=l9015 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 5900 0 1 {name=l9016 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 5300 0 0 {name=MFPXN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5270 0 1 {name=l9017 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 5300 0 0 {name=l9018 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 5330 0 1 {name=l9019 sig_type=std_logic lab=FUN}
-C {devices/lab_pin.sym} 270 5300 0 1 {name=l9020 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 250 5500 0 0 {name=MFPON L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5470 0 1 {name=l9021 sig_type=std_logic lab=FUN}
-C {devices/lab_pin.sym} 230 5500 0 0 {name=l9022 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 5530 0 1 {name=l9023 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 270 5500 0 1 {name=l9024 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 5700 0 0 {name=MFNON L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5670 0 1 {name=l9025 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 230 5700 0 0 {name=l9026 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 5730 0 1 {name=l9027 sig_type=std_logic lab=FVN}
-C {devices/lab_pin.sym} 270 5700 0 1 {name=l9028 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 5900 0 0 {name=MFNXN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 5870 0 1 {name=l9029 sig_type=std_logic lab=FVN}
-C {devices/lab_pin.sym} 230 5900 0 0 {name=l9030 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 5930 0 1 {name=l9031 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 5900 0 1 {name=l9032 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 500 5600 0 0 {name=CFQN m=1 value=0.5f}
-C {devices/lab_pin.sym} 500 5570 0 0 {name=l9033 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 500 5630 0 0 {name=l9034 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 5300 0 0 {name=MFPDP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 5270 0 1 {name=l9035 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 5300 0 0 {name=l9036 sig_type=std_logic lab=X3N}
-C {devices/lab_pin.sym} 720 5330 0 1 {name=l9037 sig_type=std_logic lab=FXP}
-C {devices/lab_pin.sym} 720 5300 0 1 {name=l9038 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 5500 0 0 {name=MFPEP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 5470 0 1 {name=l9039 sig_type=std_logic lab=FXP}
-C {devices/lab_pin.sym} 680 5500 0 0 {name=l9040 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 5530 0 1 {name=l9041 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 720 5500 0 1 {name=l9042 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 5700 0 0 {name=MFNEP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 5670 0 1 {name=l9043 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 680 5700 0 0 {name=l9044 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 5730 0 1 {name=l9045 sig_type=std_logic lab=FYP}
-C {devices/lab_pin.sym} 720 5700 0 1 {name=l9046 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 5900 0 0 {name=MFNDP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 5870 0 1 {name=l9047 sig_type=std_logic lab=FYP}
-C {devices/lab_pin.sym} 680 5900 0 0 {name=l9048 sig_type=std_logic lab=X3N}
-C {devices/lab_pin.sym} 720 5930 0 1 {name=l9049 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 5900 0 1 {name=l9050 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 950 5300 0 0 {name=MFPXP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 5270 0 1 {name=l9051 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 930 5300 0 0 {name=l9052 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 5330 0 1 {name=l9053 sig_type=std_logic lab=FUP}
-C {devices/lab_pin.sym} 970 5300 0 1 {name=l9054 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 5500 0 0 {name=MFPOP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 5470 0 1 {name=l9055 sig_type=std_logic lab=FUP}
-C {devices/lab_pin.sym} 930 5500 0 0 {name=l9056 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 970 5530 0 1 {name=l9057 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 970 5500 0 1 {name=l9058 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 5700 0 0 {name=MFNOP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 5670 0 1 {name=l9059 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 930 5700 0 0 {name=l9060 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 5730 0 1 {name=l9061 sig_type=std_logic lab=FVP}
-C {devices/lab_pin.sym} 970 5700 0 1 {name=l9062 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 950 5900 0 0 {name=MFNXP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 5870 0 1 {name=l9063 sig_type=std_logic lab=FVP}
-C {devices/lab_pin.sym} 930 5900 0 0 {name=l9064 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 970 5930 0 1 {name=l9065 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 5900 0 1 {name=l9066 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 5600 0 0 {name=CFQP m=1 value=0.5f}
-C {devices/lab_pin.sym} 1200 5570 0 0 {name=l9067 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1200 5630 0 0 {name=l9068 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 5300 0 0 {name=MFKPP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 5270 0 1 {name=l9069 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 5300 0 0 {name=l9070 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1420 5330 0 1 {name=l9071 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1420 5300 0 1 {name=l9072 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 5500 0 0 {name=MFKNP L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 5470 0 1 {name=l9073 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1380 5500 0 0 {name=l9074 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1420 5530 0 1 {name=l9075 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 5500 0 1 {name=l9076 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 5300 0 0 {name=MFKPN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1670 5270 0 1 {name=l9077 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1630 5300 0 0 {name=l9078 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1670 5330 0 1 {name=l9079 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1670 5300 0 1 {name=l9080 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 5500 0 0 {name=MFKNN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1670 5470 0 1 {name=l9081 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1630 5500 0 0 {name=l9082 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 1670 5530 0 1 {name=l9083 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1670 5500 0 1 {name=l9084 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 5300 0 0 {name=MFIPP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1970 5270 0 1 {name=l9085 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1930 5300 0 0 {name=l9086 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1970 5330 0 1 {name=l9087 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 1970 5300 0 1 {name=l9088 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1950 5500 0 0 {name=MFIPN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1970 5470 0 1 {name=l9089 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 1930 5500 0 0 {name=l9090 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 1970 5530 0 1 {name=l9091 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1970 5500 0 1 {name=l9092 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 5300 0 0 {name=MFLPN L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 5270 0 1 {name=l9093 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2180 5300 0 0 {name=l9094 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 2220 5330 0 1 {name=l9095 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 5300 0 1 {name=l9096 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 5500 0 0 {name=MFLPP L=0.2 W=4.125 nf=1 mult=1 ad=1.1962 as=1.1962 pd=8.83 ps=8.83 nrd=0.0703 nrs=0.0703 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 5470 0 1 {name=l9097 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 5500 0 0 {name=l9098 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 2220 5530 0 1 {name=l9099 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 5500 0 1 {name=l9100 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 2450 5400 0 0 {name=CFWP m=1 value=2f}
-C {devices/lab_pin.sym} 2450 5370 0 0 {name=l9101 sig_type=std_logic lab=FOP}
-C {devices/lab_pin.sym} 2450 5430 0 0 {name=l9102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2650 5300 0 0 {name=MFINP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2670 5270 0 1 {name=l9103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2630 5300 0 0 {name=l9104 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2670 5330 0 1 {name=l9105 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2670 5300 0 1 {name=l9106 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 5500 0 0 {name=MFINN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2670 5470 0 1 {name=l9107 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2630 5500 0 0 {name=l9108 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 2670 5530 0 1 {name=l9109 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2670 5500 0 1 {name=l9110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 5300 0 0 {name=MFLNN L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 5270 0 1 {name=l9111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 5300 0 0 {name=l9112 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2920 5330 0 1 {name=l9113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 5300 0 1 {name=l9114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 5500 0 0 {name=MFLNP L=0.2 W=4.125 nf=1 mult=1 ad=1.1962 as=1.1962 pd=8.83 ps=8.83 nrd=0.0703 nrs=0.0703 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 5470 0 1 {name=l9115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2880 5500 0 0 {name=l9116 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 2920 5530 0 1 {name=l9117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2920 5500 0 1 {name=l9118 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 3150 5400 0 0 {name=CFWN m=1 value=2f}
-C {devices/lab_pin.sym} 3150 5370 0 0 {name=l9119 sig_type=std_logic lab=FON}
-C {devices/lab_pin.sym} 3150 5430 0 0 {name=l9120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3350 5300 0 0 {name=MFC1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 5270 0 1 {name=l9121 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 3330 5300 0 0 {name=l9122 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 3370 5330 0 1 {name=l9123 sig_type=std_logic lab=FTN}
-C {devices/lab_pin.sym} 3370 5300 0 1 {name=l9124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 5300 0 0 {name=MFC2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 5270 0 1 {name=l9125 sig_type=std_logic lab=FCO}
-C {devices/lab_pin.sym} 3580 5300 0 0 {name=l9126 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 3620 5330 0 1 {name=l9127 sig_type=std_logic lab=FTN}
-C {devices/lab_pin.sym} 3620 5300 0 1 {name=l9128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 5500 0 0 {name=MFC3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 5470 0 1 {name=l9129 sig_type=std_logic lab=FTP}
-C {devices/lab_pin.sym} 3330 5500 0 0 {name=l9130 sig_type=std_logic lab=FQP}
-C {devices/lab_pin.sym} 3370 5530 0 1 {name=l9131 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 3370 5500 0 1 {name=l9132 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 5500 0 0 {name=MFC4 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 5470 0 1 {name=l9133 sig_type=std_logic lab=FTP}
-C {devices/lab_pin.sym} 3580 5500 0 0 {name=l9134 sig_type=std_logic lab=FQN}
-C {devices/lab_pin.sym} 3620 5530 0 1 {name=l9135 sig_type=std_logic lab=FCO}
-C {devices/lab_pin.sym} 3620 5500 0 1 {name=l9136 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3350 5700 0 0 {name=MFCN L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 5670 0 1 {name=l9137 sig_type=std_logic lab=FTN}
-C {devices/lab_pin.sym} 3330 5700 0 0 {name=l9138 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 3370 5730 0 1 {name=l9139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3370 5700 0 1 {name=l9140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 5700 0 0 {name=MFCP L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 5670 0 1 {name=l9141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3580 5700 0 0 {name=l9142 sig_type=std_logic lab=FCB}
-C {devices/lab_pin.sym} 3620 5730 0 1 {name=l9143 sig_type=std_logic lab=FTP}
-C {devices/lab_pin.sym} 3620 5700 0 1 {name=l9144 sig_type=std_logic lab=VDD}
-C {sky130_stdcells/inv_1.sym} 3900 5300 0 0 {name=XFCI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3860 5300 0 0 {name=l9145 sig_type=std_logic lab=FCO}
-C {devices/lab_pin.sym} 3940 5300 0 1 {name=l9146 sig_type=std_logic lab=FCI}
-T {F: x3's copy. R: the reference's copy, the same devices on RDP and RDN} -60 6000 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6200 0 0 {name=MRPDN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6170 0 1 {name=l9147 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 6200 0 0 {name=l9148 sig_type=std_logic lab=RDP}
-C {devices/lab_pin.sym} 20 6230 0 1 {name=l9149 sig_type=std_logic lab=RXN}
-C {devices/lab_pin.sym} 20 6200 0 1 {name=l9150 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6400 0 0 {name=MRPEN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6370 0 1 {name=l9151 sig_type=std_logic lab=RXN}
-C {devices/lab_pin.sym} -20 6400 0 0 {name=l9152 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 6430 0 1 {name=l9153 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 20 6400 0 1 {name=l9154 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6600 0 0 {name=MRNEN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6570 0 1 {name=l9155 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} -20 6600 0 0 {name=l9156 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 6630 0 1 {name=l9157 sig_type=std_logic lab=RYN}
-C {devices/lab_pin.sym} 20 6600 0 1 {name=l9158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6800 0 0 {name=MRNDN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 6770 0 1 {name=l9159 sig_type=std_logic lab=RYN}
-C {devices/lab_pin.sym} -20 6800 0 0 {name=l9160 sig_type=std_logic lab=RDP}
-C {devices/lab_pin.sym} 20 6830 0 1 {name=l9161 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 6800 0 1 {name=l9162 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 6200 0 0 {name=MRPXN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6170 0 1 {name=l9163 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 6200 0 0 {name=l9164 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 6230 0 1 {name=l9165 sig_type=std_logic lab=RUN}
-C {devices/lab_pin.sym} 270 6200 0 1 {name=l9166 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 250 6400 0 0 {name=MRPON L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6370 0 1 {name=l9167 sig_type=std_logic lab=RUN}
-C {devices/lab_pin.sym} 230 6400 0 0 {name=l9168 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 6430 0 1 {name=l9169 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 270 6400 0 1 {name=l9170 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 6600 0 0 {name=MRNON L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6570 0 1 {name=l9171 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 230 6600 0 0 {name=l9172 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 6630 0 1 {name=l9173 sig_type=std_logic lab=RVN}
-C {devices/lab_pin.sym} 270 6600 0 1 {name=l9174 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 6800 0 0 {name=MRNXN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 6770 0 1 {name=l9175 sig_type=std_logic lab=RVN}
-C {devices/lab_pin.sym} 230 6800 0 0 {name=l9176 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 6830 0 1 {name=l9177 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 6800 0 1 {name=l9178 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 500 6500 0 0 {name=CRQN m=1 value=0.5f}
-C {devices/lab_pin.sym} 500 6470 0 0 {name=l9179 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 500 6530 0 0 {name=l9180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 6200 0 0 {name=MRPDP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 6170 0 1 {name=l9181 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 6200 0 0 {name=l9182 sig_type=std_logic lab=RDN}
-C {devices/lab_pin.sym} 720 6230 0 1 {name=l9183 sig_type=std_logic lab=RXP}
-C {devices/lab_pin.sym} 720 6200 0 1 {name=l9184 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 6400 0 0 {name=MRPEP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 6370 0 1 {name=l9185 sig_type=std_logic lab=RXP}
-C {devices/lab_pin.sym} 680 6400 0 0 {name=l9186 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 6430 0 1 {name=l9187 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 720 6400 0 1 {name=l9188 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 6600 0 0 {name=MRNEP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 6570 0 1 {name=l9189 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 680 6600 0 0 {name=l9190 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 6630 0 1 {name=l9191 sig_type=std_logic lab=RYP}
-C {devices/lab_pin.sym} 720 6600 0 1 {name=l9192 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 6800 0 0 {name=MRNDP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 6770 0 1 {name=l9193 sig_type=std_logic lab=RYP}
-C {devices/lab_pin.sym} 680 6800 0 0 {name=l9194 sig_type=std_logic lab=RDN}
-C {devices/lab_pin.sym} 720 6830 0 1 {name=l9195 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 6800 0 1 {name=l9196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 950 6200 0 0 {name=MRPXP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 6170 0 1 {name=l9197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 930 6200 0 0 {name=l9198 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 6230 0 1 {name=l9199 sig_type=std_logic lab=RUP}
-C {devices/lab_pin.sym} 970 6200 0 1 {name=l9200 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 6400 0 0 {name=MRPOP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 6370 0 1 {name=l9201 sig_type=std_logic lab=RUP}
-C {devices/lab_pin.sym} 930 6400 0 0 {name=l9202 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 970 6430 0 1 {name=l9203 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 970 6400 0 1 {name=l9204 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 6600 0 0 {name=MRNOP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 6570 0 1 {name=l9205 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 930 6600 0 0 {name=l9206 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 6630 0 1 {name=l9207 sig_type=std_logic lab=RVP}
-C {devices/lab_pin.sym} 970 6600 0 1 {name=l9208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 950 6800 0 0 {name=MRNXP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 6770 0 1 {name=l9209 sig_type=std_logic lab=RVP}
-C {devices/lab_pin.sym} 930 6800 0 0 {name=l9210 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 970 6830 0 1 {name=l9211 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 6800 0 1 {name=l9212 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 6500 0 0 {name=CRQP m=1 value=0.5f}
-C {devices/lab_pin.sym} 1200 6470 0 0 {name=l9213 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1200 6530 0 0 {name=l9214 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 6200 0 0 {name=MRKPP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 6170 0 1 {name=l9215 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 6200 0 0 {name=l9216 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1420 6230 0 1 {name=l9217 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1420 6200 0 1 {name=l9218 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 6400 0 0 {name=MRKNP L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 6370 0 1 {name=l9219 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1380 6400 0 0 {name=l9220 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1420 6430 0 1 {name=l9221 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 6400 0 1 {name=l9222 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 6200 0 0 {name=MRKPN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1670 6170 0 1 {name=l9223 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1630 6200 0 0 {name=l9224 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1670 6230 0 1 {name=l9225 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1670 6200 0 1 {name=l9226 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 6400 0 0 {name=MRKNN L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1670 6370 0 1 {name=l9227 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1630 6400 0 0 {name=l9228 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 1670 6430 0 1 {name=l9229 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1670 6400 0 1 {name=l9230 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 6200 0 0 {name=MRIPP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1970 6170 0 1 {name=l9231 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1930 6200 0 0 {name=l9232 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1970 6230 0 1 {name=l9233 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 1970 6200 0 1 {name=l9234 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1950 6400 0 0 {name=MRIPN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1970 6370 0 1 {name=l9235 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 1930 6400 0 0 {name=l9236 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 1970 6430 0 1 {name=l9237 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1970 6400 0 1 {name=l9238 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 6200 0 0 {name=MRLPN L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 6170 0 1 {name=l9239 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2180 6200 0 0 {name=l9240 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 2220 6230 0 1 {name=l9241 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 6200 0 1 {name=l9242 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 6400 0 0 {name=MRLPP L=0.2 W=4.125 nf=1 mult=1 ad=1.1962 as=1.1962 pd=8.83 ps=8.83 nrd=0.0703 nrs=0.0703 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 6370 0 1 {name=l9243 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 6400 0 0 {name=l9244 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 2220 6430 0 1 {name=l9245 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 6400 0 1 {name=l9246 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 2450 6300 0 0 {name=CRWP m=1 value=2f}
-C {devices/lab_pin.sym} 2450 6270 0 0 {name=l9247 sig_type=std_logic lab=ROP}
-C {devices/lab_pin.sym} 2450 6330 0 0 {name=l9248 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2650 6200 0 0 {name=MRINP L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2670 6170 0 1 {name=l9249 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2630 6200 0 0 {name=l9250 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2670 6230 0 1 {name=l9251 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2670 6200 0 1 {name=l9252 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 6400 0 0 {name=MRINN L=0.15 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2670 6370 0 1 {name=l9253 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2630 6400 0 0 {name=l9254 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 2670 6430 0 1 {name=l9255 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2670 6400 0 1 {name=l9256 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 6200 0 0 {name=MRLNN L=0.3 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 6170 0 1 {name=l9257 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 6200 0 0 {name=l9258 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2920 6230 0 1 {name=l9259 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 6200 0 1 {name=l9260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 6400 0 0 {name=MRLNP L=0.2 W=4.125 nf=1 mult=1 ad=1.1962 as=1.1962 pd=8.83 ps=8.83 nrd=0.0703 nrs=0.0703 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 6370 0 1 {name=l9261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2880 6400 0 0 {name=l9262 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 2920 6430 0 1 {name=l9263 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2920 6400 0 1 {name=l9264 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 3150 6300 0 0 {name=CRWN m=1 value=2f}
-C {devices/lab_pin.sym} 3150 6270 0 0 {name=l9265 sig_type=std_logic lab=RON}
-C {devices/lab_pin.sym} 3150 6330 0 0 {name=l9266 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3350 6200 0 0 {name=MRC1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 6170 0 1 {name=l9267 sig_type=std_logic lab=RCB}
-C {devices/lab_pin.sym} 3330 6200 0 0 {name=l9268 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 3370 6230 0 1 {name=l9269 sig_type=std_logic lab=RTN}
-C {devices/lab_pin.sym} 3370 6200 0 1 {name=l9270 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 6200 0 0 {name=MRC2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 6170 0 1 {name=l9271 sig_type=std_logic lab=RCO}
-C {devices/lab_pin.sym} 3580 6200 0 0 {name=l9272 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 3620 6230 0 1 {name=l9273 sig_type=std_logic lab=RTN}
-C {devices/lab_pin.sym} 3620 6200 0 1 {name=l9274 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 6400 0 0 {name=MRC3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 6370 0 1 {name=l9275 sig_type=std_logic lab=RTP}
-C {devices/lab_pin.sym} 3330 6400 0 0 {name=l9276 sig_type=std_logic lab=RQP}
-C {devices/lab_pin.sym} 3370 6430 0 1 {name=l9277 sig_type=std_logic lab=RCB}
-C {devices/lab_pin.sym} 3370 6400 0 1 {name=l9278 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 6400 0 0 {name=MRC4 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 6370 0 1 {name=l9279 sig_type=std_logic lab=RTP}
-C {devices/lab_pin.sym} 3580 6400 0 0 {name=l9280 sig_type=std_logic lab=RQN}
-C {devices/lab_pin.sym} 3620 6430 0 1 {name=l9281 sig_type=std_logic lab=RCO}
-C {devices/lab_pin.sym} 3620 6400 0 1 {name=l9282 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3350 6600 0 0 {name=MRCN L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 6570 0 1 {name=l9283 sig_type=std_logic lab=RTN}
-C {devices/lab_pin.sym} 3330 6600 0 0 {name=l9284 sig_type=std_logic lab=RCB}
-C {devices/lab_pin.sym} 3370 6630 0 1 {name=l9285 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3370 6600 0 1 {name=l9286 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 6600 0 0 {name=MRCP L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 6570 0 1 {name=l9287 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3580 6600 0 0 {name=l9288 sig_type=std_logic lab=RCB}
-C {devices/lab_pin.sym} 3620 6630 0 1 {name=l9289 sig_type=std_logic lab=RTP}
-C {devices/lab_pin.sym} 3620 6600 0 1 {name=l9290 sig_type=std_logic lab=VDD}
-C {sky130_stdcells/inv_1.sym} 3900 6200 0 0 {name=XRCI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3860 6200 0 0 {name=l9291 sig_type=std_logic lab=RCO}
-C {devices/lab_pin.sym} 3940 6200 0 1 {name=l9292 sig_type=std_logic lab=RCI}
-T {stacks W = 3 and 1.5, a quarter of rmux's, about 7 fF on each mux input net} -60 6900 0 0 0.18 0.18 {}
-T {keeper a quarter of rmux's (nMOS at minimum width, L = 0.25)} 1400 6900 0 0 0.18 0.18 {}
-T {inverters and load a quarter of rmux's: one stage-1 nMOS and one stage-2 pMOS gate, 2 fF of wire} 2000 6940 0 0 0.18 0.18 {}
-T {self-biased complementary pair on the copy's two Q nodes, any common mode from rail to rail. Q is where the mux's halves part on x3 (its P half switches first), and reading Q skips the copy's output inverters. Pairs W = 3, tails W = 6: the nMOS to pMOS ratio sets where between the two halves' crossings the pair decides, and at 1 to 2 it read x3 6 to 17 ps early against the mux output} 3300 6980 0 0 0.18 0.18 {}
-T {pump gate held open after SEL falls} -60 7110 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 0 7200 0 0 {name=XWD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 7200 0 0 {name=l9293 sig_type=std_logic lab=WGO}
-C {devices/lab_pin.sym} 40 7200 0 1 {name=l9294 sig_type=std_logic lab=WD1}
-C {sky130_stdcells/inv_1.sym} 420 7200 0 0 {name=XWD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 380 7200 0 0 {name=l9295 sig_type=std_logic lab=WD1}
-C {devices/lab_pin.sym} 460 7200 0 1 {name=l9296 sig_type=std_logic lab=WD2}
-C {sky130_stdcells/inv_1.sym} 840 7200 0 0 {name=XWD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 800 7200 0 0 {name=l9297 sig_type=std_logic lab=WD2}
-C {devices/lab_pin.sym} 880 7200 0 1 {name=l9298 sig_type=std_logic lab=WD3}
-C {sky130_stdcells/inv_1.sym} 1260 7200 0 0 {name=XWD4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1220 7200 0 0 {name=l9299 sig_type=std_logic lab=WD3}
-C {devices/lab_pin.sym} 1300 7200 0 1 {name=l9300 sig_type=std_logic lab=WD4}
-C {sky130_stdcells/inv_1.sym} 1680 7200 0 0 {name=XWD5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1640 7200 0 0 {name=l9301 sig_type=std_logic lab=WD4}
-C {devices/lab_pin.sym} 1720 7200 0 1 {name=l9302 sig_type=std_logic lab=WD5}
-C {sky130_stdcells/inv_1.sym} 2100 7200 0 0 {name=XWD6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2060 7200 0 0 {name=l9303 sig_type=std_logic lab=WD5}
-C {devices/lab_pin.sym} 2140 7200 0 1 {name=l9304 sig_type=std_logic lab=WD6}
-C {sky130_stdcells/inv_1.sym} 2520 7200 0 0 {name=XWD7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2480 7200 0 0 {name=l9305 sig_type=std_logic lab=WD6}
-C {devices/lab_pin.sym} 2560 7200 0 1 {name=l9306 sig_type=std_logic lab=WD7}
-C {sky130_stdcells/inv_1.sym} 2940 7200 0 0 {name=XWD8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2900 7200 0 0 {name=l9307 sig_type=std_logic lab=WD7}
-C {devices/lab_pin.sym} 2980 7200 0 1 {name=l9308 sig_type=std_logic lab=WD8}
-C {sky130_stdcells/and2_1.sym} 3360 7200 0 0 {name=XWGD VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 3300 7180 0 0 {name=l9309 sig_type=std_logic lab=WGO}
-C {devices/lab_pin.sym} 3300 7220 0 0 {name=l9310 sig_type=std_logic lab=WD8}
-C {devices/lab_pin.sym} 3420 7200 0 1 {name=l9311 sig_type=std_logic lab=WGB}
-T {The replicas put REFW and FBW 320 to 500 ps after the mux inputs, after SEL has fallen. The gate opens with SEL and closes eight inverters and an and2 late (about 500 ps after SEL at tt), after the detector's own window has ended} -60 7260 0 0 0.18 0.18 {}
