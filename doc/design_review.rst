@@ -399,8 +399,12 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        from it is printed as ``detector_offset_ps``. A quarter-scale replica of the mux's input
        stage on each input was tried as the sense and taken back: its one-half tap stayed 28 to
        42 ps off the output, and REFW came about 250 ps after REFD, too late for the detector's
-       flops (note on the mux-replica sense). A differential readout of the replica's two halves
-       came within 9.2 ps of the output in one ss run, but is not built.
+       flops (note on the mux-replica sense). Quarter-scale copies on both inputs, each read
+       across its two halves by a comparator, with the detector's window held open for them, put
+       the detector within -6.7, -6.3 and +3.9 ps of the output and the lock error at 22.8, 17.9
+       and 17.5 ps, but cut ``ref_spur_loop`` to -29.16 dBc at ff and ``runt_start`` to 36.38%
+       at ff and N = 12, so that cell was taken back too (note on the mux copies read across
+       their halves).
      - Loop bench ``detector_offset_ps``: 41.5, 56.8 and 37.5 ps at tt, ss and ff with the
        single-ended senses (lock run, schematic, clean-clone sign-off run of 575b572). Not met:
        listed as ``detector_zero`` in ``signoff/pending``.

@@ -73,3 +73,6 @@ the mux inputs (lock run, schematic).
 In the replica runs above the output carries 54 ps (tt), 45 ps (ss) and 101 ps (ff) more than the mux inputs show in
 the same windows, so even an exact differential sense of the mux inputs would not give the
 output's zero.
+
+The note on the mux copies read across their halves has the cell that followed, with the comparator
+on the copies' Q nodes.
