@@ -266,13 +266,13 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 42 | % | ff | 42 | 47.97 | met on the schematic |
 | lock from reset, band search included, worst N (model) | model | at most 30 | 27.49 | us | ff | 24.43 | 27.49 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.619 | % | ff temp=125 | 0.39 | 0.619 | met on the schematic |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.562 | MHz | ff | 1.132 | 1.562 | met on the schematic |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.621 | % | ff temp=125 | 0.3888 | 0.621 | met on the schematic |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.566 | MHz | ff | 1.134 | 1.566 | met on the schematic |
 | largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 47.59 | ps | tt | 47.59 | 47.59 | met on the schematic |
 | largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 64.87 | ps | ff | 1.53 | 64.87 | missed on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 68.23 | % | ss | 31.19 | 68.23 | missed on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 67.9 | % | ss | 31.13 | 67.9 | missed on the schematic |
 | supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 |  | mW |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | logic | at most 0 | 3 | checks | tt | 3 | 3 | missed |
+| failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 17 | cases | tt | 17 | 17 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | flow | at least 0 |  | ns |  |  |  | not measured |
@@ -290,13 +290,13 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage (/V) | 0.938 | 0.711 | 1.065 |
-| pump current up, settling run (uA) | 116.4 | 145.4 | 95.0 |
-| pump current down, settling run (uA) | 116.7 | 145.0 | 94.4 |
-| loop capacitance, pump (pF) | 10.182 | 11.381 | 9.040 |
-| stages' load on VCTRL at the lock point (pF) | 2.751 | 3.147 | 2.573 |
-| alpha predicted | 0.169 | 0.142 | 0.174 |
-| alpha from the settling run | 0.085 | 1.335 | 0.330 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.879, 0.938 | 0.581, 0.711 | 1.098, 1.065 |
+| pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.6, 145.4 | 95.0, 95.0 |
+| pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
+| loop capacitance, pump (pF) | 10.182, 10.182 | 11.380, 11.381 | 9.040, 9.040 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 3.168, 2.712 | 3.638, 3.103 | 3.240, 2.557 |
+| alpha predicted, N = 18 start run and N = 16 lock run | 0.161, 0.169 | 0.123, 0.143 | 0.170, 0.175 |
+| alpha from the N = 18 start run's decay | 0.130 | 0.074 | 0.151 |
 | first error of the lock run (ps) | 6.4 | 2.6 | -0.9 |
 | largest error at the mux output, last 10 periods of the lock run (ps) | 47.6 | 1.5 | 64.9 |
 | settled error at the mux output, TRIM at zero (ps) | 41.2 | -0.1 | 59.0 |
@@ -304,9 +304,9 @@ The loop bench at each corner (transistors, split runs):
 | detector's zero less the mux output's (ps) | 41.5 | 56.8 | 37.5 |
 | spur from the output's edges (dBc) | -30.7 | -33.5 | -30.9 |
 | shortest output pulse from the start runs (%) | 42.28 | 43.39 | 41.96 |
-| model against transistors (%) | 48.0 | 68.2 | 31.2 |
+| model against transistors (%) | 47.5 | 67.9 | 31.1 |
 | analog supply power, lock run (mW) | 6.25 | 5.87 | 6.73 |
-| CPU of all runs of the bench (s) | 3739 | 3303 | 4791 |
+| CPU of all runs of the bench (s) | 3692 | 3375 | 4839 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -315,11 +315,11 @@ The model bench at each corner (model, parameters from the block runs of that co
 | figure | tt | ss | ff |
 |---|---|---|---|
 | alpha, least over band and N | 0.030 | 0.030 | 0.044 |
-| alpha, greatest over band and N | 0.153 | 0.133 | 0.178 |
-| alpha, least over the searched bands | 0.138 | 0.110 | 0.135 |
-| alpha, greatest over the searched bands | 0.153 | 0.133 | 0.155 |
-| loop bandwidth, worst (MHz) | 1.318 | 1.132 | 1.562 |
-| lock from reset, worst N (us) | 24.43 | 24.53 | 27.49 |
+| alpha, greatest over band and N | 0.153 | 0.133 | 0.179 |
+| alpha, least over the searched bands | 0.138 | 0.110 | 0.136 |
+| alpha, greatest over the searched bands | 0.153 | 0.133 | 0.154 |
+| loop bandwidth, worst (MHz) | 1.320 | 1.134 | 1.566 |
+| lock from reset, worst N (us) | 24.43 | 24.51 | 27.49 |
 | reference periods to the loss flag | 2.67 | 2.67 | 2.67 |
 | free-running drift over 10 us (%) | 0.52 | 0.44 | 0.54 |
 <!-- end of model -->
@@ -329,85 +329,85 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 80 |
-| clkmux | ss | 81 |
-| clkmux | tt | 89 |
-| dcc | ff_sample_1 | 238 |
-| dcc | ff_sample_10 | 157 |
-| dcc | ff_sample_2 | 221 |
-| dcc | ff_sample_3 | 192 |
-| dcc | ff_sample_4 | 151 |
-| dcc | ff_sample_5 | 149 |
-| dcc | ff_sample_6 | 148 |
-| dcc | ff_sample_7 | 128 |
-| dcc | ff_sample_8 | 88 |
-| dcc | ff_sample_9 | 151 |
-| dcc | ss_sample_1 | 240 |
-| dcc | ss_sample_10 | 173 |
-| dcc | ss_sample_2 | 206 |
-| dcc | ss_sample_3 | 225 |
-| dcc | ss_sample_4 | 221 |
-| dcc | ss_sample_5 | 147 |
-| dcc | ss_sample_6 | 149 |
-| dcc | ss_sample_7 | 136 |
-| dcc | ss_sample_8 | 168 |
-| dcc | ss_sample_9 | 133 |
-| dcc | tt_sample_1 | 238 |
-| dcc | tt_sample_10 | 239 |
-| dcc | tt_sample_2 | 314 |
-| dcc | tt_sample_3 | 178 |
-| dcc | tt_sample_4 | 294 |
-| dcc | tt_sample_5 | 256 |
-| dcc | tt_sample_6 | 283 |
-| dcc | tt_sample_7 | 245 |
-| dcc | tt_sample_8 | 163 |
-| dcc | tt_sample_9 | 288 |
-| logic | tt | 30 |
-| loop | ff | 2906 |
-| loop | ss | 2415 |
-| loop | tt | 2470 |
-| model | ff | 1391 |
-| model | ff_temp_-40 | 733 |
-| model | ff_temp_125 | 573 |
-| model | ss | 1236 |
-| model | ss_temp_-40 | 810 |
-| model | ss_temp_125 | 734 |
-| model | tt | 1216 |
-| model | tt_temp_-40 | 1188 |
-| model | tt_temp_125 | 972 |
-| pfdcp | ff_sample_1 | 226 |
-| pfdcp | ff_sample_10 | 454 |
-| pfdcp | ff_sample_2 | 154 |
-| pfdcp | ff_sample_3 | 214 |
-| pfdcp | ff_sample_4 | 177 |
-| pfdcp | ff_sample_5 | 150 |
-| pfdcp | ff_sample_6 | 398 |
-| pfdcp | ff_sample_7 | 216 |
-| pfdcp | ff_sample_8 | 325 |
-| pfdcp | ff_sample_9 | 606 |
-| pfdcp | ss_sample_1 | 200 |
-| pfdcp | ss_sample_10 | 126 |
-| pfdcp | ss_sample_2 | 134 |
-| pfdcp | ss_sample_3 | 149 |
-| pfdcp | ss_sample_4 | 133 |
-| pfdcp | ss_sample_5 | 147 |
-| pfdcp | ss_sample_6 | 205 |
-| pfdcp | ss_sample_7 | 194 |
-| pfdcp | ss_sample_8 | 188 |
-| pfdcp | ss_sample_9 | 187 |
-| pfdcp | tt_sample_1 | 234 |
-| pfdcp | tt_sample_10 | 139 |
-| pfdcp | tt_sample_2 | 250 |
-| pfdcp | tt_sample_3 | 191 |
-| pfdcp | tt_sample_4 | 164 |
-| pfdcp | tt_sample_5 | 197 |
-| pfdcp | tt_sample_6 | 216 |
-| pfdcp | tt_sample_7 | 198 |
-| pfdcp | tt_sample_8 | 185 |
-| pfdcp | tt_sample_9 | 186 |
-| ring | ff | 488 |
-| ring | ss | 422 |
-| ring | tt | 435 |
+| clkmux | ff | 108 |
+| clkmux | ss | 94 |
+| clkmux | tt | 103 |
+| dcc | ff_sample_1 | 162 |
+| dcc | ff_sample_10 | 174 |
+| dcc | ff_sample_2 | 156 |
+| dcc | ff_sample_3 | 117 |
+| dcc | ff_sample_4 | 117 |
+| dcc | ff_sample_5 | 105 |
+| dcc | ff_sample_6 | 136 |
+| dcc | ff_sample_7 | 134 |
+| dcc | ff_sample_8 | 95 |
+| dcc | ff_sample_9 | 152 |
+| dcc | ss_sample_1 | 216 |
+| dcc | ss_sample_10 | 109 |
+| dcc | ss_sample_2 | 175 |
+| dcc | ss_sample_3 | 177 |
+| dcc | ss_sample_4 | 174 |
+| dcc | ss_sample_5 | 115 |
+| dcc | ss_sample_6 | 108 |
+| dcc | ss_sample_7 | 107 |
+| dcc | ss_sample_8 | 122 |
+| dcc | ss_sample_9 | 89 |
+| dcc | tt_sample_1 | 387 |
+| dcc | tt_sample_10 | 230 |
+| dcc | tt_sample_2 | 345 |
+| dcc | tt_sample_3 | 252 |
+| dcc | tt_sample_4 | 248 |
+| dcc | tt_sample_5 | 214 |
+| dcc | tt_sample_6 | 241 |
+| dcc | tt_sample_7 | 227 |
+| dcc | tt_sample_8 | 146 |
+| dcc | tt_sample_9 | 263 |
+| logic | tt | 48 |
+| loop | ff | 3038 |
+| loop | ss | 2339 |
+| loop | tt | 2424 |
+| model | ff | 1424 |
+| model | ff_temp_-40 | 707 |
+| model | ff_temp_125 | 630 |
+| model | ss | 1046 |
+| model | ss_temp_-40 | 921 |
+| model | ss_temp_125 | 870 |
+| model | tt | 1122 |
+| model | tt_temp_-40 | 1034 |
+| model | tt_temp_125 | 996 |
+| pfdcp | ff_sample_1 | 341 |
+| pfdcp | ff_sample_10 | 985 |
+| pfdcp | ff_sample_2 | 331 |
+| pfdcp | ff_sample_3 | 327 |
+| pfdcp | ff_sample_4 | 364 |
+| pfdcp | ff_sample_5 | 305 |
+| pfdcp | ff_sample_6 | 333 |
+| pfdcp | ff_sample_7 | 660 |
+| pfdcp | ff_sample_8 | 790 |
+| pfdcp | ff_sample_9 | 883 |
+| pfdcp | ss_sample_1 | 256 |
+| pfdcp | ss_sample_10 | 323 |
+| pfdcp | ss_sample_2 | 252 |
+| pfdcp | ss_sample_3 | 179 |
+| pfdcp | ss_sample_4 | 251 |
+| pfdcp | ss_sample_5 | 274 |
+| pfdcp | ss_sample_6 | 263 |
+| pfdcp | ss_sample_7 | 258 |
+| pfdcp | ss_sample_8 | 256 |
+| pfdcp | ss_sample_9 | 281 |
+| pfdcp | tt_sample_1 | 271 |
+| pfdcp | tt_sample_10 | 293 |
+| pfdcp | tt_sample_2 | 261 |
+| pfdcp | tt_sample_3 | 274 |
+| pfdcp | tt_sample_4 | 274 |
+| pfdcp | tt_sample_5 | 256 |
+| pfdcp | tt_sample_6 | 289 |
+| pfdcp | tt_sample_7 | 287 |
+| pfdcp | tt_sample_8 | 281 |
+| pfdcp | tt_sample_9 | 263 |
+| ring | ff | 577 |
+| ring | ss | 480 |
+| ring | tt | 503 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -461,13 +461,13 @@ seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low ag
 without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
 current, which the doubled base legs cut to 1.51.
 
-A whole sign-off on a clean clone took 95.5 minutes and 666.9 minutes of CPU on an 8-core machine
-(`.ci/run` at 575b572, empty HOME: 4099 s for the rows and 1612 s for the four faults, which run
-one after the other), against 4230 s at 47051b4. The widened pump's sweep (0.05 to 1.85 V in 50 mV
-steps, UP's low end in every band) and LDET's threshold decks made every characterisation dearer
-(991 s of block CPU at tt against about 610 s), and the pump fault's three whole characterisations
-are now held out of CI. The run is over the specification's 30-minute aim, and `signoff/pending`
-records it as `ci_run_time`.
+A whole sign-off on a clean clone took 96.0 minutes and 643.0 minutes of CPU on an 8-core machine
+(`.ci/run` at 82fdd74, empty HOME: 4606 s for the rows and 1130 s for the four faults, which run
+one after the other), against 95.5 minutes and 666.9 minutes at 575b572. The trim DAC fault now
+takes seconds, the stand-in settling run is gone and the block decks are shorter, while the pump
+base fault's three whole characterisations are back in CI. The run is over the specification's
+30-minute aim and the 400 minutes of CPU set for it, and `signoff/pending` records it as
+`ci_run_time`.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
 search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and

@@ -128,3 +128,28 @@ because its loop locks outside the errors simulated. Sample 8 (577 s) used 212 s
 that and seldiv's window about 58 s, and both have a fixed length. The long ff samples are the
 ones that waited for cores, because they run beside the loop benches and the model's
 characterisations. Their work was left as it is.
+
+## Faults on short benches, no stand-in run, shorter block decks
+
+After the 575b572 run the whole `.ci/run` still took 95.5 minutes and 666.9 minutes of CPU, and a
+later CI run of the same work took 6002 s. Four cuts followed, each with its figures unchanged or
+moved by less than the benches resolve.
+
+- The trim DAC fault is caught by the pump's own test on transistors (`tests/test_pump.py`, a
+  few seconds) in place of six drift-only model runs of about 750 s of CPU each (note on the trim
+  DAC fault's test). The pump base fault stays on row `loop_bandwidth`, because one circuit fault
+  must move a row of the model, and it is back in CI.
+- The loop bench's stand-in settling run is gone (note on the stand-in alpha). Its model
+  comparison characterises only what the step response reads: the drift bench's set of block runs
+  with the start run's band in full. At tt the bench took 3455 s of CPU with every lock-run
+  figure as before (`signoff sim`, a machine with other work on it).
+- LDET's threshold decks space their windows 10 ns apart in place of 20 ns. They read no charge,
+  and the thresholds came out the same (71 and 61 ps at tt), with the four decks at 127 s of CPU
+  against about 185 s.
+- The block ring runs are a third shorter (28, 16 and 12 ns by band group, with VCTRL's ramp half
+  of that). Frequencies moved by 0.07% at most at tt and -40 C, and band 0 at ss and -40 C still
+  gives five periods (203 MHz at 1.45 V). A ring deck of twelve runs took 45 s against 66 s.
+
+The detector-and-pump bench's paths deck was also tried with a 20 ps time step in place of 10 ps
+(tt sample 3, run alone). It took 94 s against 137 s, but the charges moved by up to 0.47 fC, which
+is about 4 ps of error at the pump's slope, so the step was kept.
