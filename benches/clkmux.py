@@ -154,7 +154,7 @@ def deck(env, vdd):
         "* the sampler",
         "cload CLK_OUT 0 200f",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".save v(A) v(REFS) v(BYPASS) v(LOS) v(CLK_OUT)",
         "",
         ".control",

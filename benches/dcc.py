@@ -187,7 +187,7 @@ def deck(env, vdd):
         "",
         ".ic v(xdcc.VC)={vcstart} v(xdcc.AVG)={avgstart} v(xdcc.REF)={refstart}",
         ".ic " + " ".join(f"v({node})={{state{index}}}" for index, node in enumerate(STATE_NODES)),
-        ".options method=trap",
+        ".options method=trap klu",
         ".save v(CLK_OUT) v(xdcc.VC) v(xdcc.REF) v(xdcc.AVG) "
         + " ".join(f"v({node})" for node in STATE_NODES),
         "",

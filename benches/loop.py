@@ -141,7 +141,7 @@ def preamble(env, library, ring):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {library}",
         f".include {ring}",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
     ])
 

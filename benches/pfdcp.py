@@ -119,7 +119,7 @@ def ring_lines(env, vdd):
               "xring REFP REFN SEL SELB VCTRL B0 B1 B2 B3 X1P X1N X3P X3N VDD 0 ring",
               "iib IB 0 10u", "xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "xd1 X1P X1N IB D1 VDD 0 d2s", "xd3 X3P X3N IB D3 VDD 0 d2s", "xd3r X3P X3N IB D3R VDD 0 d2s",
-              f".ic v(X1P)={vdd:.2f} v(X1N)=0", ".options method=trap", ".save v(X3P) v(X3N)",
+              f".ic v(X1P)={vdd:.2f} v(X1N)=0", ".options method=trap klu", ".save v(X3P) v(X3N)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     return lines
 
@@ -364,7 +364,7 @@ def path_deck(env, vdd, band, v_lock):
               "vlos los 0 0",
               "xcp UP UPB DN DNB IBP B0 B1 B2 B3 t0 t1 t2 t3 t4 t5 cpen los 0 0 0 0 VHOLD VDD 0 cp",
               f"vhold VHOLD 0 {v_lock}", f"vstage VSTAGE 0 {v_lock}"]
-    lines += [".options method=trap", ".save i(vhold) v(REFDP) v(REFDN) v(X3P) v(X3N) v(REFC) v(CK3) v(SIGN) v(LDET)",
+    lines += [".options method=trap klu", ".save i(vhold) v(REFDP) v(REFDN) v(X3P) v(X3N) v(REFC) v(CK3) v(SIGN) v(LDET)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # idle current by trim bit: the DAC's legs are independent, so a code's current is the sum.

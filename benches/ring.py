@@ -369,7 +369,7 @@ def ring_deck(env, vdd, points):
     lines += [
         "",
         f".ic v(X1P)={vdd:.2f} v(X1N)=0",
-        ".options method=trap",
+        ".options method=trap klu",
         ".save v(X1P) v(X1N) v(X3P) v(X3N) i(vsup)",
         "",
         ".control",
@@ -434,7 +434,7 @@ def isolation_deck(env, vdd, band, toggle):
         "cdr DR 0 5f",
         "",
         f".ic v(X1P)={vdd:.2f} v(X1N)=0",
-        ".options method=trap",
+        ".options method=trap klu",
         ".save v(X1P) v(X1N) v(REFT)",
         "",
         ".control",

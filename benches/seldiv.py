@@ -181,7 +181,7 @@ def header(env):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {os.path.join(REPO, 'spice', 'ring.spice')}",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
     ]
 
