@@ -701,11 +701,12 @@ def ldet_threshold(errors, levels):
     return tuple(0.5 * sum(ldet_bracket(errors, levels, side)) for side in (1, -1))
 
 
-def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
+def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True):
     """Charge into VCTRL for each window error in PFD_ERRORS, and LDET's threshold on each side.
 
     LDET is read in decks of its own, one for each side, first at LDET_ERRORS and then LDET_STEP
     apart inside the errors where it turned. The threshold is the middle of the bracket left.
+    Without ldet those decks are not run and no threshold is returned.
     """
     vdd = float(env["SIGNOFF_VDD"])
     t, v, _ = detector_deck(env, library, ring, band, vctrl, PFD_ERRORS, "pfd_charge", workdir)
@@ -718,6 +719,8 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
         after = float(measure.np.interp(centre + 6e-9, t, v))
         drift = (before - early) / 6e-9
         charges.append((after - before - drift * 9e-9) * c_loop)
+    if not ldet:
+        return {"charges": charges}
 
     # A deck holding every LDET window after the charge windows stopped on a time step too small
     # at 503 ns (tt), so each side has short decks of its own.
@@ -1066,9 +1069,9 @@ def model_params(vdd, temp, span, curves, scales, loads, tables, presets, c_loop
     params.update({f"preset_v_{code}": value for code, value in enumerate(presets)})
     params.update({"c_loop": c_loop, "preset_tau_s": preset_tau,
                    "pfd_slope_ref_leads": lead, "pfd_slope_ref_lags": lag, "pfd_static_charge": zero,
-                   "pfd_dead_zone_s": dead_zone, "pfd_band": lock_band, "pfd_vctrl": lock_v,
-                   "ldet_threshold_lead_s": detector["ldet_threshold_lead_s"],
-                   "ldet_threshold_lag_s": detector["ldet_threshold_lag_s"]})
+                   "pfd_dead_zone_s": dead_zone, "pfd_band": lock_band, "pfd_vctrl": lock_v})
+    params.update({name: detector[name] for name in ("ldet_threshold_lead_s", "ldet_threshold_lag_s")
+                   if name in detector})
     params.update(PLAN)
     for n, (band, vlock) in chosen.items():
         params[f"band_n{n}"] = band
@@ -1096,8 +1099,9 @@ def characterise_drift(env, workdir, processes=1, full_bands=()):
     load. Every other band runs at the two grid
     points about mid-compliance, which is all that the band search reads. The supply and
     temperature runs are left out, since the drift bench runs at the run's own supply and
-    temperature, where the model's ring takes no scale. The pump, presets, core ring and
-    detector run as in a whole characterisation.
+    temperature, where the model's ring takes no scale. LDET's decks are left out too, since the
+    drift and step benches drive ACQ and read no LDET, and the model then gives an unknown LDET. The
+    pump, presets, core ring and the detector's charge run as in a whole characterisation.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1183,7 +1187,8 @@ def characterise_drift(env, workdir, processes=1, full_bands=()):
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
     with ThreadPoolExecutor(processes) as pool:
-        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)
+        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir,
+                                    ldet=False)
         lock_parts = submit_ring_runs(pool, env, library, ring, extra_runs, "ring_lock", workdir,
                                       max(1, processes - 1))
         results([charge_future] + [future for _, future in lock_parts])

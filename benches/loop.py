@@ -84,13 +84,7 @@ def spread_points(points, v_lock, spacing=0.005):
 # At most four ngspice processes at once; each one's CPU time is kept by deck name.
 SLOTS = threading.Semaphore(4)
 CPU_S = {}
-PRINT_LOCK = threading.Lock()
 LOCK_STARTED = threading.Event()
-
-
-def say(line):
-    with PRINT_LOCK:
-        print(line, flush=True)
 
 
 # In a whole sign-off the lock runs at the three corners end last, so the decks of their chain
@@ -121,16 +115,8 @@ def ngspice(deck_text, name, workdir):
     if process.returncode != 0:
         fail(f"{name}: ngspice exited with {process.returncode}; see {log}")
     text = log.read_text(errors="replace")
-
-    # The Icarus shim of the behavioural select generator reports each step ngspice takes back
-    # after the Verilog has moved on; we count those and judge every other error.
-    reversal = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
-    reversals = len(re.findall(reversal, text))
-    if reversals:
-        say(f"note: {name}: the Icarus shim took back {reversals} steps")
-    judged = re.sub(reversal, "", text)
     for pattern in (r"error", r"Timestep too small", r"simulation\(s\) aborted"):
-        if re.search(pattern, judged, re.IGNORECASE):
+        if re.search(pattern, text, re.IGNORECASE):
             fail(f"{name}: ngspice reported a problem; see {log}")
     return text
 
@@ -390,13 +376,7 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
     index = min(range(3), key=lambda i: abs(fresh[i][0] - v_lock))
     if abs(v_lock - estimate) > 0.012:
         ctx.note(run, f"the lock point {v_lock:.4f} V lies outside the three free runs about {estimate:.4f} V")
-
-    # the ring's own levels at x3 in that run, for the stand-in
-    table = measure.read_table(ctx.workdir / f"free_{run}_{index}.dat")
-    late = table["time"] >= FREE_START
-    x3p = table["v(xcore.x3p)"][late]
-    levels = (float(x3p.max() - x3p.min()), float(0.5 * (x3p.max() + x3p.min())))
-    return v_lock, fresh[index], points + fresh, levels
+    return v_lock, fresh[index], points + fresh
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
@@ -516,18 +496,15 @@ def predicted_alpha(ctx, library, ring, band, vctrl, kappa, run):
 LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
               "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
-# The mux output and the detector's inputs. The behavioural ring has no MP or MN, so only runs on
-# the transistor ring save them.
+# the mux output and the detector's inputs
 OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.refw)", "v(xcore.fbw)"]
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     t_stop = T_FIRST_REF + PERIODS[run] / FREF + 6e-9
-    transistor_ring = pathlib.Path(ring) == ROOT / "spice" / "ring.spice"
-    saves = LOOP_SAVES + (OUTPUT_SAVES if transistor_ring else [])
     deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
                      t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
-                     saves=saves, data=f"{run}.dat")
+                     saves=LOOP_SAVES + OUTPUT_SAVES, data=f"{run}.dat")
     ngspice(deck, run, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{run}.dat")
     t = table["time"]
@@ -554,16 +531,15 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     ctx.figure(run, "windows", len(wave["errors"]), 0)
 
     # error at the mux output and the detector's own view of it
-    if transistor_ring:
-        out = table["v(xcore.xring.mp)"] - table["v(xcore.xring.mn)"]
-        t_refw = measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise")
-        t_fbw = measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise")
-        try:
-            rises = measure.band_rises(t, out, -ctx.vdd / 4, ctx.vdd / 4)
-            wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
-            wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
-        except ValueError as problem:
-            fail(f"{run}: output or detector error not measured: {problem}")
+    out = table["v(xcore.xring.mp)"] - table["v(xcore.xring.mn)"]
+    t_refw = measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise")
+    t_fbw = measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise")
+    try:
+        rises = measure.band_rises(t, out, -ctx.vdd / 4, ctx.vdd / 4)
+        wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
+        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
+    except ValueError as problem:
+        fail(f"{run}: output or detector error not measured: {problem}")
     return wave
 
 
@@ -661,7 +637,7 @@ def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     nsel = N_LOCK - 12
     band = bands[N_LOCK]
     _, _, points = search_code(ctx, transistors, ring, band, nsel, "lock")
-    v_lock, (v_point, _), points, _ = lock_voltage(ctx, transistors, ring, band, nsel, points,
+    v_lock, (v_point, _), points = lock_voltage(ctx, transistors, ring, band, nsel, points,
                                                    kappa_mid, slows_with_vctrl, "lock")
     f_lock = N_LOCK * FREF
     ctx.figure("lock", "vctrl_free_v", v_lock, 4)

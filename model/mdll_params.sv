@@ -46,6 +46,13 @@ package mdll_params;
     return 0.0;
   endfunction
 
+  function automatic bit has(input string name);
+    if (count == 0) load();
+    for (int index = 0; index < count; index++)
+      if (names[index] == name) return 1;
+    return 0;
+  endfunction
+
   function automatic int get_int(input string name);
     return $rtoi(get(name) + 0.5);
   endfunction

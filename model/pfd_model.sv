@@ -13,6 +13,7 @@ module pfd_model (
   import mdll_params::*;
 
   real slope_lead, slope_lag, static_charge, dead_zone, threshold_lead, threshold_lag;
+  bit ldet_known;
   // A bench moves the zero-charge point by this much to stand for an untrimmed offset; SIGN and
   // LDET still see the true error.
   real charge_offset_s;
@@ -23,10 +24,12 @@ module pfd_model (
     slope_lag = get("pfd_slope_ref_lags");
     static_charge = get("pfd_static_charge");
     dead_zone = get("pfd_dead_zone_s");
-    threshold_lead = get("ldet_threshold_lead_s");
-    threshold_lag = get("ldet_threshold_lag_s");
+    // A drift-only characterisation runs no LDET decks, so LDET stays unknown there.
+    ldet_known = has("ldet_threshold_lead_s") && has("ldet_threshold_lag_s");
+    threshold_lead = ldet_known ? get("ldet_threshold_lead_s") : 0.0;
+    threshold_lag = ldet_known ? get("ldet_threshold_lag_s") : 0.0;
     charge_offset_s = 0.0;
-    sign = 0; ldet = 1; strobe = 0; error_s = 0; charge = 0;
+    sign = 0; ldet = ldet_known ? 1'b1 : 1'bx; strobe = 0; error_s = 0; charge = 0;
     t_up = -1; t_dn = -1;
   end
 
@@ -57,6 +60,7 @@ module pfd_model (
         e = t_up >= 0 ? ($realtime - t_up) * 1e-12 : -($realtime - t_dn) * 1e-12;
         ldet = 1;
       end
+      if (!ldet_known) ldet = 1'bx;
       charge = window_charge(e);
       strobe = ~strobe;
     end
