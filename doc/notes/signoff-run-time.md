@@ -153,3 +153,30 @@ moved by less than the benches resolve.
 The detector-and-pump bench's paths deck was also tried with a 20 ps time step in place of 10 ps
 (tt sample 3, run alone). It took 94 s against 137 s, but the charges moved by up to 0.47 fC, which
 is about 4 ps of error at the pump's slope, so the step was kept.
+
+## KLU, and no LDET decks in drift-only runs
+
+The 82fdd74 run took 96.0 minutes and 643.0 minutes of CPU. By bench, the CPU went to the loop
+bench (3692, 3375 and 4839 s at tt, ss and ff), the 30 detector-and-pump samples (about 300 s
+each: the paths deck 160 s, seldiv's window 77 s, the ring and pump runs the rest), the model's
+nine runs (761 to 1222 s of block decks and 77 to 227 s of model runs each), the 30 duty samples
+(64 to 151 s each) and the pump base fault's three whole model runs.
+
+Two cuts followed.
+
+- Every transient deck now runs with KLU as ngspice's linear solver. Deck by deck, run alone at
+  tt with the 82fdd74 run's headers and cells: the loop's first-error deck 65.6 s against 89.0 s,
+  the detector-and-pump paths deck 129.2 s against 162.4 s, an LDET deck 29.3 s against 35.3 s, a
+  ring grid deck 30.9 s against 32.9 s, seldiv's window deck 76.9 s against 80.1 s and a duty deck
+  88.3 s against 93.9 s. A pump DC deck gained nothing. The loop's first-error deck moved x3's
+  edges by at most 4.4 ps after 47 ns of free run and VCTRL by 8 uV, which is the size of the
+  solvers' own rounding in a free-running ring.
+- A drift-only characterisation (the model's six runs at -40 and 125 C, and the loop bench's own
+  for its model comparison) no longer runs LDET's four decks, about 170 s of CPU each time. The
+  drift and step benches drive ACQ and never read LDET, and the model gives an unknown LDET when
+  the parameters carry no threshold, so a bench that did read it would see X.
+
+The model bench at tt with both cuts (`signoff sim`, schematic, with a loop bench of another
+branch beside it) gave the same rows as before (`loop_bw_mhz` 1.32, `lock_time_us` 24.43,
+`freerun_drift_pct` 0.4788 and 0.5336 at -40 and 125 C), with 875, 682 and 574 s of block CPU at
+27, -40 and 125 C against 937, 887 and 761 s in the 82fdd74 run.
