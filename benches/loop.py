@@ -127,7 +127,7 @@ def preamble(env, library, ring):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {library}",
         f".include {ring}",
-        ".options method=trap klu",
+        ".options method=trap",
         "",
     ])
 
@@ -380,14 +380,13 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
-    """Error in the window after the aligned one, started as the lock run starts and cut after that window.
+    """Error in the window after the aligned one, started as the lock run starts but with the pump off.
 
     VCTRL is not held: the ring's start from its kick and its stop in the aligned window move it
-    by several millivolts through the stages' gate capacitance, and the pump's charge in the aligned
-    window moves it again, as in the lock run.
+    by several millivolts through the stages' gate capacitance, and the lock run sees the same.
     """
     t_stop = T_FIRST_REF + 1 / FREF + 2e-9
-    deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=1, t_stop=t_stop, t_inject=T_INJECT,
+    deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
                      preset_code=None, v_start=vctrl, hold_vctrl=False, saves=LOOP_SAVES[:6],
                      data=f"{name}.dat")
     ngspice(deck, name, ctx.workdir)
@@ -420,7 +419,7 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
         points = [(vctrl, future.result()) for vctrl, future in zip(voltages, runs)]
     for vctrl, error in points:
         ctx.note(run, f"first error {error * 1e12:+.1f} ps from VCTRL {vctrl:.5f} V at the start (core deck, "
-                      f"pump on, {ctx.corner})")
+                      f"pump off, {ctx.corner})")
     slope, intercept = np.polyfit([v for v, _ in points], [e for _, e in points], 1)
     if slope == 0 or (slope > 0) != (gain > 0):
         best = min(points, key=lambda point: abs(point[1]))

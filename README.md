@@ -426,9 +426,8 @@ would choose and go through the aligned window into acquisition. They give `runt
 step response that `model_match` compares with the model, and the N = 18 run gives the loop's
 alpha from the decay of its errors beside the alpha predicted from the ring's gain between the
 search's free runs, the pump's current and VCTRL's capacitance there (0.130 against 0.161, loop
-bench, tt, schematic, signoff sim). A lock run starts from the VCTRL at which the first window's
-error at the mux inputs is zero (a line through three short runs of the core deck that pump as the
-lock run does), with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the output's
+bench, tt, schematic, signoff sim). A lock run starts from the lock VCTRL refined on the core
+deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the output's
 edges, the error at the mux inputs and the analog power. The runs go side by side, at most four
 ngspice processes of one thread each, and each figure is printed under its run's name.
 
