@@ -404,7 +404,10 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        the detector within -6.7, -6.3 and +3.9 ps of the output and the lock error at 22.8, 17.9
        and 17.5 ps, but cut ``ref_spur_loop`` to -29.16 dBc at ff and ``runt_start`` to 36.38%
        at ff and N = 12, so that cell was taken back too (note on the mux copies read across
-       their halves).
+       their halves). Built again with an arming latch on each sense, which ends the ff N = 12
+       runt, and with the lock run started on the detector's own first error, it gave
+       ``detector_offset_ps`` -5.6, -7.1 and +2.6 and ``lock_error_ps`` 20.56, 19.03 and 26.84,
+       but ``ref_spur_loop`` -29.75 dBc at ff, and was taken back a third time.
      - Loop bench ``detector_offset_ps``: 41.5, 56.8 and 37.5 ps at tt, ss and ff with the
        single-ended senses (lock run, schematic, clean-clone sign-off run of 575b572). Not met:
        listed as ``detector_zero`` in ``signoff/pending``.
