@@ -520,6 +520,10 @@ LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)"
 # the transistor ring save them.
 OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.refw)", "v(xcore.fbw)"]
 
+# REFW and FBW come from seldiv's mux replicas and can rise after SEL has fallen, while the
+# detector's own window is still open, so each window's detector edges are looked for this late
+DETECTOR_LATE = 0.6e-9
+
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     t_stop = T_FIRST_REF + PERIODS[run] / FREF + 6e-9
@@ -561,7 +565,7 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
         try:
             rises = measure.band_rises(t, out, -ctx.vdd / 4, ctx.vdd / 4)
             wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
-            wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
+            wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close + DETECTOR_LATE)
         except ValueError as problem:
             fail(f"{run}: output or detector error not measured: {problem}")
     return wave

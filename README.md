@@ -26,12 +26,13 @@ stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
 
 The reference reaches the mux through three copies of the ring's stage wired as the ring's stages
 are. They settle between reference edges, so in the running ring REFD swings 0 to 1.67 V about
-0.82 V while x3 swings 0 to 1.41 V about 0.56 V (loop bench, lock run, schematic). `seldiv` senses
-both mux inputs with equal single-ended cells, ends each window from those senses and gives the
-detector REFW and FBW from them. Because the two swings differ, the detector's zero is not the
-mux's. The loop bench therefore judges the lock run by the error that the mux output carries (the
-replaced edge against a line through the ring's own edges before it) and prints the detector's
-offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
+0.82 V while x3 swings 0 to 1.41 V about 0.56 V (loop bench, lock run, schematic). `seldiv` ends
+each window from equal single-ended senses on both mux inputs. The detector's REFW and FBW come
+from quarter-scale copies of the mux's input stage instead, one on each input, each read across
+its two halves by a comparator, so the detector's zero follows the mux's although the two swings
+differ (see the note on the mux copies read across their halves). The loop bench judges the lock run by the error
+that the mux output carries (the replaced edge against a line through the ring's own edges before
+it) and prints the detector's offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
 stay as equal loads.
 
 | cell | kind | what it does |
