@@ -30,7 +30,9 @@ are. They settle between reference edges, so in the running ring REFD swings 0 t
 each window from equal single-ended senses on both mux inputs. The detector's REFW and FBW come
 from quarter-scale copies of the mux's input stage instead, one on each input, each read across
 its two halves by a comparator, so the detector's zero follows the mux's although the two swings
-differ (see the note on the mux copies read across their halves). The loop bench judges the lock run by the error
+differ. Each of them is armed only once its copy shows its input low inside the window, so a copy
+still showing the ring's last edge cannot give the detector an edge (see the note on the mux copies
+read across their halves). The loop bench judges the lock run by the error
 that the mux output carries (the replaced edge against a line through the ring's own edges before
 it) and prints the detector's offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
 stay as equal loads.

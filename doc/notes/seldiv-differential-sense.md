@@ -1,46 +1,127 @@
-# seldiv: mux copies read across their halves as the detector's senses (tried, not kept)
+# seldiv: mux copies read across their halves as the detector's senses
 
 ## Design
 
-The detector now takes REFW and FBW from a copy of the mux itself. Each mux input drives a
+The detector takes REFW and FBW from a copy of the mux itself. Each mux input drives a
 quarter-scale copy of `rmux`'s input stage inside `seldiv` (FB copy on X3P and X3N, REF copy on
 RDP and RDN). The selected stacks have their enables tied on, the other input's stacks hang on Q
 with their enables off, and the keeper, the output inverters and a quarter of the mux's load (one
 stage-1 nMOS gate, one stage-2 pMOS gate and 2 fF of wire on each output) are there as in `rmux`.
-A self-biased complementary pair then compares the copy's two Q nodes, and an `inv_1` and the
-existing `nor2` give the detector its edge. The two copies and their comparators are the same
-devices, so whatever the mux does with x3's low common mode and with the reference's fuller swing,
-each copy does the same with its own input.
+A self-biased complementary pair then compares the copy's two Q nodes, and an `inv_1` and a
+`nor2` give the detector its edge. The two copies and their comparators are the same devices, so
+whatever the mux does with x3's low common mode and with the reference's fuller swing, each copy
+does the same with its own input.
 
 | part | devices | why |
 |---|---|---|
 | stacks | pMOS W = 3, nMOS W = 1.5, L = 0.15 | a quarter of `rmux`'s, about 7 fF on each mux input net |
 | keeper | pMOS W = 0.5, nMOS W = 0.42 with L = 0.25 | a quarter of `rmux`'s |
 | output inverters and load | W = 3.5 and 1.75, load nMOS 2.75/0.3 and pMOS 4.125/0.2, 2 fF | the Q nodes see what the mux's Q nodes see |
-| comparator | pairs W = 3 (n and p), tails W = 6, on QP against QN | decides midway between the halves (see the tries below) |
+| comparator | pairs W = 3 (n and p), tails W = 6, on QP against QN | decides midway between the halves (see the first tries below) |
+| arming latch | `o21ai_1` and `inv_1` on each sense, enable WE from an `a21o_1` and an `inv_1` on AW | REFW and FBW rise only on an edge that comes after the window opens |
 
 The window logic still runs on the single-ended `inv_1` senses, since its end margin at ss has no
-room for the copies' delay. The copies put REFW 320 to 455 ps and FBW 425 to 495 ps after the mux
-inputs, so both now rise after SEL has fallen. The detector's own window is therefore held open
-longer. In `pfd`, WINX rises with WIN and falls six inverters and an `or2` after it. In `seldiv`,
-the pump gate WGB opens with SEL and closes eight inverters and an `and2` after it, so that a late
-REFW or FBW still gets through. The mux's SEL is unchanged.
+room for the copies' delay. The copies put REFW 320 to 455 ps and FBW 425 to 670 ps after the mux
+inputs (the longest at ff in the slowest band, N = 12), so both rise after SEL has fallen. The
+detector's own window is therefore held open longer. In `pfd`, WINX rises with WIN and falls six
+inverters and an `or2` after it. In `seldiv`, the gate WG opens with SEL and closes eight
+inverters and a `nand2` after it, so that a late REFW or FBW still gets through. The mux's SEL is
+unchanged.
+
+Each sense is armed by a latch, `o21ai_1` with an `inv_1` in its feedback, that sets once its
+enable WE is high and its copy shows its input low, and clears when WE falls. WE rises with SELX,
+two gates after the window opens, outside the aligned window, and WG holds it high until the gate
+closes. REFW and FBW are the
+`nor2` of the copy's inverted output and the latch's inverted state. A copy that still shows the
+ring's last high half as the gate opens therefore gives no edge until it has shown x3 low, and the
+true edge still reaches the `nor2` through the same input as before. Both latches load their
+copies alike, so the detector's zero does not move.
 
 A window without a reference pumps from FBW's rise until WINX falls, which is t_lock + (WINX's
 delay after SEL) - (FBW's delay after x3). WINX's delay must therefore stay under FBW's at every
-corner, and the table gives both. In the runs below a window without a reference would pump for
-t_lock less 115, 66 and 180 ps at tt, ss and ff (the single-ended senses gave t_lock less 300 to
-335 ps).
+corner. In the first hand runs below a window without a reference would pump for t_lock less 115,
+66 and 180 ps at tt, ss and ff (the single-ended senses gave t_lock less 300 to 335 ps).
 
-## Runs
+## The lock run's start
+
+The loop settles where the detector's error is zero, and with the copies that point lies 40 to
+50 ps from the point where the error at the mux inputs is zero. The loop bench therefore fits its
+lock run's start through the detector's error. Its three first-error decks (core deck, pump off,
+VCTRL 6 mV apart) now save REFW and FBW, and the start is where the line through their detector
+errors crosses zero. The lock run prints `first_error_ps` as the detector's error (REFW against
+FBW) in the first window after the aligned one, the error it was started on, and the error at the
+mux inputs in that window as `first_mux_error_ps`. Each transistor run also prints
+`detector_end_margin_ps`, the least time by which WINX falls after the later of REFW and FBW.
+
+## Loop bench
+
+The loop bench with the armed copies (`signoff sim`, one corner each, schematic, lock run of 20
+periods at N = 16 with TRIM 0 and HOLD high, start runs at N = 18 and 12 from the searched preset
+code). Errors are in ps, positive when the reference leads.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| detector_offset_ps | -5.6 | SS | FF |
+| lock_error_ps | 20.56 | SS | FF |
+| first_error_ps (detector), first_mux_error_ps | 2.7, -46.2 | SS | FF |
+| spur_dbc | -30.31 | SS | FF |
+| min_pulse_pct_n18, min_pulse_pct_n12 | 42.13, 45.91 | SS | FF |
+| alpha_start, alpha_predicted (N = 18) | 0.1226, 0.1562 | SS | FF |
+| detector_end_margin_ps (N = 18, N = 12, lock) | 200.8, 185.2, 255.5 | SS | FF |
+| model_error_pct | 34.19 | SS | FF |
+| cpu_s_total | 2723 | SS | FF |
+
+RESULT
+
+## The runt at ff and N = 12
+
+Failing case: the first loop bench run with the copies gave `min_pulse_pct_n12` 36.38% at ff.
+A hand run of the same start deck (ff, band 0, preset code 0, KLU) gave 37.42%. The short pulses
+are CLK_OUT's high halves after the last two windows (628.9 and 623.6 ps against 833 ps), where
+the reference already leads x3 by 99 and 246 ps, so the replaced edge comes early.
+
+Cause: the loop overshot because the detector saw an error some 640 ps too negative in every
+window (-1464 ps at the detector against -822 ps at the mux inputs in the first window). At ff in
+the slowest band the FB copy shows x3 about 590 ps late, and x3 rises about 580 ps after SEL, so
+the copy was still showing x3's previous high half when the gate opened. The plain `nor2` gate
+turned that level into an FBW edge 320 ps after SEL, before x3's own edge, and DN rose with it.
+The copies' load on x3 and REFD and the SEL timing were not the cause (x3 came 550 to 640 ps after
+SEL in both runs), and WINX fell after the later detector edge in every window. Elsewhere the copy
+had already shown x3 low when the gate opened, because it is faster or x3 comes sooner after SEL.
+
+Fix: the arming latch above. The same hand run with it gives 43.34%, the errors fall steadily from
+-825 to -301 ps at the mux inputs, and FBW rises only on x3's own edge.
+
+The first latch took WG itself as its enable, and it failed at ss and N = 18 (loop bench, ss,
+start run). There x3 rises 140 ps after SEL, and WG rose 434 ps after SEL, so the FB copy showed x3
+low for only 64 ps inside the gate. The latch never set, FBW never rose, and the loop ran the wrong
+way, from -420 to -785 ps in ten periods with 9 wrong corrections (`alpha_start` 0.0341). The
+enable WE now rises with SELX. A hand run of the same deck gives FBW 619 ps after SEL, errors
+falling from -418 to -142 ps and a shortest pulse of 43.84%, and the N = 12 deck at ff gives
+43.45%.
+
+## The detector's window and large errors
+
+WINX falls a fixed delay after SEL, and in ACQ SEL falls only once both edges are in at the mux
+inputs. How long WINX stays open after the later detector edge therefore does not shrink as the
+error grows, and `detector_end_margin_ps` gives its least value in each run. The earlier reading
+that the held window cut a large error's pulse at ss does not hold. In the first ss start run
+REFW came 358 ps before WINX fell in the window with the largest error. Its low alpha (0.062) is
+shared by the single-ended senses, whose ss start run at N = 18 gives 0.074 (clean-clone sign-off
+run of 575b572, read from its waveform with the bench's functions). In both, the correction per
+period at ss hardly grows between errors of 280 and 660 ps, which the window does not explain.
+
+The shortest start pulse at ff and N = 18 is 40.37%, a high half 448.6 ps long two halves after
+the first window, where x3's half stretched to 1550 ps while the ring waited 1.18 ns for the
+reference. That start error is larger than the single-ended senses' (-625 ps), because the copies'
+load slows the ring by about 1.3% at the same preset code.
+
+## First tries
 
 Hand runs of the loop bench's core deck (`core_deck` of the loop bench with signoff's corner
 headers), N = 16 in the band the loop bench picks, LOCKED codes (ACQ = 0), pump on, TRIM 0, HOLD
-high, 8 reference periods, schematic, the committed `seldiv` and `pfd`. The start VCTRL was set
-from a free run of the core deck with the new cell near 800 MHz and the first windows of the runs
-before, so that the error at the mux inputs in the first window after the aligned one is small.
-Errors are means over the last five windows, positive when the reference leads. "detector -
-output" is `detector_offset_ps` as the loop bench computes it.
+high, 8 reference periods, schematic, before the arming latch. Errors are means over the last five
+windows. "detector - output" is `detector_offset_ps` as the loop bench computes it.
 
 | corner | band | start VCTRL (V) | first error at mux inputs (ps) | mux inputs (ps) | output (ps) | detector - output (ps) | SEL fall after the later of REFW, FBW (ps, least) | WINX fall after the later (ps, least) | REFW after REFD (ps) | FBW after x3 (ps) | WINX after SEL (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -48,13 +129,8 @@ output" is `detector_offset_ps` as the loop bench computes it.
 | ss | 6 | 0.8712 | -2.0 | -52.6 | -8.6 | -6.5 | -11.0 | 413.4 | 453.7 | 491.3 | 425.6 |
 | ff | 2 | 0.9135 | 0.2 | -69.2 | 29.7 | 6.5 | -52.9 | 191.7 | 322.1 | 427.5 | 247.4 |
 
-Over all eight windows "detector - output" stays between -9.1 and -1.3 ps at tt, -7.7 and -4.3 ps
-at ss and +4.3 and +9.6 ps at ff. The same runs with the single-ended senses gave 42.8, 61.4 and 41.0 ps (same deck, old cell, from 0.9189, 0.875 and 0.912 V), against
-41.5, 56.8 and 37.5 ps from the loop bench.
-
-SIGN and LDET work as before. SIGN reads 1 while UP is the wider pulse and turns to 0 in the ss
-run once the detector's error goes negative, and LDET falls once the error is inside the lock
-window.
+The same runs with the single-ended senses gave 42.8, 61.4 and 41.0 ps (from 0.9189, 0.875 and
+0.912 V), against 41.5, 56.8 and 37.5 ps from the loop bench. SIGN and LDET work as before.
 
 In a free run of the core deck at tt (band 4, VCTRL held at 0.899 V) the ring ran at 801.06 MHz
 with the copies and at 811.58 MHz with the single-ended senses, so the copies cost the ring 1.3%
@@ -63,7 +139,7 @@ the `d2s` copies only, does not see it.
 
 The `seldiv` bench at tt (schematic, one run with each cell) gives the window's own figures. The
 copies' load slows its ring by 1.35%, and the comparators' crossover current doubles the cell's
-supply power.
+supply power. The armed copies give the same figures as the plain ones, with 715.6 uW.
 
 | figure | single-ended senses | mux copies |
 |---|---|---|
@@ -75,13 +151,9 @@ supply power.
 | count at the ring's fastest, on a driven 1.8 GHz clock | 18, 16 | 18, 16 |
 | seldiv supply power, uW | 331.1 | 708.1 |
 
-## Tries that failed
-
-Each try was a set of hand runs as above. The comparator was sized between them by replaying the
-mux inputs recorded in a hand run into the copies and comparators alone (PWL sources). The replays
-gave the sign and rough size of each change, and came within 12 ps of the hand runs.
-
-Detector - output (ps), last five windows:
+The comparator was sized by replaying the mux inputs recorded in a hand run into the copies and
+comparators alone (PWL sources), which came within 12 ps of the hand runs. Detector - output (ps),
+last five windows:
 
 | try | tt | ss | ff |
 |---|---|---|---|
@@ -89,46 +161,16 @@ Detector - output (ps), last five windows:
 | comparator (W = 2 and 4) on Q | -14.1 | -17.0 | -5.9 |
 | comparator (W = 3 and 3) on Q, WINX eight inverters late | -3.0 | -6.0 | +2.6 |
 
-The copy itself follows the mux. Timed at its outputs the way the bench times the mux output, the
-copies with the comparator on their outputs came within 4.4, -0.9 and -8.2 ps of the output at tt,
-ss and ff in the replays. The comparator is what moves the zero. On x3 the copy's P half (QP,
-driven by X3N falling) switches 43 to 88 ps before its N half, while the reference copy's halves
-part by 7 to 8 ps (replay of the tt run in the table). X3N falls from only 1.41 V, so the pMOS data
-device it drives is close to on before the edge. The pair's nMOS to pMOS ratio sets where between
-the two halves' crossings it decides. With the pMOS twice as wide it read x3 6 to 17 ps early, and on the outputs it read x3 19
-to 28 ps late. Equal widths on Q put it within 7 ps of the output.
+The copy itself follows the mux, and the comparator is what moves the zero. On x3 the copy's P
+half (QP, driven by X3N falling) switches 43 to 88 ps before its N half, while the reference
+copy's halves part by 7 to 8 ps. X3N falls from only 1.41 V, so the pMOS data device it drives is
+close to on before the edge. The pair's nMOS to pMOS ratio sets where between the two halves'
+crossings it decides, and equal widths on Q put it within 7 ps of the output. With WINX eight
+inverters after SEL, WINX's delay at ss (498 ps) was 6 ps longer than FBW's (492 ps), so six
+inverters were kept.
 
-With WINX eight inverters after SEL, WINX's delay at ss (498 ps) was 6 ps longer than FBW's delay
-(492 ps), so a window without a reference would have pumped 6 ps past its time-out. Six inverters
-leave the margins in the table.
-
-## The loop bench with the copies, and why the cell was taken back
-
-The loop bench then ran with the copies at tt, ss and ff (`signoff sim`, lock run of 20 periods
-and the start runs, schematic, TRIM 0). The figures below were read from each run's own
-waveforms with the bench's functions, since the runs were stopped before their model
-comparison. The detector's zero now sits at the output's, and the lock row is met at every
-corner. Two rows that the single-ended senses met are missed, so the cell was taken back.
-
-| corner | detector - output (ps) | lock error at the output (ps) | settled output error (ps) | spur from the output's edges (dBc) | shortest start pulse, N = 18 and 12 (%) | alpha from the N = 18 start run |
-|---|---|---|---|---|---|---|
-| tt | -6.7 | 22.8 | 10.7 | -30.18 | 41.77, 45.91 | 0.114 |
-| ss | -6.3 | 17.9 | -14.4 | -31.11 | 43.66, 44.51 | 0.062 |
-| ff | +3.9 | 17.5 | 5.4 | -29.16 | 41.56, 36.38 | 0.147 |
-
-With the single-ended senses the same rows were 47.59, 1.53 and 64.87 ps (lock), -30.69, -33.48
-and -30.89 dBc (spur) and 42.28, 43.39 and 41.96% (shortest start pulse), clean-clone sign-off
-run of 575b572.
-
-- Row `ref_spur_loop` misses at ff (-29.16 dBc against -30). The lock run still starts where the
-  first window's error at the mux inputs is zero, which is 64, 47 and 94 ps from the output's
-  zero at tt, ss and ff. The loop is still settling over the last ten periods that the spur is
-  taken from (output errors 17.5 down to -4.1 ps at ff).
-- Row `runt_start` misses at ff and N = 12 (36.38% against 40%).
-- The start runs pull in more slowly. At ss the error falls from -420 to -316 ps over three
-  periods (alpha 0.062 against 0.142 predicted), because a large error's later detector edge comes
-  some 400 ps after the mux input and the held window cuts its pulse short.
-
-Three mends would have to come with the cell: the lock run started where the detector's own error is
-zero, a detector window that cannot cut a large error's pulse, and the N = 12 start at ff run
-again to find the runt's cause.
+The first loop bench runs with the plain copies (`signoff sim`, schematic) put the detector within
+-6.7, -6.3 and +3.9 ps of the output at tt, ss and ff and the lock error at 22.8, 17.9 and
+17.5 ps, but missed `ref_spur_loop` at ff (-29.16 dBc, the lock run started where the error at
+the mux inputs was zero and was still settling) and `runt_start` at ff and N = 12 (36.38%), so
+the cell was taken back until the two mends above.
