@@ -57,21 +57,32 @@ mux inputs in that window as `first_mux_error_ps`. Each transistor run also prin
 
 The loop bench with the armed copies (`signoff sim`, one corner each, schematic, lock run of 20
 periods at N = 16 with TRIM 0 and HOLD high, start runs at N = 18 and 12 from the searched preset
-code). Errors are in ps, positive when the reference leads.
+code). The ss and ff columns are runs of the cell as built (enable WE). The tt column is a run of
+the first latch, enabled by WG, since tt was not run again before the time set for these runs ran
+out. Errors are in ps, positive when the reference leads.
 
-| figure | tt | ss | ff |
+| figure | tt (enable WG) | ss | ff |
 |---|---|---|---|
-| detector_offset_ps | -5.6 | SS | FF |
-| lock_error_ps | 20.56 | SS | FF |
-| first_error_ps (detector), first_mux_error_ps | 2.7, -46.2 | SS | FF |
-| spur_dbc | -30.31 | SS | FF |
-| min_pulse_pct_n18, min_pulse_pct_n12 | 42.13, 45.91 | SS | FF |
-| alpha_start, alpha_predicted (N = 18) | 0.1226, 0.1562 | SS | FF |
-| detector_end_margin_ps (N = 18, N = 12, lock) | 200.8, 185.2, 255.5 | SS | FF |
-| model_error_pct | 34.19 | SS | FF |
-| cpu_s_total | 2723 | SS | FF |
+| detector_offset_ps | -5.6 | -7.1 | +2.6 |
+| lock_error_ps | 20.56 | 19.03 | 26.84 |
+| first_error_ps (detector), first_mux_error_ps | 2.7, -46.2 | -0.1, -37.4 | 11.4, -94.3 |
+| spur_dbc | -30.31 | -30.62 | -29.75 |
+| min_pulse_pct_n18, min_pulse_pct_n12 | 42.13, 45.91 | 43.60, 44.52 | 41.30, 42.90 |
+| alpha_start, alpha_predicted (N = 18) | 0.1226, 0.1562 | 0.0664, 0.1193 | 0.1533, 0.1660 |
+| detector_end_margin_ps (N = 18, N = 12, lock) | 200.8, 185.2, 255.5 | 340.8, 337.5, 384.5 | 133.8, 73.0, 193.1 |
+| model_error_pct | 34.19 | 36.16 | 53.96 |
+| cpu_s_total | 2723 | 2675 | 3855 |
 
-RESULT
+The detector's zero now lies within 10 ps of the output's at every corner, the lock row is met
+everywhere, and the runt is gone. Row `ref_spur_loop` still misses at ff (-29.75 dBc against
+-30). The ff lock run now starts 11.4 ps from the detector's zero (9.2 ps in a run of the first
+latch, which gave -29.13 dBc), so the earlier reading that the loop was still settling does not
+explain it. Folded on the reference period, the output's rising edges over the last ten periods
+run up to 15 ps late over the seven periods after the replaced edge and up to 10 ps early before
+the next one (ff, first latch). In the single-ended senses' run they drift evenly from 40 ps
+early to 17 ps late, and that run meets the row at -30.89 dBc. The cause of the difference is not
+found, and it is what is left for this cell, with `model_match`, which the single-ended senses
+miss as well.
 
 ## The runt at ff and N = 12
 
