@@ -164,13 +164,17 @@ nine runs (761 to 1222 s of block decks and 77 to 227 s of model runs each), the
 
 Two cuts followed.
 
-- Every transient deck now runs with KLU as ngspice's linear solver. Deck by deck, run alone at
+- Every transient deck but the loop bench's now runs with KLU as ngspice's linear solver. Deck by deck, run alone at
   tt with the 82fdd74 run's headers and cells: the loop's first-error deck 65.6 s against 89.0 s,
   the detector-and-pump paths deck 129.2 s against 162.4 s, an LDET deck 29.3 s against 35.3 s, a
   ring grid deck 30.9 s against 32.9 s, seldiv's window deck 76.9 s against 80.1 s and a duty deck
   88.3 s against 93.9 s. A pump DC deck gained nothing. The loop's first-error deck moved x3's
   edges by at most 4.4 ps after 47 ns of free run and VCTRL by 8 uV, which is the size of the
-  solvers' own rounding in a free-running ring.
+  solvers' own rounding in a free-running ring. The loop bench was run with KLU too (tt,
+  `signoff sim`, schematic): its CPU fell from 3692 to 2462 s, but the lock run began 11.1 ps
+  off in place of 6.4 ps and `lock_error_ps` came out 50.72 against 47.59, over the 50 ps of row
+  `lock_typical`. The row has no margin while the loop settles on the detector's offset, so the
+  loop bench keeps the default solver until the detector's zero is mended.
 - A drift-only characterisation (the model's six runs at -40 and 125 C, and the loop bench's own
   for its model comparison) no longer runs LDET's four decks, about 170 s of CPU each time. The
   drift and step benches drive ACQ and never read LDET, and the model gives an unknown LDET when
