@@ -464,6 +464,7 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        another temperature than its corner's own, and the drift row's own run at the corner's
        temperature, characterise only what the drift bench reads, so the trim DAC fault's six
        reruns are all drift-only (note on the sign-off's run time).
-     - The clean-clone run of 82fdd74 took 96.0 minutes and 643.0 minutes of CPU (rows 4606 s,
-       faults 1130 s), with the trim DAC fault on the pump's own test and the stand-in settling
-       run gone; it stands in ``signoff/pending`` as ``ci_run_time``.
+     - The clean-clone run of a6b670c took 70.5 minutes and 478.0 minutes of CPU (rows 3354 s,
+       faults 852 s), with KLU in every transient deck but the loop bench's and no LDET decks
+       in drift-only characterisations, against 96.0 and 643.0 at 82fdd74; it stands in
+       ``signoff/pending`` as ``ci_run_time``.

@@ -258,18 +258,18 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
 | reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 |  | dBc |  |  |  | not measured |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -30.69 | dBc | tt | -33.48 | -30.69 | met on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -30.2 | dBc | tt | -33.45 | -30.2 | met on the schematic |
 | static phase error after trim, magnitude | pfdcp | at most 15 |  | ps |  |  |  | not measured |
-| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 51.706 | % | ss sample 1 | 48.664 | 51.706 | met on the schematic |
-| output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 51.706 | % | ss sample 1 | 48.664 | 51.706 | missed on the schematic (stretch) |
+| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 51.715 | % | ss sample 1 | 48.664 | 51.715 | met on the schematic |
+| output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 51.715 | % | ss sample 1 | 48.664 | 51.715 | missed on the schematic (stretch) |
 | shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 41.96 | % | ff | 41.96 | 43.39 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 42 | % | ff | 42 | 47.97 | met on the schematic |
 | lock from reset, band search included, worst N (model) | model | at most 30 | 27.49 | us | ff | 24.43 | 27.49 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
 | free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.621 | % | ff temp=125 | 0.3888 | 0.621 | met on the schematic |
 | frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.566 | MHz | ff | 1.134 | 1.566 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 47.59 | ps | tt | 47.59 | 47.59 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 64.87 | ps | ff | 1.53 | 64.87 | missed on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 48.77 | ps | tt | 48.77 | 48.77 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 63.07 | ps | ff | 1.49 | 63.07 | missed on the schematic |
 | model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 67.9 | % | ss | 31.13 | 67.9 | missed on the schematic |
 | supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 |  | mW |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
@@ -290,23 +290,23 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.879, 0.938 | 0.581, 0.711 | 1.098, 1.065 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.879, 0.938 | 0.581, 0.711 | 1.098, 1.067 |
 | pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.6, 145.4 | 95.0, 95.0 |
 | pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
 | loop capacitance, pump (pF) | 10.182, 10.182 | 11.380, 11.381 | 9.040, 9.040 |
-| stages' load on VCTRL at the lock point, the same two runs (pF) | 3.168, 2.712 | 3.638, 3.103 | 3.240, 2.557 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 3.168, 2.714 | 3.638, 3.103 | 3.240, 2.546 |
 | alpha predicted, N = 18 start run and N = 16 lock run | 0.161, 0.169 | 0.123, 0.143 | 0.170, 0.175 |
 | alpha from the N = 18 start run's decay | 0.130 | 0.074 | 0.151 |
-| first error of the lock run (ps) | 6.4 | 2.6 | -0.9 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 47.6 | 1.5 | 64.9 |
-| settled error at the mux output, TRIM at zero (ps) | 41.2 | -0.1 | 59.0 |
-| settled error at the mux inputs, TRIM at zero (ps) | -9.5 | -42.9 | -30.4 |
-| detector's zero less the mux output's (ps) | 41.5 | 56.8 | 37.5 |
-| spur from the output's edges (dBc) | -30.7 | -33.5 | -30.9 |
+| first error of the lock run (ps) | 7.6 | 2.6 | 10.4 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 48.8 | 1.5 | 63.1 |
+| settled error at the mux output, TRIM at zero (ps) | 42.4 | -0.1 | 56.1 |
+| settled error at the mux inputs, TRIM at zero (ps) | -8.0 | -43.0 | -32.8 |
+| detector's zero less the mux output's (ps) | 42.0 | 56.8 | 37.7 |
+| spur from the output's edges (dBc) | -30.2 | -33.5 | -32.4 |
 | shortest output pulse from the start runs (%) | 42.28 | 43.39 | 41.96 |
 | model against transistors (%) | 47.5 | 67.9 | 31.1 |
 | analog supply power, lock run (mW) | 6.25 | 5.87 | 6.73 |
-| CPU of all runs of the bench (s) | 3692 | 3375 | 4839 |
+| CPU of all runs of the bench (s) | 3250 | 2861 | 3856 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -329,85 +329,85 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 108 |
-| clkmux | ss | 94 |
-| clkmux | tt | 103 |
-| dcc | ff_sample_1 | 162 |
-| dcc | ff_sample_10 | 174 |
-| dcc | ff_sample_2 | 156 |
-| dcc | ff_sample_3 | 117 |
-| dcc | ff_sample_4 | 117 |
-| dcc | ff_sample_5 | 105 |
-| dcc | ff_sample_6 | 136 |
-| dcc | ff_sample_7 | 134 |
-| dcc | ff_sample_8 | 95 |
-| dcc | ff_sample_9 | 152 |
-| dcc | ss_sample_1 | 216 |
-| dcc | ss_sample_10 | 109 |
-| dcc | ss_sample_2 | 175 |
-| dcc | ss_sample_3 | 177 |
-| dcc | ss_sample_4 | 174 |
-| dcc | ss_sample_5 | 115 |
-| dcc | ss_sample_6 | 108 |
-| dcc | ss_sample_7 | 107 |
-| dcc | ss_sample_8 | 122 |
-| dcc | ss_sample_9 | 89 |
-| dcc | tt_sample_1 | 387 |
-| dcc | tt_sample_10 | 230 |
-| dcc | tt_sample_2 | 345 |
-| dcc | tt_sample_3 | 252 |
-| dcc | tt_sample_4 | 248 |
-| dcc | tt_sample_5 | 214 |
-| dcc | tt_sample_6 | 241 |
-| dcc | tt_sample_7 | 227 |
-| dcc | tt_sample_8 | 146 |
-| dcc | tt_sample_9 | 263 |
-| logic | tt | 48 |
-| loop | ff | 3038 |
-| loop | ss | 2339 |
-| loop | tt | 2424 |
-| model | ff | 1424 |
-| model | ff_temp_-40 | 707 |
-| model | ff_temp_125 | 630 |
-| model | ss | 1046 |
-| model | ss_temp_-40 | 921 |
-| model | ss_temp_125 | 870 |
-| model | tt | 1122 |
-| model | tt_temp_-40 | 1034 |
-| model | tt_temp_125 | 996 |
-| pfdcp | ff_sample_1 | 341 |
-| pfdcp | ff_sample_10 | 985 |
-| pfdcp | ff_sample_2 | 331 |
-| pfdcp | ff_sample_3 | 327 |
-| pfdcp | ff_sample_4 | 364 |
-| pfdcp | ff_sample_5 | 305 |
-| pfdcp | ff_sample_6 | 333 |
-| pfdcp | ff_sample_7 | 660 |
-| pfdcp | ff_sample_8 | 790 |
-| pfdcp | ff_sample_9 | 883 |
-| pfdcp | ss_sample_1 | 256 |
-| pfdcp | ss_sample_10 | 323 |
-| pfdcp | ss_sample_2 | 252 |
+| clkmux | ff | 75 |
+| clkmux | ss | 66 |
+| clkmux | tt | 67 |
+| dcc | ff_sample_1 | 179 |
+| dcc | ff_sample_10 | 138 |
+| dcc | ff_sample_2 | 165 |
+| dcc | ff_sample_3 | 120 |
+| dcc | ff_sample_4 | 94 |
+| dcc | ff_sample_5 | 102 |
+| dcc | ff_sample_6 | 113 |
+| dcc | ff_sample_7 | 124 |
+| dcc | ff_sample_8 | 94 |
+| dcc | ff_sample_9 | 112 |
+| dcc | ss_sample_1 | 211 |
+| dcc | ss_sample_10 | 126 |
+| dcc | ss_sample_2 | 143 |
+| dcc | ss_sample_3 | 141 |
+| dcc | ss_sample_4 | 210 |
+| dcc | ss_sample_5 | 151 |
+| dcc | ss_sample_6 | 141 |
+| dcc | ss_sample_7 | 138 |
+| dcc | ss_sample_8 | 166 |
+| dcc | ss_sample_9 | 134 |
+| dcc | tt_sample_1 | 344 |
+| dcc | tt_sample_10 | 210 |
+| dcc | tt_sample_2 | 174 |
+| dcc | tt_sample_3 | 113 |
+| dcc | tt_sample_4 | 185 |
+| dcc | tt_sample_5 | 220 |
+| dcc | tt_sample_6 | 254 |
+| dcc | tt_sample_7 | 233 |
+| dcc | tt_sample_8 | 152 |
+| dcc | tt_sample_9 | 274 |
+| logic | tt | 38 |
+| loop | ff | 2187 |
+| loop | ss | 1834 |
+| loop | tt | 1929 |
+| model | ff | 974 |
+| model | ff_temp_-40 | 466 |
+| model | ff_temp_125 | 377 |
+| model | ss | 795 |
+| model | ss_temp_-40 | 496 |
+| model | ss_temp_125 | 498 |
+| model | tt | 853 |
+| model | tt_temp_-40 | 548 |
+| model | tt_temp_125 | 514 |
+| pfdcp | ff_sample_1 | 230 |
+| pfdcp | ff_sample_10 | 638 |
+| pfdcp | ff_sample_2 | 208 |
+| pfdcp | ff_sample_3 | 205 |
+| pfdcp | ff_sample_4 | 219 |
+| pfdcp | ff_sample_5 | 265 |
+| pfdcp | ff_sample_6 | 285 |
+| pfdcp | ff_sample_7 | 557 |
+| pfdcp | ff_sample_8 | 589 |
+| pfdcp | ff_sample_9 | 639 |
+| pfdcp | ss_sample_1 | 233 |
+| pfdcp | ss_sample_10 | 178 |
+| pfdcp | ss_sample_2 | 219 |
 | pfdcp | ss_sample_3 | 179 |
-| pfdcp | ss_sample_4 | 251 |
-| pfdcp | ss_sample_5 | 274 |
-| pfdcp | ss_sample_6 | 263 |
-| pfdcp | ss_sample_7 | 258 |
-| pfdcp | ss_sample_8 | 256 |
-| pfdcp | ss_sample_9 | 281 |
-| pfdcp | tt_sample_1 | 271 |
-| pfdcp | tt_sample_10 | 293 |
-| pfdcp | tt_sample_2 | 261 |
-| pfdcp | tt_sample_3 | 274 |
-| pfdcp | tt_sample_4 | 274 |
-| pfdcp | tt_sample_5 | 256 |
-| pfdcp | tt_sample_6 | 289 |
-| pfdcp | tt_sample_7 | 287 |
-| pfdcp | tt_sample_8 | 281 |
-| pfdcp | tt_sample_9 | 263 |
-| ring | ff | 577 |
-| ring | ss | 480 |
-| ring | tt | 503 |
+| pfdcp | ss_sample_4 | 201 |
+| pfdcp | ss_sample_5 | 186 |
+| pfdcp | ss_sample_6 | 205 |
+| pfdcp | ss_sample_7 | 208 |
+| pfdcp | ss_sample_8 | 190 |
+| pfdcp | ss_sample_9 | 185 |
+| pfdcp | tt_sample_1 | 196 |
+| pfdcp | tt_sample_10 | 218 |
+| pfdcp | tt_sample_2 | 208 |
+| pfdcp | tt_sample_3 | 211 |
+| pfdcp | tt_sample_4 | 189 |
+| pfdcp | tt_sample_5 | 204 |
+| pfdcp | tt_sample_6 | 247 |
+| pfdcp | tt_sample_7 | 188 |
+| pfdcp | tt_sample_8 | 217 |
+| pfdcp | tt_sample_9 | 237 |
+| ring | ff | 479 |
+| ring | ss | 371 |
+| ring | tt | 403 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -461,11 +461,7 @@ seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low ag
 without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
 current, which the doubled base legs cut to 1.51.
 
-A whole sign-off on a clean clone took 96.0 minutes and 643.0 minutes of CPU on an 8-core machine
-(`.ci/run` at 82fdd74, empty HOME: 4606 s for the rows and 1130 s for the four faults, which run
-one after the other), against 95.5 minutes and 666.9 minutes at 575b572. The trim DAC fault now
-takes seconds, the stand-in settling run is gone and the block decks are shorter, while the pump
-base fault's three whole characterisations are back in CI. The run is over the specification's
+A whole sign-off on a clean clone took 70.5 minutes and 478.0 minutes of CPU on an 8-core machine (`.ci/run` at a6b670c, empty HOME: 3354 s for the rows and 852 s for the four faults, which run one after the other), against 96.0 minutes and 643.0 minutes at 82fdd74. Every transient deck but the loop bench's now runs with KLU, and the drift-only characterisations run no LDET decks. The run is over the specification's
 30-minute aim and the 400 minutes of CPU set for it, and `signoff/pending` records it as
 `ci_run_time`.
 `signoff` runs eight jobs at a time in the order of the
