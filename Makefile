@@ -64,3 +64,17 @@ rtl:
 # the logic bench around the model, and the reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the stock ORFS flow (flow/config.mk); one thread, since it runs beside the
+# sign-off's simulations
+FLOW_WORK ?= build/flow
+
+.PHONY: flow flow-plot
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=1
+
+# routed logic as a PNG, from the last make flow
+flow-plot:
+	$(PYTHON_EXE) tools/flow_plot.py $(FLOW_WORK)/results/sky130hd/thorn_logic/base/6_final.gds doc/img/logic_layout.png

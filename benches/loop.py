@@ -17,6 +17,7 @@ import measure  # noqa: E402
 import numpy as np  # noqa: E402
 import blocks  # noqa: E402
 import model  # noqa: E402
+import logic_power  # noqa: E402
 from blocks import choose_band, ring_frequency  # noqa: E402
 
 FREF = 50e6
@@ -740,15 +741,15 @@ def model_comparison(ctx, wave, params, band):
     ctx.measured(run, "model_error_pct", lambda: measure.model_gap_pct(errors, response, 20e-12))
 
 
-def logic_power_w():
-    """The logic's power from the flow's report at typical conditions, where the flow has run."""
-    report = ROOT / "build" / "flow" / "power_typical.txt"
-    if not report.exists():
-        return None
-    match = re.search(r"^total_power_w\s*=\s*([-+0-9.eE]+)", report.read_text(), re.MULTILINE)
-    if not match:
-        fail(f"{report} has no total_power_w line")
-    return float(match.group(1))
+def measure_logic_power(ctx):
+    """The logic's power at typical, from its own synthesis and OpenSTA, at the lock run's DIV."""
+    try:
+        watts, area, _ = logic_power.power_report(ctx.workdir / "logic_power", N_LOCK, FREF)
+    except (logic_power.PowerError, OSError) as problem:
+        fail(f"logic power: {problem}")
+    ctx.figure("logic_power", "logic_area_um2", area, 0)
+    ctx.figure("logic_power", "logic_power_mw", watts * 1e3, 3)
+    return watts
 
 
 RUN_TITLES = {
@@ -756,6 +757,8 @@ RUN_TITLES = {
     "start_n18": "start run, transistors, N = 18, from the searched preset code through the aligned window",
     "start_n12": "start run, transistors, N = 12, from the searched preset code through the aligned window",
     "lock": "lock run, transistors, N = 16, LOCKED codes, TRIM 0, from the lock VCTRL of the core deck",
+    "logic_power": f"thorn_logic synthesised against {logic_power.LIBERTY}, OpenSTA report_power, REF 50 MHz, "
+                   f"DIV at N = 16 as locked, data inputs at activity {logic_power.INPUT_ACTIVITY} a period",
 }
 
 
@@ -783,6 +786,15 @@ def main():
         print(f"loop bench: {problem}", file=sys.stderr)
         sys.exit(1)
 
+    # The power row is the typical corner's, so the logic's power is taken there alone, before
+    # the long runs.
+    logic_w = None
+    if ctx.corner == "tt":
+        try:
+            logic_w = measure_logic_power(ctx)
+        except BenchError as problem:
+            problems.append(str(problem))
+
     # three ngspice processes at most, the long runs side by side
     with ThreadPoolExecutor(max_workers=7) as pool:
         start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
@@ -809,16 +821,17 @@ def main():
                                               if name in outcome])
         if "start_n18" in outcome:
             model_comparison(ctx, outcome["start_n18"], params.result(), bands[18])
-        logic_w = logic_power_w()
     except BenchError as problem:
         problems.append(str(problem))
-        logic_w = None
 
     # the runt row takes the shorter pulse of the two start runs
     pulses = [float(line.split("=")[1]) for name in ("start_n18", "start_n12")
               for line in ctx.results.get(name, []) if line.startswith("min_pulse_pct =")]
-    for run in ("bands", "start_n18", "start_n12", "lock"):
-        print(f"# run {run}: {RUN_TITLES[run]}, {ctx.corner}, schematic")
+    for run in ("bands", "start_n18", "start_n12", "lock", "logic_power"):
+        if run == "logic_power" and run not in ctx.results:
+            continue
+        corner_kind = "tt" if run == "logic_power" else f"{ctx.corner}, schematic"
+        print(f"# run {run}: {RUN_TITLES[run]}, {corner_kind}")
         for line in ctx.results.get(run, []):
             if line.startswith("min_pulse_pct ="):
                 line = line.replace("min_pulse_pct", f"min_pulse_pct_n{run[-2:]}", 1)
@@ -828,10 +841,15 @@ def main():
         print(f"min_pulse_pct = {min(pulses):.2f}")
     else:
         print("note: min_pulse_pct not printed: a start run gave no pulse figure")
-    if analog_mw is not None and logic_w is None:
-        print("note: power_mw is not printed because the flow's logic power at typical is not there yet")
-    elif analog_mw is not None:
-        print(f"power_mw = {analog_mw + logic_w * 1e3:.3f}")
+    # The power row is the typical corner's: the lock run's supply power with CLK_OUT into 200 fF,
+    # and the logic's from the typical Liberty.
+    if ctx.corner == "tt":
+        if analog_mw is None:
+            print("note: power_mw is not printed because the lock run gave no analog power")
+        elif logic_w is not None:
+            print("# power_mw: analog_power_mw of the lock run (N = 16, 800 MHz, LOCKED codes, TRIM 0, "
+                  "CLK_OUT into 200 fF) plus logic_power_mw")
+            print(f"power_mw = {analog_mw + logic_w * 1e3:.3f}")
 
     # CPU time of each run; the rest are the short free runs and block decks
     print("# CPU time of each ngspice process, user and system")

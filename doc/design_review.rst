@@ -468,3 +468,34 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        faults 852 s), with KLU in every transient deck but the loop bench's and no LDET decks
        in drift-only characterisations, against 96.0 and 643.0 at 82fdd74; it stands in
        ``signoff/pending`` as ``ci_run_time``.
+
+Review of the static-accuracy work
+----------------------------------
+
+The static-accuracy work and the steps ahead were read in the same way, from a clean-clone
+sign-off run and hand runs of its decks. This table keeps the findings that the work so far has
+closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - The loop bench read the logic's power from ``build/flow/power_typical.txt``, which nothing
+       wrote, printed only a note when it was absent, and the flow times the slow and fast
+       Liberty corners, not typical, so row ``power`` could never be measured.
+     - serious
+     - The loop bench synthesises ``thorn_logic`` against ``sky130_fd_sc_hd__tt_025C_1v80``
+       (Yosys, ``read_slang``) and runs OpenSTA's ``report_power`` in its own run, with REF at
+       50 MHz, DIV as locked at N = 16 and data inputs at an activity of 0.1 a period, and fails
+       where either fails. ``power_mw`` adds that to the analog supply power of the lock run at
+       tt (N = 16, 800 MHz, LOCKED codes, TRIM 0, CLK_OUT into 200 fF). The flow's post-route
+       power at its two corners stands beside it in the README.
+     - Row ``power`` (loop bench, tt): logic 0.989 mW (``tests/test_logic_power.py`` runs the
+       same step on the RTL); the flow bench prints 1.810 and 2.610 mW post-route at the slow and
+       fast corners (``make flow`` on 88e437f).

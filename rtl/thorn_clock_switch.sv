@@ -44,5 +44,12 @@ module thorn_clock_switch (
     if (!rst_n) div_en <= 1'b0;
     else        div_en <= los & ~ref_en_at_div;
 
-  assign logic_clk = (ref_clk & ref_en) | (div_clk & div_en);
+  // Each leg is kept as its own net, so the timing constraints can name the clock each one
+  // carries behind the switch.
+  (* keep *) logic ref_leg;
+  (* keep *) logic div_leg;
+
+  assign ref_leg   = ref_clk & ref_en;
+  assign div_leg   = div_clk & div_en;
+  assign logic_clk = ref_leg | div_leg;
 endmodule

@@ -6,7 +6,7 @@
 // Crossings between REF and DIV, each also marked where it is made:
 //   REF edge count         REF -> DIV    5-bit Gray, sampled on both DIV edges, each
 //                                        sample used on the other edge                  thorn_ref_watch
-//   arm, HOLD, release     logic -> DIV  two-flop synchronisers                         thorn_ref_watch
+//   arm, HOLD, release     logic -> DIV  two-flop synchronisers, each fed from a flop   thorn_ref_watch
 //   LOS, REF steady        DIV -> logic  two-flop synchronisers                         here
 //   count gate             logic -> DIV  two-flop synchroniser                          thorn_count
 //   count and acknowledge  DIV -> logic  handshake: acknowledge by two-flop synchroniser,
@@ -72,11 +72,18 @@ module thorn_logic (
 
   // loss of reference, DIV domain
   logic arm_lock, arm_search, in_hold, release_los;
+  logic arm_lock_q, arm_search_q, in_hold_q;
   logic ref_steady;
+
+  // The sequencer decodes these from its state, and a decode can glitch as the state moves, so
+  // each is taken from a flop before its synchroniser.
+  always_ff @(posedge logic_clk or negedge logic_rst_n)
+    if (!logic_rst_n) {arm_lock_q, arm_search_q, in_hold_q} <= 3'b000;
+    else              {arm_lock_q, arm_search_q, in_hold_q} <= {arm_lock, arm_search, in_hold};
 
   thorn_ref_watch ref_watch (
     .div_clk(div_clk), .rst_n(div_rst_n), .ref_gray(ref_gray), .miss(miss),
-    .arm_lock(arm_lock), .arm_search(arm_search), .in_hold(in_hold), .release_los(release_los),
+    .arm_lock(arm_lock_q), .arm_search(arm_search_q), .in_hold(in_hold_q), .release_los(release_los),
     .los(los), .ref_steady(ref_steady)
   );
 

@@ -201,7 +201,7 @@ Every crossing between the two clocks is listed here and beside its logic in the
 | signal | from, to | scheme | where |
 |---|---|---|---|
 | REF edge count | REF to DIV | 5-bit Gray, sampled on both DIV edges, each sample used half a period later | `thorn_ref_watch` |
-| arm, HOLD, release | logic to DIV | two-flop synchronisers | `thorn_ref_watch` |
+| arm, HOLD, release | logic to DIV | two-flop synchronisers, each fed from a flop | `thorn_ref_watch` |
 | LOS, REF steady | DIV to logic | two-flop synchronisers | `thorn_logic` |
 | count gate | logic to DIV | two-flop synchroniser | `thorn_count` |
 | count | DIV to logic | handshake: acknowledge by two-flop synchroniser, count held until the next gate | `thorn_count` |
@@ -211,6 +211,47 @@ Every crossing between the two clocks is listed here and beside its logic in the
 
 `make rtl` lints the logic with Verilator (`-Wall`) and synthesises it with Yosys (`read_slang`,
 `synth -top thorn_logic`); it builds no latch.
+
+### The logic as implemented
+
+`make flow` takes `thorn_logic` through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/constraint.sdc` and `flow/post_cts.tcl`, which reads the constraints again once the clock
+tree is built and repairs timing). Timing and repair see the slow (`ss_100C_1v60`) and fast
+(`ff_n40C_1v95`) Liberty corners in one session, with a 5% derate early and late and a 0.1 ns
+hold margin. The flow runs on one thread, and detailed routing reuses the pin access that global
+routing has computed, since each pass of it took about four minutes of CPU. The bench `flow`
+runs it inside the sign-off and reads its figures from the flow's own reports; it fails where a
+report, a section or a number is missing. Each corner is then timed once more on its own, on the
+routed logic with its extracted parasitics.
+
+The constraints time REF at 50 MHz. DIV is timed with the ring 10% fast of N times REF at N = 12,
+high for 3 of its 12 counts, because the logic sees DIV only from ACQUIRE on and in HOLD, where
+the ring lies within the search's start window. The DIV side of the search's counter and the
+watchdog, which also run while the search tries the fast bands, are held to DIV's period and low
+phase with the ring at its fastest (1974 MHz, ring bench, ff). Each leg of the clock switch
+carries a clock of its own, and the two are physically exclusive. Every crossing in the table
+above has a 3 ns bound on its data path and no hold check.
+
+| figure | value | run |
+|---|---|---|
+| cells after synthesis | 1608 | flow bench, synthesis |
+| design area | 21137 um² at 50% utilisation | flow bench, routed |
+| worst setup slack, slow / fast | 0.490 / 2.440 ns | flow bench, each corner alone, routed with extracted parasitics |
+| worst hold slack, slow / fast | 0.240 / 0.090 ns | same |
+| DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
+| post-route power, slow / fast | 1.810 / 2.610 mW | flow's finish report, its default activity |
+| logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
+| row `power` at tt | 7.235 mW (6.246 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run on the schematic, clean-clone sign-off run of 628dd0c (the run as a whole was not seen to finish) |
+| CPU of the flow | 10.6 min, 10.6 min wall | one run of `make flow` on this machine |
+
+These figures come from one run of `make flow` on commit 88e437f and `benches/flow.py --from-run`
+on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
+bench's lock run at tt (N = 16, 800 MHz, CLK_OUT into 200 fF). The post-route power is higher than the synthesised figure because
+it includes the clock tree and times DIV 10% fast of REF. The routed logic is drawn in
+`doc/img/logic_layout.png` (routing metal only, made by `make flow-plot` with
+`tools/flow_plot.py`).
+
+![Routed logic, metal 1 to 5](doc/img/logic_layout.png)
 
 ## The model
 
@@ -281,6 +322,11 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | detailed-route DRC violations | flow | at most 0 |  | violations |  |  |  | not measured |
 | antenna violations after repair | flow | at most 0 |  | violations |  |  |  | not measured |
 <!-- end of results -->
+
+The table comes from the clean-clone run of a6b670c, before the logic flow and the power row were
+built. Since then `signoff sim signoff/mdll.toml flow` gives the five flow rows as met (setup
+0.49 ns, hold 0.09 ns, derate 5%, 0 DRC and 0 antenna violations), and row `power` stands at
+7.235 mW at tt (see the logic as implemented).
 
 The loop bench at each corner (transistors, split runs):
 
