@@ -249,9 +249,11 @@ def ring_lines(env, library, ring, reference_path=False, core=False):
     lines += [f"vb{bit} b{bit} 0 0" for bit in range(4)]
     if reference_path or core:
         lines += ["xse2d lo ibp refp refn refs vdd 0 se2d",
-                  "xrefpre1 refp refn refp refn rf1p rf1n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
-                  "xrefpre2 rf1p rf1n refp refn rf2p rf2n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
-                  "xrefdrive rf2p rf2n rf1p rf1n refdp refdn vctrl b0 b1 b2 b3 vdd 0 vco_stage"]
+                  "xrefpre1 refp refn refp refn rf1p rf1n vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+                  "xrefpre2 rf1p rf1n refp refn rf2p rf2n vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+                  "xrefdrive rf2p rf2n rf1p rf1n refdp refdn vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+                  "xrv vctrl vctrlr 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.8 mult=1 m=1",
+                  "xcv vctrlr 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1"]
     if core:
         lines += ["xring refdp refdn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
                   "xd2sref refdp refdn ibp refc vdd 0 d2s",
@@ -261,7 +263,7 @@ def ring_lines(env, library, ring, reference_path=False, core=False):
         lines += ["xring lo hi sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
                   "xd2sref lo hi ibp refc vdd 0 d2s"]
     lines += ["xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
-              "xd2sout x1p x1n ibp cko vdd 0 d2s",
+              "xd2sout x1p x1n ibp cko vdd 0 d2s_tap",
               ".ic v(x1p)=0 v(x1n)={vdd}",
               *CONTROL,
               "set wr_singlescale",

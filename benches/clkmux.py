@@ -135,7 +135,7 @@ def deck(env, vdd):
     lines += [
         "xstage DP DN DP DN XP XN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
         "xnext XP XN XP XN YP YN VCTRL B0 B1 B2 B3 VDD 0 vco_stage",
-        "xd2s XP XN IB A VDD 0 d2s",
+        "xd2s XP XN IB A VDD 0 d2s_tap",
         "",
         "* reference, BYPASS and LOS, each through two kit inverters",
         f"vref RSRC 0 {pwl(reference_edges(), vdd)}",

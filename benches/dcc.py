@@ -43,7 +43,7 @@ STEPS_PER_PERIOD = 50
 # of a period, and AVG at REF plus the ripple it had there. From the DC point the corrector's first
 # pulse is a whole period long (Y starts at VDD), the bias lines take some 12 periods to settle
 # about 15 mV away from their DC values, and either kicks VC by 3 to 7 mV.
-STATE_NODES = ("IB", "xd2s.NB", "xd2s.TP", "xd2s.TN", "xd2s.DP", "xd2s.DN", "xd2s.AO", "xd2s.AB",
+STATE_NODES = ("IB", "xd2s.TP", "xd2s.DP", "xd2s.AO", "xd2s.AB",
               "CKO", "xdcc.X", "xdcc.XB", "xdcc.XD", "xdcc.Y", "xdcc.Z", "CKD")
 PROBES = (0.45, 0.55)
 PROBE_PERIODS = 8
@@ -178,7 +178,7 @@ def deck(env, vdd):
         f"vref RSRC 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)",
         "xrefs RSRC 0 0 VDD VDD REFSB sky130_fd_sc_hd__inv_1",
         "xrefs2 REFSB 0 0 VDD VDD REFS sky130_fd_sc_hd__inv_1",
-        "xd2s XP XN IB CKO VDD 0 d2s",
+        "xd2s XP XN IB CKO VDD 0 d2s_tap",
         "xdcc CKO IB HOLD CKD VDD 0 dcc",
         "xmux CKD REFS BYPASS LOS CKM VDD 0 clkmux",
         "xbuf CKM CLK_OUT VDD 0 outbuf",

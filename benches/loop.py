@@ -147,6 +147,8 @@ T_FIRST_REF = T_REF_DELAY + 1 / FREF
 FREE_START = 5.5e-9
 PERIODS = {"start_n18": 10, "start_n12": 6, "lock": 20}
 N_LOCK = 16
+KICK_SPAN = 2e-9
+RIPPLE_DELAY = 5e-9
 OUTPUTS = {"REF_IN", "CLK_OUT", "DIV", "MISS", "SIGN", "LDET", "VCTRL", "VDD", "VSS"}
 
 
@@ -497,8 +499,9 @@ def predicted_alpha(ctx, library, ring, band, vctrl, kappa, run):
 LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
               "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
-# the mux output and the detector's inputs
-OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.refw)", "v(xcore.fbw)"]
+# the mux output, x1, the detector's inputs and the reference pin
+OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xcore.x1n)", "v(xcore.refw)",
+                "v(xcore.fbw)", "v(ref_in)"]
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
@@ -537,6 +540,9 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
     t_fbw = measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise")
     try:
         rises = measure.band_rises(t, out, -ctx.vdd / 4, ctx.vdd / 4)
+        wave["mux_rises"] = rises
+        wave["x1_rises"] = measure.crossings(t, table["v(xcore.x1p)"] - table["v(xcore.x1n)"], 0.0, "rise")
+        wave["ref_falls"] = measure.crossings(t, table["v(ref_in)"], ctx.vdd / 2, "fall")
         wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
         wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
     except ValueError as problem:
@@ -691,6 +697,20 @@ def lock_figures(ctx, wave, slows_with_vctrl):
     t_from = t_stop - 10 / FREF
     rises = measure.crossings(wave["t"], wave["clk_out"], ctx.vdd / 2, "rise")
     ctx.measured(run, "spur_dbc", lambda: measure.edge_spur_dbc(rises, FREF, t_from, t_stop))
+    ctx.measured(run, "spur_mux_dbc", lambda: measure.edge_spur_dbc(wave["mux_rises"], FREF, t_from, t_stop))
+    ctx.measured(run, "spur_x1_dbc", lambda: measure.edge_spur_dbc(wave["x1_rises"], FREF, t_from, t_stop))
+    ctx.measured(run, "dj_pp_ps", lambda: measure.edge_pp_per_period(rises, FREF, t_from, t_stop) * 1e12, 1)
+    ctx.measured(run, "vctrl_kick_mv", lambda: measure.excursion_after(
+        wave["t"], wave["vctrl"], wave["ref_falls"], KICK_SPAN, t_from, t_stop) * 1e3, 3)
+
+    # The ring's own stages ripple VCTRL at every ring edge, evenly through the period, so the
+    # same measure away from REF's edges, and on VCTRL averaged over one ring period, tell that
+    # ripple from a kick at the reference rate.
+    ctx.measured(run, "vctrl_ripple_mv", lambda: measure.excursion_after(
+        wave["t"], wave["vctrl"], wave["ref_falls"] + RIPPLE_DELAY, KICK_SPAN, t_from, t_stop) * 1e3, 3)
+    ctx.measured(run, "vctrl_kick_avg_mv", lambda: measure.excursion_after(
+        wave["t"], measure.running_mean(wave["t"], wave["vctrl"], 1 / (N_LOCK * FREF)), wave["ref_falls"],
+        KICK_SPAN, t_from, t_stop) * 1e3, 3)
     return ctx.measured(run, "analog_power_mw", lambda: measure.mean_power(
         wave["t"], wave["v_vdd"], wave["i_vdd"], t_from, t_stop) * 1e3, 3)
 

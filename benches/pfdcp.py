@@ -118,7 +118,7 @@ def ring_lines(env, vdd):
     lines += ["vlo LO 0 0", f"vhi HI 0 {vdd}", "rsel SEL LO 1k", "rselb SELB HI 1k", "rrefp REFP LO 1k", "rrefn REFN HI 1k",
               "xring REFP REFN SEL SELB VCTRL B0 B1 B2 B3 X1P X1N X3P X3N VDD 0 ring",
               "iib IB 0 10u", "xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xd1 X1P X1N IB D1 VDD 0 d2s", "xd3 X3P X3N IB D3 VDD 0 d2s", "xd3r X3P X3N IB D3R VDD 0 d2s",
+              "xd1 X1P X1N IB D1 VDD 0 d2s_tap", "xd3 X3P X3N IB D3 VDD 0 d2s", "xd3r X3P X3N IB D3R VDD 0 d2s",
               f".ic v(X1P)={vdd:.2f} v(X1N)=0", ".options method=trap klu", ".save v(X3P) v(X3N)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     return lines
@@ -333,9 +333,11 @@ def path_deck(env, vdd, band, v_lock):
 
     # reference path as in mdll_core
     lines += ["xse2d REF_IN IBP REFP REFN REFS VDD 0 se2d",
-              "xrefpre1 REFP REFN REFP REFN RF1P RF1N VSTAGE B0 B1 B2 B3 VDD 0 vco_stage",
-              "xrefpre2 RF1P RF1N REFP REFN RF2P RF2N VSTAGE B0 B1 B2 B3 VDD 0 vco_stage",
-              "xrefdrive RF2P RF2N RF1P RF1N REFDP REFDN VSTAGE B0 B1 B2 B3 VDD 0 vco_stage"]
+              "xrefpre1 REFP REFN REFP REFN RF1P RF1N VSTAGER B0 B1 B2 B3 VDD 0 vco_stage",
+              "xrefpre2 RF1P RF1N REFP REFN RF2P RF2N VSTAGER B0 B1 B2 B3 VDD 0 vco_stage",
+              "xrefdrive RF2P RF2N RF1P RF1N REFDP REFDN VSTAGER B0 B1 B2 B3 VDD 0 vco_stage",
+              "xrv VSTAGE VSTAGER 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.8 mult=1 m=1",
+              "xcv VSTAGER 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1"]
     # ring side: stages wired as the ring's, driven from a CMOS copy of the ring's clock
     lines += ["xse2dfb FB_IN IBP FBP FBN FBS VDD 0 se2d",
               "xstage1 FBP FBN FBP FBN X1P X1N VSTAGE B0 B1 B2 B3 VDD 0 vco_stage",

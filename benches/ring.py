@@ -242,12 +242,12 @@ def toggle_shift_pct(t, v, t_ref, level_ref, t_from):
 # decks
 def loads(vdd):
     return [
-        "* d2s taps as in the loop, unit bias from 10 uA, on their own supply",
+        "* converter taps as in the loop, unit bias from 10 uA, on their own supply",
         "* so that i(vsup) is the ring and mux alone",
         f"vload VDDL 0 {vdd}",
         "iib IB 0 10u",
         "xpib IB IB VDDL VDDL sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xd2s1 X1P X1N IB D1 VDDL 0 d2s",
+        "xd2s1 X1P X1N IB D1 VDDL 0 d2s_tap",
         "xd2s3 X3P X3N IB D3 VDDL 0 d2s",
         "cd1 D1 0 5f",
         "cd3 D3 0 5f",
@@ -515,8 +515,9 @@ def main():
     env, vdd = environment()
     work = env["SIGNOFF_DIR"]
     # the ring is judged under its real next stage, never a stand-in load
-    if subckt_ports(env["SIGNOFF_NETLIST"], "d2s") is None:
-        fail("the netlist has no d2s, the ring's next stage")
+    for cell in ("d2s", "d2s_tap"):
+        if subckt_ports(env["SIGNOFF_NETLIST"], cell) is None:
+            fail(f"the netlist has no {cell}, one of the ring's next stages")
     ports = subckt_ports(env["SIGNOFF_NETLIST"], "cp")
     if ports is None:
         fail("the netlist has no cp, whose compliance bounds the sweep")

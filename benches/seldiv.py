@@ -12,7 +12,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "tools"))
 import measure  # noqa: E402
 
-CELLS = ("vco_stage", "rmux", "d2s", "se2d", "bias", "seldiv", "seldiv_dff", "pfd")
+CELLS = ("vco_stage", "rmux", "d2s", "d2s_tap", "se2d", "bias", "seldiv", "seldiv_dff", "pfd")
 
 # N = 18 with the ring 5% fast of lock, the fastest it runs at N = 18 (the fast preset's top)
 NSEL = 6
@@ -205,7 +205,7 @@ def search_deck(env, vdd, points):
         "rrefn refn hi 1k",
         "xring refp refn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
         "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
-        "xd2sout x1p x1n ibp cko vdd 0 d2s",
+        "xd2sout x1p x1n ibp cko vdd 0 d2s_tap",
         f".ic v(x1p)={vdd:.2f} v(x1n)=0",
         ".control",
         "set num_threads=1",
@@ -251,13 +251,15 @@ def core_lines(vdd, band, vctrl, nsel):
         *[f"xbn{bit} n{bit}i 0 0 vdd vdd nsel{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)],
         "xse2d ref_in ibp refp refn refs vdd 0 se2d",
         # reference path as in the core: three stage copies wired like the ring's
-        "xrefpre1 refp refn refp refn rf1p rf1n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
-        "xrefpre2 rf1p rf1n refp refn rf2p rf2n vctrl b0 b1 b2 b3 vdd 0 vco_stage",
-        "xrefdrive rf2p rf2n rf1p rf1n refdp refdn vctrl b0 b1 b2 b3 vdd 0 vco_stage",
+        "xrefpre1 refp refn refp refn rf1p rf1n vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+        "xrefpre2 rf1p rf1n refp refn rf2p rf2n vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+        "xrefdrive rf2p rf2n rf1p rf1n refdp refdn vctrlr b0 b1 b2 b3 vdd 0 vco_stage",
+        "xrv vctrl vctrlr 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.8 mult=1 m=1",
+        "xcv vctrlr 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1",
         "xring refdp refdn sel selb vctrl b0 b1 b2 b3 x1p x1n x3p x3n vdd 0 ring",
         "xd2sref refdp refdn ibp refc vdd 0 d2s",
         "xd2sfb x3p x3n ibp ck3 vdd 0 d2s",
-        "xd2sout x1p x1n ibp cko vdd 0 d2s",
+        "xd2sout x1p x1n ibp cko vdd 0 d2s_tap",
         "xseldiv x1p x1n x3p x3n refdp refdn rf2p rf2n refs nsel0 nsel1 nsel2 inj_en acq los rstb sel selb refw fbw div miss"
         " vdut 0 seldiv",
         "xpfd refw fbw sel up upb dn dnb sign ldet vdd 0 pfd",

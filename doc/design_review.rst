@@ -485,6 +485,36 @@ closed.
      - severity
      - fix
      - covered by
+   * - R29
+     - The three reference copies hung on the loop's VCTRL and kicked it by -7.2, -7.2 and -8.1 mV
+       about 100 ps after every REFD edge (tt, ss, ff), which shortened the ring's period at REF's
+       falling edge by 3.5 to 5.4 ps, in the middle of every reference period.
+     - serious
+     - The copies sit on their own node VCTRLR, fed from VCTRL through 20 kohm
+       (``res_xhigh_po_0p35``) and held by a 4 pF MIM, about 100 ns with their gates, so the
+       kick's charge settles locally (note on the reference copies' kick). The copies' delay
+       carries about 1/(2N) of the loop's gain, so the pole costs no phase that matters.
+     - Loop bench ``vctrl_kick_mv``, ``vctrl_ripple_mv`` and ``vctrl_kick_avg_mv`` (lock run).
+       ``vctrl_kick_mv`` 0.158, 0.574 and 0.065 mV at tt, ss and
+       ff, against 7.116, 6.821 and 8.168 mV before (clean-clone sign-off run of 61e1b37); at ss
+       the figure is the ring's own ripple (``vctrl_ripple_mv`` 0.592 mV, ``vctrl_kick_avg_mv``
+       0.010 mV), listed as ``vctrl_kick_ss`` (loop bench, lock run, signoff sim, schematic).
+   * - R30
+     - The output tap multiplied the periodic error: x1's common mode at the crossing after the
+       replaced edge rises from about 0.60 to 0.78 V, and ``d2s``, whose nMOS pair only just
+       conducts there, moved CKO by 60.9 ps where x1 moved 13.7 ps. CLK_OUT's edges spread over
+       58, 40 and 34 ps within a reference period (tt, ss, ff).
+     - serious
+     - The output tap is ``d2s_tap``: the pMOS pair alone at 120 uA, with its tail on its own
+       filtered gate so that it does not kick the shared bias line. Over a 0.6 to 0.8 V step of
+       common mode its rising edge moves by -3.2, +0.9 and -7.5 ps against -71, -73 and -65 ps
+       for ``d2s`` (note on the output tap). The copies on the mux inputs stay ``d2s``.
+     - Row ``ref_spur_loop``; loop bench ``spur_mux_dbc``, ``spur_x1_dbc`` and ``dj_pp_ps`` beside
+       ``spur_dbc``. ``spur_dbc`` -39.05, -35.82 and -31.28 dBc at tt,
+       ss and ff against ``spur_mux_dbc`` -31.41, -38.83 and -30.07 dBc, ``dj_pp_ps`` 30.6, 15.6
+       and 52.1 ps (loop bench, lock run, signoff sim, schematic); before, ``spur_dbc`` was
+       -30.20 and -33.45 dBc at tt and ss. At ss the corrector adds about 2.7 dB through a
+       reference-rate step on its bias line (note on the duty corrector's bias line).
    * - R33
      - The loop bench read the logic's power from ``build/flow/power_typical.txt``, which nothing
        wrote, printed only a note when it was absent, and the flow times the slow and fast

@@ -464,6 +464,17 @@ def test_edge_spur_ignores_grid_and_other_harmonics():
     assert gap == pytest.approx(6.02, abs=0.05)
 
 
+def test_edge_spur_on_sampled_differential_output():
+    # the mux output's spur: rises found on the waveform, then the same method
+    f0 = 800e6
+    t = np.arange(0, 220 * NS, 1 * PS)
+    shift = 10 * PS * np.sin(2 * math.pi * 50e6 * t)
+    v = 0.6 * np.sin(2 * math.pi * f0 * (t - shift))
+    rises = measure.band_rises(t, v, -0.45, 0.45)
+    spur = measure.edge_spur_dbc(rises, 50e6, 10 * NS, 210 * NS)
+    assert spur == pytest.approx(-32.0, abs=0.1)
+
+
 def test_edge_spur_span_selects_edges():
     edges = grid_edges(800e6, 12, lambda t: 30 * PS * np.sin(2 * math.pi * 50e6 * t) * (t < 60 * NS))
     late = measure.edge_spur_dbc(edges, 50e6, 80 * NS, 1.0)
@@ -562,3 +573,109 @@ def test_model_gap_rejects():
         measure.model_gap_pct(e, np.append(e[:-1], math.nan), 10 * PS)
     with pytest.raises(ValueError, match="fewer than 3"):
         measure.model_gap_pct(e * 1e-3, e * 1e-3, 10 * PS)
+
+
+# edge_pp_per_period
+def test_edge_pp_sawtooth():
+    # 15 ps a reference period in 16 steps: 15 * 15/16 ps peak to peak, less the line's small tilt
+    edges = grid_edges(800e6, 10, lambda t: 15 * PS * ((t * 50e6) % 1.0))
+    pp = measure.edge_pp_per_period(edges, 50e6, 3 * NS, 3 * NS + 200 * NS)
+    assert pp == pytest.approx(15 * 15 / 16 * PS, abs=0.4 * PS)
+
+
+def test_edge_pp_one_late_edge_a_period():
+    def late(t):
+        return 6 * PS * (np.round((t - 3 * NS) * 800e6) % 16 == 5)
+    edges = grid_edges(800e6, 10, late)
+    pp = measure.edge_pp_per_period(edges, 50e6, 3 * NS, 3 * NS + 200 * NS)
+    assert pp == pytest.approx(6 * PS, abs=0.1 * PS)
+
+
+def test_edge_pp_ignores_a_steady_period_error():
+    edges = grid_edges(800e6 * (1 + 1e-3), 10, lambda t: 0 * t)
+    assert measure.edge_pp_per_period(edges, 50e6, 3 * NS, 200 * NS) < 0.01 * PS
+
+
+def test_edge_pp_rejects():
+    edges = grid_edges(800e6, 10, lambda t: 0 * t)
+    with pytest.raises(ValueError):
+        measure.edge_pp_per_period(edges, 50e6, 50 * NS, 40 * NS)
+    with pytest.raises(ValueError):
+        measure.edge_pp_per_period(edges[:3], 50e6, 0.0, 1.0)
+    with pytest.raises(ValueError):
+        measure.edge_pp_per_period(edges, 50e6, 3 * NS, 3 * NS + 19 * NS)
+
+
+# excursion_after
+def dips(t, edges, depth, delay=0.6 * NS, width=1 * NS):
+    v = np.full_like(t, 0.9)
+    for edge in edges:
+        shape = 1 - np.abs(t - edge - delay) / (width / 2)
+        v -= depth * np.clip(shape, 0, None)
+    return v
+
+
+def test_excursion_triangle_dip():
+    t = np.arange(0, 200 * NS, 5 * PS)
+    edges = 13 * NS + np.arange(10) * 20 * NS
+    v = dips(t, edges, 3e-3)
+    # a larger bump 6 ns after each edge lies outside the 2 ns span
+    v += dips(t, edges + 6 * NS, -10e-3) - 0.9
+    assert measure.excursion_after(t, v, edges, 2 * NS, 0.0, 200 * NS) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_excursion_worst_edge_and_ramp():
+    t = np.arange(0, 200 * NS, 5 * PS)
+    edges = 13 * NS + np.arange(10) * 20 * NS
+    depth = np.where(np.arange(10) == 7, 5e-3, 1e-3)
+    v = np.full_like(t, 0.9)
+    for edge, d in zip(edges, depth):
+        v += dips(t, [edge], d) - 0.9
+    assert measure.excursion_after(t, v, edges, 2 * NS, 0.0, 200 * NS) == pytest.approx(5e-3, rel=1e-3)
+    # edges before t0 are left out
+    assert measure.excursion_after(t, v, edges, 2 * NS, 160 * NS, 200 * NS) == pytest.approx(1e-3, rel=1e-3)
+    ramp = 0.9 + 1e6 * t
+    assert measure.excursion_after(t, ramp, edges, 2 * NS, 0.0, 200 * NS) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_excursion_rejects():
+    t = np.arange(0, 20 * NS, 5 * PS)
+    v = np.full_like(t, 0.9)
+    with pytest.raises(ValueError):
+        measure.excursion_after(t, v, [19.5 * NS], 2 * NS, 0.0, 20 * NS)
+    with pytest.raises(ValueError):
+        measure.excursion_after(t, v, [5 * NS], 0.0, 0.0, 20 * NS)
+
+
+# running_mean
+def test_running_mean_removes_a_ripple_of_its_own_period():
+    t = np.arange(0, 100 * NS, 2 * PS)
+    ripple = 0.9 + 0.6e-3 * np.sin(2 * math.pi * 800e6 * t)
+    mean = measure.running_mean(t, ripple, 1.25 * NS)
+    assert np.max(np.abs(mean[t > 2 * NS] - 0.9)) < 1e-6
+
+
+def test_running_mean_of_a_ramp_lags_by_half_the_width():
+    t = np.sort(np.concatenate([np.arange(0, 50 * NS, 7 * PS), [12.3456 * NS]]))
+    ramp = 1e6 * t
+    mean = measure.running_mean(t, ramp, 2 * NS)
+    late = t > 3 * NS
+    assert np.allclose(mean[late], 1e6 * (t[late] - 1 * NS), atol=1e-9)
+
+
+def test_running_mean_keeps_a_kick_beneath_a_ripple():
+    t = np.arange(0, 200 * NS, 2 * PS)
+    edges = 13 * NS + np.arange(10) * 20 * NS
+    v = dips(t, edges, 2e-3, delay=1.5 * NS, width=3 * NS) + 0.6e-3 * np.sin(2 * math.pi * 800e6 * t)
+    raw = measure.excursion_after(t, v, edges, 4 * NS, 0.0, 200 * NS)
+    smooth = measure.excursion_after(t, measure.running_mean(t, v, 1.25 * NS), edges, 4 * NS, 0.0, 200 * NS)
+    assert raw > 2.4e-3
+    assert 1.2e-3 < smooth < 2.0e-3
+
+
+def test_running_mean_rejects():
+    t = np.arange(0, 10 * NS, 5 * PS)
+    with pytest.raises(ValueError):
+        measure.running_mean(t, np.zeros_like(t), 0.0)
+    with pytest.raises(ValueError):
+        measure.running_mean(t, np.zeros(3), 1 * NS)

@@ -208,7 +208,8 @@ def run_bench(tmp_path, netlist_text):
     return subprocess.run([sys.executable, ring.__file__], env=env, capture_output=True, text=True)
 
 
-D2S = ".subckt d2s INP INN IB OUT VDD VSS\n.ends\n"
+D2S_REF = ".subckt d2s INP INN IB OUT VDD VSS\n.ends\n"
+D2S = D2S_REF + ".subckt d2s_tap INP INN IB OUT VDD VSS\n.ends\n"
 CP = ".subckt cp " + " ".join(OLD_CP) + "\n.ends\n"
 
 
@@ -220,3 +221,8 @@ def test_bench_fails_without_pump(tmp_path):
 def test_bench_fails_without_d2s(tmp_path):
     result = run_bench(tmp_path, CP)
     assert result.returncode != 0 and "no d2s" in result.stderr
+
+
+def test_bench_fails_without_output_tap(tmp_path):
+    result = run_bench(tmp_path, CP + D2S_REF)
+    assert result.returncode != 0 and "no d2s_tap" in result.stderr

@@ -435,6 +435,64 @@ def edge_spur_dbc(t_edges, f_ref, t0, t1):
     return 20 * math.log10(math.pi * amplitude / period)
 
 
+# periodic error within a reference period
+def edge_pp_per_period(t_edges, f_ref, t0, t1):
+    """Mean over the reference periods in [t0, t1] of the edges' peak-to-peak deviation from one
+    line fitted through all of them."""
+    f_ref = _positive(f_ref, "f_ref")
+    if not t0 < t1:
+        raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
+    edges = _edge_times(t_edges, "t_edges")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} edges in [{t0!r}, {t1!r}] s, need at least 4")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("repeated edge times")
+
+    index = np.arange(edges.size, dtype=float)
+    slope, intercept = np.polyfit(index, edges, 1)
+    deviation = edges - (intercept + slope * index)
+    period = np.floor((edges - t0) * f_ref).astype(int)
+    spans = [np.ptp(deviation[period == k]) for k in np.unique(period)
+             if np.count_nonzero(period == k) >= 2]
+    if len(spans) < 2:
+        raise ValueError("fewer than two reference periods hold two edges or more")
+    return float(np.mean(spans))
+
+
+# excursion of a node after an edge
+def running_mean(t, v, width):
+    """Mean of v over the width before each sample, from the trapezoid integral (the first samples
+    average over what there is)."""
+    t, v = _waveform(t, v)
+    width = _positive(width, "width")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    start = np.maximum(t - width, t[0])
+    span = t - start
+    before = np.interp(start, t, integral)
+    mean = v.copy()
+    inside = span > 0
+    mean[inside] = (integral[inside] - before[inside]) / span[inside]
+    return mean
+
+
+def excursion_after(t, v, t_edges, span, t0, t1):
+    """Largest |v(t) - v(t_edge)| within span after each edge in [t0, t1 - span], worst edge."""
+    t, v = _waveform(t, v)
+    span = _positive(span, "span")
+    edges = _edge_times(t_edges, "t_edges")
+    edges = edges[(edges >= max(t0, t[0])) & (edges + span <= min(t1, t[-1]))]
+    if edges.size == 0:
+        raise ValueError(f"no edge in [{t0!r}, {t1!r} - span] s")
+    worst = 0.0
+    for edge in edges:
+        start = np.interp(edge, t, v)
+        inside = v[(t > edge) & (t <= edge + span)]
+        if inside.size:
+            worst = max(worst, float(np.max(np.abs(inside - start))))
+    return worst
+
+
 # decay of a step response
 def decay_alpha(e, floor):
     """Share of the error removed each period, from e[k+1] = (1 - alpha) e[k] + c over the periods

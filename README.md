@@ -16,11 +16,11 @@ stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
                               +------- x3 (the ring's own edge, before the mux) ----------+
  REF_IN -> se2d -> refpre1 -> refpre2 -> refdrive -> REFD -> rmux -> m -> stage1 -> x1 -> stage2 -> x2 -> stage3 -+
              |                  RF2 (refdrive's input)         ^ SEL               |
-             |                    |                            |                   +-> d2s_out -> dcc -> clkmux -> outbuf -> CLK_OUT
+             |                    |                            |                   +-> d2s_tap -> dcc -> clkmux -> outbuf -> CLK_OUT
              |                    +-----> seldiv <-- x1, x3, REFD (its own senses)                     ^
              |                              |  REFW, FBW -> pfd -> UP/DN -> cp -> VCTRL -> stages      |
              +-- REFS (CMOS copy) -> seldiv, clkmux (bypass), logic -----------------------------------+
- bias (beta multiplier, start-up) -> IB of se2d, d2s, cp, dcc
+ bias (beta multiplier, start-up) -> IB of se2d, d2s, d2s_tap, cp, dcc
  logic (rtl/, thorn_logic) -> BAND, NSEL, TRIM, INJ_EN, ACQ, CP_EN, PRESET_EN, PRESET, BYPASS, LOS, HOLD, RSTB
 ```
 
@@ -34,6 +34,12 @@ replaced edge against a line through the ring's own edges before it) and prints 
 offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
 stay as equal loads.
 
+The three reference copies sit on their own copy of VCTRL, behind 20 kohm and a 4 pF MIM (about
+100 ns), because their supply devices kick their gate line at every REFD edge. On the loop's own
+VCTRL that kick shortened the ring's period in the middle of every reference period. The output is
+taken from x1 by `d2s_tap`, whose pMOS pair alone keeps its delay when x1's common mode jumps after
+the replaced edge.
+
 | cell | kind | what it does |
 |---|---|---|
 | `vco_stage` | xschem | feed-forward delay cell, composite load, VCTRL on pMOS, 4 band legs |
@@ -43,7 +49,8 @@ stay as equal loads.
 | `pfd` | xschem | tri-state detector with reset delay and window reset, SIGN and LDET flops |
 | `cp` | xschem | replica-biased pump with legs by band, signed 6-bit trim DAC, 3-bit preset code, 10 pF MIM |
 | `bias` | xschem | beta multiplier with start-up |
-| `d2s` | xschem | ring tap to a rail-to-rail clock (three copies) |
+| `d2s` | xschem | mux-input tap to a rail-to-rail clock (two equal copies, as loads) |
+| `d2s_tap` | xschem | output tap from x1: pMOS pair alone, so its delay does not follow x1's common mode |
 | `dcc` | xschem | continuous duty-cycle corrector with HOLD |
 | `clkmux` | xschem | glitch-free 2:1 to the reference bypass, LOS releases a dead input |
 | `outbuf` | xschem | tapered inverters into 200 fF |
@@ -489,7 +496,7 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | `ring` | the ring and mux under their `d2s` loads, every band over the pump's compliance measured at the corner | `range_low`, `range_high`, `band_overlap` |
 | `seldiv` | `seldiv` and `pfd` driven by the ring and the reference path | printed margins and time-outs |
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
-| `dcc` | `d2s_out`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
+| `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
 | `clkmux` | the clock mux and buffer through bypass switches and reference loss | `runt_switch` |
 | `model` | the block characterisation, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth` |
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
