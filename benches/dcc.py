@@ -31,7 +31,12 @@ VCTRL = 0.9
 # over all of them.
 PERIODS = 80
 SETTLED_MV = 2.0
-STEPS_PER_PERIOD = 50
+# The closed loop's largest time step. At 50 steps a period (22 ps at 900 MHz, against edges of
+# about 30 ps) the undershoot of X as IN falls depends on where the steps land, the duty jumps by
+# about a point over 1 mV of VC, and the loop ran a limit cycle of about 120 periods at ff (mismatch
+# sample 5, 900 MHz); at 100 and 200 steps a period the same case settles, 1.5 mV of VC apart
+# (note on the corrector bench's time step).
+STEPS_PER_PERIOD = 100
 
 # Start point. Corner and mismatch move the settled VC from 0.31 to 0.63 V, and the loop takes up
 # to 400 periods to get there from a fixed start, so each case first finds its own start. With

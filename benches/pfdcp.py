@@ -25,7 +25,9 @@ RING_PERIOD = 1.25e-9
 T_SIM = 6e-9
 T_FIRST = 4e-9
 SPAN_END = 3.1e-9           # a period's charge span ends this long after its compared edges
-ERRORS_PS = (0, -70, -35, -18, -12, -8, -4, 0, 4, 8, 12, 16, 20, 26, 35, 70)
+# The two outermost errors come last, so the periods before them read as they did without them.
+# SIGN's threshold lies past -58 ps in some mismatch samples, where the d2s copies skew by -69 ps.
+ERRORS_PS = (0, -70, -35, -18, -12, -8, -4, 0, 4, 8, 12, 16, 20, 26, 35, 70, -140, 140)
 MAX_STEP = "10p"
 
 BAND_VCTRL = 0.9

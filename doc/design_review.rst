@@ -498,7 +498,8 @@ closed.
        ``vctrl_kick_mv`` 0.158, 0.574 and 0.065 mV at tt, ss and
        ff, against 7.116, 6.821 and 8.168 mV before (clean-clone sign-off run of 61e1b37); at ss
        the figure is the ring's own ripple (``vctrl_ripple_mv`` 0.592 mV, ``vctrl_kick_avg_mv``
-       0.010 mV), listed as ``vctrl_kick_ss`` (loop bench, lock run, signoff sim, schematic).
+       0.010 mV), listed as ``vctrl_kick_ss`` (loop bench, lock run, schematic, clean-clone sign-off run of
+       27a68b8).
    * - R30
      - The output tap multiplied the periodic error: x1's common mode at the crossing after the
        replaced edge rises from about 0.60 to 0.78 V, and ``d2s``, whose nMOS pair only just
@@ -512,7 +513,8 @@ closed.
      - Row ``ref_spur_loop``; loop bench ``spur_mux_dbc``, ``spur_x1_dbc`` and ``dj_pp_ps`` beside
        ``spur_dbc``. ``spur_dbc`` -39.05, -35.82 and -31.28 dBc at tt,
        ss and ff against ``spur_mux_dbc`` -31.41, -38.83 and -30.07 dBc, ``dj_pp_ps`` 30.6, 15.6
-       and 52.1 ps (loop bench, lock run, signoff sim, schematic); before, ``spur_dbc`` was
+       and 52.1 ps (loop bench, lock run, schematic, clean-clone sign-off run of 27a68b8); before,
+       ``spur_dbc`` was
        -30.20 and -33.45 dBc at tt and ss. At ss the corrector adds about 2.7 dB through a
        reference-rate step on its bias line (note on the duty corrector's bias line).
    * - R33
@@ -529,3 +531,23 @@ closed.
      - Row ``power`` (loop bench, tt): logic 0.989 mW (``tests/test_logic_power.py`` runs the
        same step on the RTL); the flow bench prints 1.810 and 2.610 mW post-route at the slow and
        fast corners (``make flow`` on 88e437f).
+   * - new
+     - The corrector bench's closed loop took at most 50 steps a period, 22 ps at 900 MHz against
+       edges of about 30 ps, so X's undershoot as IN fell depended on where the steps landed. The
+       duty stepped by about a point over 1 mV of VC and the loop hunted across the step (ff,
+       mismatch sample 5, 900 MHz: VC between 538.1 and 543.1 mV, no duty figure; clean-clone
+       sign-off run of 27a68b8).
+     - serious
+     - 100 steps a period in the closed loop; 11.1 and 5.6 ps steps settle the same case 1.5 mV
+       apart (note on the corrector bench's time step).
+     - Row ``duty``, corrector bench at ff, ten samples: 49.709 to 50.965% (signoff sim,
+       schematic).
+   * - new
+     - The detector-and-pump bench simulated errors of up to 70 ps either way, and in one ff
+       mismatch sample SIGN's threshold lay past -58 ps at the mux inputs, so that sample gave
+       no static error and no spur (clean-clone sign-off run of 27a68b8).
+     - moderate
+     - Two more periods, at -140 and +140 ps, run last, so the periods before them read as they
+       did.
+     - Rows ``static_error`` and ``ref_spur``: that sample now gives SIGN's threshold at
+       -92.98 ps, 129.58 ps and -18.66 dBc (signoff sim, schematic, ff), both missed and listed.

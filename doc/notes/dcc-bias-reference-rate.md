@@ -1,7 +1,7 @@
 # Duty corrector: a reference-rate step on its bias line
 
 With `d2s_tap` as the output tap, CLK_OUT's spur at ss still lies about 3 dB above the mux
-output's (loop bench, lock run, ss, signoff sim, schematic: `spur_dbc` -35.82 dBc against
+output's (loop bench, lock run, ss, schematic, clean-clone sign-off run of 27a68b8: `spur_dbc` -35.82 dBc against
 `spur_mux_dbc` -38.83 dBc). A hand run of the same lock deck at ss with every stage of the output
 path saved gives the spur node by node over the last ten reference periods:
 

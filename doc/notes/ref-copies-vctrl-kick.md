@@ -29,7 +29,8 @@ edge over the last ten reference periods. It includes the ring's own ripple on V
 | ss | 0.574 | 0.592 | 0.010 | 6.821 (2.84) |
 | ff | 0.065 | 0.093 | 0.024 | 8.168 (4.39) |
 
-Loop bench, lock run, signoff sim, schematic, with `d2s_tap` as the output tap; the last column
+Loop bench, lock run, schematic, clean-clone sign-off run of 27a68b8 (the same figures as a
+signoff sim run before it), with `d2s_tap` as the output tap; the last column
 is the clean-clone sign-off run of 61e1b37, before the copies had their own node.
 `vctrl_ripple_mv` is the same measure 5 ns later, away from REF's edges, and `vctrl_kick_avg_mv`
 the same measure on VCTRL averaged over one ring period. At ss the ring's own ripple (0.592 mV)
