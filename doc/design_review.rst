@@ -540,8 +540,8 @@ closed.
      - serious
      - 100 steps a period in the closed loop; 11.1 and 5.6 ps steps settle the same case 1.5 mV
        apart (note on the corrector bench's time step).
-     - Row ``duty``, corrector bench at ff, ten samples: 49.709 to 50.965% (signoff sim,
-       schematic).
+     - Row ``duty``, corrector bench, ten samples at each corner: 48.355 to 50.965%, every
+       sample settled (schematic, clean-clone sign-off run of 2d28ed8).
    * - new
      - The detector-and-pump bench simulated errors of up to 70 ps either way, and in one ff
        mismatch sample SIGN's threshold lay past -58 ps at the mux inputs, so that sample gave
@@ -549,5 +549,6 @@ closed.
      - moderate
      - Two more periods, at -140 and +140 ps, run last, so the periods before them read as they
        did.
-     - Rows ``static_error`` and ``ref_spur``: that sample now gives SIGN's threshold at
-       -92.98 ps, 129.58 ps and -18.66 dBc (signoff sim, schematic, ff), both missed and listed.
+     - Rows ``static_error`` and ``ref_spur``: every sample gives a figure, and that one SIGN's
+       threshold at -92.98 ps, 129.58 ps and -18.66 dBc (schematic, clean-clone sign-off run of
+       2d28ed8), both rows missed and listed.

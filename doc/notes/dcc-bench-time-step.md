@@ -28,7 +28,9 @@ edge. That put a step of about a point into the duty against VC, and the loop hu
 
 The closed loop now runs at 100 steps a period (11.1 ps at 900 MHz). The probes that find the
 start point keep 25 steps a period, since the closed loop settles from wherever they leave it.
-The corrector bench at ff, ten samples (signoff sim, schematic), is in the results below.
+In the clean-clone sign-off run of 2d28ed8 every one of the 30 samples settles, and row `duty`
+gives 48.355 to 50.965% (schematic); ff alone gave 49.709 to 50.965% in a signoff sim run before
+it.
 
 Hand runs of a bench deck need the sign-off's ngspice settings (the `.spiceinit` that `signoff`
 writes, with `ngbehavior=hsa`). Without them the same deck draws other mismatch and gave other

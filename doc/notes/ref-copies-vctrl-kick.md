@@ -39,3 +39,11 @@ sets the figure, above the 0.5 mV aimed for; the kick itself is gone at every co
 Hand runs of the ff lock deck with other time constants: 20 ns gave a kick of 0.272 mV (the 2 us
 run's kick was not read). With the RC the lock error's scatter from window to window at ff rose from
 about 4 to 6 ps rms in the hand runs (10.5 ps rms in the signoff sim run), and why is not found.
+
+The loop's own figures moved with the copies off VCTRL (loop bench, schematic, clean-clone
+sign-off runs of a6b670c before and 2d28ed8 after). The stages' load on VCTRL at the lock point,
+N = 18 start run, fell from 3.168, 3.638 and 3.240 pF to 1.247, 1.656 and 1.177 pF at tt, ss and
+ff, more than the copies' three stages' share of the nine. Alpha from the N = 18 start run's decay
+rose from 0.130, 0.074 and 0.151 to 0.205, 0.139 and 0.260, against 0.183, 0.138 and 0.209
+predicted, and row `model_match` came to 32.2, 27.4 and 34.8%. Why the load fell by that much was
+not studied.
