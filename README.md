@@ -473,8 +473,8 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files (`make
-plots`).
+Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of the
+clean-clone sign-off run of 2d28ed8 (`make plots`).
 
 ## How the loop is judged on transistors
 
