@@ -13,7 +13,9 @@ path saved gives the spur node by node over the last ten reference periods:
 | CKD (corrector's output) | -35.32 |
 | CLK_OUT | -35.25 |
 
-So the tap adds nothing and the corrector adds about 2.7 dB. Its bias line IBP carries a square
+The hand run was made outside the sign-off's folders, and whether it had the sign-off's ngspice
+settings (`ngbehavior=hsa`) was not recorded; its mux-output figure lies 0.5 dB from the sign-off
+run's. So the tap adds nothing and the corrector adds about 2.7 dB. Its bias line IBP carries a square
 wave of about +-0.8 mV at the reference rate, high while REF is high, and the corrector's rising
 delay is about 3.5 ps longer while REF is high. Which block puts the step on IBP (the beta
 multiplier's pMOS diode line, shared by every cell) is not found yet.

@@ -38,7 +38,10 @@ sets the figure, above the 0.5 mV aimed for; the kick itself is gone at every co
 
 Hand runs of the ff lock deck with other time constants: 20 ns gave a kick of 0.272 mV (the 2 us
 run's kick was not read). With the RC the lock error's scatter from window to window at ff rose from
-about 4 to 6 ps rms in the hand runs (10.5 ps rms in the signoff sim run), and why is not found.
+about 4 to 6 ps rms in the hand runs, and to 10.5 ps rms in the sign-off runs (4.7 ps before, run
+of 61e1b37); why is not found. The hand runs were made outside the sign-off's folders, and whether
+they had its ngspice settings (`ngbehavior=hsa`) was not recorded, so they may not compare with the
+sign-off runs.
 
 The loop's own figures moved with the copies off VCTRL (loop bench, schematic, clean-clone
 sign-off runs of a6b670c before and 2d28ed8 after). The stages' load on VCTRL at the lock point,
