@@ -191,3 +191,41 @@ The first loop bench runs with the plain copies (`signoff sim`, schematic) put t
 17.5 ps, but missed `ref_spur_loop` at ff (-29.16 dBc, the lock run started where the error at
 the mux inputs was zero and was still settling) and `runt_start` at ff and N = 12 (36.38%), so
 the cell was taken back until the two mends above.
+
+## With the output tap and the copies' own VCTRL
+
+The armed copies, as above, were run again with `d2s_tap` as the output tap and the reference
+copies on VCTRLR (loop bench, one corner each, signoff sim, schematic, TRIM 0, HOLD high). The
+lock run also printed the output's spread about its mean over the last ten windows. The
+single-ended senses' column is the clean-clone sign-off run of 2d28ed8.
+
+| figure | tt | ss | ff | ff, single-ended senses |
+|---|---|---|---|---|
+| detector_offset_ps | -6.3 | -6.3 | +1.3 | 36.1 |
+| lock_error_ps | 24.79 | 11.00 | 22.26 | 80.53 |
+| static_output_ps | 18.1 | -9.8 | 10.0 | 58.4 |
+| output's spread about its mean, rms (ps) | 3.5 | 0.7 | 5.9 | 10.5 |
+| first_error_ps (detector), first_mux_error_ps | 14.1, -31.9 | 2.9, -35.8 | 16.0, -88.7 | |
+| spur_dbc | -34.70 | -32.24 | -29.13 | -31.28 |
+| spur_mux_dbc, spur_x1_dbc | -33.82, -36.46 | -34.64, -33.32 | -33.53, -29.60 | -30.07, -30.35 |
+| dj_pp_ps | 25.3 | 25.3 | 84.4 | 52.1 |
+| min_pulse_pct_n18, _n12 | 42.71, 46.96 | 43.57, 46.48 | 42.36, 43.61 | 44.52, 43.18 |
+| model_error_pct | 26.49 | 13.14 | 33.92 | 34.83 |
+| power_mw (tt) | 7.771 | | | |
+| cpu_s_total | 3798 | 3487 | 4925 | 4549 |
+
+The detector now sits at the output's zero at every corner, and `lock` and `lock_typical` are met
+with TRIM at 0. `ref_spur_loop` still misses at ff (-29.13 dBc). The copies cost about 0.47 mW
+at tt (7.771 against 7.297 mW).
+
+The ff spur does not come from the mux output. Folded on the reference period over the last
+eight periods, the mux output's replaced edge runs 21.9 ps early against the line through its
+edges, but x1's edge after it runs 75.6 ps early. With the single-ended senses the same two are
+13.0 and 47.5 ps. So stage 1 answers the replaced edge 35 to 54 ps sooner than it answers a ring
+edge, and CLK_OUT carries what x1 carries. The armed
+copies lock the mux inputs about 89 ps apart at ff (REFD late against x3), the mux passes REFD
+faster than x3 (the review's R27), and stage 1 also answers that edge faster, presumably from its
+swing or common mode, or from stage 1's feed-forward input x2, which is never replaced. Which of
+these it is was not run. A reference edge whose swing and common mode match x3's at the mux
+input would bring the mux inputs', the mux output's and x1's zeros together. The cell stays out
+of the design until the spur at ff is met. Its schematic is kept in the project's history.
