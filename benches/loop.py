@@ -383,15 +383,17 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
-    """Error in the window after the aligned one, started as the lock run starts but with the pump off.
+    """Errors in the window after the aligned one, started as the lock run starts but with the pump off.
 
-    VCTRL is not held: the ring's start from its kick and its stop in the aligned window move it
-    by several millivolts through the stages' gate capacitance, and the lock run sees the same.
+    Returns the detector's error (REFW against FBW), where the loop settles, and the error at the
+    mux inputs (REFD against x3). VCTRL is not held: the ring's start from its kick and its stop in
+    the aligned window move it by several millivolts through the stages' gate capacitance, and the
+    lock run sees the same.
     """
     t_stop = T_FIRST_REF + 1 / FREF + 2e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
-                     preset_code=None, v_start=vctrl, hold_vctrl=False, saves=LOOP_SAVES[:6],
-                     data=f"{name}.dat")
+                     preset_code=None, v_start=vctrl, hold_vctrl=False,
+                     saves=LOOP_SAVES[:6] + ["v(xcore.refw)", "v(xcore.fbw)"], data=f"{name}.dat")
     ngspice(deck, name, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{name}.dat")
     t = table["time"]
@@ -399,19 +401,26 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
     t_close = measure.crossings(t, table["v(xcore.sel)"], ctx.vdd / 2, "fall")
     if t_open.size < 2:
         fail(f"{name}: {t_open.size} windows opened, the aligned one and the next are needed")
-    errors = measure.window_errors(
+    t_close = t_close[t_close > t_open[0]]
+    mux = measure.window_errors(
         measure.crossings(t, table["v(xcore.refdp)"] - table["v(xcore.refdn)"], 0.0, "rise"),
         measure.crossings(t, table["v(xcore.x3p)"] - table["v(xcore.x3n)"], 0.0, "rise"),
-        t_open, t_close[t_close > t_open[0]])
-    if errors.size < 2 or not np.isfinite(errors[1]):
-        fail(f"{name}: the window after the aligned one has no error")
-    return errors[1]
+        t_open, t_close)
+    detector = measure.window_errors(
+        measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise"),
+        measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise"),
+        t_open, t_close + DETECTOR_LATE)
+    if detector.size < 2 or not np.isfinite(detector[1]):
+        fail(f"{name}: the window after the aligned one has no detector error")
+    return detector[1], (mux[1] if mux.size > 1 else np.nan)
 
 
 def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
-    """Starting VCTRL whose first window after the aligned one has no error, from the free-running
-    lock point. The ring under injection need not run as it runs free at the same VCTRL, so three
-    starts about the estimate run side by side and a line through their first errors gives the start.
+    """Starting VCTRL whose first window after the aligned one has no error at the detector, from
+    the free-running lock point. The loop settles where the detector's error is zero, which lies
+    40 ps or more from the mux inputs' zero, so the line is fitted through the detector's errors.
+    The ring under injection need not run as it runs free at the same VCTRL, so three starts about
+    the estimate run side by side and a line through their first errors gives the start.
     """
     gain = (1 if slows_with_vctrl else -1) * kappa / FREF
     step = 0.006
@@ -419,10 +428,11 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = [pool.submit(first_error, ctx, library, ring, band, nsel, vctrl, f"first_{run}_{index}")
                 for index, vctrl in enumerate(voltages)]
-        points = [(vctrl, future.result()) for vctrl, future in zip(voltages, runs)]
-    for vctrl, error in points:
-        ctx.note(run, f"first error {error * 1e12:+.1f} ps from VCTRL {vctrl:.5f} V at the start (core deck, "
-                      f"pump off, {ctx.corner})")
+        points = [(vctrl, *future.result()) for vctrl, future in zip(voltages, runs)]
+    for vctrl, error, mux in points:
+        ctx.note(run, f"first error {error * 1e12:+.1f} ps at the detector ({mux * 1e12:+.1f} ps at the mux "
+                      f"inputs) from VCTRL {vctrl:.5f} V at the start (core deck, pump off, {ctx.corner})")
+    points = [(vctrl, error) for vctrl, error, _ in points]
     slope, intercept = np.polyfit([v for v, _ in points], [e for _, e in points], 1)
     if slope == 0 or (slope > 0) != (gain > 0):
         best = min(points, key=lambda point: abs(point[1]))
@@ -430,7 +440,7 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
                       "nearest of them")
         return best[0], best
     vctrl = min(max(-intercept / slope, voltages[0] - step), voltages[-1] + step)
-    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors")
+    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors at the detector")
     return vctrl, min(points, key=lambda point: abs(point[1]))
 
 
@@ -499,9 +509,13 @@ def predicted_alpha(ctx, library, ring, band, vctrl, kappa, run):
 LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
               "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
-# the mux output, x1, the detector's inputs and the reference pin
+# the mux output, x1, the detector's inputs, the detector's delayed window end and the reference pin
 OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xcore.x1n)", "v(xcore.refw)",
-                "v(xcore.fbw)", "v(ref_in)"]
+                "v(xcore.fbw)", "v(ref_in)", "v(xcore.xpfd.winx)"]
+
+# REFW and FBW come from seldiv's mux replicas and can rise after SEL has fallen, while the
+# detector's own window is still open, so each window's detector edges are looked for this late
+DETECTOR_LATE = 0.6e-9
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
@@ -544,9 +558,22 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
         wave["x1_rises"] = measure.crossings(t, table["v(xcore.x1p)"] - table["v(xcore.x1n)"], 0.0, "rise")
         wave["ref_falls"] = measure.crossings(t, table["v(ref_in)"], ctx.vdd / 2, "fall")
         wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
-        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
+        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close + DETECTOR_LATE)
     except ValueError as problem:
         fail(f"{run}: output or detector error not measured: {problem}")
+
+    # how long the detector's window stays open after its later edge, since WINX falling
+    # before it would cut the earlier edge's pulse short
+    t_winx = measure.crossings(t, table["v(xcore.xpfd.winx)"], ctx.vdd / 2, "fall")
+    margins = []
+    for opened, closed in zip(t_open[1:], t_close[1:]):
+        refw = t_refw[(t_refw >= opened) & (t_refw <= closed + DETECTOR_LATE)]
+        fbw = t_fbw[(t_fbw >= opened) & (t_fbw <= closed + DETECTOR_LATE)]
+        ends = t_winx[t_winx > closed]
+        if refw.size and fbw.size and ends.size:
+            margins.append(ends[0] - max(refw[0], fbw[0]))
+    if margins:
+        ctx.figure(run, "detector_end_margin_ps", min(margins) * 1e12, 1)
     return wave
 
 
@@ -671,6 +698,7 @@ def output_figures(ctx, run, wave):
         fail(f"{run}: no mux output saved, so the output's error is not measured")
     output = wave["output_errors"][1:]
     ctx.measured(run, "lock_error_ps", lambda: measure.lock_error(output, 10) * 1e12)
+    ctx.measured(run, "window_rms_ps", lambda: measure.window_rms(output, 10) * 1e12)
     tail = output[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):
         ctx.figure(run, "static_output_ps", float(np.mean(tail)) * 1e12, 1)
@@ -682,10 +710,16 @@ def lock_figures(ctx, wave, slows_with_vctrl):
     run = "lock"
     errors = wave["errors"][1:]
     window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK, float(np.nanmean(errors[-5:])))
-    if errors.size and np.isfinite(errors[0]):
-        ctx.figure(run, "first_error_ps", errors[0] * 1e12, 1)
-        if abs(errors[0]) >= 10e-12:
+    # the first error as the loop sees it, the detector's, on which the lock run's start is fitted
+    detector = wave.get("detector_errors", np.array([]))[1:]
+    if detector.size and np.isfinite(detector[0]):
+        ctx.figure(run, "first_error_ps", detector[0] * 1e12, 1)
+        ctx.note(run, "first_error_ps is the detector's error (REFW against FBW) in the first window after "
+                      "the aligned one")
+        if abs(detector[0]) >= 10e-12:
             ctx.note(run, "the first error is 10 ps or more, so the run does not start in lock")
+    if errors.size and np.isfinite(errors[0]):
+        ctx.figure(run, "first_mux_error_ps", errors[0] * 1e12, 1)
     output_figures(ctx, run, wave)
     ctx.figure(run, "trim_code", 0, 0)
     ctx.note(run, "TRIM is held at code 0 through the run; the code that the logic's trim loop would reach "

@@ -24,6 +24,7 @@ LOOP_FIGURES = [
     ("alpha from the N = 18 start run's decay", "alpha_start", "{:.3f}"),
     ("first error of the lock run (ps)", "first_error_ps", "{:.1f}"),
     ("largest error at the mux output, last 10 periods of the lock run (ps)", "lock_error_ps", "{:.1f}"),
+    ("spread of the output's error about its mean, last 10 periods, rms (ps)", "window_rms_ps", "{:.1f}"),
     ("settled error at the mux output, TRIM at zero (ps)", "static_output_ps", "{:.1f}"),
     ("settled error at the mux inputs, TRIM at zero (ps)", "static_mux_ps", "{:.1f}"),
     ("detector's zero less the mux output's (ps)", "detector_offset_ps", "{:.1f}"),
