@@ -11,7 +11,7 @@ every REFD edge (tt, ss, ff), which shortened the ring's period at REF's falling
 The copies now sit on their own node VCTRLR, fed from VCTRL through 20 kohm
 (`res_xhigh_po_0p35`, L = 2.8 um) and held by a 4 pF MIM (45 x 45 um) to VSS. With the copies'
 own gates (about 1 pF) the time constant is about 100 ns, a pole near 1.6 MHz. That is close to
-the loop's bandwidth (1.13 to 1.57 MHz, model bench), but the copies carry only a small share of
+the loop's bandwidth (1.29 to 1.73 MHz, model bench, clean-clone sign-off run of 2d28ed8), but the copies carry only a small share of
 the loop's gain: a VCTRL step moves REFD by half a ring period's change once, while the ring
 carries the change over all N periods, so the copies' path is about 1/(2N) of the loop and its lag
 does not matter. Well below the loop's bandwidth REFD's delay follows the ring's as before. The
