@@ -218,14 +218,16 @@ The detector now sits at the output's zero at every corner, and `lock` and `lock
 with TRIM at 0. `ref_spur_loop` still misses at ff (-29.13 dBc). The copies cost about 0.47 mW
 at tt (7.771 against 7.297 mW).
 
-The ff spur does not come from the mux output. Folded on the reference period over the last
-eight periods, the mux output's replaced edge runs 21.9 ps early against the line through its
-edges, but x1's edge after it runs 75.6 ps early. With the single-ended senses the same two are
-13.0 and 47.5 ps. So stage 1 answers the replaced edge 35 to 54 ps sooner than it answers a ring
-edge, and CLK_OUT carries what x1 carries. The armed
-copies lock the mux inputs about 89 ps apart at ff (REFD late against x3), the mux passes REFD
-faster than x3 (the review's R27), and stage 1 also answers that edge faster, presumably from its
-swing or common mode, or from stage 1's feed-forward input x2, which is never replaced. Which of
-these it is was not run. A reference edge whose swing and common mode match x3's at the mux
+The ff spur does not come from the mux output's rising edge. Folded on the reference period over
+the last eight periods (edges against the line through them, binned by a sixteenth of the
+reference period), the mux output's rising edge in the window's ring period runs 21.9 ps early,
+but x1's and x3's rising edges in the same bin run 75.6 and 70.9 ps early and CLK_OUT's 61.6 ps.
+With the single-ended senses the same figures are 39.3 for the mux output and 47.5 and 37.6 ps
+for x1 and x3. A hand run of the armed copies' ff lock deck with x2 saved (the sign-off's ngspice
+settings) gives x2's rising edge there 44.3 ps early. So the error that CLK_OUT carries sits in
+the ring's edges around the window. Which edge starts it was not found: the window's opening,
+the replaced edge, or stage 1's feed-forward input x2, which is never replaced. The armed copies
+lock the mux inputs about 89 ps apart at ff (REFD late against x3), and the mux passes REFD faster
+than x3 (the review's R27). A reference edge whose swing and common mode match x3's at the mux
 input would bring the mux inputs', the mux output's and x1's zeros together. The cell stays out
 of the design until the spur at ff is met. Its schematic is kept in the project's history.
