@@ -225,9 +225,22 @@ but x1's and x3's rising edges in the same bin run 75.6 and 70.9 ps early and CL
 With the single-ended senses the same figures are 39.3 for the mux output and 47.5 and 37.6 ps
 for x1 and x3. A hand run of the armed copies' ff lock deck with x2 saved (the sign-off's ngspice
 settings) gives x2's rising edge there 44.3 ps early. So the error that CLK_OUT carries sits in
-the ring's edges around the window. Which edge starts it was not found: the window's opening,
-the replaced edge, or stage 1's feed-forward input x2, which is never replaced. The armed copies
-lock the mux inputs about 89 ps apart at ff (REFD late against x3), and the mux passes REFD faster
-than x3 (the review's R27). A reference edge whose swing and common mode match x3's at the mux
-input would bring the mux inputs', the mux output's and x1's zeros together. The cell stays out
+the ring's edges around the window.
+
+Edge by edge (the same hand run, one window in the last eight periods, deviations against the
+line), the early edges come before the replaced one. SEL rises at 0 and REFD at +518 ps. x1
+rises at +115 ps, 81.7 ps early, where the edge before it was 13.3 ps early. x2 follows at +304 ps
+(50.3 ps early) and x3 at +418 ps (76.5 ps early). The mux output's replaced rising edge at
++657 ps is only 21.2 ps early. The single-ended senses' hand run shows the same step, x1 from
++23.1 to -39.2 ps.
+
+The waveforms give the cause. As SEL rises, x3 is falling: x3N stands at 0.70 V, halfway up,
+while REFD is low and REFDN is already at 1.66 V. The mux's N half takes REFDN, so MN rises about
+70 ps after x3N's midpoint, where x3N itself gives it about 140 ps. That early MN makes x1 rise
+early, and the ring carries the step until REFD's edge sets it back. So at ff the window opens in
+the middle of x3's falling edge. A window that opens once x3 has fallen, or a mux that hands the
+N half over only at the replaced edge, is the next step. The mux copies only move where the loop
+settles between the two.
+
+The cell stays out
 of the design until the spur at ff is met. Its schematic is kept in the project's history.
