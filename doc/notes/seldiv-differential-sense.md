@@ -242,5 +242,16 @@ the middle of x3's falling edge. A window that opens once x3 has fallen, or a mu
 N half over only at the replaced edge, is the next step. The mux copies only move where the loop
 settles between the two.
 
+A hand run of the single-ended senses' ff lock deck (clean-clone run of 2d28ed8, the sign-off's
+ngspice settings) with the mux's SEL and SELB each delayed by three `buf_2` bears this out in
+part. The delay came to 280 ps, and REFD rises 473 ps after SEL. The step before the replaced
+edge is gone: x1's edges at +221 and -1032 ps lie 34.8 and 31.6 ps off the line. But the replaced
+edge now carries the whole offset, with the mux output 49.9 ps early there. The loop still
+settles at the single-ended detector's zero, so the output's error over the last ten windows
+rose to 65.9 to 98.5 ps (8.9 ps rms), and the spurs fell to -26.80 dBc at CLK_OUT and -27.33 dBc
+at the mux output (from -31.28 and -30.07). A delayed select therefore needs a detector at the
+output's zero beside it. The armed copies with a select that opens after x3 has fallen, at
+every corner and before REFD, were not run.
+
 The cell stays out
 of the design until the spur at ff is met. Its schematic is kept in the project's history.
