@@ -26,7 +26,8 @@ T_SIM = 6e-9
 T_FIRST = 4e-9
 SPAN_END = 3.1e-9           # a period's charge span ends this long after its compared edges
 # The two outermost errors come last, so the periods before them read as they did without them.
-# SIGN's threshold lies past -58 ps in some mismatch samples, where the d2s copies skew by -69 ps.
+# SIGN's threshold lay past -58 ps in one ff mismatch sample, whose d2s copies skew by -69 ps; out
+# there the errors are 70 ps apart, so such a threshold is found to within 70 ps.
 ERRORS_PS = (0, -70, -35, -18, -12, -8, -4, 0, 4, 8, 12, 16, 20, 26, 35, 70, -140, 140)
 MAX_STEP = "10p"
 
