@@ -82,8 +82,9 @@ def spread_points(points, v_lock, spacing=0.005):
     return sorted(kept)
 
 
-# At most four ngspice processes at once; each one's CPU time is kept by deck name.
-SLOTS = threading.Semaphore(4)
+# At most five ngspice processes at once (three trim decks beside the two start runs); each one's
+# CPU time is kept by deck name.
+SLOTS = threading.Semaphore(5)
 CPU_S = {}
 LOCK_STARTED = threading.Event()
 
@@ -207,13 +208,20 @@ def source(name, level_before, level_after, vdd, t_switch):
     return f"v{name} {name}_src 0 pwl(0 {before} {t_switch} {before} {t_switch + T_EDGE} {after})"
 
 
+def trim_levels(code):
+    """TRIM's six pins for a signed code, two's complement as thorn_trim drives them."""
+    if not -32 <= code <= 31:
+        fail(f"TRIM code {code} is outside -32 to 31")
+    return {f"trim{bit}": (code & 63) >> bit & 1 for bit in range(6)}
+
+
 def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, preset_code,
-              v_start, hold_vctrl, saves, data):
+              v_start, hold_vctrl, saves, data, trim=0, hold=1):
     vdd = ctx.vdd
     steady = {f"band{bit}": band >> bit & 1 for bit in range(4)}
     steady.update({f"nsel{bit}": nsel >> bit & 1 for bit in range(3)})
-    steady.update({f"trim{bit}": 0 for bit in range(6)})
-    steady.update({"acq": acq, "cp_en": cp_en, "bypass": 0, "los": 0, "hold": 1, "enb": 0})
+    steady.update(trim_levels(trim))
+    steady.update({"acq": acq, "cp_en": cp_en, "bypass": 0, "los": 0, "hold": hold, "enb": 0})
     before, _ = preset_levels(ctx.ports, preset_code)
     after, _ = preset_levels(ctx.ports, None)
 
@@ -383,15 +391,17 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
 
 
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
-    """Error in the window after the aligned one, started as the lock run starts but with the pump off.
+    """Errors in the window after the aligned one, started as the lock run starts but with the pump off.
 
-    VCTRL is not held: the ring's start from its kick and its stop in the aligned window move it
-    by several millivolts through the stages' gate capacitance, and the lock run sees the same.
+    Returns the detector's error (REFW against FBW), where the loop settles, and the error at the
+    mux inputs (REFD against x3). VCTRL is not held: the ring's start from its kick and its stop in
+    the aligned window move it by several millivolts through the stages' gate capacitance, and the
+    lock run sees the same.
     """
     t_stop = T_FIRST_REF + 1 / FREF + 2e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
-                     preset_code=None, v_start=vctrl, hold_vctrl=False, saves=LOOP_SAVES[:6],
-                     data=f"{name}.dat")
+                     preset_code=None, v_start=vctrl, hold_vctrl=False, hold=0,
+                     saves=LOOP_SAVES[:6] + ["v(xcore.refw)", "v(xcore.fbw)"], data=f"{name}.dat")
     ngspice(deck, name, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{name}.dat")
     t = table["time"]
@@ -399,19 +409,26 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
     t_close = measure.crossings(t, table["v(xcore.sel)"], ctx.vdd / 2, "fall")
     if t_open.size < 2:
         fail(f"{name}: {t_open.size} windows opened, the aligned one and the next are needed")
-    errors = measure.window_errors(
+    t_close = t_close[t_close > t_open[0]]
+    mux = measure.window_errors(
         measure.crossings(t, table["v(xcore.refdp)"] - table["v(xcore.refdn)"], 0.0, "rise"),
         measure.crossings(t, table["v(xcore.x3p)"] - table["v(xcore.x3n)"], 0.0, "rise"),
-        t_open, t_close[t_close > t_open[0]])
-    if errors.size < 2 or not np.isfinite(errors[1]):
-        fail(f"{name}: the window after the aligned one has no error")
-    return errors[1]
+        t_open, t_close)
+    detector = measure.window_errors(
+        measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise"),
+        measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise"),
+        t_open, t_close + DETECTOR_LATE)
+    if detector.size < 2 or not np.isfinite(detector[1]):
+        fail(f"{name}: the window after the aligned one has no detector error")
+    return detector[1], (mux[1] if mux.size > 1 else np.nan)
 
 
 def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
-    """Starting VCTRL whose first window after the aligned one has no error, from the free-running
-    lock point. The ring under injection need not run as it runs free at the same VCTRL, so three
-    starts about the estimate run side by side and a line through their first errors gives the start.
+    """Starting VCTRL whose first window after the aligned one has no error at the detector, from
+    the free-running lock point. The loop settles where the detector's error is zero, which lies
+    40 ps or more from the mux inputs' zero, so the line is fitted through the detector's errors.
+    The ring under injection need not run as it runs free at the same VCTRL, so three starts about
+    the estimate run side by side and a line through their first errors gives the start.
     """
     gain = (1 if slows_with_vctrl else -1) * kappa / FREF
     step = 0.006
@@ -419,19 +436,20 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = [pool.submit(first_error, ctx, library, ring, band, nsel, vctrl, f"first_{run}_{index}")
                 for index, vctrl in enumerate(voltages)]
-        points = [(vctrl, future.result()) for vctrl, future in zip(voltages, runs)]
-    for vctrl, error in points:
-        ctx.note(run, f"first error {error * 1e12:+.1f} ps from VCTRL {vctrl:.5f} V at the start (core deck, "
-                      f"pump off, {ctx.corner})")
+        points = [(vctrl, *future.result()) for vctrl, future in zip(voltages, runs)]
+    for vctrl, error, mux in points:
+        ctx.note(run, f"first error {error * 1e12:+.1f} ps at the detector ({mux * 1e12:+.1f} ps at the mux "
+                      f"inputs) from VCTRL {vctrl:.5f} V at the start (core deck, pump off, {ctx.corner})")
+    points = [(vctrl, error) for vctrl, error, _ in points]
     slope, intercept = np.polyfit([v for v, _ in points], [e for _, e in points], 1)
     if slope == 0 or (slope > 0) != (gain > 0):
         best = min(points, key=lambda point: abs(point[1]))
         ctx.note(run, "the three first errors do not follow the ring's gain; the lock run starts from the "
                       "nearest of them")
-        return best[0], best
+        return best[0], best, gain
     vctrl = min(max(-intercept / slope, voltages[0] - step), voltages[-1] + step)
-    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors")
-    return vctrl, min(points, key=lambda point: abs(point[1]))
+    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors at the detector")
+    return vctrl, min(points, key=lambda point: abs(point[1])), slope
 
 
 def cp_deck(ctx, library, ring, band, tail, up=0, dn=0, cp_en=0, preset_code=None):
@@ -499,16 +517,24 @@ def predicted_alpha(ctx, library, ring, band, vctrl, kappa, run):
 LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)", "v(xcore.sel)",
               "v(vctrl)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
-# the mux output, x1, the detector's inputs and the reference pin
+# the mux output, x1, the detector's inputs, the detector's delayed window end and the reference pin
 OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xcore.x1n)", "v(xcore.refw)",
-                "v(xcore.fbw)", "v(ref_in)"]
+                "v(xcore.fbw)", "v(ref_in)", "v(xcore.xpfd.winx)", "v(sign)"]
+
+# SIGN is read this long after each window's SEL falls, past the detector's late edges
+SIGN_SETTLE = 3e-9
+
+# REFW and FBW come from seldiv's mux replicas and can rise after SEL has fallen, while the
+# detector's own window is still open, so each window's detector edges are looked for this late
+DETECTOR_LATE = 0.6e-9
 
 
-def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
-    t_stop = T_FIRST_REF + PERIODS[run] / FREF + 6e-9
+def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim=0, hold=1,
+             periods=None):
+    t_stop = T_FIRST_REF + (periods or PERIODS[run]) / FREF + 6e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
                      t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
-                     saves=LOOP_SAVES + OUTPUT_SAVES, data=f"{run}.dat")
+                     saves=LOOP_SAVES + OUTPUT_SAVES, data=f"{run}.dat", trim=trim, hold=hold)
     ngspice(deck, run, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{run}.dat")
     t = table["time"]
@@ -544,9 +570,28 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start):
         wave["x1_rises"] = measure.crossings(t, table["v(xcore.x1p)"] - table["v(xcore.x1n)"], 0.0, "rise")
         wave["ref_falls"] = measure.crossings(t, table["v(ref_in)"], ctx.vdd / 2, "fall")
         wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
-        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close)
+        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close + DETECTOR_LATE)
     except ValueError as problem:
         fail(f"{run}: output or detector error not measured: {problem}")
+
+    # how long the detector's window stays open after its later edge, since WINX falling
+    # before it would cut the earlier edge's pulse short
+    t_winx = measure.crossings(t, table["v(xcore.xpfd.winx)"], ctx.vdd / 2, "fall")
+    margins = []
+    for opened, closed in zip(t_open[1:], t_close[1:]):
+        refw = t_refw[(t_refw >= opened) & (t_refw <= closed + DETECTOR_LATE)]
+        fbw = t_fbw[(t_fbw >= opened) & (t_fbw <= closed + DETECTOR_LATE)]
+        ends = t_winx[t_winx > closed]
+        if refw.size and fbw.size and ends.size:
+            margins.append(ends[0] - max(refw[0], fbw[0]))
+    if margins:
+        ctx.figure(run, "detector_end_margin_ps", min(margins) * 1e12, 1)
+
+    # SIGN as the logic samples it once a window: settled well after the window's last edge
+    sign = table["v(sign)"]
+    wave["signs"] = np.array([np.interp(closed + SIGN_SETTLE, t, sign) > ctx.vdd / 2
+                              for closed in t_close if closed + SIGN_SETTLE < t[-1]], dtype=int)
+    wave["trim"] = trim
     return wave
 
 
@@ -655,14 +700,200 @@ def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     near = near if len(near) >= 2 else sorted(curve, key=lambda point: abs(point[0] - v_lock))[:2]
     kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
-    v_start, (_, error) = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl,
-                                     "lock")
+    v_start, (_, error), slope = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl,
+                                            "lock")
     ctx.figure("lock", "vctrl_lock_v", v_start, 4)
     ctx.figure("lock", "nearest_first_error_ps", error * 1e12, 1)
-    lock = pool.submit(loop_run, ctx, transistors, ring, band, nsel, "lock", acq=0, preset_code=None,
-                       v_start=v_start)
-    predicted_alpha(ctx, transistors, ring, band, v_start, kappa, "lock")
-    return lock
+    return trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa)
+
+
+# The trim as thorn_trim runs it once LOCKED: the majority of SIGN over 16 periods moves the code
+# one step against it (more than 8 ones, REF leading, steps down; fewer steps up; 8 holds), so
+# the code comes to rest where the majority turns, stepping between the two codes either side.
+TRIM_PERIODS = 16
+# the code run first, whose settled detector error, with the DAC's shift at each code, predicts
+# the turn; the round after it runs the three codes nearest the prediction side by side
+FIRST_CODES = (0,)
+# rounds of up to three decks side by side that the search may run past the first codes; each
+# round is a whole lock deck long, so the bound keeps the bench's time
+TRIM_EXTRA = 1
+
+
+def trim_deck_name(code):
+    return "lock" if code == 0 else f"lock_t{'p' if code > 0 else 'm'}{abs(code)}"
+
+
+def trim_step(signs):
+    """thorn_trim's decision on the last 16 SIGN samples: +1 up, -1 down, 0 hold; and the ones."""
+    if signs.size < TRIM_PERIODS:
+        fail(f"{signs.size} SIGN samples, fewer than the {TRIM_PERIODS} a trim decision takes")
+    ones = int(signs[-TRIM_PERIODS:].sum())
+    half = TRIM_PERIODS // 2
+    return (-1 if ones > half else 1 if ones < half else 0), ones
+
+
+def trim_shifts(ctx, library, ring, band, vctrl):
+    """The settled detector error each TRIM code adds to code 0's: the trim DAC's current at every
+    code with VCTRL at the lock point, against code 0's, over a reference period, divided by the
+    pump's mean current. A positive code slows the ring, so the loop settles with the ring later.
+    The DAC is binary, so its steps are not all one size (the carry from -1 to 0 is the largest)."""
+    tail = [f"vforce vctrl 0 {vctrl}", *CONTROL]
+
+    def op(label):
+        return ["op", f"let i_{label} = i(vforce)", f"echo trim_current_{label} $&i_{label}"]
+
+    for code in range(-32, 32):
+        tail += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in trim_levels(code).items()]
+        tail += op(f"c{code & 63}")
+    tail += [f"alter v{pin} dc = 0" for pin in trim_levels(0)]
+    tail += [f"alter vup dc = {ctx.vdd}", "alter vupb dc = 0", *op("up")]
+    tail += ["alter vup dc = 0", f"alter vupb dc = {ctx.vdd}", f"alter vdn dc = {ctx.vdd}", "alter vdnb dc = 0",
+             *op("dn")]
+    text = ngspice(cp_deck(ctx, library, ring, band, tail, cp_en=1), "trim_dac_lock", ctx.workdir)
+
+    def current(label):
+        match = re.search(rf"^trim_current_{label} ([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            fail(f"trim_dac_lock: no current printed for {label}")
+        return float(match.group(1))
+
+    codes = {code: current(f"c{code & 63}") for code in range(-32, 32)}
+    pump = 0.5 * (abs(current("up") - codes[0]) + abs(current("dn") - codes[0]))
+    if not pump > 0:
+        fail("trim_dac_lock: the pump gives no current")
+    shifts = {code: (codes[code] - codes[0]) / FREF / pump for code in codes}
+    if any(shifts[code + 1] <= shifts[code] for code in range(-32, 31)):
+        ctx.note("trim", "the trim DAC's current does not rise with every code at the lock point")
+    ctx.figure("trim", "trim_step_na", (codes[1] - codes[0]) * 1e9, 3)
+    ctx.figure("trim", "trim_carry_na", (codes[0] - codes[-1]) * 1e9, 3)
+    return shifts
+
+
+def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
+    """The TRIM code at which SIGN's majority turns on this core, and lock decks at it.
+
+    Each deck is the lock run at one code with HOLD low, as LOCKED leaves it, started where that
+    code's loop settles: the detector's error moves by the DAC's predicted shift, and the first
+    window's error moves with the starting VCTRL along the line of the three first errors. Code 0
+    runs first. thorn_trim steps one code a decision from 0; since the majority changes once along
+    the codes, one more round runs the three codes about the turn that code 0's settled error and
+    the DAC's shifts predict, side by side (next_codes), and the bench does not walk.
+    """
+    waves, steps = {}, {}
+    shifts = {}
+    # code 0's settled detector error once known; until then each deck starts at its shift alone
+    settled = [0.0]
+
+    def deck(code):
+        start = v_start + (settled[0] + shifts[code]) / slope
+        wave = loop_run(ctx, transistors, ring, band, nsel, trim_deck_name(code), acq=0, preset_code=None,
+                        v_start=start, trim=code, hold=0, periods=PERIODS["lock"])
+        detector = wave["detector_errors"][1:]
+        wave["detector_mean"] = float(np.nanmean(detector[-10:])) if detector.size else np.nan
+        waves[code] = wave
+        steps[code] = trim_step(wave["signs"])
+        return code
+
+    # the DAC first, since each deck starts where its code settles
+    with ThreadPoolExecutor(max_workers=1) as side:
+        alpha = side.submit(predicted_alpha, ctx, transistors, ring, band, v_start, kappa, "lock")
+        shifts.update(trim_shifts(ctx, transistors, ring, band, v_start))
+        ctx.figure("trim", "trim_lsb_predicted_ps", shifts[1] * 1e12, 2)
+        for code in FIRST_CODES:
+            deck(code)
+        alpha.result()
+
+    extra = 0
+    while True:
+        pair = trim_pair(steps)
+        if pair is not None:
+            break
+        offsets = [waves[code]["detector_mean"] - shifts[code] for code in waves
+                   if np.isfinite(waves[code]["detector_mean"])]
+        settled[0] = float(np.mean(offsets)) if offsets else 0.0
+        following = next_codes(waves, steps, shifts, settled[0])
+        if extra == TRIM_EXTRA or not following:
+            up = [code for code, (step, _) in steps.items() if step > 0]
+            down = [code for code, (step, _) in steps.items() if step < 0]
+            nearest = max(up) if not down else min(down)
+            ctx.note("trim", f"SIGN's majority did not turn within the {len(steps)} codes run; the rows are "
+                             f"judged at code {nearest}, the last one toward the turn, from which the logic "
+                             "would step on")
+            pair = (nearest,)
+            break
+        with ThreadPoolExecutor(max_workers=3) as decks:
+            list(decks.map(deck, following))
+        extra += 1
+
+    if len(steps) > 1 and all(np.isfinite(waves[code]["detector_mean"]) for code in (min(steps), max(steps))):
+        span = max(steps) - min(steps)
+        ctx.figure("trim", "trim_lsb_measured_ps",
+                   (waves[max(steps)]["detector_mean"] - waves[min(steps)]["detector_mean"]) / span * 1e12, 2)
+    for code in sorted(steps):
+        step, ones = steps[code]
+        ctx.note("trim", f"code {code:+d}: SIGN high in {ones} of the last {TRIM_PERIODS} windows, so the logic "
+                         f"{'steps up' if step > 0 else 'steps down' if step < 0 else 'holds'}; detector error "
+                         f"{waves[code]['detector_mean'] * 1e12:+.1f} ps over the last 10 (deck {trim_deck_name(code)})")
+    ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: code 0 first, then "
+                     "the three codes nearest the turn predicted from its settled detector error, the DAC's shift "
+                     "at each code and SIGN's samples, side by side, each started where it is predicted to settle")
+    return waves, pair
+
+
+def next_codes(waves, steps, shifts, settled):
+    """Up to three codes for one more round. Where codes on both sides of the turn have run, the
+    codes between them. Otherwise three codes in a row past the last one run, about the code where
+    the predicted settled detector error (code 0's, as the decks give it, plus the code's DAC
+    shift) reaches SIGN's threshold: where the decks' windows show SIGN both ways the threshold
+    lies between the errors that gave 0 and 1; where they show one value it lies past them all, at
+    the detector's zero where that is past them, else one step past."""
+    up = sorted(code for code, (step, _) in steps.items() if step > 0)
+    down = sorted(code for code, (step, _) in steps.items() if step < 0)
+    if up and down:
+        between = [code for code in range(up[-1] + 1, down[0]) if code not in steps]
+        return between[:3]
+    onward = 1 if not down else -1
+    frontier = up[-1] if not down else down[0]
+    step = abs(shifts[frontier + onward] - shifts[frontier]) if -32 <= frontier + onward <= 31 else shifts[1]
+    low_ones, high_zeros = [], []
+    for code in waves:
+        detector = waves[code]["detector_errors"]
+        signs = waves[code]["signs"]
+        count = min(detector.size, signs.size)
+        for error, sign in zip(detector[count - TRIM_PERIODS:count], signs[count - TRIM_PERIODS:count]):
+            if np.isfinite(error):
+                (low_ones if sign else high_zeros).append(error)
+    if low_ones and high_zeros:
+        threshold = 0.5 * (min(low_ones) + max(high_zeros))
+    elif low_ones:
+        threshold = min(0.0, min(low_ones) - step)
+    else:
+        threshold = max(0.0, max(high_zeros) + step)
+    # where the predicted settled error crosses the threshold, between two codes, and the three
+    # codes nearest that point, so that a prediction off by half a code either way still holds the pair
+    predicted = [settled + shifts[code] for code in range(-32, 32)]
+    turn = float(np.interp(threshold, predicted, np.arange(-32, 32))) if np.all(np.diff(predicted) > 0) \
+        else frontier + onward
+    centre = int(round(turn))
+    row = [centre - 1, centre, centre + 1]
+    shift = max(0, frontier + 1 - row[0]) if onward > 0 else min(0, frontier - 1 - row[-1])
+    return [code + shift for code in row if -32 <= code + shift <= 31 and code + shift not in steps]
+
+
+def trim_pair(steps):
+    """The code where the logic holds, or the two codes between which it steps, once known."""
+    held = [code for code, (step, _) in steps.items() if step == 0]
+    if held:
+        return (min(held, key=abs),)
+    turns = [code for code, (step, _) in steps.items()
+             if step > 0 and code + 1 in steps and steps[code + 1][0] < 0]
+    if turns:
+        low = min(turns, key=abs)
+        return (low, low + 1)
+    ends = [code for code, (step, _) in steps.items() if (code == 31 and step > 0) or (code == -32 and step < 0)]
+    if ends:
+        return (ends[0],)
+    return None
 
 
 def output_figures(ctx, run, wave):
@@ -671,6 +902,7 @@ def output_figures(ctx, run, wave):
         fail(f"{run}: no mux output saved, so the output's error is not measured")
     output = wave["output_errors"][1:]
     ctx.measured(run, "lock_error_ps", lambda: measure.lock_error(output, 10) * 1e12)
+    ctx.measured(run, "window_rms_ps", lambda: measure.window_rms(output, 10) * 1e12)
     tail = output[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):
         ctx.figure(run, "static_output_ps", float(np.mean(tail)) * 1e12, 1)
@@ -678,18 +910,22 @@ def output_figures(ctx, run, wave):
         wave["detector_errors"][1:], output, 10) * 1e12, 1)
 
 
-def lock_figures(ctx, wave, slows_with_vctrl):
-    run = "lock"
+def lock_figures(ctx, wave, slows_with_vctrl, run):
     errors = wave["errors"][1:]
     window_figures(ctx, run, wave, slows_with_vctrl, N_LOCK, float(np.nanmean(errors[-5:])))
-    if errors.size and np.isfinite(errors[0]):
-        ctx.figure(run, "first_error_ps", errors[0] * 1e12, 1)
-        if abs(errors[0]) >= 10e-12:
+    # the first error as the loop sees it, the detector's, on which the lock run's start is fitted
+    detector = wave.get("detector_errors", np.array([]))[1:]
+    if detector.size and np.isfinite(detector[0]):
+        ctx.figure(run, "first_error_ps", detector[0] * 1e12, 1)
+        ctx.note(run, "first_error_ps is the detector's error (REFW against FBW) in the first window after "
+                      "the aligned one")
+        if abs(detector[0]) >= 10e-12:
             ctx.note(run, "the first error is 10 ps or more, so the run does not start in lock")
+    if errors.size and np.isfinite(errors[0]):
+        ctx.figure(run, "first_mux_error_ps", errors[0] * 1e12, 1)
     output_figures(ctx, run, wave)
-    ctx.figure(run, "trim_code", 0, 0)
-    ctx.note(run, "TRIM is held at code 0 through the run; the code that the logic's trim loop would reach "
-                  "from SIGN on this core is not searched here")
+    ctx.figure(run, "trim_code", wave["trim"], 0)
+    ctx.note(run, f"TRIM is held at code {wave['trim']} through the deck, with HOLD low as LOCKED leaves it")
     tail = errors[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):
         ctx.figure(run, "static_mux_ps", float(np.mean(tail)) * 1e12, 1)
@@ -713,6 +949,52 @@ def lock_figures(ctx, wave, slows_with_vctrl):
         KICK_SPAN, t_from, t_stop) * 1e3, 3)
     return ctx.measured(run, "analog_power_mw", lambda: measure.mean_power(
         wave["t"], wave["v_vdd"], wave["i_vdd"], t_from, t_stop) * 1e3, 3)
+
+
+def figure_of(lines, name):
+    for line in lines:
+        if line.startswith(f"{name} = "):
+            return float(line.split("=", 1)[1])
+    return None
+
+
+def prefixed(lines, prefix):
+    return [line if line.startswith("note:") else prefix + line for line in lines]
+
+
+def trimmed_figures(ctx, waves, pair):
+    """The lock run's figures at the trimmed code. Where the logic steps between two codes the
+    rows take the worse of the two: the deck with the larger lock error gives the run's figures,
+    and the spur is the larger of the two decks'. Returns the code whose deck the run reports."""
+    decks = {code: ctx.results.pop(f"lock@{code}") for code in waves}
+
+    def lock_error(code):
+        value = figure_of(decks[code], "lock_error_ps")
+        return -np.inf if value is None else value
+
+    chosen = max(pair, key=lock_error)
+    lines = decks[chosen]
+    if len(pair) == 2:
+        other = pair[1] if chosen == pair[0] else pair[0]
+        ctx.results["pair"] = prefixed(decks[other], "pair_")
+        spurs = {code: figure_of(decks[code], "spur_dbc") for code in pair}
+        if spurs[other] is not None and spurs[chosen] is not None and spurs[other] > spurs[chosen]:
+            lines = [f"spur_dbc = {spurs[other]:.2f}" if line.startswith("spur_dbc = ") else line for line in lines]
+            lines.append(f"note: spur_dbc is code {other:+d}'s, the larger of the two codes' "
+                         f"({spurs[chosen]:.2f} dBc at code {chosen:+d})")
+        lines.append(f"note: the logic steps between codes {pair[0]:+d} and {pair[1]:+d}; the run's figures are "
+                     f"code {chosen:+d}'s, whose lock error is the larger, and run pair gives code {other:+d}'s")
+    ctx.results.setdefault("lock", []).extend(lines)
+    if 0 in decks:
+        ctx.results["untrimmed"] = prefixed(decks[0], "untrimmed_")
+    trim = ctx.results.setdefault("trim", [])
+    if len(pair) == 2:
+        trim.insert(0, f"trim_code_pair = {other:d}")
+    for name, code in (("untrimmed_output_ps", 0), ("trimmed_output_ps", chosen)):
+        value = figure_of(decks.get(code, []), "static_output_ps")
+        if value is not None:
+            trim.append(f"{name} = {value:.1f}")
+    return chosen
 
 
 def after(future, function, *args):
@@ -776,7 +1058,11 @@ RUN_TITLES = {
     "bands": "band choice, ring with its converters, transistors",
     "start_n18": "start run, transistors, N = 18, from the searched preset code through the aligned window",
     "start_n12": "start run, transistors, N = 12, from the searched preset code through the aligned window",
-    "lock": "lock run, transistors, N = 16, LOCKED codes, TRIM 0, from the lock VCTRL of the core deck",
+    "lock": "lock run, transistors, N = 16, LOCKED codes with HOLD low, TRIM at the code where SIGN's majority "
+            "turns (run trim), from the lock VCTRL of the core deck",
+    "trim": "trim search, transistors, N = 16: lock decks at TRIM codes about the predicted turn, HOLD low",
+    "pair": "lock deck at the other code of the two the trim steps between, transistors, N = 16, HOLD low",
+    "untrimmed": "lock deck at TRIM 0, transistors, N = 16, HOLD low",
     "logic_power": f"thorn_logic synthesised against {logic_power.LIBERTY}, OpenSTA report_power, REF 50 MHz, "
                    f"DIV at N = 16 as locked, data inputs at activity {logic_power.INPUT_ACTIVITY} a period",
 }
@@ -829,14 +1115,19 @@ def main():
             except BenchError as problem:
                 problems.append(str(problem))
         try:
-            outcome["lock"] = branch.result().result()
+            trimmed = branch.result()
         except BenchError as problem:
             problems.append(str(problem))
+            trimmed = None
 
     analog_mw = None
     try:
-        if "lock" in outcome:
-            analog_mw = lock_figures(ctx, outcome["lock"], slows_with_vctrl)
+        if trimmed is not None:
+            waves, pair = trimmed
+            powers = {code: lock_figures(ctx, wave, slows_with_vctrl, f"lock@{code}") for code, wave in waves.items()}
+            chosen = trimmed_figures(ctx, waves, pair)
+            outcome["lock"] = waves[chosen]
+            analog_mw = powers[chosen]
         write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("start_n18", "lock")
                                               if name in outcome])
         if "start_n18" in outcome:
@@ -847,8 +1138,8 @@ def main():
     # the runt row takes the shorter pulse of the two start runs
     pulses = [float(line.split("=")[1]) for name in ("start_n18", "start_n12")
               for line in ctx.results.get(name, []) if line.startswith("min_pulse_pct =")]
-    for run in ("bands", "start_n18", "start_n12", "lock", "logic_power"):
-        if run == "logic_power" and run not in ctx.results:
+    for run in ("bands", "start_n18", "start_n12", "lock", "trim", "pair", "untrimmed", "logic_power"):
+        if run in ("pair", "untrimmed", "logic_power") and run not in ctx.results:
             continue
         corner_kind = "tt" if run == "logic_power" else f"{ctx.corner}, schematic"
         print(f"# run {run}: {RUN_TITLES[run]}, {corner_kind}")
@@ -867,7 +1158,7 @@ def main():
         if analog_mw is None:
             print("note: power_mw is not printed because the lock run gave no analog power")
         elif logic_w is not None:
-            print("# power_mw: analog_power_mw of the lock run (N = 16, 800 MHz, LOCKED codes, TRIM 0, "
+            print("# power_mw: analog_power_mw of the lock run (N = 16, 800 MHz, LOCKED codes, trimmed, "
                   "CLK_OUT into 200 fF) plus logic_power_mw")
             print(f"power_mw = {analog_mw + logic_w * 1e3:.3f}")
 
@@ -876,7 +1167,9 @@ def main():
     for run in ("start_n18", "start_n12", "lock"):
         if run in CPU_S:
             print(f"cpu_s_{run} = {CPU_S[run]:.0f}")
-    others = sum(cpu for name, cpu in CPU_S.items() if name not in PERIODS)
+    trim_decks = [name for name in CPU_S if name.startswith("lock_t")]
+    print(f"cpu_s_trim_decks = {sum(CPU_S[name] for name in trim_decks):.0f}")
+    others = sum(cpu for name, cpu in CPU_S.items() if name not in PERIODS and name not in trim_decks)
     print(f"cpu_s_calibration = {others:.0f}")
     print("# all child processes, the model's characterisation and step response included")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

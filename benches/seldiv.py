@@ -37,6 +37,10 @@ STEP = 10e-12
 COUNT_STOP = 60e-9
 COUNT_HZ = 1.8e9
 
+# FBW comes from the mux replicas and can rise after SEL has fallen, while the detector's window
+# and the pump gate are still open, so a window's FBW is looked for up to this long after SEL falls
+FBW_LATE = 0.6e-9
+
 SAVED = ("v(x3p)", "v(x3n)", "v(refdp)", "v(refdn)", "v(sel)", "v(fbw)", "v(refw)", "v(miss)", "v(acq)")
 
 
@@ -111,7 +115,7 @@ def classify(t, sel, x3, ref, fbw, acq, level):
         inside = (t >= rise) & (t <= fall)
         if not inside.any():
             raise ValueError(f"window at {rise:.4g} s has no samples")
-        if fbw[inside].max() < level:
+        if fbw[(t >= rise) & (t <= fall + FBW_LATE)].max() < level:
             kind = "aligned"
         elif np.interp(rise, t, acq) > level:
             kind = "acq"

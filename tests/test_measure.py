@@ -299,6 +299,22 @@ def test_lock_error_rejects():
         measure.lock_error([1 * PS, 2 * PS, np.nan], 2)
 
 
+
+# window_rms
+def test_window_rms_about_its_own_mean():
+    # +-5 ps about a 40 ps mean: 5 ps rms whatever the mean, and the windows before are left out
+    e = [-900 * PS] + [45 * PS, 35 * PS] * 5
+    assert measure.window_rms(e, 10) == pytest.approx(5 * PS)
+    assert measure.window_rms([7 * PS] * 10, 10) == pytest.approx(0.0)
+
+
+def test_window_rms_rejects():
+    with pytest.raises(ValueError, match="only 2"):
+        measure.window_rms([1 * PS, 2 * PS], 3)
+    with pytest.raises(ValueError, match="no error"):
+        measure.window_rms([1 * PS, np.nan, 2 * PS], 2)
+
+
 # pulse_widths and min_pulse_pct
 def test_pulse_widths():
     t, v = square(10 * NS, 3 * NS, 4)

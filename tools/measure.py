@@ -335,6 +335,20 @@ def lock_error(e, last):
     return float(np.max(np.abs(tail)))
 
 
+def window_rms(e, last):
+    """Spread of the error about its own mean over the last windows (rms, population)."""
+    last = _count(last, "last")
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1:
+        raise ValueError("e must be a one-dimensional array")
+    if e.size < last:
+        raise ValueError(f"{last} windows asked for but only {e.size} measured")
+    tail = e[-last:]
+    if np.any(np.isnan(tail)):
+        raise ValueError(f"{np.count_nonzero(np.isnan(tail))} of the last {last} windows have no error")
+    return float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
+
+
 # power
 def mean_power(t, v, i, t0, t1):
     t, v = _waveform(t, v)

@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 800 300 0 0 {name=l27 sig_type=std_logic lab=RN1}
 C {devices/lab_pin.sym} 880 300 0 1 {name=l28 sig_type=std_logic lab=RN2}
 C {sky130_stdcells/and2_1.sym} 1260 300 0 0 {name=XRA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l29 sig_type=std_logic lab=RN2}
-C {devices/lab_pin.sym} 1200 320 0 0 {name=l30 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 1200 320 0 0 {name=l30 sig_type=std_logic lab=WINX}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l31 sig_type=std_logic lab=RSTB}
 T {window end clears both flops} 1200 360 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=XOU VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -200,3 +200,27 @@ C {devices/capa.sym} 840 3000 0 0 {name=CW9 m=1 value=3f}
 C {devices/lab_pin.sym} 840 2970 0 0 {name=l116 sig_type=std_logic lab=DNI}
 C {devices/lab_pin.sym} 840 3030 0 0 {name=l117 sig_type=std_logic lab=VSS}
 T {est. wire load: 25 um met1 to arbiter and flops} 780 3060 0 0 0.18 0.18 {}
+T {window end, delayed for the senses} -60 3910 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 0 4000 0 0 {name=XWD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -40 4000 0 0 {name=l9312 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 40 4000 0 1 {name=l9313 sig_type=std_logic lab=WD1}
+C {sky130_stdcells/inv_1.sym} 420 4000 0 0 {name=XWD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 380 4000 0 0 {name=l9314 sig_type=std_logic lab=WD1}
+C {devices/lab_pin.sym} 460 4000 0 1 {name=l9315 sig_type=std_logic lab=WD2}
+C {sky130_stdcells/inv_1.sym} 840 4000 0 0 {name=XWD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 800 4000 0 0 {name=l9316 sig_type=std_logic lab=WD2}
+C {devices/lab_pin.sym} 880 4000 0 1 {name=l9317 sig_type=std_logic lab=WD3}
+C {sky130_stdcells/inv_1.sym} 1260 4000 0 0 {name=XWD4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1220 4000 0 0 {name=l9318 sig_type=std_logic lab=WD3}
+C {devices/lab_pin.sym} 1300 4000 0 1 {name=l9319 sig_type=std_logic lab=WD4}
+C {sky130_stdcells/inv_1.sym} 1680 4000 0 0 {name=XWD5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1640 4000 0 0 {name=l9320 sig_type=std_logic lab=WD4}
+C {devices/lab_pin.sym} 1720 4000 0 1 {name=l9321 sig_type=std_logic lab=WD5}
+C {sky130_stdcells/inv_1.sym} 2100 4000 0 0 {name=XWD6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2060 4000 0 0 {name=l9322 sig_type=std_logic lab=WD5}
+C {devices/lab_pin.sym} 2140 4000 0 1 {name=l9323 sig_type=std_logic lab=WD6}
+C {sky130_stdcells/or2_1.sym} 2520 4000 0 0 {name=XWX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 3980 0 0 {name=l9324 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 2460 4020 0 0 {name=l9325 sig_type=std_logic lab=WD6}
+C {devices/lab_pin.sym} 2580 4000 0 1 {name=l9326 sig_type=std_logic lab=WINX}
+T {WINX opens with WIN and falls six inverters and an or2 after it (about 310 ps at tt), so the flops still set on REFW and FBW from seldiv's mux replicas. The delay must stay under the replicas' own (430 ps at tt, 490 ps at ss), so that a window without a reference pumps no longer than its time-out. Eight inverters overran it by 6 ps at ss} -60 4060 0 0 0.18 0.18 {}

@@ -26,13 +26,16 @@ stages' pMOS devices tunes it, and four switched pMOS legs set one of 16 bands.
 
 The reference reaches the mux through three copies of the ring's stage wired as the ring's stages
 are. They settle between reference edges, so in the running ring REFD swings 0 to 1.67 V about
-0.82 V while x3 swings 0 to 1.41 V about 0.56 V (loop bench, lock run, schematic). `seldiv` senses
-both mux inputs with equal single-ended cells, ends each window from those senses and gives the
-detector REFW and FBW from them. Because the two swings differ, the detector's zero is not the
-mux's. The loop bench therefore judges the lock run by the error that the mux output carries (the
-replaced edge against a line through the ring's own edges before it) and prints the detector's
-offset from it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and
-stay as equal loads.
+0.82 V while x3 swings 0 to 1.41 V about 0.56 V (loop bench, lock run, schematic). Because the two
+swings differ, the mux passes REFD faster than x3, and a sense on the mux inputs does not see the
+output's zero. `seldiv` therefore gives the detector REFW and FBW from a quarter-scale copy of the
+mux's input stage on each input, read across its two halves by a self-biased comparator and armed
+only once it shows its input low inside the window, so the detector settles at the mux output's
+zero (note on the mux copies). Its window logic still ends each window from equal single-ended
+senses. The loop bench judges the lock run by the error that the mux output carries (the replaced
+edge against a line through the ring's own edges before it) and prints the detector's offset from
+it as `detector_offset_ps`. The two `d2s` copies on the mux inputs drive nothing and stay as equal
+loads.
 
 The three reference copies sit on their own copy of VCTRL, behind 20 kohm and a 4 pF MIM (about
 100 ns), because their supply devices kick their gate line at every REFD edge. On the loop's own
@@ -485,10 +488,15 @@ would choose and go through the aligned window into acquisition. They give `runt
 step response that `model_match` compares with the model, and the N = 18 run gives the loop's
 alpha from the decay of its errors beside the alpha predicted from the ring's gain between the
 search's free runs, the pump's current and VCTRL's capacitance there (0.130 against 0.161, loop
-bench, tt, schematic, signoff sim). A lock run starts from the lock VCTRL refined on the core
-deck, with the LOCKED codes and TRIM at zero, and gives `lock`, `ref_spur_loop` from the output's
-edges, the error at the mux inputs and the analog power. The runs go side by side, at most four
-ngspice processes of one thread each, and each figure is printed under its run's name.
+bench, tt, schematic, signoff sim). The lock run starts from the lock VCTRL refined on the core
+deck, with the LOCKED codes and HOLD low as LOCKED leaves them, at the TRIM code where SIGN's
+majority over 16 periods turns, as the logic's trim loop leaves it. The bench finds that code with
+lock decks at codes -1, 0 and +1 side by side and, where the turn lies outside them, a round of
+three codes about the turn they predict; where the logic steps between two codes the rows take
+the worse of the two (note on the loop's trim search). The lock run gives `lock`, `ref_spur_loop`
+from the output's edges, the error at the mux inputs and the analog power. The runs go side by
+side, at most five ngspice processes of one thread each, and each figure is printed under its
+run's name.
 
 The settling run with a behavioural ring and `seldiv` fitted on the core deck, which the
 specification allows in place of the whole run, is no longer run. Its stand-ins gave an alpha of

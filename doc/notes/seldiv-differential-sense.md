@@ -1,10 +1,13 @@
-# seldiv: mux copies read across their halves as the detector's senses (tried, not kept)
+# seldiv: mux copies read across their halves as the detector's senses
 
-This cell was built twice and taken back both times, so `seldiv` keeps its single-ended `inv_1`
-senses. The second build, with the arming latches below, put the detector's zero within 10 ps of
-the output's and met row `lock` at every corner, but row `ref_spur_loop`, which the single-ended
-senses meet, fell to -29.75 dBc at ff. The schematics of both builds are in the project's history.
-The text below describes the cell as it was built.
+This cell was built twice and taken back both times, and is now `seldiv`'s sense for the detector
+again, beside the loop bench's trim search (note on the loop's trim search). The second build,
+with the arming latches below, put the detector's zero within 10 ps of the output's and met row
+`lock` at every corner with TRIM at 0, but row `ref_spur_loop`, which the single-ended senses met,
+fell to -29.75 dBc at ff. With the output tap `d2s_tap` and the reference copies on VCTRLR it
+still misses that row at ff (below). It is kept because the loop must settle at the output's zero
+for the trim to have a zero to find: with the single-ended senses the detector's zero lies 36 to
+57 ps from the output's, and the lock row missed at ff. The text below describes the cell as built.
 
 ## Design
 
@@ -234,24 +237,36 @@ rises at +115 ps, 81.7 ps early, where the edge before it was 13.3 ps early. x2 
 +657 ps is only 21.2 ps early. The single-ended senses' hand run shows the same step, x1 from
 +23.1 to -39.2 ps.
 
-The waveforms give the cause. As SEL rises, x3 is falling: x3N stands at 0.70 V, halfway up,
+The waveforms of that hand run show x3 falling as SEL rises: x3N stands at 0.70 V, halfway up,
 while REFD is low and REFDN is already at 1.66 V. The mux's N half takes REFDN, so MN rises about
 70 ps after x3N's midpoint, where x3N itself gives it about 140 ps. That early MN makes x1 rise
-early, and the ring carries the step until REFD's edge sets it back. So at ff the window opens in
-the middle of x3's falling edge. A window that opens once x3 has fallen, or a mux that hands the
-N half over only at the replaced edge, is the next step. The mux copies only move where the loop
-settles between the two.
+early, and the ring carries the step until REFD's edge sets it back.
 
 A hand run of the single-ended senses' ff lock deck (clean-clone run of 2d28ed8, the sign-off's
-ngspice settings) with the mux's SEL and SELB each delayed by three `buf_2` bears this out in
-part. The delay came to 280 ps, and REFD rises 473 ps after SEL. The step before the replaced
-edge is gone: x1's edges at +221 and -1032 ps lie 34.8 and 31.6 ps off the line. But the replaced
-edge now carries the whole offset, with the mux output 49.9 ps early there. The loop still
-settles at the single-ended detector's zero, so the output's error over the last ten windows
-rose to 65.9 to 98.5 ps (8.9 ps rms), and the spurs fell to -26.80 dBc at CLK_OUT and -27.33 dBc
-at the mux output (from -31.28 and -30.07). A delayed select therefore needs a detector at the
-output's zero beside it. The armed copies with a select that opens after x3 has fallen, at
-every corner and before REFD, were not run.
+ngspice settings) with the mux's SEL and SELB each delayed by three `buf_2` removed the step: x1's
+edges at +221 and -1032 ps lay 34.8 and 31.6 ps off the line. But the output's error over the last
+ten windows rose to 65.9 to 98.5 ps (8.9 ps rms), and the spurs fell to -26.80 dBc at CLK_OUT and
+-27.33 dBc at the mux output (from -31.28 and -30.07). In that run SEL opened about 140 ps before
+x3's own rising edge (x3 rose 418 ps after the undelayed SEL), so the window still replaced the
+edge, and the replaced edge carried the whole offset of the single-ended detector, where the loop
+still settles.
 
-The cell stays out
-of the design until the spur at ff is met. Its schematic is kept in the project's history.
+## A select that waits for x3 low (tried, taken back)
+
+The window's open was gated on HL, "x3 has been low in this window": SQF, the window flop's input
+to the SEL gate, became the `nor2` of SQB and HL inverted, so SQB still ends the window at once.
+One loop bench run at ff with the armed copies was stopped after its first-error decks. In them
+SEL rose 512 ps after x3's falling crossing and 130 ps before x3's rising one (REFD 255 ps after,
+the first window after the aligned one, ff, band 2). So the gate did delay the open, but through
+SQD, the window flop's output two inverters on, which HL waits for, not through x3: x3's crossing came long
+before. At the SEL edge x3N stood at 1.336 V against REFDN's 1.657 V, so the N half still takes a
+step of 0.32 V, now the two inputs' swings, not a half-finished edge. And the slot the open must
+land in shrinks at the slow corner: at ss and N = 18, x3 rises only 140 ps after SEL in the start
+run, so a delay of the size the gate adds at ss (four gates) would open the window after x3's edge
+and replace nothing. The gate was taken back before the run's lock decks ended; the ff spur with
+it was not measured.
+
+The two mux inputs differ in swing (x3N peaks at about 1.34 V at ff, REFDN settles at 1.66 V over
+its 10 ns half), so a swap anywhere in x3's low half steps the N half's input. The next things to
+try are a reference drive whose high level follows the ring's swing, or a mux that hands the N
+half over only at the replaced edge.
