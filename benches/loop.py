@@ -285,7 +285,10 @@ def preset_voltages(ctx, library, ring, band, tag):
     for code in codes:
         levels, _ = preset_levels(ports, code)
         tail += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in levels.items()]
-        tail += ["op", "let vpreset = v(vctrl)", f"echo preset_code_{code} $&vpreset"]
+        tail += ["op", "let vpreset = v(vctrl)", f"set preset_v{code} = $&vpreset"]
+    # echoed after the last analysis, where no solver note can land inside the line; a set
+    # variable outlives its operating point's plot, where a let vector does not
+    tail += [f"echo preset_code_{code} $preset_v{code}" for code in codes]
     text = ngspice(cp_deck(ctx, library, ring, band, tail), f"preset_{tag}", ctx.workdir)
     voltages = []
     for code in codes:
@@ -712,9 +715,9 @@ def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
 # the code comes to rest where the majority turns, stepping between the two codes either side.
 TRIM_PERIODS = 16
 # the code run first, whose settled detector error, with the DAC's shift at each code, predicts
-# the turn; the round after it runs the three codes nearest the prediction side by side
+# the turn; the round after it runs two codes about the prediction side by side
 FIRST_CODES = (0,)
-# rounds of up to three decks side by side that the search may run past the first codes; each
+# rounds of two decks side by side that the search may run past the first code; each
 # round is a whole lock deck long, so the bound keeps the bench's time
 TRIM_EXTRA = 1
 
@@ -738,9 +741,13 @@ def trim_shifts(ctx, library, ring, band, vctrl):
     pump's mean current. A positive code slows the ring, so the loop settles with the ring later.
     The DAC is binary, so its steps are not all one size (the carry from -1 to 0 is the largest)."""
     tail = [f"vforce vctrl 0 {vctrl}", *CONTROL]
+    labels = []
 
+    # each current is echoed after the last analysis, since ngspice's notes during an operating
+    # point can land inside a line echoed between analyses; a set variable outlives its plot
     def op(label):
-        return ["op", f"let i_{label} = i(vforce)", f"echo trim_current_{label} $&i_{label}"]
+        labels.append(label)
+        return ["op", "let current = i(vforce)", f"set current_{label} = $&current"]
 
     for code in range(-32, 32):
         tail += [f"alter v{pin} dc = {ctx.vdd if level else 0}" for pin, level in trim_levels(code).items()]
@@ -749,6 +756,7 @@ def trim_shifts(ctx, library, ring, band, vctrl):
     tail += [f"alter vup dc = {ctx.vdd}", "alter vupb dc = 0", *op("up")]
     tail += ["alter vup dc = 0", f"alter vupb dc = {ctx.vdd}", f"alter vdn dc = {ctx.vdd}", "alter vdnb dc = 0",
              *op("dn")]
+    tail += [f"echo trim_current_{label} $current_{label}" for label in labels]
     text = ngspice(cp_deck(ctx, library, ring, band, tail, cp_en=1), "trim_dac_lock", ctx.workdir)
 
     def current(label):
@@ -776,16 +784,17 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
     code's loop settles: the detector's error moves by the DAC's predicted shift, and the first
     window's error moves with the starting VCTRL along the line of the three first errors. Code 0
     runs first. thorn_trim steps one code a decision from 0; since the majority changes once along
-    the codes, one more round runs the three codes about the turn that code 0's settled error and
-    the DAC's shifts predict, side by side (next_codes), and the bench does not walk.
+    the codes, one more round runs two codes about the turn that code 0's settled error and the
+    DAC's shifts predict, side by side (next_codes), and the bench does not walk.
     """
     waves, steps = {}, {}
     shifts = {}
-    # code 0's settled detector error once known; until then each deck starts at its shift alone
-    settled = [0.0]
+    # the settled detector error as offset + scale * shift: code 0 starts at the detector's zero,
+    # and each later deck where the decks run so far put its code
+    fit = [0.0, 1.0]
 
     def deck(code):
-        start = v_start + (settled[0] + shifts[code]) / slope
+        start = v_start + (fit[0] + fit[1] * shifts[code]) / slope
         wave = loop_run(ctx, transistors, ring, band, nsel, trim_deck_name(code), acq=0, preset_code=None,
                         v_start=start, trim=code, hold=0, periods=PERIODS["lock"])
         detector = wave["detector_errors"][1:]
@@ -808,10 +817,8 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
         pair = trim_pair(steps)
         if pair is not None:
             break
-        offsets = [waves[code]["detector_mean"] - shifts[code] for code in waves
-                   if np.isfinite(waves[code]["detector_mean"])]
-        settled[0] = float(np.mean(offsets)) if offsets else 0.0
-        following = next_codes(waves, steps, shifts, settled[0])
+        fit[:] = settled_line(waves, shifts)
+        following = next_codes(waves, steps, {code: fit[0] + fit[1] * shifts[code] for code in shifts})
         if extra == TRIM_EXTRA or not following:
             up = [code for code, (step, _) in steps.items() if step > 0]
             down = [code for code, (step, _) in steps.items() if step < 0]
@@ -821,7 +828,7 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
                              "would step on")
             pair = (nearest,)
             break
-        with ThreadPoolExecutor(max_workers=3) as decks:
+        with ThreadPoolExecutor(max_workers=len(following)) as decks:
             list(decks.map(deck, following))
         extra += 1
 
@@ -835,26 +842,37 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
                          f"{'steps up' if step > 0 else 'steps down' if step < 0 else 'holds'}; detector error "
                          f"{waves[code]['detector_mean'] * 1e12:+.1f} ps over the last 10 (deck {trim_deck_name(code)})")
     ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: code 0 first, then "
-                     "the three codes nearest the turn predicted from its settled detector error, the DAC's shift "
+                     "two codes about the turn predicted from its settled detector error, the DAC's shift "
                      "at each code and SIGN's samples, side by side, each started where it is predicted to settle")
     return waves, pair
 
 
-def next_codes(waves, steps, shifts, settled):
-    """Up to three codes for one more round. Where codes on both sides of the turn have run, the
-    codes between them. Otherwise three codes in a row past the last one run, about the code where
-    the predicted settled detector error (code 0's, as the decks give it, plus the code's DAC
-    shift) reaches SIGN's threshold: where the decks' windows show SIGN both ways the threshold
-    lies between the errors that gave 0 and 1; where they show one value it lies past them all, at
-    the detector's zero where that is past them, else one step past."""
+def settled_line(waves, shifts):
+    """Settled detector error against the DAC's shift over the decks run: offset and scale. The
+    scale is the detector's charge slope against the pump's current; with one deck it is taken as
+    one, and a fitted scale that is not positive is not used."""
+    points = [(shifts[code], waves[code]["detector_mean"]) for code in waves
+              if np.isfinite(waves[code]["detector_mean"])]
+    if not points:
+        return [0.0, 1.0]
+    if len({shift for shift, _ in points}) > 1:
+        scale, offset = np.polyfit([shift for shift, _ in points], [error for _, error in points], 1)
+        if scale > 0:
+            return [float(offset), float(scale)]
+    return [float(np.mean([error - shift for shift, error in points])), 1.0]
+
+
+def next_codes(waves, steps, predicted):
+    """Two codes for one more round, about the code where the predicted settled detector
+    error (settled_line) reaches SIGN's threshold. The threshold lies above every error that gave
+    SIGN 0 and below every error that gave 1; it is taken at the detector's zero where they allow
+    that, else at the nearest error they allow, and midway where the two overlap. Where
+    codes on both sides of the turn have run, the two codes between them nearest that point;
+    otherwise the code nearest it and the next one onward."""
     up = sorted(code for code, (step, _) in steps.items() if step > 0)
     down = sorted(code for code, (step, _) in steps.items() if step < 0)
-    if up and down:
-        between = [code for code in range(up[-1] + 1, down[0]) if code not in steps]
-        return between[:3]
     onward = 1 if not down else -1
     frontier = up[-1] if not down else down[0]
-    step = abs(shifts[frontier + onward] - shifts[frontier]) if -32 <= frontier + onward <= 31 else shifts[1]
     low_ones, high_zeros = [], []
     for code in waves:
         detector = waves[code]["detector_errors"]
@@ -863,19 +881,24 @@ def next_codes(waves, steps, shifts, settled):
         for error, sign in zip(detector[count - TRIM_PERIODS:count], signs[count - TRIM_PERIODS:count]):
             if np.isfinite(error):
                 (low_ones if sign else high_zeros).append(error)
-    if low_ones and high_zeros:
-        threshold = 0.5 * (min(low_ones) + max(high_zeros))
-    elif low_ones:
-        threshold = min(0.0, min(low_ones) - step)
-    else:
-        threshold = max(0.0, max(high_zeros) + step)
-    # where the predicted settled error crosses the threshold, between two codes, and the three
-    # codes nearest that point, so that a prediction off by half a code either way still holds the pair
-    predicted = [settled + shifts[code] for code in range(-32, 32)]
-    turn = float(np.interp(threshold, predicted, np.arange(-32, 32))) if np.all(np.diff(predicted) > 0) \
+    # the detector's zero where the windows allow it, else the nearest error they allow
+    below = max(high_zeros) if high_zeros else -np.inf
+    above = min(low_ones) if low_ones else np.inf
+    threshold = 0.5 * (below + above) if below >= above else float(np.clip(0.0, below, above))
+
+    # the point between two codes where the predicted error crosses the threshold
+    line = [predicted[code] for code in range(-32, 32)]
+    turn = float(np.interp(threshold, line, np.arange(-32, 32))) if np.all(np.diff(line) > 0) \
         else frontier + onward
+    if up and down:
+        between = [code for code in range(up[-1] + 1, down[0]) if code not in steps]
+        return sorted(sorted(between, key=lambda code: abs(code + 0.5 - turn))[:2])
+
+    # the code nearest that point and the one past it: the detector's step has come out under
+    # the DAC's prediction at every corner run (1.16 against 1.57 ps at ss), so the turn tends to
+    # lie past the point; none on the near side of the codes run
     centre = int(round(turn))
-    row = [centre - 1, centre, centre + 1]
+    row = sorted((centre, centre + onward))
     shift = max(0, frontier + 1 - row[0]) if onward > 0 else min(0, frontier - 1 - row[-1])
     return [code + shift for code in row if -32 <= code + shift <= 31 and code + shift not in steps]
 

@@ -409,8 +409,9 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        ``detector_offset_ps`` -5.6, -7.1 and +2.6 and ``lock_error_ps`` 20.56, 19.03 and 26.84,
        but ``ref_spur_loop`` -29.75 dBc at ff, and was taken back a third time.
      - Loop bench ``detector_offset_ps``: 41.5, 56.8 and 37.5 ps at tt, ss and ff with the
-       single-ended senses (lock run, schematic, clean-clone sign-off run of 575b572). Not met:
-       listed as ``detector_zero`` in ``signoff/pending``.
+       single-ended senses (lock run, schematic, clean-clone sign-off run of 575b572). The armed
+       copies are back as the senses, beside the trim search of R27, and ``detector_offset_ps``
+       lies within 10 ps of the output at every corner (results table).
    * - R23
      - A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods and
        ends in CAL_FAIL, and the parked trim leg moved the zero-charge point by +49 to +63 ps.
@@ -432,13 +433,13 @@ bench's thirty mismatch samples and the logic. R22 to R26 came from that reading
        acts in ACQUIRE: it goes on past LDET's window, holds at an end code, and takes a lock
        point past the errors simulated on the charge line extended from the outermost ones, so
        every sample prints its untrimmed error, SIGN's threshold, its code and its static error.
-       The lock run prints the TRIM code it holds (0). Not built: the whole transistor run with
-       the code that the logic's trim loop reaches on the transistor core, SIGN's threshold found
-       to 2 ps on the real path, and a chopped or sized SIGN path.
+       The loop bench now runs its lock decks at the code where SIGN's majority turns on the
+       transistor core, with HOLD low (R27). Not built: SIGN's threshold found to 2 ps on the
+       real path, and a chopped or sized SIGN path.
      - Detector-and-pump bench at tt, ten samples (signoff sim, schematic): SIGN's threshold lies
        at -47.0 to +54.9 ps, and three samples trim to an end code or to SIGN's far threshold,
        so ``static_error_ps`` is 7.03 to 65.56 ps with six over 15 ps. Listed in
-       ``signoff/pending`` as ``loop_codes``, ``sign_spread`` and ``pfdcp_real_path``; rows
+       ``signoff/pending`` as ``sign_spread`` and ``pfdcp_real_path``; rows
        ``static_error`` and ``ref_spur`` stay pending.
    * - R25
      - With the stages' load on VCTRL, alpha over the searched bands was 0.058 to 0.083, under
@@ -485,6 +486,32 @@ closed.
      - severity
      - fix
      - covered by
+   * - R27
+     - The mux passes REFD 50, 42 and 92 ps faster than x3 (tt, ss, ff), so the output's zero is
+       neither the detector's nor the mux inputs'. The armed mux copies put the detector at the
+       output's zero but were judged with TRIM at 0 and HOLD high, where the pump's untrimmed
+       offset stays on the output, and were taken back for ``ref_spur_loop`` at ff.
+     - serious
+     - The armed mux copies are ``seldiv``'s detector senses again (note on the mux copies read
+       across their halves). The loop bench finds the TRIM code where SIGN's majority over 16
+       periods turns, with lock decks at HOLD low started where each code settles: code 0, then
+       the three codes about the turn that code 0's settled detector error and the trim DAC's
+       current at each code predict. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are
+       taken at the worse of the two codes the logic steps between (note on the loop's trim
+       search; ``tests/test_loop_trim.py``).
+     - Loop bench run ``trim`` and ``detector_offset_ps`` (lock run at the trimmed code,
+       schematic): see the results table. ``ref_spur_loop`` at ff and the search's reach where
+       the DAC's shift overstates the detector's step stand in ``signoff/pending``
+       (``mdll:spec:ref_spur_loop``, ``trim_reach``).
+   * - R28
+     - The lock run's errors scatter from window to window by several ps with no step at all,
+       and row ``lock`` takes the largest of ten windows, so the scatter sets it.
+     - doubt
+     - The lock run prints ``window_rms_ps``, the output's spread about its mean over the last ten
+       windows (``tools/measure.py``, ``tests/test_measure.py``). The step response for the noise
+       bench's transfer is not built yet.
+     - Loop bench ``window_rms_ps``: see the results table. At ff the spread stays over 5 ps with
+       HOLD low and its cause is not found (``window_scatter_ff`` in ``signoff/pending``).
    * - R29
      - The three reference copies hung on the loop's VCTRL and kicked it by -7.2, -7.2 and -8.1 mV
        about 100 ps after every REFD edge (tt, ss, ff), which shortened the ring's period at REF's

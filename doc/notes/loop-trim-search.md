@@ -12,22 +12,30 @@ schematic) at one TRIM code with HOLD low. It saves SIGN and reads it once a win
 SEL falls, past the detector's late edges. The logic's decision at that code is the majority of
 the last 16 samples: more than 8 ones (REF leading) steps down, fewer steps up, 8 holds.
 
-- **The step.** An operating-point deck of the pump at the lock voltage gives the trim DAC's
-  current at codes +1 and -1 and the pump's up and down currents. One code then moves the settled
-  detector error by the mean DAC step over a reference period against the mean pump current
-  (`trim_lsb_predicted_ps`). The decks' own detector errors give the step as it is
-  (`trim_lsb_measured_ps`).
-- **Where each deck starts.** The lock run starts where the first window's detector error is zero,
-  on the line through three pump-off first-error decks. A deck at code c starts on the same line
-  where the first error is c steps, since in an MDLL a settled phase error is a settled frequency
-  error over one reference period. Each deck then starts near where it settles.
-- **The codes.** Codes -1, 0 and +1 run side by side. The logic steps one code at a time from 0,
-  and SIGN's majority changes once along the codes, so the bench need not walk: where the turn
-  lies outside the first three codes, one more round runs three codes in a row about the code
-  where a code's mean detector error reaches SIGN's threshold. That threshold lies between the
-  errors that gave SIGN 0 and 1 where the windows show both, and otherwise past them all, at the
-  detector's zero where that is past them. A turn more than about four codes from the prediction
-  is not reached; the bench then says so and judges the rows at the last code run toward it.
+- **The DAC's shift.** An operating-point deck of the pump at the lock voltage gives the trim
+  DAC's current at every code and the pump's up and down currents. A code then moves the settled
+  detector error by its current less code 0's over a reference period, against the mean pump
+  current. The DAC is binary, so the carry from -1 to 0 is the largest step (25.7 nA against
+  12.0 nA for 0 to +1 at tt, first runs of this bench). The figure `trim_lsb_predicted_ps` is the
+  step from 0 to +1, and `trim_lsb_measured_ps` the decks' own, from their detector errors.
+- **Where each deck starts.** The first-error decks that place the lock run's start run with HOLD
+  low, as the lock decks do. A deck at code c starts where it is predicted to settle: code 0's
+  settled detector error plus the code's shift, along the line of the three first errors, since in
+  an MDLL a settled phase error is a settled frequency error over one reference period. Code 0
+  itself starts where the first error is zero.
+- **The codes.** Code 0 runs first. The logic steps one code at a time from 0, and SIGN's majority
+  changes once along the codes, so the bench need not walk. Each later round runs two codes side
+  by side, the one nearest the point where the predicted settled error reaches SIGN's threshold
+  and the next one onward, since the detector's step has come out under the DAC's prediction at
+  every corner run. The
+  prediction is a line through the decks run so far, settled detector error against the DAC's
+  shift, whose slope is the detector's charge slope against the pump's current (one until two
+  codes have run). The threshold lies above every error that gave SIGN 0 and below every error
+  that gave 1, and is taken at the detector's zero where those allow it. Once codes on both sides
+  of the turn have run, a round runs the two codes between them nearest the point. One round follows code 0 in the
+  bench, since each round is a whole lock deck long (about 25 minutes at ff); where the turn is
+  not among the codes run, the bench says so and judges the rows at the last code run toward it,
+  from which the logic would step on. The search's test also runs it with a second round.
 - **The rows.** The logic comes to rest stepping between the two codes either side of the turn
   (or holding at a code whose majority is a tie). The rows take the worse of the two: the run's
   figures come from the deck with the larger `lock_error_ps`, `spur_dbc` is the larger of the
@@ -38,3 +46,23 @@ the last 16 samples: more than 8 ones (REF leading) steps down, fewer steps up, 
 
 `tests/test_loop_trim.py` runs the search on a made-up core whose SIGN turns at a known error and
 checks that it rests where the logic, stepping from 0, would.
+
+## First runs on the transistor core
+
+The first runs of the search (loop bench, `signoff sim`, one corner each, schematic) showed what
+the prediction must carry. Code 0 settles with the detector 12.4, -16.4 and 8.6 ps off its zero at
+tt, ss and ff, so the untrimmed offset is several codes. SIGN over the last 16 windows was all 1
+at tt and all 0 at ss, and 13 of 16 at ff, where the errors that gave 0 (-7.5 to -1.3 ps) and 1
+(5.0 ps and up) put SIGN's threshold between -1.3 and +5 ps. At ss the step a code was 1.16 ps
+against the 1.57 ps that the DAC's current against the pump's gives, so the round at codes 9, 10
+and 11 fell short of the turn, and SIGN was still 0 at code 11 with the detector at -3.6 ps
+(`trim_reach` in `signoff/pending`). An earlier form ran codes -1, 0 and +1 first, and the turn lay
+outside them at tt and ss; its next round at ss, codes 7 to 9 at one predicted LSB a code, fell
+short as well (SIGN high in 1, 3 and 4 of 16 windows).
+
+Two things came up on the way. An operating point's solver notes can land inside a line that
+`echo` writes between analyses, and one of the 64 currents was lost that way at tt, so the deck
+now keeps each value in a `set` variable, which outlives its operating point's plot, and echoes
+them all after the last analysis. And with HOLD low the first window's error differs from the
+pump-off decks' with HOLD high by up to 28 ps at ss, so the first-error decks now run with HOLD
+low as well.
