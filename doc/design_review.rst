@@ -499,10 +499,14 @@ closed.
        current at each code predict. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are
        taken at the worse of the two codes the logic steps between (note on the loop's trim
        search; ``tests/test_loop_trim.py``).
-     - Loop bench run ``trim`` and ``detector_offset_ps`` (lock run at the trimmed code,
-       schematic): see the results table. ``ref_spur_loop`` at ff and the search's reach where
-       the DAC's shift overstates the detector's step stand in ``signoff/pending``
-       (``mdll:spec:ref_spur_loop``, ``trim_reach``).
+     - Loop bench, lock run at the code the search reached, HOLD low, schematic, clean-clone
+       sign-off run of 3f49891: ``detector_offset_ps`` -8.4, -5.4 and +2.5 ps, ``lock_error_ps``
+       21.0, 3.7 and 20.6 ps (rows ``lock`` and ``lock_typical`` met), ``spur_dbc`` -32.3, -37.5
+       and -26.5 dBc at tt, ss and ff, at TRIM -4, +11 and -3. The search stopped short of
+       SIGN's turn at every corner, since one code moves the detector by 1.40, 1.16 and 1.70 ps
+       against the 2.06, 1.57 and 2.78 ps the DAC's current predicts. ``ref_spur_loop`` at ff
+       and the search's reach stand in ``signoff/pending`` (``mdll:spec:ref_spur_loop``,
+       ``trim_reach``).
    * - R28
      - The lock run's errors scatter from window to window by several ps with no step at all,
        and row ``lock`` takes the largest of ten windows, so the scatter sets it.
@@ -510,8 +514,9 @@ closed.
      - The lock run prints ``window_rms_ps``, the output's spread about its mean over the last ten
        windows (``tools/measure.py``, ``tests/test_measure.py``). The step response for the noise
        bench's transfer is not built yet.
-     - Loop bench ``window_rms_ps``: see the results table. At ff the spread stays over 5 ps with
-       HOLD low and its cause is not found (``window_scatter_ff`` in ``signoff/pending``).
+     - Loop bench ``window_rms_ps``: 3.7, 1.7 and 10.8 ps at tt, ss and ff (lock run at the
+       trimmed code, HOLD low, schematic, clean-clone sign-off run of 3f49891). At ff the spread
+       stays over 5 ps and its cause is not found (``window_scatter_ff`` in ``signoff/pending``).
    * - R29
      - The three reference copies hung on the loop's VCTRL and kicked it by -7.2, -7.2 and -8.1 mV
        about 100 ps after every REFD edge (tt, ss, ff), which shortened the ring's period at REF's
@@ -553,7 +558,8 @@ closed.
        (Yosys, ``read_slang``) and runs OpenSTA's ``report_power`` in its own run, with REF at
        50 MHz, DIV as locked at N = 16 and data inputs at an activity of 0.1 a period, and fails
        where either fails. ``power_mw`` adds that to the analog supply power of the lock run at
-       tt (N = 16, 800 MHz, LOCKED codes, TRIM 0, CLK_OUT into 200 fF). The flow's post-route
+       tt (N = 16, 800 MHz, LOCKED codes with HOLD low, at the trimmed code, CLK_OUT into
+       200 fF). The flow's post-route
        power at its two corners stands beside it in the README.
      - Row ``power`` (loop bench, tt): logic 0.989 mW (``tests/test_logic_power.py`` runs the
        same step on the RTL); the flow bench prints 1.810 and 2.610 mW post-route at the slow and

@@ -251,8 +251,8 @@ above has a 3 ns bound on its data path and no hold check.
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
 | post-route power, slow / fast | 1.810 / 2.610 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
-| row `power` at tt | 7.297 mW (6.308 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run on the schematic, clean-clone sign-off run of 2d28ed8 |
-| CPU of the flow | 10.6 min, 10.6 min wall; 5.1 min, 5.3 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 2d28ed8 |
+| row `power` at tt | 7.776 mW (6.787 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 3f49891 |
+| CPU of the flow | 10.6 min, 10.6 min wall; 5.3 min, 5.5 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 3f49891 |
 
 These figures come from one run of `make flow` on commit 88e437f and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
@@ -308,21 +308,21 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter 10 kHz to 25 MHz at 800 MHz (estimate) | noise | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
-| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.66 | dBc | ff sample 4 | -45.95 | -18.66 | missed on the schematic |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -31.28 | dBc | ff | -39.05 | -31.28 | met on the schematic |
-| static phase error after trim, magnitude | pfdcp | at most 15 | 129.58 | ps | ff sample 4 | 5.6 | 129.58 | missed on the schematic |
+| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.73 | dBc | ff sample 4 | -46.55 | -18.73 | missed on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -26.46 | dBc | ff | -37.5 | -26.46 | missed on the schematic |
+| static phase error after trim, magnitude | pfdcp | at most 15 | 128.63 | ps | ff sample 4 | 5.21 | 128.63 | missed on the schematic |
 | output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | met on the schematic |
 | output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | missed on the schematic (stretch) |
-| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.12 | % | tt | 42.12 | 43.18 | met on the schematic |
+| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.36 | % | ff | 42.36 | 43.57 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 47.74 | % | ss | 47.74 | 49.44 | met on the schematic |
-| lock from reset, band search included, worst N (model) | model | at most 30 | 27.47 | us | ff | 24.31 | 27.47 | met on the schematic |
+| lock from reset, band search included, worst N (model) | model | at most 30 | 24.41 | us | ss | 24.35 | 24.41 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7183 | % | ff temp=125 | 0.4242 | 0.7183 | met on the schematic |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.728 | MHz | ff | 1.291 | 1.728 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 49.08 | ps | tt | 49.08 | 49.08 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 80.53 | ps | ff | 1.26 | 80.53 | missed on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 34.83 | % | ff | 27.4 | 34.83 | missed on the schematic |
-| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.297 | mW | tt | 7.297 | 7.297 | met on the schematic |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7154 | % | ff temp=125 | 0.435 | 0.7154 | met on the schematic |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.639 | MHz | ff | 1.536 | 1.639 | met on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 21.03 | ps | tt | 21.03 | 21.03 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 21.03 | ps | tt | 3.67 | 21.03 | met on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 33.92 | % | ff | 13.14 | 33.92 | missed on the schematic |
+| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.776 | mW | tt | 7.776 | 7.776 | met on the schematic |
 | failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 17 | cases | tt | 17 | 17 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -333,9 +333,11 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | antenna violations after repair | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- end of results -->
 
-The table comes from the clean-clone sign-off run of 2d28ed8 (schematic, empty HOME, this
-8-core machine). The loop bench's figures there are the same as in the clean-clone run of 27a68b8
-before it, since only the corrector and detector-and-pump benches changed between the two.
+The table comes from the clean-clone sign-off run of 3f49891 (schematic, empty HOME, this
+8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock run
+at the TRIM code its trim search reached, HOLD low. At every corner that search stopped short of
+the turn of SIGN's majority, so the lock run is at the last code run toward it (`trim_reach` in
+`signoff/pending`).
 
 The loop bench at each corner (transistors, split runs):
 
@@ -345,29 +347,37 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.852, 0.964 | 0.568, 0.668 | 1.123, 1.119 |
-| pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.6, 145.4 | 95.0, 95.0 |
-| pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 144.9 | 94.5, 94.4 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.862, 0.979 | 0.561, 0.664 | 1.091, 0.966 |
+| pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.7, 145.4 | 95.1, 95.0 |
+| pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
 | loop capacitance, pump (pF) | 10.182, 10.182 | 11.380, 11.381 | 9.040, 9.040 |
-| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.247, 1.087 | 1.656, 1.345 | 1.177, 1.113 |
-| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.199 | 0.138, 0.152 | 0.209, 0.209 |
-| alpha from the N = 18 start run's decay | 0.205 | 0.139 | 0.260 |
-| first error of the lock run (ps) | 6.4 | 4.4 | 6.8 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 49.1 | 1.3 | 80.5 |
-| settled error at the mux output, TRIM at zero (ps) | 42.8 | -0.1 | 58.4 |
-| settled error at the mux inputs, TRIM at zero (ps) | -6.5 | -42.9 | -34.5 |
-| detector's zero less the mux output's (ps) | 42.1 | 56.7 | 36.1 |
-| spur from the output's edges (dBc) | -39.0 | -35.8 | -31.3 |
-| spur from the mux output's edges (dBc) | -31.4 | -38.8 | -30.1 |
-| spur from x1's edges, the output tap's input (dBc) | -37.2 | -37.6 | -30.4 |
-| output's peak-to-peak error against its own line within a reference period (ps) | 30.6 | 15.6 | 52.1 |
-| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.158 | 0.574 | 0.065 |
-| the same 5 ns later, the ring's own ripple (mV) | 0.191 | 0.592 | 0.093 |
-| the same on VCTRL averaged over one ring period (mV) | 0.013 | 0.010 | 0.024 |
-| shortest output pulse from the start runs (%) | 42.12 | 42.79 | 43.18 |
-| model against transistors (%) | 32.2 | 27.4 | 34.8 |
-| analog supply power, lock run (mW) | 6.31 | 5.90 | 6.81 |
-| CPU of all runs of the bench (s) | 3419 | 3104 | 4549 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.312, 1.112 | 1.733, 1.427 | 1.241, 1.120 |
+| alpha predicted, N = 18 start run and N = 16 lock run | 0.184, 0.202 | 0.136, 0.151 | 0.202, 0.181 |
+| alpha from the N = 18 start run's decay | 0.192 | 0.107 | 0.216 |
+| TRIM one step, predicted from the DAC and the pump (ps) | 2.06 | 1.57 | 2.78 |
+| TRIM one step, measured across the trim decks (ps) | 1.40 | 1.16 | 1.70 |
+| TRIM code of the lock run, where SIGN's majority turns | -4 | 11 | -3 |
+| the other code the trim steps to | not printed | not printed | not printed |
+| settled error at the mux output, TRIM at zero (ps) | 17.7 | -10.4 | 5.4 |
+| largest error at the mux output, TRIM at zero (ps) | 24.9 | 13.0 | 18.6 |
+| first error of the lock run (ps) | 0.4 | 4.1 | -12.6 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 21.0 | 3.7 | 20.6 |
+| the same at the other code the trim steps to (ps) | not printed | not printed | not printed |
+| spread of the output's error about its mean, last 10 periods, rms (ps) | 3.7 | 1.7 | 10.8 |
+| settled error at the mux output, trimmed (ps) | 13.4 | 1.8 | 1.0 |
+| settled error at the mux inputs, trimmed (ps) | -38.4 | -42.0 | -105.1 |
+| detector's zero less the mux output's (ps) | -8.4 | -5.4 | 2.5 |
+| spur from the output's edges (dBc) | -32.3 | -37.5 | -26.5 |
+| spur from the mux output's edges (dBc) | -34.5 | -41.4 | -30.1 |
+| spur from x1's edges, the output tap's input (dBc) | -36.1 | -40.1 | -27.3 |
+| output's peak-to-peak error against its own line within a reference period (ps) | 28.8 | 12.7 | 98.9 |
+| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.217 | 0.666 | 0.094 |
+| the same 5 ns later, the ring's own ripple (mV) | 0.197 | 0.685 | 0.074 |
+| the same on VCTRL averaged over one ring period (mV) | 0.024 | 0.015 | 0.042 |
+| shortest output pulse from the start runs (%) | 42.71 | 43.57 | 42.36 |
+| model against transistors (%) | 26.5 | 13.1 | 33.9 |
+| analog supply power, lock run (mW) | 6.79 | 6.30 | 7.37 |
+| CPU of all runs of the bench (s) | 6137 | 5499 | 8152 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -375,14 +385,14 @@ The model bench at each corner (model, parameters from the block runs of that co
 <!-- generated by tools/readme_tables.py: model -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| alpha, least over band and N | 0.032 | 0.032 | 0.045 |
-| alpha, greatest over band and N | 0.173 | 0.150 | 0.195 |
-| alpha, least over the searched bands | 0.151 | 0.127 | 0.148 |
-| alpha, greatest over the searched bands | 0.173 | 0.150 | 0.181 |
-| loop bandwidth, worst (MHz) | 1.517 | 1.291 | 1.728 |
-| lock from reset, worst N (us) | 24.35 | 24.31 | 27.47 |
+| alpha, least over band and N | 0.032 | 0.031 | 0.045 |
+| alpha, greatest over band and N | 0.178 | 0.176 | 0.186 |
+| alpha, least over the searched bands | 0.158 | 0.128 | 0.151 |
+| alpha, greatest over the searched bands | 0.178 | 0.147 | 0.181 |
+| loop bandwidth, worst (MHz) | 1.561 | 1.536 | 1.639 |
+| lock from reset, worst N (us) | 24.39 | 24.41 | 24.35 |
 | reference periods to the loss flag | 2.67 | 2.67 | 2.67 |
-| free-running drift over 10 us (%) | 0.58 | 0.49 | 0.60 |
+| free-running drift over 10 us (%) | 0.58 | 0.48 | 0.61 |
 <!-- end of model -->
 
 Wall time of each bench run in that sign-off run (eight jobs at a time):
@@ -390,86 +400,86 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 63 |
-| clkmux | ss | 52 |
-| clkmux | tt | 58 |
-| dcc | ff_sample_1 | 128 |
-| dcc | ff_sample_10 | 122 |
-| dcc | ff_sample_2 | 107 |
-| dcc | ff_sample_3 | 143 |
-| dcc | ff_sample_4 | 102 |
-| dcc | ff_sample_5 | 125 |
-| dcc | ff_sample_6 | 121 |
-| dcc | ff_sample_7 | 120 |
-| dcc | ff_sample_8 | 117 |
-| dcc | ff_sample_9 | 119 |
-| dcc | ss_sample_1 | 234 |
-| dcc | ss_sample_10 | 101 |
-| dcc | ss_sample_2 | 222 |
-| dcc | ss_sample_3 | 262 |
-| dcc | ss_sample_4 | 251 |
-| dcc | ss_sample_5 | 228 |
-| dcc | ss_sample_6 | 199 |
-| dcc | ss_sample_7 | 179 |
-| dcc | ss_sample_8 | 163 |
-| dcc | ss_sample_9 | 127 |
-| dcc | tt_sample_1 | 459 |
-| dcc | tt_sample_10 | 237 |
-| dcc | tt_sample_2 | 427 |
-| dcc | tt_sample_3 | 308 |
-| dcc | tt_sample_4 | 325 |
-| dcc | tt_sample_5 | 303 |
-| dcc | tt_sample_6 | 354 |
-| dcc | tt_sample_7 | 306 |
-| dcc | tt_sample_8 | 270 |
-| dcc | tt_sample_9 | 243 |
-| flow | tt | 318 |
-| logic | tt | 43 |
-| loop | ff | 2462 |
-| loop | ss | 2019 |
-| loop | tt | 2091 |
-| model | ff | 1061 |
-| model | ff_temp_-40 | 464 |
-| model | ff_temp_125 | 408 |
-| model | ss | 820 |
-| model | ss_temp_-40 | 505 |
-| model | ss_temp_125 | 504 |
-| model | tt | 904 |
-| model | tt_temp_-40 | 556 |
-| model | tt_temp_125 | 487 |
-| pfdcp | ff_sample_1 | 243 |
-| pfdcp | ff_sample_10 | 821 |
-| pfdcp | ff_sample_2 | 240 |
-| pfdcp | ff_sample_3 | 235 |
-| pfdcp | ff_sample_4 | 241 |
-| pfdcp | ff_sample_5 | 229 |
-| pfdcp | ff_sample_6 | 270 |
-| pfdcp | ff_sample_7 | 396 |
-| pfdcp | ff_sample_8 | 530 |
-| pfdcp | ff_sample_9 | 695 |
-| pfdcp | ss_sample_1 | 192 |
-| pfdcp | ss_sample_10 | 226 |
-| pfdcp | ss_sample_2 | 205 |
-| pfdcp | ss_sample_3 | 216 |
-| pfdcp | ss_sample_4 | 207 |
-| pfdcp | ss_sample_5 | 225 |
-| pfdcp | ss_sample_6 | 210 |
-| pfdcp | ss_sample_7 | 220 |
-| pfdcp | ss_sample_8 | 229 |
-| pfdcp | ss_sample_9 | 219 |
-| pfdcp | tt_sample_1 | 215 |
-| pfdcp | tt_sample_10 | 208 |
-| pfdcp | tt_sample_2 | 219 |
-| pfdcp | tt_sample_3 | 201 |
-| pfdcp | tt_sample_4 | 207 |
-| pfdcp | tt_sample_5 | 210 |
-| pfdcp | tt_sample_6 | 208 |
-| pfdcp | tt_sample_7 | 202 |
-| pfdcp | tt_sample_8 | 207 |
-| pfdcp | tt_sample_9 | 221 |
-| ring | ff | 350 |
-| ring | ss | 293 |
-| ring | tt | 316 |
+| clkmux | ff | 208 |
+| clkmux | ss | 187 |
+| clkmux | tt | 198 |
+| dcc | ff_sample_1 | 252 |
+| dcc | ff_sample_10 | 366 |
+| dcc | ff_sample_2 | 243 |
+| dcc | ff_sample_3 | 310 |
+| dcc | ff_sample_4 | 217 |
+| dcc | ff_sample_5 | 280 |
+| dcc | ff_sample_6 | 265 |
+| dcc | ff_sample_7 | 236 |
+| dcc | ff_sample_8 | 331 |
+| dcc | ff_sample_9 | 370 |
+| dcc | ss_sample_1 | 196 |
+| dcc | ss_sample_10 | 216 |
+| dcc | ss_sample_2 | 210 |
+| dcc | ss_sample_3 | 263 |
+| dcc | ss_sample_4 | 237 |
+| dcc | ss_sample_5 | 240 |
+| dcc | ss_sample_6 | 238 |
+| dcc | ss_sample_7 | 209 |
+| dcc | ss_sample_8 | 262 |
+| dcc | ss_sample_9 | 199 |
+| dcc | tt_sample_1 | 395 |
+| dcc | tt_sample_10 | 206 |
+| dcc | tt_sample_2 | 468 |
+| dcc | tt_sample_3 | 430 |
+| dcc | tt_sample_4 | 283 |
+| dcc | tt_sample_5 | 254 |
+| dcc | tt_sample_6 | 283 |
+| dcc | tt_sample_7 | 249 |
+| dcc | tt_sample_8 | 204 |
+| dcc | tt_sample_9 | 200 |
+| flow | tt | 334 |
+| logic | tt | 42 |
+| loop | ff | 3745 |
+| loop | ss | 3085 |
+| loop | tt | 3261 |
+| model | ff | 1849 |
+| model | ff_temp_-40 | 701 |
+| model | ff_temp_125 | 639 |
+| model | ss | 1605 |
+| model | ss_temp_-40 | 734 |
+| model | ss_temp_125 | 697 |
+| model | tt | 1653 |
+| model | tt_temp_-40 | 1163 |
+| model | tt_temp_125 | 1059 |
+| pfdcp | ff_sample_1 | 251 |
+| pfdcp | ff_sample_10 | 800 |
+| pfdcp | ff_sample_2 | 246 |
+| pfdcp | ff_sample_3 | 270 |
+| pfdcp | ff_sample_4 | 262 |
+| pfdcp | ff_sample_5 | 263 |
+| pfdcp | ff_sample_6 | 250 |
+| pfdcp | ff_sample_7 | 245 |
+| pfdcp | ff_sample_8 | 289 |
+| pfdcp | ff_sample_9 | 550 |
+| pfdcp | ss_sample_1 | 231 |
+| pfdcp | ss_sample_10 | 230 |
+| pfdcp | ss_sample_2 | 226 |
+| pfdcp | ss_sample_3 | 231 |
+| pfdcp | ss_sample_4 | 213 |
+| pfdcp | ss_sample_5 | 210 |
+| pfdcp | ss_sample_6 | 235 |
+| pfdcp | ss_sample_7 | 202 |
+| pfdcp | ss_sample_8 | 224 |
+| pfdcp | ss_sample_9 | 212 |
+| pfdcp | tt_sample_1 | 270 |
+| pfdcp | tt_sample_10 | 224 |
+| pfdcp | tt_sample_2 | 266 |
+| pfdcp | tt_sample_3 | 275 |
+| pfdcp | tt_sample_4 | 277 |
+| pfdcp | tt_sample_5 | 267 |
+| pfdcp | tt_sample_6 | 239 |
+| pfdcp | tt_sample_7 | 244 |
+| pfdcp | tt_sample_8 | 251 |
+| pfdcp | tt_sample_9 | 238 |
+| ring | ff | 389 |
+| ring | ss | 315 |
+| ring | tt | 334 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -477,7 +487,7 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of the
-clean-clone sign-off run of 2d28ed8 (`make plots`).
+clean-clone sign-off run of 3f49891 (`make plots`).
 
 ## How the loop is judged on transistors
 
@@ -528,8 +538,8 @@ seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low ag
 without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
 current, which the doubled base legs cut to 1.51.
 
-A whole sign-off on a clean clone took 74.4 minutes and 504.3 minutes of CPU on an 8-core machine (`.ci/run` at 2d28ed8, empty HOME: 3699 s for the rows and 744 s for the four faults, which run one after the other; the logic flow 5.1 minutes of CPU), against 70.5 minutes and 478.0 minutes at a6b670c, before the logic flow, the power row and the corrector bench's finer time step. Every transient deck but the loop bench's runs with KLU, and the drift-only characterisations run no LDET decks. The run is over the specification's
-30-minute aim and the 400 minutes of CPU set for it, and `signoff/pending` records it as
+A whole sign-off on a clean clone took 96.8 minutes and 684.6 minutes of CPU on an 8-core machine (`.ci/run` at 3f49891, empty HOME: 4906 s for the rows and 876 s for the four faults, which run one after the other; the logic flow 5.3 minutes of CPU), against 74.4 minutes and 504.3 minutes at 2d28ed8, before the trim search's lock decks (three a corner, each 20 reference periods). Every transient deck but the loop bench's runs with KLU, and the drift-only characterisations run no LDET decks. The run is over the specification's
+30-minute aim and the 400 minutes of CPU and 75 minutes set for it, and `signoff/pending` records it as
 `ci_run_time`.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset

@@ -66,3 +66,21 @@ now keeps each value in a `set` variable, which outlives its operating point's p
 them all after the last analysis. And with HOLD low the first window's error differs from the
 pump-off decks' with HOLD high by up to 28 ps at ss, so the first-error decks now run with HOLD
 low as well.
+
+## The clean-clone run
+
+Loop bench, lock decks with HOLD low, schematic, clean-clone sign-off run of 3f49891:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| codes run | 0, -3, -4 | 0, 10, 11 | 0, -2, -3 |
+| SIGN high of the last 16 at the last code | 13 | 0 | 10 |
+| step a code, predicted / measured (ps) | 2.06 / 1.40 | 1.57 / 1.16 | 2.78 / 1.70 |
+| settled output error, code 0 / code run (ps) | 17.7 / 13.4 | -10.4 / 1.8 | 5.4 / 1.0 |
+| `lock_error_ps` at the code run | 21.0 | 3.7 | 20.6 |
+| `spur_dbc` at the code run | -32.3 | -37.5 | -26.5 |
+
+The search reached SIGN's turn at no corner, so each row is taken at the last code run toward
+it. The detector's step a code came out 61 to 74% of the DAC's prediction, and at tt and ff SIGN
+was still high in most windows with the detector's mean error at +5.0 and +3.5 ps. The rows `lock` and `lock_typical` are met
+there; `ref_spur_loop` misses at ff.

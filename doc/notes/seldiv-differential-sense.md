@@ -251,6 +251,15 @@ x3's own rising edge (x3 rose 418 ps after the undelayed SEL), so the window sti
 edge, and the replaced edge carried the whole offset of the single-ended detector, where the loop
 still settles.
 
+## At the trimmed code
+
+With the loop bench's trim search (note on the loop's trim search), HOLD low, the clean-clone
+sign-off run of 3f49891 gives `detector_offset_ps` -8.4, -5.4 and +2.5 ps, `lock_error_ps` 21.0,
+3.7 and 20.6 ps, the output's spread 3.7, 1.7 and 10.8 ps rms and `spur_dbc` -32.3, -37.5 and
+-26.5 dBc at tt, ss and ff (TRIM -4, +11 and -3), with `min_pulse_pct` 42.36% and `power_mw`
+7.776 mW. So the detector sits at the output's zero and the lock rows are met, while the ff spur
+and the ff spread got worse than with TRIM 0 and HOLD high (-29.13 dBc, 5.9 ps rms).
+
 ## A select that waits for x3 low (tried, taken back)
 
 The window's open was gated on HL, "x3 has been low in this window": SQF, the window flop's input
