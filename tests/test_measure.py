@@ -311,7 +311,7 @@ def test_window_rms_about_its_own_mean():
 def test_window_rms_rejects():
     with pytest.raises(ValueError, match="only 2"):
         measure.window_rms([1 * PS, 2 * PS], 3)
-    with pytest.raises(ValueError, match="no error"):
+    with pytest.raises(ValueError, match="no ref or fb edge"):
         measure.window_rms([1 * PS, np.nan, 2 * PS], 2)
 
 

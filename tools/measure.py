@@ -318,7 +318,8 @@ def detector_offset(detector, output, last):
         raise ValueError(f"{missing.size} of the last {last} windows have no detector or output error")
     return float(np.mean(tail))
 
-def lock_error(e, last):
+def _last_windows(e, last):
+    """The last windows' errors, each one measured."""
     last = _count(last, "last")
     e = np.asarray(e, dtype=float)
     if e.ndim != 1:
@@ -332,20 +333,16 @@ def lock_error(e, last):
             f"{missing.size} of the last {last} windows have no ref or fb edge "
             f"(first at index {e.size - last + missing[0]})"
         )
-    return float(np.max(np.abs(tail)))
+    return tail
+
+
+def lock_error(e, last):
+    return float(np.max(np.abs(_last_windows(e, last))))
 
 
 def window_rms(e, last):
     """Spread of the error about its own mean over the last windows (rms, population)."""
-    last = _count(last, "last")
-    e = np.asarray(e, dtype=float)
-    if e.ndim != 1:
-        raise ValueError("e must be a one-dimensional array")
-    if e.size < last:
-        raise ValueError(f"{last} windows asked for but only {e.size} measured")
-    tail = e[-last:]
-    if np.any(np.isnan(tail)):
-        raise ValueError(f"{np.count_nonzero(np.isnan(tail))} of the last {last} windows have no error")
+    tail = _last_windows(e, last)
     return float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
 
 
