@@ -82,7 +82,7 @@ def spread_points(points, v_lock, spacing=0.005):
     return sorted(kept)
 
 
-# At most five ngspice processes at once (three trim decks beside the two start runs); each one's
+# At most five ngspice processes at once (two trim decks and a pump deck beside the two start runs); each one's
 # CPU time is kept by deck name.
 SLOTS = threading.Semaphore(5)
 CPU_S = {}

@@ -500,10 +500,12 @@ alpha from the decay of its errors beside the alpha predicted from the ring's ga
 search's free runs, the pump's current and VCTRL's capacitance there (0.130 against 0.161, loop
 bench, tt, schematic, signoff sim). The lock run starts from the lock VCTRL refined on the core
 deck, with the LOCKED codes and HOLD low as LOCKED leaves them, at the TRIM code where SIGN's
-majority over 16 periods turns, as the logic's trim loop leaves it. The bench finds that code with
-lock decks at codes -1, 0 and +1 side by side and, where the turn lies outside them, a round of
-three codes about the turn they predict; where the logic steps between two codes the rows take
-the worse of the two (note on the loop's trim search). The lock run gives `lock`, `ref_spur_loop`
+majority over 16 periods turns, as the logic's trim loop leaves it. The bench looks for that code
+with a lock deck at code 0 and then two decks side by side about the turn predicted from code 0's
+error and the trim DAC's current at each code; where the logic steps between two codes the rows
+take the worse of the two, and where the turn lies past the codes run they take the last one
+toward it (note on the loop's trim search). In the clean-clone run of 3f49891 the turn lay past
+the codes run at every corner (`trim_reach` in `signoff/pending`). The lock run gives `lock`, `ref_spur_loop`
 from the output's edges, the error at the mux inputs and the analog power. The runs go side by
 side, at most five ngspice processes of one thread each, and each figure is printed under its
 run's name.
