@@ -139,7 +139,10 @@ CONTROL = [".control", "set num_threads=1"]
 
 # split runs
 M_SEARCH = 128
-T_STEP = 25e-12
+# the solver's largest step: at 25 ps the trapezoid's own step choices moved each ring edge by
+# about 0.8 ps at ff and walked the output's error by 10.8 ps rms from window to window; at
+# 15 ps 0.25 ps, for about 6% more CPU (note on the solver's step in the lock runs)
+T_STEP = 15e-12
 T_EDGE = 100e-12
 T_RSTB = 2e-9
 T_INJECT = 12e-9
@@ -420,7 +423,7 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
     detector = measure.window_errors(
         measure.crossings(t, table["v(xcore.refw)"], ctx.vdd / 2, "rise"),
         measure.crossings(t, table["v(xcore.fbw)"], ctx.vdd / 2, "rise"),
-        t_open, t_close + DETECTOR_LATE)
+        t_open, t_close + measure.DETECTOR_LATE)
     if detector.size < 2 or not np.isfinite(detector[1]):
         fail(f"{name}: the window after the aligned one has no detector error")
     return detector[1], (mux[1] if mux.size > 1 else np.nan)
@@ -527,9 +530,6 @@ OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xco
 # SIGN is read this long after each window's SEL falls, past the detector's late edges
 SIGN_SETTLE = 3e-9
 
-# REFW and FBW come from seldiv's mux replicas and can rise after SEL has fallen, while the
-# detector's own window is still open, so each window's detector edges are looked for this late
-DETECTOR_LATE = 0.6e-9
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim=0, hold=1,
@@ -573,7 +573,7 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, 
         wave["x1_rises"] = measure.crossings(t, table["v(xcore.x1p)"] - table["v(xcore.x1n)"], 0.0, "rise")
         wave["ref_falls"] = measure.crossings(t, table["v(ref_in)"], ctx.vdd / 2, "fall")
         wave["output_errors"] = measure.output_errors(rises, t_open, t_close)
-        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close + DETECTOR_LATE)
+        wave["detector_errors"] = measure.window_errors(t_refw, t_fbw, t_open, t_close + measure.DETECTOR_LATE)
     except ValueError as problem:
         fail(f"{run}: output or detector error not measured: {problem}")
 
@@ -582,8 +582,8 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, 
     t_winx = measure.crossings(t, table["v(xcore.xpfd.winx)"], ctx.vdd / 2, "fall")
     margins = []
     for opened, closed in zip(t_open[1:], t_close[1:]):
-        refw = t_refw[(t_refw >= opened) & (t_refw <= closed + DETECTOR_LATE)]
-        fbw = t_fbw[(t_fbw >= opened) & (t_fbw <= closed + DETECTOR_LATE)]
+        refw = t_refw[(t_refw >= opened) & (t_refw <= closed + measure.DETECTOR_LATE)]
+        fbw = t_fbw[(t_fbw >= opened) & (t_fbw <= closed + measure.DETECTOR_LATE)]
         ends = t_winx[t_winx > closed]
         if refw.size and fbw.size and ends.size:
             margins.append(ends[0] - max(refw[0], fbw[0]))

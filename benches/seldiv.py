@@ -37,10 +37,6 @@ STEP = 10e-12
 COUNT_STOP = 60e-9
 COUNT_HZ = 1.8e9
 
-# FBW comes from the mux replicas and can rise after SEL has fallen, while the detector's window
-# and the pump gate are still open, so a window's FBW is looked for up to this long after SEL falls
-FBW_LATE = 0.6e-9
-
 SAVED = ("v(x3p)", "v(x3n)", "v(refdp)", "v(refdn)", "v(sel)", "v(fbw)", "v(refw)", "v(miss)", "v(acq)")
 
 
@@ -115,7 +111,7 @@ def classify(t, sel, x3, ref, fbw, acq, level):
         inside = (t >= rise) & (t <= fall)
         if not inside.any():
             raise ValueError(f"window at {rise:.4g} s has no samples")
-        if fbw[(t >= rise) & (t <= fall + FBW_LATE)].max() < level:
+        if fbw[(t >= rise) & (t <= fall + measure.DETECTOR_LATE)].max() < level:
             kind = "aligned"
         elif np.interp(rise, t, acq) > level:
             kind = "acq"
@@ -380,19 +376,27 @@ def ngspice(work, name, text):
             fail(f"{name}: ngspice reported '{pattern}', see {log}")
 
 
-def ring_frequency(path):
+def ring_frequency(path, slow_ok=False):
+    """The ring's frequency over its last three periods after 4 ns. In the band search a slow band
+    can give fewer than three periods in the 10 ns kept (under 300 MHz, band 0 at ss), far below
+    the target, and is taken as 0 Hz there (slow_ok); the band chosen must give a frequency."""
     table = measure.read_table(path)
     t = table["time"]
     keep = t > 4e-9
-    return measure.frequency(t[keep], (table["v(x3p)"] - table["v(x3n)"])[keep], 0.0, 3)
+    diff = (table["v(x3p)"] - table["v(x3n)"])[keep]
+    if slow_ok and measure.crossings(t[keep], diff, 0.0, "rise").size < 4:
+        return 0.0
+    return measure.frequency(t[keep], diff, 0.0, 3)
 
 
 def choose_ring(env, vdd, work):
     """Band whose mid-compliance frequency lies nearest the target, then VCTRL by interpolation."""
     bands = list(range(16))
     ngspice(work, "search", search_deck(env, vdd, [(band, VCTRL_MID) for band in bands]))
-    freqs = [ring_frequency(os.path.join(work, f"search_{index}.txt")) for index in bands]
+    freqs = [ring_frequency(os.path.join(work, f"search_{index}.txt"), slow_ok=True) for index in bands]
     band = min(bands, key=lambda code: abs(freqs[code] - TARGET_HZ))
+    if freqs[band] <= 0:
+        fail("no band gives three ring periods in the search run")
 
     probe = VCTRL_MID - 0.2 if freqs[band] < TARGET_HZ else VCTRL_MID + 0.2
     ngspice(work, "slope", search_deck(env, vdd, [(band, probe)]))

@@ -34,6 +34,12 @@ class Table(dict):
         )
 
 
+# REFW and FBW come from seldiv's armed mux copies and can rise after SEL has fallen, while the
+# detector's own window and the pump gate are still open, so each window's detector edges are
+# looked for this long after SEL falls (the seldiv and loop benches both use it)
+DETECTOR_LATE = 0.6e-9
+
+
 # table reader
 def read_table(path):
     path = os.fspath(path)
