@@ -129,7 +129,9 @@ def preamble(env, library, ring):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {library}",
         f".include {ring}",
-        ".options method=trap",
+        # KLU as the linear solver: about a third less CPU; it moved the lock run by the solver's own
+        # scatter at 25 ps (note on the sign-off's run time), which the 15 ps step has cut
+        ".options method=trap klu",
         "",
     ])
 

@@ -510,6 +510,12 @@ from the output's edges, the error at the mux inputs and the analog power. The r
 side, at most five ngspice processes of one thread each, and each figure is printed under its
 run's name.
 
+Every core deck runs the trapezoid with a largest step of 15 ps. At 25 ps the solver's own step
+choices moved each ring edge by about 0.8 ps at ff, and the output's error wandered by 10.8 ps rms
+from window to window with no noise in the deck; at 15 ps the edges scatter by 0.25 ps and the ff
+lock deck's spread is 1.6 ps rms (hand runs of the ff lock deck at code -3, schematic; note on the
+solver's step in the lock runs).
+
 The settling run with a behavioural ring and `seldiv` fitted on the core deck, which the
 specification allows in place of the whole run, is no longer run. Its stand-ins gave an alpha of
 0.085, 1.335 and 0.330 against 0.169, 0.142 and 0.174 predicted at tt, ss and ff, and it cost

@@ -50,7 +50,7 @@ at code -3 was run again by hand:
 | largest step | `window_rms_ps` | output error's mean (last ten windows) |
 |---|---|---|
 | 10 ps | 1.2 ps | 6.6 ps |
-| 15 ps | FULL15_RMS | FULL15_MEAN |
+| 15 ps | 1.6 ps | 8.1 ps |
 
 The bench and its sign-off figures are in the README.
 
