@@ -495,28 +495,31 @@ closed.
      - The armed mux copies are ``seldiv``'s detector senses again (note on the mux copies read
        across their halves). The loop bench finds the TRIM code where SIGN's majority over 16
        periods turns, with lock decks at HOLD low started where each code settles: code 0, then
-       the three codes about the turn that code 0's settled detector error and the trim DAC's
-       current at each code predict. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are
-       taken at the worse of the two codes the logic steps between (note on the loop's trim
-       search; ``tests/test_loop_trim.py``).
+       two codes about the turn that code 0's settled detector error and the trim DAC's current
+       at each code predict. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are taken at
+       the worse of the two codes the logic steps between, or at the last code run toward the
+       turn where it lies past them (note on the loop's trim search; ``tests/test_loop_trim.py``).
      - Loop bench, lock run at the code the search reached, HOLD low, schematic, clean-clone
-       sign-off run of 3f49891: ``detector_offset_ps`` -8.4, -5.4 and +2.5 ps, ``lock_error_ps``
-       21.0, 3.7 and 20.6 ps (rows ``lock`` and ``lock_typical`` met), ``spur_dbc`` -32.3, -37.5
-       and -26.5 dBc at tt, ss and ff, at TRIM -4, +11 and -3. The search stopped short of
-       SIGN's turn at every corner, since one code moves the detector by 1.40, 1.16 and 1.70 ps
-       against the 2.06, 1.57 and 2.78 ps the DAC's current predicts. ``ref_spur_loop`` at ff
-       and the search's reach stand in ``signoff/pending`` (``mdll:spec:ref_spur_loop``,
-       ``trim_reach``).
+       sign-off run of 88f6c98: ``detector_offset_ps`` -6.0, -5.9 and -1.1 ps, ``lock_error_ps``
+       13.70, 3.76 and 9.56 ps (rows ``lock`` and ``lock_typical`` met), ``spur_dbc`` -31.67,
+       -37.20 and -27.98 dBc at tt, ss and ff, at TRIM -6, +11 and -5. The search stopped short
+       of SIGN's turn at every corner: one code moved the detector by 1.63, 1.15 and 1.95 ps
+       against the 2.06, 1.57 and 2.78 ps the DAC's current predicts, and the decks do not settle
+       within their 20 periods. ``ref_spur_loop`` at ff and the search's reach stand in
+       ``signoff/pending`` (``mdll:spec:ref_spur_loop``, ``trim_reach``).
    * - R28
      - The lock run's errors scatter from window to window by several ps with no step at all,
        and row ``lock`` takes the largest of ten windows, so the scatter sets it.
      - doubt
      - The lock run prints ``window_rms_ps``, the output's spread about its mean over the last ten
-       windows (``tools/measure.py``, ``tests/test_measure.py``). The step response for the noise
-       bench's transfer is not built yet.
-     - Loop bench ``window_rms_ps``: 3.7, 1.7 and 10.8 ps at tt, ss and ff (lock run at the
-       trimmed code, HOLD low, schematic, clean-clone sign-off run of 3f49891). At ff the spread
-       stays over 5 ps and its cause is not found (``window_scatter_ff`` in ``signoff/pending``).
+       windows (``tools/measure.py``, ``tests/test_measure.py``). At ff the spread was the
+       solver's own: with a 25 ps largest step the trapezoid moved each ring edge by about
+       0.8 ps, and the edges' position wandered by 10 ps rms from window to window; the loop
+       bench's decks now take a 15 ps step, with KLU (note on the solver's step in the lock
+       runs). The step response for the noise bench's transfer is not built yet.
+     - Loop bench ``window_rms_ps``: 2.44, 0.75 and 1.53 ps at tt, ss and ff (lock run at the
+       trimmed code, HOLD low, schematic, clean-clone sign-off run of 88f6c98), against 3.7, 1.7
+       and 10.8 ps at a 25 ps step (run of 3f49891).
    * - R29
      - The three reference copies hung on the loop's VCTRL and kicked it by -7.2, -7.2 and -8.1 mV
        about 100 ps after every REFD edge (tt, ss, ff), which shortened the ring's period at REF's

@@ -251,8 +251,8 @@ above has a 3 ns bound on its data path and no hold check.
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
 | post-route power, slow / fast | 1.810 / 2.610 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
-| row `power` at tt | 7.776 mW (6.787 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 3f49891 |
-| CPU of the flow | 10.6 min, 10.6 min wall; 5.3 min, 5.5 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 3f49891 |
+| row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 88f6c98 |
+| CPU of the flow | 10.6 min, 10.6 min wall; 4.4 min, 4.5 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 88f6c98 |
 
 These figures come from one run of `make flow` on commit 88e437f and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
@@ -309,20 +309,20 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
 | reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.73 | dBc | ff sample 4 | -46.55 | -18.73 | missed on the schematic |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -26.46 | dBc | ff | -37.5 | -26.46 | missed on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -27.98 | dBc | ff | -37.2 | -27.98 | missed on the schematic |
 | static phase error after trim, magnitude | pfdcp | at most 15 | 128.63 | ps | ff sample 4 | 5.21 | 128.63 | missed on the schematic |
 | output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | met on the schematic |
 | output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | missed on the schematic (stretch) |
-| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.36 | % | ff | 42.36 | 43.57 | met on the schematic |
+| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.92 | % | ss | 42.92 | 43.94 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 47.74 | % | ss | 47.74 | 49.44 | met on the schematic |
 | lock from reset, band search included, worst N (model) | model | at most 30 | 24.41 | us | ss | 24.35 | 24.41 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
 | free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7154 | % | ff temp=125 | 0.435 | 0.7154 | met on the schematic |
 | frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.639 | MHz | ff | 1.536 | 1.639 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 21.03 | ps | tt | 21.03 | 21.03 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 21.03 | ps | tt | 3.67 | 21.03 | met on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 33.92 | % | ff | 13.14 | 33.92 | missed on the schematic |
-| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.776 | mW | tt | 7.776 | 7.776 | met on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 13.7 | ps | tt | 13.7 | 13.7 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 13.7 | ps | tt | 3.76 | 13.7 | met on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 32.92 | % | ff | 13.85 | 32.92 | missed on the schematic |
+| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.768 | mW | tt | 7.768 | 7.768 | met on the schematic |
 | failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 17 | cases | tt | 17 | 17 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -333,7 +333,7 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | antenna violations after repair | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- end of results -->
 
-The table comes from the clean-clone sign-off run of 3f49891 (schematic, empty HOME, this
+The table comes from the clean-clone sign-off run of 88f6c98 (schematic, empty HOME, this
 8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock run
 at the TRIM code its trim search reached, HOLD low. At every corner that search stopped short of
 the turn of SIGN's majority, so the lock run is at the last code run toward it (`trim_reach` in
@@ -347,37 +347,37 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.862, 0.979 | 0.561, 0.664 | 1.091, 0.966 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.857, 0.935 | 0.578, 0.688 | 1.110, 1.073 |
 | pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.7, 145.4 | 95.1, 95.0 |
 | pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
 | loop capacitance, pump (pF) | 10.182, 10.182 | 11.380, 11.381 | 9.040, 9.040 |
-| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.312, 1.112 | 1.733, 1.427 | 1.241, 1.120 |
-| alpha predicted, N = 18 start run and N = 16 lock run | 0.184, 0.202 | 0.136, 0.151 | 0.202, 0.181 |
-| alpha from the N = 18 start run's decay | 0.192 | 0.107 | 0.216 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.303, 1.099 | 1.708, 1.418 | 1.230, 1.116 |
+| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.193 | 0.140, 0.156 | 0.205, 0.201 |
+| alpha from the N = 18 start run's decay | 0.197 | 0.116 | 0.213 |
 | TRIM one step, predicted from the DAC and the pump (ps) | 2.06 | 1.57 | 2.78 |
-| TRIM one step, measured across the trim decks (ps) | 1.40 | 1.16 | 1.70 |
-| TRIM code of the lock run, where SIGN's majority turns | -4 | 11 | -3 |
+| TRIM one step, measured across the trim decks (ps) | 1.63 | 1.15 | 1.95 |
+| TRIM code of the lock run, where SIGN's majority turns | -6 | 11 | -5 |
 | the other code the trim steps to | not printed | not printed | not printed |
-| settled error at the mux output, TRIM at zero (ps) | 17.7 | -10.4 | 5.4 |
-| largest error at the mux output, TRIM at zero (ps) | 24.9 | 13.0 | 18.6 |
-| first error of the lock run (ps) | 0.4 | 4.1 | -12.6 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 21.0 | 3.7 | 20.6 |
+| settled error at the mux output, TRIM at zero (ps) | 19.0 | -10.3 | 15.5 |
+| largest error at the mux output, TRIM at zero (ps) | 22.4 | 11.5 | 18.0 |
+| first error of the lock run (ps) | -0.4 | 8.3 | -5.5 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 13.7 | 3.8 | 9.6 |
 | the same at the other code the trim steps to (ps) | not printed | not printed | not printed |
-| spread of the output's error about its mean, last 10 periods, rms (ps) | 3.7 | 1.7 | 10.8 |
-| settled error at the mux output, trimmed (ps) | 13.4 | 1.8 | 1.0 |
-| settled error at the mux inputs, trimmed (ps) | -38.4 | -42.0 | -105.1 |
-| detector's zero less the mux output's (ps) | -8.4 | -5.4 | 2.5 |
-| spur from the output's edges (dBc) | -32.3 | -37.5 | -26.5 |
-| spur from the mux output's edges (dBc) | -34.5 | -41.4 | -30.1 |
-| spur from x1's edges, the output tap's input (dBc) | -36.1 | -40.1 | -27.3 |
-| output's peak-to-peak error against its own line within a reference period (ps) | 28.8 | 12.7 | 98.9 |
-| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.217 | 0.666 | 0.094 |
-| the same 5 ns later, the ring's own ripple (mV) | 0.197 | 0.685 | 0.074 |
-| the same on VCTRL averaged over one ring period (mV) | 0.024 | 0.015 | 0.042 |
-| shortest output pulse from the start runs (%) | 42.71 | 43.57 | 42.36 |
-| model against transistors (%) | 26.5 | 13.1 | 33.9 |
-| analog supply power, lock run (mW) | 6.79 | 6.30 | 7.37 |
-| CPU of all runs of the bench (s) | 6137 | 5499 | 8152 |
+| spread of the output's error about its mean, last 10 periods, rms (ps) | 2.4 | 0.8 | 1.5 |
+| settled error at the mux output, trimmed (ps) | 9.0 | 2.6 | 6.2 |
+| settled error at the mux inputs, trimmed (ps) | -44.7 | -41.7 | -98.9 |
+| detector's zero less the mux output's (ps) | -6.0 | -5.9 | -1.1 |
+| spur from the output's edges (dBc) | -31.7 | -37.2 | -28.0 |
+| spur from the mux output's edges (dBc) | -32.9 | -40.9 | -32.3 |
+| spur from x1's edges, the output tap's input (dBc) | -32.9 | -39.7 | -28.8 |
+| output's peak-to-peak error against its own line within a reference period (ps) | 29.0 | 13.2 | 80.6 |
+| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.213 | 0.656 | 0.097 |
+| the same 5 ns later, the ring's own ripple (mV) | 0.198 | 0.678 | 0.067 |
+| the same on VCTRL averaged over one ring period (mV) | 0.028 | 0.013 | 0.046 |
+| shortest output pulse from the start runs (%) | 43.20 | 42.92 | 43.94 |
+| model against transistors (%) | 29.1 | 13.8 | 32.9 |
+| analog supply power, lock run (mW) | 6.78 | 6.30 | 7.36 |
+| CPU of all runs of the bench (s) | 5500 | 5164 | 6260 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -400,86 +400,86 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 208 |
-| clkmux | ss | 187 |
-| clkmux | tt | 198 |
-| dcc | ff_sample_1 | 252 |
-| dcc | ff_sample_10 | 366 |
-| dcc | ff_sample_2 | 243 |
-| dcc | ff_sample_3 | 310 |
-| dcc | ff_sample_4 | 217 |
-| dcc | ff_sample_5 | 280 |
-| dcc | ff_sample_6 | 265 |
-| dcc | ff_sample_7 | 236 |
-| dcc | ff_sample_8 | 331 |
-| dcc | ff_sample_9 | 370 |
-| dcc | ss_sample_1 | 196 |
-| dcc | ss_sample_10 | 216 |
-| dcc | ss_sample_2 | 210 |
-| dcc | ss_sample_3 | 263 |
-| dcc | ss_sample_4 | 237 |
-| dcc | ss_sample_5 | 240 |
-| dcc | ss_sample_6 | 238 |
-| dcc | ss_sample_7 | 209 |
-| dcc | ss_sample_8 | 262 |
-| dcc | ss_sample_9 | 199 |
-| dcc | tt_sample_1 | 395 |
-| dcc | tt_sample_10 | 206 |
-| dcc | tt_sample_2 | 468 |
-| dcc | tt_sample_3 | 430 |
-| dcc | tt_sample_4 | 283 |
-| dcc | tt_sample_5 | 254 |
-| dcc | tt_sample_6 | 283 |
-| dcc | tt_sample_7 | 249 |
-| dcc | tt_sample_8 | 204 |
-| dcc | tt_sample_9 | 200 |
-| flow | tt | 334 |
-| logic | tt | 42 |
-| loop | ff | 3745 |
-| loop | ss | 3085 |
-| loop | tt | 3261 |
-| model | ff | 1849 |
-| model | ff_temp_-40 | 701 |
-| model | ff_temp_125 | 639 |
-| model | ss | 1605 |
-| model | ss_temp_-40 | 734 |
-| model | ss_temp_125 | 697 |
-| model | tt | 1653 |
-| model | tt_temp_-40 | 1163 |
-| model | tt_temp_125 | 1059 |
-| pfdcp | ff_sample_1 | 251 |
-| pfdcp | ff_sample_10 | 800 |
-| pfdcp | ff_sample_2 | 246 |
-| pfdcp | ff_sample_3 | 270 |
-| pfdcp | ff_sample_4 | 262 |
-| pfdcp | ff_sample_5 | 263 |
-| pfdcp | ff_sample_6 | 250 |
-| pfdcp | ff_sample_7 | 245 |
-| pfdcp | ff_sample_8 | 289 |
-| pfdcp | ff_sample_9 | 550 |
-| pfdcp | ss_sample_1 | 231 |
-| pfdcp | ss_sample_10 | 230 |
-| pfdcp | ss_sample_2 | 226 |
-| pfdcp | ss_sample_3 | 231 |
-| pfdcp | ss_sample_4 | 213 |
-| pfdcp | ss_sample_5 | 210 |
-| pfdcp | ss_sample_6 | 235 |
-| pfdcp | ss_sample_7 | 202 |
-| pfdcp | ss_sample_8 | 224 |
-| pfdcp | ss_sample_9 | 212 |
-| pfdcp | tt_sample_1 | 270 |
-| pfdcp | tt_sample_10 | 224 |
-| pfdcp | tt_sample_2 | 266 |
-| pfdcp | tt_sample_3 | 275 |
-| pfdcp | tt_sample_4 | 277 |
+| clkmux | ff | 263 |
+| clkmux | ss | 228 |
+| clkmux | tt | 262 |
+| dcc | ff_sample_1 | 248 |
+| dcc | ff_sample_10 | 466 |
+| dcc | ff_sample_2 | 246 |
+| dcc | ff_sample_3 | 341 |
+| dcc | ff_sample_4 | 228 |
+| dcc | ff_sample_5 | 375 |
+| dcc | ff_sample_6 | 355 |
+| dcc | ff_sample_7 | 327 |
+| dcc | ff_sample_8 | 391 |
+| dcc | ff_sample_9 | 435 |
+| dcc | ss_sample_1 | 245 |
+| dcc | ss_sample_10 | 224 |
+| dcc | ss_sample_2 | 256 |
+| dcc | ss_sample_3 | 300 |
+| dcc | ss_sample_4 | 302 |
+| dcc | ss_sample_5 | 301 |
+| dcc | ss_sample_6 | 299 |
+| dcc | ss_sample_7 | 254 |
+| dcc | ss_sample_8 | 281 |
+| dcc | ss_sample_9 | 225 |
+| dcc | tt_sample_1 | 381 |
+| dcc | tt_sample_10 | 256 |
+| dcc | tt_sample_2 | 456 |
+| dcc | tt_sample_3 | 354 |
+| dcc | tt_sample_4 | 251 |
+| dcc | tt_sample_5 | 188 |
+| dcc | tt_sample_6 | 244 |
+| dcc | tt_sample_7 | 230 |
+| dcc | tt_sample_8 | 201 |
+| dcc | tt_sample_9 | 193 |
+| flow | tt | 269 |
+| logic | tt | 39 |
+| loop | ff | 3275 |
+| loop | ss | 2946 |
+| loop | tt | 3068 |
+| model | ff | 1465 |
+| model | ff_temp_-40 | 440 |
+| model | ff_temp_125 | 361 |
+| model | ss | 1354 |
+| model | ss_temp_-40 | 571 |
+| model | ss_temp_125 | 390 |
+| model | tt | 1429 |
+| model | tt_temp_-40 | 937 |
+| model | tt_temp_125 | 812 |
+| pfdcp | ff_sample_1 | 259 |
+| pfdcp | ff_sample_10 | 808 |
+| pfdcp | ff_sample_2 | 265 |
+| pfdcp | ff_sample_3 | 255 |
+| pfdcp | ff_sample_4 | 268 |
+| pfdcp | ff_sample_5 | 257 |
+| pfdcp | ff_sample_6 | 252 |
+| pfdcp | ff_sample_7 | 291 |
+| pfdcp | ff_sample_8 | 409 |
+| pfdcp | ff_sample_9 | 589 |
+| pfdcp | ss_sample_1 | 247 |
+| pfdcp | ss_sample_10 | 232 |
+| pfdcp | ss_sample_2 | 252 |
+| pfdcp | ss_sample_3 | 244 |
+| pfdcp | ss_sample_4 | 249 |
+| pfdcp | ss_sample_5 | 246 |
+| pfdcp | ss_sample_6 | 252 |
+| pfdcp | ss_sample_7 | 245 |
+| pfdcp | ss_sample_8 | 232 |
+| pfdcp | ss_sample_9 | 239 |
+| pfdcp | tt_sample_1 | 269 |
+| pfdcp | tt_sample_10 | 238 |
+| pfdcp | tt_sample_2 | 272 |
+| pfdcp | tt_sample_3 | 263 |
+| pfdcp | tt_sample_4 | 276 |
 | pfdcp | tt_sample_5 | 267 |
-| pfdcp | tt_sample_6 | 239 |
-| pfdcp | tt_sample_7 | 244 |
-| pfdcp | tt_sample_8 | 251 |
-| pfdcp | tt_sample_9 | 238 |
-| ring | ff | 389 |
-| ring | ss | 315 |
-| ring | tt | 334 |
+| pfdcp | tt_sample_6 | 248 |
+| pfdcp | tt_sample_7 | 255 |
+| pfdcp | tt_sample_8 | 260 |
+| pfdcp | tt_sample_9 | 236 |
+| ring | ff | 382 |
+| ring | ss | 323 |
+| ring | tt | 345 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -487,7 +487,7 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of the
-clean-clone sign-off run of 3f49891 (`make plots`).
+clean-clone sign-off run of 88f6c98 (`make plots`).
 
 ## How the loop is judged on transistors
 
@@ -504,17 +504,20 @@ majority over 16 periods turns, as the logic's trim loop leaves it. The bench lo
 with a lock deck at code 0 and then two decks side by side about the turn predicted from code 0's
 error and the trim DAC's current at each code; where the logic steps between two codes the rows
 take the worse of the two, and where the turn lies past the codes run they take the last one
-toward it (note on the loop's trim search). In the clean-clone run of 3f49891 the turn lay past
-the codes run at every corner (`trim_reach` in `signoff/pending`). The lock run gives `lock`, `ref_spur_loop`
+toward it (note on the loop's trim search). In the clean-clone run of 88f6c98 the turn lay past
+the codes run at every corner, since the decks do not settle within their 20 periods (`trim_reach`
+in `signoff/pending`). The lock run gives `lock`, `ref_spur_loop`
 from the output's edges, the error at the mux inputs and the analog power. The runs go side by
 side, at most five ngspice processes of one thread each, and each figure is printed under its
 run's name.
 
-Every core deck runs the trapezoid with a largest step of 15 ps. At 25 ps the solver's own step
-choices moved each ring edge by about 0.8 ps at ff, and the output's error wandered by 10.8 ps rms
-from window to window with no noise in the deck; at 15 ps the edges scatter by 0.25 ps and the ff
-lock deck's spread is 1.6 ps rms (hand runs of the ff lock deck at code -3, schematic; note on the
-solver's step in the lock runs).
+Every core deck runs the trapezoid with a largest step of 15 ps and KLU as the linear solver. At
+25 ps the solver's own step choices moved each ring edge by about 0.8 ps at ff, and the output's
+error wandered by 10.8 ps rms from window to window with no noise in the deck; at 15 ps the edges
+scatter by 0.25 ps, and `window_rms_ps` is 2.44, 0.75 and 1.53 ps at tt, ss and ff (loop bench,
+schematic, clean-clone sign-off run of 88f6c98; note on the solver's step in the lock runs). KLU
+gave the same `lock_error_ps` and `window_rms_ps` at tt and ss as the 15 ps run without it (run of
+27f0055), and 9.56 against 11.08 ps and 1.53 against 2.13 ps at ff, for about a third less CPU.
 
 The settling run with a behavioural ring and `seldiv` fitted on the core deck, which the
 specification allows in place of the whole run, is no longer run. Its stand-ins gave an alpha of
@@ -546,9 +549,13 @@ seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low ag
 without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
 current, which the doubled base legs cut to 1.51.
 
-A whole sign-off on a clean clone took 96.8 minutes and 684.6 minutes of CPU on an 8-core machine (`.ci/run` at 3f49891, empty HOME: 4906 s for the rows and 876 s for the four faults, which run one after the other; the logic flow 5.3 minutes of CPU), against 74.4 minutes and 504.3 minutes at 2d28ed8, before the trim search's lock decks (three a corner, each 20 reference periods). Every transient deck but the loop bench's runs with KLU, and the drift-only characterisations run no LDET decks. The run is over the specification's
-30-minute aim and the 400 minutes of CPU and 75 minutes set for it, and `signoff/pending` records it as
-`ci_run_time`.
+A whole sign-off on a clean clone took 92.0 minutes and 630.6 minutes of CPU on an 8-core machine
+(`.ci/run` at 88f6c98, empty HOME: 4666 s for the rows and 829 s for the four faults, which run one
+after the other; the logic flow 4.4 minutes of CPU). The run of 27f0055, with the loop bench's 15 ps
+step but without KLU there, took 109.1 minutes and 782.0 minutes; the run of 3f49891, at a 25 ps
+step, 96.8 minutes and 684.6 minutes. Every transient deck runs with KLU, and the drift-only
+characterisations run no LDET decks. The run is over the specification's 30-minute aim and the
+400 minutes of CPU and 75 minutes set for it, and `signoff/pending` records it as `ci_run_time`.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
 search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and

@@ -52,7 +52,20 @@ at code -3 was run again by hand:
 | 10 ps | 1.2 ps | 6.6 ps |
 | 15 ps | 1.6 ps | 8.1 ps |
 
-The bench and its sign-off figures are in the README.
+In the sign-off runs, `window_rms_ps` is taken at the trimmed code (loop bench, schematic,
+clean-clone runs):
+
+| solver | tt | ss | ff |
+|---|---|---|---|
+| 25 ps, run of 3f49891 | 3.69 ps | 1.67 ps | 10.85 ps |
+| 15 ps, run of 27f0055 | 2.44 ps | 0.75 ps | 2.13 ps |
+| 15 ps with KLU, run of 88f6c98 | 2.44 ps | 0.75 ps | 1.53 ps |
+
+The 15 ps run without KLU took 109.1 minutes of wall time and 782.0 minutes of CPU. That was too
+close to CI's 120 minutes, so KLU followed. At 25 ps KLU had moved the lock run at tt by the
+solver's scatter (note on the sign-off's run time). At 15 ps it gives the same figures at tt and
+ss, and the ff lock run moves by 1.5 ps. The loop bench's CPU went from 8241, 7761 and 9523 s at
+tt, ss and ff to 5500, 5164 and 6260 s.
 
 A noiseless lock run is judged only after its solver scatter has been measured. The measure is
 the edges' rms scatter about a smooth curve within each reference period, and it must be well

@@ -84,3 +84,65 @@ The search reached SIGN's turn at no corner, so each row is taken at the last co
 it. The detector's step a code came out 61 to 74% of the DAC's prediction, and at tt and ff SIGN
 was still high in most windows with the detector's mean error at +5.0 and +3.5 ps. The rows `lock` and `lock_typical` are met
 there; `ref_spur_loop` misses at ff.
+
+## The clean-clone run with the 15 ps step and KLU
+
+Loop bench, lock decks with HOLD low, schematic, clean-clone sign-off run of 88f6c98:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| codes run | 0, -5, -6 | 0, 10, 11 | 0, -4, -5 |
+| SIGN high of the last 16 at the last code | 11 | 0 | 16 |
+| step a code, predicted / measured (ps) | 2.06 / 1.63 | 1.57 / 1.15 | 2.78 / 1.95 |
+| settled output error, code 0 / code run (ps) | 19.0 / 9.0 | -10.3 / 2.6 | 15.5 / 6.2 |
+| `lock_error_ps` at the code run | 13.70 | 3.76 | 9.56 |
+| `window_rms_ps` at the code run | 2.44 | 0.75 | 1.53 |
+| `spur_dbc` at the code run | -31.67 | -37.20 | -27.98 |
+
+## The decks do not settle within their 20 periods
+
+The solver's step was cut to 15 ps and KLU now solves the decks (note on the solver's step in
+the lock runs). After that change the spread from window to window is 1 to 2.5 ps rms. The trim
+decks' detector errors still fall by 0.4 to 0.9 ps a window over the last ten windows at tt and
+ff. This was read on the lock decks of the clean-clone run of 27f0055, loop bench, schematic:
+
+| deck | mean (ps) | slope (ps a window) |
+|---|---|---|
+| tt code 0 | 12.7 | -0.60 |
+| tt code -5 | 4.3 | -0.86 |
+| tt code -6 | 2.9 | -0.94 |
+| ff code 0 | 15.1 | -0.44 |
+| ff code -4 | 5.7 | -0.45 |
+| ff code -5 | 4.8 | -0.49 |
+
+At ss the slope is under 0.11 ps a window.
+
+What happens in each deck:
+
+- In the first window VCTRL falls by about 2 to 3 mV from its starting value.
+- Over the next five windows the detector's error rises by 10 to 15 ps, while VCTRL moves by
+  about 0.5 mV. At tt and code -6 the error went from 1.6 to 11.4 ps in a hand run that started
+  VCTRL 0.75 mV lower, and from 12.1 to 14.8 ps in the sign-off deck.
+- The loop then takes the error back down at its alpha of about 0.13 a window.
+
+Two things follow:
+
+- Each deck's "settled" mean over the last ten windows still holds a few ps of this start.
+- SIGN's majority over the last 16 windows is read on a falling error, so it counts too many
+  ones.
+
+In the hand run that started 0.75 mV lower (tt, code -6, KLU, 15 ps), SIGN was high in 9 of the
+last 16 windows. The sign-off deck at the same code gave 11. With the same deck settled, the turn
+may lie at code -6.
+
+The first-error decks see only the first window, so they do not place the start past this
+transient. Its time and size fit the reference copies' node VCTRLR: it follows VCTRL through about
+100 ns, and it is still settling from the first window's fall while the reference path's delay
+moves with it. This is not yet shown; saving VCTRLR in the decks would show it.
+
+Two mends are open:
+
+- A start that also sets VCTRLR where the first window leaves VCTRL.
+- Pair decks started from code 0's settled VCTRL.
+
+Both are listed under `trim_reach` in `signoff/pending`.
