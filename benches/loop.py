@@ -129,8 +129,8 @@ def preamble(env, library, ring):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {library}",
         f".include {ring}",
-        # KLU as the linear solver: about a third less CPU; it moved the lock run by the solver's own
-        # scatter at 25 ps (note on the sign-off's run time), which the 15 ps step has cut
+        # KLU as the linear solver, for about a third less CPU. At a 25 ps step it moved the lock
+        # run by the size of the solver's scatter; at 15 ps the figures stay (note on the solver's step)
         ".options method=trap klu",
         "",
     ])
@@ -143,7 +143,7 @@ CONTROL = [".control", "set num_threads=1"]
 M_SEARCH = 128
 # the solver's largest step: at 25 ps the trapezoid's own step choices moved each ring edge by
 # about 0.8 ps at ff and walked the output's error by 10.8 ps rms from window to window; at
-# 15 ps 0.25 ps, for about 6% more CPU (note on the solver's step in the lock runs)
+# 15 ps by 0.25 ps (note on the solver's step in the lock runs)
 T_STEP = 15e-12
 T_EDGE = 100e-12
 T_RSTB = 2e-9
@@ -531,7 +531,6 @@ OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xco
 
 # SIGN is read this long after each window's SEL falls, past the detector's late edges
 SIGN_SETTLE = 3e-9
-
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim=0, hold=1,

@@ -44,7 +44,10 @@ HOLD high leaves the scatter as it was, which rules that suspect out.
 
 ## Fix
 
-The loop bench's decks take a largest step of 15 ps, for about 6% more CPU. The whole ff lock deck
+The loop bench's decks take a largest step of 15 ps. In the 150 ns hand runs that cost 6% more
+time, but in the whole sign-off the loop bench's CPU rose by 17 to 41% (6137, 5499 and 8152 s at
+tt, ss and ff in the run of 3f49891, 8241, 7761 and 9523 s in the run of 27f0055), which KLU then
+took back (below). The whole ff lock deck
 at code -3 was run again by hand:
 
 | largest step | `window_rms_ps` | output error's mean (last ten windows) |
