@@ -221,7 +221,7 @@ def trim_levels(code):
 
 
 def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, preset_code,
-              v_start, hold_vctrl, saves, data, trim=0, hold=1):
+              v_start, hold_vctrl, saves, data, trim=0, hold=1, slow=None):
     vdd = ctx.vdd
     steady = {f"band{bit}": band >> bit & 1 for bit in range(4)}
     steady.update({f"nsel{bit}": nsel >> bit & 1 for bit in range(3)})
@@ -254,7 +254,9 @@ def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, p
     lines += ["xcore " + " ".join(port.lower() if port not in ("VSS",) else "0" for port in ctx.ports)
               + " mdll_core",
               "cload clk_out 0 200f"]
-    ic = f".ic v(xcore.x1p)=0 v(xcore.x1n)={vdd} v(xcore.xdcc.vc)=0.57 v(xcore.xdcc.avg)={vdd / 2}"
+    # slow nodes at their running values where known (SLOW_NODES), else the corrector's usual start
+    starts = {"v(xcore.xdcc.vc)": 0.57, "v(xcore.xdcc.avg)": vdd / 2, **(slow or {})}
+    ic = f".ic v(xcore.x1p)=0 v(xcore.x1n)={vdd} " + " ".join(f"{node}={value:.6f}" for node, value in starts.items())
     if hold_vctrl:
         lines.append(f"vforce vctrl 0 {v_start}")
     else:
@@ -401,10 +403,10 @@ def lock_voltage(ctx, library, ring, band, nsel, points, kappa_mid, slows_with_v
 def first_error(ctx, library, ring, band, nsel, vctrl, name):
     """Errors in the window after the aligned one, started as the lock run starts but with the pump off.
 
-    Returns the detector's error (REFW against FBW), where the loop settles, and the error at the
-    mux inputs (REFD against x3). VCTRL is not held: the ring's start from its kick and its stop in
-    the aligned window move it by several millivolts through the stages' gate capacitance, and the
-    lock run sees the same.
+    Returns the detector's error (REFW against FBW), where the loop settles, the error at the mux
+    inputs (REFD against x3), and VCTRL as the ring runs between the two windows. VCTRL is not held:
+    the ring's start from its kick and its stop in the aligned window move it by several millivolts
+    through the stages' gate capacitance, and the lock run sees the same.
     """
     t_stop = T_FIRST_REF + 1 / FREF + 2e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=0, cp_en=0, t_stop=t_stop, t_inject=T_INJECT,
@@ -428,7 +430,11 @@ def first_error(ctx, library, ring, band, nsel, vctrl, name):
         t_open, t_close + measure.DETECTOR_LATE)
     if detector.size < 2 or not np.isfinite(detector[1]):
         fail(f"{name}: the window after the aligned one has no detector error")
-    return detector[1], (mux[1] if mux.size > 1 else np.nan)
+    try:
+        running = measure.time_mean(t, table["v(vctrl)"], t_close[0] + 1e-9, t_open[1])
+    except ValueError as problem:
+        fail(f"{name}: VCTRL between the aligned window and the next one not measured: {problem}")
+    return detector[1], (mux[1] if mux.size > 1 else np.nan), running
 
 
 def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, run):
@@ -436,7 +442,9 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
     the free-running lock point. The loop settles where the detector's error is zero, which lies
     40 ps or more from the mux inputs' zero, so the line is fitted through the detector's errors.
     The ring under injection need not run as it runs free at the same VCTRL, so three starts about
-    the estimate run side by side and a line through their first errors gives the start.
+    the estimate run side by side and a line through their first errors gives the start. Also
+    returns VCTRL as the ring runs from that start, on the line through the three decks' own, which
+    is where the reference copies' VCTRLR must start for the lock deck to start settled.
     """
     gain = (1 if slows_with_vctrl else -1) * kappa / FREF
     step = 0.006
@@ -445,19 +453,23 @@ def lock_start(ctx, library, ring, band, nsel, v_free, kappa, slows_with_vctrl, 
         runs = [pool.submit(first_error, ctx, library, ring, band, nsel, vctrl, f"first_{run}_{index}")
                 for index, vctrl in enumerate(voltages)]
         points = [(vctrl, *future.result()) for vctrl, future in zip(voltages, runs)]
-    for vctrl, error, mux in points:
+    for vctrl, error, mux, running in points:
         ctx.note(run, f"first error {error * 1e12:+.1f} ps at the detector ({mux * 1e12:+.1f} ps at the mux "
-                      f"inputs) from VCTRL {vctrl:.5f} V at the start (core deck, pump off, {ctx.corner})")
-    points = [(vctrl, error) for vctrl, error, _ in points]
+                      f"inputs) from VCTRL {vctrl:.5f} V at the start, running at {running:.5f} V "
+                      f"(core deck, pump off, {ctx.corner})")
+    drop = np.polyfit([v for v, *_ in points], [r for *_, r in points], 1)
+    points = [(vctrl, error) for vctrl, error, *_ in points]
     slope, intercept = np.polyfit([v for v, _ in points], [e for _, e in points], 1)
     if slope == 0 or (slope > 0) != (gain > 0):
         best = min(points, key=lambda point: abs(point[1]))
         ctx.note(run, "the three first errors do not follow the ring's gain; the lock run starts from the "
                       "nearest of them")
-        return best[0], best, gain
+        return best[0], best, gain, float(np.polyval(drop, best[0]))
     vctrl = min(max(-intercept / slope, voltages[0] - step), voltages[-1] + step)
-    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors at the detector")
-    return vctrl, min(points, key=lambda point: abs(point[1])), slope
+    running = float(np.polyval(drop, vctrl))
+    ctx.note(run, f"lock run started from {vctrl:.5f} V, on the line through the three first errors at the "
+                  f"detector, with VCTRLR at {running:.5f} V, where VCTRL runs from that start")
+    return vctrl, min(points, key=lambda point: abs(point[1])), slope, running
 
 
 def cp_deck(ctx, library, ring, band, tail, up=0, dn=0, cp_en=0, preset_code=None):
@@ -529,16 +541,22 @@ LOOP_SAVES = ["v(xcore.x3p)", "v(xcore.x3n)", "v(xcore.refdp)", "v(xcore.refdn)"
 OUTPUT_SAVES = ["v(xcore.xring.mp)", "v(xcore.xring.mn)", "v(xcore.x1p)", "v(xcore.x1n)", "v(xcore.refw)",
                 "v(xcore.fbw)", "v(ref_in)", "v(xcore.xpfd.winx)", "v(sign)"]
 
+# The nodes that settle over many reference periods: the reference copies' VCTRLR (about 100 ns)
+# and the corrector's integrator and average. A deck that starts them where the loop runs judges
+# no start transient.
+SLOW_NODES = ["v(xcore.vctrlr)", "v(xcore.xdcc.vc)", "v(xcore.xdcc.avg)"]
+
 # SIGN is read this long after each window's SEL falls, past the detector's late edges
 SIGN_SETTLE = 3e-9
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim=0, hold=1,
-             periods=None):
+             periods=None, slow=None):
     t_stop = T_FIRST_REF + (periods or PERIODS[run]) / FREF + 6e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
                      t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
-                     saves=LOOP_SAVES + OUTPUT_SAVES, data=f"{run}.dat", trim=trim, hold=hold)
+                     saves=LOOP_SAVES + OUTPUT_SAVES + SLOW_NODES, data=f"{run}.dat", trim=trim, hold=hold,
+                     slow=slow)
     ngspice(deck, run, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{run}.dat")
     t = table["time"]
@@ -590,6 +608,13 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, 
             margins.append(ends[0] - max(refw[0], fbw[0]))
     if margins:
         ctx.figure(run, "detector_end_margin_ps", min(margins) * 1e12, 1)
+
+    # VCTRL and the slow nodes where the deck ends, over its last five reference periods
+    try:
+        wave["end"] = {node: measure.time_mean(t, table[node], t_open[-1] - 5 / FREF, t_open[-1])
+                       for node in ["v(vctrl)", *SLOW_NODES]}
+    except ValueError as problem:
+        fail(f"{run}: the slow nodes' ends not measured: {problem}")
 
     # SIGN as the logic samples it once a window: settled well after the window's last edge
     sign = table["v(sign)"]
@@ -704,11 +729,12 @@ def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     near = near if len(near) >= 2 else sorted(curve, key=lambda point: abs(point[0] - v_lock))[:2]
     kappa = abs(np.polyfit([v for v, _ in near], [f for _, f in near], 1)[0]) / f_lock
 
-    v_start, (_, error), slope = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa, slows_with_vctrl,
-                                            "lock")
+    v_start, (_, error), slope, running = lock_start(ctx, transistors, ring, band, nsel, v_lock, kappa,
+                                                     slows_with_vctrl, "lock")
     ctx.figure("lock", "vctrl_lock_v", v_start, 4)
+    ctx.figure("lock", "vctrl_running_v", running, 4)
     ctx.figure("lock", "nearest_first_error_ps", error * 1e12, 1)
-    return trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa)
+    return trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running)
 
 
 # The trim as thorn_trim runs it once LOCKED: the majority of SIGN over 16 periods moves the code
@@ -721,6 +747,14 @@ FIRST_CODES = (0,)
 # rounds of two decks side by side that the search may run past the first code; each
 # round is a whole lock deck long, so the bound keeps the bench's time
 TRIM_EXTRA = 1
+# A deck's SIGN majority counts only where the output's error over those 16 windows moves less
+# than this a window. A settled deck still swings about 1 ps over 8 to 10 windows (VCTRL against
+# the copies' VCTRLR), which moves it 0.12 to 0.15 ps a window; a deck still carrying its start
+# moved 0.4 to 0.9 ps a window.
+SETTLED_SLOPE = 0.25e-12
+# One code has moved the detector by 0.70 to 0.79 of the shift that the DAC's current predicts at
+# every corner run so far, so the first prediction takes three quarters of it.
+DETECTOR_SHARE = 0.75
 
 
 def trim_deck_name(code):
@@ -778,7 +812,7 @@ def trim_shifts(ctx, library, ring, band, vctrl):
     return shifts
 
 
-def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
+def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running):
     """The TRIM code at which SIGN's majority turns on this core, and lock decks at it.
 
     Each deck is the lock run at one code with HOLD low, as LOCKED leaves it, started where that
@@ -787,21 +821,39 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
     runs first. thorn_trim steps one code a decision from 0; since the majority changes once along
     the codes, one more round runs two codes about the turn that code 0's settled error and the
     DAC's shifts predict, side by side (next_codes), and the bench does not walk.
+
+    Every deck starts settled: the copies' VCTRLR where VCTRL runs, code 0 from the first-error
+    decks and the later codes from code 0's end, moved by the VCTRL their codes settle at, and the
+    corrector's slow nodes from code 0's end. A code's majority counts only where its deck's
+    output error has stopped moving (SETTLED_SLOPE).
     """
     waves, steps = {}, {}
     shifts = {}
     # the settled detector error as offset + scale * shift: code 0 starts at the detector's zero,
     # and each later deck where the decks run so far put its code
-    fit = [0.0, 1.0]
+    fit = [0.0, DETECTOR_SHARE]
 
     def deck(code):
-        start = v_start + (fit[0] + fit[1] * shifts[code]) / slope
+        predicted = fit[0] + fit[1] * shifts[code]
+        start = v_start + predicted / slope
+        if 0 in waves and code != 0:
+            slow = {node: value for node, value in waves[0]["end"].items() if node in SLOW_NODES}
+            slow["v(xcore.vctrlr)"] = waves[0]["end"]["v(vctrl)"] + (predicted - fit[0]) / slope
+        else:
+            slow = {"v(xcore.vctrlr)": running + predicted / slope}
         wave = loop_run(ctx, transistors, ring, band, nsel, trim_deck_name(code), acq=0, preset_code=None,
-                        v_start=start, trim=code, hold=0, periods=PERIODS["lock"])
+                        v_start=start, trim=code, hold=0, periods=PERIODS["lock"], slow=slow)
         detector = wave["detector_errors"][1:]
         wave["detector_mean"] = float(np.nanmean(detector[-10:])) if detector.size else np.nan
+        try:
+            wave["judged_slope"] = measure.window_slope(wave["output_errors"][1:], TRIM_PERIODS)
+        except ValueError as problem:
+            ctx.note("trim", f"code {code:+d}: the output's error over the judged windows not measured: {problem}")
+            wave["judged_slope"] = np.nan
+        wave["settled"] = bool(abs(wave["judged_slope"]) < SETTLED_SLOPE)
         waves[code] = wave
         steps[code] = trim_step(wave["signs"])
+        wave["sign_ones"] = steps[code][1]
         return code
 
     # the DAC first, since each deck starts where its code settles
@@ -815,7 +867,7 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
 
     extra = 0
     while True:
-        pair = trim_pair(steps)
+        pair = trim_pair(steps, {code: wave["settled"] for code, wave in waves.items()})
         if pair is not None:
             break
         fit[:] = settled_line(waves, shifts)
@@ -824,9 +876,9 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
             up = [code for code, (step, _) in steps.items() if step > 0]
             down = [code for code, (step, _) in steps.items() if step < 0]
             nearest = max(up) if not down else min(down)
-            ctx.note("trim", f"SIGN's majority did not turn within the {len(steps)} codes run; the rows are "
-                             f"judged at code {nearest}, the last one toward the turn, from which the logic "
-                             "would step on")
+            ctx.note("trim", f"no two neighbouring codes run with settled decks gave SIGN majorities of opposite "
+                             f"sense within the {len(steps)} codes run; the rows are judged at code {nearest}, "
+                             "the last one toward the turn, from which the logic would step on")
             pair = (nearest,)
             break
         with ThreadPoolExecutor(max_workers=len(following)) as decks:
@@ -837,11 +889,15 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
         span = max(steps) - min(steps)
         ctx.figure("trim", "trim_lsb_measured_ps",
                    (waves[max(steps)]["detector_mean"] - waves[min(steps)]["detector_mean"]) / span * 1e12, 2)
+    accepted = len(pair) == 2 or (len(pair) == 1 and steps[pair[0]][0] == 0 and waves[pair[0]]["settled"])
+    ctx.figure("trim", "trim_turn_found", int(accepted), 0)
     for code in sorted(steps):
         step, ones = steps[code]
         ctx.note("trim", f"code {code:+d}: SIGN high in {ones} of the last {TRIM_PERIODS} windows, so the logic "
                          f"{'steps up' if step > 0 else 'steps down' if step < 0 else 'holds'}; detector error "
-                         f"{waves[code]['detector_mean'] * 1e12:+.1f} ps over the last 10 (deck {trim_deck_name(code)})")
+                         f"{waves[code]['detector_mean'] * 1e12:+.1f} ps over the last 10; output error moving "
+                         f"{waves[code]['judged_slope'] * 1e12:+.3f} ps a window over the judged windows"
+                         f"{'' if waves[code]['settled'] else ', not settled'} (deck {trim_deck_name(code)})")
     ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: code 0 first, then "
                      "two codes about the turn predicted from its settled detector error, the DAC's shift "
                      "at each code and SIGN's samples, side by side, each started where it is predicted to settle")
@@ -851,16 +907,16 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa):
 def settled_line(waves, shifts):
     """Settled detector error against the DAC's shift over the decks run: offset and scale. The
     scale is the detector's charge slope against the pump's current; with one deck it is taken as
-    one, and a fitted scale that is not positive is not used."""
+    DETECTOR_SHARE, and a fitted scale that is not positive is not used."""
     points = [(shifts[code], waves[code]["detector_mean"]) for code in waves
               if np.isfinite(waves[code]["detector_mean"])]
     if not points:
-        return [0.0, 1.0]
+        return [0.0, DETECTOR_SHARE]
     if len({shift for shift, _ in points}) > 1:
         scale, offset = np.polyfit([shift for shift, _ in points], [error for _, error in points], 1)
         if scale > 0:
             return [float(offset), float(scale)]
-    return [float(np.mean([error - shift for shift, error in points])), 1.0]
+    return [float(np.mean([error - DETECTOR_SHARE * shift for shift, error in points])), DETECTOR_SHARE]
 
 
 def next_codes(waves, steps, predicted):
@@ -904,8 +960,10 @@ def next_codes(waves, steps, predicted):
     return [code + shift for code in row if -32 <= code + shift <= 31 and code + shift not in steps]
 
 
-def trim_pair(steps):
-    """The code where the logic holds, or the two codes between which it steps, once known."""
+def trim_pair(steps, settled):
+    """The code where the logic holds, or the two codes between which it steps, once known from
+    settled decks: neighbours whose SIGN majorities have opposite sense."""
+    steps = {code: value for code, value in steps.items() if settled[code]}
     held = [code for code, (step, _) in steps.items() if step == 0]
     if held:
         return (min(held, key=abs),)
@@ -949,6 +1007,12 @@ def lock_figures(ctx, wave, slows_with_vctrl, run):
         ctx.figure(run, "first_mux_error_ps", errors[0] * 1e12, 1)
     output_figures(ctx, run, wave)
     ctx.figure(run, "trim_code", wave["trim"], 0)
+    if np.isfinite(wave.get("judged_slope", np.nan)):
+        ctx.figure(run, "judged_slope_ps", wave["judged_slope"] * 1e12, 3)
+    if "sign_ones" in wave:
+        ctx.figure(run, "sign_ones", wave["sign_ones"], 0)
+        ctx.note(run, f"judged_slope_ps and sign_ones: the output error's least-squares slope a window and the "
+                      f"windows with SIGN high, over the last {TRIM_PERIODS} windows, which the trim decision reads")
     ctx.note(run, f"TRIM is held at code {wave['trim']} through the deck, with HOLD low as LOCKED leaves it")
     tail = errors[-10:]
     if tail.size == 10 and np.all(np.isfinite(tail)):

@@ -14,10 +14,10 @@ import loop  # noqa: E402
 LSB = 2.0e-12
 
 
-def core(e0, threshold, spread=1.5e-12):
-    """Detector errors of a settled deck at a code: e0 plus one LSB a code (two for the carry from
-    -1 to 0), with a fixed scatter."""
-    scatter = np.random.default_rng(7).normal(0.0, spread, 21)
+def core(e0, threshold, spread=1.5e-12, drift=0.0):
+    """Detector errors of a deck at a code: e0 plus one LSB a code (two for the carry from -1 to 0),
+    with a fixed scatter, and a drift a window for a deck that has not settled."""
+    scatter = np.random.default_rng(7).normal(0.0, spread, 21) + drift * np.arange(21)
 
     def errors(code):
         return e0 + (code - (1 if code < 0 else 0)) * LSB + scatter
@@ -42,63 +42,86 @@ def logic_rest(signs):
     raise AssertionError("the logic never turned")
 
 
-def searched(monkeypatch, e0, threshold, over=1.05):
-    errors, signs = core(e0, threshold)
+def searched(monkeypatch, e0, threshold, over=1.05, drift=0.0):
+    errors, signs = core(e0, threshold, drift=drift)
     ran = []
     notes = []
     ctx = types.SimpleNamespace(figure=lambda *args: None,
                                 note=lambda run, text: notes.append(text))
 
-    def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim, hold, periods):
+    def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim, hold, periods, slow):
         assert hold == 0 and run == loop.trim_deck_name(trim)
+        assert "v(xcore.vctrlr)" in slow
         ran.append(trim)
-        return {"detector_errors": np.r_[np.nan, errors(trim)], "signs": np.r_[0, signs(trim)], "trim": trim}
+        end = {"v(vctrl)": v_start, **{node: 0.9 for node in loop.SLOW_NODES}}
+        return {"detector_errors": np.r_[np.nan, errors(trim)], "output_errors": np.r_[np.nan, errors(trim)],
+                "signs": np.r_[0, signs(trim)], "trim": trim, "end": end}
 
     monkeypatch.setattr(loop, "loop_run", loop_run)
     # the DAC as the bench predicts it: 5% over the core's step, and a carry of two steps at -1
     predicted = {code: over * LSB * (code - (1 if code < 0 else 0)) for code in range(-32, 32)}
     monkeypatch.setattr(loop, "trim_shifts", lambda *args: predicted)
     monkeypatch.setattr(loop, "predicted_alpha", lambda *args: None)
-    waves, pair = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88)
+    waves, pair = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88, 0.795)
     return pair, sorted(ran), notes, signs
 
 
-# Untrimmed errors of -16 to +16 ps against SIGN's thresholds of -4 to +3 ps, with the DAC's shift
-# 5% over the core's. The bench runs one round after code 0, and the cases it does not reach stay
-# in as known misses (listed as trim_reach in signoff/pending).
-REACHED = {(-16, 0), (-12, 0), (-9, 2), (-6, -4), (-6, 0), (-3, -4), (-3, -2), (-3, 2), (0, -4), (0, -2), (0, 0),
-           (0, 2), (0, 3), (2, -4), (2, -2), (2, 0), (2, 2), (2, 3), (5, 0), (5, 2), (5, 3), (9, 0), (12, 0), (16, 0)}
-CASES = [pytest.param(e0 * 1e-12, threshold * 1e-12, marks=() if (e0, threshold) in REACHED else
+# Untrimmed errors of -16 to +16 ps against SIGN's thresholds of -4 to +3 ps, on two kinds of core:
+# the DAC's predicted shift 5% over the core's step, and the core's step 0.7 of the prediction, as
+# the transistor core's has come out (1.15 to 1.95 ps against 1.57 to 2.78 ps). The bench runs one
+# round after code 0, and the cases it does not reach stay in as known misses (listed under
+# trim_reach in signoff/pending).
+REACHED = {
+    1.05: {(-9, 3), (-6, 2), (-6, 3), (-3, -4), (-3, -2), (-3, 3), (0, -4), (0, -2), (0, 0), (0, 2), (2, -4),
+           (2, -2), (2, 0), (2, 2), (2, 3), (5, -2), (5, 3), (9, -2), (12, -4)},
+    1 / 0.7: {(-16, 0), (-12, 0), (-9, 2), (-6, -4), (-6, 0), (-3, -4), (-3, -2), (-3, 2), (0, -4), (0, -2),
+              (0, 0), (0, 2), (0, 3), (2, -4), (2, -2), (2, 0), (2, 2), (2, 3), (5, 0), (5, 2), (5, 3), (9, 0),
+              (12, 0), (16, 0)},
+}
+CASES = [pytest.param(e0 * 1e-12, threshold * 1e-12, over,
+                      marks=() if (e0, threshold) in REACHED[over] else
                       pytest.mark.xfail(reason="past the one round's reach", strict=True))
-         for e0 in (-16, -12, -9, -6, -3, 0, 2, 5, 9, 12, 16) for threshold in (-4, -2, 0, 2, 3)]
+         for over in REACHED for e0 in (-16, -12, -9, -6, -3, 0, 2, 5, 9, 12, 16) for threshold in (-4, -2, 0, 2, 3)]
 
 
-@pytest.mark.parametrize("e0,threshold", CASES)
-def test_search_rests_where_the_logic_rests(monkeypatch, e0, threshold):
-    pair, ran, notes, signs = searched(monkeypatch, e0, threshold)
+@pytest.mark.parametrize("e0,threshold,over", CASES)
+def test_search_rests_where_the_logic_rests(monkeypatch, e0, threshold, over):
+    pair, ran, notes, signs = searched(monkeypatch, e0, threshold, over=over)
     assert pair == logic_rest(signs)
     assert set(loop.FIRST_CODES) <= set(ran) and len(ran) <= len(loop.FIRST_CODES) + 3 * loop.TRIM_EXTRA
-    assert not any("did not turn" in note for note in notes)
+    assert not any("opposite sense" in note for note in notes)
 
 
-@pytest.mark.xfail(reason="two codes a round fall short here even with a second round", strict=True)
 def test_search_follows_a_step_smaller_than_the_dac_predicts(monkeypatch):
     # the pump's current overstates the detector's charge slope by a third, as at ss, and SIGN's
-    # threshold lies a little past the detector's zero: the bench's one round falls short, and so
-    # does a second round fitted on the first
+    # threshold lies a little past the detector's zero: a second round fitted on the first reaches
+    # the turn
     monkeypatch.setattr(loop, "TRIM_EXTRA", 2)
     pair, ran, notes, signs = searched(monkeypatch, -16e-12, 1e-12, over=1.35)
     assert pair == logic_rest(signs)
-    assert not any("did not turn" in note for note in notes)
+    assert not any("opposite sense" in note for note in notes)
 
 
-@pytest.mark.parametrize("over", [0.8, 1.35])
-@pytest.mark.parametrize("e0", [-9e-12, 9e-12])
-@pytest.mark.parametrize("threshold", [0.0, 2e-12])
+# A core whose step is larger than the DAC predicts has not come out on transistors; with the first
+# prediction at three quarters of the DAC's shift, two such cores lie past two rounds.
+SHORT = pytest.mark.xfail(reason="a step 1.25 times the prediction: past two rounds from three quarters of it",
+                          strict=True)
+
+
+@pytest.mark.parametrize("over,e0,threshold", [
+    pytest.param(over, e0, threshold, marks=SHORT if (over, threshold) == (0.8, 2e-12) else ())
+    for over in (0.8, 1.35) for e0 in (-9e-12, 9e-12) for threshold in (0.0, 2e-12)])
 def test_search_rests_where_the_logic_rests_with_the_dac_off(monkeypatch, over, e0, threshold):
     monkeypatch.setattr(loop, "TRIM_EXTRA", 2)
     pair, ran, notes, signs = searched(monkeypatch, e0, threshold, over=over)
     assert pair == logic_rest(signs)
+
+
+def test_search_takes_no_turn_from_decks_still_moving(monkeypatch):
+    # a core the round reaches when settled, whose decks still drift 0.4 ps a window
+    pair, ran, notes, signs = searched(monkeypatch, 0.0, 0.0, drift=0.4e-12)
+    assert len(pair) == 1
+    assert any("opposite sense" in note for note in notes)
 
 
 def test_search_says_so_when_the_turn_lies_past_its_decks(monkeypatch):
@@ -106,7 +129,7 @@ def test_search_says_so_when_the_turn_lies_past_its_decks(monkeypatch):
     pair, ran, notes, signs = searched(monkeypatch, 0.0, 40e-12)
     assert logic_rest(signs)[0] > max(ran)
     assert pair == (max(ran),)
-    assert any("did not turn" in note for note in notes)
+    assert any("opposite sense" in note for note in notes)
 
 
 def test_trim_levels_are_twos_complement():

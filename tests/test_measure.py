@@ -315,6 +315,43 @@ def test_window_rms_rejects():
         measure.window_rms([1 * PS, np.nan, 2 * PS], 2)
 
 
+# window_slope
+def test_window_slope_of_tail():
+    # falling 0.5 ps a window over the last four, after a start that is left out
+    e = [60 * PS, 30 * PS, 10 * PS, 9.5 * PS, 9 * PS, 8.5 * PS]
+    assert measure.window_slope(e, 4) == pytest.approx(-0.5 * PS)
+    assert measure.window_slope(e[::-1][:4], 4) == pytest.approx(0.5 * PS)
+    # an even scatter leaves a small slope of its own: +-3 ps alternating over 8 windows gives -2/7 ps
+    assert measure.window_slope([3 * PS, -3 * PS] * 4, 8) == pytest.approx(-2 / 7 * PS)
+    assert measure.window_slope([2 * PS] * 16, 16) == pytest.approx(0.0)
+
+
+def test_window_slope_rejects():
+    with pytest.raises(ValueError, match="only 3"):
+        measure.window_slope([1 * PS, 2 * PS, 3 * PS], 4)
+    with pytest.raises(ValueError, match="no ref or fb edge"):
+        measure.window_slope([1 * PS, np.nan, 2 * PS], 2)
+    with pytest.raises(ValueError, match="two windows"):
+        measure.window_slope([1 * PS, 2 * PS], 1)
+
+
+# time_mean
+def test_time_mean_weights_time_not_samples():
+    # 1 V for 1 ns on a fine grid, 0 V for 3 ns on a coarse one: 0.25 V, where the samples' mean is near 1
+    t = np.r_[np.linspace(0, 1 * NS, 101), np.linspace(1.001 * NS, 4 * NS, 4)]
+    v = np.r_[np.ones(101), np.zeros(4)]
+    assert measure.time_mean(t, v, 0.0, 4 * NS) == pytest.approx(0.25, abs=0.001)
+    assert measure.time_mean(t, v, 2 * NS, 4 * NS) == pytest.approx(0.0)
+
+
+def test_time_mean_rejects():
+    t = np.linspace(0, 4 * NS, 5)
+    with pytest.raises(ValueError, match="not before"):
+        measure.time_mean(t, t, 3 * NS, 1 * NS)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.time_mean(t, t, 1 * NS, 5 * NS)
+
+
 # pulse_widths and min_pulse_pct
 def test_pulse_widths():
     t, v = square(10 * NS, 3 * NS, 4)

@@ -352,19 +352,38 @@ def window_rms(e, last):
     return float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
 
 
-# power
-def mean_power(t, v, i, t0, t1):
-    t, v = _waveform(t, v)
-    _, i = _waveform(t, i)
+def window_slope(e, last):
+    """How far the error moves a window over the last windows: the least-squares slope."""
+    tail = _last_windows(e, last)
+    if tail.size < 2:
+        raise ValueError("a slope needs two windows or more")
+    return float(np.polyfit(np.arange(tail.size, dtype=float), tail, 1)[0])
+
+
+def _span_grid(t, t0, t1):
     if not t0 < t1:
         raise ValueError(f"t0 = {t0!r} s is not before t1 = {t1!r} s")
     if t0 < t[0] or t1 > t[-1]:
         raise ValueError(
             f"[{t0!r}, {t1!r}] s is not inside the simulated [{t[0]!r}, {t[-1]!r}] s"
         )
-
     inside = (t > t0) & (t < t1)
-    grid = np.concatenate([[t0], t[inside], [t1]])
+    return np.concatenate([[t0], t[inside], [t1]])
+
+
+def time_mean(t, v, t0, t1):
+    """Mean of v over [t0, t1] in time, not over the solver's samples, which crowd at edges."""
+    t, v = _waveform(t, v)
+    grid = _span_grid(t, t0, t1)
+    level = np.interp(grid, t, v)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (t1 - t0))
+
+
+# power
+def mean_power(t, v, i, t0, t1):
+    t, v = _waveform(t, v)
+    _, i = _waveform(t, i)
+    grid = _span_grid(t, t0, t1)
     power = -np.interp(grid, t, v) * np.interp(grid, t, i)
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
     return float(energy / (t1 - t0))
