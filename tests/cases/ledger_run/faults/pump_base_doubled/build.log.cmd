@@ -1,0 +1,1 @@
+cd /var/tmp/copy/thorn-edge && bash -eo pipefail -c 'make netlist'

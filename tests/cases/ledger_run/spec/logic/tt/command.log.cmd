@@ -1,0 +1,1 @@
+cd . && python3 benches/logic.py

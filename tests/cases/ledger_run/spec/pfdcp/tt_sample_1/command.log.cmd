@@ -1,0 +1,1 @@
+cd . && python3 tools/cpu_time.py benches/x.py

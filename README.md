@@ -594,6 +594,12 @@ sign-off run, `python3 tools/readme_tables.py build/signoff/mdll README.md` rewr
 above. The block testbenches (`benches/*.sp`) are plain ngspice decks, run after `make netlist`
 as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/notes/`.
 
+Every bench runs through `tools/cpu_time.py`, which adds two lines to the end of its log: the CPU
+of the bench and of every process it waited for (`cpu_s_run`) and its wall time (`wall_s_run`).
+`python3 tools/ledger.py build/signoff/mdll` adds these up by bench and corner, with the faults'
+reruns as rows of their own, and sets them against each bench's planned CPU and the run's bounds
+(75 minutes of wall time, 400 minutes of CPU). `.ci/run` prints that table after the sign-off.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -604,7 +610,7 @@ as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/n
 | `model/` | the real-number model, its small benches and its tt parameters |
 | `tb/` | the logic bench and the reset test |
 | `benches/` | the signoff benches and the block testbenches |
-| `tools/` | measurement code used by the benches, the plot and README table generators |
+| `tools/` | measurement code used by the benches, the bench timer, the plot and README table generators, the run-time ledger |
 | `tests/` | tests of the measurement code, benches and plots; their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, design-failure notes, plots |
