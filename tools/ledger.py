@@ -6,21 +6,22 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-# planned CPU minutes of a whole sign-off, by bench
+# The ledger: CPU minutes that each part of a whole sign-off may take, so that the run, the drawn
+# ring's configuration and the noise bench included, stays within 400 minutes of CPU
 PLANNED_CPU_MIN = {
     "ring": 6,
-    "seldiv": 9,
-    "pfdcp": 100,
-    "dcc": 45,
-    "clkmux": 8,
-    "model": 70,
-    "loop": 160,
+    "seldiv": 12,
+    "pfdcp": 60,
+    "dcc": 40,
+    "clkmux": 10,
+    "model": 50,
+    "loop": 120,
     "logic": 1,
     "flow": 5,
-    "faults": 45,
+    "faults": 35,
     "ring_drawn": 25,
     "noise": 30,
-    "setup and build": 5,
+    "setup and build": 6,
 }
 FAULTS = "faults"
 
