@@ -866,20 +866,27 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
         alpha.result()
 
     extra = 0
+    accepted = True
     while True:
         pair = trim_pair(steps, {code: wave["settled"] for code, wave in waves.items()})
         if pair is not None:
+            accepted = len(pair) == 2 or steps[pair[0]][0] == 0
             break
         fit[:] = settled_line(waves, shifts)
         following = next_codes(waves, steps, {code: fit[0] + fit[1] * shifts[code] for code in shifts})
         if extra == TRIM_EXTRA or not following:
+            accepted = False
             up = [code for code, (step, _) in steps.items() if step > 0]
             down = [code for code, (step, _) in steps.items() if step < 0]
-            nearest = max(up) if not down else min(down)
+            if up and down and max(up) < min(down):
+                # the turn lies between codes run, and the logic rests somewhere between them
+                pair = (max(up), min(down))
+                judged = f"at the worse of codes {pair[0]:+d} and {pair[1]:+d}, between which the turn lies"
+            else:
+                pair = (max(up) if not down else min(down),)
+                judged = f"at code {pair[0]:+d}, the last one toward the turn, from which the logic would step on"
             ctx.note("trim", f"no two neighbouring codes run with settled decks gave SIGN majorities of opposite "
-                             f"sense within the {len(steps)} codes run; the rows are judged at code {nearest}, "
-                             "the last one toward the turn, from which the logic would step on")
-            pair = (nearest,)
+                             f"sense within the {len(steps)} codes run; the rows are judged {judged}")
             break
         with ThreadPoolExecutor(max_workers=len(following)) as decks:
             list(decks.map(deck, following))
@@ -889,7 +896,6 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
         span = max(steps) - min(steps)
         ctx.figure("trim", "trim_lsb_measured_ps",
                    (waves[max(steps)]["detector_mean"] - waves[min(steps)]["detector_mean"]) / span * 1e12, 2)
-    accepted = len(pair) == 2 or (len(pair) == 1 and steps[pair[0]][0] == 0 and waves[pair[0]]["settled"])
     ctx.figure("trim", "trim_turn_found", int(accepted), 0)
     for code in sorted(steps):
         step, ones = steps[code]
@@ -901,7 +907,7 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
     ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: code 0 first, then "
                      "two codes about the turn predicted from its settled detector error, the DAC's shift "
                      "at each code and SIGN's samples, side by side, each started where it is predicted to settle")
-    return waves, pair
+    return waves, pair, accepted
 
 
 def settled_line(waves, shifts):
@@ -1050,10 +1056,11 @@ def prefixed(lines, prefix):
     return [line if line.startswith("note:") else prefix + line for line in lines]
 
 
-def trimmed_figures(ctx, waves, pair):
-    """The lock run's figures at the trimmed code. Where the logic steps between two codes the
-    rows take the worse of the two: the deck with the larger lock error gives the run's figures,
-    and the spur is the larger of the two decks'. Returns the code whose deck the run reports."""
+def trimmed_figures(ctx, waves, pair, accepted):
+    """The lock run's figures at the trimmed code. Where the logic steps between two codes, or the
+    turn lies between two codes run that are not neighbours (not accepted), the rows take the worse
+    of the two: the deck with the larger lock error gives the run's figures, and the spur is the
+    larger of the two decks'. Returns the code whose deck the run reports."""
     decks = {code: ctx.results.pop(f"lock@{code}") for code in waves}
 
     def lock_error(code):
@@ -1070,7 +1077,8 @@ def trimmed_figures(ctx, waves, pair):
             lines = [f"spur_dbc = {spurs[other]:.2f}" if line.startswith("spur_dbc = ") else line for line in lines]
             lines.append(f"note: spur_dbc is code {other:+d}'s, the larger of the two codes' "
                          f"({spurs[chosen]:.2f} dBc at code {chosen:+d})")
-        lines.append(f"note: the logic steps between codes {pair[0]:+d} and {pair[1]:+d}; the run's figures are "
+        rest = "steps between codes" if accepted else "rests somewhere between codes"
+        lines.append(f"note: the logic {rest} {pair[0]:+d} and {pair[1]:+d}; the run's figures are "
                      f"code {chosen:+d}'s, whose lock error is the larger, and run pair gives code {other:+d}'s")
     ctx.results.setdefault("lock", []).extend(lines)
     if 0 in decks:
@@ -1211,9 +1219,9 @@ def main():
     analog_mw = None
     try:
         if trimmed is not None:
-            waves, pair = trimmed
+            waves, pair, accepted = trimmed
             powers = {code: lock_figures(ctx, wave, slows_with_vctrl, f"lock@{code}") for code, wave in waves.items()}
-            chosen = trimmed_figures(ctx, waves, pair)
+            chosen = trimmed_figures(ctx, waves, pair, accepted)
             outcome["lock"] = waves[chosen]
             analog_mw = powers[chosen]
         write_lock_csv(workdir / "lock.csv", [(name, outcome[name]) for name in ("start_n18", "lock")

@@ -62,8 +62,8 @@ def searched(monkeypatch, e0, threshold, over=1.05, drift=0.0):
     predicted = {code: over * LSB * (code - (1 if code < 0 else 0)) for code in range(-32, 32)}
     monkeypatch.setattr(loop, "trim_shifts", lambda *args: predicted)
     monkeypatch.setattr(loop, "predicted_alpha", lambda *args: None)
-    waves, pair = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88, 0.795)
-    return pair, sorted(ran), notes, signs
+    waves, pair, accepted = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88, 0.795)
+    return pair, sorted(ran), notes, signs, accepted
 
 
 # Untrimmed errors of -16 to +16 ps against SIGN's thresholds of -4 to +3 ps, on two kinds of core:
@@ -86,8 +86,8 @@ CASES = [pytest.param(e0 * 1e-12, threshold * 1e-12, over,
 
 @pytest.mark.parametrize("e0,threshold,over", CASES)
 def test_search_rests_where_the_logic_rests(monkeypatch, e0, threshold, over):
-    pair, ran, notes, signs = searched(monkeypatch, e0, threshold, over=over)
-    assert pair == logic_rest(signs)
+    pair, ran, notes, signs, accepted = searched(monkeypatch, e0, threshold, over=over)
+    assert pair == logic_rest(signs) and accepted
     assert set(loop.FIRST_CODES) <= set(ran) and len(ran) <= len(loop.FIRST_CODES) + 3 * loop.TRIM_EXTRA
     assert not any("opposite sense" in note for note in notes)
 
@@ -97,7 +97,7 @@ def test_search_follows_a_step_smaller_than_the_dac_predicts(monkeypatch):
     # threshold lies a little past the detector's zero: a second round fitted on the first reaches
     # the turn
     monkeypatch.setattr(loop, "TRIM_EXTRA", 2)
-    pair, ran, notes, signs = searched(monkeypatch, -16e-12, 1e-12, over=1.35)
+    pair, ran, notes, signs, accepted = searched(monkeypatch, -16e-12, 1e-12, over=1.35)
     assert pair == logic_rest(signs)
     assert not any("opposite sense" in note for note in notes)
 
@@ -113,20 +113,20 @@ SHORT = pytest.mark.xfail(reason="a step 1.25 times the prediction: past two rou
     for over in (0.8, 1.35) for e0 in (-9e-12, 9e-12) for threshold in (0.0, 2e-12)])
 def test_search_rests_where_the_logic_rests_with_the_dac_off(monkeypatch, over, e0, threshold):
     monkeypatch.setattr(loop, "TRIM_EXTRA", 2)
-    pair, ran, notes, signs = searched(monkeypatch, e0, threshold, over=over)
+    pair, ran, notes, signs, accepted = searched(monkeypatch, e0, threshold, over=over)
     assert pair == logic_rest(signs)
 
 
 def test_search_takes_no_turn_from_decks_still_moving(monkeypatch):
     # a core the round reaches when settled, whose decks still drift 0.4 ps a window
-    pair, ran, notes, signs = searched(monkeypatch, 0.0, 0.0, drift=0.4e-12)
-    assert len(pair) == 1
+    pair, ran, notes, signs, accepted = searched(monkeypatch, 0.0, 0.0, drift=0.4e-12)
+    assert not accepted
     assert any("opposite sense" in note for note in notes)
 
 
 def test_search_says_so_when_the_turn_lies_past_its_decks(monkeypatch):
     # SIGN turns 20 LSB away from where the prediction from the detector's zero puts it
-    pair, ran, notes, signs = searched(monkeypatch, 0.0, 40e-12)
+    pair, ran, notes, signs, accepted = searched(monkeypatch, 0.0, 40e-12)
     assert logic_rest(signs)[0] > max(ran)
     assert pair == (max(ran),)
     assert any("opposite sense" in note for note in notes)
