@@ -799,6 +799,14 @@ def lock_voltage(points, frequency, low, high):
     return 0.5 * (low + high)
 
 
+def lock_points(chosen, bands=None):
+    """(band, VCTRL) of the runs about each lock voltage of chosen ({N: (band, vlock)}), in `bands`
+    only where given. A point within 5 mV of a grid point is left to the grid."""
+    points = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
+                     if vlock is not None and (bands is None or band in bands) for step in LOCK_STEPS})
+    return [(band, vctrl) for band, vctrl in points if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+
+
 def kappa(points, vctrl, step=0.005):
     return (tuning(points, vctrl - step) - tuning(points, vctrl + step)) / (2 * step) / tuning(points, vctrl)
 
@@ -856,6 +864,8 @@ def ring_parts(runs, parts):
 
 
 def submit_ring_runs(pool, env, library, ring, runs, name, workdir, parts, load=False):
+    if not runs:
+        return []
     groups = ring_parts(runs, parts)
     return [(group, pool.submit(ring_runs, env, library, ring, [runs[index] for index in group], deck, workdir, load))
             for group, deck in zip(groups, part_names(name, len(groups)))]
@@ -938,12 +948,16 @@ def model_range(tables, curves, vmid):
     return vmin, vmid, vmax
 
 
-def characterise(env, workdir, processes=1, drift_only=False, full_bands=()):
+def characterise(env, workdir, processes=1, drift_only=False, full_bands=(), step_band=None):
     """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once.
 
     With drift_only, only what the drift bench reads is measured (characterise_drift), with the
-    whole tuning curves of full_bands beside the searched ones.
+    whole tuning curves of full_bands beside the searched ones. With step_band, only what a step
+    response held in that band reads: the drift bench's runs, that band's whole curve, and the
+    points about the lock voltages in that band alone.
     """
+    if step_band is not None:
+        return characterise_drift(env, workdir, processes, (step_band,), lock_bands=(step_band,))
     if drift_only:
         return characterise_drift(env, workdir, processes, full_bands)
     workdir = pathlib.Path(workdir)
@@ -994,11 +1008,7 @@ def characterise(env, workdir, processes=1, drift_only=False, full_bands=()):
     reference_band = chosen[reference_n][0]
 
     # points about each lock voltage, then supply and temperature in the reference band
-    extra = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
-                    if vlock is not None for step in LOCK_STEPS})
-    extra = [(band, vctrl) for band, vctrl in extra
-             if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
-    extra_runs = [(band, vctrl, None, None) for band, vctrl in extra]
+    extra_runs = [(band, vctrl, None, None) for band, vctrl in lock_points(chosen)]
     corner_runs = [(reference_band, VMID, supply, None) for supply in SUPPLIES]
     corner_runs += [(reference_band, VMID, None, t) for t in TEMPERATURES]
     lock_band, lock_v = chosen[reference_n]
@@ -1092,14 +1102,15 @@ def mid_segment(vmid):
     return RING_GRID[-2], RING_GRID[-1]
 
 
-def characterise_drift(env, workdir, processes=1, full_bands=()):
+def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None):
     """Model parameters for the drift bench and the loop's step response, with the drift of a whole
     characterisation.
 
     The drift bench holds each N in its searched band, so only those bands (and full_bands, where
     a step response runs) get their whole tuning curve, the points about each lock and VCTRL's
-    load. Every other band runs at the two grid
-    points about mid-compliance, which is all that the band search reads. The supply and
+    load. Every other band runs at the two grid points about mid-compliance, which is all that the
+    band search reads. With lock_bands, only those bands get the points about their locks, and the
+    others keep their grid, whose turns still end the model's VCTRL range. The supply and
     temperature runs are left out, since the drift bench runs at the run's own supply and
     temperature, where the model's ring takes no scale. LDET's decks are left out too, since the
     drift and step benches drive ACQ and read no LDET, and the model then gives an unknown LDET. The
@@ -1177,14 +1188,14 @@ def characterise_drift(env, workdir, processes=1, full_bands=()):
     print(f"note: drift only: bands {partial} are not searched, so they run at "
           f"{' and '.join(f'{vctrl:g}' for vctrl in mid_segment(vmid))} V only, and a turn of their curves "
           "above that does not end the model's VCTRL range")
+    if lock_bands is not None:
+        print(f"note: only bands {sorted(set(lock_bands))} run the points about their lock voltages, so the "
+              "lock voltages in the other bands come from their grid alone")
     reference_n = 16
     reference_band = chosen[reference_n][0]
 
     # points about each lock voltage, beside the detector
-    extra = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
-                    if vlock is not None for step in LOCK_STEPS})
-    extra_runs = [(band, vctrl, None, None) for band, vctrl in extra
-                  if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+    extra_runs = [(band, vctrl, None, None) for band, vctrl in lock_points(chosen, lock_bands)]
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")

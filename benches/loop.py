@@ -1106,15 +1106,15 @@ def model_params(ctx, band):
 
     The step response reads the pump, the detector and the ring in the start run's band, so the
     characterisation is the drift bench's (the searched bands in full, every other band about
-    mid-compliance) with that band's whole curve. Its decks run up to four at a time, each extra
-    one only while a core is free (blocks.ngspice), so it speeds up the bench's tail without
-    crowding the runs beside it. A characterisation that fails leaves model_match unmeasured (a
-    note, so the row fails), and the transistor runs' figures stand.
+    mid-compliance) with that band's whole curve. Only that band runs the points about its lock
+    voltages, because the step response holds the ring in it. Its decks run up to four at a time,
+    each extra one only while a core is free (blocks.ngspice), so it speeds up the bench's tail
+    without crowding the runs beside it. A characterisation that fails leaves model_match
+    unmeasured (a note, so the row fails), and the transistor runs' figures stand.
     """
     with SLOTS:
         try:
-            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4, drift_only=True,
-                                       full_bands=(band,))
+            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4, step_band=band)
         except (blocks.CharacterisationError, model.ModelError, ValueError) as problem:
             return problem
 

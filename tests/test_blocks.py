@@ -361,6 +361,31 @@ def test_model_range_cut_where_a_curve_turns_up():
         blocks.model_range(tables, curves, 0.9)
 
 
+def test_lock_points_about_each_lock_and_off_the_grid():
+    chosen = {12: (3, 0.97), 13: (3, 0.8), 16: (5, 0.94), 17: (6, None)}
+    points = blocks.lock_points(chosen)
+    assert points == sorted(points)
+    assert [vctrl for band, vctrl in points if band == 3] == pytest.approx([0.68, 0.72, 0.76, 0.84, 0.85, 0.89,
+                                                                             0.93, 1.01])
+    # 0.94 - 0.04 lies on the grid point 0.9, so the grid gives it
+    assert [vctrl for band, vctrl in points if band == 5] == pytest.approx([0.82, 0.86, 0.98])
+    assert all(band != 6 for band, _ in points)
+
+
+def test_lock_points_in_the_bands_asked_for():
+    chosen = {12: (3, 0.97), 16: (5, 0.94), 18: (5, 0.8)}
+    assert {band for band, _ in blocks.lock_points(chosen, (5,))} == {5}
+    assert blocks.lock_points(chosen, (5,)) == [point for point in blocks.lock_points(chosen) if point[0] == 5]
+    assert blocks.lock_points(chosen, (9,)) == []
+
+
+def test_step_band_takes_its_band_in_full_and_its_locks_alone(monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "characterise_drift", lambda *args, **kwargs: calls.append((args, kwargs)))
+    blocks.characterise({}, "work", processes=4, step_band=5)
+    assert calls == [(({}, "work", 4, (5,)), {"lock_bands": (5,)})]
+
+
 # LDET's threshold
 def ldet_flags(errors, lead=63 * PS, lag=57 * PS):
     return [error > lead or error < -lag for error in errors]
