@@ -25,6 +25,9 @@ LOAD_RAMP_V = 0.02
 CORE_RUN = (7, 0.9, None, None)
 # points about each lock voltage, and on the fast side down to where the preset starts the ring
 LOCK_STEPS = (-0.12, -0.08, -0.04, 0.04)
+# A run for the drift bench alone measures the curve and VCTRL's load in full only this far about
+# each lock, the two nearer steps and the 5 mV within which a step gives way to a grid point.
+LOCK_WINDOW_V = 0.045
 # wide enough that UP and DN part at both ends, so the compliance is found inside the sweep
 PUMP_GRID = (0.05, 1.85, 0.05)
 LEAK_GRID = (0.35, 1.45, 0.55)
@@ -799,12 +802,18 @@ def lock_voltage(points, frequency, low, high):
     return 0.5 * (low + high)
 
 
-def lock_points(chosen, bands=None):
+def lock_points(chosen, bands=None, window=None):
     """(band, VCTRL) of the runs about each lock voltage of chosen ({N: (band, vlock)}), in `bands`
-    only where given. A point within 5 mV of a grid point is left to the grid."""
+    only where given, and with window only those within window of a lock in their band. A point
+    within 5 mV of a grid point is left to the grid."""
     points = sorted({(band, round(vlock + step, 4)) for band, vlock in chosen.values()
                      if vlock is not None and (bands is None or band in bands) for step in LOCK_STEPS})
-    return [(band, vctrl) for band, vctrl in points if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+    points = [(band, vctrl) for band, vctrl in points if all(abs(vctrl - grid) > 0.005 for grid in RING_GRID)]
+    if window is None:
+        return points
+    return [(band, vctrl) for band, vctrl in points
+            if any(code == band and vlock is not None and abs(vctrl - vlock) <= window + 1e-9
+                   for code, vlock in chosen.values())]
 
 
 def kappa(points, vctrl, step=0.005):
@@ -948,18 +957,20 @@ def model_range(tables, curves, vmid):
     return vmin, vmid, vmax
 
 
-def characterise(env, workdir, processes=1, drift_only=False, full_bands=(), step_band=None):
+def characterise(env, workdir, processes=1, drift_only=False, full_bands=(), step_band=None,
+                 drift_bench_only=False):
     """Model parameters at the corner of env, from block runs in workdir, on up to `processes` ngspice at once.
 
-    With drift_only, only what the drift bench reads is measured (characterise_drift), with the
-    whole tuning curves of full_bands beside the searched ones. With step_band, only what a step
-    response held in that band reads: the drift bench's runs, that band's whole curve, and the
-    points about the lock voltages in that band alone.
+    With drift_only, only what the drift and step benches read is measured (characterise_drift),
+    with the whole tuning curves of full_bands beside the searched ones. With drift_bench_only it
+    is cut further to what the drift bench alone reads. With step_band, only what a step response
+    held in that band reads: the drift bench's runs, that band's whole curve, and the points about
+    the lock voltages in that band alone.
     """
     if step_band is not None:
         return characterise_drift(env, workdir, processes, (step_band,), lock_bands=(step_band,))
-    if drift_only:
-        return characterise_drift(env, workdir, processes, full_bands)
+    if drift_only or drift_bench_only:
+        return characterise_drift(env, workdir, processes, full_bands, drift_bench_only=drift_bench_only)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     library = env["SIGNOFF_NETLIST"]
@@ -1102,7 +1113,21 @@ def mid_segment(vmid):
     return RING_GRID[-2], RING_GRID[-1]
 
 
-def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None):
+def load_grid(locks, window):
+    """Grid points whose load the model reads while VCTRL stays within window of one of locks.
+
+    The model puts each load at its grid point plus half the ramp and holds it flat past the ends.
+    """
+    grid = [vctrl + LOAD_RAMP_V / 2 for vctrl in RING_GRID]
+    needed = set()
+    for vlock in locks:
+        first = max([index for index, vctrl in enumerate(grid) if vctrl <= vlock - window], default=0)
+        last = min([index for index, vctrl in enumerate(grid) if vctrl >= vlock + window], default=len(grid) - 1)
+        needed.update(RING_GRID[first:last + 1])
+    return needed
+
+
+def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None, drift_bench_only=False):
     """Model parameters for the drift bench and the loop's step response, with the drift of a whole
     characterisation.
 
@@ -1115,6 +1140,11 @@ def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None
     temperature, where the model's ring takes no scale. LDET's decks are left out too, since the
     drift and step benches drive ACQ and read no LDET, and the model then gives an unknown LDET. The
     pump, presets, core ring and the detector's charge run as in a whole characterisation.
+
+    With drift_bench_only, for the drift bench alone, VCTRL's load in a searched band is measured
+    only at the grid points within LOCK_WINDOW_V of its locks, and the points about each lock only
+    within LOCK_WINDOW_V of a lock. The bench starts 10 mV from the lock and stays within a few mV
+    of it at any drift well under the limit, so it reads neither.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1143,38 +1173,62 @@ def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None
     presets, c_loop, preset_tau = preset_future.result()
     measured = dict(zip(mid_runs, ring_results(mid_parts, len(mid_runs))))
 
-    def run_more(runs, name):
-        if runs:
+    # A run without the ramp gives no load, kept as None.
+    def run_more(*sets):
+        sets = [(runs, name, load) for runs, name, load in sets if runs]
+        if sets:
             with ThreadPoolExecutor(processes) as pool:
-                parts = submit_ring_runs(pool, env, library, ring, runs, name, workdir, ring_parts_count, load=True)
-                measured.update(zip(runs, ring_results(parts, len(runs))))
+                parts = [submit_ring_runs(pool, env, library, ring, runs, name, workdir, ring_parts_count, load=load)
+                         for runs, name, load in sets]
+                results([future for part in parts for _, future in part])
+            for (runs, _, load), part in zip(sets, parts):
+                values = ring_results(part, len(runs))
+                measured.update(zip(runs, values if load else [(frequency, None) for frequency in values]))
 
     # a compliance off its usual middle needs another segment in every band
     vmid = presets[0]
-    run_more([(band, vctrl, None, None) for vctrl in mid_segment(vmid) for band in range(16)
-              if (band, vctrl, None, None) not in measured], "ring_mid_more")
+    run_more(([(band, vctrl, None, None) for vctrl in mid_segment(vmid) for band in range(16)
+               if (band, vctrl, None, None) not in measured], "ring_mid_more", True))
 
     # the searched bands' whole curves
     core_scale = core_future.result()[0] / measured[CORE_RUN][0]
     mid_curves = {band: sorted((vctrl, values[0] * core_scale) for (code, vctrl, _, _), values in measured.items()
                                if code == band) for band in range(16)}
-    searched = {min(range(16), key=lambda code: abs(tuning(mid_curves[code], vmid) - (12 + nsel) * FREF))
-                for nsel in NSELS} | set(full_bands)
-    run_more([(band, vctrl, None, None) for band in sorted(searched) for vctrl in RING_GRID
-              if (band, vctrl, None, None) not in measured], "ring_searched")
+    nearest = {12 + nsel: min(range(16), key=lambda code: abs(tuning(mid_curves[code], vmid) - (12 + nsel) * FREF))
+               for nsel in NSELS}
+    searched = set(nearest.values()) | set(full_bands)
+    searched_runs = [(band, vctrl, None, None) for band in sorted(searched) for vctrl in RING_GRID
+                     if (band, vctrl, None, None) not in measured]
+    if drift_bench_only:
+        # VCTRL's load where each lock lies on the mid segment; a band locking elsewhere gets it in full.
+        # The points about a lock move it by a few mV from the segment's, so 10 mV is added to
+        # spare a second ring run.
+        loaded = {(band, vctrl) for band in full_bands for vctrl in RING_GRID}
+        for n, band in nearest.items():
+            span = [vctrl for vctrl, _ in mid_curves[band]]
+            vlock = lock_voltage(mid_curves[band], n * FREF, span[0], span[-1])
+            grid = RING_GRID if vlock is None else load_grid([vlock], LOCK_WINDOW_V + 0.01)
+            loaded |= {(band, vctrl) for vctrl in grid}
+        run_more(([run for run in searched_runs if run[:2] in loaded], "ring_searched", True),
+                 ([run for run in searched_runs if run[:2] not in loaded], "ring_searched_bare", False))
+    else:
+        run_more((searched_runs, "ring_searched", True))
 
-    curves = {band: [] for band in range(16)}
-    loads = {}
-    for band in range(16):
-        points = sorted((vctrl, values) for (code, vctrl, _, _), values in measured.items() if code == band)
-        for vctrl, (frequency, load) in points:
-            curves[band].append((vctrl, frequency * core_scale))
+    # The drift bench never runs a band it does not search, so such a band's load is held flat past
+    # its two points. For the drift bench alone a searched band's is held flat past the points
+    # about its locks as well. The model reads a value at every grid point.
+    def band_loads(band):
+        points = sorted((vctrl, values[1]) for (code, vctrl, _, _), values in measured.items()
+                        if code == band and values[1] is not None)
+        for vctrl, load in points:
             if not load > 0:
                 fail(f"ring_mid: VCTRL's load at band {band}, {vctrl} V is {load * 1e12:.3f} pF, not positive")
-        # The drift bench never runs a band it does not search, so such a band's load is held
-        # flat past its two points; the model reads a value at every grid point.
-        loads[band] = [float(measure.np.interp(vctrl, [v for v, _ in points], [values[1] for _, values in points]))
-                       for vctrl in RING_GRID]
+        return [float(measure.np.interp(vctrl, [v for v, _ in points], [load for _, load in points]))
+                for vctrl in RING_GRID]
+
+    curves = {band: sorted((vctrl, values[0] * core_scale) for (code, vctrl, _, _), values in measured.items()
+                           if code == band) for band in range(16)}
+    loads = {band: band_loads(band) for band in range(16)}
     vmin, vmid, vmax = model_range(tables, curves, presets[0])
 
     chosen = {}
@@ -1195,7 +1249,12 @@ def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None
     reference_band = chosen[reference_n][0]
 
     # points about each lock voltage, beside the detector
-    extra_runs = [(band, vctrl, None, None) for band, vctrl in lock_points(chosen, lock_bands)]
+    extra = lock_points(chosen, lock_bands, LOCK_WINDOW_V if drift_bench_only else None)
+    if drift_bench_only:
+        left_out = len(lock_points(chosen)) - len(extra)
+        print(f"note: drift bench only: {left_out} of the points {-LOCK_STEPS[1]:g} and {-LOCK_STEPS[0]:g} V "
+              f"below each lock are not run, being over {LOCK_WINDOW_V:g} V from every lock in their band")
+    extra_runs = [(band, vctrl, None, None) for band, vctrl in extra]
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
@@ -1208,11 +1267,36 @@ def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None
     extra_f = ring_results(lock_parts, len(extra_runs))
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
         curves[band] = sorted(curves[band] + [(vctrl, frequency * core_scale)])
+    first = chosen
     chosen = {n: (band, lock_voltage(curves[band], n * FREF, vmin, vmax)) for n, (band, _) in chosen.items()}
     if chosen[reference_n][1] is None:
         fail(f"N = {reference_n} does not lock in band {reference_band} within the compliance")
     detector = charge_future.result()
     lead, lag, zero, dead_zone = detector_fit(PFD_ERRORS, detector["charges"])
+
+    if drift_bench_only:
+        # a lock the mid segment did not foretell gets its load now
+        wanted = set()
+        for band in {band for band, _ in chosen.values()}:
+            locks = [vlock for pick in (first, chosen) for code, vlock in pick.values()
+                     if code == band and vlock is not None]
+            wanted |= {(band, vctrl, None, None) for vctrl in load_grid(locks, LOCK_WINDOW_V)}
+        missing = sorted(run for run in wanted if measured[run][1] is None)
+        if missing:
+            frequencies = {run: measured[run][0] for run in missing}
+            run_more((missing, "ring_searched_load", True))
+            # the curves keep the frequencies they were cut with
+            measured.update({run: (frequencies[run], measured[run][1]) for run in missing})
+            loads.update({band: band_loads(band) for band in {run[0] for run in missing}})
+        flat = {band: [vctrl for vctrl in RING_GRID if measured[(band, vctrl, None, None)][1] is None]
+                for band in sorted(searched)}
+        flat = {band: points for band, points in flat.items() if points}
+        if flat:
+            def listed(words):
+                return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+            print("note: drift bench only: VCTRL's load is taken flat from the nearest grid point measured at "
+                  + listed([f"band {band} {listed([f'{vctrl:g}' for vctrl in points])} V" for band, points in flat.items()])
+                  + f", each over {LOCK_WINDOW_V:g} V from every lock in its band, where the drift bench never reads it")
 
     # the run's own supply and temperature at both ends, so the model's ring takes no scale
     scales = {"ring_supply_lo": vdd, "ring_supply_hi": vdd, "ring_scale_supply_lo": 1.0, "ring_scale_supply_hi": 1.0,

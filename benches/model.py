@@ -239,8 +239,9 @@ def write_alpha_csv(rows, path):
                              f"{row['kappa_per_v']:.4f}", f"{row['alpha']:.4f}", f"{row['bw_mhz']:.3f}"])
 
 
-def worst_drift(params_path, params, workdir):
-    """Largest free-running change over 10 us after REF stops, over N, trim ends and the stopped level."""
+def drift_cases(params_path, params, workdir):
+    """Free-running change over 10 us after REF stops (drift_pct, N, TRIM, stopped level) for every
+    N, trim end and stopped level, and the assertions that failed."""
     vvp = compile_model(workdir, MODEL / "drift_bench.sv")
     cases, failures = [], []
     for nsel in NSELS:
@@ -261,7 +262,7 @@ def worst_drift(params_path, params, workdir):
                 failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
                 cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
                                "high" if stop_high else "low"))
-    return worst(cases), failures
+    return cases, failures
 
 
 def worst(cases):
@@ -325,13 +326,25 @@ def temperature_run(env):
     return match is not None and float(match.group(1)) == float(env["SIGNOFF_TEMP"])
 
 
-def print_drift(params_path, params, workdir):
-    (drift, n, trim, level), drift_failures = worst_drift(params_path, params, workdir)
+def print_drift(params_path, params, workdir, window=None):
+    """The largest drift. With window, the span (V) about each lock whose curve was measured in
+    full, a drift whose VCTRL moves over half of it is noted."""
+    cases, drift_failures = drift_cases(params_path, params, workdir)
+    drift, n, trim, level = worst(cases)
     print(f"freerun_drift_pct = {drift:.4f}")
     print(f"# largest drift: N = {n}, TRIM {trim}, REF stopped {level}, HOLD codes from the bench")
     print(f"drift_assertion_failures = {len(drift_failures)}")
     for line in drift_failures[:10]:
         print(f"# {line}")
+    if window is not None:
+        moves = {}
+        for case_drift, case_n, _, _ in cases:
+            moves[case_n] = max(moves.get(case_n, 0.0), case_drift / 100 / params[f"kappa_n{case_n}"])
+        far = {case_n: move for case_n, move in moves.items() if move > window / 2}
+        if far:
+            print(f"note: the drift moves VCTRL by up to {max(far.values()):.3f} V at N = {sorted(far)}, over half "
+                  f"the {window:g} V about the lock whose curve and load were measured in full, so it may differ "
+                  "from a whole characterisation's")
 
 
 def model_runs(run, cpu_blocks):
@@ -374,7 +387,7 @@ def main():
             workdir.mkdir(parents=True, exist_ok=True)
             alone = not args.write_params and drift_only(env)
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            params = blocks.characterise(env, workdir, processes=args.processes, drift_only=alone)
+            params = blocks.characterise(env, workdir, processes=args.processes, drift_bench_only=alone)
             cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         except blocks.CharacterisationError as problem:
             fail(f"characterisation: {problem}")
@@ -394,7 +407,7 @@ def main():
     if not args.params and alone:
         print(f"note: the run at {env['SIGNOFF_TEMP']} C (corner's own {corner_temperature(env['SIGNOFF_CORNER']):g} C) "
               "is judged on the free-running drift only, so it gives only that")
-        model_runs(lambda: print_drift(params_path, params, workdir), cpu_blocks)
+        model_runs(lambda: print_drift(params_path, params, workdir, blocks.LOCK_STEPS[-1]), cpu_blocks)
         return
 
     # characterisation figures

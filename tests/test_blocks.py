@@ -386,6 +386,47 @@ def test_step_band_takes_its_band_in_full_and_its_locks_alone(monkeypatch):
     assert calls == [(({}, "work", 4, (5,)), {"lock_bands": (5,)})]
 
 
+# drift bench only
+def curve_through(points):
+    return sorted((vctrl, 1e9 - 4e8 * vctrl + 1e8 * vctrl ** 2) for vctrl in points)
+
+
+def test_lock_points_about_each_lock_clear_of_the_grid():
+    chosen = {12: (3, 0.9341), 16: (6, 0.862), 18: (9, None)}
+    points = blocks.lock_points(chosen)
+    assert points == [(3, 0.8141), (3, 0.8541), (3, 0.8941), (3, 0.9741), (6, 0.742), (6, 0.782), (6, 0.822)]
+    # 0.862 + 0.04 lies within 5 mV of the grid's 0.9, which stands in for it
+    assert (6, 0.902) not in points
+
+
+def test_drift_bench_lock_points_keep_the_curve_about_each_lock():
+    chosen = {12: (3, 0.9341), 13: (3, 0.8312), 16: (6, 0.8688)}
+    every = blocks.lock_points(chosen)
+    kept = blocks.lock_points(chosen, window=blocks.LOCK_WINDOW_V)
+    assert sorted(set(every) - set(kept)) == [(3, 0.7112), (3, 0.7512), (6, 0.7488), (6, 0.7888)]
+    # N = 12's points 0.12 and 0.08 V below its lock lie about N = 13's, so they stay
+    assert (3, 0.8141) in kept and (3, 0.8541) in kept
+    for band, vlock in chosen.values():
+        whole = curve_through(list(blocks.RING_GRID) + [vctrl for code, vctrl in every if code == band])
+        cut = curve_through(list(blocks.RING_GRID) + [vctrl for code, vctrl in kept if code == band])
+        for vctrl in np.linspace(vlock - 0.04, vlock + 0.04, 41):
+            assert blocks.tuning(cut, vctrl) == blocks.tuning(whole, vctrl)
+
+
+@pytest.mark.parametrize("locks, grid", [([0.8], {0.65, 0.9}), ([0.87], {0.65, 0.9, 1.15}),
+                                         ([0.3], {0.35}), ([1.6], {1.45}), ([0.8, 1.2], {0.65, 0.9, 1.15, 1.45})])
+def test_load_grid_is_what_the_model_reads_about_the_locks(locks, grid):
+    assert blocks.load_grid(locks, blocks.LOCK_WINDOW_V) == grid
+    # the model's lookup about each lock is the same with every other point held flat
+    load_v = [vctrl + blocks.LOAD_RAMP_V / 2 for vctrl in blocks.RING_GRID]
+    every = [1e-12 * (1 + index) ** 2 for index in range(len(load_v))]
+    measured = [(v, load) for vctrl, v, load in zip(blocks.RING_GRID, load_v, every) if vctrl in grid]
+    flat = np.interp(load_v, [v for v, _ in measured], [load for _, load in measured])
+    for vlock in locks:
+        for vctrl in np.linspace(vlock - blocks.LOCK_WINDOW_V, vlock + blocks.LOCK_WINDOW_V, 19):
+            assert np.interp(vctrl, load_v, flat) == pytest.approx(np.interp(vctrl, load_v, every), rel=1e-12)
+
+
 # LDET's threshold
 def ldet_flags(errors, lead=63 * PS, lag=57 * PS):
     return [error > lead or error < -lag for error in errors]

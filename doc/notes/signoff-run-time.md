@@ -184,3 +184,58 @@ The model bench at tt with both cuts (`signoff sim`, schematic, with a loop benc
 branch beside it) gave the same rows as before (`loop_bw_mhz` 1.32, `lock_time_us` 24.43,
 `freerun_drift_pct` 0.4788 and 0.5336 at -40 and 125 C), with 875, 682 and 574 s of block CPU at
 27, -40 and 125 C against 937, 887 and 761 s in the 82fdd74 run.
+
+## What the drift bench reads
+
+A drift case locks N in its searched band from 10 mV fast of the lock point, first with ACQ and
+then with CP_EN and the windows running. It stops REF high or low, sets TRIM to 31 or -32, and
+asserts LOS two reference periods later with CP_EN and INJ_EN low (`model/drift_bench.sv`). The
+model fetches every parameter at time 0 and stops on a missing one, so the file must hold them all.
+The block runs bear on the drift as follows.
+
+| block run | what the drift bench reads from it |
+|---|---|
+| detector charge | the slopes, zero and dead zone, in every window while locked and in the window after REF stops low, where x3's lone edge pumps a quarter of a ring period and 100 ps of lag |
+| pump UP and DN | the searched bands and `pfd_band`, which scale each window's charge, and every band through the compliance, which decides the N that are run |
+| idle leakage and trim step | the searched bands, over the two periods from REF's stop to LOS |
+| HOLD leakage | band 0's, which stands for every band |
+| presets | code 0, the middle of the compliance that the band search reads, and `c_loop` from the same deck's ramp (PRESET_EN is never asserted, so the other codes and the time constant are not read) |
+| every band at 0.65 and 0.9 V | the frequency, for the band search, and the load in a searched band only |
+| searched bands in full | the frequency at every grid point (lock point, turn of the curve, `vctrl_max`), and the load only at the grid points on either side of the lock |
+| points about each lock | those near a lock in their band |
+| core ring | the scale on every curve |
+
+The lone edge after a low stop gives most of the drift. At ss and 125 C, N = 12 with TRIM 31
+drifts by 0.477% with REF stopped low against 0.105% with REF stopped high.
+
+The model bench's drift-only runs now measure for the drift bench alone (`drift_bench_only`). A
+searched band's grid point gets VCTRL's ramp only where the 45 mV about a lock reaches its load,
+and the points 80 and 120 mV below a lock are run only where they lie within 45 mV of another lock
+in the band (band 3 holds N = 12 and 13 at ss). The run names both in notes. The loop bench's
+characterisation and the whole runs get what they got before. The drift bench starts 10 mV from
+the lock and moves VCTRL by the drift over kappa, 6 mV at ss and 125 C. Where a case moves it by
+over 20 mV the bench says so in a note, because its figure may then differ from a whole
+characterisation's. The preset's time constant stays in the preset deck. It costs 2.6 s of the
+deck's 7 s, and no cheaper run gives a value for it.
+
+Hand runs (model bench, ss at 125 C, folder `ss_temp_125.0`, schematic, beside two loop benches):
+
+| run | freerun_drift_pct | cpu_s_blocks | searched and lock decks |
+|---|---|---|---|
+| before, four ngspice | 0.4770 | 424 | 130.3 s |
+| after, four ngspice, first version | 0.4770 | 413 | 103.8 s |
+| after, four ngspice, a quieter machine | 0.4770 | 335 | 86.8 s |
+| before, two ngspice, side by side with the next | 0.4770 | 360 | 106.2 s |
+| after, two ngspice | 0.4770 | 331 | 82.4 s |
+
+The pair run side by side is the fair comparison, 29 s of block CPU (8%) less, of which the decks
+that changed give 24 s and the detector and core ring decks' spread the rest. Every one of the 28
+cases gave the same drift to the five decimals the bench prints, and the case named is N = 12,
+TRIM 31, REF stopped low in each run. The lock points, kappa and the detector and pump figures came
+out the same to the last digit, and the curves are the same within 39 mV of every lock. Repeated
+runs wrote the same parameter files. The first version ran one grid point of band 4 again with
+the ramp, since its lock moved past the load's point once the points about it were in, so the
+lock foretold from the mid-compliance segment is now given 10 mV more. The rest of the block CPU
+is all read by the drift bench. Leaving the ramp off the bands that are not searched would need
+the searched bands' mid-compliance points run again, which costs more than it saves while six
+bands are searched.
