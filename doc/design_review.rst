@@ -588,3 +588,81 @@ closed.
      - Rows ``static_error`` and ``ref_spur``: every sample gives a figure, and that one SIGN's
        threshold at -92.98 ps, 129.58 ps and -18.66 dBc (schematic, clean-clone sign-off run of
        2d28ed8), both rows missed and listed.
+
+Review of the trimmed loop
+--------------------------
+
+The loop with its trim search was read from the clean-clone sign-off run of 467607d and hand runs
+of its trim decks. Five findings came out of it. R36 and R37 are worked here, and R35, R38 and R39
+name the runs that are to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R35
+     - Rows ``static_error`` and ``ref_spur`` are figures of a detector the product no longer
+       has. The detector-and-pump bench drives the detector through ``d2s`` copies and kit gates
+       on a driven x3 that sits low for 1.5 ring periods before the compared edge, while
+       ``seldiv`` takes REFW and FBW from the armed mux copies on a running ring.
+     - serious
+     - The armed copies become a cell of their own, placed by ``seldiv`` and by the bench, which
+       clocks a chain of stage copies continuously with ``seldiv``'s own window logic and finds
+       SIGN's threshold by bisection to 2 ps.
+     - Not built yet (``pfdcp_real_path`` in ``signoff/pending``). To be covered by rows
+       ``static_error`` and ``ref_spur`` on the armed copies, with the nominal threshold printed
+       beside the loop bench's ``detector_offset_ps``.
+   * - R36
+     - The trim search judged codes on decks that had not settled. The copies' VCTRLR started at
+       VCTRL's ``.ic`` while VCTRL runs 5 to 7 mV lower once released, and crept down through
+       about 100 ns, so the detector's error moved 0.4 to 0.9 ps a window over the judged
+       windows and SIGN's majority counted too many ones.
+     - serious
+     - Every lock deck starts VCTRLR and the corrector's slow nodes with VCTRL, code 0 where the
+       first-error decks put the running VCTRL and the pair from code 0's end (time means over
+       five reference periods). A majority counts only on a deck whose output error moves less
+       than 0.25 ps a window over the 16 judged windows, and a code is accepted only where it
+       and its neighbour, both settled, have majorities of opposite sense (note on the settled
+       trim decks).
+     - Loop bench ``judged_slope_ps``, ``sign_ones`` and ``trim_turn_found`` at every corner;
+       ``tests/test_loop_trim.py`` with cores whose step is 0.7 of the DAC's prediction and cores
+       still moving. Signoff sim, schematic: tt settled at code 0 (slope -0.04 ps a window)
+       and at codes -4 and -5, ff settled at codes -3 and -4, ss still moving (0.56 to 0.73 ps
+       a window) after a 37 to 40 ps step from the first window to the second. No settled pair
+       of opposite sense was found, so ``trim_reach`` stays in ``signoff/pending``.
+   * - R37
+     - The sign-off had no room for the parts still to come: 95.9 minutes and 639.0 minutes of
+       CPU without the drawn ring and the noise bench, with the loop's lock chain at ff setting
+       the wall time.
+     - serious
+     - A ledger of CPU and wall time by bench and corner, with a share for the drawn ring and
+       the noise bench (``tools/ledger.py`` and the note on the sign-off's run time). Each bench
+       run prints its own CPU and wall time. Cuts measured one at a time: the loop bench's model
+       characterised about the lock voltages of the start run's band alone, and the model
+       bench's drift-only runs cut to what the drift bench reads.
+     - ``.ci/run`` prints the ledger and the run's CPU beside it; the clean-clone run's figures
+       are in the note on the sign-off's run time. The run stays over 75 minutes and 400 minutes
+       of CPU and is listed as ``ci_run_time``.
+   * - R38
+     - Capacitance-only extraction reads 9 to 14% fast against RC on a sky130 gate, so a drawn
+       ring that meets 972 MHz at ss on it runs 853 to 892 MHz with its routes' resistance.
+     - serious
+     - Extract the first drawn stage both ways at ss, set the top band on the RC figure, and
+       check the ring and mux power at 800 MHz before the whole ring is drawn.
+     - Not built yet (``layout_ring`` in ``signoff/pending``). To be covered by
+       ``drawn_range_high`` and ``range_high`` on the extraction, with both ratios in a note.
+   * - R39
+     - ``seldiv``'s counter counts 16 where it should count 18 on the ring at its fastest at ss
+       and on a driven 1.8 GHz clock at tt and ss, and a slower extracted ring moves N = 18 into
+       bands where alpha nears its 0.10 floor.
+     - serious
+     - Mend the counter to count right at 1.1 times the fastest ring the search can leave, at
+       every corner, before the top band is raised, and refit the pump's legs on the extracted
+       ring's kappa.
+     - Row ``seldiv_count`` (seldiv bench, ``count_slip``), listed as not built yet in
+       ``signoff/pending``; alpha from the start run's decay on the extraction.

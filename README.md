@@ -529,7 +529,7 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | bench | what it runs | rows |
 |---|---|---|
 | `ring` | the ring and mux under their `d2s` loads, every band over the pump's compliance measured at the corner | `range_low`, `range_high`, `band_overlap` |
-| `seldiv` | `seldiv` and `pfd` driven by the ring and the reference path | printed margins and time-outs |
+| `seldiv` | `seldiv` and `pfd` driven by the ring and the reference path | `seldiv_count` (no `count_slip` printed yet), with the margins and time-outs printed |
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
 | `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
 | `clkmux` | the clock mux and buffer through bypass switches and reference loss | `runt_switch` |
@@ -550,8 +550,8 @@ without the fault. The same test holds the pump's band scaling, band 15 at 2.02 
 current, which the doubled base legs cut to 1.51.
 
 A whole sign-off on a clean clone took 92.0 minutes and 630.6 minutes of CPU on an 8-core machine
-(`.ci/run` at 88f6c98, empty HOME: 4666 s for the rows and 829 s for the four faults, which run one
-after the other; the logic flow 4.4 minutes of CPU). The run of 27f0055, with the loop bench's 15 ps
+(`.ci/run` at 88f6c98, empty HOME: 4666 s for the rows and 829 s for the four faults, which `signoff`
+starts after every row and runs side by side; the logic flow 4.4 minutes of CPU). The run of 27f0055, with the loop bench's 15 ps
 step but without KLU there, took 109.1 minutes and 782.0 minutes; the run of 3f49891, at a 25 ps
 step, 96.8 minutes and 684.6 minutes. Every transient deck runs with KLU, and the drift-only
 characterisations run no LDET decks. The run is over the specification's 30-minute aim and the

@@ -19,7 +19,8 @@ the last 16 samples: more than 8 ones (REF leading) steps down, fewer steps up, 
   12.0 nA for 0 to +1 at tt, first runs of this bench). The figure `trim_lsb_predicted_ps` is the
   step from 0 to +1, and `trim_lsb_measured_ps` the decks' own, from their detector errors.
 - **Where each deck starts.** The first-error decks that place the lock run's start run with HOLD
-  low, as the lock decks do. A deck at code c starts where it is predicted to settle: code 0's
+  low, as the lock decks do. Every deck also sets VCTRLR and the corrector's slow nodes (note on
+  the settled trim decks). A deck at code c starts where it is predicted to settle: code 0's
   settled detector error plus the code's shift, along the line of the three first errors, since in
   an MDLL a settled phase error is a settled frequency error over one reference period. Code 0
   itself starts where the first error is zero.
@@ -138,11 +139,8 @@ may lie at code -6.
 The first-error decks see only the first window, so they do not place the start past this
 transient. Its time and size fit the reference copies' node VCTRLR: it follows VCTRL through about
 100 ns, and it is still settling from the first window's fall while the reference path's delay
-moves with it. This is not yet shown; saving VCTRLR in the decks would show it.
+moves with it.
 
-Two mends are open:
-
-- A start that also sets VCTRLR where the first window leaves VCTRL.
-- Pair decks started from code 0's settled VCTRL.
-
-Both are listed under `trim_reach` in `signoff/pending`.
+Saving VCTRLR in the decks showed it (R36 of the design review). The decks now start with VCTRLR and the corrector's slow
+nodes set with VCTRL, the pair decks from code 0's end, and a code's majority counts only on a
+deck whose output error has stopped moving (note on the settled trim decks).
