@@ -733,17 +733,21 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True)
         t, _, ldet = detector_deck(env, library, ring, band, vctrl, errors, name, workdir, LDET_SPACING)
         return ldet_levels(t, ldet, errors, vdd, LDET_SPACING)
 
-    errors, found = [], []
-    for side, name in ((1, "lead"), (-1, "lag")):
-        coarse = [error for error in LDET_ERRORS if error * side > 0]
-        errors += coarse
-        found += levels(coarse, f"pfd_ldet_{name}")
+    # The two sides' decks are independent, so each pair runs side by side; the lists keep the
+    # order lead then lag either way.
+    def both(sets):
+        with ThreadPoolExecutor(2) as pool:
+            futures = [pool.submit(levels, errors, name) for errors, name in sets]
+        return [level for future in futures for level in future.result()]
+
+    coarse = [[error for error in LDET_ERRORS if error * side > 0] for side in (1, -1)]
+    errors = coarse[0] + coarse[1]
+    found = both(zip(coarse, ("pfd_ldet_lead", "pfd_ldet_lag")))
     brackets = [ldet_bracket(errors, found, side) for side in (1, -1)]
     fine = ldet_refine(brackets)
-    for side, name in ((1, "lead"), (-1, "lag")):
-        near = [error for error in fine if error * side > 0]
-        errors += near
-        found += levels(near, f"pfd_ldet_{name}_fine")
+    near = [[error for error in fine if error * side > 0] for side in (1, -1)]
+    errors += near[0] + near[1]
+    found += both(zip(near, ("pfd_ldet_lead_fine", "pfd_ldet_lag_fine")))
     lead, lag = ldet_threshold(errors, found)
     return {"charges": charges, "ldet_threshold_lead_s": lead, "ldet_threshold_lag_s": lag}
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block characterisation at the corner, then the real-number model in Icarus."""
 import argparse
+import concurrent.futures
 import csv
 import datetime
 import math
@@ -98,7 +99,17 @@ def run_model(vvp, params_path, plusargs, workdir):
     return text
 
 
-def step_response(params, start_error_s, nsel, periods, workdir, band=None):
+# The model's cases are independent runs of one compiled bench that write no files, so they run
+# this many at once; their texts come back in the order of the cases.
+MODEL_JOBS = 4
+
+
+def run_cases(vvp, params_path, cases, workdir):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        return list(pool.map(lambda plusargs: run_model(vvp, params_path, plusargs, workdir), cases))
+
+
+def step_response(params, start_error_s, nsel, periods, workdir, band=None, vvp=None):
     """Error at the mux in each window after the aligned one, from start_error_s, codes as in acquisition."""
     if not 0 <= nsel <= 6:
         raise ValueError(f"nsel = {nsel} is outside 0 to 6")
@@ -108,9 +119,17 @@ def step_response(params, start_error_s, nsel, periods, workdir, band=None):
     path = params_file(params, workdir)
     if band is None:
         band = int(read_params(path)[f"band_n{12 + nsel}"])
-    vvp = compile_model(workdir, MODEL / "step_bench.sv")
-    text = run_model(vvp, path, {"band": band, "nsel": nsel, "start_error_ps": f"{start_error_s * 1e12:.3f}",
-                                 "periods": periods}, workdir)
+    vvp = vvp or compile_model(workdir, MODEL / "step_bench.sv")
+    text = run_model(vvp, path, step_case(band, nsel, start_error_s, periods), workdir)
+    return step_errors(text, periods)
+
+
+def step_case(band, nsel, start_error_s, periods):
+    return {"band": band, "nsel": nsel, "start_error_ps": f"{start_error_s * 1e12:.3f}", "periods": periods}
+
+
+def step_errors(text, periods):
+    """Each window's error from the step bench's text, with its assertions checked."""
     errors = [float(value) * 1e-12 for value in re.findall(r"^window \d+ error_ps = (\S+)", text, re.MULTILINE)]
     failures = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
     if len(errors) != periods or not failures:
@@ -147,7 +166,7 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
     The step moves VCTRL by at most span_v, so it stays on the tuning curve's local slope, and it
     starts on the fast side unless that leaves the compliance, where it starts on the slow side.
     """
-    rows = []
+    found = []
     sys.path.insert(0, str(ROOT / "benches"))
     import blocks
     for nsel in NSELS:
@@ -168,20 +187,26 @@ def alpha_table(params_path, params, workdir, largest_step_s=100e-12, span_v=0.0
                       if blocks.lock_voltage(points, n / (1 / params["f_ref"] + error), low + margin, high - margin)]
             if not usable:
                 continue
-            errors = step_response(params_path, usable[0], nsel, periods, workdir, band=band)
-            # Where the curve is nearly flat the step is no larger than the dead zone and static
-            # offset, and the settling says nothing; there alpha is taken from its gains.
-            method = "step"
-            try:
-                alpha = fit_alpha(errors, floor_s=2e-12)
-            except ValueError:
-                alpha = 0.0
-            if not 0 < alpha < 1:
-                alpha = predicted_alpha(params, band, vlock, blocks.kappa(points, vlock))
-                method = "gains"
-            rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": usable[0] * 1e12, "method": method, "kappa_per_v": blocks.kappa(points, vlock),
-                         "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
-                         "searched": int(params[f"band_n{n}"]) == band})
+            found.append((n, nsel, band, points, vlock, usable[0]))
+    vvp = compile_model(workdir, MODEL / "step_bench.sv")
+    texts = run_cases(vvp, params_file(params_path, workdir),
+                      [step_case(band, nsel, step, periods) for _, nsel, band, _, _, step in found], workdir)
+    rows = []
+    for (n, nsel, band, points, vlock, step), text in zip(found, texts):
+        errors = step_errors(text, periods)
+        # Where the curve is nearly flat the step is no larger than the dead zone and static
+        # offset, and the settling says nothing; there alpha is taken from its gains.
+        method = "step"
+        try:
+            alpha = fit_alpha(errors, floor_s=2e-12)
+        except ValueError:
+            alpha = 0.0
+        if not 0 < alpha < 1:
+            alpha = predicted_alpha(params, band, vlock, blocks.kappa(points, vlock))
+            method = "gains"
+        rows.append({"n": n, "band": band, "vlock_v": vlock, "step_ps": step * 1e12, "method": method, "kappa_per_v": blocks.kappa(points, vlock),
+                     "alpha": alpha, "bw_mhz": loop_bandwidth_hz(alpha, params["f_ref"]) / 1e6,
+                     "searched": int(params[f"band_n{n}"]) == band})
     if not rows:
         raise ModelError("no N locks in any band within the pump's compliance")
     return rows
@@ -243,25 +268,26 @@ def drift_cases(params_path, params, workdir):
     """Free-running change over 10 us after REF stops (drift_pct, N, TRIM, stopped level) for every
     N, trim end and stopped level, and the assertions that failed."""
     vvp = compile_model(workdir, MODEL / "drift_bench.sv")
-    cases, failures = [], []
+    runs = []
     for nsel in NSELS:
         n = 12 + nsel
         # the bench starts 10 mV fast of the lock point, inside the compliance
         vlock = params.get(f"vlock_n{n}")
         if vlock is None or not params["vctrl_min"] + 0.01 <= vlock <= params["vctrl_max"]:
             continue
-        for trim in (31, 32):
-            for stop_high in (1, 0):
-                text = run_model(vvp, params_path, {"band": int(params[f"band_n{n}"]), "nsel": nsel,
-                                                    "trim": trim, "stop_high": stop_high}, workdir)
-                drift = re.search(r"^drift_pct = (\S+)", text, re.MULTILINE)
-                count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
-                if not drift or not count:
-                    raise ModelError(f"drift bench printed no drift:\n{text}")
-                # a VCTRL pinned at a rail still gives a drift, so its assertions are only counted
-                failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
-                cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
-                               "high" if stop_high else "low"))
+        runs += [{"band": int(params[f"band_n{n}"]), "nsel": nsel, "trim": trim, "stop_high": stop_high}
+                 for trim in (31, 32) for stop_high in (1, 0)]
+    cases, failures = [], []
+    for run, text in zip(runs, run_cases(vvp, params_path, runs, workdir)):
+        n, trim, stop_high = 12 + run["nsel"], run["trim"], run["stop_high"]
+        drift = re.search(r"^drift_pct = (\S+)", text, re.MULTILINE)
+        count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+        if not drift or not count:
+            raise ModelError(f"drift bench printed no drift:\n{text}")
+        # a VCTRL pinned at a rail still gives a drift, so its assertions are only counted
+        failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
+        cases.append((float(drift.group(1)), n, trim - 64 if trim >= 32 else trim,
+                       "high" if stop_high else "low"))
     return cases, failures
 
 
@@ -480,24 +506,24 @@ def logic_figures(params_path, params, workdir, limit_periods=5000):
     """Lock time from reset (worst N) and the loss flag's delay (worst N and stopped level)."""
     vvp = compile_model(workdir, MODEL / "lock_bench.sv", extra=logic_sources())
     locks, losses, failures, unlocked, unflagged = [], [], [], [], []
-    for nsel in NSELS:
-        for stop_high in (1, 0):
-            text = run_model(vvp, params_path, {"nsel": nsel, "stop_high": stop_high, "limit": limit_periods},
-                             workdir)
-            count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
-            if not count:
-                raise ModelError(f"lock bench printed no assertion count:\n{text}")
-            failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
-            lock = re.search(r"^lock_us = (\S+)", text, re.MULTILINE)
-            if not lock:
-                unlocked.append(12 + nsel)
-                continue
-            locks.append((float(lock.group(1)), 12 + nsel))
-            flag = re.search(r"^los_periods = (\S+)", text, re.MULTILINE)
-            if flag:
-                losses.append((float(flag.group(1)), 12 + nsel, "high" if stop_high else "low"))
-            else:
-                unflagged.append(f"N = {12 + nsel}, REF stopped {'high' if stop_high else 'low'}")
+    cases = [(nsel, stop_high) for nsel in NSELS for stop_high in (1, 0)]
+    texts = run_cases(vvp, params_path, [{"nsel": nsel, "stop_high": stop_high, "limit": limit_periods}
+                                         for nsel, stop_high in cases], workdir)
+    for (nsel, stop_high), text in zip(cases, texts):
+        count = re.search(r"^assertion_failures = (\d+)", text, re.MULTILINE)
+        if not count:
+            raise ModelError(f"lock bench printed no assertion count:\n{text}")
+        failures += re.findall(r"^assertion failed.*$", text, re.MULTILINE)
+        lock = re.search(r"^lock_us = (\S+)", text, re.MULTILINE)
+        if not lock:
+            unlocked.append(12 + nsel)
+            continue
+        locks.append((float(lock.group(1)), 12 + nsel))
+        flag = re.search(r"^los_periods = (\S+)", text, re.MULTILINE)
+        if flag:
+            losses.append((float(flag.group(1)), 12 + nsel, "high" if stop_high else "low"))
+        else:
+            unflagged.append(f"N = {12 + nsel}, REF stopped {'high' if stop_high else 'low'}")
 
     if unlocked:
         print(f"note: lock_time_us not printed: no lock within {limit_periods} reference periods "

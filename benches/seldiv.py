@@ -414,6 +414,19 @@ def main():
         fail("the netlist lacks " + ", ".join(missing))
     level = vdd / 2
 
+    # The sign-off reads only the count (row seldiv_count), so by default the bench runs the count
+    # deck alone; SELDIV_WINDOWS=1 adds the ring search, the window deck, its time-outs and power.
+    if os.environ.get("SELDIV_WINDOWS", "0") == "1":
+        window_figures(env, vdd, work, level)
+    else:
+        print("note: window, time-out and power figures not run; SELDIV_WINDOWS=1 runs them")
+    count_figures(env, vdd, work, level)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
+def window_figures(env, vdd, work, level):
+    """The window deck at N = 18 with the ring 5% fast: window end, opening, time-outs, power."""
     band, vctrl, _ = choose_ring(env, vdd, work)
     print(f"# N = {N}, band {band}, VCTRL {vctrl:.3f} V for {TARGET_HZ / 1e6:.0f} MHz")
 
@@ -449,7 +462,16 @@ def main():
     if "timeout_lock" in result:
         print(f"timeout_lock_ns = {result['timeout_lock'] * 1e9:.3f}")
 
-    # count
+    with open(os.path.join(work, "current.txt")) as handle:
+        words = handle.read().split()
+    if len(words) == 2:
+        print(f"power_uw = {-float(words[1]) * vdd * 1e6:.1f}")
+    else:
+        print("note: power_uw not measured, the supply current was not written")
+
+
+def count_figures(env, vdd, work, level):
+    """The divider counting the top band at the low end of compliance, and a driven 1.8 GHz clock."""
     ngspice(work, "count", count_deck(env, vdd, 15))
     table = measure.read_table(os.path.join(work, "count.txt"))
     t = table["time"]
@@ -465,15 +487,6 @@ def main():
     print(f"count_1800mhz = {min(driven_counts)}")
     print(f"count_1800mhz_max = {max(driven_counts)}")
     print(f"count_expected = {N}")
-
-    with open(os.path.join(work, "current.txt")) as handle:
-        words = handle.read().split()
-    if len(words) == 2:
-        print(f"power_uw = {-float(words[1]) * vdd * 1e6:.1f}")
-    else:
-        print("note: power_uw not measured, the supply current was not written")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
 
 
 if __name__ == "__main__":

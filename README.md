@@ -529,7 +529,7 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | bench | what it runs | rows |
 |---|---|---|
 | `ring` | the ring and mux under their `d2s` loads, every band over the pump's compliance measured at the corner | `range_low`, `range_high`, `band_overlap` |
-| `seldiv` | `seldiv` and `pfd` driven by the ring and the reference path | `seldiv_count` (no `count_slip` printed yet), with the margins and time-outs printed |
+| `seldiv` | the divider counting the ring at its fastest and a driven 1.8 GHz clock; with `SELDIV_WINDOWS=1` (by hand) also `seldiv` and `pfd` driven by the ring and the reference path, for the window's margins, time-outs and power | `seldiv_count` (no `count_slip` printed yet) |
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
 | `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
 | `clkmux` | the clock mux and buffer through bypass switches and reference loss | `runt_switch` |
