@@ -706,14 +706,8 @@ def ldet_threshold(errors, levels):
     return tuple(0.5 * sum(ldet_bracket(errors, levels, side)) for side in (1, -1))
 
 
-def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True):
-    """Charge into VCTRL for each window error in PFD_ERRORS, and LDET's threshold on each side.
-
-    LDET is read in decks of its own, one for each side, first at LDET_ERRORS and then LDET_STEP
-    apart inside the errors where it turned. The threshold is the middle of the bracket left.
-    Without ldet those decks are not run and no threshold is returned.
-    """
-    vdd = float(env["SIGNOFF_VDD"])
+def detector_charge(env, library, ring, band, vctrl, c_loop, workdir):
+    """Charge into VCTRL for each window error in PFD_ERRORS."""
     t, v, _ = detector_deck(env, library, ring, band, vctrl, PFD_ERRORS, "pfd_charge", workdir)
 
     # the pump's own leakage between windows is taken off at its rate just before each
@@ -724,8 +718,17 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True)
         after = float(measure.np.interp(centre + 6e-9, t, v))
         drift = (before - early) / 6e-9
         charges.append((after - before - drift * 9e-9) * c_loop)
-    if not ldet:
-        return {"charges": charges}
+    return {"charges": charges}
+
+
+def ldet_thresholds(env, library, ring, band, vctrl, workdir):
+    """LDET's threshold on each side, from decks of their own beside the detector's charge deck.
+
+    LDET is read first at LDET_ERRORS and then LDET_STEP apart inside the errors where it turned.
+    The threshold is the middle of the bracket left. The two sides' decks are independent, so each
+    pair runs side by side; the lists keep the order lead then lag either way.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
 
     # A deck holding every LDET window after the charge windows stopped on a time step too small
     # at 503 ns (tt), so each side has short decks of its own.
@@ -733,8 +736,6 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True)
         t, _, ldet = detector_deck(env, library, ring, band, vctrl, errors, name, workdir, LDET_SPACING)
         return ldet_levels(t, ldet, errors, vdd, LDET_SPACING)
 
-    # The two sides' decks are independent, so each pair runs side by side; the lists keep the
-    # order lead then lag either way.
     def both(sets):
         with ThreadPoolExecutor(2) as pool:
             futures = [pool.submit(levels, errors, name) for errors, name in sets]
@@ -749,7 +750,7 @@ def detector_charge(env, library, ring, band, vctrl, c_loop, workdir, ldet=True)
     errors += near[0] + near[1]
     found += both(zip(near, ("pfd_ldet_lead_fine", "pfd_ldet_lag_fine")))
     lead, lag = ldet_threshold(errors, found)
-    return {"charges": charges, "ldet_threshold_lead_s": lead, "ldet_threshold_lag_s": lag}
+    return {"ldet_threshold_lead_s": lead, "ldet_threshold_lag_s": lag}
 
 
 def detector_fit(errors, charges):
@@ -1029,14 +1030,16 @@ def characterise(env, workdir, processes=1, drift_only=False, full_bands=(), ste
     lock_band, lock_v = chosen[reference_n]
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
-    # the detector's run takes longest here, so the lock points share the other processes
+    # the detector's runs take longest here: LDET's decks go beside the charge deck, and the lock
+    # points follow in the processes left
     lock_runs = extra_runs + corner_runs
     with ThreadPoolExecutor(processes) as pool:
         charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)
+        ldet_future = pool.submit(ldet_thresholds, env, library, ring, lock_band, lock_v, workdir)
         lock_parts = submit_ring_runs(pool, env, library, ring, lock_runs, "ring_lock", workdir,
                                       max(1, processes - 1))
-        results([charge_future] + [future for _, future in lock_parts])
-    detector = charge_future.result()
+        results([charge_future, ldet_future] + [future for _, future in lock_parts])
+    detector = charge_future.result() | ldet_future.result()
     charges = detector["charges"]
     extra_f = ring_results(lock_parts, len(lock_runs))
     for (band, vctrl, _, _), frequency in zip(extra_runs, extra_f):
@@ -1263,8 +1266,7 @@ def characterise_drift(env, workdir, processes=1, full_bands=(), lock_bands=None
     if lock_v is None:
         fail(f"N = {reference_n} does not lock in band {lock_band} within {RING_GRID[0]} to {RING_GRID[-1]} V")
     with ThreadPoolExecutor(processes) as pool:
-        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir,
-                                    ldet=False)
+        charge_future = pool.submit(detector_charge, env, library, ring, lock_band, lock_v, c_loop, workdir)
         lock_parts = submit_ring_runs(pool, env, library, ring, extra_runs, "ring_lock", workdir,
                                       max(1, processes - 1))
         results([charge_future] + [future for _, future in lock_parts])

@@ -92,7 +92,9 @@ def compile_model(workdir, bench, extra=()):
 
 def run_model(vvp, params_path, plusargs, workdir):
     arguments = [f"+params={params_path}"] + [f"+{name}={value}" for name, value in plusargs.items()]
-    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=workdir, capture_output=True, text=True)
+    # at a lower priority than the loop bench's lock chain, as every other deck off that chain
+    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=workdir, capture_output=True, text=True,
+                            preexec_fn=lambda: os.nice(5))
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"FATAL|ERROR", text):
         raise ModelError(f"vvp {vvp.name} {' '.join(arguments[1:])} failed (exit {result.returncode}):\n{text}")
@@ -100,8 +102,8 @@ def run_model(vvp, params_path, plusargs, workdir):
 
 
 # The model's cases are independent runs of one compiled bench that write no files, so they run
-# this many at once; their texts come back in the order of the cases.
-MODEL_JOBS = 4
+# this many at once, one a core; their texts come back in the order of the cases.
+MODEL_JOBS = 8
 
 
 def run_cases(vvp, params_path, cases, workdir):
