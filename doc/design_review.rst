@@ -631,7 +631,8 @@ name the runs that are to cover them.
        trim decks).
      - Loop bench ``judged_slope_ps``, ``sign_ones`` and ``trim_turn_found`` at every corner;
        ``tests/test_loop_trim.py`` with cores whose step is 0.7 of the DAC's prediction and cores
-       still moving. Signoff sim, schematic: tt settled at code 0 (slope -0.04 ps a window)
+       still moving. Signoff sim and the clean-clone sign-off runs of af786fb and 1aebce2, the
+       same figures, schematic: tt settled at code 0 (slope -0.04 ps a window)
        and at codes -4 and -5, ff settled at codes -3 and -4, ss still moving (0.56 to 0.73 ps
        a window) after a 37 to 40 ps step from the first window to the second. No settled pair
        of opposite sense was found, so ``trim_reach`` stays in ``signoff/pending``.
@@ -642,12 +643,15 @@ name the runs that are to cover them.
      - serious
      - A ledger of CPU and wall time by bench and corner, with a share for the drawn ring and
        the noise bench (``tools/ledger.py`` and the note on the sign-off's run time). Each bench
-       run prints its own CPU and wall time. Cuts measured one at a time: the loop bench's model
-       characterised about the lock voltages of the start run's band alone, and the model
-       bench's drift-only runs cut to what the drift bench reads.
-     - ``.ci/run`` prints the ledger and the run's CPU beside it; the clean-clone run's figures
-       are in the note on the sign-off's run time. The run stays over 75 minutes and 400 minutes
-       of CPU and is listed as ``ci_run_time``.
+       run prints its own CPU and wall time. Cuts measured one at a time, each with every figure
+       it feeds the same: the loop bench's model characterised about the lock voltages of the
+       start run's band alone, the model bench's drift-only runs cut to what the drift bench
+       reads, the seldiv bench's count deck alone in the sign-off, and the model bench's LDET
+       decks and model cases side by side.
+     - ``.ci/run`` prints the ledger and the run's CPU beside it. The clean-clone run of 1aebce2
+       took 73.7 minutes and 558.3 minutes of CPU (note on the sign-off's run time, with the
+       ledger by bench and corner). The CPU stays over 400 minutes, and the drawn ring and the
+       noise bench would take the wall time over 75, so the run is listed as ``ci_run_time``.
    * - R38
      - Capacitance-only extraction reads 9 to 14% fast against RC on a sky130 gate, so a drawn
        ring that meets 972 MHz at ss on it runs 853 to 892 MHz with its routes' resistance.

@@ -96,9 +96,10 @@ The ring and mux draw 2.52 mW at 800 MHz (ring bench, tt, schematic).
 
 `seldiv` takes its timing from the ring's own nets. x1 opens the window, and the later of x3 and
 the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it. SEL falls 146 to
-293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench, ff to ss,
-schematic). The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at ss), and the
-aligned window waits at least 12.2 ns for the reference (seldiv bench).
+293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench with
+`SELDIV_WINDOWS=1`, ff to ss, schematic). The acquisition time-out is 5.00 ns at tt (3.61 ns at
+ff, 6.82 ns at ss), and the aligned window waits at least 12.2 ns for the reference (the same
+runs).
 
 ### Interface of `mdll_core`
 
@@ -110,7 +111,7 @@ aligned window waits at least 12.2 ns for the reference (seldiv bench).
 | NSEL0..2 | in | N = 12 + NSEL (0 to 6) |
 | TRIM0..5 | in | signed static-offset trim, TRIM5 the sign; a positive code slows the ring |
 | INJ_EN | in | edge replacement on; its rising edge starts the aligned window |
-| ACQ | in | long window time-out for acquisition (5.0 ns at tt, seldiv bench) instead of the short locked one |
+| ACQ | in | long window time-out for acquisition (5.0 ns at tt, seldiv bench with `SELDIV_WINDOWS=1`) instead of the short locked one |
 | CP_EN | in | pump and trim DAC on (off steers the DAC into a dummy and keeps its code) |
 | PRESET_EN | in | VCTRL preset on |
 | PRESET0..2 | in | preset code: 0 is VDD/2, each code up lowers VCTRL by VDD/52 |
@@ -251,8 +252,8 @@ above has a 3 ns bound on its data path and no hold check.
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
 | post-route power, slow / fast | 1.810 / 2.610 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
-| row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 88f6c98 |
-| CPU of the flow | 10.6 min, 10.6 min wall; 4.4 min, 4.5 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 88f6c98 |
+| row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 1aebce2 |
+| CPU of the flow | 10.6 min, 10.6 min wall; 4.8 min, 5.0 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 1aebce2 |
 
 These figures come from one run of `make flow` on commit 88e437f and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
@@ -309,19 +310,20 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
 | reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.73 | dBc | ff sample 4 | -46.55 | -18.73 | missed on the schematic |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -27.98 | dBc | ff | -37.2 | -27.98 | missed on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -28.08 | dBc | ff | -40.95 | -28.08 | missed on the schematic |
 | static phase error after trim, magnitude | pfdcp | at most 15 | 128.63 | ps | ff sample 4 | 5.21 | 128.63 | missed on the schematic |
 | output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | met on the schematic |
 | output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | missed on the schematic (stretch) |
 | shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.92 | % | ss | 42.92 | 43.94 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 47.74 | % | ss | 47.74 | 49.44 | met on the schematic |
+| ring periods miscounted in one window at N = 18 on a clock 1.1 times the corner's fastest ring | seldiv | at most 0 |  | periods |  |  |  | not measured |
 | lock from reset, band search included, worst N (model) | model | at most 30 | 24.41 | us | ss | 24.35 | 24.41 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
 | free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7154 | % | ff temp=125 | 0.435 | 0.7154 | met on the schematic |
 | frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.639 | MHz | ff | 1.536 | 1.639 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 13.7 | ps | tt | 13.7 | 13.7 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 13.7 | ps | tt | 3.76 | 13.7 | met on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 32.92 | % | ff | 13.85 | 32.92 | missed on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 14.59 | ps | tt | 14.59 | 14.59 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 14.59 | ps | tt | 5.33 | 14.59 | met on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 33.05 | % | ff | 13.85 | 33.05 | missed on the schematic |
 | supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.768 | mW | tt | 7.768 | 7.768 | met on the schematic |
 | failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 17 | cases | tt | 17 | 17 | met |
@@ -333,11 +335,11 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | antenna violations after repair | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- end of results -->
 
-The table comes from the clean-clone sign-off run of 88f6c98 (schematic, empty HOME, this
-8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock run
-at the TRIM code its trim search reached, HOLD low. At every corner that search stopped short of
-the turn of SIGN's majority, so the lock run is at the last code run toward it (`trim_reach` in
-`signoff/pending`).
+The table comes from the clean-clone sign-off run of 1aebce2 (schematic, empty HOME, this
+8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock decks
+started settled, HOLD low. At tt and ss the turn of SIGN's majority lay between two codes run (0
+and -4, +20 and +21), with no two neighbours of opposite sense, so the rows take the worse of the
+two; at ff it lay past -4, the last code run toward it (`trim_reach` in `signoff/pending`).
 
 The loop bench at each corner (transistors, split runs):
 
@@ -355,29 +357,29 @@ The loop bench at each corner (transistors, split runs):
 | alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.193 | 0.140, 0.156 | 0.205, 0.201 |
 | alpha from the N = 18 start run's decay | 0.197 | 0.116 | 0.213 |
 | TRIM one step, predicted from the DAC and the pump (ps) | 2.06 | 1.57 | 2.78 |
-| TRIM one step, measured across the trim decks (ps) | 1.63 | 1.15 | 1.95 |
-| TRIM code of the lock run, where SIGN's majority turns | -6 | 11 | -5 |
-| the other code the trim steps to | not printed | not printed | not printed |
-| settled error at the mux output, TRIM at zero (ps) | 19.0 | -10.3 | 15.5 |
-| largest error at the mux output, TRIM at zero (ps) | 22.4 | 11.5 | 18.0 |
-| first error of the lock run (ps) | -0.4 | 8.3 | -5.5 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 13.7 | 3.8 | 9.6 |
-| the same at the other code the trim steps to (ps) | not printed | not printed | not printed |
-| spread of the output's error about its mean, last 10 periods, rms (ps) | 2.4 | 0.8 | 1.5 |
-| settled error at the mux output, trimmed (ps) | 9.0 | 2.6 | 6.2 |
-| settled error at the mux inputs, trimmed (ps) | -44.7 | -41.7 | -98.9 |
-| detector's zero less the mux output's (ps) | -6.0 | -5.9 | -1.1 |
-| spur from the output's edges (dBc) | -31.7 | -37.2 | -28.0 |
-| spur from the mux output's edges (dBc) | -32.9 | -40.9 | -32.3 |
-| spur from x1's edges, the output tap's input (dBc) | -32.9 | -39.7 | -28.8 |
-| output's peak-to-peak error against its own line within a reference period (ps) | 29.0 | 13.2 | 80.6 |
-| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.213 | 0.656 | 0.097 |
-| the same 5 ns later, the ring's own ripple (mV) | 0.198 | 0.678 | 0.067 |
-| the same on VCTRL averaged over one ring period (mV) | 0.028 | 0.013 | 0.046 |
+| TRIM one step, measured across the trim decks (ps) | 2.19 | 1.30 | 1.32 |
+| TRIM code of the lock run, where SIGN's majority turns | 0 | 21 | -4 |
+| the other code the trim steps to | -4 | 20 | not printed |
+| settled error at the mux output, TRIM at zero (ps) | 13.4 | -17.5 | 11.0 |
+| largest error at the mux output, TRIM at zero (ps) | 14.6 | 19.6 | 14.0 |
+| first error of the lock run (ps) | -5.4 | 8.0 | -22.1 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 14.6 | 12.4 | 5.3 |
+| the same at the other code the trim steps to (ps) | 6.7 | 11.0 | not printed |
+| spread of the output's error about its mean, last 10 periods, rms (ps) | 0.8 | 1.8 | 0.8 |
+| settled error at the mux output, trimmed (ps) | 13.4 | 10.4 | 4.3 |
+| settled error at the mux inputs, trimmed (ps) | -40.6 | -34.3 | -100.8 |
+| detector's zero less the mux output's (ps) | -5.5 | -6.3 | -0.8 |
+| spur from the output's edges (dBc) | -30.6 | -41.0 | -28.1 |
+| spur from the mux output's edges (dBc) | -33.3 | -42.8 | -31.8 |
+| spur from x1's edges, the output tap's input (dBc) | -34.2 | -47.1 | -28.5 |
+| output's peak-to-peak error against its own line within a reference period (ps) | 23.8 | 8.3 | 77.2 |
+| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.194 | 0.660 | 0.100 |
+| the same 5 ns later, the ring's own ripple (mV) | 0.183 | 0.682 | 0.064 |
+| the same on VCTRL averaged over one ring period (mV) | 0.016 | 0.021 | 0.048 |
 | shortest output pulse from the start runs (%) | 43.20 | 42.92 | 43.94 |
-| model against transistors (%) | 29.1 | 13.8 | 32.9 |
+| model against transistors (%) | 29.1 | 13.8 | 33.0 |
 | analog supply power, lock run (mW) | 6.78 | 6.30 | 7.36 |
-| CPU of all runs of the bench (s) | 5500 | 5164 | 6260 |
+| CPU of all runs of the bench (s) | 4352 | 4020 | 4935 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -400,86 +402,89 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 263 |
-| clkmux | ss | 228 |
-| clkmux | tt | 262 |
-| dcc | ff_sample_1 | 248 |
-| dcc | ff_sample_10 | 466 |
-| dcc | ff_sample_2 | 246 |
-| dcc | ff_sample_3 | 341 |
-| dcc | ff_sample_4 | 228 |
-| dcc | ff_sample_5 | 375 |
-| dcc | ff_sample_6 | 355 |
-| dcc | ff_sample_7 | 327 |
-| dcc | ff_sample_8 | 391 |
-| dcc | ff_sample_9 | 435 |
+| clkmux | ff | 83 |
+| clkmux | ss | 65 |
+| clkmux | tt | 75 |
+| dcc | ff_sample_1 | 382 |
+| dcc | ff_sample_10 | 154 |
+| dcc | ff_sample_2 | 355 |
+| dcc | ff_sample_3 | 385 |
+| dcc | ff_sample_4 | 300 |
+| dcc | ff_sample_5 | 333 |
+| dcc | ff_sample_6 | 219 |
+| dcc | ff_sample_7 | 183 |
+| dcc | ff_sample_8 | 184 |
+| dcc | ff_sample_9 | 173 |
 | dcc | ss_sample_1 | 245 |
-| dcc | ss_sample_10 | 224 |
-| dcc | ss_sample_2 | 256 |
-| dcc | ss_sample_3 | 300 |
-| dcc | ss_sample_4 | 302 |
-| dcc | ss_sample_5 | 301 |
-| dcc | ss_sample_6 | 299 |
-| dcc | ss_sample_7 | 254 |
-| dcc | ss_sample_8 | 281 |
-| dcc | ss_sample_9 | 225 |
-| dcc | tt_sample_1 | 381 |
-| dcc | tt_sample_10 | 256 |
-| dcc | tt_sample_2 | 456 |
-| dcc | tt_sample_3 | 354 |
-| dcc | tt_sample_4 | 251 |
-| dcc | tt_sample_5 | 188 |
-| dcc | tt_sample_6 | 244 |
-| dcc | tt_sample_7 | 230 |
-| dcc | tt_sample_8 | 201 |
-| dcc | tt_sample_9 | 193 |
-| flow | tt | 269 |
-| logic | tt | 39 |
-| loop | ff | 3275 |
-| loop | ss | 2946 |
-| loop | tt | 3068 |
-| model | ff | 1465 |
-| model | ff_temp_-40 | 440 |
-| model | ff_temp_125 | 361 |
-| model | ss | 1354 |
-| model | ss_temp_-40 | 571 |
-| model | ss_temp_125 | 390 |
-| model | tt | 1429 |
-| model | tt_temp_-40 | 937 |
-| model | tt_temp_125 | 812 |
-| pfdcp | ff_sample_1 | 259 |
-| pfdcp | ff_sample_10 | 808 |
-| pfdcp | ff_sample_2 | 265 |
-| pfdcp | ff_sample_3 | 255 |
-| pfdcp | ff_sample_4 | 268 |
-| pfdcp | ff_sample_5 | 257 |
-| pfdcp | ff_sample_6 | 252 |
-| pfdcp | ff_sample_7 | 291 |
-| pfdcp | ff_sample_8 | 409 |
-| pfdcp | ff_sample_9 | 589 |
-| pfdcp | ss_sample_1 | 247 |
-| pfdcp | ss_sample_10 | 232 |
-| pfdcp | ss_sample_2 | 252 |
-| pfdcp | ss_sample_3 | 244 |
-| pfdcp | ss_sample_4 | 249 |
-| pfdcp | ss_sample_5 | 246 |
-| pfdcp | ss_sample_6 | 252 |
-| pfdcp | ss_sample_7 | 245 |
-| pfdcp | ss_sample_8 | 232 |
-| pfdcp | ss_sample_9 | 239 |
-| pfdcp | tt_sample_1 | 269 |
-| pfdcp | tt_sample_10 | 238 |
-| pfdcp | tt_sample_2 | 272 |
-| pfdcp | tt_sample_3 | 263 |
-| pfdcp | tt_sample_4 | 276 |
-| pfdcp | tt_sample_5 | 267 |
-| pfdcp | tt_sample_6 | 248 |
-| pfdcp | tt_sample_7 | 255 |
-| pfdcp | tt_sample_8 | 260 |
-| pfdcp | tt_sample_9 | 236 |
-| ring | ff | 382 |
-| ring | ss | 323 |
-| ring | tt | 345 |
+| dcc | ss_sample_10 | 294 |
+| dcc | ss_sample_2 | 229 |
+| dcc | ss_sample_3 | 273 |
+| dcc | ss_sample_4 | 268 |
+| dcc | ss_sample_5 | 263 |
+| dcc | ss_sample_6 | 309 |
+| dcc | ss_sample_7 | 292 |
+| dcc | ss_sample_8 | 368 |
+| dcc | ss_sample_9 | 275 |
+| dcc | tt_sample_1 | 322 |
+| dcc | tt_sample_10 | 244 |
+| dcc | tt_sample_2 | 295 |
+| dcc | tt_sample_3 | 247 |
+| dcc | tt_sample_4 | 267 |
+| dcc | tt_sample_5 | 206 |
+| dcc | tt_sample_6 | 258 |
+| dcc | tt_sample_7 | 263 |
+| dcc | tt_sample_8 | 224 |
+| dcc | tt_sample_9 | 212 |
+| flow | tt | 309 |
+| logic | tt | 41 |
+| loop | ff | 2505 |
+| loop | ss | 2215 |
+| loop | tt | 2357 |
+| model | ff | 882 |
+| model | ff_temp_-40 | 509 |
+| model | ff_temp_125 | 344 |
+| model | ss | 811 |
+| model | ss_temp_-40 | 539 |
+| model | ss_temp_125 | 431 |
+| model | tt | 776 |
+| model | tt_temp_-40 | 607 |
+| model | tt_temp_125 | 416 |
+| pfdcp | ff_sample_1 | 180 |
+| pfdcp | ff_sample_10 | 591 |
+| pfdcp | ff_sample_2 | 177 |
+| pfdcp | ff_sample_3 | 174 |
+| pfdcp | ff_sample_4 | 176 |
+| pfdcp | ff_sample_5 | 226 |
+| pfdcp | ff_sample_6 | 242 |
+| pfdcp | ff_sample_7 | 516 |
+| pfdcp | ff_sample_8 | 534 |
+| pfdcp | ff_sample_9 | 571 |
+| pfdcp | ss_sample_1 | 169 |
+| pfdcp | ss_sample_10 | 167 |
+| pfdcp | ss_sample_2 | 166 |
+| pfdcp | ss_sample_3 | 168 |
+| pfdcp | ss_sample_4 | 176 |
+| pfdcp | ss_sample_5 | 169 |
+| pfdcp | ss_sample_6 | 171 |
+| pfdcp | ss_sample_7 | 179 |
+| pfdcp | ss_sample_8 | 164 |
+| pfdcp | ss_sample_9 | 165 |
+| pfdcp | tt_sample_1 | 165 |
+| pfdcp | tt_sample_10 | 174 |
+| pfdcp | tt_sample_2 | 172 |
+| pfdcp | tt_sample_3 | 173 |
+| pfdcp | tt_sample_4 | 182 |
+| pfdcp | tt_sample_5 | 167 |
+| pfdcp | tt_sample_6 | 174 |
+| pfdcp | tt_sample_7 | 174 |
+| pfdcp | tt_sample_8 | 172 |
+| pfdcp | tt_sample_9 | 177 |
+| ring | ff | 433 |
+| ring | ss | 364 |
+| ring | tt | 383 |
+| seldiv | ff | 305 |
+| seldiv | ss | 283 |
+| seldiv | tt | 294 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -487,7 +492,7 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 Both plots are written by `tools/plots.py` from the ring and loop benches' CSV files of the
-clean-clone sign-off run of 88f6c98 (`make plots`).
+clean-clone sign-off run of 1aebce2 (`make plots`).
 
 ## How the loop is judged on transistors
 
@@ -504,9 +509,13 @@ majority over 16 periods turns, as the logic's trim loop leaves it. The bench lo
 with a lock deck at code 0 and then two decks side by side about the turn predicted from code 0's
 error and the trim DAC's current at each code; where the logic steps between two codes the rows
 take the worse of the two, and where the turn lies past the codes run they take the last one
-toward it (note on the loop's trim search). In the clean-clone run of 88f6c98 the turn lay past
-the codes run at every corner, since the decks do not settle within their 20 periods (`trim_reach`
-in `signoff/pending`). The lock run gives `lock`, `ref_spur_loop`
+toward it (note on the loop's trim search). Each lock deck starts settled: code 0 from the
+first-error decks with the reference copies' VCTRLR where VCTRL runs, and the two codes about the
+turn from code 0's end, moved to the VCTRL that each code is predicted to settle at. A code's SIGN majority is read only
+from windows whose output error moves less than 0.25 ps a window, and a code is taken only where
+it and a neighbour run side by side have majorities of opposite sense. In the clean-clone runs of
+af786fb and 1aebce2 no such pair was run at any corner, and the ss decks still moved 0.73 ps a window
+(`trim_reach` in `signoff/pending`, note on the settled trim decks). The lock run gives `lock`, `ref_spur_loop`
 from the output's edges, the error at the mux inputs and the analog power. The runs go side by
 side, at most five ngspice processes of one thread each, and each figure is printed under its
 run's name.
@@ -549,13 +558,15 @@ seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low ag
 without the fault. The same test holds the pump's band scaling, band 15 at 2.02 times band 0's
 current, which the doubled base legs cut to 1.51.
 
-A whole sign-off on a clean clone took 92.0 minutes and 630.6 minutes of CPU on an 8-core machine
-(`.ci/run` at 88f6c98, empty HOME: 4666 s for the rows and 829 s for the four faults, which `signoff`
-starts after every row and runs side by side; the logic flow 4.4 minutes of CPU). The run of 27f0055, with the loop bench's 15 ps
-step but without KLU there, took 109.1 minutes and 782.0 minutes; the run of 3f49891, at a 25 ps
-step, 96.8 minutes and 684.6 minutes. Every transient deck runs with KLU, and the drift-only
-characterisations run no LDET decks. The run is over the specification's 30-minute aim and the
-400 minutes of CPU and 75 minutes set for it, and `signoff/pending` records it as `ci_run_time`.
+A whole sign-off on a clean clone took 73.7 minutes and 558.3 minutes of CPU on an 8-core machine
+(`.ci/run` at 1aebce2, empty HOME: 3891 s for the rows and 502 s for the four faults, which `signoff`
+starts after every row and runs side by side; the logic flow 5.0 minutes of CPU). The run of
+af786fb took 76.2 and 559.4 minutes, the run of cc00653, with the whole seldiv bench in the
+sign-off, was still in its faults after 126 minutes, and the run of 88f6c98 took 92.0 and 630.6
+minutes. The wall time is within the 75 minutes set for the whole run, but not yet with the drawn
+ring and the noise bench, and the CPU is over the 400 minutes and the specification's 30-minute
+aim, so `signoff/pending` records it as `ci_run_time`; the ledger in
+`doc/notes/signoff-run-time.md` gives each bench's share.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
 search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and
@@ -566,7 +577,12 @@ The model bench runs its block decks on up to four ngspice processes at once. Th
 pump's bands are split into decks of their own, and the detector's run goes beside the runs about
 the lock points. Each run starts from the same source settings as in a single deck, so every
 parameter comes out the same as from the single decks (model bench, tt at 27, -40 and 125 C,
-schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s. A
+schematic), and the characterisation at tt and 27 C took 497 s of wall time in place of 1168 s.
+LDET's decks run beside the detector's charge deck, the two sides side by side, and the model's
+own cases (the step responses for alpha, the drift cases and the lock and loss cases with the
+logic) run eight at a time; a whole run at tt then took 251 s of wall time against 538 s, with
+every figure, the alpha table and the parameter file the same (model bench, tt, schematic,
+signoff sim, each beside the two runs at -40 and 125 C). A
 deck beside another one waits while the machine already runs an ngspice on every core, so in a
 whole sign-off, where the eight bench runs fill the cores, the model bench mostly runs one deck at
 a time and does not slow the loop bench. The loop bench characterises its corner the same way, up

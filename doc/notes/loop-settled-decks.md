@@ -79,3 +79,8 @@ The prior scale of 0.75 stays.
 
 The rows stayed where they were: `lock_error_ps` 12.38 and 5.33 ps at ss and ff, and `spur_dbc`
 -40.95 and -28.08 dBc. `ref_spur_loop` and `model_match` are missed at ff as before.
+
+The clean-clone sign-off runs of af786fb and 1aebce2 (`.ci/run`, empty HOME) gave the table
+above to the digit at every corner. At tt the rows take the worse of codes 0 and -4, which is
+code 0: `lock_error_ps` 14.59 ps and `spur_dbc` -30.59 dBc, both met, against 13.70 ps and
+-31.67 dBc at code -6 in the run of 88f6c98, where the unsettled decks had put the turn.

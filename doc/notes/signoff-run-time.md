@@ -239,3 +239,166 @@ lock foretold from the mid-compliance segment is now given 10 mV more. The rest 
 is all read by the drift bench. Leaving the ramp off the bands that are not searched would need
 the searched bands' mid-compliance points run again, which costs more than it saves while six
 bands are searched.
+
+## Ledger
+
+The whole sign-off is to stay under 75 minutes of wall time and 400 minutes of CPU on this
+8-core machine with the parts still to come included: the drawn ring's configuration (the ring
+bench on the extraction at three corners, DRC and LVS, the layout fault) and the noise bench (its
+own lock point at ss, the charge kicks and the transfer decks, `.noise`). `tools/ledger.py` holds
+each part's allotment (`PLANNED_CPU_MIN`) and sets a run folder's `cpu_s_run` and `wall_s_run`
+lines against it; `.ci/run` prints its table after the sign-off, beside the run's own CPU.
+
+| part | planned CPU (min) | share of 400 | cc00653 | af786fb | 1aebce2 |
+|---|---|---|---|---|---|
+| ring | 6 | 1.5% | 23.7 | 19.4 | 19.6 |
+| seldiv | 12 | 3.0% | 42.6 | 12.8 | 11.4 |
+| pfdcp | 60 | 15.0% | not kept | 97.6 | 90.7 |
+| dcc | 40 | 10.0% | not kept | 56.7 | 57.2 |
+| clkmux | 10 | 2.5% | about 4.5 | 3.0 | 2.8 |
+| model | 50 | 12.5% | not kept | 95.2 | 97.7 |
+| loop | 120 | 30.0% | 356.8 | 220.8 | 222.2 |
+| logic | 1 | 0.2% | not kept | 1.9 | 1.8 |
+| flow | 5 | 1.2% | not kept | 4.8 | 5.0 |
+| faults | 35 | 8.8% | not kept | at least 45.5 | at least 48.3 |
+| drawn ring (to come) | 25 | 6.2% |  |  |  |
+| noise bench (to come) | 30 | 7.5% |  |  |  |
+| setup and build | 6 | 1.5% | not kept | not printed | not printed |
+| total | 400 | 100.0% | cut off | at least 557.8 | at least 556.8 |
+
+The last three columns are CPU minutes of the clean-clone runs (`.ci/run`, empty HOME, this
+machine), from the ledger's own table for af786fb and 1aebce2; the cc00653 run was cut off in
+its faults with the machine, and its column is from the bench logs read while it ran. The run's
+own count (every process `.ci/run` started) was 76.2 minutes of wall time and 559.4 minutes of
+CPU at af786fb, and 73.7 and 558.3 minutes at 1aebce2 (rows 3891 s, faults 502 s). The runs of
+af786fb and 1aebce2 judged every row of the specification to the same figure, the same text in
+both reports.
+
+By bench and corner, the clean-clone run of 1aebce2 (written by `python3 tools/ledger.py
+build/signoff/mdll` from that run's folder, faults' reruns under their fault's name):
+
+| bench | corner | runs | CPU (min) | wall (min) | planned CPU (min) | planned share of 400 min | CPU against plan |
+|---|---|---|---|---|---|---|---|
+| ring | ff | 1 | 7.2 | 7.2 |  |  | 120% |
+| ring | ss | 1 | 6.1 | 6.1 |  |  | 101% |
+| ring | tt | 1 | 6.4 | 6.4 |  |  | 106% |
+| ring | all | 3 | 19.6 | 19.7 | 6 | 1.5% | 327% |
+| seldiv | ff | 1 | 4.0 | 5.1 |  |  | 33% |
+| seldiv | ss | 1 | 3.7 | 4.7 |  |  | 31% |
+| seldiv | tt | 1 | 3.8 | 4.9 |  |  | 31% |
+| seldiv | all | 3 | 11.4 | 14.7 | 12 | 3.0% | 95% |
+| pfdcp | ff | 10 | 33.8 | 56.5 |  |  | 56% |
+| pfdcp | ss | 10 | 28.1 | 28.2 |  |  | 47% |
+| pfdcp | tt | 10 | 28.7 | 28.8 |  |  | 48% |
+| pfdcp | all | 30 | 90.7 | 113.5 | 60 | 15.0% | 151% |
+| dcc | ff | 10 | 19.4 | 44.4 |  |  | 48% |
+| dcc | ss | 10 | 18.8 | 46.9 |  |  | 47% |
+| dcc | tt | 10 | 19.0 | 42.3 |  |  | 47% |
+| dcc | all | 30 | 57.2 | 133.6 | 40 | 10.0% | 143% |
+| clkmux | ff | 1 | 1.0 | 1.4 |  |  | 10% |
+| clkmux | ss | 1 | 0.9 | 1.1 |  |  | 9% |
+| clkmux | tt | 1 | 1.0 | 1.2 |  |  | 10% |
+| clkmux | all | 3 | 2.8 | 3.7 | 10 | 2.5% | 28% |
+| model | ff | 3 | 36.2 | 28.9 |  |  | 72% |
+| model | ss | 3 | 29.7 | 29.7 |  |  | 59% |
+| model | tt | 3 | 31.8 | 30.0 |  |  | 64% |
+| model | all | 9 | 97.7 | 88.6 | 50 | 12.5% | 195% |
+| loop | ff | 1 | 82.4 | 41.7 |  |  | 69% |
+| loop | ss | 1 | 67.2 | 36.9 |  |  | 56% |
+| loop | tt | 1 | 72.7 | 39.3 |  |  | 61% |
+| loop | all | 3 | 222.2 | 117.9 | 120 | 30.0% | 185% |
+| logic | tt | 1 | 1.8 | 0.7 |  |  | 183% |
+| logic | all | 1 | 1.8 | 0.7 | 1 | 0.2% | 183% |
+| flow | tt | 1 | 5.0 | 5.2 |  |  | 100% |
+| flow | all | 1 | 5.0 | 5.2 | 5 | 1.2% | 100% |
+| clkmux_latch_phase (fault): build |  | 1 | not printed (1 of 1 runs) | 0.0 |  |  | unknown |
+| clkmux_latch_phase (fault): clkmux | ff | 1 | 1.0 | 1.1 |  |  | 3% |
+| clkmux_latch_phase (fault): clkmux | ss | 1 | 0.9 | 1.0 |  |  | 3% |
+| clkmux_latch_phase (fault): clkmux | tt | 1 | 1.0 | 1.1 |  |  | 3% |
+| nsel7_accepted (fault): command |  | 1 | not printed (1 of 1 runs) | 0.0 |  |  | unknown |
+| pump_base_doubled (fault): build |  | 1 | not printed (1 of 1 runs) | 0.0 |  |  | unknown |
+| pump_base_doubled (fault): model | ff | 1 | 17.7 | 4.5 |  |  | 51% |
+| pump_base_doubled (fault): model | ss | 1 | 13.4 | 3.9 |  |  | 38% |
+| pump_base_doubled (fault): model | tt | 1 | 14.2 | 4.4 |  |  | 41% |
+| trim_dac_not_parked (fault): build |  | 1 | not printed (1 of 1 runs) | 0.0 |  |  | unknown |
+| trim_dac_not_parked (fault): command |  | 1 | not printed (1 of 1 runs) | 0.1 |  |  | unknown |
+| faults' commands on the clean copy |  | 2 | not printed (2 of 2 runs) | 0.1 |  |  | unknown |
+| faults | all | 13 | at least 48.3 (7 of 13 runs print none) | 16.2 | 35 | 8.8% | at least 138% |
+| ring_drawn | no runs in this folder | 0 |  |  | 25 | 6.2% |  |
+| noise | no runs in this folder | 0 |  |  | 30 | 7.5% |  |
+| setup and build | no runs in this folder | 0 |  |  | 6 | 1.5% |  |
+| total |  | 96 | at least 556.8 (7 of 96 runs print none) | 513.8 | 400 | 100.0% | at least 139% |
+
+- Wall time of the run, from its first file to report.json: 73.2 min against 75 min (within).
+- CPU of the run: at least 556.8 min against 400 min on 8 cores (over).
+- On a 2-core machine the run would take at least 278.4 min of wall time (CPU / 2) against 75 min (over).
+- 7 runs print no cpu_s_run, so the CPU above leaves them out: faults.
+- Wall (min) of a row is the sum of its runs, from their wall_s_run or else their logs' file times.
+
+### Where the wall time went
+
+Run of 1aebce2, minutes from the sign-off's first file (its folder's file times):
+
+| jobs | start | end |
+|---|---|---|
+| ring at three corners, the 30 detector-and-pump samples | 0 | 7.2 for the ring, 21.5 for the samples |
+| loop bench at tt, ss and ff | 11.7, 11.9 and 13.2 | 51.0, 48.8 and 54.9 |
+| the 30 duty samples | 14.0 | 46.8 |
+| clock mux, seldiv | 45.1 | 51.8 |
+| the model's nine runs | 46.8 | 63.5 |
+| logic bench, then the logic flow (the last row) | 59.0 | 64.9 |
+| faults, the pump base fault's three model runs two at a time | 64.9 | 73.2 |
+
+The loop bench at three corners starts 12 to 13 minutes in, behind the ring and the detector-and-pump
+samples, and its chain (bands, presets, free and first-error runs, the code-0 deck, the two trim
+decks) takes 37 to 42 minutes. The rows end with the logic flow, which starts last in the rows'
+order, and the faults then take 8.3 minutes: `signoff` reruns a fault's rows with two jobs at once,
+so the pump base fault's model runs go tt and ss together, then ff. With the drawn ring's
+configuration and the noise bench added at their allotments (55 minutes of CPU), the run would
+take about 7 minutes more on eight cores, over the 75 minutes, so the cuts are not done.
+
+### The same decks, other CPU
+
+The loop bench's decks in the runs of cc00653 and af786fb are the same decks, since nothing the
+loop bench runs changed between the two, but took 6908, 6512 and 7986 s of CPU in the first
+against 4316, 4020 and 4914 s in the second. The ring bench at tt took 463 s in the first, 378 s in the second
+and 378 s by hand with nothing beside it. This machine's CPU per deck moves by up to 60% from one
+run to the next with what else shares its host, so a CPU figure here is one run's, and a cut is
+measured side by side or deck by deck, never across two runs.
+
+### Cuts, one at a time
+
+Each is kept only where the figures it feeds stay within 0.5 ps or 0.3 dB; every one below left
+them the same to the digit the bench prints.
+
+| cut | figures it feeds | what was compared | saving |
+|---|---|---|---|
+| the loop bench's model characterised only in the start run's band about its lock voltages, the other bands on their grid | `model_error_pct` | ss, signoff sim: every step response the same (largest gap 0.000 ps), `model_error_pct` 13.6867 both | 412.7 to 392.6 s of characterisation CPU at ss; the three ring_lock decks left out are about 43 s by deck |
+| the model's six drift-only runs measure for the drift bench alone (note section above) | `freerun_drift_pct` | ss at 125 C, side by side: 0.4770 both, every parameter the drift bench reads the same | 360 to 331 s of block CPU a run (8%), six runs a sign-off |
+| the seldiv bench runs its count deck alone unless `SELDIV_WINDOWS=1` | none yet (`seldiv_count` prints no `count_slip`); the count figures are the count deck's, unchanged | tt, signoff sim: `count_fastest` 18, `count_1800mhz` 16, as with the window deck | 839, 808 and 911 s of CPU (cc00653) to 258, 252 and 258 s (af786fb) at tt, ss and ff; three jobs of 18 minutes of wall time no longer hold threads ahead of the model |
+| the model bench's LDET sides side by side, then beside the detector's charge deck; the model's cases (alpha steps, drift, lock and loss) eight at a time | every model row | tt at 27, -40 and 125 C, signoff sim: every printed figure, the alpha table and the parameter file the same | no CPU; a whole run's wall time 538 s, then 417 s, then 251 s, which shortens the pump base fault's reruns (run two at a time) and the model's end of the rows |
+
+Not taken, or not tried here:
+
+- Shorter lock decks. The first window follows the aligned restart and the judged windows must be
+  16 past it, so 17 periods is the least; at ss the pair decks still moved 0.73 ps a window over
+  their last 16, so a shorter deck would judge windows that have settled less.
+- Trim decks without the output path: a review deck saved 6% of its CPU and moved the detector's
+  error by 1 ps through the shared bias.
+- The detector-and-pump paths deck at a 20 ps step: the charges moved by up to 0.47 fC, about
+  4 ps of error (section above).
+- The code-0 deck replaced by the armed copies' threshold found on a short chain, so that the two
+  codes about the turn run side by side from the start. That is the detector work on the
+  product's path; it would take the serial code-0 deck (688, 637 and 775 s of CPU at tt, ss and
+  ff in the af786fb run, 10.6 to 13.0 minutes of each corner's chain by its files' times) out of
+  the loop bench.
+- The longest chain first: `signoff` starts the jobs eight at a time in the order of the locked
+  rows, so the loop bench's three runs wait behind the ring and the 30 detector-and-pump samples,
+  and the logic flow, the last row, starts only when a thread frees near the end.
+
+### On a smaller machine
+
+`nproc` here gives 8, so nothing was cut for a smaller one. On 2 cores the run is bound by its
+CPU: 558.3 minutes of CPU over two cores is about 280 minutes of wall time, over CI's 120
+minutes; it would fit there only under about 240 minutes of CPU, less than half of what it takes
+now.
