@@ -111,7 +111,7 @@ def run_cases(vvp, params_path, cases, workdir):
         return list(pool.map(lambda plusargs: run_model(vvp, params_path, plusargs, workdir), cases))
 
 
-def step_response(params, start_error_s, nsel, periods, workdir, band=None, vvp=None):
+def step_response(params, start_error_s, nsel, periods, workdir, band=None):
     """Error at the mux in each window after the aligned one, from start_error_s, codes as in acquisition."""
     if not 0 <= nsel <= 6:
         raise ValueError(f"nsel = {nsel} is outside 0 to 6")
@@ -121,7 +121,7 @@ def step_response(params, start_error_s, nsel, periods, workdir, band=None, vvp=
     path = params_file(params, workdir)
     if band is None:
         band = int(read_params(path)[f"band_n{12 + nsel}"])
-    vvp = vvp or compile_model(workdir, MODEL / "step_bench.sv")
+    vvp = compile_model(workdir, MODEL / "step_bench.sv")
     text = run_model(vvp, path, step_case(band, nsel, start_error_s, periods), workdir)
     return step_errors(text, periods)
 
