@@ -563,9 +563,10 @@ A whole sign-off on a clean clone took 73.7 minutes and 558.3 minutes of CPU on 
 starts after every row and runs side by side; the logic flow 5.0 minutes of CPU). The run of
 af786fb took 76.2 and 559.4 minutes, the run of cc00653, with the whole seldiv bench in the
 sign-off, was still in its faults after 126 minutes, and the run of 88f6c98 took 92.0 and 630.6
-minutes. The wall time is within the 75 minutes set for the whole run, but not yet with the drawn
-ring and the noise bench, and the CPU is over the 400 minutes and the specification's 30-minute
-aim, so `signoff/pending` records it as `ci_run_time`; the ledger in
+minutes. The run of 4a83bf0, with the same decks and the same figures, took 77.0 minutes and
+593.1 minutes of CPU, the machine's spread from run to run. So the wall time lies about at the 75
+minutes set for the whole run, before the drawn ring and the noise bench are added, and the CPU is
+over the 400 minutes and the specification's 30-minute aim, so `signoff/pending` records it as `ci_run_time`; the ledger in
 `doc/notes/signoff-run-time.md` gives each bench's share.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
