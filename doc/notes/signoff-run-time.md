@@ -271,7 +271,7 @@ machine), from the ledger's own table for af786fb and 1aebce2; the cc00653 run w
 its faults with the machine, and its column is from the bench logs read while it ran. The run's
 own count (every process `.ci/run` started) was 76.2 minutes of wall time and 559.4 minutes of
 CPU at af786fb, and 73.7 and 558.3 minutes at 1aebce2 (rows 3891 s, faults 502 s). A third run,
-of 4a83bf0 (a comment and an unused argument of the model bench changed), took 77.0 and 593.1
+of 4a83bf0 (the docs and an unused argument of the model bench changed), took 77.0 and 593.1
 minutes with the same report. The runs of
 af786fb and 1aebce2 judged every row of the specification to the same figure, the same text in
 both reports.
