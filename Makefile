@@ -36,6 +36,21 @@ signoff: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Benches that no row reads, so the sign-off leaves them out: the pump from CP_EN's rise, and the
+# acquisition on transistors from SEARCH's preset. Each runs at every corner side by side, its
+# report in build/signoff/BENCH_CORNER and its log in build/BENCH_CORNER.log.
+CORNERS := tt ss ff
+
+.PHONY: pump acquire
+
+pump acquire: netlist
+	@mkdir -p build; pids=""; \
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/mdll.toml $@ --corner $$corner --out build/signoff/$@_$$corner > build/$@_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do echo "--- $@ at $$corner"; tail -n 3 build/$@_$$corner.log; done; exit $$status
+
 # tuning curves and lock transient at tt, from the last sign-off run (make signoff) or the
 # last single-bench runs (signoff sim ... --corner tt)
 TUNING_CSV = $(firstword $(wildcard build/signoff/mdll/spec/ring/tt/tuning.csv build/signoff/mdll.sim.ring/spec/ring/tt/tuning.csv))

@@ -444,8 +444,9 @@ def sweep(path):
 
 
 def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, top=(), name="pump_tables"):
-    """Pump currents over VCTRL and idle leakage in each of `bands`, HOLD leakage, the trim's step,
-    and the ends (UP over UP_BOTTOM, DN over DN_TOP) in each of `top`."""
+    """Pump currents over VCTRL, idle and HOLD leakage in each of `bands`, HOLD leakage at the
+    trim's end codes, the trim's step, and the ends (UP over UP_BOTTOM, DN over DN_TOP) in each
+    of `top`."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -471,16 +472,17 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
         lines += run(LEAK_GRID, f"idle_b{band}")
+        lines += setting(cp_en=0, los=1) + run(LEAK_GRID, f"hold_0_b{band}") + setting(cp_en=1, los=0)
 
     for band in top:
         lines += band_bits(band)
         lines += setting(up=1, upb=0) + run(UP_BOTTOM, f"up_bottom_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(DN_TOP, f"dn_top_b{band}") + setting(dn=0, dnb=1)
 
-    # HOLD in band 0 only: see pump_superpose
+    # the trim's end codes in HOLD in band 0 only: see pump_superpose
     if hold:
         lines += band_bits(0) + setting(cp_en=0, los=1)
-        for label, code in (("m32", -32), ("0", 0), ("p31", 31)):
+        for label, code in (("m32", -32), ("p31", 31)):
             lines += setting(**trim_levels(code)) + run(LEAK_GRID, f"hold_{label}")
         lines += setting(cp_en=1, los=0, **trim_levels(0))
 
@@ -507,8 +509,9 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         tables[f"up_b{band}"] = [-value for value in up]
         tables[f"dn_b{band}"] = sweep(workdir / f"dn_b{band}.dat")[1]
         tables["leak_v"], tables[f"idle_b{band}"] = sweep(workdir / f"idle_b{band}.dat")
+        tables[f"hold_0_b{band}"] = sweep(workdir / f"hold_0_b{band}.dat")[1]
     if hold:
-        for label in ("m32", "0", "p31"):
+        for label in ("m32", "p31"):
             tables["leak_v"], tables[f"hold_{label}"] = sweep(workdir / f"hold_{label}.dat")
         tables["check_v"], up = sweep(workdir / "check_up.dat")
         tables["check_up"] = [-value for value in up]
@@ -543,11 +546,12 @@ def pump_superpose(tables):
     were within 0.37% of the current and the idle leakage within 0.15 pA, at tt, ss and ff
     (schematic, model bench, on the pump before its legs were widened by 1.9).
 
-    In HOLD the bits reach the pump only through NAND gates with EN, which is low, so every
-    band holds exactly the same circuit and band 0's leakage stands for all.
+    In HOLD the legs stay on and run into the dummy node, so the HOLD leakage at TRIM 0 follows
+    from the legs as the idle leakage does. The trim DAC is parked in HOLD whatever the band, so
+    the end codes add their band 0 difference to every band.
     """
     out = dict(tables)
-    for kind in ("up", "dn", "idle"):
+    for kind in ("up", "dn", "idle", "hold_0"):
         base = tables[f"{kind}_b0"]
         legs = {bit: [value - zero for value, zero in zip(tables[f"{kind}_b{1 << bit}"], base)] for bit in range(4)}
         for band in range(16):
@@ -565,9 +569,10 @@ def pump_superpose(tables):
             out[f"{kind}_b{band}"] = list(out[f"{kind}_b{band}"])
             for vctrl, current in zip(tables[f"{kind}_{end}_v"], tables[f"{kind}_{end}_b{band}"]):
                 out[f"{kind}_b{band}"][grid.index(round(vctrl, 6))] = current
-    for label in ("m32", "0", "p31"):
+    for label in ("m32", "p31"):
         for band in range(16):
-            out[f"hold_{label}_b{band}"] = list(tables[f"hold_{label}"])
+            out[f"hold_{label}_b{band}"] = [own + end - zero for own, end, zero in
+                                            zip(out[f"hold_0_b{band}"], tables[f"hold_{label}"], tables["hold_0_b0"])]
     return out
 
 
@@ -896,10 +901,10 @@ def ring_results(parts, count):
 
 def pump_split(parts):
     """(bands, hold, trim, top) of at most `parts` pump decks of about equal DC points."""
-    # DC points: UP and DN 37 each and idle 3 in a band, three HOLD sweeps of 3 and the check of 9,
-    # two trim sweeps of 3, the bottom of UP 10 and the top of DN 17 in each other band
-    items = [((band,), False, False, (), 77) for band in LEG_BANDS]
-    items += [((), True, False, (), 18), ((), False, True, (), 6)]
+    # DC points: UP and DN 37 each, idle and HOLD 3 each in a band, two HOLD sweeps of 3 and the
+    # check of 9, two trim sweeps of 3, the bottom of UP 10 and the top of DN 17 in each other band
+    items = [((band,), False, False, (), 80) for band in LEG_BANDS]
+    items += [((), True, False, (), 15), ((), False, True, (), 6)]
     items += [((), False, False, (band,), 27) for band in range(16) if band not in LEG_BANDS]
     groups = [[(), False, False, (), 0] for _ in range(max(1, min(parts, len(items))))]
     for bands, hold, trim, top, points in items:
@@ -919,7 +924,7 @@ def pump_results(env, library, ring, workdir, processes, pump_futures):
         tables.update(future.result())
     derived = pump_superpose(tables)
     current_error, hold_error = superposition_error(derived)
-    largest_hold = max(abs(value) for value in tables["hold_0"])
+    largest_hold = max(abs(value) for value in tables["hold_0_b0"])
     if hold_error > SUPERPOSITION_LIMIT * largest_hold:
         fail(f"band 15 leaks {hold_error * 1e12:.3f} pA more or less than band 0 in HOLD, "
              f"over the {SUPERPOSITION_LIMIT:.0%} allowed")

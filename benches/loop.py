@@ -213,6 +213,17 @@ def source(name, level_before, level_after, vdd, t_switch):
     return f"v{name} {name}_src 0 pwl(0 {before} {t_switch} {before} {t_switch + T_EDGE} {after})"
 
 
+def scheduled_source(name, level, changes, vdd):
+    """A control pin that starts at level and takes each (time, level) of changes in turn."""
+    points = [f"0 {vdd if level else 0}"]
+    for t_switch, after in changes:
+        if t_switch <= 0 or (len(points) > 1 and t_switch <= last + T_EDGE):
+            fail(f"the changes of {name} are not in order, T_EDGE apart and after 0")
+        points += [f"{t_switch:.6e} {vdd if level else 0}", f"{t_switch + T_EDGE:.6e} {vdd if after else 0}"]
+        level, last = after, t_switch
+    return f"v{name} {name}_src 0 pwl({' '.join(points)})"
+
+
 def trim_levels(code):
     """TRIM's six pins for a signed code, two's complement as thorn_trim drives them."""
     if not -32 <= code <= 31:
@@ -221,7 +232,9 @@ def trim_levels(code):
 
 
 def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, preset_code,
-              v_start, hold_vctrl, saves, data, trim=0, hold=1, slow=None):
+              v_start, hold_vctrl, saves, data, trim=0, hold=1, slow=None, schedule=None):
+    """The core with its controls as sources. A pin in schedule takes its own first level and
+    (time, level) changes, in place of its steady level or its switch at t_inject."""
     vdd = ctx.vdd
     steady = {f"band{bit}": band >> bit & 1 for bit in range(4)}
     steady.update({f"nsel{bit}": nsel >> bit & 1 for bit in range(3)})
@@ -236,11 +249,17 @@ def core_deck(ctx, library, ring, band, nsel, *, acq, cp_en, t_stop, t_inject, p
              # reference: 50 MHz, 100 ps edges, through 500 ohm
              f"vref refsrc 0 pulse(0 {vdd} {T_REF_DELAY} 100p 100p {0.5 / FREF - 100e-12} {1 / FREF})",
              "rref refsrc ref_in 500"]
+    schedule = schedule or {}
+    unknown = set(schedule) - {port.lower() for port in ctx.ports if port not in OUTPUTS}
+    if unknown:
+        fail(f"the schedule names pins the core does not have: {', '.join(sorted(unknown))}")
     for port in ctx.ports:
         name = port.lower()
         if port in OUTPUTS:
             continue
-        if name == "rstb":
+        if name in schedule:
+            lines.append(scheduled_source(name, *schedule[name], vdd))
+        elif name == "rstb":
             lines.append(source(name, 0, 1, vdd, T_RSTB))
         elif name == "inj_en":
             lines.append(source(name, 0, t_inject is not None, vdd, t_inject))
@@ -551,14 +570,23 @@ SIGN_SETTLE = 3e-9
 
 
 def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, trim=0, hold=1,
-             periods=None, slow=None):
+             periods=None, slow=None, schedule=None, extra_saves=()):
     t_stop = T_FIRST_REF + (periods or PERIODS[run]) / FREF + 6e-9
     deck = core_deck(ctx, library, ring, band, nsel, acq=acq, cp_en=1, t_stop=t_stop,
                      t_inject=T_INJECT, preset_code=preset_code, v_start=v_start, hold_vctrl=False,
-                     saves=LOOP_SAVES + OUTPUT_SAVES + SLOW_NODES, data=f"{run}.dat", trim=trim, hold=hold,
-                     slow=slow)
+                     saves=LOOP_SAVES + OUTPUT_SAVES + SLOW_NODES + list(extra_saves), data=f"{run}.dat",
+                     trim=trim, hold=hold, slow=slow, schedule=schedule)
     ngspice(deck, run, ctx.workdir)
     table = measure.read_table(ctx.workdir / f"{run}.dat")
+    wave = loop_wave(ctx, table, run, t_stop)
+    wave["trim"] = trim
+    wave["table"] = table
+    return wave
+
+
+def loop_wave(ctx, table, run, t_stop):
+    """A loop deck's windows, errors at the mux inputs, the mux output and the detector, the
+    detector's end margin, the slow nodes' ends and SIGN once a window."""
     t = table["time"]
     wave = {
         "t": t,
@@ -620,7 +648,6 @@ def loop_run(ctx, library, ring, band, nsel, run, *, acq, preset_code, v_start, 
     sign = table["v(sign)"]
     wave["signs"] = np.array([np.interp(closed + SIGN_SETTLE, t, sign) > ctx.vdd / 2
                               for closed in t_close if closed + SIGN_SETTLE < t[-1]], dtype=int)
-    wave["trim"] = trim
     return wave
 
 

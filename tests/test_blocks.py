@@ -258,8 +258,9 @@ def leg_tables(leg=lambda bit, v: 10e-6 * (1 << bit) * (1 + 0.1 * v)):
             tables[f"{kind}_b{band}"] = [44e-6 + sum(leg(bit, v) for bit in range(4) if band >> bit & 1)
                                          for v in grid]
         tables[f"idle_b{band}"] = [1e-12 * (1 + band)] * 3
-    for label in ("m32", "0", "p31"):
-        tables[f"hold_{label}"] = [2e-12, 3e-12, 4e-12]
+        tables[f"hold_0_b{band}"] = [value + 0.1e-12 * band for value in (2e-12, 3e-12, 4e-12)]
+    tables["hold_m32"] = [1e-12, 2e-12, 3e-12]
+    tables["hold_p31"] = [5e-12, 6e-12, 7e-12]
     tables["dn_top_v"] = [round(1.05 + 0.05 * i, 2) for i in range(17)]
     tables["up_bottom_v"] = [round(0.05 + 0.05 * i, 2) for i in range(10)]
     for band in range(16):
@@ -277,7 +278,11 @@ def test_superposed_bands_add_their_legs():
                     for v in tables["pump_v"]]
         assert tables[f"up_b{band}"] == pytest.approx(expected, rel=1e-12)
         assert tables[f"dn_b{band}"] == pytest.approx(expected, rel=1e-12)
-        assert tables[f"hold_p31_b{band}"] == [2e-12, 3e-12, 4e-12]
+        # the legs' HOLD leakage adds up, and the end codes add their band 0 difference
+        own = [value + 0.1e-12 * band for value in (2e-12, 3e-12, 4e-12)]
+        assert tables[f"hold_0_b{band}"] == pytest.approx(own, rel=1e-9)
+        assert tables[f"hold_p31_b{band}"] == pytest.approx([value + 3e-12 for value in own], rel=1e-9)
+        assert tables[f"hold_m32_b{band}"] == pytest.approx([value - 1e-12 for value in own], rel=1e-9)
     assert tables["idle_b15"] == pytest.approx([16e-12] * 3)
 
 
@@ -322,11 +327,11 @@ def test_band_15_is_checked_against_its_legs():
     for kind in ("up", "dn"):
         simulated[f"check_{kind}"] = [44e-6 + sum(10e-6 * (1 << bit) * (1 + 0.1 * v) for bit in range(4))
                                       for v in simulated["check_v"]]
-    simulated["check_hold"] = [2e-12, 3e-12, 4e-12]
+    simulated["check_hold"] = [value + 1.5e-12 for value in (2e-12, 3e-12, 4e-12)]
     current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
-    assert current == pytest.approx(0, abs=1e-12) and hold == 0
+    assert current == pytest.approx(0, abs=1e-12) and hold == pytest.approx(0, abs=1e-24)
     simulated["check_dn"][2] *= 1.03
-    simulated["check_hold"][0] = 5e-12
+    simulated["check_hold"][0] = 6.5e-12
     current, hold = blocks.superposition_error(blocks.pump_superpose(simulated))
     assert current == pytest.approx(0.03 / 1.03, rel=1e-6)
     assert hold == pytest.approx(3e-12)

@@ -22,6 +22,9 @@ PLANNED_CPU_MIN = {
     "ring_drawn": 25,
     "noise": 30,
     "setup and build": 6,
+    # run by hand (make pump, make acquire), never in the sign-off
+    "pump": 0,
+    "acquire": 0,
 }
 FAULTS = "faults"
 
