@@ -17,7 +17,8 @@ MODEL = ["mdll_params.sv", "ring_model.sv", "rmux_model.sv", "seldiv_model.sv", 
 PARAMS = ROOT / "model" / "params_tt.txt"
 CASES = ["lock_n12", "lock_n16", "lock_n18", "worst_start_n18", "cal_fail", "ref_stop_high",
          "ref_stop_low", "ramp_n12", "ramp_n18", "trim_ends_hold", "n_change", "nsel7", "bypass",
-         "ref_stop_search", "lock_loss", "untrimmed_lead", "untrimmed_lag"]
+         "ref_stop_search", "ref_stop_search_start", "ref_stop_search_start_1", "ref_stop_search_start_2",
+         "lock_loss", "untrimmed_lead", "untrimmed_lag"]
 JOBS = 4
 
 

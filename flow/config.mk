@@ -23,6 +23,6 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(THORN_FLOW)/post_cts.tcl
 
-# Detailed routing reuses the pin access that global routing has just computed; on this
-# design each pass takes about four minutes of CPU.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# Detailed routing computes its own pin access, so that the pass after the antenna repair reaches
+# the pins of the diodes that the repair inserts.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5

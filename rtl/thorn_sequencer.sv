@@ -49,7 +49,8 @@ module thorn_sequencer #(
   output logic       preset_en,
   output logic [2:0] preset,
   output logic       hold,
-  output logic       seldiv_rst_n,
+  output logic       seldiv_rst_n,         // low in RESET
+  output logic       divider_reset,        // toggles as a search starts, for the REF-side reset
   output logic       locked,
   output logic       cal_fail,
   output logic [5:0] trim
@@ -69,7 +70,6 @@ module thorn_sequencer #(
   logic [LOSS_WINDOW-1:0] ldet_history;
   logic [5:0]  ldet_high;
   logic        launch;             // a search is to start once LOS is down
-  logic [1:0]  divider_reset;      // periods left of the divider reset as a search starts
   logic signed [5:0] trim_loop;
   logic [7:0]  sign_run;
   logic        sign_last;
@@ -108,13 +108,12 @@ module thorn_sequencer #(
       sign_last     <= 1'b0;
       acquire_trim  <= 1'b0;
       launch        <= 1'b0;
-      divider_reset <= '0;
+      divider_reset <= 1'b0;
       release_los   <= 1'b0;
       search_start  <= 1'b0;
     end else begin
       search_start <= 1'b0;
       sign_last    <= sign;
-      if (divider_reset != 2'd0) divider_reset <= divider_reset - 2'd1;
       if (!los) release_los <= 1'b0;
 
       if (!run) enter(RESET);
@@ -136,7 +135,7 @@ module thorn_sequencer #(
             if (!los) begin
               launch        <= 1'b0;
               search_start  <= 1'b1;
-              divider_reset <= 2'd2;
+              divider_reset <= ~divider_reset;
             end
           end else if (search_done && search_fail) enter(CAL_FAIL);
           else if (search_done) enter(ACQUIRE);
@@ -202,7 +201,7 @@ module thorn_sequencer #(
       acq          <= state == ACQUIRE;
       cp_en        <= state == ACQUIRE || state == LOCKED;
       hold         <= state == ACQUIRE || state == HOLD || bypass_mode;
-      seldiv_rst_n <= state != RESET && divider_reset == 2'd0;
+      seldiv_rst_n <= state != RESET;
       locked       <= state == LOCKED;
       cal_fail     <= state == CAL_FAIL;
       case (state)

@@ -561,6 +561,55 @@ module logic_bench;
     hold_then_return(band, trim, S_LOCKED);
   endtask
 
+  // Locked at N = 16, a write of NSEL = 5 starts a search, and REF stops high at its first rising
+  // edge after the sequencer enters SEARCH, or later by `late` periods, inside the divider's
+  // reset. It comes back 14 us after it stopped.
+  task automatic case_ref_stop_search_start(input int late);
+    bit reached, on_div;
+    int started;
+    logic [3:0] band_stopped;
+    logic [5:0] trim_stopped;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    fork
+      write(ADDR_NSEL, 8'd5);
+      begin
+        while (logic_dut.sequencer.state != S_SEARCH) @(logic_dut.sequencer.state);
+        repeat (late + 1) @(posedge tick);
+        ref_stuck_level = 1'b1;
+        ref_running = 1'b0;
+      end
+    join
+    started = periods;
+
+    while (!los && periods - started < 100) @(posedge tick);
+    check(los, $sformatf("no LOS within 100 periods of REF stopping %0d periods into SEARCH", late));
+    wait_state(S_HOLD, 100, reached);
+    check(reached, "no HOLD after LOS as the search started");
+    wait_periods(4);
+    band_stopped = band;
+    trim_stopped = trim;
+    on_div = 0;
+    while (periods - started < 700) begin
+      @(posedge tick);
+      if (logic_dut.clock_switch.div_en && seldiv_rst_n) on_div = 1;
+    end
+    check(on_div, "the logic clock never ran on DIV with the divider out of reset while REF was away");
+    check(logic_dut.sequencer.state == S_HOLD && !inj_en && !cp_en && preset_en && preset == 3'd0,
+          "not in HOLD with INJ_EN and CP_EN low and the mid preset 14 us after REF stopped");
+    check(band == band_stopped && trim == trim_stopped, "codes moved in HOLD while REF was away");
+
+    ref_running = 1'b1;
+    started = periods;
+    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
+    check(reached, "no relock within 34 us of REF's return");
+    if (!reached) return;
+    figure("return_us", (periods - started) * T_REF * 1e-6);
+    check(nsel == 3'd5 && !los, "relocked with NSEL or LOS wrong");
+    check_search("search after REF's return");
+  endtask
+
   // LDET held high for 15 of 32 periods keeps the lock, for 16 loses it
   task automatic case_lock_loss();
     bit reached;
@@ -653,6 +702,9 @@ module logic_bench;
     else if (case_name == "bypass") case_bypass();
     else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "ref_stop_search") case_ref_stop_search();
+    else if (case_name == "ref_stop_search_start") case_ref_stop_search_start(0);
+    else if (case_name == "ref_stop_search_start_1") case_ref_stop_search_start(1);
+    else if (case_name == "ref_stop_search_start_2") case_ref_stop_search_start(2);
     else if (case_name == "untrimmed_lead") case_untrimmed(1);
     else if (case_name == "untrimmed_lag") case_untrimmed(-1);
     else $fatal(1, "logic bench: no case %s", case_name);
