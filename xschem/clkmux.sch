@@ -11,8 +11,9 @@ C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=LOS}
 C {devices/opin.sym} -600 160 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -600 200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -600 240 0 0 {name=p7 lab=VSS}
-T {Floorplan: one row of hd cells, 25 um long, A side west, B side east, output nand in the middle.} -600 -300 0 0 0.25 0.25 {}
-T {Each side: a rising-edge flop then a latch open while its clock is low, so an enable only moves in its own clock's low phase.} -600 -265 0 0 0.25 0.25 {}
+T {Floorplan: one row of hd cells, 34 um long, A side west, B side east, output nand in the middle.} -600 -300 0 0 0.25 0.25 {}
+T {Each side: rising-edge flops then a latch open while its clock is low, so an enable only moves in its own clock's low phase.} -600 -265 0 0 0.25 0.25 {}
+T {The A side has two flops. Its request comes from the reference side, and the MDLL clock is locked to the reference, so the request can meet an A edge at every handover. The first flop then resolves late, and a latch right after it would move the enable past the next rising edge at 900 MHz, so the second flop leaves the first a whole A period to resolve.} -600 -200 0 0 0.25 0.25 {}
 T {LOS clears the B flop and latch at once, so a stopped reference never has to deliver an edge.} -600 -230 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=XULOS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l8 sig_type=std_logic lab=LOS}
@@ -38,8 +39,13 @@ C {devices/lab_pin.sym} -90 300 0 0 {name=l21 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -90 320 0 0 {name=l22 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -90 340 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 90 300 0 1 {name=l24 sig_type=std_logic lab=QA}
+C {sky130_stdcells/dfrtp_1.sym} 0 480 0 0 {name=XUFA2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -90 460 0 0 {name=l24a sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -90 480 0 0 {name=l24b sig_type=std_logic lab=QA}
+C {devices/lab_pin.sym} -90 500 0 0 {name=l24c sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 90 460 0 1 {name=l24d sig_type=std_logic lab=QA2}
 C {sky130_stdcells/dlrtn_1.sym} 480 320 0 0 {name=XULA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 390 300 0 0 {name=l25 sig_type=std_logic lab=QA}
+C {devices/lab_pin.sym} 390 300 0 0 {name=l25 sig_type=std_logic lab=QA2}
 C {devices/lab_pin.sym} 390 320 0 0 {name=l26 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 390 340 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 300 0 1 {name=l28 sig_type=std_logic lab=ENA}
@@ -65,10 +71,10 @@ C {sky130_stdcells/nand2_1.sym} 960 640 0 0 {name=XUOUT VGND=VSS VNB=VSS VPB=VDD
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 900 660 0 0 {name=l44 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1020 640 0 1 {name=l45 sig_type=std_logic lab=OUT}
-C {devices/capa.sym} 0 960 0 0 {name=CWA m=1 value=3f}
+C {devices/capa.sym} 0 960 0 0 {name=CWA m=1 value=4f}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l46 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {est. wire load: 25 um met1 at 0.12 fF/um} -60 1020 0 0 0.18 0.18 {}
+T {est. wire load: 34 um met1 at 0.12 fF/um} -60 1020 0 0 0.18 0.18 {}
 C {devices/capa.sym} 480 960 0 0 {name=CWB m=1 value=3f}
 C {devices/lab_pin.sym} 480 930 0 0 {name=l48 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 480 990 0 0 {name=l49 sig_type=std_logic lab=VSS}
