@@ -670,3 +670,34 @@ name the runs that are to cover them.
        ring's kappa.
      - Row ``seldiv_count`` (seldiv bench, ``count_slip``), listed as not built yet in
        ``signoff/pending``; alpha from the start run's decay on the extraction.
+
+Found in the acquisition and the handovers
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - new
+     - From CP_EN's rise the pump's dummy node swung 400 mV about VCTRL, so equal pulses gave
+       charge 59 to 71% apart (ss).
+     - serious
+     - Legs always on, A2 four times stronger, a zero resistor in the replica loop.
+     - ``make pump``, ``make acquire``, ``tests/test_pump_transient.py``.
+   * - new
+     - REF stopping as a search starts left the divider held on DIV, which it stops: no HOLD, no
+       relock.
+     - serious
+     - The search's divider reset counted on REF alone, one low phase, LOS releases it.
+     - Logic bench ``ref_stop_search_start``, ``_1``, ``_2``.
+   * - new
+     - At 900 MHz a handover whose request met the ring side's flop edge cut the first pulse to
+       37.83% (ss).
+     - moderate
+     - A second flop on the ring side.
+     - Row ``runt_switch``, clock mux bench at 900 MHz.

@@ -50,12 +50,12 @@ the replaced edge.
 | `se2d` | xschem | 50 MHz CMOS reference to a skew-matched differential pair, and REFS |
 | `seldiv` | xschem | divide-by-N (N = 12 + NSEL), select window from the ring's own nets, its three time-outs, aligned start, MISS, DIV |
 | `pfd` | xschem | tri-state detector with reset delay and window reset, SIGN and LDET flops |
-| `cp` | xschem | replica-biased pump with legs by band, signed 6-bit trim DAC, 3-bit preset code, 10 pF MIM |
+| `cp` | xschem | replica-biased current-steering pump with legs by band, always on and steered into a buffered dummy node when idle, signed 6-bit trim DAC, 3-bit preset code, 10 pF MIM |
 | `bias` | xschem | beta multiplier with start-up |
 | `d2s` | xschem | mux-input tap to a rail-to-rail clock (two equal copies, as loads) |
 | `d2s_tap` | xschem | output tap from x1: pMOS pair alone, so its delay does not follow x1's common mode |
 | `dcc` | xschem | continuous duty-cycle corrector with HOLD |
-| `clkmux` | xschem | glitch-free 2:1 to the reference bypass, LOS releases a dead input |
+| `clkmux` | xschem | glitch-free 2:1 to the reference bypass, two flops and a latch on the ring side, LOS releases a dead input |
 | `outbuf` | xschem | tapered inverters into 200 fF |
 | `ring` | SPICE | three stages and the mux (`spice/ring.spice`) |
 | `mdll_core` | SPICE | every analog block wired as above, codes as inputs (`spice/mdll_core.spice`) |
@@ -112,7 +112,7 @@ runs).
 | TRIM0..5 | in | signed static-offset trim, TRIM5 the sign; a positive code slows the ring |
 | INJ_EN | in | edge replacement on; its rising edge starts the aligned window |
 | ACQ | in | long window time-out for acquisition (5.0 ns at tt, seldiv bench with `SELDIV_WINDOWS=1`) instead of the short locked one |
-| CP_EN | in | pump and trim DAC on (off steers the DAC into a dummy and keeps its code) |
+| CP_EN | in | pump and trim DAC on (off steers the legs and the DAC into the dummy node and keeps the code) |
 | PRESET_EN | in | VCTRL preset on |
 | PRESET0..2 | in | preset code: 0 is VDD/2, each code up lowers VCTRL by VDD/52 |
 | BYPASS | in | CLK_OUT from the reference |
@@ -155,6 +155,13 @@ SEARCH from any state but RESET/BIAS and HOLD. HOLD is also high whenever BYPASS
 controls change on the logic clock's falling edge, half a reference period away from the
 windows, because INJ_EN falling inside a window gave a runt. BYPASS changes on REF's rising edge.
 
+Each search starts with a divider and window reset, which clears a MISS left from the last
+windows. The divider stops DIV while it is held, so the reset is counted and released on REF
+alone: one low phase of REF, from a falling edge to the next rising edge, and LOS lets the
+divider go at once. A reference that stops as a search starts therefore leaves DIV running, LOS
+rises, and the logic moves to DIV and HOLD (logic bench, cases `ref_stop_search_start`, `_1` and
+`_2`).
+
 The search counts DIV over M = 128 reference periods, after 16 periods of settling on each new
 code, and takes 4 to 8 counts of about 3 us each. Note that a count of M + 2 only shows that the
 ring runs at least (M + 1)/M fast, so the search can start the ring as little as 0.8% fast.
@@ -193,7 +200,8 @@ quiet DIV periods.
 | ldet | in | pfd | 1 when the last window's error was past LDET's threshold (71 ps with REF leading, 61 ps lagging; tt, block characterisation) |
 | addr[2:0], wdata[7:0], we | in | REF | register bus |
 | rdata[7:0] | out | REF | read data, from addr |
-| band, nsel, trim, inj_en, acq, cp_en, preset_en, preset, hold, seldiv_rst_n | out | logic clock, falling edge | analog codes and controls (trim two's complement, positive slows the ring) |
+| band, nsel, trim, inj_en, acq, cp_en, preset_en, preset, hold | out | logic clock, falling edge | analog codes and controls (trim two's complement, positive slows the ring) |
+| seldiv_rst_n | out | logic clock, falling edge, and REF | divider and window reset: held in RESET/BIAS, one low phase of REF as a search starts, released at once by LOS |
 | bypass | out | REF, rising edge | CLK_OUT from the reference |
 | los | out | DIV | loss of reference |
 | locked, cal_fail | out | logic clock | status |
@@ -218,6 +226,7 @@ Every crossing between the two clocks is listed here and beside its logic in the
 | count | DIV to logic | handshake: acknowledge by two-flop synchroniser, count held until the next gate | `thorn_count` |
 | clock enables | both ways | two-flop synchronisers on falling edges; LOS clears the REF enable asynchronously | `thorn_clock_switch` |
 | SIGN, LDET | pfd to logic | two-flop synchronisers | `thorn_logic` |
+| divider reset request | logic to REF | toggle, two-flop synchroniser | `thorn_logic` |
 | MISS | DIV | none, it comes from `seldiv`'s counter as DIV does | `thorn_ref_watch` |
 
 `make rtl` lints the logic with Verilator (`-Wall`) and synthesises it with Yosys (`read_slang`,
@@ -229,8 +238,8 @@ Every crossing between the two clocks is listed here and beside its logic in the
 `flow/constraint.sdc` and `flow/post_cts.tcl`, which reads the constraints again once the clock
 tree is built and repairs timing). Timing and repair see the slow (`ss_100C_1v60`) and fast
 (`ff_n40C_1v95`) Liberty corners in one session, with a 5% derate early and late and a 0.1 ns
-hold margin. The flow runs on one thread, and detailed routing reuses the pin access that global
-routing has computed, since each pass of it took about four minutes of CPU. The bench `flow`
+hold margin. The flow runs on one thread, and detailed routing computes its own pin access, so
+that its pass after an antenna repair reaches the pins of the diodes inserted. The bench `flow`
 runs it inside the sign-off and reads its figures from the flow's own reports; it fails where a
 report, a section or a number is missing. Each corner is then timed once more on its own, on the
 routed logic with its extracted parasitics.
@@ -541,10 +550,12 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | `seldiv` | the divider counting the ring at its fastest and a driven 1.8 GHz clock; with `SELDIV_WINDOWS=1` (by hand) also `seldiv` and `pfd` driven by the ring and the reference path, for the window's margins, time-outs and power | `seldiv_count` (no `count_slip` printed yet) |
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
 | `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
-| `clkmux` | the clock mux and buffer through bypass switches and reference loss | `runt_switch` |
+| `clkmux` | the clock mux and buffer through bypass switches and reference loss with the MDLL clock at 800 MHz (a stage copy) and 900 MHz (kit inverters), and the handover at 900 MHz with LOS placed by halving where the ring side's enable request meets its flop's edge | `runt_switch` |
 | `model` | the block characterisation, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth` |
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
+| `pump` | the pump and its bias from CP_EN's rise as ACQUIRE starts, equal pulses of either sign each window while VCTRL moves; `make pump`, by hand | none |
+| `acquire` | the core at N = 18 from the band and preset code that the search picks on the core deck's own free runs, through the logic's ACQUIRE sequence for 50 periods; `make acquire`, by hand | none |
 
 Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
