@@ -123,6 +123,32 @@ def pwl(steps, vdd, start_level=0):
     return "pwl(" + " ".join(points) + ")"
 
 
+def inverter_clock(vdd, period):
+    """The MDLL clock from a pulse source through two kit inverters."""
+    half = period / 2
+    return [
+        "* MDLL clock: two kit inverters, from the kit's own cell library",
+        f".include {KIT_CELLS}",
+        f"vsp SP 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000:.6f}n {period:.6f}n)",
+        "xina SP 0 0 VDD VDD AN sky130_fd_sc_hd__inv_2",
+        "xinb AN 0 0 VDD VDD A sky130_fd_sc_hd__inv_2",
+    ]
+
+
+def controls_and_mux(reference, bypass, los):
+    """The reference, BYPASS and LOS, each from its source through two kit inverters, and the mux
+    and buffer into the sampler."""
+    lines = ["", "* reference, BYPASS and LOS, each through two kit inverters",
+             f"vref RSRC 0 {reference}", f"vbyp BSRC 0 {bypass}", f"vlos LSRC 0 {los}"]
+    for source, node in (("RSRC", "REFS"), ("BSRC", "BYPASS"), ("LSRC", "LOS")):
+        lines += [
+            f"x{node.lower()}1 {source} 0 0 VDD VDD {node}B sky130_fd_sc_hd__inv_1",
+            f"x{node.lower()}2 {node}B 0 0 VDD VDD {node} sky130_fd_sc_hd__inv_1",
+        ]
+    return lines + ["", "xmux A REFS BYPASS LOS CKM VDD 0 clkmux", "xbuf CKM CLK_OUT VDD 0 outbuf",
+                    "* the sampler", "cload CLK_OUT 0 200f", "", ".options method=trap klu"]
+
+
 def deck(env, vdd, case):
     period, source = CASES[case]
     half = period / 2
@@ -154,33 +180,9 @@ def deck(env, vdd, case):
             "xd2s XP XN IB A VDD 0 d2s_tap",
         ]
     else:
-        lines += [
-            "* MDLL clock: two kit inverters, from the kit's own cell library",
-            f".include {KIT_CELLS}",
-            f"vsp SP 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000:.6f}n {period:.6f}n)",
-            "xina SP 0 0 VDD VDD AN sky130_fd_sc_hd__inv_2",
-            "xinb AN 0 0 VDD VDD A sky130_fd_sc_hd__inv_2",
-        ]
+        lines += inverter_clock(vdd, period)
+    lines += controls_and_mux(pwl(reference_edges(), vdd), pwl(BYPASS_STEPS_NS, vdd), pwl(los_steps(period), vdd))
     lines += [
-        "",
-        "* reference, BYPASS and LOS, each through two kit inverters",
-        f"vref RSRC 0 {pwl(reference_edges(), vdd)}",
-        f"vbyp BSRC 0 {pwl(BYPASS_STEPS_NS, vdd)}",
-        f"vlos LSRC 0 {pwl(los_steps(period), vdd)}",
-    ]
-    for source, node in (("RSRC", "REFS"), ("BSRC", "BYPASS"), ("LSRC", "LOS")):
-        lines += [
-            f"x{node.lower()}1 {source} 0 0 VDD VDD {node}B sky130_fd_sc_hd__inv_1",
-            f"x{node.lower()}2 {node}B 0 0 VDD VDD {node} sky130_fd_sc_hd__inv_1",
-        ]
-    lines += [
-        "",
-        "xmux A REFS BYPASS LOS CKM VDD 0 clkmux",
-        "xbuf CKM CLK_OUT VDD 0 outbuf",
-        "* the sampler",
-        "cload CLK_OUT 0 200f",
-        "",
-        ".options method=trap klu",
         ".save v(A) v(REFS) v(BYPASS) v(LOS) v(CLK_OUT)",
         "",
         ".control",
@@ -197,32 +199,17 @@ def deck(env, vdd, case):
 
 
 def setup_deck(env, vdd, t_los_ns, name):
-    period = CASES["900"][0]
-    half = period / 2
     ref = [(REF_START_NS, 1), (REF_START_NS + PERIOD_B_NS / 2, 0), (SETUP_REF_STOP_NS, 1)]
     lines = [
         "* clkmux bench, handover to the 900 MHz clock at its synchroniser's edge",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {KIT_CELLS}",
         f"vsup VDD 0 {vdd}",
-        f"vsp SP 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000:.6f}n {period:.6f}n)",
-        "xina SP 0 0 VDD VDD AN sky130_fd_sc_hd__inv_2",
-        "xinb AN 0 0 VDD VDD A sky130_fd_sc_hd__inv_2",
-        f"vref RSRC 0 {pwl(ref, vdd)}",
-        f"vbyp BSRC 0 {vdd}",
-        f"vlos LSRC 0 pwl(0 0 {t_los_ns:.12f}n 0 {t_los_ns + EDGE_PS / 1000:.12f}n {vdd})",
+        *inverter_clock(vdd, CASES["900"][0]),
     ]
-    for source, node in (("RSRC", "REFS"), ("BSRC", "BYPASS"), ("LSRC", "LOS")):
-        lines += [
-            f"x{node.lower()}1 {source} 0 0 VDD VDD {node}B sky130_fd_sc_hd__inv_1",
-            f"x{node.lower()}2 {node}B 0 0 VDD VDD {node} sky130_fd_sc_hd__inv_1",
-        ]
+    lines += controls_and_mux(pwl(ref, vdd), f"{vdd}",
+                              f"pwl(0 0 {t_los_ns:.12f}n 0 {t_los_ns + EDGE_PS / 1000:.12f}n {vdd})")
     lines += [
-        "xmux A REFS BYPASS LOS CKM VDD 0 clkmux",
-        "xbuf CKM CLK_OUT VDD 0 outbuf",
-        "cload CLK_OUT 0 200f",
-        ".options method=trap klu",
         ".save v(A) v(CLK_OUT)",
         ".control",
         "set num_threads=1",
@@ -307,24 +294,8 @@ def setup_search(env, vdd, work):
 
 def run(env, vdd, work, case):
     """One case's deck: its path delays, its shortest pulse and its switch faults."""
-    data = work / f"clkmux_{case}.txt"
-    data.unlink(missing_ok=True)
-    deck_path = work / f"clkmux_{case}.sp"
-    deck_path.write_text(deck(env, vdd, case))
-    log_path = work / f"clkmux_{case}.log"
-    with open(log_path, "w") as log:
-        # at a lower priority than the loop bench's lock chain (loop.py, CHAIN); no figure moves
-        result = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=work, stdout=log,
-                                  stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(5))
-        result.wait()
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode}, see {log_path}")
-    text = log_path.read_text(errors="replace")
-    for pattern in (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted"):
-        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
-            fail(f"ngspice reported a problem ({pattern}), see {log_path}")
-
-    table = measure.read_table(data)
+    (work / f"clkmux_{case}.txt").unlink(missing_ok=True)
+    table = simulate(work, f"clkmux_{case}", deck(env, vdd, case))
     t, out = table["time"], table["v(CLK_OUT)"]
     level = vdd / 2
     inputs = {"A": table["v(A)"], "B": table["v(REFS)"]}

@@ -1,4 +1,31 @@
+import os
+import pathlib
+
 import pytest
+
+COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+
+@pytest.fixture(scope="session")
+def corner_header():
+    """The kit's model lines for a process corner, its passives (nom, low or high) and a
+    temperature, as the sign-off writes a corner's header."""
+    def lines(process, passive, temp):
+        rescap = "res_typical__cap_typical" if passive == "nom" else f"res_{passive}__cap_{passive}"
+        return [
+            ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+            ".param process_mc_factor=1", ".param mismatch_factor=1",
+            *(f".include {COMBINED / 'continuous' / name}.spice" for name in (
+                f"parameters_fet_{process}", f"parameters_res_{passive}", f"parameters_cap_{passive}",
+                "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                "models_capacitors")),
+            f".include {COMBINED / 'corners' / f'{process}.spice'}",
+            f".include {COMBINED / 'corners' / process / 'specialized_cells.spice'}",
+            f".include {COMBINED / 'rescap' / f'{rescap}.spice'}",
+            f".include {COMBINED / 'rescap' / f'{rescap}__lin.spice'}",
+            f".temp {temp}",
+        ]
+    return lines
 
 
 @pytest.fixture

@@ -12,23 +12,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-COMBINED = PDK / "libs.tech" / "combined"
 CELLS = ROOT / "build" / "cells"
 KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-# the corner header as the sign-off writes it for tt
-HEADER = [
-    ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-    ".param process_mc_factor=1", ".param mismatch_factor=1",
-    *(f".include {COMBINED / 'continuous' / name}.spice" for name in (
-        "parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
-        "models_bjt", "models_diodes", "models_resistors", "models_capacitors")),
-    f".include {COMBINED / 'corners' / 'tt.spice'}",
-    f".include {COMBINED / 'corners' / 'tt' / 'specialized_cells.spice'}",
-    f".include {COMBINED / 'rescap' / 'res_typical__cap_typical.spice'}",
-    f".include {COMBINED / 'rescap' / 'res_typical__cap_typical__lin.spice'}",
-    ".temp 27",
-]
 VDD = 1.8
 CODES = {"0": 0, "p31": 31, "m32": -32}
 
@@ -37,7 +23,7 @@ BASE_UNITS = 11
 BAND_UNITS = 0.75
 
 
-def pump_currents(workdir):
+def pump_currents(workdir, header):
     """Current into VCTRL held at 0.9 V: by trim code with the pump enabled and parked, and UP and
     DN alone in bands 0 and 15."""
     library = workdir / "cells.spice"
@@ -47,7 +33,7 @@ def pump_currents(workdir):
     levels.update(blocks.trim_levels(0))
     levels.update({"cp_en": 1, "los": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1})
     levels.update(blocks.preset_levels(cell_ports, None))
-    lines = ["* pump with its trim DAC parked", *HEADER, f".include {KIT_CELLS}", f".include {library}",
+    lines = ["* pump with its trim DAC parked", *header, f".include {KIT_CELLS}", f".include {library}",
              f"vdd vdd 0 {VDD}", "xbias 0 ibn ibp vdd 0 bias"]
     lines += [f"v{name} {name} 0 {VDD if level else 0}" for name, level in levels.items()]
     lines += [blocks.instance("xcp", "cp", cell_ports, blocks.pump_nodes(cell_ports)), "vc vctrl 0 0.9",
@@ -83,10 +69,10 @@ def pump_currents(workdir):
 
 
 @pytest.fixture(scope="module")
-def currents(tmp_path_factory):
+def currents(tmp_path_factory, corner_header):
     if not (CELLS / "cp.spice").exists():
         pytest.fail("build/cells/cp.spice is missing: run make netlist first")
-    return pump_currents(tmp_path_factory.mktemp("pump"))
+    return pump_currents(tmp_path_factory.mktemp("pump"), corner_header("tt", "nom", 27))
 
 
 def test_pump_current_follows_the_band_legs(currents):

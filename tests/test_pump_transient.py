@@ -10,23 +10,9 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-COMBINED = PDK / "libs.tech" / "combined"
 CELLS = ROOT / "build" / "cells"
 KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-# the corner header as the sign-off writes it for ss
-HEADER = [
-    ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-    ".param process_mc_factor=1", ".param mismatch_factor=1",
-    *(f".include {COMBINED / 'continuous' / name}.spice" for name in (
-        "parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "models_global", "models_fet",
-        "models_bjt", "models_diodes", "models_resistors", "models_capacitors")),
-    f".include {COMBINED / 'corners' / 'ss.spice'}",
-    f".include {COMBINED / 'corners' / 'ss' / 'specialized_cells.spice'}",
-    f".include {COMBINED / 'rescap' / 'res_high__cap_high.spice'}",
-    f".include {COMBINED / 'rescap' / 'res_high__cap_high__lin.spice'}",
-    ".temp 125",
-]
 VDD = 1.71
 
 OFF_LINE_PCT = 2.0
@@ -34,12 +20,12 @@ VDUM_MV = 15.0
 
 
 @pytest.fixture(scope="module")
-def printed(tmp_path_factory):
+def printed(tmp_path_factory, corner_header):
     missing = [cell for cell in ("cp", "bias") if not (CELLS / f"{cell}.spice").exists()]
     if missing:
         pytest.fail(f"build/cells lacks {', '.join(missing)}: run make netlist first")
     work = tmp_path_factory.mktemp("pump")
-    (work / "header.spice").write_text("\n".join(HEADER) + "\n")
+    (work / "header.spice").write_text("\n".join(corner_header("ss", "high", 125)) + "\n")
     (work / "cells.spice").write_text(f".include {KIT_CELLS}\n" + "".join(
         (CELLS / f"{cell}.spice").read_text() for cell in ("cp", "bias")))
     env = dict(os.environ, SIGNOFF_HEADER=str(work / "header.spice"), SIGNOFF_NETLIST=str(work / "cells.spice"),
