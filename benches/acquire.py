@@ -135,6 +135,19 @@ def acquisition(ctx, library, ring, band, code, v_preset):
     loop.fail(f"acquire: LOCKED did not settle in {RERUNS} reruns")
 
 
+def mux_min_pulse_pct(t, mux, vdd, period):
+    """The mux output's shortest half period after ACQUIRE starts, from edges that pass through
+    the band of a quarter supply about zero: both halves sit low for a moment as the mux hands
+    over, and the differential output dithers about zero there."""
+    rises = measure.band_rises(t, mux, -vdd / 4, vdd / 4)
+    falls = measure.band_rises(t, -mux, -vdd / 4, vdd / 4)
+    edges = np.sort(np.concatenate([rises, falls]))
+    edges = edges[edges > T_FIRST_FALL]
+    if edges.size < 2:
+        raise ValueError("fewer than two edges of the mux output after ACQUIRE starts")
+    return 100 * float(np.min(np.diff(edges))) / period
+
+
 def figures(ctx, wave, edge):
     run = "acquire"
     output = wave["output_errors"][1:]
@@ -144,7 +157,6 @@ def figures(ctx, wave, edge):
             ctx.figure(run, f"e_ps_{k:02d}", e_out * 1e12, 1)
         if np.isfinite(e_det):
             ctx.figure(run, f"e_detector_ps_{k:02d}", e_det * 1e12, 1)
-    ctx.figure(run, "windows", len(wave["errors"]), 0)
     finite = output[np.isfinite(output)]
     if finite.size:
         ctx.figure(run, "start_error_ps", finite[0] * 1e12, 1)
@@ -156,7 +168,11 @@ def figures(ctx, wave, edge):
     alpha = ctx.measured(run, "alpha_pull_in", lambda: measure.decay_alpha(finite, DECAY_FLOOR), 4)
     if alpha is not None:
         ctx.measured(run, "loop_bw_mhz", lambda: measure.loop_bandwidth(alpha, FREF) / 1e6, 3)
-    shares = [1 - after / now for now, after in zip(finite[:-1], finite[1:]) if abs(now) >= DECAY_FLOOR]
+    # the share of the error about where it settles, since the loop settles on its untrimmed offset
+    settled = float(np.mean(finite[-JUDGED:]))
+    shares = [1 - (after - settled) / (now - settled) for now, after in zip(finite[:-1], finite[1:])
+              if abs(now - settled) >= DECAY_FLOOR]
+    ctx.figure(run, "settled_ps", settled * 1e12, 1)
     if shares:
         ctx.figure(run, "share_min", min(shares), 3)
         ctx.figure(run, "share_max", max(shares), 3)
@@ -169,8 +185,7 @@ def figures(ctx, wave, edge):
     n_period = 1 / (N * FREF)
     table = wave["table"]
     mux = table["v(xcore.xring.mp)"] - table["v(xcore.xring.mn)"]
-    ctx.measured(run, "min_pulse_mux_pct", lambda: measure.min_pulse_pct(
-        table["time"], mux, 0.0, n_period, T_FIRST_FALL))
+    ctx.measured(run, "min_pulse_mux_pct", lambda: mux_min_pulse_pct(table["time"], mux, ctx.vdd, n_period))
     ctx.measured(run, "min_pulse_pct", lambda: measure.min_pulse_pct(
         wave["t"], wave["clk_out"], ctx.vdd / 2, n_period, T_FIRST_FALL))
     counts = measure.window_edge_counts(wave["t_fb"], wave["t_open"][1:])

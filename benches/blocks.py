@@ -443,10 +443,11 @@ def sweep(path):
     return list(table[scale]), list(table["i(vc)"])
 
 
-def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, top=(), name="pump_tables"):
+def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=True, top=(), name="pump_tables",
+                hold_bands=()):
     """Pump currents over VCTRL, idle and HOLD leakage in each of `bands`, HOLD leakage at the
-    trim's end codes, the trim's step, and the ends (UP over UP_BOTTOM, DN over DN_TOP) in each
-    of `top`."""
+    trim's end codes, the trim's step, the ends (UP over UP_BOTTOM, DN over DN_TOP) in each of
+    `top`, and HOLD leakage alone in each of `hold_bands`."""
     vdd = float(env["SIGNOFF_VDD"])
     cell_ports = ports(library, "cp")
     levels = {f"b{bit}": 0 for bit in range(4)}
@@ -472,6 +473,10 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
         lines += setting(up=1, upb=0) + run(PUMP_GRID, f"up_b{band}") + setting(up=0, upb=1)
         lines += setting(dn=1, dnb=0) + run(PUMP_GRID, f"dn_b{band}") + setting(dn=0, dnb=1)
         lines += run(LEAK_GRID, f"idle_b{band}")
+        lines += setting(cp_en=0, los=1) + run(LEAK_GRID, f"hold_0_b{band}") + setting(cp_en=1, los=0)
+
+    for band in hold_bands:
+        lines += band_bits(band)
         lines += setting(cp_en=0, los=1) + run(LEAK_GRID, f"hold_0_b{band}") + setting(cp_en=1, los=0)
 
     for band in top:
@@ -520,6 +525,8 @@ def pump_tables(env, library, ring, workdir, bands=LEG_BANDS, hold=True, trim=Tr
     if trim:
         for label in ("m32", "p31"):
             tables["leak_v"], tables[f"trim_{label}"] = sweep(workdir / f"trim_{label}.dat")
+    for band in hold_bands:
+        tables["leak_v"], tables[f"hold_0_b{band}"] = sweep(workdir / f"hold_0_b{band}.dat")
     for band in top:
         tables["up_bottom_v"], up = sweep(workdir / f"up_bottom_b{band}.dat")
         tables[f"up_bottom_b{band}"] = [-value for value in up]
@@ -925,17 +932,23 @@ def pump_results(env, library, ring, workdir, processes, pump_futures):
     derived = pump_superpose(tables)
     current_error, hold_error = superposition_error(derived)
     largest_hold = max(abs(value) for value in tables["hold_0_b0"])
-    if hold_error > SUPERPOSITION_LIMIT * largest_hold:
-        fail(f"band 15 leaks {hold_error * 1e12:.3f} pA more or less than band 0 in HOLD, "
-             f"over the {SUPERPOSITION_LIMIT:.0%} allowed")
-    if current_error > SUPERPOSITION_LIMIT:
-        # every band swept as before, so a corner where the legs do not add up costs time only
+    others = tuple(band for band in range(16) if band not in LEG_BANDS)
+    # every band swept where its legs do not add up, so such a corner costs time only
+    sweep_currents = current_error > SUPERPOSITION_LIMIT
+    sweep_hold = hold_error > SUPERPOSITION_LIMIT * largest_hold
+    if sweep_currents:
         print(f"note: band 15 differs from the sum of its legs by {current_error:.2%} of the current, "
               "so every band's pump current is swept")
-        others = tuple(band for band in range(16) if band not in LEG_BANDS)
+    elif sweep_hold:
+        # Near the top of the compliance the legs' HOLD leakage need not add up (1.3 pA of 80 pA
+        # at 1.45 V, ff and 125 C).
+        print(f"note: band 15 leaks {hold_error * 1e12:.3f} pA more or less than the sum of its legs in HOLD, "
+              "so every band's HOLD leakage is swept")
+    if sweep_currents or sweep_hold:
         with ThreadPoolExecutor(processes) as pool:
-            futures = [pool.submit(pump_tables, env, library, ring, workdir, others[index::processes], False, False,
-                                   (), deck)
+            futures = [pool.submit(pump_tables, env, library, ring, workdir,
+                                   others[index::processes] if sweep_currents else (), False, False, (), deck,
+                                   () if sweep_currents else others[index::processes])
                        for index, deck in enumerate(part_names("pump_bands", min(processes, len(others))))]
             results(futures)
         for future in futures:

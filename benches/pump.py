@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -147,10 +148,14 @@ def windows(table, c_total):
 def main():
     try:
         env, vdd = environment()
-        c_total = capacitance(ngspice(env, vdd, "ramp"))
+        # the three decks side by side, one ngspice thread each
+        with ThreadPoolExecutor(max_workers=1 + len(CASES)) as pool:
+            futures = {case: pool.submit(ngspice, env, vdd, case) for case in ("ramp", *CASES)}
+            tables = {case: future.result() for case, future in futures.items()}
+        c_total = capacitance(tables["ramp"])
         print(f"c_vctrl_pf = {c_total * 1e12:.3f}")
         for case, leading in CASES.items():
-            charges, offsets = windows(ngspice(env, vdd, case), c_total)
+            charges, offsets = windows(tables[case], c_total)
             net = LONG - OVERLAP
             print(f"# case {case}: {leading.upper()} leads by {net * 1e12:.0f} ps in every window from CP_EN's "
                   f"rise, PRESET_EN low from window {FIRST_RELEASED}, band {BAND}, preset code {PRESET_CODE}")
