@@ -139,7 +139,7 @@ reference has been back and steady for 64 periods, the logic searches again and 
 The band is the one whose count at the mid preset comes nearest M. When that band already counts
 past M + 4, the search takes the band below it and steps that band's preset code towards fast,
 keeping the upper band at mid only if no code of the lower band reaches M + 2. At N = 12 the ring
-then starts 2.19% fast (logic bench, model, tt parameters).
+then starts 3.23% fast (logic bench, model, tt parameters).
 
 | state | code | INJ_EN | ACQ | CP_EN | PRESET_EN, PRESET | HOLD | leaves when |
 |---|---|---|---|---|---|---|---|
@@ -172,7 +172,8 @@ periods the loop cycled through the detector's dead zone. Once the steps have tu
 time, TRIM stays within 4 codes of where they turned. During a supply or temperature ramp the
 loop lags the drift with an error of one sign, and an unbounded trim integrated that lag and
 added it to the lag of the other sign when the ramp turned (from -13 to +14 codes and 79 ps at
-N = 18; bounded, -3 to +5 codes and 64.8 ps; logic bench, `ramp_n18`, tt parameters).
+N = 18 on earlier parameters; bounded, 0 to +8 codes and 49.6 ps; logic bench, `ramp_n18`, tt
+parameters).
 
 A part whose untrimmed offset lies past LDET's threshold never sees 32 quiet periods, so it would
 sit in ACQUIRE until CAL_FAIL. We therefore let the trim loop start in ACQUIRE once LDET has been
@@ -180,9 +181,9 @@ high with SIGN unchanged for 128 periods in a row. By then the pull-in is long o
 about 40 periods at the searched bands' alpha), and what is left is a static error of one sign.
 The trim walks the error inside LDET's threshold, LOCKED follows 32 periods later, and the trim
 carries on across the change of state without restarting its count or its wait. For example, a
-part that settles 15 ps past the threshold (+86 ps with REF leading) locks 19.7 us after reset
-and trims to 10.7 ps at the trim's end code, -32 (logic bench, case `untrimmed_lead`, tt
-parameters of the widened pump, whose LSB is about 2 ps). The
+part that settles 15 ps past the threshold (+86 ps with REF leading) locks 29.5 us after reset
+and trims to 15.8 ps at the trim's end code, -32, just over the 15 ps the bench asks (logic
+bench, case `untrimmed_lead`, tt parameters, whose LSB is about 2 ps). The
 5000-period CAL_FAIL still holds, so a loop that cannot reach its frequency at all still fails.
 
 LOS is decided on DIV from a 5-bit Gray count of REF edges sampled on both edges of DIV. Armed in
