@@ -18,6 +18,8 @@ PARAMS = ROOT / "model" / "params_tt.txt"
 CASES = ["lock_n12", "lock_n16", "lock_n18", "worst_start_n18", "cal_fail", "ref_stop_high",
          "ref_stop_low", "ramp_n12", "ramp_n18", "trim_ends_hold", "n_change", "nsel7", "bypass",
          "ref_stop_search", "ref_stop_search_start", "ref_stop_search_start_1", "ref_stop_search_start_2",
+         "ref_stop_search_start_low", "ref_stop_search_start_low_1", "ref_stop_search_start_low_2",
+         "run_off_in_hold",
          "lock_loss", "untrimmed_lead", "untrimmed_lag"]
 JOBS = 4
 

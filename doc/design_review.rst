@@ -294,7 +294,7 @@ sign-off run. R10 to R21 came from that reading and were folded into the plan. T
        in ACQUIRE.
      - serious
      - Analog controls on the logic clock's falling edge; the trim's wait doubles at each
-       reversal; the divider is reset as each search starts.
+       reversal; MISS counts from three DIV periods after the loss detector is armed.
      - Logic-bench cases ``trim_ends_hold``, the lock cases and ``ref_stop_low``.
    * - new
      - The clock mux can power up on the reference side and stay there while the reference is
@@ -690,11 +690,12 @@ Found in the acquisition and the handovers
      - Legs always on, A2 four times stronger, a zero resistor in the replica loop.
      - ``make pump``, ``make acquire``, ``tests/test_pump_transient.py``.
    * - new
-     - REF stopping as a search starts left the divider held on DIV, which it stops: no HOLD, no
-       relock.
+     - REF stopping, high or low, as a search's divider reset began left the divider held on the
+       clock it stops: no LOS, or no HOLD and no relock.
      - serious
-     - The search's divider reset counted on REF alone, one low phase, LOS releases it.
-     - Logic bench ``ref_stop_search_start``, ``_1``, ``_2``.
+     - No divider reset as a search starts; LOS releases RESET's hold.
+     - Logic bench ``ref_stop_search_start``, ``_1``, ``_2``, ``_low``, ``_low_1``, ``_low_2``,
+       ``run_off_in_hold``.
    * - new
      - At 900 MHz a handover whose request met the ring side's flop edge cut the first pulse to
        37.83% (ss).

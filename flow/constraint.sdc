@@ -53,7 +53,6 @@ set crossings [list \
   [get_cells {sync_watch.meta*}] \
   [get_cells {counter.sync_gate.meta*}] \
   [get_cells {counter.sync_ack.meta*}] \
-  [get_cells {sync_divider.meta*}] \
   [get_cells {clock_switch.los_meta* clock_switch.div_en_meta* clock_switch.ref_en_meta*}]]
 foreach endpoint $crossings {
   set_max_delay -ignore_clock_latency $crossing_ns -to $endpoint
@@ -105,7 +104,7 @@ set_output_delay -clock REF -clock_fall -min 0.0 [get_ports bypass]
 set_output_delay -clock DIV -max 1.0 [get_ports los]
 set_output_delay -clock DIV -min 0.0 [get_ports los]
 
-# LOS also lets the divider out of a search's reset at once, while the logic moves to DIV; that
+# LOS also lets the divider out of RESET's hold at once, while the logic moves to DIV; that
 # release is the loss itself, not a path that must meet REF's timing.
 set_false_path -from [get_cells {ref_watch.los_rise* ref_watch.los_fall*}] -to [get_ports seldiv_rst_n]
 

@@ -14,7 +14,6 @@
 //   clock enables, LOS     both ways     two-flop synchronisers on the falling edges,
 //                                        LOS clears the REF enable asynchronously        thorn_clock_switch
 //   SIGN, LDET             pfd -> logic  two-flop synchronisers                         here
-//   divider reset request  logic -> REF  toggle, two-flop synchroniser                  here
 //   MISS                   DIV domain    none, it comes from seldiv's counter as DIV does
 module thorn_logic (
   input  logic       ref_clk,
@@ -104,7 +103,7 @@ module thorn_logic (
   logic [2:0] nsel_q, preset_q;
   logic [3:0] band_q;
   logic [5:0] trim_q;
-  logic       inj_en_q, acq_q, cp_en_q, preset_en_q, hold_q, seldiv_rst_n_q, divider_reset_q;
+  logic       inj_en_q, acq_q, cp_en_q, preset_en_q, hold_q, seldiv_rst_n_q;
   logic       bias_reset_n;
   logic       run, bypass_mode, trim_enable, manual, restart, written;
   logic [3:0] band_manual;
@@ -147,7 +146,6 @@ module thorn_logic (
     .arm_lock(arm_lock), .arm_search(arm_search), .in_hold(in_hold), .release_los(release_los),
     .state_code(state_code), .inj_en(inj_en_q), .acq(acq_q), .cp_en(cp_en_q),
     .preset_en(preset_en_q), .preset(preset_q), .hold(hold_q), .seldiv_rst_n(seldiv_rst_n_q),
-    .divider_reset(divider_reset_q),
     .locked(locked), .cal_fail(cal_fail), .trim(trim_q)
   );
 
@@ -183,29 +181,7 @@ module thorn_logic (
       bias_reset_n <= seldiv_rst_n_q;
     end
 
-  // The divider and window reset as a search starts, counted and released on REF alone, because
-  // the divider stops DIV while it is held. Each toggle of the sequencer's request gives one low
-  // phase of REF of reset, from a falling edge to the next rising edge, so a REF that stops high
-  // lets the divider go on the edge it stops on. LOS lets it go at once, since the logic then
-  // runs on DIV.
-  logic divider_request, divider_served, divider_start, divider_stop;
-
-  thorn_sync sync_divider (
-    .clk(ref_clk), .rst_n(ref_rst_n), .d(divider_reset_q), .q(divider_request)
-  );
-
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) divider_start <= 1'b0;
-    else            divider_start <= divider_request ^ divider_served;
-
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      divider_stop   <= 1'b0;
-      divider_served <= 1'b0;
-    end else begin
-      divider_stop <= divider_start;
-      if (divider_start) divider_served <= divider_request;
-    end
-
-  assign seldiv_rst_n = bias_reset_n & ~(divider_start & ~divider_stop & ~los);
+  // The divider is held only in RESET. LOS lets it go at once, since the logic then runs on DIV,
+  // which the divider makes: a RESET entered with the reference lost must not stop its own clock.
+  assign seldiv_rst_n = bias_reset_n | los;
 endmodule

@@ -2,12 +2,14 @@
 // A Gray count of REF rising edges is sampled on both edges of DIV, so a REF edge is seen within
 // half a DIV period wherever it falls. Armed in ACQUIRE and LOCKED, LOS rises after two windows
 // in a row with MISS, or when no REF edge has come for one and a half DIV periods, or for one
-// after a MISS; in SEARCH after 16 quiet DIV periods. It stays up until the sequencer releases it. In HOLD the same count
+// after a MISS (MISS counting from three DIV periods after the arming); in SEARCH after 16 quiet
+// DIV periods. It stays up until the sequencer releases it. In HOLD the same count
 // tells whether REF has come back at a rate within 1:4 to 4:1 of DIV for 64 periods.
 module thorn_ref_watch #(
   parameter int QUIET_SEARCH = 16,  // DIV periods, since DIV may run 2.5 times REF in SEARCH
   parameter int STEADY_EDGES = 64,
-  parameter int BLOCK        = 4    // DIV periods a rate judgement
+  parameter int BLOCK        = 4,   // DIV periods a rate judgement
+  parameter int ARM_SETTLE   = 3    // DIV periods armed before MISS counts
 ) (
   input  logic       div_clk,
   input  logic       rst_n,         // DIV-domain reset
@@ -72,13 +74,26 @@ module thorn_ref_watch #(
   assign brief_at_rise = fall_sample == rise_sample && rise_sample == fall_last;
   assign brief_at_fall = rise_sample == fall_last && fall_last == rise_last;
 
+  // MISS is a level that seldiv sets only as a window ends, and no window opens in SEARCH or HOLD,
+  // so as ACQUIRE arms the detector MISS still shows the last window before them. It counts once
+  // the detector has been armed for ARM_SETTLE DIV periods, by when ACQUIRE's first window has
+  // ended (INJ_EN rises with the arming, and that window opens within a REF period of it).
+  logic [1:0] armed_periods;
+  logic       armed_long;
+  assign armed_long = armed_periods == 2'(ARM_SETTLE);
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n)            armed_periods <= '0;
+    else if (!arm_lock_s)  armed_periods <= '0;
+    else if (!armed_long)  armed_periods <= armed_periods + 2'd1;
+
   // whole DIV periods with no REF edge, and MISS in a row
   logic [4:0] quiet_periods, quiet_periods_next;
   logic [1:0] miss_run, miss_run_next;
 
   assign quiet_periods_next = (rise_sample != rise_last || fall_sample != fall_last) ? 5'd0
                             : (quiet_periods == 5'd31 ? quiet_periods : quiet_periods + 5'd1);
-  assign miss_run_next = (!miss || !arm_lock_s) ? 2'd0
+  assign miss_run_next = (!miss || !armed_long) ? 2'd0
                        : (miss_run == 2'd3 ? miss_run : miss_run + 2'd1);
 
   // LOS, set on either edge, cleared by the sequencer

@@ -50,7 +50,6 @@ module thorn_sequencer #(
   output logic [2:0] preset,
   output logic       hold,
   output logic       seldiv_rst_n,         // low in RESET
-  output logic       divider_reset,        // toggles as a search starts, for the REF-side reset
   output logic       locked,
   output logic       cal_fail,
   output logic [5:0] trim
@@ -108,7 +107,6 @@ module thorn_sequencer #(
       sign_last     <= 1'b0;
       acquire_trim  <= 1'b0;
       launch        <= 1'b0;
-      divider_reset <= 1'b0;
       release_los   <= 1'b0;
       search_start  <= 1'b0;
     end else begin
@@ -129,13 +127,10 @@ module thorn_sequencer #(
 
         SEARCH:
           if (launch) begin
-            // The divider and window reset clears a MISS left from the last windows, which would
-            // otherwise count against the first windows of ACQUIRE. It waits for LOS to fall,
-            // since LOS is released on DIV.
+            // The search waits for LOS to fall, since LOS is released on DIV.
             if (!los) begin
-              launch        <= 1'b0;
-              search_start  <= 1'b1;
-              divider_reset <= ~divider_reset;
+              launch       <= 1'b0;
+              search_start <= 1'b1;
             end
           end else if (search_done && search_fail) enter(CAL_FAIL);
           else if (search_done) enter(ACQUIRE);

@@ -561,10 +561,10 @@ module logic_bench;
     hold_then_return(band, trim, S_LOCKED);
   endtask
 
-  // Locked at N = 16, a write of NSEL = 5 starts a search, and REF stops high at its first rising
-  // edge after the sequencer enters SEARCH, or later by `late` periods, inside the divider's
-  // reset. It comes back 14 us after it stopped.
-  task automatic case_ref_stop_search_start(input int late);
+  // Locked at N = 16, a write of NSEL = 5 starts a search, and REF stops at `level` on its first
+  // edge of that sense after the sequencer enters SEARCH, or later by `late` periods, as the
+  // search and its first count start. It comes back 14 us after it stopped.
+  task automatic case_ref_stop_search_start(input int late, input logic level);
     bit reached, on_div;
     int started;
     logic [3:0] band_stopped;
@@ -576,15 +576,17 @@ module logic_bench;
       write(ADDR_NSEL, 8'd5);
       begin
         while (logic_dut.sequencer.state != S_SEARCH) @(logic_dut.sequencer.state);
-        repeat (late + 1) @(posedge tick);
-        ref_stuck_level = 1'b1;
+        if (level) repeat (late + 1) @(posedge tick);
+        else       repeat (late + 1) @(negedge tick);
+        ref_stuck_level = level;
         ref_running = 1'b0;
       end
     join
     started = periods;
 
     while (!los && periods - started < 100) @(posedge tick);
-    check(los, $sformatf("no LOS within 100 periods of REF stopping %0d periods into SEARCH", late));
+    check(los, $sformatf("no LOS within 100 periods of REF stopping %s %0d periods into SEARCH",
+                         level ? "high" : "low", late));
     wait_state(S_HOLD, 100, reached);
     check(reached, "no HOLD after LOS as the search started");
     wait_periods(4);
@@ -608,6 +610,46 @@ module logic_bench;
     figure("return_us", (periods - started) * T_REF * 1e-6);
     check(nsel == 3'd5 && !los, "relocked with NSEL or LOS wrong");
     check_search("search after REF's return");
+  endtask
+
+  // Locked at N = 16, REF stops high and the logic moves to DIV and HOLD; then a write clears RUN,
+  // so the sequencer enters RESET on DIV. The logic must keep its clock there, with the divider
+  // out of reset, take a write that sets RUN again, and relock once REF is back.
+  int logic_edges = 0;
+  always @(posedge logic_dut.logic_clk) logic_edges++;
+
+  task automatic case_run_off_in_hold();
+    bit reached;
+    int started, edges_before;
+    lock_from_reset(4, reached);
+    if (!reached) return;
+    wait_periods(100);
+    stop_reference(1'b1);
+    if (!los) return;
+    wait_state(S_HOLD, 100, reached);
+    check(reached, "no HOLD after LOS");
+    if (!reached) return;
+    write(ADDR_MODE, 8'b0000_0100);
+    wait_state(S_RESET, 20, reached);
+    check(reached, "no RESET after RUN cleared with REF lost");
+    if (!reached) return;
+    edges_before = logic_edges;
+    wait_periods(100);
+    check(logic_edges - edges_before > 50 && seldiv_rst_n && los,
+          $sformatf("%0d logic clock edges in 100 periods of RESET with REF lost, SELDIV_RST_N %b, LOS %b",
+                    logic_edges - edges_before, seldiv_rst_n, los));
+    write(ADDR_MODE, 8'b0000_0101);
+    wait_state(S_HOLD, 200, reached);
+    check(reached, "no HOLD after RUN set again with REF lost");
+    if (!reached) return;
+    @(posedge tick);
+    ref_running = 1'b1;
+    started = periods;
+    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
+    check(reached, "no relock within 34 us of REF's return");
+    if (!reached) return;
+    figure("return_us", (periods - started) * T_REF * 1e-6);
+    check(!los, "relocked with LOS high");
   endtask
 
   // LDET held high for 15 of 32 periods keeps the lock, for 16 loses it
@@ -702,9 +744,13 @@ module logic_bench;
     else if (case_name == "bypass") case_bypass();
     else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "ref_stop_search") case_ref_stop_search();
-    else if (case_name == "ref_stop_search_start") case_ref_stop_search_start(0);
-    else if (case_name == "ref_stop_search_start_1") case_ref_stop_search_start(1);
-    else if (case_name == "ref_stop_search_start_2") case_ref_stop_search_start(2);
+    else if (case_name == "ref_stop_search_start") case_ref_stop_search_start(0, 1'b1);
+    else if (case_name == "ref_stop_search_start_1") case_ref_stop_search_start(1, 1'b1);
+    else if (case_name == "ref_stop_search_start_2") case_ref_stop_search_start(2, 1'b1);
+    else if (case_name == "ref_stop_search_start_low") case_ref_stop_search_start(0, 1'b0);
+    else if (case_name == "ref_stop_search_start_low_1") case_ref_stop_search_start(1, 1'b0);
+    else if (case_name == "ref_stop_search_start_low_2") case_ref_stop_search_start(2, 1'b0);
+    else if (case_name == "run_off_in_hold") case_run_off_in_hold();
     else if (case_name == "untrimmed_lead") case_untrimmed(1);
     else if (case_name == "untrimmed_lag") case_untrimmed(-1);
     else $fatal(1, "logic bench: no case %s", case_name);

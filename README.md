@@ -155,12 +155,12 @@ SEARCH from any state but RESET/BIAS and HOLD. HOLD is also high whenever BYPASS
 controls change on the logic clock's falling edge, half a reference period away from the
 windows, because INJ_EN falling inside a window gave a runt. BYPASS changes on REF's rising edge.
 
-Each search starts with a divider and window reset, which clears a MISS left from the last
-windows. The divider stops DIV while it is held, so the reset is counted and released on REF
-alone: one low phase of REF, from a falling edge to the next rising edge, and LOS lets the
-divider go at once. A reference that stops as a search starts therefore leaves DIV running, LOS
-rises, and the logic moves to DIV and HOLD (logic bench, cases `ref_stop_search_start`, `_1` and
-`_2`).
+The divider and window are held in reset only in RESET/BIAS, from the logic clock, and LOS lets
+them go at once, since the logic then runs on DIV, which the divider makes. No reset acts as a
+search starts, so a reference that stops as a search starts, high or low, leaves DIV running, LOS
+rises, and the logic moves to DIV and HOLD (logic bench, cases `ref_stop_search_start`, `_1`,
+`_2`, `_low`, `_low_1` and `_low_2`); a write that clears RUN with the reference lost enters RESET
+on DIV with the divider running (case `run_off_in_hold`).
 
 The search counts DIV over M = 128 reference periods, after 16 periods of settling on each new
 code, and takes 4 to 8 counts of about 3 us each. Note that a count of M + 2 only shows that the
@@ -188,8 +188,9 @@ bench, case `untrimmed_lead`, tt parameters, whose LSB is about 2 ps). The
 
 LOS is decided on DIV from a 5-bit Gray count of REF edges sampled on both edges of DIV. Armed in
 ACQUIRE and LOCKED, it rises after two windows in a row with MISS, after 1.5 DIV periods with no
-REF edge, or after one such period once a MISS has come. In SEARCH a watchdog raises it after 16
-quiet DIV periods.
+REF edge, or after one such period once a MISS has come. MISS counts from three DIV periods after
+the arming: no window opens in SEARCH or HOLD, so until ACQUIRE's first window ends MISS still
+shows the last window before them. In SEARCH a watchdog raises it after 16 quiet DIV periods.
 
 | port | dir | domain | meaning |
 |---|---|---|---|
@@ -202,7 +203,7 @@ quiet DIV periods.
 | addr[2:0], wdata[7:0], we | in | REF | register bus |
 | rdata[7:0] | out | REF | read data, from addr |
 | band, nsel, trim, inj_en, acq, cp_en, preset_en, preset, hold | out | logic clock, falling edge | analog codes and controls (trim two's complement, positive slows the ring) |
-| seldiv_rst_n | out | logic clock, falling edge, and REF | divider and window reset: held in RESET/BIAS, one low phase of REF as a search starts, released at once by LOS |
+| seldiv_rst_n | out | logic clock, falling edge | divider and window reset: held in RESET/BIAS, released at once by LOS |
 | bypass | out | REF, rising edge | CLK_OUT from the reference |
 | los | out | DIV | loss of reference |
 | locked, cal_fail | out | logic clock | status |
@@ -227,7 +228,6 @@ Every crossing between the two clocks is listed here and beside its logic in the
 | count | DIV to logic | handshake: acknowledge by two-flop synchroniser, count held until the next gate | `thorn_count` |
 | clock enables | both ways | two-flop synchronisers on falling edges; LOS clears the REF enable asynchronously | `thorn_clock_switch` |
 | SIGN, LDET | pfd to logic | two-flop synchronisers | `thorn_logic` |
-| divider reset request | logic to REF | toggle, two-flop synchroniser | `thorn_logic` |
 | MISS | DIV | none, it comes from `seldiv`'s counter as DIV does | `thorn_ref_watch` |
 
 `make rtl` lints the logic with Verilator (`-Wall`) and synthesises it with Yosys (`read_slang`,
@@ -255,12 +255,12 @@ above has a 3 ns bound on its data path and no hold check.
 
 | figure | value | run |
 |---|---|---|
-| cells after synthesis | 1608 | flow bench, synthesis |
-| design area | 21137 um² at 50% utilisation | flow bench, routed |
-| worst setup slack, slow / fast | 0.490 / 2.440 ns | flow bench, each corner alone, routed with extracted parasitics |
-| worst hold slack, slow / fast | 0.240 / 0.090 ns | same |
+| cells after synthesis | 1619 | flow bench, synthesis |
+| design area | 21135 um² at 50% utilisation | flow bench, routed |
+| worst setup slack, slow / fast | 0.700 / 2.450 ns | flow bench, each corner alone, routed with extracted parasitics |
+| worst hold slack, slow / fast | 0.290 / 0.100 ns; 0.090 ns with both corners in one session | same |
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
-| post-route power, slow / fast | 1.810 / 2.610 mW | flow's finish report, its default activity |
+| post-route power, slow / fast | 1.730 / 2.500 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
 | row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 1aebce2 |
 | CPU of the flow | 10.6 min, 10.6 min wall; 4.8 min, 5.0 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 1aebce2 |

@@ -36,7 +36,25 @@ The three cases now pass: LOS rises, the sequencer reaches HOLD with the codes f
 preset, the logic runs on DIV, and the loop relocks 24.5 to 24.6 us after REF's return. The
 bench's other cases give the same checks as before (2 failures, both in `ramp_n18`).
 
-A REF that stops low on the very falling edge that starts the reset still holds the divider until
-REF returns. The logic then waits in SEARCH with the preset holding VCTRL, which is where the codes
-stand anyway, and carries on when REF comes back; LOS is not flagged meanwhile. No REF-timed reset
-can end without one more edge of REF, and DIV is held while it acts, so this one phase remains.
+## Second failing case, and the fix that stands
+
+That reset still held the divider when REF stopped low on the very falling edge that started it:
+DIV stopped, so LOS never rose and the logic had no clock until REF came back. No REF-timed reset
+can end without one more edge of REF, and the loss detector needs DIV, which the reset holds. A
+write that clears RUN in HOLD did the same from the other side: RESET held the divider from the
+logic clock, which was DIV, and the logic stopped for good.
+
+No reset now acts as a search starts. The stale MISS that the reset cleared is kept out of the
+loss detector instead: MISS counts only once the detector has been armed for three DIV periods,
+by when ACQUIRE's first window has ended, since INJ_EN rises with the arming and that window opens
+within a REF period. In `ref_stop_low` MISS stays high from the loss into ACQUIRE and falls
+10 ns before the arming reaches DIV (model, tt), so without the three periods the margin would
+be that 10 ns. LOS releases RESET's hold at once, so the divider is held only while the
+logic runs on REF. Logic bench, model, tt parameters: the cases with REF stopped low at the first
+falling edge after the sequencer enters SEARCH and one and two periods later
+(`ref_stop_search_start_low`, `_low_1`, `_low_2`), the three high ones, and `run_off_in_hold`
+(RUN cleared and set again in HOLD with REF stopped high) all pass: LOS rises, the codes freeze
+in HOLD, the logic runs on DIV with the divider out of reset, and the loop relocks 14.7 to 24.4 us
+after REF's return (the search took four or seven counts, as band 5's count at mid came to M + 4
+or M + 5). The bench's other cases give the same checks as before (6 failures, in `ramp_n12`,
+`ramp_n18` and `untrimmed_lead`).

@@ -11,3 +11,6 @@ detector, and two DIV periods of it counted as two windows in a row with MISS.
 Each search now starts with two periods of divider and window reset, which clears MISS, and the
 MISS run counts only while the detector is armed. The reset waits until LOS has fallen, because
 LOS is released on DIV. The case relocks again, 23.9 us after REF's return.
+
+That reset was later taken out, because it could hold the divider with REF stopped; MISS now
+counts only from three DIV periods after the arming (note on the divider reset).
