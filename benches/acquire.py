@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Acquisition on transistors: the core at N = 18 from the band and preset code that the search
-picks on the core's own free runs, through the logic's ACQUIRE sequence until the error settles."""
+picks on the core's own free runs, through the logic's ACQUIRE sequence until the error settles.
+The kit's standard cells are their netlists extracted from the kit's layouts, with junction areas
+and the cells' own wiring, since the window's close at ss depends on those cells' delays."""
 import pathlib
 import resource
 import sys
@@ -20,7 +22,8 @@ M = loop.M_SEARCH
 # enough, and a band above the last slow one that counts past M + 4 gives way to that one
 FAST = M + 2
 TOO_FAST = M + 4
-PERIODS = 50
+# 36 periods: at ss the pull-in from about -680 ps with alpha about 0.12 is under 10 ps by then
+PERIODS = 36
 JUDGED = 10
 # The sequencer enters LOCKED on the 32nd logic clock in a row with LDET low, LDET reaching it
 # through two flops; the trim's first decision follows 16 periods into LOCKED.
@@ -211,7 +214,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     ctx = loop.Context(env, workdir)
     try:
-        library, ring = loop.cell_library(env["SIGNOFF_NETLIST"], workdir)
+        library, ring = loop.cell_library(env["SIGNOFF_NETLIST"], workdir, extracted_kit=True)
         # The preset's divider does not depend on the band, so one set of voltages serves every band.
         voltages = loop.preset_voltages(ctx, library, ring, 8, "codes")
         runs = {}
@@ -239,7 +242,7 @@ def main():
               "acquire": f"acquisition, transistors, N = {N}, TRIM 0, from SEARCH's preset through the logic's "
                          f"ACQUIRE sequence, {PERIODS} periods"}
     for run in ("search", "acquire"):
-        print(f"# run {run}: {titles[run]}, {ctx.corner}, schematic")
+        print(f"# run {run}: {titles[run]}, {ctx.corner}, schematic, the kit's cells extracted from their layouts")
         for line in ctx.results.get(run, []):
             print(line)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -14,7 +14,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import pulses  # noqa: E402
 
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(ROOT / "benches"))
+import kit_cells  # noqa: E402
+
+# The kit's cells as extracted from their layouts, with junction areas and the cells' own wiring:
+# at ss the kit's plain netlists set a flop's Q about 200 ps sooner than the cell does. main()
+# writes the drive inverters and the blocks' netlist with them into the run's folder.
+DRIVE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2")
 NS = 1e-9
 PS = 1e-12
 
@@ -123,12 +129,12 @@ def pwl(steps, vdd, start_level=0):
     return "pwl(" + " ".join(points) + ")"
 
 
-def inverter_clock(vdd, period):
+def inverter_clock(env, vdd, period):
     """The MDLL clock from a pulse source through two kit inverters."""
     half = period / 2
     return [
-        "* MDLL clock: two kit inverters, from the kit's own cell library",
-        f".include {KIT_CELLS}",
+        "* MDLL clock: two kit inverters, extracted from the kit's layouts",
+        f".include {env['DRIVE_CELLS']}",
         f"vsp SP 0 pulse(0 {vdd} 0 {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS / 1000:.6f}n {period:.6f}n)",
         "xina SP 0 0 VDD VDD AN sky130_fd_sc_hd__inv_2",
         "xinb AN 0 0 VDD VDD A sky130_fd_sc_hd__inv_2",
@@ -180,7 +186,7 @@ def deck(env, vdd, case):
             "xd2s XP XN IB A VDD 0 d2s_tap",
         ]
     else:
-        lines += inverter_clock(vdd, period)
+        lines += inverter_clock(env, vdd, period)
     lines += controls_and_mux(pwl(reference_edges(), vdd), pwl(BYPASS_STEPS_NS, vdd), pwl(los_steps(period), vdd))
     lines += [
         ".save v(A) v(REFS) v(BYPASS) v(LOS) v(CLK_OUT)",
@@ -205,7 +211,7 @@ def setup_deck(env, vdd, t_los_ns, name):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f"vsup VDD 0 {vdd}",
-        *inverter_clock(vdd, CASES["900"][0]),
+        *inverter_clock(env, vdd, CASES["900"][0]),
     ]
     lines += controls_and_mux(pwl(ref, vdd), f"{vdd}",
                               f"pwl(0 0 {t_los_ns:.12f}n 0 {t_los_ns + EDGE_PS / 1000:.12f}n {vdd})")
@@ -330,6 +336,12 @@ def main():
     env, vdd = environment()
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
+    try:
+        netlist = kit_cells.netlist(env["SIGNOFF_NETLIST"], work / "cells_extracted.spice", work / "kit_cells")
+        drive = kit_cells.library(DRIVE_CELLS, work / "drive_cells.spice", work / "kit_cells_drive")
+    except kit_cells.ExtractionError as problem:
+        fail(f"kit cells: {problem}")
+    env = dict(env, SIGNOFF_NETLIST=str(netlist), DRIVE_CELLS=str(drive))
     with ThreadPoolExecutor(max_workers=len(CASES) + 1) as pool:
         futures = {case: pool.submit(run, env, vdd, work, case) for case in CASES}
         setup = pool.submit(setup_search, env, vdd, work)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 import blocks  # noqa: E402
+import kit_cells  # noqa: E402
 import model  # noqa: E402
 import logic_power  # noqa: E402
 from blocks import choose_band, ring_frequency  # noqa: E402
@@ -41,27 +42,23 @@ def environment():
 
 def subckts(text):
     """Split SPICE text into (name, block) pairs and the lines outside any block."""
-    blocks, outside, current, name = [], [], None, None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current, name = [line], words[1].lower()
-        elif current is not None:
-            current.append(line)
-            if words and words[0].lower() == ".ends":
-                blocks.append((name, "\n".join(current)))
-                current = None
-        else:
-            outside.append(line)
-    if current is not None:
-        fail(f"unterminated .subckt {name}")
-    return blocks, outside
+    try:
+        return kit_cells.split_subckts(text)
+    except ValueError as problem:
+        fail(str(problem))
 
 
-def cell_library(netlist_path, workdir, name="library"):
-    """The cells' netlist as one file, and the ring above them."""
+def cell_library(netlist_path, workdir, name="library", extracted_kit=False):
+    """The cells' netlist as one file, and the ring above them. With extracted_kit, the kit's
+    standard cells are their netlists extracted from the kit's layouts, with junction areas and
+    the cells' own wiring, in place of the kit's plain netlists."""
     text = pathlib.Path(netlist_path).read_text()
     blocks, outside = subckts(text)
+    if extracted_kit:
+        try:
+            blocks = kit_cells.swap(blocks, pathlib.Path(workdir) / "kit_cells")
+        except kit_cells.ExtractionError as problem:
+            fail(f"kit cells: {problem}")
     kept = [line for line in outside if line.strip().lower() != ".end"]
     kept += [block for _, block in blocks]
     if not any(name == "vco_stage" for name, _ in blocks):

@@ -11,6 +11,8 @@ import numpy as np
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "tools"))
 import measure  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_cells  # noqa: E402
 
 CELLS = ("vco_stage", "rmux", "d2s", "d2s_tap", "se2d", "bias", "seldiv", "seldiv_dff", "pfd")
 
@@ -36,6 +38,18 @@ STEP = 10e-12
 # count check: free-running divider, top band at the low end of compliance, and a driven 1.8 GHz
 COUNT_STOP = 60e-9
 COUNT_HZ = 1.8e9
+
+# close case: the kit's cells as extracted from their layouts, the ring in the core's loads at
+# N = 18's lock frequency, ACQ high, and the reference placed window by window so that x3 reaches
+# the mux 100, 50 and 0 ps before REFD and 50 and 100 ps after it. A lead deck with one reference
+# edge gives the time from a replaced edge to the ring's next x3 at the mux, from which the placed
+# edges are set.
+CLOSE_HZ = N / T_REF
+CLOSE_SPACINGS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)
+CLOSE_FIRST = 10e-9
+CLOSE_PROBE = 0.1        # V below the search's VCTRL for the core's own tuning slope
+# SEL falls once: after it first drops under 90% of the supply it rises by less than 10% of it
+CLOSE_REBOUND = 0.1
 
 SAVED = ("v(x3p)", "v(x3n)", "v(refdp)", "v(refdn)", "v(sel)", "v(fbw)", "v(refw)", "v(miss)", "v(acq)")
 
@@ -175,11 +189,11 @@ def count_ratio(t, clock, div, level):
 
 # decks
 
-def header(env):
+def header(env, netlist=None):
     return [
         f"* seldiv bench, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {netlist or env['SIGNOFF_NETLIST']}",
         f".include {os.path.join(REPO, 'spice', 'ring.spice')}",
         ".options method=trap klu",
         "",
@@ -190,9 +204,9 @@ def band_levels(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
 
 
-def search_deck(env, vdd, points):
+def search_deck(env, vdd, points, netlist=None):
     """The ring under its d2s taps, parked mux, one run per (band, VCTRL)."""
-    lines = header(env) + [
+    lines = header(env, netlist) + [
         f"vdd vdd 0 {vdd}",
         "xbias 0 ibn ibp vdd 0 bias",
         "vctrl vctrl 0 0.9",
@@ -220,10 +234,10 @@ def search_deck(env, vdd, points):
     return "\n".join(lines)
 
 
-def ref_pwl(vdd, first=REF_FIRST, edges=REF_EDGES):
+def ref_pwl(vdd, first=REF_FIRST, edges=REF_EDGES, times=None):
+    """The reference's rising edges at first + k T_ref for k in edges, or at the given times."""
     points = [(0.0, 0.0)]
-    for k in edges:
-        rise = first + k * T_REF
+    for rise in times if times is not None else [first + k * T_REF for k in edges]:
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
     return " ".join(f"{time * 1e9:.4f}n {level:.3f}" for time, level in points)
@@ -278,14 +292,15 @@ def core_lines(vdd, band, vctrl, nsel):
     return lines
 
 
-def window_deck(env, vdd, band, vctrl, ref_first, ref_edges, t_stop, acq_off=None, control=(), save_only=False):
+def window_deck(env, vdd, band, vctrl, ref_first, ref_edges, t_stop, acq_off=None, control=(), save_only=False,
+                netlist=None, ref_times=None, output="windows.txt"):
     """The core driven by a reference from INJ_EN on, ACQ high until acq_off (or throughout),
-    SEL and the mux inputs written to windows.txt. With save_only ngspice keeps no other vector,
+    SEL and the mux inputs written to output. With save_only ngspice keeps no other vector,
     which took a 48.5 ns run from about 75 to 58 s of CPU (pfdcp bench, tt, schematic)."""
     acq = f"pwl({control_pwl(vdd, acq_off, start_high=True)})" if acq_off is not None else f"{vdd}"
     saves = [".save " + " ".join(SAVED)] if save_only else []
-    lines = header(env) + core_lines(vdd, band, vctrl, NSEL) + [
-        f"vref refi 0 pwl({ref_pwl(vdd, ref_first, ref_edges)})",
+    lines = header(env, netlist) + core_lines(vdd, band, vctrl, NSEL) + [
+        f"vref refi 0 pwl({ref_pwl(vdd, ref_first, ref_edges, ref_times)})",
         "rref refi ref_in 100",
         f"vrstb rstbi 0 pwl({control_pwl(vdd, 1e-9)})",
         f"vinj inj_eni 0 pwl({control_pwl(vdd, T_INJ)})",
@@ -298,7 +313,7 @@ def window_deck(env, vdd, band, vctrl, ref_first, ref_edges, t_stop, acq_off=Non
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {STEP * 1e12:.0f}p {t_stop * 1e9:.1f}n 0 {STEP * 1e12:.0f}p",
-        "wrdata windows.txt " + " ".join(SAVED),
+        f"wrdata {output} " + " ".join(SAVED),
         *control,
         ".endc",
         ".end",
@@ -389,20 +404,20 @@ def ring_frequency(path, slow_ok=False):
     return measure.frequency(t[keep], diff, 0.0, 3)
 
 
-def choose_ring(env, vdd, work):
+def choose_ring(env, vdd, work, target=TARGET_HZ, netlist=None, name="search"):
     """Band whose mid-compliance frequency lies nearest the target, then VCTRL by interpolation."""
     bands = list(range(16))
-    ngspice(work, "search", search_deck(env, vdd, [(band, VCTRL_MID) for band in bands]))
+    ngspice(work, name, search_deck(env, vdd, [(band, VCTRL_MID) for band in bands], netlist))
     freqs = [ring_frequency(os.path.join(work, f"search_{index}.txt"), slow_ok=True) for index in bands]
-    band = min(bands, key=lambda code: abs(freqs[code] - TARGET_HZ))
+    band = min(bands, key=lambda code: abs(freqs[code] - target))
     if freqs[band] <= 0:
         fail("no band gives three ring periods in the search run")
 
-    probe = VCTRL_MID - 0.2 if freqs[band] < TARGET_HZ else VCTRL_MID + 0.2
-    ngspice(work, "slope", search_deck(env, vdd, [(band, probe)]))
+    probe = VCTRL_MID - 0.2 if freqs[band] < target else VCTRL_MID + 0.2
+    ngspice(work, f"{name}_slope", search_deck(env, vdd, [(band, probe)], netlist))
     f_probe = ring_frequency(os.path.join(work, "search_0.txt"))
     slope = (f_probe - freqs[band]) / (probe - VCTRL_MID)
-    vctrl = VCTRL_MID if slope == 0 else VCTRL_MID + (TARGET_HZ - freqs[band]) / slope
+    vctrl = VCTRL_MID if slope == 0 else VCTRL_MID + (target - freqs[band]) / slope
     return band, float(np.clip(vctrl, 0.35, 1.45)), freqs[-1]
 
 
@@ -421,6 +436,7 @@ def main():
     else:
         print("note: window, time-out and power figures not run; SELDIV_WINDOWS=1 runs them")
     count_figures(env, vdd, work, level)
+    close_figures(env, vdd, work, level)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s")
 
@@ -468,6 +484,139 @@ def window_figures(env, vdd, work, level):
         print(f"power_uw = {-float(words[1]) * vdd * 1e6:.1f}")
     else:
         print("note: power_uw not measured, the supply current was not written")
+
+
+def sel_rebound(t, sel, start, end, vdd):
+    """SEL's largest rise between start and end once it has begun to fall: after it has stood over
+    90% of the supply and first dropped under it again."""
+    keep = (t >= start) & (t <= end)
+    v = sel[keep]
+    high = np.nonzero(v >= 0.9 * vdd)[0]
+    if not high.size:
+        return 0.0
+    below = np.nonzero(v[high[0]:] < 0.9 * vdd)[0]
+    if not below.size:
+        return 0.0
+    v = v[high[0] + below[0]:]
+    return float(np.max(v - np.minimum.accumulate(v)))
+
+
+def core_free_deck(env, vdd, band, vctrls, netlist):
+    """The ring in the core's loads with INJ_EN low, one run per VCTRL, x3 written to free_K.txt."""
+    lines = header(env, netlist) + core_lines(vdd, band, vctrls[0], NSEL) + [
+        "vref refi 0 0",
+        "rref refi ref_in 100",
+        f"vrstb rstbi 0 pwl({control_pwl(vdd, 1e-9)})",
+        "vinj inj_eni 0 0",
+        f"vacq acqi 0 {vdd}",
+        "vlos losi 0 0",
+        f".ic v(x1p)={vdd:.2f} v(x1n)=0",
+        ".save v(x3p) v(x3n)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, vctrl in enumerate(vctrls):
+        lines += [f"alter vctrl dc = {vctrl:.4f}", f"tran {STEP * 1e12:.0f}p 14n 0 {STEP * 1e12:.0f}p",
+                  f"wrdata free_{index}.txt v(x3p) v(x3n)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def close_ring(env, vdd, work, netlist):
+    """Band from the ring's own search, then VCTRL for CLOSE_HZ from two free runs in the core's loads."""
+    band, vctrl, _ = choose_ring(env, vdd, work, CLOSE_HZ, netlist, "close_search")
+    points = [vctrl, vctrl - CLOSE_PROBE]
+    ngspice(work, "close_free", core_free_deck(env, vdd, band, points, netlist))
+    freqs = [ring_frequency(os.path.join(work, f"free_{index}.txt")) for index in range(len(points))]
+    slope = (freqs[1] - freqs[0]) / (points[1] - points[0])
+    if slope == 0:
+        fail("close: the ring's frequency does not move with VCTRL in the core's loads")
+    vctrl = float(np.clip(points[0] + (CLOSE_HZ - freqs[0]) / slope, 0.35, 1.45))
+    print(f"# close case: band {band}, free runs in the core's loads {freqs[0] / 1e6:.1f} and {freqs[1] / 1e6:.1f} MHz "
+          f"at {points[0]:.4f} and {points[1]:.4f} V")
+    return band, vctrl
+
+
+def close_figures(env, vdd, work, level):
+    """The window's close with x3 and the reference 0 to 100 ps apart, either first."""
+    try:
+        netlist = kit_cells.netlist(env["SIGNOFF_NETLIST"], os.path.join(work, "cells_extracted.spice"),
+                                    os.path.join(work, "kit_cells"))
+    except kit_cells.ExtractionError as problem:
+        fail(f"kit cells: {problem}")
+    band, vctrl = close_ring(env, vdd, work, netlist)
+    print(f"# close case: N = {N}, band {band}, VCTRL {vctrl:.4f} V for {CLOSE_HZ / 1e6:.0f} MHz, ACQ high, "
+          "the kit's cells extracted from their layouts")
+
+    # lead: the aligned window takes the one edge, and the ring's Nth x3 after it reaches the mux
+    lead = [CLOSE_FIRST]
+    ngspice(work, "close_lead", window_deck(env, vdd, band, vctrl, 0, (), CLOSE_FIRST + T_REF + 5e-9,
+                                             netlist=netlist, ref_times=lead, output="close_lead.txt",
+                                             save_only=True))
+    table = measure.read_table(os.path.join(work, "close_lead.txt"))
+    t = table["time"]
+    ref_rises = measure.crossings(t, table["v(refdp)"] - table["v(refdn)"], 0.0, "rise")
+    x3_rises = measure.crossings(t, table["v(x3p)"] - table["v(x3n)"], 0.0, "rise")
+    ref_rises = ref_rises[ref_rises > CLOSE_FIRST]
+    if not ref_rises.size:
+        fail("close lead: the reference edge did not reach the mux")
+    later = x3_rises[x3_rises > ref_rises[0]]
+    if later.size < N:
+        fail(f"close lead: {later.size} x3 edges after the replaced edge, {N} needed")
+    period = float(np.median(np.diff(later[:N])))
+    nth = later[np.argmin(np.abs(later - ref_rises[0] - N * period))]
+    span = float(nth - ref_rises[0])
+    path = float(ref_rises[0] - CLOSE_FIRST)
+    print(f"close_ring_mhz = {N / span / 1e6:.1f}")
+    print(f"# close lead: the ring's Nth x3 reaches the mux {span * 1e9:.4f} ns after the replaced edge at REFD")
+
+    times = [CLOSE_FIRST]
+    for spacing in CLOSE_SPACINGS:
+        times.append(times[-1] + span - spacing)
+    ngspice(work, "close", window_deck(env, vdd, band, vctrl, 0, (), times[-1] + path + 3e-9, netlist=netlist,
+                                        ref_times=times, output="close.txt", save_only=True))
+    close_report(os.path.join(work, "close.txt"), times[1:], path, vdd, level)
+
+
+def close_report(path_txt, placed, path, vdd, level):
+    """Each placed reference edge's window: the spacing of x3 and REFD at the mux, where SEL rises
+    and falls against them, and whether SEL falls once and before x3 falls."""
+    table = measure.read_table(path_txt)
+    try:
+        t, _, found = read_windows(path_txt, level)
+    except ValueError as error:
+        fail(f"close: {error}")
+    fails, margins, rebounds, opens = 0, [], [], []
+    for index, (target, ref_time) in enumerate(zip(CLOSE_SPACINGS, placed)):
+        window = next((w for w in found if w["ref"] is not None and abs(w["ref"] - ref_time - path) < 1e-9), None)
+        if window is None or window["x3"] is None or window["x3_fall"] is None:
+            print(f"# close window {index}: the reference edge at {ref_time * 1e9:.3f} ns found no window with "
+                  "both edges and x3's fall")
+            fails += 1
+            continue
+        later = max(window["x3"], window["ref"])
+        spacing = window["x3"] - window["ref"]
+        margin = window["x3_fall"] - window["fall"]
+        opened = min(window["x3"], window["ref"]) - window["rise"]
+        rebound = sel_rebound(t, table["v(sel)"], window["rise"], window["fall"] + 0.5e-9, vdd)
+        ok = margin > 0 and rebound < CLOSE_REBOUND * vdd
+        fails += 0 if ok else 1
+        margins.append(margin)
+        rebounds.append(rebound)
+        opens.append(opened)
+        print(f"# close window {index}: x3 {spacing * 1e12:+.1f} ps from REFD (placed {target * 1e12:+.0f}); SEL "
+              f"rises {opened * 1e12:.1f} ps before the earlier edge and falls {(window['fall'] - later) * 1e12:.1f} ps "
+              f"after the later one and {margin * 1e12:.1f} ps before x3 falls, rebound {rebound * 1e3:.0f} mV"
+              f"{'' if ok else ': fails'}")
+        print(f"close_spacing_ps_{index} = {spacing * 1e12:.1f}")
+        print(f"close_margin_ps_{index} = {margin * 1e12:.1f}")
+    if margins:
+        print(f"close_margin_ps = {min(margins) * 1e12:.1f}")
+        print(f"close_rebound_mv = {max(rebounds) * 1e3:.0f}")
+        print(f"close_open_ps = {min(opens) * 1e12:.1f}")
+    print(f"close_fails = {fails}")
 
 
 def count_figures(env, vdd, work, level):

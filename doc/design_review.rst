@@ -697,6 +697,19 @@ Found in the acquisition and the handovers
      - Logic bench ``ref_stop_search_start``, ``_1``, ``_2``, ``_low``, ``_low_1``, ``_low_2``,
        ``run_off_in_hold``.
    * - new
+     - On the kit's extracted cells at ss, SEL fell 61 ps after x3 and rose again, so the mux
+       held REF's level past x3's fall.
+     - serious
+     - REF's sense straight in, x3 from S3H, HL and RL on SQ, a latch on the end; the
+       detector's window two inverters longer.
+     - Rows ``seldiv_close``, ``acquire_lock``; seldiv bench close case.
+   * - new
+     - On the kit's extracted cells the first ring pulse after a switch is 38.9% at 900 MHz (ss),
+       11.82% at ss and -40 C.
+     - moderate
+     - Not mended yet: the ring side's flop and latch take longer than A's low phase.
+     - Row ``runt_switch`` on the clock-mux bench, extracted cells.
+   * - new
      - At 900 MHz a handover whose request met the ring side's flop edge cut the first pulse to
        37.83% (ss).
      - moderate

@@ -561,6 +561,16 @@ module logic_bench;
     hold_then_return(band, trim, S_LOCKED);
   endtask
 
+  // REF back, and LOCKED within 34 us of its return
+  task automatic return_and_relock(output bit reached);
+    int started;
+    ref_running = 1'b1;
+    started = periods;
+    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
+    check(reached, "no relock within 34 us of REF's return");
+    if (reached) figure("return_us", (periods - started) * T_REF * 1e-6);
+  endtask
+
   // Locked at N = 16, a write of NSEL = 5 starts a search, and REF stops at `level` on its first
   // edge of that sense after the sequencer enters SEARCH, or later by `late` periods, as the
   // search and its first count start. It comes back 14 us after it stopped.
@@ -602,12 +612,8 @@ module logic_bench;
           "not in HOLD with INJ_EN and CP_EN low and the mid preset 14 us after REF stopped");
     check(band == band_stopped && trim == trim_stopped, "codes moved in HOLD while REF was away");
 
-    ref_running = 1'b1;
-    started = periods;
-    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
-    check(reached, "no relock within 34 us of REF's return");
+    return_and_relock(reached);
     if (!reached) return;
-    figure("return_us", (periods - started) * T_REF * 1e-6);
     check(nsel == 3'd5 && !los, "relocked with NSEL or LOS wrong");
     check_search("search after REF's return");
   endtask
@@ -620,7 +626,7 @@ module logic_bench;
 
   task automatic case_run_off_in_hold();
     bit reached;
-    int started, edges_before;
+    int edges_before;
     lock_from_reset(4, reached);
     if (!reached) return;
     wait_periods(100);
@@ -643,12 +649,8 @@ module logic_bench;
     check(reached, "no HOLD after RUN set again with REF lost");
     if (!reached) return;
     @(posedge tick);
-    ref_running = 1'b1;
-    started = periods;
-    wait_state(S_LOCKED, LOCK_LIMIT + 200, reached);
-    check(reached, "no relock within 34 us of REF's return");
+    return_and_relock(reached);
     if (!reached) return;
-    figure("return_us", (periods - started) * T_REF * 1e-6);
     check(!los, "relocked with LOS high");
   endtask
 

@@ -145,3 +145,18 @@ def test_reference_already_high_at_the_opening_is_not_a_time_out():
     assert found[0]["ref"] == pytest.approx(9.8 * NS, abs=2 * PS)
     assert "timeout_acq" not in result
     assert result["end_delay"] == pytest.approx(300 * PS, abs=2 * PS)
+
+
+def test_sel_rebound_reads_a_dip_after_the_fall_begins():
+    # SEL high from 10 ns, starts to fall at 20 ns, dips to 0.75 V, rises to 1.2 V, then falls
+    t = np.array([0, 10, 10.05, 20, 20.2, 20.4, 20.6, 21, 30]) * NS
+    v = np.array([0, 0, VDD, VDD, 0.75, 1.2, 0.0, 0.0, 0.0])
+    rebound = seldiv.sel_rebound(t, v, 5 * NS, 25 * NS, VDD)
+    assert rebound == pytest.approx(0.45, abs=1e-9)
+
+
+def test_sel_rebound_leaves_out_the_rise_of_a_late_opening():
+    # SEL still rising at the start of the span: no rebound, and a clean fall gives none either
+    t = np.array([0, 1, 1.3, 5, 5.2, 9]) * NS
+    v = np.array([0, 0.9, VDD, VDD, 0.0, 0.0])
+    assert seldiv.sel_rebound(t, v, 1 * NS, 8 * NS, VDD) == 0.0

@@ -18,13 +18,15 @@ PLANNED_CPU_MIN = {
     "loop": 120,
     "logic": 1,
     "flow": 5,
-    "faults": 35,
+    # the clock mux bench once more at every corner, and three tests
+    "faults": 20,
     "ring_drawn": 25,
     "noise": 30,
     "setup and build": 6,
-    # run by hand (make pump, make acquire), never in the sign-off
+    # the acquisition at ss, kit cells extracted (make acquire runs every corner by hand)
+    "acquire": 15,
+    # run by hand (make pump), never in the sign-off
     "pump": 0,
-    "acquire": 0,
 }
 FAULTS = "faults"
 

@@ -95,11 +95,26 @@ deselected reference input moves the ring's period by 0.002% or less (ring bench
 The ring and mux draw 2.52 mW at 800 MHz (ring bench, tt, schematic).
 
 `seldiv` takes its timing from the ring's own nets. x1 opens the window, and the later of x3 and
-the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it. SEL falls 146 to
-293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench with
-`SELDIV_WINDOWS=1`, ff to ss, schematic). The acquisition time-out is 5.00 ns at tt (3.61 ns at
-ff, 6.82 ns at ss), and the aligned window waits at least 12.2 ns for the reference (the same
-runs).
+the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it; a latch holds the
+end once both edges are in, so SEL falls once whatever x3 does next. With x3 and REFD 0 to
+150 ps apart either way at the mux, SEL falls 401 to 458 ps after the later edge and 58.0 to
+115.3 ps before x3 falls at ss, 281 to 342 ps after it and 67.6 to 218.8 ps before x3 falls at
+tt, and 208 to 273 ps after it and 117.6 to 273.4 ps before at ff (seldiv bench, close case,
+N = 18, the ring at 900 MHz in the core's loads, ACQ high, schematic with the kit's cells
+extracted from their layouts). At ss the window opens late when the reference leads: SEL crosses
+half the supply 75 ps after REFD with REF 146 ps ahead, which `signoff/pending` lists as
+`seldiv_open_ss`. The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at ss), and
+the aligned window waits at least 12.2 ns for the reference (seldiv bench with
+`SELDIV_WINDOWS=1`, ff to ss, schematic, the kit's plain cell netlists, before the close's
+mend).
+
+The kit's plain cell netlists (`sky130_fd_sc_hd.spice`) carry no junction areas and no wiring,
+and at ss they run far faster than the cells: a `dfrtp_1` sets Q 282 ps after its clock there
+and 492 ps as Magic extracts it from the kit's layout (3 fF, ss, hand deck). The acquire bench and
+seldiv's close case and the clock-mux bench take every kit cell as `benches/kit_cells.py`
+extracts it with Magic at run time (`ext2spice`, every wiring capacitance, the kit's port order);
+the other benches still take the plain netlists, which `signoff/pending` lists as
+`kit_cells_plain`.
 
 ### Interface of `mdll_core`
 
@@ -265,7 +280,7 @@ above has a 3 ns bound on its data path and no hold check.
 | row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 1aebce2 |
 | CPU of the flow | 10.6 min, 10.6 min wall; 4.8 min, 5.0 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 1aebce2 |
 
-These figures come from one run of `make flow` on commit 88e437f and `benches/flow.py --from-run`
+These figures come from one run of `make flow` on commit a36e8b8 and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
 bench's lock run at tt (N = 16, 800 MHz, CLK_OUT into 200 fF). The post-route power is higher than the synthesised figure because
 it includes the clock tree and times DIV 10% fast of REF. The routed logic is drawn in
@@ -530,6 +545,17 @@ from the output's edges, the error at the mux inputs and the analog power. The r
 side, at most five ngspice processes of one thread each, and each figure is printed under its
 run's name.
 
+The acquire bench runs the core at N = 18 from the band and preset code that the search picks on
+the core deck's own free runs, through the logic's ACQUIRE sequence, with the kit's cells extracted
+from their layouts (`make acquire`, 36 periods, schematic, the detector's window six inverters
+long, which leaves windows that take both edges unchanged): at tt, ss and ff it starts -670.3,
+-630.1 and -784.7 ps off, pulls in with alpha 0.1821, 0.1262 and 0.2296 (1.600, 1.074 and
+2.075 MHz), and its largest error over the last 10 periods is 21.28, 13.49 and 39.26 ps, about
+settled errors of 16.7, -0.8 and 37.3 ps at TRIM 0. Every window holds 18 ring periods, and the
+mux output's shortest pulse is 44.71% or more. Rows `acquire_lock` and `acquire_bandwidth` read
+it at ss in the sign-off; the bandwidth at ff, over 2 MHz, is listed in `signoff/pending` as
+`acquire_bandwidth_ff`.
+
 Every core deck runs the trapezoid with a largest step of 15 ps and KLU as the linear solver. At
 25 ps the solver's own step choices moved each ring edge by about 0.8 ps at ff, and the output's
 error wandered by 10.8 ps rms from window to window with no noise in the deck; at 15 ps the edges
@@ -548,22 +574,24 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | bench | what it runs | rows |
 |---|---|---|
 | `ring` | the ring and mux under their `d2s` loads, every band over the pump's compliance measured at the corner | `range_low`, `range_high`, `band_overlap` |
-| `seldiv` | the divider counting the ring at its fastest and a driven 1.8 GHz clock; with `SELDIV_WINDOWS=1` (by hand) also `seldiv` and `pfd` driven by the ring and the reference path, for the window's margins, time-outs and power | `seldiv_count` (no `count_slip` printed yet) |
+| `seldiv` | the divider counting the ring at its fastest and a driven 1.8 GHz clock; the close case, the ring at 900 MHz with the reference placed so that x3 and REFD come 0 to 100 ps apart either way, on the kit's extracted cells; with `SELDIV_WINDOWS=1` (by hand) also `seldiv` and `pfd` driven by the ring and the reference path, for the window's margins, time-outs and power | `seldiv_count` (no `count_slip` printed yet), `seldiv_close` |
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
 | `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
-| `clkmux` | the clock mux and buffer through bypass switches and reference loss with the MDLL clock at 800 MHz (a stage copy) and 900 MHz (kit inverters), and the handover at 900 MHz with LOS placed by halving where the ring side's enable request meets its flop's edge | `runt_switch` |
+| `clkmux` | the clock mux and buffer through bypass switches and reference loss with the MDLL clock at 800 MHz (a stage copy) and 900 MHz (kit inverters), and the handover at 900 MHz with LOS placed by halving where the ring side's enable request meets its flop's edge, on the kit's extracted cells | `runt_switch` |
 | `model` | the block characterisation, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth` |
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `pump` | the pump and its bias from CP_EN's rise as ACQUIRE starts, equal pulses of either sign each window while VCTRL moves; `make pump`, by hand | none |
-| `acquire` | the core at N = 18 from the band and preset code that the search picks on the core deck's own free runs, through the logic's ACQUIRE sequence for 50 periods; `make acquire`, by hand | none |
+| `acquire` | the core at N = 18 from the band and preset code that the search picks on the core deck's own free runs, through the logic's ACQUIRE sequence for 36 periods, on the kit's extracted cells; in the sign-off at ss, `make acquire` at every corner by hand | `acquire_lock`, `acquire_bandwidth` (ss) |
 
 Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers
 (`tests/test_registers.py`), the trim DAC left sourcing into VCTRL in HOLD, and the pump's base
-legs at twice their size (row `loop_bandwidth`, 2.513, 2.212 and 2.487 MHz at tt, ss and ff
-against 1.318, 1.132 and 1.562 MHz without it, model bench, schematic, fault run of the
-clean-clone sign-off run of 575b572). The trim DAC fault moved row `freerun_drift` to 19.31 to
+legs at twice their size. The last moved row `loop_bandwidth` to 2.513, 2.212 and 2.487 MHz at
+tt, ss and ff against 1.318, 1.132 and 1.562 MHz without it (model bench, schematic, fault run of
+the clean-clone sign-off run of 575b572); the sign-off now aims it at the pump's own test, which
+sees it in a few seconds, since the model's whole characterisation at every corner took about 70
+minutes of CPU in the fault runs. The trim DAC fault moved row `freerun_drift` to 19.31 to
 48.39% against 5% in that run, over six model runs at -40 and 125 C. It is now aimed at the pump's
 own test on transistors (`tests/test_pump.py`, one deck of operating points at tt, a few
 seconds), where the end codes move VCTRL's current by 30.4 LSB with CP_EN low against none
@@ -576,10 +604,13 @@ starts after every row and runs side by side; the logic flow 5.0 minutes of CPU)
 af786fb took 76.2 and 559.4 minutes, the run of cc00653, with the whole seldiv bench in the
 sign-off, was still in its faults after 126 minutes, and the run of 88f6c98 took 92.0 and 630.6
 minutes. The run of 4a83bf0, with the same decks and the same figures, took 77.0 minutes and
-593.1 minutes of CPU, the machine's spread from run to run. So the wall time lies about at the 75
-minutes set for the whole run, before the drawn ring and the noise bench are added, and the CPU is
-over the 400 minutes and the specification's 30-minute aim, so `signoff/pending` records it as `ci_run_time`; the ledger in
-`doc/notes/signoff-run-time.md` gives each bench's share.
+593.1 minutes of CPU, the machine's spread from run to run. The clean-clone run of ad4e240 took 111.0
+minutes and 767.2 minutes of CPU, on a host that ran the unchanged ring, detector-and-pump and
+corrector benches 20 to 40% slower, and CI's own run of ae1dfcd 106.0 minutes. So the wall time
+is over the 75 minutes set for the whole run, before the drawn ring and the noise bench are
+added, and the CPU is over the 400 minutes and the specification's 30-minute aim, so
+`signoff/pending` records it as `ci_run_time`; the ledger in `doc/notes/signoff-run-time.md`
+gives each bench's share.
 `signoff` runs eight jobs at a time in the order of the
 locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
 search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and

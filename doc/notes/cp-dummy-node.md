@@ -60,20 +60,23 @@ Pump bench, after the fix (signoff sim, schematic):
 The charge of the first two windows, with PRESET_EN still high, lies 3 to 4% under the rest,
 which is the preset pulling VCTRL back, as the logic's sequence has it.
 
-Acquisition, after the fix (acquire bench, 50 periods, schematic):
+Acquisition, after the fix (acquire bench as it then was: 50 periods, schematic, the kit's plain
+cell netlists, signoff sim of commit a36e8b8's cells; the ff run was stopped before it ended):
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| band, preset code | | 9, 1 | |
-| first error after the aligned window (ps) | | -679.5 | |
-| share removed a window, least and most | | 0.082, 0.139 | |
-| alpha fitted to the pull-in | | 0.1215 | |
-| loop bandwidth from it (MHz) | | 1.031 | |
-| largest error, last 10 periods (ps) | | 7.95 | |
-| its slope over those periods (ps a window) | | 0.94 | |
-| VDUM from VCTRL, largest (mV) | | 7.99 | |
-| shortest pulse at the mux output (%) | | 46.86 | |
+| figure | tt | ss |
+|---|---|---|
+| band, preset code | 5, 2 | 9, 1 |
+| first error after the aligned window (ps) | -724.2 | -679.6 |
+| share removed a window, least and most | 0.041, 0.188 | 0.089, 0.154 |
+| alpha fitted to the pull-in | 0.1836 | 0.1216 |
+| loop bandwidth from it (MHz) | 1.614 | 1.032 |
+| largest error, last 10 periods (ps) | 16.12 | 8.17 |
+| its slope over those periods (ps a window) | 0.525 | 0.965 |
+| VDUM from VCTRL, largest (mV) | 4.88 | 8.00 |
+| shortest pulse at the mux output (%) | 44.74 | 46.26 |
 
 LDET does not stay low for 32 clocks in the 50 periods, so the logic holds ACQUIRE throughout.
-CLK_OUT's shortest pulse (40.89% at ss) is the corrector's own start, since its VC starts at its
-usual 0.57 V rather than where SEARCH leaves it and HOLD keeps that from ACQUIRE on.
+CLK_OUT's shortest pulse (40.74% at ss) is the corrector's own start, since its VC starts at its
+usual 0.57 V rather than where SEARCH leaves it and HOLD keeps that from ACQUIRE on. With the
+kit's cells extracted from their layouts, seldiv's window closed after x3 had fallen at ss (note
+on the window's close on extracted cells).
