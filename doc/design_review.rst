@@ -700,9 +700,9 @@ Found in the acquisition and the handovers
      - On the kit's extracted cells at ss, SEL fell 61 ps after x3 and rose again, so the mux
        held REF's level past x3's fall.
      - serious
-     - REF's sense straight in, x3 from S3H, HL and RL on SQ, a latch on the end; the
-       detector's window two inverters longer.
-     - Rows ``seldiv_close``, ``acquire_lock``; seldiv bench close case.
+     - Open: a faster, latched close held on extracted cells but put the ff lock run 95.54 ps
+       off on plain netlists, so it was taken back.
+     - Row ``seldiv_close`` (pending); acquire bench, ``make acquire``.
    * - new
      - On the kit's extracted cells the first ring pulse after a switch is 38.9% at 900 MHz (ss),
        11.82% at ss and -40 C.

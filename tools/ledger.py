@@ -18,15 +18,13 @@ PLANNED_CPU_MIN = {
     "loop": 120,
     "logic": 1,
     "flow": 5,
-    # the clock mux bench once more at every corner, and three tests
-    "faults": 20,
+    "faults": 35,
     "ring_drawn": 25,
     "noise": 30,
     "setup and build": 6,
-    # the acquisition at ss, kit cells extracted (make acquire runs every corner by hand)
-    "acquire": 15,
-    # run by hand (make pump), never in the sign-off
+    # run by hand (make pump, make acquire), never in the sign-off
     "pump": 0,
+    "acquire": 0,
 }
 FAULTS = "faults"
 

@@ -95,18 +95,15 @@ deselected reference input moves the ring's period by 0.002% or less (ring bench
 The ring and mux draw 2.52 mW at 800 MHz (ring bench, tt, schematic).
 
 `seldiv` takes its timing from the ring's own nets. x1 opens the window, and the later of x3 and
-the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it; a latch holds the
-end once both edges are in, so SEL falls once whatever x3 does next. With x3 and REFD 0 to
-150 ps apart either way at the mux, SEL falls 401 to 458 ps after the later edge and 58.0 to
-115.3 ps before x3 falls at ss, 281 to 342 ps after it and 67.6 to 218.8 ps before x3 falls at
-tt, and 208 to 273 ps after it and 117.6 to 273.4 ps before at ff (seldiv bench, close case,
-N = 18, the ring at 900 MHz in the core's loads, ACQ high, schematic with the kit's cells
-extracted from their layouts). At ss the window opens late when the reference leads: SEL crosses
-half the supply 75 ps after REFD with REF 146 ps ahead, which `signoff/pending` lists as
-`seldiv_open_ss`. The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at ss), and
-the aligned window waits at least 12.2 ns for the reference (seldiv bench with
-`SELDIV_WINDOWS=1`, ff to ss, schematic, the kit's plain cell netlists, before the close's
-mend).
+the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it. SEL falls 146 to
+293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench with
+`SELDIV_WINDOWS=1`, ff to ss, schematic, the kit's plain cell netlists). On the kit's cells as
+extracted from their layouts the close is late at ss: with x3 99 ps ahead of REFD, SEL falls
+585 ps after REFD and 68 ps after x3 has fallen, rising again by 457 mV on the way, and 3 of the
+close case's 5 windows fail; at tt and ff the window with REF 116 to 120 ps ahead closes after x3
+falls (seldiv bench, close case, schematic); row `seldiv_close` stands in `signoff/pending`. The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at
+ss), and the aligned window waits at least 12.2 ns for the reference (seldiv bench with
+`SELDIV_WINDOWS=1`, plain netlists).
 
 The kit's plain cell netlists (`sky130_fd_sc_hd.spice`) carry no junction areas and no wiring,
 and at ss they run far faster than the cells: a `dfrtp_1` sets Q 282 ps after its clock there
@@ -547,14 +544,9 @@ run's name.
 
 The acquire bench runs the core at N = 18 from the band and preset code that the search picks on
 the core deck's own free runs, through the logic's ACQUIRE sequence, with the kit's cells extracted
-from their layouts (`make acquire`, 36 periods, schematic, the detector's window six inverters
-long, which leaves windows that take both edges unchanged): at tt, ss and ff it starts -670.3,
--630.1 and -784.7 ps off, pulls in with alpha 0.1821, 0.1262 and 0.2296 (1.600, 1.074 and
-2.075 MHz), and its largest error over the last 10 periods is 21.28, 13.49 and 39.26 ps, about
-settled errors of 16.7, -0.8 and 37.3 ps at TRIM 0. Every window holds 18 ring periods, and the
-mux output's shortest pulse is 44.71% or more. Rows `acquire_lock` and `acquire_bandwidth` read
-it at ss in the sign-off; the bandwidth at ff, over 2 MHz, is listed in `signoff/pending` as
-`acquire_bandwidth_ff`.
+from their layouts (`make acquire`, 36 periods, schematic). At ss it stops at its 14th window,
+which opens at 285.50 ns, opens again at 286.45 ns before it closes at 286.84 ns: seldiv's late
+close (`acquire_extracted` in `signoff/pending`). No row reads it, so the sign-off does not run it.
 
 Every core deck runs the trapezoid with a largest step of 15 ps and KLU as the linear solver. At
 25 ps the solver's own step choices moved each ring edge by about 0.8 ps at ff, and the output's
@@ -582,7 +574,7 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `pump` | the pump and its bias from CP_EN's rise as ACQUIRE starts, equal pulses of either sign each window while VCTRL moves; `make pump`, by hand | none |
-| `acquire` | the core at N = 18 from the band and preset code that the search picks on the core deck's own free runs, through the logic's ACQUIRE sequence for 36 periods, on the kit's extracted cells; in the sign-off at ss, `make acquire` at every corner by hand | `acquire_lock`, `acquire_bandwidth` (ss) |
+| `acquire` | the core at N = 18 from the band and preset code that the search picks on the core deck's own free runs, through the logic's ACQUIRE sequence for 36 periods, on the kit's extracted cells; `make acquire`, by hand | none |
 
 Four planted faults (`tests/faults/`) are rerun by `signoff run` after the rows: the clock mux's
 enable latch open in the wrong phase (row `runt_switch`), NSEL = 7 accepted by the registers

@@ -7,11 +7,12 @@ and at ss they run far faster than the cells: a `dfrtp_1` sets Q 282 ps after it
 and 492 ps with the cell as Magic extracts it from the kit's layout (3 fF load, ss, 1.71 V,
 125 C, hand deck). With the extracted cells, seldiv's close case (seldiv bench, ss, the ring at
 900 MHz in the core's loads at N = 18, ACQ high, the reference placed so that x3 reaches the mux
-100 ps before REFD and then 50 and 0 ps before and 50 and 100 ps after it) failed 4 of its 5
-windows. In the first, with x3 99 ps ahead, SEL fell 579 ps after REFD and 61 ps after x3 had
-fallen: it dipped to 0.75 V, rose again to 1.18 V and fell for good only as the window flop's
-reset came round. The mux held REF's high level past x3's fall, each such window put the next x3
-later, and the placed spacings came out as +261 and -7552 ps. The acquisition at N = 18 on the
+100 ps before REFD and then 50 and 0 ps before and 50 and 100 ps after it, signoff sim) fails 3
+of its 5 windows. In the first, with x3 99 ps ahead, SEL falls 585 ps after REFD and 68 ps after
+x3 has fallen, rising again by 457 mV before it falls for good as the window flop's reset comes
+round (a hand run with the inner nodes saved: it dips to 0.75 V and rises to 1.18 V). The mux
+holds REF's high level past x3's fall, each such window puts the next x3 later, and the next
+placed spacings come out as +265 and -8603 ps. The acquisition at N = 18 on the
 same cells, which the search starts about 680 ps fast, crosses this spacing on its way in.
 
 ## Cause
@@ -24,25 +25,24 @@ its four-high stack fell slowly, and nothing held the end: when x3 fell before t
 reset had come round (ENDX, RSTS, the flop, SQF: about 570 ps after the reference's edge was in),
 BOTHB rose again with SQF still high and SELN was pulled back low.
 
-## Fix
+## Mend tried, not in the design
 
-- The reference's sense SPH goes straight into BOTHB, without SPB and SPD.
-- BOTHB is a nand3 of S3H (x3 high, the full-swing sense on X3N), SPH and HRL = HL and RL, and
-  HL and RL are held by the window flop's own Q, two inverters sooner than SQD. The four mux input
-  nets each keep one inv_1 and one nand3_2 input (XBD0 to XBD3).
-- A NAND latch (WEND, WENDB) is set as BOTHB falls and drives NTD low through a nor3, so SELN
-  stays high once the window has ended by both edges, whatever x3 does next, until SQD falls.
-
-- The detector's window (`pfd`, WINX) falls eight inverters and an or2 after SEL in place of
+- The reference's sense SPH went straight into BOTHB, without SPB and SPD.
+- BOTHB was a nand3 of S3H (x3 high, the full-swing sense on X3N), SPH and HRL = HL and RL, and
+  HL and RL were held by the window flop's own Q, two inverters sooner than SQD. The four mux input
+  nets each kept one inv_1 and one nand3_2 input (XBD0 to XBD3).
+- A NAND latch (WEND, WENDB), set as BOTHB fell, drove NTD low through a nor3, so SELN
+  stayed high once the window had ended by both edges, whatever x3 did next, until SQD fell.
+- The detector's window (`pfd`, WINX) fell eight inverters and an or2 after SEL in place of
   six. With the close about 100 ps sooner, FBW came only 68 ps before WINX fell at ff on the kit's
-  plain netlists, with x3 19 ps after REFD, and DN never rose; with eight it rises, 114 ps before
-  WINX falls (hand runs, ff, plain cells). On the extracted cells six were enough at every corner
+  plain netlists, with x3 19 ps after REFD, and DN never rose; with eight it rose, 114 ps before
+  WINX fell (hand runs, ff, plain cells). On the extracted cells six were enough at every corner
   (177 ps at ff, 313 at tt, x3 100 ps after REFD).
 
-SEL's fall is now 401 to 458 ps after the later edge at ss and 58.0 to 115.3 ps before x3 falls,
-with at most 30 mV of rebound, in all 5 windows (close case, extracted cells). At tt it falls 281
-to 342 ps after the later edge and 67.6 to 218.8 ps before x3 falls, and at ff 208 to 273 ps
-after it and 117.6 to 273.4 ps before x3 falls. The seldiv bench prints the case at every corner
+With these, SEL's fall was 401 to 458 ps after the later edge at ss and 58.0 to 115.3 ps before x3 falls,
+with at most 30 mV of rebound, in all 5 windows (close case, extracted cells). At tt it fell 281
+to 342 ps after the later edge and 67.6 to 218.8 ps before x3 fell, and at ff 208 to 273 ps
+after it and 117.6 to 273.4 ps before x3 fell. The seldiv bench prints the case at every corner
 and row `seldiv_close` counts the windows that fail.
 
 Attempts on the way (hand runs of one window, ss, extracted cells): SPD taken out, with a latch
@@ -56,7 +56,7 @@ in place of S3H (38 ps with x3 57 ps late).
 
 The acquisition on the same cells (acquire bench, N = 18, 36 periods, from the search's band and
 preset code, schematic, `make acquire`, with the detector's window still six inverters long, which
-changes nothing in windows that take both edges) now settles at every corner:
+changes nothing in windows that take both edges) settled at every corner with that mend:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -69,14 +69,26 @@ changes nothing in windows that take both edges) now settles at every corner:
 | shortest pulse at the mux output (%) | 44.71 | 46.30 | 45.42 |
 | ring periods in each window | 18 | 18 | 18 |
 
-With the seldiv of before the fix the same run at ss stopped at its 14th window, which opened at
-285.50 ns, rose again at 286.45 ns and closed at 286.84 ns (acquire bench, ss, extracted cells).
-At ff the bandwidth from the pull-in lies over the 2 MHz of row `loop_bandwidth` (the row itself is
-the model's); `signoff/pending` lists it as `acquire_bandwidth_ff`.
+With the design's seldiv the same run at ss stops at its 14th window, which opens at
+285.50 ns, opens again at 286.45 ns and closes at 286.84 ns (acquire bench, ss, extracted cells).
+At ff the bandwidth from the pull-in lay over the 2 MHz of row `loop_bandwidth` (the row itself is
+the model's).
+
+The clean-clone sign-off run of 4918614, with that mend, was stopped once the loop bench had ended:
+its lock run at ff, on the kit's plain netlists, ended 95.54 ps off against row `lock`'s 50 ps.
+Code 0 left the detector at +63.7 ps and still moving 2.4 ps a window, with SIGN high in none of
+the last 16 windows, and codes +6 and +7 ended at +88.9 and +92.9 ps, still moving (loop bench,
+ff, schematic); tt and ss held (17.15 and 9.68 ps). The mend is therefore taken back: the design
+keeps the close above, and `signoff/pending` carries row `seldiv_close` and the acquisition on
+the extracted cells (`acquire_extracted`). Why the detector and trim at ff went that way on the
+plain netlists is not found yet; the detector's window and SIGN's timing against the earlier close
+are where to look.
 
 ## Left open
 
-At ss on the extracted cells the window opens late as well: SEL crosses half the supply 71 ps
-before the earlier edge when x3 leads, 23 ps before it with REF 49 ps ahead, and 75 ps after
-REFD with REF 146 ps ahead, when the detector's REF sense is not armed and it sees x3 alone.
-`signoff/pending` lists it as `seldiv_open_ss`.
+The close on the extracted cells (row `seldiv_close`): on the design's seldiv the close case fails
+3 windows at ss, and 1 each at tt and ff, the window with REF 116 to 120 ps ahead, which closes
+314 ps (tt) and 171 ps (ff) after x3 falls (seldiv bench, close case, signoff sim); the mend above
+passed all 15. With the mend the window also opened late at ss when the reference led: SEL
+crossed half the supply 75 ps after REFD with REF 146 ps ahead, and the detector's REF sense was
+not armed.

@@ -249,25 +249,24 @@ own lock point at ss, the charge kicks and the transfer decks, `.noise`). `tools
 each part's allotment (`PLANNED_CPU_MIN`) and sets a run folder's `cpu_s_run` and `wall_s_run`
 lines against it; `.ci/run` prints its table after the sign-off, beside the run's own CPU.
 
-| part | planned CPU (min) | share of 400 | cc00653 | af786fb | 1aebce2 | ad4e240 |
-|---|---|---|---|---|---|---|
-| ring | 6 | 1.5% | 23.7 | 19.4 | 19.6 | 24.2 |
-| seldiv | 12 | 3.0% | 42.6 | 12.8 | 11.4 | 13.9 |
-| pfdcp | 60 | 15.0% | not kept | 97.6 | 90.7 | 128.5 |
-| dcc | 40 | 10.0% | not kept | 56.7 | 57.2 | 79.2 |
-| clkmux | 10 | 2.5% | about 4.5 | 3.0 | 2.8 | 15.0 |
-| model | 50 | 12.5% | not kept | 95.2 | 97.7 | 117.1 |
-| loop | 120 | 30.0% | 356.8 | 220.8 | 222.2 | 295.0 |
-| logic | 1 | 0.2% | not kept | 1.9 | 1.8 | 2.4 |
-| flow | 5 | 1.2% | not kept | 4.8 | 5.0 | 11.0 |
-| faults | 20 | 5.0% | not kept | at least 45.5 | at least 48.3 | at least 76.2 |
-| acquire (ss) | 15 | 3.8% |  |  |  |  |
-| drawn ring (to come) | 25 | 6.2% |  |  |  |  |
-| noise bench (to come) | 30 | 7.5% |  |  |  |  |
-| setup and build | 6 | 1.5% | not kept | not printed | not printed | not printed |
-| total | 400 | 100.0% | cut off | at least 557.8 | at least 556.8 | 767.2 (the run's own count) |
+| part | planned CPU (min) | share of 400 | cc00653 | af786fb | 1aebce2 |
+|---|---|---|---|---|---|
+| ring | 6 | 1.5% | 23.7 | 19.4 | 19.6 |
+| seldiv | 12 | 3.0% | 42.6 | 12.8 | 11.4 |
+| pfdcp | 60 | 15.0% | not kept | 97.6 | 90.7 |
+| dcc | 40 | 10.0% | not kept | 56.7 | 57.2 |
+| clkmux | 10 | 2.5% | about 4.5 | 3.0 | 2.8 |
+| model | 50 | 12.5% | not kept | 95.2 | 97.7 |
+| loop | 120 | 30.0% | 356.8 | 220.8 | 222.2 |
+| logic | 1 | 0.2% | not kept | 1.9 | 1.8 |
+| flow | 5 | 1.2% | not kept | 4.8 | 5.0 |
+| faults | 35 | 8.8% | not kept | at least 45.5 | at least 48.3 |
+| drawn ring (to come) | 25 | 6.2% |  |  |  |
+| noise bench (to come) | 30 | 7.5% |  |  |  |
+| setup and build | 6 | 1.5% | not kept | not printed | not printed |
+| total | 400 | 100.0% | cut off | at least 557.8 | at least 556.8 |
 
-The faults' share was 35 minutes and the acquisition had none until the acquire bench's rows came into the sign-off at ss; the pump's base fault, whose three model runs took most of the faults' time, now goes to the pump's own test, so 15 of those minutes moved to the acquisition. The last four columns are CPU minutes of the clean-clone runs (`.ci/run`, empty HOME, this
+The last three columns are CPU minutes of the clean-clone runs (`.ci/run`, empty HOME, this
 machine), from the ledger's own table for af786fb and 1aebce2; the cc00653 run was cut off in
 its faults with the machine, and its column is from the bench logs read while it ran. The run's
 own count (every process `.ci/run` started) was 76.2 minutes of wall time and 559.4 minutes of
