@@ -22,7 +22,8 @@ M = loop.M_SEARCH
 # enough, and a band above the last slow one that counts past M + 4 gives way to that one
 FAST = M + 2
 TOO_FAST = M + 4
-# 36 periods: at ss the pull-in from about -680 ps with alpha about 0.12 is under 10 ps by then
+# 36 periods: a pull-in from about -680 ps with alpha about 0.12 (ss) is near 25 ps by the 26th,
+# where the last 10 periods that row lock's limit reads begin
 PERIODS = 36
 JUDGED = 10
 # The sequencer enters LOCKED on the 32nd logic clock in a row with LDET low, LDET reaching it

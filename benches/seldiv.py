@@ -429,8 +429,9 @@ def main():
         fail("the netlist lacks " + ", ".join(missing))
     level = vdd / 2
 
-    # The sign-off reads only the count (row seldiv_count), so by default the bench runs the count
-    # deck alone; SELDIV_WINDOWS=1 adds the ring search, the window deck, its time-outs and power.
+    # The sign-off reads the count (row seldiv_count) and the close case (row seldiv_close), so by
+    # default the bench runs those two; SELDIV_WINDOWS=1 adds the ring search, the window deck, its
+    # time-outs and power.
     if os.environ.get("SELDIV_WINDOWS", "0") == "1":
         window_figures(env, vdd, work, level)
     else:
