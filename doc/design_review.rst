@@ -700,14 +700,15 @@ Found in the acquisition and the handovers
      - On the kit's extracted cells at ss, SEL fell 61 ps after x3 and rose again, so the mux
        held REF's level past x3's fall.
      - serious
-     - Open: a faster, latched close held on extracted cells but put the ff lock run 95.54 ps
-       off on plain netlists, so it was taken back.
+     - Open: a faster, latched close held on extracted cells, but at ff on plain netlists WINX
+       then fell 44 to 74 ps after FBW, so SIGN never clocked; taken back.
      - Row ``seldiv_close`` (pending); acquire bench, ``make acquire``.
    * - new
      - On the kit's extracted cells the first ring pulse after a switch is 38.9% at 900 MHz (ss),
        11.82% at ss and -40 C.
      - moderate
-     - Not mended yet: the ring side's flop and latch take longer than A's low phase.
+     - The ring side's latch built from devices, three gate delays from A's fall, and its two
+       flops without the tied-off reset.
      - Row ``runt_switch`` on the clock-mux bench, extracted cells.
    * - new
      - At 900 MHz a handover whose request met the ring side's flop edge cut the first pulse to

@@ -34,21 +34,69 @@ C {sky130_stdcells/nor2_1.sym} 1920 0 0 0 {name=XUDB VGND=VSS VNB=VSS VPB=VDD VP
 C {devices/lab_pin.sym} 1860 -20 0 0 {name=l18 sig_type=std_logic lab=SELN}
 C {devices/lab_pin.sym} 1860 20 0 0 {name=l19 sig_type=std_logic lab=ENA}
 C {devices/lab_pin.sym} 1980 0 0 1 {name=l20 sig_type=std_logic lab=DB}
-C {sky130_stdcells/dfrtp_1.sym} 0 320 0 0 {name=XUFA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -90 300 0 0 {name=l21 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -90 320 0 0 {name=l22 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} -90 340 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 90 300 0 1 {name=l24 sig_type=std_logic lab=QA}
-C {sky130_stdcells/dfrtp_1.sym} 0 480 0 0 {name=XUFA2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -90 460 0 0 {name=l24a sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -90 480 0 0 {name=l24b sig_type=std_logic lab=QA}
-C {devices/lab_pin.sym} -90 500 0 0 {name=l24c sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 90 460 0 1 {name=l24d sig_type=std_logic lab=QA2}
-C {sky130_stdcells/dlrtn_1.sym} 480 320 0 0 {name=XULA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 390 300 0 0 {name=l25 sig_type=std_logic lab=QA2}
-C {devices/lab_pin.sym} 390 320 0 0 {name=l26 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 390 340 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 570 300 0 1 {name=l28 sig_type=std_logic lab=ENA}
+C {sky130_stdcells/dfxtp_1.sym} 0 320 0 0 {name=XUFA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -90 310 0 0 {name=l21 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -90 330 0 0 {name=l22 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 90 310 0 1 {name=l24 sig_type=std_logic lab=QA}
+C {sky130_stdcells/dfxtp_1.sym} 0 480 0 0 {name=XUFA2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -90 470 0 0 {name=l24a sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -90 490 0 0 {name=l24b sig_type=std_logic lab=QA}
+C {devices/lab_pin.sym} 90 470 0 1 {name=l24d sig_type=std_logic lab=QA2}
+T {A latch: a clocked inverter open while A is low, a keeper clocked the other way, and an inverter to ENA. The kit's dlrtn_1 passed QA2 645 ps after A fell at ss on its extracted netlist, past A's next rise at 900 MHz, so the latch is built from its own devices, three gate delays from A's fall to ENA. The A flops are dfxtp_1: their reset was tied off, and without it Q comes sooner.} 300 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 300 1160 0 0 {name=XUAB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 260 1160 0 0 {name=l25 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 340 1160 0 1 {name=l26 sig_type=std_logic lab=AB}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MLP1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=lMLP1d sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=lMLP1g sig_type=std_logic lab=QA2}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=lMLP1s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=lMLP1b sig_type=std_logic lab=VDD}
+T {stack pair, twice a kit inv_1 pull-up} 360 1290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=MLP2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=lMLP2d sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=lMLP2g sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=lMLP2s sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=lMLP2b sig_type=std_logic lab=VDD}
+T {opens at once as A falls} 360 1390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MLN2 L=0.15 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=lMLN2d sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=lMLN2g sig_type=std_logic lab=AB}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=lMLN2s sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=lMLN2b sig_type=std_logic lab=VSS}
+T {opens one inverter after A falls} 360 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=MLN1 L=0.15 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=lMLN1d sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=lMLN1g sig_type=std_logic lab=QA2}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=lMLN1s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=lMLN1b sig_type=std_logic lab=VSS}
+T {stack pair, twice a kit inv_1 pull-down} 360 1590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MKP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=lMKP1d sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=lMKP1g sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 820 1270 0 1 {name=lMKP1s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 1300 0 1 {name=lMKP1b sig_type=std_logic lab=VDD}
+T {keeper, minimum width: it only holds LX} 860 1290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MKP2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=lMKP2d sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=lMKP2g sig_type=std_logic lab=AB}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=lMKP2s sig_type=std_logic lab=KP}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=lMKP2b sig_type=std_logic lab=VDD}
+T {keeper on while A is high} 860 1390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MKN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=lMKN2d sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=lMKN2g sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=lMKN2s sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=lMKN2b sig_type=std_logic lab=VSS}
+T {keeper on while A is high} 860 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MKN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=lMKN1d sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=lMKN1g sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=lMKN1s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1600 0 1 {name=lMKN1b sig_type=std_logic lab=VSS}
+T {keeper, minimum width} 860 1590 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 1300 1450 0 0 {name=XUENA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1260 1450 0 0 {name=l27 sig_type=std_logic lab=LX}
+C {devices/lab_pin.sym} 1340 1450 0 1 {name=l28 sig_type=std_logic lab=ENA}
 C {sky130_stdcells/dfrtp_1.sym} 960 320 0 0 {name=XUFB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 870 300 0 0 {name=l29 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 870 320 0 0 {name=l30 sig_type=std_logic lab=DB}

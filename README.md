@@ -55,7 +55,7 @@ the replaced edge.
 | `d2s` | xschem | mux-input tap to a rail-to-rail clock (two equal copies, as loads) |
 | `d2s_tap` | xschem | output tap from x1: pMOS pair alone, so its delay does not follow x1's common mode |
 | `dcc` | xschem | continuous duty-cycle corrector with HOLD |
-| `clkmux` | xschem | glitch-free 2:1 to the reference bypass, two flops and a latch on the ring side, LOS releases a dead input |
+| `clkmux` | xschem | glitch-free 2:1 to the reference bypass, two flops and a latch built from devices on the ring side, LOS releases a dead input |
 | `outbuf` | xschem | tapered inverters into 200 fF |
 | `ring` | SPICE | three stages and the mux (`spice/ring.spice`) |
 | `mdll_core` | SPICE | every analog block wired as above, codes as inputs (`spice/mdll_core.spice`) |

@@ -25,5 +25,38 @@ paths through the mux differ by 32 ps on the extracted cells at tt (388 and 356 
 
 ## Fix
 
-Not mended yet. An enable path on A that does not need a flop's delay and a latch's delay inside
-one low phase of A at 900 MHz is the aim; `signoff/pending` carries row `runt_switch`.
+The A side keeps its two flops and its latch open while A is low, but the latch is now built
+from devices in the schematic: a clocked inverter from QA2 that opens as A falls (its pMOS on A
+itself, its nMOS on AB from one inverter), a minimum keeper clocked the other way, and an
+`inv_2` to ENA. From A's fall to ENA that is three gate delays, where the kit's `dlrtn_1` took
+645 ps at ss on its extracted netlist. The two A flops are `dfxtp_1` in place of `dfrtp_1`,
+whose reset was tied off, and set QA2 sooner. The A path to CLK_OUT is unchanged (480 ps at ss
+against 476 ps before), so the duty at CLK_OUT moves only with the loads on A.
+
+Clock-mux bench, extracted cells, schematic, signoff sim (`min_pulse_pct`, the least of the
+800 MHz, 900 MHz and 900 MHz handover cases):
+
+| corner | before | after |
+|---|---|---|
+| tt | 47.45 | 46.86 |
+| ss | 18.76 | 46.87 |
+| ff | 48.32 | 47.86 |
+| ss, -40 C | 11.82 | 43.55 |
+
+At ss and -40 C the handover's first ring pulse (43.55%) is now as long as the ring side's own
+pulses in the 900 MHz deck (43.69%), whose duty the bench's inverter-driven A source and the
+path through the mux set there.
+
+Attempts (same bench and runs):
+
+- Both A flops on A's falling edge (`dfrtn_1`) and no latch, so that ENA moves one clock-to-Q
+  after A falls: at ss that delay is longer than A's low phase, and the row fell to 9.31% at ss
+  and 3.09% at ss and -40 C. Left out.
+- A held back into the A gate through inverters, so that the late ENA still moves in the gate's
+  own low phase: two inverters (97 ps at ss) gave 31.44% at ss and 14.71% at ss and -40 C, and
+  six (297 ps at ss) met the row at every corner (45.69% at ss and -40 C), but they moved the duty
+  at CLK_OUT: with five `inv_1` and an `inv_2`, tt mismatch sample 1 read 52.60% at 900 MHz
+  against the `duty` row's 52% (50.10% before), and with six `inv_1` ss mismatch sample 3 fell by
+  1.2 points (corrector bench, schematic, signoff sim). Left out.
+- The latch from devices with the clocked inverter as small as a kit `inv_1`, an `inv_1` to ENA
+  and the `dfrtp_1` flops: 39.42% at ss and -40 C. Twice that inverter and an `inv_2`: 41.80%.

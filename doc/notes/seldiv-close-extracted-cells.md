@@ -80,9 +80,19 @@ Code 0 left the detector at +63.7 ps and still moving 2.4 ps a window, with SIGN
 the last 16 windows, and codes +6 and +7 ended at +88.9 and +92.9 ps, still moving (loop bench,
 ff, schematic); tt and ss held (17.15 and 9.68 ps). The mend is therefore taken back: the design
 keeps the close above, and `signoff/pending` carries row `seldiv_close` and the acquisition on
-the extracted cells (`acquire_extracted`). Why the detector and trim at ff went that way on the
-plain netlists is not found yet; the detector's window and SIGN's timing against the earlier close
-are where to look.
+the extracted cells (`acquire_extracted`).
+
+The lock decks of that run show why (loop bench, ff, plain netlists, codes 0, +6 and +7, the last
+16 windows of each, read from their saved waveforms). SEL fell 203 to 226 ps after x3 reached the
+mux, before the detector's gates had formed their edges: REFW rose 138 to 171 ps after SEL crossed
+half the supply and FBW 37 to 95 ps after REFW, both on the falling SEL, and WINX fell only 44 to
+74 ps after FBW rose. SIGN, clocked by DN through ten inverters, stayed low in every window, so
+the trim read a REF lag it did not have and stepped the wrong way. A close timed from REFW and
+FBW would come too late at ss on the extracted cells, where the mux replicas give them 300 to
+530 ps after the mux inputs and x3 falls 555 ps after its rise at 900 MHz. The detector's window
+has to follow the replicas instead: WINX timed from the replicas' own enable (WE), which already
+outlasts SEL, rather than from SEL through a fixed chain. That needs a port from `seldiv` to
+`pfd` and is not tried yet.
 
 ## Left open
 
