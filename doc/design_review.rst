@@ -701,7 +701,7 @@ Found in the acquisition and the handovers
        held REF's level past x3's fall.
      - serious
      - Open: a faster, latched close held on extracted cells, but at ff on plain netlists WINX
-       then fell 44 to 74 ps after FBW, so SIGN never clocked; taken back.
+       then fell 44 to 74 ps after FBW, so SIGN read no REF lead; taken back.
      - Row ``seldiv_close`` (pending); acquire bench, ``make acquire``.
    * - new
      - On the kit's extracted cells the first ring pulse after a switch is 38.9% at 900 MHz (ss),

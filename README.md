@@ -274,8 +274,8 @@ above has a 3 ns bound on its data path and no hold check.
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
 | post-route power, slow / fast | 1.730 / 2.500 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
-| row `power` at tt | 7.768 mW (6.779 analog plus 0.989 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 1aebce2 |
-| CPU of the flow | 10.6 min, 10.6 min wall; 4.8 min, 5.0 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 1aebce2 |
+| row `power` at tt | 7.928 mW (6.946 analog plus 0.982 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 208ebae |
+| CPU of the flow | 10.6 min, 10.6 min wall; 7.9 min, 8.1 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 208ebae |
 
 These figures come from one run of `make flow` on commit a36e8b8 and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
@@ -331,37 +331,38 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter 10 kHz to 25 MHz at 800 MHz (estimate) | noise | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
-| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.73 | dBc | ff sample 4 | -46.55 | -18.73 | missed on the schematic |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -28.08 | dBc | ff | -40.95 | -28.08 | missed on the schematic |
-| static phase error after trim, magnitude | pfdcp | at most 15 | 128.63 | ps | ff sample 4 | 5.21 | 128.63 | missed on the schematic |
-| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | met on the schematic |
-| output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 48.355 | % | ss sample 10 | 48.355 | 50.965 | missed on the schematic (stretch) |
-| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.92 | % | ss | 42.92 | 43.94 | met on the schematic |
-| shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 47.74 | % | ss | 47.74 | 49.44 | met on the schematic |
+| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.67 | dBc | ff sample 4 | -47.93 | -18.67 | missed on the schematic |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -27.53 | dBc | ff | -40.71 | -27.53 | missed on the schematic |
+| static phase error after trim, magnitude | pfdcp | at most 15 | 129.49 | ps | ff sample 4 | 4.12 | 129.49 | missed on the schematic |
+| output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 51.855 | % | ss sample 9 | 49.074 | 51.855 | met on the schematic |
+| output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 51.855 | % | ss sample 9 | 49.074 | 51.855 | missed on the schematic (stretch) |
+| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.66 | % | ss | 42.66 | 43.93 | met on the schematic |
+| shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 46.86 | % | tt | 46.86 | 47.86 | met on the schematic |
 | ring periods miscounted in one window at N = 18 on a clock 1.1 times the corner's fastest ring | seldiv | at most 0 |  | periods |  |  |  | not measured |
-| lock from reset, band search included, worst N (model) | model | at most 30 | 24.41 | us | ss | 24.35 | 24.41 | met on the schematic |
-| reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.665 | 2.667 | met on the schematic |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7154 | % | ff temp=125 | 0.435 | 0.7154 | met on the schematic |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.639 | MHz | ff | 1.536 | 1.639 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 14.59 | ps | tt | 14.59 | 14.59 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 14.59 | ps | tt | 5.33 | 14.59 | met on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 33.05 | % | ff | 13.85 | 33.05 | missed on the schematic |
-| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.768 | mW | tt | 7.768 | 7.768 | met on the schematic |
-| failed checks of the self-checking bench around the model | logic | at most 0 | 2 | checks | tt | 2 | 2 | missed |
-| scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 17 | cases | tt | 17 | 17 | met |
+| lock from reset, band search included, worst N (model) | model | at most 30 | 24.43 | us | ss | 24.33 | 24.43 | met on the schematic |
+| reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.664 | 2.667 | met on the schematic |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7664 | % | ff temp=125 | 0.441 | 0.7664 | met on the schematic |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.777 | MHz | ff | 1.355 | 1.777 | met on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 13.8 | ps | tt | 13.8 | 13.8 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 13.8 | ps | tt | 6.54 | 13.8 | met on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 29.53 | % | ff | 9.36 | 29.53 | missed on the schematic |
+| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.928 | mW | tt | 7.928 | 7.928 | met on the schematic |
+| failed checks of the self-checking bench around the model | logic | at most 0 | 6 | checks | tt | 6 | 6 | missed |
+| scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 24 | cases | tt | 24 | 24 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | flow | at least 0 | 0.49 | ns | tt | 0.49 | 0.49 | met |
+| worst setup slack, slow and fast corners, 5% derate | flow | at least 0 | 0.7 | ns | tt | 0.7 | 0.7 | met |
 | worst hold slack, slow and fast corners, 5% derate | flow | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
 | on-chip variation derate applied, early and late | flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | detailed-route DRC violations | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | antenna violations after repair | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| windows with x3 and the reference 0 to 100 ps apart, either first, whose SEL does not fall once and before x3 falls, kit cells extracted | seldiv | at most 0 | 3 | windows | ss | 1 | 3 | missed on the schematic |
 <!-- end of results -->
 
-The table comes from the clean-clone sign-off run of 1aebce2 (schematic, empty HOME, this
+The table comes from the clean-clone sign-off run of 208ebae (schematic, empty HOME, this
 8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock decks
-started settled, HOLD low. At tt and ss the turn of SIGN's majority lay between two codes run (0
-and -4, +20 and +21), with no two neighbours of opposite sense, so the rows take the worse of the
-two; at ff it lay past -4, the last code run toward it (`trim_reach` in `signoff/pending`).
+started settled, HOLD low. At tt and ss the turn of SIGN's majority lay between two codes run (-3
+and 0, +18 and +19), with no two settled neighbours of opposite sense, so the rows take the worse
+of the two; at ff it lay past -5, the last code run toward it (`trim_reach` in `signoff/pending`).
 
 The loop bench at each corner (transistors, split runs):
 
@@ -371,37 +372,37 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.857, 0.935 | 0.578, 0.688 | 1.110, 1.073 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.859, 0.958 | 0.579, 0.688 | 1.121, 1.091 |
 | pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.7, 145.4 | 95.1, 95.0 |
 | pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
-| loop capacitance, pump (pF) | 10.182, 10.182 | 11.380, 11.381 | 9.040, 9.040 |
-| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.303, 1.099 | 1.708, 1.418 | 1.230, 1.116 |
-| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.193 | 0.140, 0.156 | 0.205, 0.201 |
-| alpha from the N = 18 start run's decay | 0.197 | 0.116 | 0.213 |
+| loop capacitance, pump (pF) | 10.205, 10.206 | 11.397, 11.399 | 9.069, 9.069 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.303, 1.092 | 1.708, 1.417 | 1.234, 1.122 |
+| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.197 | 0.140, 0.156 | 0.207, 0.203 |
+| alpha from the N = 18 start run's decay | 0.190 | 0.119 | 0.218 |
 | TRIM one step, predicted from the DAC and the pump (ps) | 2.06 | 1.57 | 2.78 |
-| TRIM one step, measured across the trim decks (ps) | 2.19 | 1.30 | 1.32 |
-| TRIM code of the lock run, where SIGN's majority turns | 0 | 21 | -4 |
-| the other code the trim steps to | -4 | 20 | not printed |
-| settled error at the mux output, TRIM at zero (ps) | 13.4 | -17.5 | 11.0 |
-| largest error at the mux output, TRIM at zero (ps) | 14.6 | 19.6 | 14.0 |
-| first error of the lock run (ps) | -5.4 | 8.0 | -22.1 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 14.6 | 12.4 | 5.3 |
-| the same at the other code the trim steps to (ps) | 6.7 | 11.0 | not printed |
-| spread of the output's error about its mean, last 10 periods, rms (ps) | 0.8 | 1.8 | 0.8 |
-| settled error at the mux output, trimmed (ps) | 13.4 | 10.4 | 4.3 |
-| settled error at the mux inputs, trimmed (ps) | -40.6 | -34.3 | -100.8 |
-| detector's zero less the mux output's (ps) | -5.5 | -6.3 | -0.8 |
-| spur from the output's edges (dBc) | -30.6 | -41.0 | -28.1 |
-| spur from the mux output's edges (dBc) | -33.3 | -42.8 | -31.8 |
-| spur from x1's edges, the output tap's input (dBc) | -34.2 | -47.1 | -28.5 |
-| output's peak-to-peak error against its own line within a reference period (ps) | 23.8 | 8.3 | 77.2 |
-| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.194 | 0.660 | 0.100 |
-| the same 5 ns later, the ring's own ripple (mV) | 0.183 | 0.682 | 0.064 |
-| the same on VCTRL averaged over one ring period (mV) | 0.016 | 0.021 | 0.048 |
-| shortest output pulse from the start runs (%) | 43.20 | 42.92 | 43.94 |
-| model against transistors (%) | 29.1 | 13.8 | 33.0 |
-| analog supply power, lock run (mW) | 6.78 | 6.30 | 7.36 |
-| CPU of all runs of the bench (s) | 4352 | 4020 | 4935 |
+| TRIM one step, measured across the trim decks (ps) | 2.33 | 1.33 | 1.51 |
+| TRIM code of the lock run, where SIGN's majority turns | 0 | 19 | -5 |
+| the other code the trim steps to | -3 | 18 | not printed |
+| settled error at the mux output, TRIM at zero (ps) | 13.3 | -15.6 | 12.6 |
+| largest error at the mux output, TRIM at zero (ps) | 13.8 | 17.2 | 14.4 |
+| first error of the lock run (ps) | -6.5 | 6.8 | -24.9 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 13.8 | 11.4 | 6.5 |
+| the same at the other code the trim steps to (ps) | 5.7 | 9.9 | not printed |
+| spread of the output's error about its mean, last 10 periods, rms (ps) | 0.4 | 1.2 | 1.0 |
+| settled error at the mux output, trimmed (ps) | 13.3 | 9.9 | 4.8 |
+| settled error at the mux inputs, trimmed (ps) | -40.3 | -34.8 | -100.4 |
+| detector's zero less the mux output's (ps) | -7.0 | -6.2 | -0.7 |
+| spur from the output's edges (dBc) | -30.8 | -40.7 | -27.5 |
+| spur from the mux output's edges (dBc) | -33.4 | -42.9 | -31.6 |
+| spur from x1's edges, the output tap's input (dBc) | -34.3 | -46.4 | -28.4 |
+| output's peak-to-peak error against its own line within a reference period (ps) | 26.0 | 8.2 | 78.6 |
+| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.190 | 0.655 | 0.098 |
+| the same 5 ns later, the ring's own ripple (mV) | 0.184 | 0.676 | 0.057 |
+| the same on VCTRL averaged over one ring period (mV) | 0.012 | 0.021 | 0.047 |
+| shortest output pulse from the start runs (%) | 43.52 | 42.66 | 43.93 |
+| model against transistors (%) | 20.8 | 9.4 | 29.5 |
+| analog supply power, lock run (mW) | 6.95 | 6.46 | 7.54 |
+| CPU of all runs of the bench (s) | 6429 | 5981 | 7409 |
 <!-- end of loop -->
 
 The model bench at each corner (model, parameters from the block runs of that corner):
@@ -409,14 +410,14 @@ The model bench at each corner (model, parameters from the block runs of that co
 <!-- generated by tools/readme_tables.py: model -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| alpha, least over band and N | 0.032 | 0.031 | 0.045 |
-| alpha, greatest over band and N | 0.178 | 0.176 | 0.186 |
-| alpha, least over the searched bands | 0.158 | 0.128 | 0.151 |
-| alpha, greatest over the searched bands | 0.178 | 0.147 | 0.181 |
-| loop bandwidth, worst (MHz) | 1.561 | 1.536 | 1.639 |
-| lock from reset, worst N (us) | 24.39 | 24.41 | 24.35 |
-| reference periods to the loss flag | 2.67 | 2.67 | 2.67 |
-| free-running drift over 10 us (%) | 0.58 | 0.48 | 0.61 |
+| alpha, least over band and N | 0.034 | 0.032 | 0.049 |
+| alpha, greatest over band and N | 0.191 | 0.157 | 0.200 |
+| alpha, least over the searched bands | 0.169 | 0.132 | 0.163 |
+| alpha, greatest over the searched bands | 0.191 | 0.152 | 0.195 |
+| loop bandwidth, worst (MHz) | 1.685 | 1.355 | 1.777 |
+| lock from reset, worst N (us) | 24.35 | 24.43 | 24.33 |
+| reference periods to the loss flag | 2.67 | 2.66 | 2.67 |
+| free-running drift over 10 us (%) | 0.61 | 0.48 | 0.64 |
 <!-- end of model -->
 
 Wall time of each bench run in that sign-off run (eight jobs at a time):
@@ -424,89 +425,89 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 83 |
-| clkmux | ss | 65 |
-| clkmux | tt | 75 |
-| dcc | ff_sample_1 | 382 |
-| dcc | ff_sample_10 | 154 |
-| dcc | ff_sample_2 | 355 |
-| dcc | ff_sample_3 | 385 |
-| dcc | ff_sample_4 | 300 |
-| dcc | ff_sample_5 | 333 |
-| dcc | ff_sample_6 | 219 |
-| dcc | ff_sample_7 | 183 |
-| dcc | ff_sample_8 | 184 |
-| dcc | ff_sample_9 | 173 |
-| dcc | ss_sample_1 | 245 |
-| dcc | ss_sample_10 | 294 |
-| dcc | ss_sample_2 | 229 |
-| dcc | ss_sample_3 | 273 |
-| dcc | ss_sample_4 | 268 |
-| dcc | ss_sample_5 | 263 |
-| dcc | ss_sample_6 | 309 |
-| dcc | ss_sample_7 | 292 |
-| dcc | ss_sample_8 | 368 |
-| dcc | ss_sample_9 | 275 |
-| dcc | tt_sample_1 | 322 |
-| dcc | tt_sample_10 | 244 |
-| dcc | tt_sample_2 | 295 |
-| dcc | tt_sample_3 | 247 |
-| dcc | tt_sample_4 | 267 |
+| clkmux | ff | 340 |
+| clkmux | ss | 329 |
+| clkmux | tt | 358 |
+| dcc | ff_sample_1 | 474 |
+| dcc | ff_sample_10 | 427 |
+| dcc | ff_sample_2 | 424 |
+| dcc | ff_sample_3 | 439 |
+| dcc | ff_sample_4 | 401 |
+| dcc | ff_sample_5 | 491 |
+| dcc | ff_sample_6 | 521 |
+| dcc | ff_sample_7 | 494 |
+| dcc | ff_sample_8 | 439 |
+| dcc | ff_sample_9 | 535 |
+| dcc | ss_sample_1 | 356 |
+| dcc | ss_sample_10 | 456 |
+| dcc | ss_sample_2 | 330 |
+| dcc | ss_sample_3 | 335 |
+| dcc | ss_sample_4 | 354 |
+| dcc | ss_sample_5 | 260 |
+| dcc | ss_sample_6 | 349 |
+| dcc | ss_sample_7 | 321 |
+| dcc | ss_sample_8 | 392 |
+| dcc | ss_sample_9 | 277 |
+| dcc | tt_sample_1 | 700 |
+| dcc | tt_sample_10 | 327 |
+| dcc | tt_sample_2 | 688 |
+| dcc | tt_sample_3 | 337 |
+| dcc | tt_sample_4 | 246 |
 | dcc | tt_sample_5 | 206 |
-| dcc | tt_sample_6 | 258 |
-| dcc | tt_sample_7 | 263 |
-| dcc | tt_sample_8 | 224 |
-| dcc | tt_sample_9 | 212 |
-| flow | tt | 309 |
-| logic | tt | 41 |
-| loop | ff | 2505 |
-| loop | ss | 2215 |
-| loop | tt | 2357 |
-| model | ff | 882 |
-| model | ff_temp_-40 | 509 |
-| model | ff_temp_125 | 344 |
-| model | ss | 811 |
-| model | ss_temp_-40 | 539 |
-| model | ss_temp_125 | 431 |
-| model | tt | 776 |
-| model | tt_temp_-40 | 607 |
-| model | tt_temp_125 | 416 |
-| pfdcp | ff_sample_1 | 180 |
-| pfdcp | ff_sample_10 | 591 |
-| pfdcp | ff_sample_2 | 177 |
-| pfdcp | ff_sample_3 | 174 |
-| pfdcp | ff_sample_4 | 176 |
-| pfdcp | ff_sample_5 | 226 |
-| pfdcp | ff_sample_6 | 242 |
-| pfdcp | ff_sample_7 | 516 |
-| pfdcp | ff_sample_8 | 534 |
-| pfdcp | ff_sample_9 | 571 |
-| pfdcp | ss_sample_1 | 169 |
-| pfdcp | ss_sample_10 | 167 |
-| pfdcp | ss_sample_2 | 166 |
-| pfdcp | ss_sample_3 | 168 |
-| pfdcp | ss_sample_4 | 176 |
-| pfdcp | ss_sample_5 | 169 |
-| pfdcp | ss_sample_6 | 171 |
-| pfdcp | ss_sample_7 | 179 |
-| pfdcp | ss_sample_8 | 164 |
-| pfdcp | ss_sample_9 | 165 |
-| pfdcp | tt_sample_1 | 165 |
-| pfdcp | tt_sample_10 | 174 |
-| pfdcp | tt_sample_2 | 172 |
-| pfdcp | tt_sample_3 | 173 |
-| pfdcp | tt_sample_4 | 182 |
-| pfdcp | tt_sample_5 | 167 |
-| pfdcp | tt_sample_6 | 174 |
-| pfdcp | tt_sample_7 | 174 |
-| pfdcp | tt_sample_8 | 172 |
-| pfdcp | tt_sample_9 | 177 |
-| ring | ff | 433 |
-| ring | ss | 364 |
-| ring | tt | 383 |
-| seldiv | ff | 305 |
-| seldiv | ss | 283 |
-| seldiv | tt | 294 |
+| dcc | tt_sample_6 | 331 |
+| dcc | tt_sample_7 | 329 |
+| dcc | tt_sample_8 | 342 |
+| dcc | tt_sample_9 | 336 |
+| flow | tt | 487 |
+| logic | tt | 37 |
+| loop | ff | 3839 |
+| loop | ss | 3405 |
+| loop | tt | 3482 |
+| model | ff | 1215 |
+| model | ff_temp_-40 | 641 |
+| model | ff_temp_125 | 616 |
+| model | ss | 862 |
+| model | ss_temp_-40 | 590 |
+| model | ss_temp_125 | 602 |
+| model | tt | 942 |
+| model | tt_temp_-40 | 565 |
+| model | tt_temp_125 | 594 |
+| pfdcp | ff_sample_1 | 397 |
+| pfdcp | ff_sample_10 | 1026 |
+| pfdcp | ff_sample_2 | 365 |
+| pfdcp | ff_sample_3 | 360 |
+| pfdcp | ff_sample_4 | 344 |
+| pfdcp | ff_sample_5 | 366 |
+| pfdcp | ff_sample_6 | 354 |
+| pfdcp | ff_sample_7 | 423 |
+| pfdcp | ff_sample_8 | 773 |
+| pfdcp | ff_sample_9 | 974 |
+| pfdcp | ss_sample_1 | 252 |
+| pfdcp | ss_sample_10 | 356 |
+| pfdcp | ss_sample_2 | 294 |
+| pfdcp | ss_sample_3 | 305 |
+| pfdcp | ss_sample_4 | 380 |
+| pfdcp | ss_sample_5 | 383 |
+| pfdcp | ss_sample_6 | 383 |
+| pfdcp | ss_sample_7 | 376 |
+| pfdcp | ss_sample_8 | 377 |
+| pfdcp | ss_sample_9 | 368 |
+| pfdcp | tt_sample_1 | 335 |
+| pfdcp | tt_sample_10 | 236 |
+| pfdcp | tt_sample_2 | 336 |
+| pfdcp | tt_sample_3 | 332 |
+| pfdcp | tt_sample_4 | 347 |
+| pfdcp | tt_sample_5 | 336 |
+| pfdcp | tt_sample_6 | 209 |
+| pfdcp | tt_sample_7 | 205 |
+| pfdcp | tt_sample_8 | 223 |
+| pfdcp | tt_sample_9 | 229 |
+| ring | ff | 480 |
+| ring | ss | 391 |
+| ring | tt | 431 |
+| seldiv | ff | 1119 |
+| seldiv | ss | 984 |
+| seldiv | tt | 1048 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -598,7 +599,9 @@ sign-off, was still in its faults after 126 minutes, and the run of 88f6c98 took
 minutes. The run of 4a83bf0, with the same decks and the same figures, took 77.0 minutes and
 593.1 minutes of CPU, the machine's spread from run to run. The clean-clone run of ad4e240 took 111.0
 minutes and 767.2 minutes of CPU, on a host that ran the unchanged ring, detector-and-pump and
-corrector benches 20 to 40% slower, and CI's own run of ae1dfcd 106.0 minutes. So the wall time
+corrector benches 20 to 40% slower, and CI's own run of ae1dfcd 106.0 minutes; CI's own run of
+9e4e2ed was stopped at its 120 minutes. The clean-clone run of 208ebae took 106.7 minutes and 802.8
+minutes of CPU. So the wall time
 is over the 75 minutes set for the whole run, before the drawn ring and the noise bench are
 added, and the CPU is over the 400 minutes and the specification's 30-minute aim, so
 `signoff/pending` records it as `ci_run_time`; the ledger in `doc/notes/signoff-run-time.md`

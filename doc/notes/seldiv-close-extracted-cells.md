@@ -86,13 +86,16 @@ The lock decks of that run show why (loop bench, ff, plain netlists, codes 0, +6
 16 windows of each, read from their saved waveforms). SEL fell 203 to 226 ps after x3 reached the
 mux, before the detector's gates had formed their edges: REFW rose 138 to 171 ps after SEL crossed
 half the supply and FBW 37 to 95 ps after REFW, both on the falling SEL, and WINX fell only 44 to
-74 ps after FBW rose. SIGN, clocked by DN through ten inverters, stayed low in every window, so
-the trim read a REF lag it did not have and stepped the wrong way. A close timed from REFW and
-FBW would come too late at ss on the extracted cells, where the mux replicas give them 300 to
-530 ps after the mux inputs and x3 falls 555 ps after its rise at 900 MHz. The detector's window
-has to follow the replicas instead: WINX timed from the replicas' own enable (WE), which already
-outlasts SEL, rather than from SEL through a fixed chain. That needs a port from `seldiv` to
-`pfd` and is not tried yet.
+74 ps after FBW rose. SIGN samples the arbiter ten inverters after DN rises, inside the span in
+which both flops are set and the reset path has not yet cleared them. Here the window's end
+cleared the flops about as soon as DN could set, and SIGN stayed low in every window, so the trim
+read a REF lag it did not have and stepped the wrong way. A close timed from REFW and FBW would
+come too late at ss on the extracted cells, where the mux replicas give them 300 to 530 ps after
+the mux inputs and x3 falls 555 ps after its rise at 900 MHz. The window's end has to come late
+enough after the replicas' last edge for DN to set and SIGN to sample, at every corner, while a
+window without a reference still ends within its time-out. A fixed chain from SEL cannot do both
+once the close comes sooner; a window end timed from the replicas' own edges is where to go next.
+Not tried yet.
 
 ## Left open
 
