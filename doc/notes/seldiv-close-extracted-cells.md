@@ -95,7 +95,15 @@ the mux inputs and x3 falls 555 ps after its rise at 900 MHz. The window's end h
 enough after the replicas' last edge for DN to set and SIGN to sample, at every corner, while a
 window without a reference still ends within its time-out. A fixed chain from SEL cannot do both
 once the close comes sooner; a window end timed from the replicas' own edges is where to go next.
-Not tried yet.
+
+A hand run points that way (ff, plain netlists, the mend's cells from that run, the first-error
+deck of the lock run at code 0 run on for five windows with the pump off, REF 65 to 88 ps ahead at
+the detector). With WINX from WIN and the eight inverters, DN never set in any window: FBW came 47
+to 55 ps before WINX fell, UP ran 171 to 189 ps alone, and SIGN stayed low. With REFW and FBW added
+to WINX's gate (an `or4_1` of WIN, WD8, REFW and FBW), DN set in every window, UP and DN ran 424
+to 444 and 352 to 357 ps as the reset path ended them, and SIGN went high in all five. The loop
+bench at each corner, the close case, the acquisition on the extracted cells and the time-out of
+a window without a reference have not been run with it.
 
 ## Left open
 
