@@ -101,9 +101,17 @@ deck of the lock run at code 0 run on for five windows with the pump off, REF 65
 the detector). With WINX from WIN and the eight inverters, DN never set in any window: FBW came 47
 to 55 ps before WINX fell, UP ran 171 to 189 ps alone, and SIGN stayed low. With REFW and FBW added
 to WINX's gate (an `or4_1` of WIN, WD8, REFW and FBW), DN set in every window, UP and DN ran 424
-to 444 and 352 to 357 ps as the reset path ended them, and SIGN went high in all five. The loop
-bench at each corner, the close case, the acquisition on the extracted cells and the time-out of
-a window without a reference have not been run with it.
+to 444 and 352 to 357 ps as the reset path ended them, and SIGN went high in all five.
+
+The mend's seldiv with that `or4_1` in the detector (signoff sim, schematic, not in the design):
+the close case passed all its windows at tt, ss and ff (0 fails; SEL 67.6, 58.7 and 119.5 ps
+before x3 fell at the worst, seldiv bench on the extracted cells), and the loop bench at ff on the
+plain netlists settled again. Code 0 held the detector at -9.1 ps with WINX falling 773 ps after
+SEL, codes +4 and +5 gave SIGN majorities of 7 and 11 of 16, and the lock run read 8.70 ps (row
+`lock`), 43.53% for `runt_start` and -27.22 dBc for `ref_spur_loop`. Row `model_match` at ff fell
+to 43.84% against 29.53% with the design's seldiv (clean-clone sign-off run of 208ebae); where the
+model parts from the start run is not traced yet. The loop bench at tt and ss, the acquisition on the extracted cells, the model
+bench and the time-out of a window without a reference have not been run with it.
 
 ## Left open
 
