@@ -697,12 +697,10 @@ Found in the acquisition and the handovers
      - Logic bench ``ref_stop_search_start``, ``_1``, ``_2``, ``_low``, ``_low_1``, ``_low_2``,
        ``run_off_in_hold``.
    * - new
-     - On the kit's extracted cells at ss, SEL fell 61 ps after x3 and rose again, so the mux
-       held REF's level past x3's fall.
+     - On extracted cells at ss, SEL fell after x3 and rose again; the mux held REF's level.
      - serious
-     - Open: a faster, latched close held on extracted cells, but at ff on plain netlists WINX
-       then fell 44 to 74 ps after FBW, so SIGN read no REF lead; taken back.
-     - Row ``seldiv_close`` (pending); acquire bench, ``make acquire``.
+     - REF's sense straight into a latched close; the detector's window held by REFW and FBW.
+     - Row ``seldiv_close``; loop bench; ``make acquire``.
    * - new
      - On the kit's extracted cells the first ring pulse after a switch is 38.9% at 900 MHz (ss),
        11.82% at ss and -40 C.

@@ -219,8 +219,16 @@ C {devices/lab_pin.sym} 1720 4000 0 1 {name=l9321 sig_type=std_logic lab=WD5}
 C {sky130_stdcells/inv_1.sym} 2100 4000 0 0 {name=XWD6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2060 4000 0 0 {name=l9322 sig_type=std_logic lab=WD5}
 C {devices/lab_pin.sym} 2140 4000 0 1 {name=l9323 sig_type=std_logic lab=WD6}
-C {sky130_stdcells/or2_1.sym} 2520 4000 0 0 {name=XWX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2460 3980 0 0 {name=l9324 sig_type=std_logic lab=WIN}
-C {devices/lab_pin.sym} 2460 4020 0 0 {name=l9325 sig_type=std_logic lab=WD6}
+C {sky130_stdcells/or4_1.sym} 2520 4000 0 0 {name=XWX VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 3940 0 0 {name=l9324 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 2460 3980 0 0 {name=l9325 sig_type=std_logic lab=WD8}
+C {devices/lab_pin.sym} 2460 4020 0 0 {name=l9331 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 2460 4060 0 0 {name=l9332 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 2580 4000 0 1 {name=l9326 sig_type=std_logic lab=WINX}
-T {WINX opens with WIN and falls six inverters and an or2 after it (about 310 ps at tt), so the flops still set on REFW and FBW from seldiv's mux replicas. The delay must stay under the replicas' own (430 ps at tt, 490 ps at ss), so that a window without a reference pumps no longer than its time-out. Eight inverters overran it by 6 ps at ss} -60 4060 0 0 0.18 0.18 {}
+T {WINX, the window in which the flops may set: an or4 of WIN, WIN eight inverters late (WD8), and REF and FB themselves. REF and FB are REFW and FBW from seldiv's mux replicas, 300 to 530 ps after the mux inputs; while either is high the window stays open, so the later edge sets its flop and SIGN samples the arbiter before the window's end clears them, however soon seldiv closes the window by both edges. WD8 holds the window for a late edge; past the replicas' own delay a window without a reference pumps longer than its time-out} -60 4120 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 2100 4300 0 0 {name=XWD7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2060 4300 0 0 {name=l9327 sig_type=std_logic lab=WD6}
+C {devices/lab_pin.sym} 2140 4300 0 1 {name=l9328 sig_type=std_logic lab=WD7}
+C {sky130_stdcells/inv_1.sym} 2520 4300 0 0 {name=XWD8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2480 4300 0 0 {name=l9329 sig_type=std_logic lab=WD7}
+C {devices/lab_pin.sym} 2560 4300 0 1 {name=l9330 sig_type=std_logic lab=WD8}

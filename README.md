@@ -95,15 +95,18 @@ deselected reference input moves the ring's period by 0.002% or less (ring bench
 The ring and mux draw 2.52 mW at 800 MHz (ring bench, tt, schematic).
 
 `seldiv` takes its timing from the ring's own nets. x1 opens the window, and the later of x3 and
-the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it. SEL falls 146 to
-293 ps after the later edge and at least 133 ps before x3 falls (seldiv bench with
-`SELDIV_WINDOWS=1`, ff to ss, schematic, the kit's plain cell netlists). On the kit's cells as
-extracted from their layouts the close is late at ss: with x3 99 ps ahead of REFD, SEL falls
-585 ps after REFD and 68 ps after x3 has fallen, rising again by 457 mV on the way, and 3 of the
-close case's 5 windows fail; at tt and ff the window with REF 116 to 120 ps ahead closes after x3
-falls (seldiv bench, close case, schematic); row `seldiv_close` stands in `signoff/pending`. The acquisition time-out is 5.00 ns at tt (3.61 ns at ff, 6.82 ns at
-ss), and the aligned window waits at least 12.2 ns for the reference (seldiv bench with
-`SELDIV_WINDOWS=1`, plain netlists).
+the reference, taken at `refdrive`'s input one stage ahead of REFD, closes it; a latch holds the
+end once both edges are in, so SEL falls once whatever x3 does next. With x3 and REFD placed
+0 to 100 ps apart either way at the mux (99.6 ps before to 148.2 ps after as read), SEL falls 401.5 to 459.4 ps after the later edge and 58.7 to
+114.5 ps before x3 falls at ss, 280.9 to 341.5 ps after it and 67.6 to 218.8 ps before x3 falls at
+tt, and 206.5 to 269.6 ps after it and 119.5 to 275.7 ps before at ff (seldiv bench, close case,
+N = 18, the ring at 900 MHz in the core's loads, ACQ high, schematic with the kit's cells
+extracted from their layouts). At ss the window opens late when the reference leads: SEL crosses
+half the supply 79.8 ps after REFD with REF 148 ps ahead, which `signoff/pending` lists as
+`seldiv_open_ss`. The detector's window (`pfd`, WINX) stays open while REFW or FBW is high, so
+the later edge sets its flop however soon the window closes. The acquisition time-out is 5.00 ns at
+tt (3.61 ns at ff, 6.82 ns at ss), and the aligned window waits at least 12.2 ns for the reference
+(seldiv bench with `SELDIV_WINDOWS=1`, plain netlists, run before the close's mend).
 
 The kit's plain cell netlists (`sky130_fd_sc_hd.spice`) carry no junction areas and no wiring,
 and at ss they run far faster than the cells: a `dfrtp_1` sets Q 282 ps after its clock there
@@ -545,9 +548,11 @@ run's name.
 
 The acquire bench runs the core at N = 18 from the band and preset code that the search picks on
 the core deck's own free runs, through the logic's ACQUIRE sequence, with the kit's cells extracted
-from their layouts (`make acquire`, 36 periods, schematic). At ss it stops at its 14th window,
-which opens at 285.50 ns, opens again at 286.45 ns before it closes at 286.84 ns: seldiv's late
-close (`acquire_extracted` in `signoff/pending`). No row reads it, so the sign-off does not run it.
+from their layouts (36 periods, schematic). At ss (band 9, preset code 1) it pulls in smoothly from
+-630.0 to -4.8 ps with 18 ring periods in every window: the largest error over the last 10 periods
+is 36.74 ps, still falling 3.6 ps a window, and the pull-in's decay (alpha 0.1179) gives 0.999 MHz
+(signoff sim, acquire bench, ss). No row of the sign-off reads it, since its deck takes 3025 s of
+CPU at ss; `make acquire` runs it at every corner (`acquire_extracted` in `signoff/pending`).
 
 Every core deck runs the trapezoid with a largest step of 15 ps and KLU as the linear solver. At
 25 ps the solver's own step choices moved each ring edge by about 0.8 ps at ff, and the output's
