@@ -54,6 +54,19 @@ def test_results_table_refuses_a_row_it_does_not_know(tmp_path):
         readme_tables.results_table(tmp_path / "run", LIMITS)
 
 
+def test_results_table_reads_the_projects_own_rows_too(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    table = tmp_path / "run" / "spec" / "table.md"
+    about = "a row of the project's own"
+    table.write_text(table.read_text() + f"| {about} | at most 0 | 0 | windows | tt | 0 | 0 | met |\n")
+    own = tmp_path / "own.toml"
+    own.write_text(f'[[spec]]\nname = "own"\nfigure = "seldiv.close_fails"\nmax = 0\nabout = "{about}"\n')
+    lines = readme_tables.results_table(tmp_path / "run", [LIMITS, own]).splitlines()
+    assert lines[-1].startswith(f"| {about} | seldiv | at most 0 |")
+    with pytest.raises(ValueError, match=about):
+        readme_tables.results_table(tmp_path / "run", LIMITS)
+
+
 def test_missing_bench_fails():
     with pytest.raises(ValueError, match="no runs of bench pfdcp"):
         readme_tables.bench_runs(RUN, "pfdcp")

@@ -114,11 +114,14 @@ def corner_table(runs, corners, figures):
 
 
 def results_table(run_dir, limits):
-    """signoff's own table, with the bench of each row added after its description."""
+    """signoff's own table, with the bench of each row added after its description. limits is one
+    file or a list of files whose [[spec]] rows are read: the locked limits and the project's own."""
     table = (pathlib.Path(run_dir) / "spec" / "table.md").read_text().splitlines()
     if len(table) < 3 or not table[0].startswith("| Row |"):
         raise ValueError("spec/table.md is not signoff's results table")
-    rows = tomllib.loads(pathlib.Path(limits).read_text()).get("spec", [])
+    files = [limits] if isinstance(limits, (str, pathlib.Path)) else list(limits)
+    rows = [row for path in files for row in tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])]
+    limits = ", ".join(str(path) for path in files)
     bench_of = {row.get("about", row["name"]): row["figure"].split(".")[0] for row in rows}
     lines = ["| Row | Bench " + table[0][len("| Row "):], "|---" + table[1]]
     for line in table[2:]:
@@ -151,13 +154,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_dir", help="a signoff run's folder, for example build/signoff/mdll")
     parser.add_argument("readme", help="the file whose marked sections are rewritten")
-    parser.add_argument("--limits", default="signoff/mdll.limits.toml")
+    parser.add_argument("--limits", action="append",
+                        help="a file with [[spec]] rows, given once for each (default: the locked limits"
+                             " and signoff/mdll.toml)")
     parser.add_argument("--corners", default="tt,ss,ff")
     args = parser.parse_args()
     corners = args.corners.split(",")
+    limits = args.limits or ["signoff/mdll.limits.toml", "signoff/mdll.toml"]
     try:
         text = pathlib.Path(args.readme).read_text()
-        text = replace_section(text, "results", results_table(args.run_dir, args.limits))
+        text = replace_section(text, "results", results_table(args.run_dir, limits))
         text = replace_section(text, "loop", corner_table(bench_runs(args.run_dir, "loop"), corners, LOOP_FIGURES))
         text = replace_section(text, "model", corner_table(bench_runs(args.run_dir, "model"), corners, MODEL_FIGURES))
         text = replace_section(text, "runtime", runtime_table(args.run_dir))

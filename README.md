@@ -361,6 +361,13 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | windows with x3 and the reference 0 to 100 ps apart, either first, whose SEL does not fall once and before x3 falls, kit cells extracted | seldiv | at most 0 | 3 | windows | ss | 1 | 3 | missed on the schematic |
 <!-- end of results -->
 
+seldiv's close and the detector's window changed after the run of 208ebae that the table comes from (note on the window's close on
+extracted cells): the close case now fails no window at any corner, and the loop bench at tt and
+ss (signoff sim, schematic) reads `lock` 10.35 and 19.77 ps, `runt_start` 43.38 and 42.96%,
+`power` 7.94 mW at tt, `model_match` 37.81 and 12.70%, and `ref_spur_loop` -31.52 and -29.18 dBc, so
+that row now misses at ss too; the model bench at ff reads its four rows met (1.782 MHz for
+`loop_bandwidth`). A whole sign-off run of this design has not finished.
+
 The table comes from the clean-clone sign-off run of 208ebae (schematic, empty HOME, this
 8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock decks
 started settled, HOLD low. At tt and ss the turn of SIGN's majority lay between two codes run (-3

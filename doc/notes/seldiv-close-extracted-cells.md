@@ -58,6 +58,16 @@ at periods 4, 10, 18, 25 and 32, the largest over the last 10 periods is 36.74 p
 50 ps) and still falling 3.6 ps a window, the pull-in's decay gives alpha 0.1179 and 0.999 MHz
 (row `loop_bandwidth`, 2 MHz), and the shortest pulse at the mux output is 46.30%.
 
+The loop bench at tt and ss on this design (plain netlists, signoff sim, schematic): the lock run
+reads 10.35 and 19.77 ps (row `lock`, 50 ps), `runt_start` 43.38 and 42.96%, power 7.94 mW at tt.
+At ss `ref_spur_loop` now misses, -29.18 dBc against -30 dBc (-40.71 dBc before the mend, clean-
+clone sign-off run of 208ebae): the trim decks ran codes 0, +21 and +22, none settled, the turn lies
+between 0 and +21, and the row takes the worse of the two; code 0's decks end at -19.0 ps at the mux
+output, and code +21 gives -39.95 dBc. At tt the spur is -31.52 dBc at code +5. `model_match` reads
+37.81% at tt (20.84% before) and 12.70% at ss (9.36%): at tt the transistor start run's decay a
+period slows from 0.86 to 0.92 over its 10 periods (-778.6 to -253.8 ps) while the model's stays near
+0.84 (-157.8 ps at the 10th).
+
 The loop bench at ff (plain netlists, signoff sim, schematic, a working copy with this seldiv and
 this detector): code 0 held the detector at -9.1 ps with WINX falling 773 ps after SEL, codes +4
 and +5 gave SIGN majorities of 7 and 11 of 16, and the lock run read 8.70 ps (row `lock`), 43.53%
@@ -95,5 +105,6 @@ run is not traced yet.
   edge (`seldiv_open_ss` in `signoff/pending`).
 - In a window without a reference the detector's window still ends a chain of gates after SEL, so
   it pumps past the time-out (`pfd_window_ss`).
+- `ref_spur_loop` at ss and `model_match` at tt and ff, above, are not mended.
 - The acquisition's rows on the extracted cells run by hand (`make acquire`), not in the sign-off,
   whose run time has no room for the deck (`acquire_extracted`).
