@@ -61,8 +61,9 @@ at periods 4, 10, 18, 25 and 32, the largest over the last 10 periods is 36.74 p
 The loop bench at tt and ss on this design (plain netlists, signoff sim, schematic): the lock run
 reads 10.35 and 19.77 ps (row `lock`, 50 ps), `runt_start` 43.38 and 42.96%, power 7.94 mW at tt.
 At ss `ref_spur_loop` now misses, -29.18 dBc against -30 dBc (-40.71 dBc before the mend, clean-
-clone sign-off run of 208ebae): the trim decks ran codes 0, +21 and +22, none settled, the turn lies
-between 0 and +21, and the row takes the worse of the two; code 0's decks end at -19.0 ps at the mux
+clone sign-off run of 208ebae): the trim decks ran codes 0, +21 and +22, none settled; +21 and +22 both
+step down, so the turn lies just under the pair that the search predicted, and the row takes the
+worse of codes 0 and +21 (before the mend the pair +18, +19 held the turn); code 0's decks end at -19.0 ps at the mux
 output, and code +21 gives -39.95 dBc. At tt the spur is -31.52 dBc at code +5. `model_match` reads
 37.81% at tt (20.84% before) and 12.70% at ss (9.36%): at tt the transistor start run's decay a
 period slows from 0.86 to 0.92 over its 10 periods (-778.6 to -253.8 ps) while the model's stays near
