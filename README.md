@@ -365,8 +365,8 @@ seldiv's close and the detector's window changed after the run of 208ebae that t
 extracted cells): the close case now fails no window at any corner, and the loop bench at tt and
 ss (signoff sim, schematic) reads `lock` 10.35 and 19.77 ps, `runt_start` 43.38 and 42.96%,
 `power` 7.94 mW at tt, `model_match` 37.81 and 12.70%, and `ref_spur_loop` -31.52 and -29.18 dBc, so
-that row now misses at ss too; the model bench at ff reads its four rows met (1.782 MHz for
-`loop_bandwidth`). A whole sign-off run of this design has not finished.
+that row now misses at ss too; the model bench reads its four rows met at tt, ss and ff
+(`loop_bandwidth` 1.680, 1.515 and 1.782 MHz, `lock_time` 24.35, 24.41 and 24.33 us). A whole sign-off run of this design has not finished.
 
 The table comes from the clean-clone sign-off run of 208ebae (schematic, empty HOME, this
 8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock decks

@@ -68,6 +68,8 @@ output, and code +21 gives -39.95 dBc. At tt the spur is -31.52 dBc at code +5. 
 37.81% at tt (20.84% before) and 12.70% at ss (9.36%): at tt the transistor start run's decay a
 period slows from 0.86 to 0.92 over its 10 periods (-778.6 to -253.8 ps) while the model's stays near
 0.84 (-157.8 ps at the 10th).
+The model bench (signoff sim, schematic) reads its four rows met at tt, ss and ff, with
+`loop_bandwidth` 1.680, 1.515 and 1.782 MHz.
 
 The loop bench at ff (plain netlists, signoff sim, schematic, a working copy with this seldiv and
 this detector): code 0 held the detector at -9.1 ps with WINX falling 773 ps after SEL, codes +4
