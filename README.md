@@ -104,9 +104,11 @@ N = 18, the ring at 900 MHz in the core's loads, ACQ high, schematic with the ki
 extracted from their layouts). At ss the window opens late when the reference leads: SEL crosses
 half the supply 79.8 ps after REFD with REF 148 ps ahead, which `signoff/pending` lists as
 `seldiv_open_ss`. The detector's window (`pfd`, WINX) stays open while REFW or FBW is high, so
-the later edge sets its flop however soon the window closes. The acquisition time-out is 5.00 ns at
-tt (3.61 ns at ff, 6.82 ns at ss), and the aligned window waits at least 12.2 ns for the reference
-(seldiv bench with `SELDIV_WINDOWS=1`, plain netlists, run before the close's mend).
+the later edge sets its flop however soon the window closes. On the kit's plain netlists at ss
+(seldiv bench with `SELDIV_WINDOWS=1`) SEL falls 296.4 ps after the later edge and 215.6 ps
+before x3 falls, the acquisition time-out is 6.84 ns, the locked one 0.702 ns and the aligned
+window's 28.15 ns; before the close's mend the acquisition time-out was 5.00 ns at tt and 3.61 ns
+at ff, and the aligned window waited at least 12.2 ns for the reference.
 
 The kit's plain cell netlists (`sky130_fd_sc_hd.spice`) carry no junction areas and no wiring,
 and at ss they run far faster than the cells: a `dfrtp_1` sets Q 282 ps after its clock there
