@@ -105,7 +105,7 @@ extracted from their layouts). At ss the window opens late when the reference le
 half the supply 79.8 ps after REFD with REF 148 ps ahead, which `signoff/pending` lists as
 `seldiv_open_ss`. The detector's window (`pfd`, WINX) stays open while REFW or FBW is high, so
 the later edge sets its flop however soon the window closes. On the kit's plain netlists at ss
-(seldiv bench with `SELDIV_WINDOWS=1`) SEL falls 296.4 ps after the later edge and 215.6 ps
+(seldiv bench with `SELDIV_WINDOWS=1`) SEL falls at most 296.4 ps after the later edge and at least 215.6 ps
 before x3 falls, the acquisition time-out is 6.84 ns, the locked one 0.702 ns and the aligned
 window's 28.15 ns; before the close's mend the acquisition time-out was 5.00 ns at tt and 3.61 ns
 at ff, and the aligned window waited at least 12.2 ns for the reference.
