@@ -57,6 +57,8 @@ every window and no window out of place: the errors run -429.5, -214.4, -99.0, -
 at periods 4, 10, 18, 25 and 32, the largest over the last 10 periods is 36.74 ps (row `lock`,
 50 ps) and still falling 3.6 ps a window, the pull-in's decay gives alpha 0.1179 and 0.999 MHz
 (row `loop_bandwidth`, 2 MHz), and the shortest pulse at the mux output is 46.30%.
+At tt (band 5, preset code 2) the same bench pulls in from -669.1 to -2.9 ps, 23.07 ps over the
+last 10 periods and 1.395 MHz; ff was not finished.
 
 The loop bench at tt and ss on this design (plain netlists, signoff sim, schematic): the lock run
 reads 10.35 and 19.77 ps (row `lock`, 50 ps), `runt_start` 43.38 and 42.96%, power 7.94 mW at tt.
