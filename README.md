@@ -561,7 +561,8 @@ from their layouts (36 periods, schematic). At ss (band 9, preset code 1) it pul
 -630.0 to -4.8 ps with 18 ring periods in every window: the largest error over the last 10 periods
 is 36.74 ps, still falling 3.6 ps a window, and the pull-in's decay (alpha 0.1179) gives 0.999 MHz
 (signoff sim, acquire bench, ss); at tt it pulls in from -669.1 to -2.9 ps, with 23.07 ps over the
-last 10 periods and 1.395 MHz. No row of the sign-off reads it, since its deck takes 3025 s of
+last 10 periods and 1.395 MHz, and at ff from -781.1 to -11.1 ps, with 30.43 ps and 1.527 MHz. No
+row of the sign-off reads it, since its deck takes 3025 s of
 CPU at ss; `make acquire` runs it at every corner (`acquire_extracted` in `signoff/pending`).
 
 Every core deck runs the trapezoid with a largest step of 15 ps and KLU as the linear solver. At

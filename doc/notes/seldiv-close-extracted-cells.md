@@ -58,7 +58,8 @@ at periods 4, 10, 18, 25 and 32, the largest over the last 10 periods is 36.74 p
 50 ps) and still falling 3.6 ps a window, the pull-in's decay gives alpha 0.1179 and 0.999 MHz
 (row `loop_bandwidth`, 2 MHz), and the shortest pulse at the mux output is 46.30%.
 At tt (band 5, preset code 2) the same bench pulls in from -669.1 to -2.9 ps, 23.07 ps over the
-last 10 periods and 1.395 MHz; ff was not finished.
+last 10 periods and 1.395 MHz, and at ff (band 3, preset code 1) from -781.1 to -11.1 ps, 30.43 ps
+and 1.527 MHz.
 
 The loop bench at tt and ss on this design (plain netlists, signoff sim, schematic): the lock run
 reads 10.35 and 19.77 ps (row `lock`, 50 ps), `runt_start` 43.38 and 42.96%, power 7.94 mW at tt.
