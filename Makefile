@@ -51,6 +51,33 @@ pump acquire: netlist
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do echo "--- $@ at $$corner"; tail -n 3 build/$@_$$corner.log; done; exit $$status
 
+# The model's parameters at each corner, characterised on the blocks' transistors, committed so
+# that a sign-off run whose inputs are the same (the digest on each file's second line) reads them
+# in place of characterising again: model/params_CORNER.txt from the corner's whole run, which the
+# loop bench's step response and trim search read too, and model/params_CORNER_drift_TEMP.txt from
+# the drift row's runs at -40 and 125 C. A file whose inputs differ is characterised again in the
+# run; row model_params_current holds the whole run's file to the committed one.
+.PHONY: params
+
+params: netlist
+	@mkdir -p build; pids=""; \
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/mdll.toml model --corner $$corner --out build/signoff/params_$$corner > build/params_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid; done; status=0; \
+	for corner in $(CORNERS); do \
+	  for run in build/signoff/params_$$corner/spec/model/*/; do \
+	    folder=$$(basename $$run); \
+	    case $$folder in \
+	      $$corner) name=params_$$corner.txt ;; \
+	      $${corner}_temp_*) temp=$${folder#$${corner}_temp_}; name=params_$${corner}_drift_$${temp%.0}.txt ;; \
+	      *) continue ;; \
+	    esac; \
+	    if [ -f $$run/model_params.txt ]; then cp $$run/model_params.txt model/$$name; echo "model/$$name from $$run"; \
+	    else echo "no parameters written in $$run: see build/params_$$corner.log"; status=1; fi; \
+	  done; \
+	done; exit $$status
+
 # tuning curves and lock transient at tt, from the last sign-off run (make signoff) or the
 # last single-bench runs (signoff sim ... --corner tt)
 TUNING_CSV = $(firstword $(wildcard build/signoff/mdll/spec/ring/tt/tuning.csv build/signoff/mdll.sim.ring/spec/ring/tt/tuning.csv))

@@ -103,7 +103,7 @@ def ngspice(deck_text, name, workdir):
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     with SLOTS, open(log, "w") as out:
-        if name == "lock":
+        if name == "lock" or name.startswith("lock_t"):
             LOCK_STARTED.set()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir,
                                    stdout=out, stderr=subprocess.STDOUT,
@@ -758,19 +758,23 @@ def lock_runs(ctx, transistors, ring, bands, kappa_mid, slows_with_vctrl, pool):
     ctx.figure("lock", "vctrl_lock_v", v_start, 4)
     ctx.figure("lock", "vctrl_running_v", running, 4)
     ctx.figure("lock", "nearest_first_error_ps", error * 1e12, 1)
-    return trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running)
+    params = model_params(ctx, band)
+    if isinstance(params, Exception):
+        fail(f"lock: the trim search's first codes need the model's parameters: {params}")
+    try:
+        offset = model.untrimmed_offset(params, band, v_start)
+    except (KeyError, model.ModelError) as problem:
+        fail(f"lock: the model's untrimmed offset at band {band}, {v_start:.4f} V not computed: {problem}")
+    return trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running, offset)
 
 
 # The trim as thorn_trim runs it once LOCKED: the majority of SIGN over 16 periods moves the code
 # one step against it (more than 8 ones, REF leading, steps down; fewer steps up; 8 holds), so
 # the code comes to rest where the majority turns, stepping between the two codes either side.
 TRIM_PERIODS = 16
-# the code run first, whose settled detector error, with the DAC's shift at each code, predicts
-# the turn; the round after it runs two codes about the prediction side by side
-FIRST_CODES = (0,)
-# rounds of two decks side by side that the search may run past the first code; each
-# round is a whole lock deck long, so the bound keeps the bench's time
-TRIM_EXTRA = 1
+# rounds of two decks side by side that the search may run past the first; each round is a whole
+# lock deck long on the bench's longest chain, so none is run and the rows are judged on the first
+TRIM_EXTRA = 0
 # A deck's SIGN majority counts only where the output's error over those 16 windows moves less
 # than this a window. A settled deck still swings about 1 ps over 8 to 10 windows (VCTRL against
 # the copies' VCTRLR), which moves it 0.12 to 0.15 ps a window; a deck still carrying its start
@@ -836,31 +840,30 @@ def trim_shifts(ctx, library, ring, band, vctrl):
     return shifts
 
 
-def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running):
+def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, running, offset):
     """The TRIM code at which SIGN's majority turns on this core, and lock decks at it.
 
     Each deck is the lock run at one code with HOLD low, as LOCKED leaves it, started where that
     code's loop settles: the detector's error moves by the DAC's predicted shift, and the first
-    window's error moves with the starting VCTRL along the line of the three first errors. Code 0
-    runs first. thorn_trim steps one code a decision from 0; since the majority changes once along
-    the codes, one more round runs two codes about the turn that code 0's settled error and the
-    DAC's shifts predict, side by side (next_codes), and the bench does not walk.
-
-    Every deck starts settled: the copies' VCTRLR where VCTRL runs, code 0 from the first-error
-    decks and the later codes from code 0's end, moved by the VCTRL their codes settle at, and the
-    corrector's slow nodes from code 0's end. A code's majority counts only where its deck's
-    output error has stopped moving (SETTLED_SLOPE).
+    window's error moves with the starting VCTRL along the line of the three first errors.
+    thorn_trim steps one code a decision from 0 and rests where the majority turns. Where TRIM 0
+    settles is the model's untrimmed offset at this corner (offset: a window's charge and a period
+    of the pump's idle current cancel), so the first round runs the two codes between which that
+    offset and the DAC's shifts put the turn, side by side, with SIGN's threshold at the detector's
+    zero; no deck runs code 0 first. A code's majority counts only where its deck's output error
+    has stopped moving (SETTLED_SLOPE).
     """
     waves, steps = {}, {}
     shifts = {}
-    # the settled detector error as offset + scale * shift: code 0 starts at the detector's zero,
-    # and each later deck where the decks run so far put its code
-    fit = [0.0, DETECTOR_SHARE]
+    # the settled detector error as offset + scale * shift: TRIM 0 at the model's untrimmed offset,
+    # and each later round where the decks run so far put its code
+    fit = [offset, DETECTOR_SHARE]
 
     def deck(code):
         predicted = fit[0] + fit[1] * shifts[code]
         start = v_start + predicted / slope
         if 0 in waves and code != 0:
+            # a later round, from code 0's end where code 0 has run
             slow = {node: value for node, value in waves[0]["end"].items() if node in SLOW_NODES}
             slow["v(xcore.vctrlr)"] = waves[0]["end"]["v(vctrl)"] + (predicted - fit[0]) / slope
         else:
@@ -885,8 +888,10 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
         alpha = side.submit(predicted_alpha, ctx, transistors, ring, band, v_start, kappa, "lock")
         shifts.update(trim_shifts(ctx, transistors, ring, band, v_start))
         ctx.figure("trim", "trim_lsb_predicted_ps", shifts[1] * 1e12, 2)
-        for code in FIRST_CODES:
-            deck(code)
+        ctx.figure("trim", "untrimmed_offset_predicted_ps", offset * 1e12, 1)
+        first = first_codes({code: fit[0] + fit[1] * shifts[code] for code in shifts})
+        with ThreadPoolExecutor(max_workers=len(first)) as decks:
+            list(decks.map(deck, first))
         alpha.result()
 
     extra = 0
@@ -896,9 +901,11 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
         if pair is not None:
             accepted = len(pair) == 2 or steps[pair[0]][0] == 0
             break
-        fit[:] = settled_line(waves, shifts)
-        following = next_codes(waves, steps, {code: fit[0] + fit[1] * shifts[code] for code in shifts})
-        if extra == TRIM_EXTRA or not following:
+        following = []
+        if extra < TRIM_EXTRA:
+            fit[:] = settled_line(waves, shifts)
+            following = next_codes(waves, steps, {code: fit[0] + fit[1] * shifts[code] for code in shifts})
+        if not following:
             accepted = False
             up = [code for code, (step, _) in steps.items() if step > 0]
             down = [code for code, (step, _) in steps.items() if step < 0]
@@ -906,9 +913,12 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
                 # the turn lies between codes run, and the logic rests somewhere between them
                 pair = (max(up), min(down))
                 judged = f"at the worse of codes {pair[0]:+d} and {pair[1]:+d}, between which the turn lies"
-            else:
+            elif up or down:
                 pair = (max(up) if not down else min(down),)
                 judged = f"at code {pair[0]:+d}, the last one toward the turn, from which the logic would step on"
+            else:
+                pair = (min(steps, key=abs),)
+                judged = f"at code {pair[0]:+d}, where the logic holds though its deck has not settled"
             ctx.note("trim", f"no two neighbouring codes run with settled decks gave SIGN majorities of opposite "
                              f"sense within the {len(steps)} codes run; the rows are judged {judged}")
             break
@@ -928,10 +938,21 @@ def trim_search(ctx, transistors, ring, band, nsel, v_start, slope, kappa, runni
                          f"{waves[code]['detector_mean'] * 1e12:+.1f} ps over the last 10; output error moving "
                          f"{waves[code]['judged_slope'] * 1e12:+.3f} ps a window over the judged windows"
                          f"{'' if waves[code]['settled'] else ', not settled'} (deck {trim_deck_name(code)})")
-    ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: code 0 first, then "
-                     "two codes about the turn predicted from its settled detector error, the DAC's shift "
-                     "at each code and SIGN's samples, side by side, each started where it is predicted to settle")
+    ctx.note("trim", f"the decks ran codes {', '.join(f'{code:+d}' for code in sorted(steps))}: the two codes "
+                     "between which the model's untrimmed offset and the DAC's shift at each code put the turn, "
+                     "side by side, each started where it is predicted to settle")
     return waves, pair, accepted
+
+
+def first_codes(predicted):
+    """The two codes between which the predicted settled detector error crosses SIGN's threshold,
+    taken at the detector's zero before any deck has run; the end codes where it lies past them."""
+    line = [predicted[code] for code in range(-32, 32)]
+    if not np.all(np.diff(line) > 0):
+        fail("the trim DAC's predicted shift does not rise with every code")
+    turn = float(np.interp(0.0, line, np.arange(-32, 32)))
+    low = min(max(int(np.floor(turn)), -32), 30)
+    return [low, low + 1]
 
 
 def settled_line(waves, shifts):
@@ -1117,36 +1138,30 @@ def trimmed_figures(ctx, waves, pair, accepted):
     return chosen
 
 
-def after(future, function, *args):
-    try:
-        future.result()
-    except BenchError:
-        pass
-    return function(*args)
-
-
 def model_params(ctx, band):
-    """The model's parameters from the block benches at this corner, holding one ngspice slot.
-
-    The step response reads the pump, the detector and the ring in the start run's band, so the
-    characterisation is the drift bench's (the searched bands in full, every other band about
-    mid-compliance) with that band's whole curve. Only that band runs the points about its lock
-    voltages, because the step response holds the ring in it. Its decks run up to four at a time,
-    each extra one only while a core is free (blocks.ngspice), so it speeds up the bench's tail
-    without crowding the runs beside it. A characterisation that fails leaves model_match
+    """The model's parameters at this corner: the model bench's whole characterisation, committed
+    as model/params_CORNER.txt by make params (its first line names the run). The model bench
+    writes the same file in every sign-off run and row model_params_current holds the two equal,
+    so the step response here reads what the corner's cells give without characterising them a
+    second time. The step response reads the pump, the detector and the ring in the start run's
+    band. A file that is missing or made at another supply or temperature leaves model_match
     unmeasured (a note, so the row fails), and the transistor runs' figures stand.
     """
-    with SLOTS:
-        try:
-            return blocks.characterise(ctx.env, ctx.workdir / "model", processes=4, step_band=band)
-        except (blocks.CharacterisationError, model.ModelError, ValueError) as problem:
-            return problem
+    path = ROOT / "model" / f"params_{ctx.corner}.txt"
+    try:
+        params = model.read_params(path)
+    except (OSError, ValueError) as problem:
+        return ValueError(f"no model parameters for corner {ctx.corner}: {problem}")
+    for name, value in (("vdd", ctx.vdd), ("temp_c", float(ctx.env["SIGNOFF_TEMP"]))):
+        if name not in params or abs(params[name] - value) > 1e-9:
+            return ValueError(f"{path.name} was made at {name} = {params.get(name)}, not {value}")
+    return params
 
 
 def model_comparison(ctx, wave, params, band):
     run = "start_n18"
     if isinstance(params, Exception):
-        ctx.note(run, f"model_error_pct not measured: the model's characterisation failed: {params}")
+        ctx.note(run, f"model_error_pct not measured: {params}")
         return
     errors = wave["errors"][1:]
     if errors.size < 3 or not np.all(np.isfinite(errors)):
@@ -1225,7 +1240,7 @@ def main():
     with ThreadPoolExecutor(max_workers=7) as pool:
         start_18 = pool.submit(start_branch, ctx, transistors, ring, bands, 6, slows_with_vctrl)
         start_12 = pool.submit(start_branch, ctx, transistors, ring, bands, 0, slows_with_vctrl)
-        params = pool.submit(after, start_18, model_params, ctx, bands[18])
+        params = pool.submit(model_params, ctx, bands[18])
         branch = pool.submit(lock_branch, ctx, transistors, ring, bands, kappa_mid,
                              slows_with_vctrl, pool)
         outcome = {}

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
+import hashlib
 import math
 import os
 import pathlib
@@ -330,6 +331,43 @@ def corner_temperature(corner):
     return None
 
 
+def committed_params_path(env, alone):
+    """The committed parameter file of this run: model/params_CORNER.txt for the corner's whole run,
+    model/params_CORNER_drift_TEMP.txt for a run that only the drift row judges."""
+    corner = env["SIGNOFF_CORNER"]
+    name = f"params_{corner}_drift_{float(env['SIGNOFF_TEMP']):g}.txt" if alone else f"params_{corner}.txt"
+    return ROOT / "model" / name
+
+
+def inputs_digest(env, alone):
+    """sha256 of all that the characterisation reads: the corner's header (models, supply,
+    temperature), the cells' netlist, the project's SPICE levels, the characterisation's code,
+    ngspice's version, and whether the run is whole or for the drift row alone. ngspice gives the
+    same figures for the same inputs, so equal digests mean equal parameters."""
+    digest = hashlib.sha256()
+    paths = [pathlib.Path(env["SIGNOFF_HEADER"]), pathlib.Path(env["SIGNOFF_NETLIST"]),
+             *sorted((ROOT / "spice").glob("*.spice")), ROOT / "benches" / "blocks.py", ROOT / "tools" / "measure.py"]
+    for path in paths:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True).stdout
+    digest.update(version.encode())
+    digest.update(f"{env['SIGNOFF_CORNER']} {env['SIGNOFF_VDD']} {env['SIGNOFF_TEMP']} drift_only={alone}".encode())
+    return digest.hexdigest()
+
+
+def recorded_digest(path):
+    """The inputs' digest a committed parameter file was written with, or None."""
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(r"#\s*inputs sha256 ([0-9a-f]{64})\s*", line)
+                if match:
+                    return match.group(1)
+    except OSError:
+        return None
+    return None
+
+
 def drift_only(env):
     """True in a run that only the drift row judges: one at another temperature than the corner's
     own, or one of that row's own temperature runs (folder CORNER_temp_T) at the corner's own.
@@ -414,16 +452,27 @@ def main():
             workdir = pathlib.Path(env["SIGNOFF_DIR"])
             workdir.mkdir(parents=True, exist_ok=True)
             alone = not args.write_params and drift_only(env)
+            digest = inputs_digest(env, alone)
+            committed = committed_params_path(env, alone)
+            reused = not args.write_params and recorded_digest(committed) == digest
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-            params = blocks.characterise(env, workdir, processes=args.processes, drift_bench_only=alone)
+            if reused:
+                # the committed file was characterised from these same inputs
+                params = read_params(committed)
+                print(f"note: parameters from {committed.relative_to(ROOT)}, characterised from the same inputs "
+                      f"(sha256 {digest[:12]}), so the blocks are not run again")
+            else:
+                params = blocks.characterise(env, workdir, processes=args.processes, drift_bench_only=alone)
             cpu_blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        except blocks.CharacterisationError as problem:
+        except (blocks.CharacterisationError, OSError, ValueError, subprocess.CalledProcessError) as problem:
             fail(f"characterisation: {problem}")
         command = "python3 benches/model.py" + (f" --write-params {args.write_params}" if args.write_params else "")
         params_path = workdir / "model_params.txt"
-        write_params(params, params_path, header_line(env, command))
+        first = header_line(env, command) if not reused else next(
+            line[1:].strip() for line in committed.read_text().splitlines() if line.startswith("#"))
+        write_params(params, params_path, f"{first}\n# inputs sha256 {digest}")
     if args.write_params:
-        write_params(params, args.write_params, header_line(env, command))
+        write_params(params, args.write_params, f"{header_line(env, command)}\n# inputs sha256 {digest}")
         print(f"note: {blocks.PLAN_NOTE}")
         return
     unlocked = [12 + nsel for nsel in NSELS
@@ -456,8 +505,32 @@ def main():
              for band in range(16) for i in range(int(params["leak_points"]))]
     print(f"hold_leak_na = {max(holds) * 1e9:.4f}")
     print(f"note: {blocks.PLAN_NOTE}")
+    if not args.params:
+        if reused:
+            print("params_differ = 0")
+            print("note: params_differ is 0 since the committed file's inputs are this run's")
+        else:
+            committed_params(params_path, committed)
 
     model_runs(lambda: model_figures(params_path, params, workdir), cpu_blocks)
+
+
+def committed_params(written, committed):
+    """The loop bench's step response reads the corner's committed parameter file in place of its
+    own characterisation: print how many parameters this run's whole characterisation gives
+    otherwise (row model_params_current), with the first few named."""
+    try:
+        fresh, kept = read_params(written), read_params(committed)
+    except (OSError, ValueError) as problem:
+        print(f"note: params_differ not printed: {problem}")
+        return
+    # to ngspice's printed precision: another machine's floating point may move the last digit
+    differ = sorted(set(fresh) ^ set(kept)) + [name for name in fresh if name in kept
+                                               and not math.isclose(fresh[name], kept[name], rel_tol=1e-6, abs_tol=1e-30)]
+    print(f"params_differ = {len(differ)}")
+    if differ:
+        print(f"note: {committed.relative_to(ROOT)} differs from this run in {len(differ)} parameters "
+              f"({', '.join(differ[:5])}); make params writes it again")
 
 
 def model_figures(params_path, params, workdir):

@@ -494,9 +494,9 @@ closed.
      - serious
      - The armed mux copies are ``seldiv``'s detector senses again (note on the mux copies read
        across their halves). The loop bench finds the TRIM code where SIGN's majority over 16
-       periods turns, with lock decks at HOLD low started where each code settles: code 0, then
-       two codes about the turn that code 0's settled detector error and the trim DAC's current
-       at each code predict. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are taken at
+       periods turns, with lock decks at HOLD low started where each code settles: the two codes
+       about the turn that the model's untrimmed offset and the trim DAC's current at each code
+       predict, side by side. Rows ``lock``, ``lock_typical`` and ``ref_spur_loop`` are taken at
        the worse of the two codes the logic steps between, or at the last code run toward the
        turn where it lies past them (note on the loop's trim search; ``tests/test_loop_trim.py``).
      - Loop bench, lock run at the code the search reached, HOLD low, schematic, clean-clone
@@ -647,7 +647,9 @@ name the runs that are to cover them.
        it feeds the same: the loop bench's model characterised about the lock voltages of the
        start run's band alone, the model bench's drift-only runs cut to what the drift bench
        reads, the seldiv bench's count deck alone in the sign-off, and the model bench's LDET
-       decks and model cases side by side.
+       decks and model cases side by side. The model's parameters are committed with the digest
+       of their inputs and characterised again only where those change (row
+       ``model_params_current``), and the loop's trim search runs one round of two decks.
      - ``.ci/run`` prints the ledger and the run's CPU beside it. The clean-clone run of 1aebce2
        took 73.7 minutes and 558.3 minutes of CPU (note on the sign-off's run time, with the
        ledger by bench and corner). The CPU stays over 400 minutes, and the drawn ring and the

@@ -42,7 +42,7 @@ def logic_rest(signs):
     raise AssertionError("the logic never turned")
 
 
-def searched(monkeypatch, e0, threshold, over=1.05, drift=0.0):
+def searched(monkeypatch, e0, threshold, over=1.05, drift=0.0, model_error=0.0):
     errors, signs = core(e0, threshold, drift=drift)
     ran = []
     notes = []
@@ -62,21 +62,21 @@ def searched(monkeypatch, e0, threshold, over=1.05, drift=0.0):
     predicted = {code: over * LSB * (code - (1 if code < 0 else 0)) for code in range(-32, 32)}
     monkeypatch.setattr(loop, "trim_shifts", lambda *args: predicted)
     monkeypatch.setattr(loop, "predicted_alpha", lambda *args: None)
-    waves, pair, accepted = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88, 0.795)
+    # the model's untrimmed offset: where TRIM 0 settles, off by model_error
+    waves, pair, accepted = loop.trim_search(ctx, None, None, 4, 4, 0.8, -1e-9, 0.88, 0.795, e0 + model_error)
     return pair, sorted(ran), notes, signs, accepted
 
 
 # Untrimmed errors of -16 to +16 ps against SIGN's thresholds of -4 to +3 ps, on two kinds of core:
 # the DAC's predicted shift 5% over the core's step, and the core's step 0.7 of the prediction, as
-# the transistor core's has come out (1.15 to 1.95 ps against 1.57 to 2.78 ps). The bench runs one
-# round after code 0, and the cases it does not reach stay in as known misses (listed under
-# trim_reach in signoff/pending).
+# the transistor core's has come out (1.15 to 1.95 ps against 1.57 to 2.78 ps). The model gives the
+# untrimmed offset exactly here. The bench runs one round of two codes, predicted with SIGN's
+# threshold at the detector's zero, and the cases it does not reach stay in as known misses (listed
+# under trim_reach in signoff/pending).
 REACHED = {
-    1.05: {(-9, 3), (-6, 2), (-6, 3), (-3, -4), (-3, -2), (-3, 3), (0, -4), (0, -2), (0, 0), (0, 2), (2, -4),
-           (2, -2), (2, 0), (2, 2), (2, 3), (5, -2), (5, 3), (9, -2), (12, -4)},
-    1 / 0.7: {(-16, 0), (-12, 0), (-9, 2), (-6, -4), (-6, 0), (-3, -4), (-3, -2), (-3, 2), (0, -4), (0, -2),
-              (0, 0), (0, 2), (0, 3), (2, -4), (2, -2), (2, 0), (2, 2), (2, 3), (5, 0), (5, 2), (5, 3), (9, 0),
-              (12, 0), (16, 0)},
+    1.05: {(-12, 2), (-12, 3), (-9, 2), (-6, 0), (-3, 0), (0, 0), (2, -2), (2, 0), (5, -2), (9, -2), (12, -4)},
+    1 / 0.7: {(-16, -2), (-12, -2), (-9, 0), (-6, -2), (-3, 0), (0, 0), (2, -2), (2, 0), (5, 0), (9, 0), (12, 0),
+              (16, 0)},
 }
 CASES = [pytest.param(e0 * 1e-12, threshold * 1e-12, over,
                       marks=() if (e0, threshold) in REACHED[over] else
@@ -88,7 +88,7 @@ CASES = [pytest.param(e0 * 1e-12, threshold * 1e-12, over,
 def test_search_rests_where_the_logic_rests(monkeypatch, e0, threshold, over):
     pair, ran, notes, signs, accepted = searched(monkeypatch, e0, threshold, over=over)
     assert pair == logic_rest(signs) and accepted
-    assert set(loop.FIRST_CODES) <= set(ran) and len(ran) <= len(loop.FIRST_CODES) + 3 * loop.TRIM_EXTRA
+    assert len(ran) <= 2 * (1 + loop.TRIM_EXTRA)
     assert not any("opposite sense" in note for note in notes)
 
 
@@ -102,15 +102,10 @@ def test_search_follows_a_step_smaller_than_the_dac_predicts(monkeypatch):
     assert not any("opposite sense" in note for note in notes)
 
 
-# A core whose step is larger than the DAC predicts has not come out on transistors; with the first
-# prediction at three quarters of the DAC's shift, two such cores lie past two rounds.
-SHORT = pytest.mark.xfail(reason="a step 1.25 times the prediction: past two rounds from three quarters of it",
-                          strict=True)
-
-
-@pytest.mark.parametrize("over,e0,threshold", [
-    pytest.param(over, e0, threshold, marks=SHORT if (over, threshold) == (0.8, 2e-12) else ())
-    for over in (0.8, 1.35) for e0 in (-9e-12, 9e-12) for threshold in (0.0, 2e-12)])
+# A core whose step is larger (0.8) or smaller (1.35) than the DAC predicts: from the model's offset,
+# two more rounds fitted on the decks run reach the turn.
+@pytest.mark.parametrize("over,e0,threshold", [(over, e0, threshold) for over in (0.8, 1.35)
+                                               for e0 in (-9e-12, 9e-12) for threshold in (0.0, 2e-12)])
 def test_search_rests_where_the_logic_rests_with_the_dac_off(monkeypatch, over, e0, threshold):
     monkeypatch.setattr(loop, "TRIM_EXTRA", 2)
     pair, ran, notes, signs, accepted = searched(monkeypatch, e0, threshold, over=over)
@@ -145,3 +140,11 @@ def test_trim_step_is_the_majority_of_sixteen():
     assert loop.trim_step(np.array([1] * 8 + [0] * 8)) == (0, 8)
     with pytest.raises(loop.BenchError):
         loop.trim_step(np.array([1] * 15))
+
+
+def test_search_judges_the_code_nearest_the_turn_when_the_model_is_off(monkeypatch):
+    # the model puts TRIM 0 6 ps later than the core settles, so both codes run lie short of the turn
+    pair, ran, notes, signs, accepted = searched(monkeypatch, 0.0, 0.0, model_error=6e-12)
+    assert not accepted and max(ran) < logic_rest(signs)[0]
+    assert pair == (max(ran),)
+    assert any("the last one toward the turn" in note for note in notes)

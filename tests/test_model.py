@@ -245,3 +245,41 @@ def test_unreadable_limits_give_a_whole_run(tmp_path, monkeypatch):
 def test_the_drift_rows_own_run_at_the_corners_temperature(tmp_path, folder, alone):
     env = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "125", "SIGNOFF_DIR": str(tmp_path / "model" / folder)}
     assert model.drift_only(env) is alone
+
+
+def digest_env(tmp_path, netlist="* cells\n"):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "cells.spice").write_text(netlist)
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+
+
+def test_inputs_digest_follows_the_cells_and_the_run_kind(tmp_path):
+    env = digest_env(tmp_path)
+    whole = model.inputs_digest(env, False)
+    assert whole == model.inputs_digest(env, False)
+    assert whole != model.inputs_digest(env, True)
+    assert whole != model.inputs_digest(digest_env(tmp_path, "* cells, one device resized\n"), False)
+
+
+def test_committed_parameters_name_the_run_and_carry_their_digest(tmp_path):
+    env = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "125.0"}
+    assert model.committed_params_path(env, False).name == "params_ss.txt"
+    assert model.committed_params_path(env, True).name == "params_ss_drift_125.txt"
+    path = tmp_path / "params.txt"
+    model.write_params({"vdd": 1.71}, path, "written by a test\n# inputs sha256 " + "ab" * 32)
+    assert model.recorded_digest(path) == "ab" * 32
+    assert model.read_params(path) == {"vdd": 1.71}
+    assert model.recorded_digest(tmp_path / "none.txt") is None
+
+
+def test_committed_parameters_differ_only_past_the_printed_digits(tmp_path, capsys):
+    written, committed = tmp_path / "written.txt", tmp_path / "committed.txt"
+    model.write_params({"a": 1.0, "b": 2.0}, written, "run")
+    model.write_params({"a": 1.0000000001, "b": 2.1}, committed, "kept")
+    model.ROOT, root = tmp_path, model.ROOT
+    try:
+        model.committed_params(written, committed)
+    finally:
+        model.ROOT = root
+    assert "params_differ = 1" in capsys.readouterr().out

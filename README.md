@@ -314,10 +314,18 @@ detector-and-pump deck at the corner: windows 10 ps apart from 40 to 90 ps, then
 LDET turned. At tt this gives 71 ps with REF leading and 61 ps with REF lagging (model bench, signoff sim
 at tt, schematic, widened pump).
 
-Its parameters come from `benches/blocks.py` at the same corner, in the same run as the bench
-that uses them, written as a `name = value` file. `model/params_tt.txt` is such a file, written
-by `python3 benches/model.py --write-params` at tt (its first line names the run); the logic
-bench, which has no corner, reads it. For small errors the model follows e[k+1] = (1 - alpha)
+Its parameters come from `benches/blocks.py` on the blocks' transistors at the corner, written as
+a `name = value` file. Each is committed, written by `make params`: `model/params_CORNER.txt` from
+the corner's whole run and `model/params_CORNER_drift_TEMP.txt` from the drift row's runs at -40
+and 125 C, each with its first line naming the run and its second the sha256 of all that the
+characterisation reads (the corner's header, the cells' netlist, the SPICE levels, the
+characterisation's code, ngspice's version and whether the run is whole). A model run whose inputs
+give the same digest reads the file in place of characterising again, since ngspice gives the same
+parameters for the same inputs; any other runs the characterisation, and row
+`model_params_current` counts the parameters in which the corner's whole run then differs from the
+committed file. The loop bench reads `model/params_CORNER.txt` for its step response and for the
+codes its trim search runs, and the logic bench, which has no corner, reads `model/params_tt.txt`.
+For small errors the model follows e[k+1] = (1 - alpha)
 e[k] with alpha = kappa g / (C f_ref).
 
 ## Results
@@ -540,15 +548,16 @@ alpha from the decay of its errors beside the alpha predicted from the ring's ga
 search's free runs, the pump's current and VCTRL's capacitance there (0.130 against 0.161, loop
 bench, tt, schematic, signoff sim). The lock run starts from the lock VCTRL refined on the core
 deck, with the LOCKED codes and HOLD low as LOCKED leaves them, at the TRIM code where SIGN's
-majority over 16 periods turns, as the logic's trim loop leaves it. The bench looks for that code
-with a lock deck at code 0 and then two decks side by side about the turn predicted from code 0's
-error and the trim DAC's current at each code; where the logic steps between two codes the rows
-take the worse of the two, and where the turn lies past the codes run they take the last one
-toward it (note on the loop's trim search). Each lock deck starts settled: code 0 from the
-first-error decks with the reference copies' VCTRLR where VCTRL runs, and the two codes about the
-turn from code 0's end, moved to the VCTRL that each code is predicted to settle at. A code's SIGN majority is read only
-from windows whose output error moves less than 0.25 ps a window, and a code is taken only where
-it and a neighbour run side by side have majorities of opposite sense. In the clean-clone runs of
+majority over 16 periods turns, as the logic's trim loop leaves it. Where TRIM 0 settles is the
+model's untrimmed offset at the corner (a window's charge and a period of the pump's idle current
+cancel, from `model/params_CORNER.txt`), so the bench runs the two codes between which that offset
+and the trim DAC's current at each code put the turn, side by side, with SIGN's threshold taken at
+the detector's zero; where the logic steps between two codes the rows take the worse of the two,
+and where the turn lies past the codes run they take the last one toward it (note on the loop's
+trim search). Each lock deck starts settled: from the first-error decks, moved to the VCTRL that
+its code is predicted to settle at, with the reference copies' VCTRLR where VCTRL runs. A code's
+SIGN majority is read only from windows whose output error moves less than 0.25 ps a window, and
+a code is taken only where it and a neighbour run side by side have majorities of opposite sense. In the clean-clone runs of
 af786fb and 1aebce2 no such pair was run at any corner, and the ss decks still moved 0.73 ps a window
 (`trim_reach` in `signoff/pending`, note on the settled trim decks). The lock run gives `lock`, `ref_spur_loop`
 from the output's edges, the error at the mux inputs and the analog power. The runs go side by
@@ -587,7 +596,7 @@ about as much CPU a period as the transistors. `signoff/pending` lists it as `se
 | `pfdcp` | detector, pump and trim DAC through the mux-input paths, trim search, mismatch samples | `static_error`, `ref_spur` |
 | `dcc` | `d2s_tap`, `dcc`, `clkmux` and `outbuf` into 200 fF from a stage copy, mismatch samples | `duty`, `duty_stretch` |
 | `clkmux` | the clock mux and buffer through bypass switches and reference loss with the MDLL clock at 800 MHz (a stage copy) and 900 MHz (kit inverters), and the handover at 900 MHz with LOS placed by halving where the ring side's enable request meets its flop's edge, on the kit's extracted cells | `runt_switch` |
-| `model` | the block characterisation, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth` |
+| `model` | the block characterisation, or the committed parameters where its inputs are unchanged, then the model with the logic | `lock_time`, `los_flag`, `freerun_drift`, `loop_bandwidth`, `model_params_current` |
 | `loop` | the split transistor runs and the comparison with the model | `lock_typical`, `lock`, `runt_start`, `ref_spur_loop`, `model_match`, `power` |
 | `logic` | the self-checking bench around the model, and the reset test in Icarus | `logic_bench`, `logic_cases`, `logic_reset` |
 | `pump` | the pump and its bias from CP_EN's rise as ACQUIRE starts, equal pulses of either sign each window while VCTRL moves; `make pump`, by hand | none |
@@ -640,9 +649,8 @@ every figure, the alpha table and the parameter file the same (model bench, tt, 
 signoff sim, each beside the two runs at -40 and 125 C). A
 deck beside another one waits while the machine already runs an ngspice on every core, so in a
 whole sign-off, where the eight bench runs fill the cores, the model bench mostly runs one deck at
-a time and does not slow the loop bench. The loop bench characterises its corner the same way, up
-to four decks at once while cores are free, so its characterisation, which comes last, speeds up
-the end of a whole sign-off.
+a time and does not slow the loop bench. Where the committed parameter files are current, the
+model bench runs no block deck and only the model's own cases.
 
 ## Running it
 

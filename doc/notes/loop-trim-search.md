@@ -20,30 +20,29 @@ the last 16 samples: more than 8 ones (REF leading) steps down, fewer steps up, 
   step from 0 to +1, and `trim_lsb_measured_ps` the decks' own, from their detector errors.
 - **Where each deck starts.** The first-error decks that place the lock run's start run with HOLD
   low, as the lock decks do. Every deck also sets VCTRLR and the corrector's slow nodes (note on
-  the settled trim decks). A deck at code c starts where it is predicted to settle: code 0's
+  the settled trim decks). A deck at code c starts where it is predicted to settle: TRIM 0's
   settled detector error plus the code's shift, along the line of the three first errors, since in
-  an MDLL a settled phase error is a settled frequency error over one reference period. Code 0
-  itself starts where the first error is zero.
-- **The codes.** Code 0 runs first. The logic steps one code at a time from 0, and SIGN's majority
-  changes once along the codes, so the bench need not walk. Each later round runs two codes side
-  by side, the one nearest the point where the predicted settled error reaches SIGN's threshold
-  and the next one onward, since the detector's step has come out under the DAC's prediction at
-  every corner run. The
-  prediction is a line through the decks run so far, settled detector error against the DAC's
-  shift, whose slope is the detector's charge slope against the pump's current (one until two
-  codes have run). The threshold lies above every error that gave SIGN 0 and below every error
-  that gave 1, and is taken at the detector's zero where those allow it. Once codes on both sides
-  of the turn have run, a round runs the two codes between them nearest the point. One round follows code 0 in the
-  bench, since each round is a whole lock deck long (about 25 minutes at ff); where the turn is
-  not among the codes run, the bench says so and judges the rows at the last code run toward it,
-  from which the logic would step on. The search's test also runs it with a second round.
+  an MDLL a settled phase error is a settled frequency error over one reference period.
+- **The codes.** Where TRIM 0 settles is the model's untrimmed offset at the corner, the error at
+  which a window's charge and a period of the pump's idle current cancel, from the corner's
+  committed parameters (`model/params_CORNER.txt`). The first round runs, side by side, the two
+  codes between which that offset plus three quarters of the DAC's shift reaches SIGN's threshold,
+  taken at the detector's zero since no deck has run yet. The logic steps one code at a time from
+  0, and SIGN's majority changes once along the codes, so the bench need not walk. A later round
+  would run two codes about the point where a line through the decks run so far (settled detector
+  error against the DAC's shift) reaches the threshold, which lies above every error that gave
+  SIGN 0 and below every error that gave 1; no later round runs in the bench, since each is a whole
+  lock deck long on its longest chain. Where the turn is not among the codes run, the bench says so
+  and judges the rows at the last code run toward it, from which the logic would step on. The
+  search's test also runs it with two more rounds.
 - **The rows.** The logic comes to rest stepping between the two codes either side of the turn
   (or holding at a code whose majority is a tie). The rows take the worse of the two: the run's
   figures come from the deck with the larger `lock_error_ps`, `spur_dbc` is the larger of the
-  two decks', and run `pair` prints the other code's figures. Run `untrimmed` prints code 0's.
-  Run `trim` prints the step, each code's SIGN count and detector error, and
-  `untrimmed_output_ps` and `trimmed_output_ps`, the settled error at the mux output at code 0 and
-  at the code reported.
+  two decks', and run `pair` prints the other code's figures. Where code 0 is among the codes
+  run, run `untrimmed` prints its figures and run `trim` `untrimmed_output_ps`, its settled error
+  at the mux output. Run `trim` prints the step, the model's untrimmed offset
+  (`untrimmed_offset_predicted_ps`), each code's SIGN count and detector error, and
+  `trimmed_output_ps`, the settled error at the mux output at the code reported.
 
 `tests/test_loop_trim.py` runs the search on a made-up core whose SIGN turns at a known error and
 checks that it rests where the logic, stepping from 0, would.
@@ -142,5 +141,21 @@ transient. Its time and size fit the reference copies' node VCTRLR: it follows V
 moves with it.
 
 Saving VCTRLR in the decks showed it (R36 of the design review). The decks now start with VCTRLR and the corrector's slow
-nodes set with VCTRL, the pair decks from code 0's end, and a code's majority counts only on a
-deck whose output error has stopped moving (note on the settled trim decks).
+nodes set with VCTRL, and a code's majority counts only on a deck whose output error has stopped
+moving (note on the settled trim decks).
+
+## The first codes from the model's offset
+
+Until the run of c15d85f the bench ran code 0 first and predicted the pair from its settled
+detector error and SIGN's samples. That put two lock decks in a row on the bench's longest chain
+(23 minutes each at tt on the slower machine of that session, loop bench, signoff sim) and three
+lock decks a corner in the sign-off, which ran past CI's 120 minutes (note on the sign-off's run
+time). Code 0's settled detector error is what the model's untrimmed offset predicts: -5.8 ps
+in the code-0 deck at tt (loop bench, schematic, signoff sim, seldiv's latched close) against
+-6.52 to -5.52 ps from the model over the bands (model bench, tt, schematic). The first round now
+takes the model's offset in place of code 0's deck, so one round of two decks runs, and code 0 is
+run only where the turn is predicted next to it. The threshold is no longer read from code 0's
+windows, so in the search's test the one round reaches the turn in 11 of 55 made-up cores whose
+step is the DAC's prediction less 5% and in 12 of 55 whose step is 0.7 of it, against 19 and 24
+with code 0 first; the others stay in as known misses (`trim_reach`).
+
