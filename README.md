@@ -279,8 +279,8 @@ above has a 3 ns bound on its data path and no hold check.
 | DRC and antenna violations | 0 and 0 | flow bench, detailed route and its last antenna check |
 | post-route power, slow / fast | 1.730 / 2.500 mW | flow's finish report, its default activity |
 | logic power at typical, for row `power` | 0.989 mW | loop bench, `thorn_logic` synthesised against `sky130_fd_sc_hd__tt_025C_1v80`, no clock tree, OpenSTA |
-| row `power` at tt | 7.928 mW (6.946 analog plus 0.982 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 208ebae |
-| CPU of the flow | 10.6 min, 10.6 min wall; 7.9 min, 8.1 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 208ebae |
+| row `power` at tt | 7.940 mW (6.958 analog plus 0.982 logic) | loop bench `power_mw`, tt, lock run at the trimmed code with HOLD low, schematic, clean-clone sign-off run of 7c4adfd |
+| CPU of the flow | 10.6 min, 10.6 min wall; 8.8 min, 8.9 min wall | one run of `make flow` on this machine; the flow bench in the clean-clone sign-off run of 7c4adfd |
 
 These figures come from one run of `make flow` on commit a36e8b8 and `benches/flow.py --from-run`
 on its output. Row `power` adds this synthesised figure to the analog supply power of the loop
@@ -344,22 +344,22 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | integrated random jitter 10 kHz to 25 MHz at 800 MHz (estimate) | noise | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch (estimate) | noise | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | ring phase noise at 1 MHz, expression minus ISF estimate | noise | no limit |  | dB |  |  |  | not measured (stretch) |
-| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 | -18.67 | dBc | ff sample 4 | -47.93 | -18.67 | missed on the schematic |
-| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -27.53 | dBc | ff | -40.71 | -27.53 | missed on the schematic |
-| static phase error after trim, magnitude | pfdcp | at most 15 | 129.49 | ps | ff sample 4 | 4.12 | 129.49 | missed on the schematic |
+| reference spur from the static error and ripple with the ring's gain | pfdcp | at most -30 |  | dBc |  |  |  | not measured |
+| reference spur from the output's edge timing in the lock run (transistors) | loop | at most -30 | -25.89 | dBc | ff | -37.42 | -25.89 | missed on the schematic |
+| static phase error after trim, magnitude | pfdcp | at most 15 |  | ps |  |  |  | not measured |
 | output duty cycle after correction, into 200 fF | dcc | at least 48, at most 52 | 51.855 | % | ss sample 9 | 49.074 | 51.855 | met on the schematic |
 | output duty cycle after correction, stretch | dcc | at least 49, at most 51 | 51.855 | % | ss sample 9 | 49.074 | 51.855 | missed on the schematic (stretch) |
-| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.66 | % | ss | 42.66 | 43.93 | met on the schematic |
+| shortest output pulse as edge replacement starts, share of the output period | loop | at least 40 | 42.96 | % | ss | 42.96 | 43.53 | met on the schematic |
 | shortest output pulse at reference loss and at the switch to bypass, share of the period | clkmux | at least 40 | 46.86 | % | tt | 46.86 | 47.86 | met on the schematic |
 | ring periods miscounted in one window at N = 18 on a clock 1.1 times the corner's fastest ring | seldiv | at most 0 |  | periods |  |  |  | not measured |
-| lock from reset, band search included, worst N (model) | model | at most 30 | 24.43 | us | ss | 24.33 | 24.43 | met on the schematic |
+| lock from reset, band search included, worst N (model) | model | at most 30 | 24.41 | us | ss | 24.33 | 24.41 | met on the schematic |
 | reference periods from the last reference edge to the loss flag (model) | model | at most 3 | 2.667 | periods | tt | 2.664 | 2.667 | met on the schematic |
-| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7664 | % | ff temp=125 | 0.441 | 0.7664 | met on the schematic |
-| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.777 | MHz | ff | 1.355 | 1.777 | met on the schematic |
-| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 13.8 | ps | tt | 13.8 | 13.8 | met on the schematic |
-| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 13.8 | ps | tt | 6.54 | 13.8 | met on the schematic |
-| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 29.53 | % | ff | 9.36 | 29.53 | missed on the schematic |
-| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.928 | mW | tt | 7.928 | 7.928 | met on the schematic |
+| free-running frequency drift over 10 us after loss of reference, magnitude (model) | model | at most 5 | 0.7665 | % | ff temp=125 | 0.4411 | 0.7665 | met on the schematic |
+| frequency-tracking loop bandwidth, worst N and band (model) | model | at most 2 | 1.782 | MHz | ff | 1.515 | 1.782 | met on the schematic |
+| largest phase error in the last 10 reference periods, typical corner (transistors) | loop | at most 50 | 10.94 | ps | tt | 10.94 | 10.94 | met on the schematic |
+| largest phase error in the last 10 reference periods (transistors) | loop | at most 50 | 10.94 | ps | tt | 8.68 | 10.94 | met on the schematic |
+| model against transistors on a step response: each period's gap as a share of that period's error, or the gap in decay per period, the larger | loop | at most 20 | 43.84 | % | ff | 12.7 | 43.84 | missed on the schematic |
+| supply power locked at 800 MHz into 200 fF (transistors) | loop | at most 10 | 7.94 | mW | tt | 7.94 | 7.94 | met on the schematic |
 | failed checks of the self-checking bench around the model | logic | at most 0 | 6 | checks | tt | 6 | 6 | missed |
 | scenarios run by the logic bench, calibration failure among them | logic | at least 8 | 24 | cases | tt | 24 | 24 | met |
 | outputs unknown after reset in Icarus | logic | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -368,21 +368,19 @@ row's bench added. Every figure is on the schematic or the model, at the corner 
 | on-chip variation derate applied, early and late | flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | detailed-route DRC violations | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | antenna violations after repair | flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| windows with x3 and the reference 0 to 100 ps apart, either first, whose SEL does not fall once and before x3 falls, kit cells extracted | seldiv | at most 0 | 3 | windows | ss | 1 | 3 | missed on the schematic |
+| windows with x3 and the reference 0 to 100 ps apart, either first, whose SEL does not fall once and before x3 falls, kit cells extracted | seldiv | at most 0 | 0 | windows | tt | 0 | 0 | met on the schematic |
+| parameters in which the model bench's whole characterisation differs from the committed file the loop bench reads | model | at most 0 | 0 | parameters | tt | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
-seldiv's close and the detector's window changed after the run of 208ebae that the table comes from (note on the window's close on
-extracted cells): the close case now fails no window at any corner, and the loop bench at tt and
-ss (signoff sim, schematic) reads `lock` 10.35 and 19.77 ps, `runt_start` 43.38 and 42.96%,
-`power` 7.94 mW at tt, `model_match` 37.81 and 12.70%, and `ref_spur_loop` -31.52 and -29.18 dBc, so
-that row now misses at ss too; the model bench reads its four rows met at tt, ss and ff
-(`loop_bandwidth` 1.680, 1.515 and 1.782 MHz, `lock_time` 24.35, 24.41 and 24.33 us). A whole sign-off run of this design has not finished.
-
-The table comes from the clean-clone sign-off run of 208ebae (schematic, empty HOME, this
-8-core machine), with the armed mux copies as the detector's senses and the loop bench's lock decks
-started settled, HOLD low. At tt and ss the turn of SIGN's majority lay between two codes run (-3
-and 0, +18 and +19), with no two settled neighbours of opposite sense, so the rows take the worse
-of the two; at ff it lay past -5, the last code run toward it (`trim_reach` in `signoff/pending`).
+The table comes from the clean-clone sign-off run of 7c4adfd (schematic, empty HOME, this 8-core
+machine), with seldiv's latched close, the detector's window held open by REFW and FBW, the
+model's committed parameters and the loop's trim search from the model's untrimmed offset. Its
+trim decks ran codes +3 and +4 at tt, between which SIGN's turn lies, so the rows take the worse;
++19 and +20 at ss and -1 and 0 at ff, both short of the turn, so the rows take the last code run
+toward it (`trim_reach` in `signoff/pending`). Two of the 30 detector-and-pump samples (ff 9 and
+10) hit the bench's 20-minute time-out while the three loop benches' chains held the cores, so
+rows `static_error` and `ref_spur` read as not measured; the other 28 give 4.51 to 128.45 ps (4
+within 15 ps) and -47.79 to -18.74 dBc (15 met). The time-out is now 45 minutes.
 
 The loop bench at each corner (transistors, split runs):
 
@@ -392,52 +390,52 @@ The loop bench at each corner (transistors, split runs):
 | band chosen at N = 12 | 2 | 3 | 1 |
 | band chosen at N = 16 | 4 | 6 | 2 |
 | band chosen at N = 18 | 5 | 8 | 2 |
-| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.859, 0.958 | 0.579, 0.688 | 1.121, 1.091 |
+| kappa at the lock voltage, N = 18 start run and N = 16 lock run (/V) | 0.860, 0.956 | 0.578, 0.688 | 1.107, 1.100 |
 | pump current up, N = 18 start run and N = 16 lock run (uA) | 122.5, 116.4 | 158.7, 145.4 | 95.1, 95.0 |
 | pump current down, N = 18 start run and N = 16 lock run (uA) | 123.1, 116.7 | 159.2, 145.0 | 94.5, 94.4 |
 | loop capacitance, pump (pF) | 10.205, 10.206 | 11.397, 11.399 | 9.069, 9.069 |
-| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.303, 1.092 | 1.708, 1.417 | 1.234, 1.122 |
-| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.197 | 0.140, 0.156 | 0.207, 0.203 |
-| alpha from the N = 18 start run's decay | 0.190 | 0.119 | 0.218 |
+| stages' load on VCTRL at the lock point, the same two runs (pF) | 1.305, 1.115 | 1.708, 1.419 | 1.222, 1.123 |
+| alpha predicted, N = 18 start run and N = 16 lock run | 0.183, 0.197 | 0.140, 0.156 | 0.205, 0.205 |
+| alpha from the N = 18 start run's decay | 0.183 | 0.117 | 0.222 |
 | TRIM one step, predicted from the DAC and the pump (ps) | 2.06 | 1.57 | 2.78 |
-| TRIM one step, measured across the trim decks (ps) | 2.33 | 1.33 | 1.51 |
-| TRIM code of the lock run, where SIGN's majority turns | 0 | 19 | -5 |
-| the other code the trim steps to | -3 | 18 | not printed |
-| settled error at the mux output, TRIM at zero (ps) | 13.3 | -15.6 | 12.6 |
-| largest error at the mux output, TRIM at zero (ps) | 13.8 | 17.2 | 14.4 |
-| first error of the lock run (ps) | -6.5 | 6.8 | -24.9 |
-| largest error at the mux output, last 10 periods of the lock run (ps) | 13.8 | 11.4 | 6.5 |
-| the same at the other code the trim steps to (ps) | 5.7 | 9.9 | not printed |
-| spread of the output's error about its mean, last 10 periods, rms (ps) | 0.4 | 1.2 | 1.0 |
-| settled error at the mux output, trimmed (ps) | 13.3 | 9.9 | 4.8 |
-| settled error at the mux inputs, trimmed (ps) | -40.3 | -34.8 | -100.4 |
-| detector's zero less the mux output's (ps) | -7.0 | -6.2 | -0.7 |
-| spur from the output's edges (dBc) | -30.8 | -40.7 | -27.5 |
-| spur from the mux output's edges (dBc) | -33.4 | -42.9 | -31.6 |
-| spur from x1's edges, the output tap's input (dBc) | -34.3 | -46.4 | -28.4 |
-| output's peak-to-peak error against its own line within a reference period (ps) | 26.0 | 8.2 | 78.6 |
-| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.190 | 0.655 | 0.098 |
-| the same 5 ns later, the ring's own ripple (mV) | 0.184 | 0.676 | 0.057 |
-| the same on VCTRL averaged over one ring period (mV) | 0.012 | 0.021 | 0.047 |
-| shortest output pulse from the start runs (%) | 43.52 | 42.66 | 43.93 |
-| model against transistors (%) | 20.8 | 9.4 | 29.5 |
-| analog supply power, lock run (mW) | 6.95 | 6.46 | 7.54 |
-| CPU of all runs of the bench (s) | 6429 | 5981 | 7409 |
+| TRIM one step, measured across the trim decks (ps) | 2.40 | 1.49 | 4.92 |
+| TRIM code of the lock run, where SIGN's majority turns | 4 | 20 | 0 |
+| the other code the trim steps to | 3 | not printed | not printed |
+| settled error at the mux output, TRIM at zero (ps) | not printed | not printed | -6.4 |
+| largest error at the mux output, TRIM at zero (ps) | not printed | not printed | 8.7 |
+| first error of the lock run (ps) | -4.4 | 3.8 | -18.5 |
+| largest error at the mux output, last 10 periods of the lock run (ps) | 10.9 | 9.3 | 8.7 |
+| the same at the other code the trim steps to (ps) | 8.6 | not printed | not printed |
+| spread of the output's error about its mean, last 10 periods, rms (ps) | 1.1 | 1.6 | 2.1 |
+| settled error at the mux output, trimmed (ps) | 9.0 | 7.0 | -6.4 |
+| settled error at the mux inputs, trimmed (ps) | -44.8 | -37.5 | -113.0 |
+| detector's zero less the mux output's (ps) | -7.8 | -6.5 | -2.1 |
+| spur from the output's edges (dBc) | -30.9 | -37.4 | -25.9 |
+| spur from the mux output's edges (dBc) | -32.8 | -40.6 | -29.3 |
+| spur from x1's edges, the output tap's input (dBc) | -32.5 | -39.7 | -26.7 |
+| output's peak-to-peak error against its own line within a reference period (ps) | 29.2 | 12.3 | 96.7 |
+| VCTRL's largest excursion within 2 ns after REF falls (mV) | 0.183 | 0.656 | 0.085 |
+| the same 5 ns later, the ring's own ripple (mV) | 0.187 | 0.677 | 0.069 |
+| the same on VCTRL averaged over one ring period (mV) | 0.012 | 0.021 | 0.030 |
+| shortest output pulse from the start runs (%) | 43.38 | 42.96 | 43.53 |
+| model against transistors (%) | 37.8 | 12.7 | 43.8 |
+| analog supply power, lock run (mW) | 6.96 | 6.47 | 7.55 |
+| CPU of all runs of the bench (s) | 5223 | 4935 | 5945 |
 <!-- end of loop -->
 
-The model bench at each corner (model, parameters from the block runs of that corner):
+The model bench at each corner (model, parameters from the block runs of that corner, committed):
 
 <!-- generated by tools/readme_tables.py: model -->
 | figure | tt | ss | ff |
 |---|---|---|---|
 | alpha, least over band and N | 0.034 | 0.032 | 0.049 |
-| alpha, greatest over band and N | 0.191 | 0.157 | 0.200 |
-| alpha, least over the searched bands | 0.169 | 0.132 | 0.163 |
-| alpha, greatest over the searched bands | 0.191 | 0.152 | 0.195 |
-| loop bandwidth, worst (MHz) | 1.685 | 1.355 | 1.777 |
-| lock from reset, worst N (us) | 24.35 | 24.43 | 24.33 |
+| alpha, greatest over band and N | 0.190 | 0.173 | 0.201 |
+| alpha, least over the searched bands | 0.170 | 0.132 | 0.164 |
+| alpha, greatest over the searched bands | 0.190 | 0.152 | 0.196 |
+| loop bandwidth, worst (MHz) | 1.680 | 1.515 | 1.782 |
+| lock from reset, worst N (us) | 24.35 | 24.41 | 24.33 |
 | reference periods to the loss flag | 2.67 | 2.66 | 2.67 |
-| free-running drift over 10 us (%) | 0.61 | 0.48 | 0.64 |
+| free-running drift over 10 us (%) | 0.61 | 0.48 | 0.65 |
 <!-- end of model -->
 
 Wall time of each bench run in that sign-off run (eight jobs at a time):
@@ -445,89 +443,89 @@ Wall time of each bench run in that sign-off run (eight jobs at a time):
 <!-- generated by tools/readme_tables.py: runtime -->
 | bench | run | wall time (s) |
 |---|---|---|
-| clkmux | ff | 340 |
-| clkmux | ss | 329 |
-| clkmux | tt | 358 |
-| dcc | ff_sample_1 | 474 |
-| dcc | ff_sample_10 | 427 |
-| dcc | ff_sample_2 | 424 |
-| dcc | ff_sample_3 | 439 |
-| dcc | ff_sample_4 | 401 |
-| dcc | ff_sample_5 | 491 |
-| dcc | ff_sample_6 | 521 |
-| dcc | ff_sample_7 | 494 |
-| dcc | ff_sample_8 | 439 |
-| dcc | ff_sample_9 | 535 |
-| dcc | ss_sample_1 | 356 |
-| dcc | ss_sample_10 | 456 |
-| dcc | ss_sample_2 | 330 |
-| dcc | ss_sample_3 | 335 |
-| dcc | ss_sample_4 | 354 |
-| dcc | ss_sample_5 | 260 |
-| dcc | ss_sample_6 | 349 |
-| dcc | ss_sample_7 | 321 |
-| dcc | ss_sample_8 | 392 |
-| dcc | ss_sample_9 | 277 |
-| dcc | tt_sample_1 | 700 |
-| dcc | tt_sample_10 | 327 |
-| dcc | tt_sample_2 | 688 |
-| dcc | tt_sample_3 | 337 |
-| dcc | tt_sample_4 | 246 |
-| dcc | tt_sample_5 | 206 |
-| dcc | tt_sample_6 | 331 |
-| dcc | tt_sample_7 | 329 |
-| dcc | tt_sample_8 | 342 |
-| dcc | tt_sample_9 | 336 |
-| flow | tt | 487 |
-| logic | tt | 37 |
-| loop | ff | 3839 |
-| loop | ss | 3405 |
-| loop | tt | 3482 |
-| model | ff | 1215 |
-| model | ff_temp_-40 | 641 |
-| model | ff_temp_125 | 616 |
-| model | ss | 862 |
-| model | ss_temp_-40 | 590 |
-| model | ss_temp_125 | 602 |
-| model | tt | 942 |
-| model | tt_temp_-40 | 565 |
-| model | tt_temp_125 | 594 |
-| pfdcp | ff_sample_1 | 397 |
-| pfdcp | ff_sample_10 | 1026 |
-| pfdcp | ff_sample_2 | 365 |
-| pfdcp | ff_sample_3 | 360 |
-| pfdcp | ff_sample_4 | 344 |
-| pfdcp | ff_sample_5 | 366 |
-| pfdcp | ff_sample_6 | 354 |
-| pfdcp | ff_sample_7 | 423 |
-| pfdcp | ff_sample_8 | 773 |
-| pfdcp | ff_sample_9 | 974 |
-| pfdcp | ss_sample_1 | 252 |
-| pfdcp | ss_sample_10 | 356 |
-| pfdcp | ss_sample_2 | 294 |
-| pfdcp | ss_sample_3 | 305 |
-| pfdcp | ss_sample_4 | 380 |
-| pfdcp | ss_sample_5 | 383 |
-| pfdcp | ss_sample_6 | 383 |
-| pfdcp | ss_sample_7 | 376 |
-| pfdcp | ss_sample_8 | 377 |
-| pfdcp | ss_sample_9 | 368 |
-| pfdcp | tt_sample_1 | 335 |
-| pfdcp | tt_sample_10 | 236 |
-| pfdcp | tt_sample_2 | 336 |
-| pfdcp | tt_sample_3 | 332 |
-| pfdcp | tt_sample_4 | 347 |
-| pfdcp | tt_sample_5 | 336 |
-| pfdcp | tt_sample_6 | 209 |
-| pfdcp | tt_sample_7 | 205 |
-| pfdcp | tt_sample_8 | 223 |
-| pfdcp | tt_sample_9 | 229 |
-| ring | ff | 480 |
-| ring | ss | 391 |
-| ring | tt | 431 |
-| seldiv | ff | 1119 |
-| seldiv | ss | 984 |
-| seldiv | tt | 1048 |
+| clkmux | ff | 349 |
+| clkmux | ss | 293 |
+| clkmux | tt | 278 |
+| dcc | ff_sample_1 | 180 |
+| dcc | ff_sample_10 | 194 |
+| dcc | ff_sample_2 | 150 |
+| dcc | ff_sample_3 | 153 |
+| dcc | ff_sample_4 | 133 |
+| dcc | ff_sample_5 | 165 |
+| dcc | ff_sample_6 | 183 |
+| dcc | ff_sample_7 | 215 |
+| dcc | ff_sample_8 | 203 |
+| dcc | ff_sample_9 | 234 |
+| dcc | ss_sample_1 | 462 |
+| dcc | ss_sample_10 | 196 |
+| dcc | ss_sample_2 | 340 |
+| dcc | ss_sample_3 | 309 |
+| dcc | ss_sample_4 | 312 |
+| dcc | ss_sample_5 | 212 |
+| dcc | ss_sample_6 | 258 |
+| dcc | ss_sample_7 | 219 |
+| dcc | ss_sample_8 | 236 |
+| dcc | ss_sample_9 | 182 |
+| dcc | tt_sample_1 | 688 |
+| dcc | tt_sample_10 | 494 |
+| dcc | tt_sample_2 | 740 |
+| dcc | tt_sample_3 | 749 |
+| dcc | tt_sample_4 | 805 |
+| dcc | tt_sample_5 | 617 |
+| dcc | tt_sample_6 | 710 |
+| dcc | tt_sample_7 | 627 |
+| dcc | tt_sample_8 | 671 |
+| dcc | tt_sample_9 | 601 |
+| flow | tt | 532 |
+| logic | tt | 62 |
+| loop | ff | 2774 |
+| loop | ss | 2527 |
+| loop | tt | 2601 |
+| model | ff | 64 |
+| model | ff_temp_-40 | 51 |
+| model | ff_temp_125 | 40 |
+| model | ss | 76 |
+| model | ss_temp_-40 | 41 |
+| model | ss_temp_125 | 48 |
+| model | tt | 48 |
+| model | tt_temp_-40 | 33 |
+| model | tt_temp_125 | 44 |
+| pfdcp | ff_sample_1 | 328 |
+| pfdcp | ff_sample_10 | 0 |
+| pfdcp | ff_sample_2 | 320 |
+| pfdcp | ff_sample_3 | 337 |
+| pfdcp | ff_sample_4 | 350 |
+| pfdcp | ff_sample_5 | 343 |
+| pfdcp | ff_sample_6 | 338 |
+| pfdcp | ff_sample_7 | 892 |
+| pfdcp | ff_sample_8 | 915 |
+| pfdcp | ff_sample_9 | 0 |
+| pfdcp | ss_sample_1 | 360 |
+| pfdcp | ss_sample_10 | 271 |
+| pfdcp | ss_sample_2 | 371 |
+| pfdcp | ss_sample_3 | 405 |
+| pfdcp | ss_sample_4 | 402 |
+| pfdcp | ss_sample_5 | 389 |
+| pfdcp | ss_sample_6 | 389 |
+| pfdcp | ss_sample_7 | 383 |
+| pfdcp | ss_sample_8 | 378 |
+| pfdcp | ss_sample_9 | 305 |
+| pfdcp | tt_sample_1 | 271 |
+| pfdcp | tt_sample_10 | 317 |
+| pfdcp | tt_sample_2 | 249 |
+| pfdcp | tt_sample_3 | 257 |
+| pfdcp | tt_sample_4 | 259 |
+| pfdcp | tt_sample_5 | 258 |
+| pfdcp | tt_sample_6 | 306 |
+| pfdcp | tt_sample_7 | 285 |
+| pfdcp | tt_sample_8 | 313 |
+| pfdcp | tt_sample_9 | 323 |
+| ring | ff | 574 |
+| ring | ss | 436 |
+| ring | tt | 472 |
+| seldiv | ff | 1073 |
+| seldiv | ss | 941 |
+| seldiv | tt | 939 |
 <!-- end of runtime -->
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
@@ -557,8 +555,8 @@ and where the turn lies past the codes run they take the last one toward it (not
 trim search). Each lock deck starts settled: from the first-error decks, moved to the VCTRL that
 its code is predicted to settle at, with the reference copies' VCTRLR where VCTRL runs. A code's
 SIGN majority is read only from windows whose output error moves less than 0.25 ps a window, and
-a code is taken only where it and a neighbour run side by side have majorities of opposite sense. In the clean-clone runs of
-af786fb and 1aebce2 no such pair was run at any corner, and the ss decks still moved 0.73 ps a window
+a code is taken only where it and a neighbour run side by side have majorities of opposite sense. In the clean-clone run of
+7c4adfd no such pair was run at any corner, and the decks still moved 0.44 to 0.95 ps a window
 (`trim_reach` in `signoff/pending`, note on the settled trim decks). The lock run gives `lock`, `ref_spur_loop`
 from the output's edges, the error at the mux inputs and the analog power. The runs go side by
 side, at most five ngspice processes of one thread each, and each figure is printed under its
@@ -626,14 +624,18 @@ minutes. The run of 4a83bf0, with the same decks and the same figures, took 77.0
 minutes and 767.2 minutes of CPU, on a host that ran the unchanged ring, detector-and-pump and
 corrector benches 20 to 40% slower, and CI's own run of ae1dfcd 106.0 minutes; CI's own run of
 9e4e2ed was stopped at its 120 minutes. The clean-clone run of 208ebae took 106.7 minutes and 802.8
-minutes of CPU. So the wall time
+minutes of CPU, and CI's own run of c15d85f and the commits after it was stopped at its 120
+minutes. With the model's parameters committed and one round of trim decks, the clean-clone run
+of 7c4adfd took 97.6 minutes and 661.9 minutes of CPU (the unchanged ring bench 24.6 minutes of
+CPU against 21.6 in the run of 208ebae). So the wall time
 is over the 75 minutes set for the whole run, before the drawn ring and the noise bench are
 added, and the CPU is over the 400 minutes and the specification's 30-minute aim, so
 `signoff/pending` records it as `ci_run_time`; the ledger in `doc/notes/signoff-run-time.md`
 gives each bench's share.
 `signoff` runs eight jobs at a time in the order of the
-locked rows, and the loop bench at the three corners ends last: its lock chain (bands, preset
-search, free and first-error runs, then the 20-period lock run) keeps the normal priority, and
+locked rows, and the loop bench at the three corners ends last among the long runs: its lock chain
+(bands, preset search, free and first-error runs, then the two 20-period lock decks side by side)
+keeps the normal priority, and
 every other deck of every bench runs at nice 5. The wall time of each run is in the
 table above; `doc/notes/signoff-run-time.md` says where the time went and what was cut.
 

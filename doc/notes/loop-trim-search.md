@@ -159,3 +159,12 @@ windows, so in the search's test the one round reaches the turn in 11 of 55 made
 step is the DAC's prediction less 5% and in 12 of 55 whose step is 0.7 of it, against 19 and 24
 with code 0 first; the others stay in as known misses (`trim_reach`).
 
+
+In the clean-clone sign-off run of 7c4adfd (loop bench, schematic) the model's offset was -5.8,
+-23.0 and +0.1 ps at tt, ss and ff, and the decks ran codes +3 and +4, +19 and +20, and -1 and 0.
+At tt the turn lies between +3 and +4 (SIGN high in 5 and 9 of 16), and the rows take the worse,
++4 (`lock_error_ps` 10.94, `spur_dbc` -30.95 dBc). At ss both codes step up (0 and 2 of 16), and
+the earlier run's code +21 stepped down, so the turn lies between +20 and +21; the rows take +20
+(9.31 ps, -37.42 dBc). At ff code 0 settled at -8.5 ps at the detector, 8.6 ps from the model's
+offset, and both codes step up (0 of 16), so the turn lies past 0 (the earlier runs put it near
++4 and +5); the rows take code 0 (8.68 ps, -25.89 dBc). No deck settled under 0.25 ps a window.

@@ -404,3 +404,76 @@ Not taken, or not tried here:
 CPU: 558.3 minutes of CPU over two cores is about 280 minutes of wall time, over CI's 120
 minutes; it would fit there only under about 240 minutes of CPU, less than half of what it takes
 now.
+
+## Past CI's 120 minutes: committed model parameters and one round of trim decks
+
+### Failing case
+
+CI's own run of the seldiv close's mend (c15d85f and the commits after it) stopped at its
+7200 s, and the clean-clone run of c15d85f here was stopped 31 minutes in. The machine of this
+session ran the unchanged benches slower than the one of the 208ebae run: the ring bench 653 s of
+CPU at tt (432 s a corner there), a detector-and-pump sample 428 and 439 s (about 330 s), a duty
+sample 183 and 192 s (about 154 s), the model bench 3378 s at tt over its three temperatures
+(about 2450 s) and the loop bench 7482 s at tt (about 6600 s), each by `signoff sim`, schematic,
+with two to four other benches beside it. CI's own test command took 161 s against 140 s here
+beside a loop bench. The sign-off's 802.8 minutes of CPU in the run of 208ebae are thus about
+1080 minutes on this machine, and a run on eight cores is bound by its CPU: over 130 minutes.
+
+### Where the CPU went
+
+The loop bench at tt (7482 s, `signoff sim`, schematic) spent 3849 s in its three lock decks
+(code 0, then two codes side by side), 1182 s in its two start runs, 1584 s in the free, first-error
+and block decks of its chain and 802 s in the block decks that characterised the blocks for its
+model comparison. The
+model bench at tt spent 1290, 862 and 713 s of block CPU at 27, -40 and 125 C and 467 s in the
+model. Each characterisation's pump sweeps (four decks of about 80 s at tt) fall back to gmin
+stepping at every point under the sign-off's HSPICE compatibility (`ngbehavior=hsa`), about four
+times the CPU of the same decks without it (a hand run of one deck: 66 s against 15 s); the
+sign-off's ngspice settings are its own, so this is recorded, not changed.
+
+### Fix
+
+- The model's parameters are committed, written by `make params`: `model/params_CORNER.txt` from
+  the corner's whole run and `model/params_CORNER_drift_TEMP.txt` from the drift row's runs, each
+  with the sha256 of all that the characterisation reads on its second line (the corner's header,
+  the cells' netlist, the SPICE levels, `benches/blocks.py`, `tools/measure.py`, ngspice's version
+  and whether the run is whole). ngspice gives the same figures for the same inputs, so a model
+  run whose inputs give that digest reads the file and runs no block deck; any other characterises
+  as before, and the new project row `model_params_current` counts the parameters in which the
+  corner's whole run then differs from the committed file (to six significant digits, since
+  another machine's floating point may move the last one). The files of `make params` gave the
+  parameters `model/params_tt.txt` held before to the last digit.
+- The loop bench reads `model/params_CORNER.txt` for its model comparison in place of its own
+  characterisation. Its start band's parameters are the same to the last digit, and
+  `model_error_pct` came out 37.81% at tt as before (`signoff sim`, schematic).
+- The loop bench's trim search takes where TRIM 0 settles from the model's untrimmed offset and
+  runs the two codes about the predicted turn side by side, in place of the code-0 deck and then
+  the pair (note on the loop's trim search): one lock deck less a corner, and one less on the
+  bench's longest chain. At tt the model's offset, -5.8 ps, is where the code-0 deck settled.
+
+The loop bench at tt then took 4836 s of CPU against 7482 s, and 29.5 minutes of wall time
+against 54 (`signoff sim`, schematic, beside the nine model runs of `make params`).
+
+### Run
+
+The clean-clone run of `.ci/run` at 7c4adfd (empty HOME, this 8-core machine) took 97.6 minutes
+of wall time and 661.9 minutes of CPU, against 106.7 and 802.8 in the run of 208ebae, on a
+machine that ran the unchanged ring bench at 24.6 minutes of CPU for the three corners against
+21.6 there. By the ledger: the model bench 16.9 minutes of CPU against 122.6 (every one of its
+nine runs read its committed file: the digests of `signoff run` matched those of `make params`'
+`signoff sim` runs), the loop bench 268.5 against 331.0, and its wall time 43.4, 42.1 and 46.2
+minutes at tt, ss and ff against 58 to 64. Rows `lock_time`, `los_flag`, `freerun_drift` and
+`loop_bandwidth` gave the figures of the characterisation runs before, and `model_params_current`
+0 at each corner. The loop's lock chain reached its two lock decks 12 to 18 minutes into the
+bench.
+
+Two of the 30 detector-and-pump samples (ff 9 and 10) hit the bench's 20-minute time-out in that
+run. They started as the three loop benches did, whose chains run at normal priority with three
+first-error decks each, and sample 9's paths deck took 16 minutes of wall time, a deck of two
+to three minutes of CPU in the other samples.
+The time-out guards against a hung run only, so it is now 45 minutes; rows `static_error` and
+`ref_spur` are open in any case.
+
+The run is still over the ledger's 75 minutes and 400 minutes of CPU (`ci_run_time`): the loop
+bench's lock decks and start runs, the 30 detector-and-pump samples (the paths deck about half of
+each) and the 30 duty samples are most of what is left.
