@@ -670,7 +670,9 @@ and the tests pass with
     make test
 
 `make signoff` runs the whole sign-off, `make rtl` lints and synthesises the logic, `make plots`
-remakes the PNGs in `doc/img/` from its runs, and `bash .ci/run` is what CI runs. After a whole
+remakes the PNGs in `doc/img/` from its runs, `make params` writes the model's committed parameter
+files again (needed after any change to the cells, the SPICE levels, `benches/blocks.py` or
+`tools/measure.py`, which their digest covers), and `bash .ci/run` is what CI runs. After a whole
 sign-off run, `python3 tools/readme_tables.py build/signoff/mdll README.md` rewrites the tables
 above. The block testbenches (`benches/*.sp`) are plain ngspice decks, run after `make netlist`
 as `ngspice -b benches/NAME.sp`; their figures are quoted in the notes in `doc/notes/`.
